@@ -1,0 +1,44 @@
+# nutbias: size, draw and sign off the nanoamp references
+
+CELL ?= sbcs_symmetric
+DESIGN = design/$(CELL).toml
+PYTHON ?= python3
+VENV = .venv
+PY = $(VENV)/bin/python
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all setup schematic netlists layout guard-check signoff test clean
+
+all: netlists layout
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# Schematic and LVS netlist, both from the design file
+schematic: setup
+	$(PY) -m nutbias.cli schematic $(DESIGN) --out xschem
+
+netlists: schematic
+	$(PY) -m nutbias.netlist xschem/$(CELL).sch build/netlist/$(CELL).spice
+
+# Layout from source: Magic draws the segments, klayout.db places and wires them
+layout: setup
+	$(PY) layout/place.py $(DESIGN) build/gds/$(CELL).gds
+
+guard-check: setup
+	$(PY) layout/checks/guard_ring.py build/gds/$(CELL).gds
+
+signoff: netlists layout
+	signoff run signoff/nutbias.toml
+
+test: netlists layout
+	$(PY) -m pytest -q tests
+	$(MAKE) guard-check
+	signoff run signoff/nutbias.toml
+
+clean:
+	rm -rf build

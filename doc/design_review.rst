@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan of the symmetric reference was broken on purpose before design work started, by working
+concrete cases through it by hand. This table keeps each case that held, with its fix and the test or
+run that covers it. A case whose test is not built yet names the step of the plan that builds it.
+
+The order of work referred to below is: (1) symmetric cell through schematic, layout and sign-off,
+(2) remaining testbenches, start-up residual check and design faults, (3) ACM and SCM library,
+(4) per-corner extraction, (5) prediction check, (6) tool-sized cell with common-centroid layout,
+(7) simple cell, (8) 500-sample Monte Carlo, crossing runs and datasheet, (9) bias tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Doubling MP3 or MP4 moves the output only to 7 to 10 nA, inside the 5 to 20 nA row, and MP2
+       is caught only at some sizings.
+     - high
+     - The mirror fault doubles MP1. MP3 and MP4 are listed as cases the row cannot catch, and the
+       tool prints its prediction for all four.
+     - Fault double_pmos_mirror, step 2. Not built yet.
+   * - 2
+     - With the start-up removed, the current 4 ms after the event is near zero, so 90 % of it is
+       reached at once or the measure fails and voids the run.
+     - high
+     - Times count from the start of the event against 90 % of the larger of the final current and
+       5 nA, and the testbench prints 4000 us when the level is never reached. The fault has entries
+       on startup_final and startup_release.
+     - Start-up testbench and faults no_startup and no_startup_release, step 2. Not built yet.
+   * - 3
+     - A simulated VDDmin taken at 90 % of the 3.3 V current measures line regulation instead of
+       the knee.
+     - medium
+     - The simulated VDDmin is the knee, the lowest supply within 10 % of the line fitted between
+       2.2 and 3.6 V.
+     - Prediction check, step 5. Not built yet.
+   * - 4
+     - Using (11) for SCM2 with MN7 near i_f7 = 0.5 puts VY 2.5 mV high and the loop at 7.1 nA
+       instead of 5 nA.
+     - medium
+     - Both SCMs are solved with the full relations (7) to (9).
+     - The first sizing solves SCM2 with the full relations (doc/sizing.rst). The library test comes
+       in step 3.
+   * - 5
+     - Holding only vbp leaves vbn 79 mV below its running value, so the release does not start from
+       zero.
+     - medium
+     - vbn is a port, and the testbench holds vbp at vdd and vbn at vss for 1 ms before the release.
+     - vbn is a port of the cell (step 1). The start-up testbench comes in step 2.
+   * - 6
+     - No binding row starts the cell at 2.2 V. At ss and -40 C a start-up path of two devices in
+       series has about 50 mV of overdrive, and the DC rows still pass.
+     - high
+     - The start-up rows run at 2.2 and 3.3 V, and a row holds the output current at 2.2 V.
+     - Still open. The first start-up branch has exactly this weakness (MP1 and MS1 in series), and
+       prototype transients at 2.2 V and -40 C stayed at zero. The start-up testbench of step 2
+       measures it, and the branch is redesigned there.
+   * - 7
+     - A settled start-up that takes 0.5 nA from vbp raises the output by about 20 %, and a 3 pA leak
+       at tt becomes about 1 nA at ff and 85 C.
+     - high
+     - The residual current into vbp and vbn must stay below 50 pA at ff, 85 C and 3.6 V.
+     - Expected residual in doc/sizing.rst. The start-up residual check comes in step 2.
+   * - 8
+     - The mismatch budget from (13) alone misses the whole-loop sensitivity, which is 1.1 to 1.5
+       times higher and grows by 1.29 at -40 C.
+     - high
+     - Sensitivities come from the whole loop at -40 C, and the mismatch row runs at -40, 27 and 85 C.
+     - Library, step 3. The signoff mismatch row is pending.
+   * - 9
+     - At alpha = 16 MN8 needs about 5,400 um2 of gate, and charging G2 at 5 nA takes 0.93 ms.
+     - high
+     - The tool reports C dV / I of every node at the slow cold corner and rejects a sizing where one
+       node takes more than 40 % of the start-up limit.
+     - Budget module, step 3. The first sizing keeps MN8 at 126 um2 of gate.
+   * - 10
+     - A predicted 4.5 % leaves no room for model tolerance and the spread of a 40-sample sigma.
+     - medium
+     - The predicted target is 4.0 %, and the row counts as met only after 500 samples show 5.0 %.
+     - make mc500, step 8. Not built yet.
+   * - 11
+     - CI time was not shown to close on two cores.
+     - open
+     - The first issue measures .ci/run pinned to two cores against a budget of 45 minutes.
+     - Closing notes of each issue.
+   * - 12
+     - The bias tree raises the load on vbp from 6 to 22 pfet units and may slow the start-up.
+     - open
+     - A stretch row times the start-up with the tree attached.
+     - Bias tree, step 9. Not built yet.
+   * - 13
+     - The start-up time taken at the first crossing of the 90 % level passes a cell whose current
+       spikes through the level early and settles later, or falls back to zero. In our prototype
+       ramp transients, the displacement currents of the ramp crossed the level within 2 us, long
+       before the core settled.
+     - high
+     - t90 is the last upward crossing of the level within each 4 ms window, and the testbench prints
+       4000 us when iout is below the level at the end of the window.
+     - Start-up testbench, step 2. Not built yet, and listed with the start-up rows in
+       signoff/pending.

@@ -1,0 +1,35 @@
+"""The nutbias command."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+
+from nutbias import schematic
+from nutbias.design import DesignError
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="nutbias", description="Nanoamp current references on SKY130.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    drawing = commands.add_parser("schematic", help="write the xschem schematic and symbol of a design file")
+    drawing.add_argument("design", help="design file, design/CELL.toml")
+    drawing.add_argument("--out", default="xschem", help="folder for CELL.sch and CELL.sym (default: xschem)")
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "schematic":
+            for path in schematic.write(args.design, args.out):
+                print(f"wrote {path}")
+    except DesignError as error:
+        print(f"nutbias: error: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"nutbias: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,42 @@
+# nutbias
+
+nutbias sizes, draws and signs off nanoamp self-biased current references on the SKY130 thick-oxide devices, for always-on 3.3 V domains. The reference cell is the self-biased current source built on a self-cascode MOSFET, sized with the ACM inversion-level method. The default cell, `sbcs_symmetric`, sources 10 nA from a core current of 5 nA.
+
+Every size comes from one design file (design/CELL.toml). The schematic, the LVS netlist and the layout are all built from it, and nothing built is committed. A device longer than 20 um is drawn as a series stack of segments, because the kit models stop at L = 20.2 um.
+
+## Use
+
+```
+make        # builds the default 10 nA symmetric reference from design/
+make test   # builds every netlist and layout from source, runs the unit tests and signs off
+```
+
+`make` sets up a Python environment in .venv, writes xschem/CELL.sch and CELL.sym from the design file, has xschem write the LVS netlist build/netlist/CELL.spice, and draws build/gds/CELL.gds. `make test` also runs the unit tests and `signoff run signoff/nutbias.toml` whole. CI (.ci/run) runs `make test` and then prints signoff/pending, the list of rows that are not met yet.
+
+The schematic can be rewritten on its own with `python -m nutbias.cli schematic design/sbcs_symmetric.toml --out xschem`. The files in xschem/ are generated, so edit the design file and regenerate rather than editing them. The DC testbench runs by hand with `ngspice -b tb/dc.spice` once the netlist is built, and prints `iout` and `isupply` in nA at tt and 27 C.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd` | supply | 2.2 to 3.6 V, 3.3 V nominal |
+| `vss` | ground | substrate and guard ring ground |
+| `iout` | output | 10 nA sourced into the load |
+| `vbp` | bias | PMOS mirror gate |
+| `vbn` | bias | gate of the level-shift pair |
+
+## Tools
+
+The flow needs these tools on the machine. None of them is part of the project.
+
+| Tool | Used for |
+|---|---|
+| `signoff` | sign-off: DRC, LVS, extraction and the specification rows (`signoff help`) |
+| ngspice | simulation of the testbenches in tb/ |
+| xschem | schematic and LVS netlist |
+| Magic | device cells from the kit's generators, extraction |
+| Netgen | LVS |
+| KLayout | placement and wiring through klayout.db, DRC |
+| sky130A PDK | under $PDK_ROOT |
+
+Python 3.11 or later is needed, and `make setup` installs numpy, scipy, klayout and pytest from PyPI into .venv. Only a `signoff` run whose last line is SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure is still listed in signoff/pending.
