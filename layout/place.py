@@ -30,9 +30,9 @@ RAILS = {"p": "vdd", "n": "vss"}
 # on its right at the start of a row. The PMOS row needs no plan.
 NMOS_ROWS = {
     "sbcs_symmetric": [
-        ["-", "MN3", "MN4", "-", "MN8", "-", "MS4"],
+        ["-", "MN3", "MN4", "-", "MN8", "-", "MS5"],
         ["-", "MN1", "-"],
-        ["-", "MN2", "MN7", "-"],
+        ["-", "MN2", "MN7", "MS2", "-", "MS1"],
     ],
 }
 
@@ -76,6 +76,8 @@ NWELL_ENCLOSURE = um(0.6)
 NWELL_GAP = um(2.0)
 HVI_ENCLOSURE = um(0.5)
 TRUNK_CLEARANCE = um(1.5)
+STRIP_SPACE = um(2.0)
+STRIP_INSET = um(0.5)
 
 
 class LayoutError(Exception):
@@ -263,8 +265,12 @@ def plan_stubs(rows, ports):
     return straps, stubs
 
 
-def layout_rows(rows, indices, stubs, y_top, tracks):
-    """Places the rows of one region and assigns their tracks, from y_top down."""
+def layout_rows(rows, indices, stubs, y_top, tracks, strips=None):
+    """Places the rows of one region and assigns their tracks, from y_top down.
+
+    With a list in strips, a tap strip is left between neighbouring rows and its
+    centre line is appended to the list.
+    """
     channels = {}
     for row_index, device, terminal in stubs:
         key = (row_index, "gate" if terminal == "gate" else "sd")
@@ -284,6 +290,9 @@ def layout_rows(rows, indices, stubs, y_top, tracks):
         for i, net in enumerate(sd_nets):
             tracks[((row_index, "sd"), net)] = row_bottom - CHANNEL_MARGIN - i * TRACK_PITCH
         y = row_bottom - 2 * CHANNEL_MARGIN - max(len(sd_nets) - 1, 0) * TRACK_PITCH
+        if strips is not None and row_index != indices[-1]:
+            strips.append(y - STRIP_SPACE // 2)
+            y -= STRIP_SPACE
 
         x = 0
         for device in row:
@@ -345,6 +354,26 @@ def draw_ring(canvas, inner, implant, net):
         contact_row(canvas, layer, first, last, right, False)
     canvas.text(MET1_LABEL, net, left, (bottom + top) // 2)
     return right
+
+
+def draw_strip(canvas, inner, y):
+    """Substrate tap across the p+ ring, joined to the ring on metal1.
+
+    The rows of one ring are too far apart for the 15 um tap-distance rule,
+    so a strip between rows carries taps too. Its tap stays clear of the ring's
+    own frame, and only metal1 joins the two.
+    """
+    half = RING_WIDTH // 2
+    left, right = inner.left + STRIP_INSET, inner.right - STRIP_INSET
+    tap = db.Box(left, y - half, right, y + half)
+    canvas.region(TAP, db.Region(tap))
+    # The implant runs into the ring's own, because a narrow gap would break psdm spacing
+    canvas.box(PSDM, inner.left, y - half - IMPLANT_ENCLOSURE, inner.right, y + half + IMPLANT_ENCLOSURE)
+    canvas.region(LI, db.Region(tap))
+    canvas.box(MET1, inner.left - RING_WIDTH, y - half, inner.right + RING_WIDTH, y + half)
+    start = left + half
+    for layer in (LICON, MCON):
+        contact_row(canvas, layer, start, right - half, y, True)
 
 
 def draw_devices(canvas, rows):
@@ -478,7 +507,8 @@ def build(design_path, gds_path):
     pmos_inner = content_box(rows, tracks, pmos).enlarged(RING_MARGIN, RING_MARGIN)
     nwell = pmos_inner.enlarged(RING_WIDTH + NWELL_ENCLOSURE, RING_WIDTH + NWELL_ENCLOSURE)
     nmos_top = nwell.bottom - NWELL_GAP - RING_WIDTH - RING_MARGIN
-    layout_rows(rows, nmos, stub_list, nmos_top, tracks)
+    strips = []
+    layout_rows(rows, nmos, stub_list, nmos_top, tracks, strips)
     nmos_inner = content_box(rows, tracks, nmos).enlarged(RING_MARGIN, RING_MARGIN)
 
     draw_devices(canvas, rows)
@@ -492,6 +522,8 @@ def build(design_path, gds_path):
     x = draw_ring(canvas, pmos_inner, NSDM, "vdd")
     tie_rail(canvas, spans, tracks, pmos, "vdd", x, reach)
     x = draw_ring(canvas, nmos_inner, PSDM, "vss")
+    for y in strips:
+        draw_strip(canvas, nmos_inner, y)
     tie_rail(canvas, spans, tracks, nmos, "vss", x, reach)
 
     # Trunks beyond the rings join nets across channels

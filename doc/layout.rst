@@ -1,0 +1,55 @@
+Layout of the symmetric reference
+=================================
+
+The layout is built from the design file, like the schematic. ``make layout`` runs
+``layout/place.py``, which writes a Magic script of the distinct segments of the design, has Magic draw
+each one with the kit's generator (``layout/devices.tcl``), and then places and wires the segments with
+klayout.db into build/gds/sbcs_symmetric.gds. Nothing of the layout is committed but its sources.
+
+Devices
+-------
+
+Each segment is one ``magic::gencell`` device with one finger, no guard ring of its own, metal1 on
+source, drain and gate, and the gate contact on top. A series stack is a row of such segments side by
+side, and metal1 straps join the drain of one segment to the source of the next, so the inner nodes of
+a stack need no routing track.
+
+Placement
+---------
+
+============ ===========================================================================
+Row          Contents, left to right
+============ ===========================================================================
+PMOS         dummy, the mirror and output stacks (MP1 to MP4, MPO, in the order of the
+             design file), dummy, the start-up pfets MS3 and MS4
+NMOS 1       dummy, MN3, MN4, dummy, MN8, dummy, MS5
+NMOS 2       dummy, MN1 (12 segments), dummy
+NMOS 3       dummy, MN2 (8 segments), MN7, MS2, dummy, MS1
+============ ===========================================================================
+
+A dummy is a segment of its neighbour's size with gate, source and drain tied to its own rail, so that
+LVS drops it. The PMOS row sits in one n-well inside an n+ ring tied to vdd. The NMOS rows sit inside a
+p+ ring tied to vss. Both rings are closed frames of tap with contacts, li1 and metal1 all round, and
+layout/checks/guard_ring.py checks them (``make guard-check``). One thick-oxide (hvi) rectangle covers
+every device.
+
+Wiring
+------
+
+Each row has a gate channel above it and a source and drain channel below it, with one horizontal
+metal2 track per net. Metal1 stubs run from the terminals to the tracks with a via1 at each crossing.
+Nets that reach more than one channel are joined by vertical metal3 trunks with via2, to the right of
+the rings. The vdd and vss tracks drop onto their rings. The five ports are labelled on metal2 in the
+top cell.
+
+What this first layout does not do
+----------------------------------
+
+The placement is a plain row plan, not the common-centroid arrangement that the tool-sized cell will
+get. MN3 and MN4 sit side by side but are not interdigitated, and the mirror stacks are in design-file
+order rather than around a centroid. Series segments do not share diffusion, gates are contacted on
+one side only, the rails are not widened, and the ports are text labels without pin shapes. The 15 um
+tap-distance rule is met by the rings alone with three NMOS rows, so more rows will need tap strips
+between them. Fill and antenna rules are not checked.
+
+The cell measured 329.9 um by 64.8 um in the build of this issue (``make layout``).
