@@ -25,7 +25,10 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
      - high
      - The mirror fault doubles MP1. MP3 and MP4 are listed as cases the row cannot catch, and the
        tool prints its prediction for all four.
-     - Fault double_pmos_mirror, step 2. Not built yet.
+     - Fault double_pmos_mirror doubles MP1 in the design file. In the full signoff run of step 1
+       the output fell to 0.54 to 2.28 nA at every corner and temperature, and the output current
+       row caught it. The MP3 and MP4 cases and the tool's prediction for all four come with the
+       library, step 3.
    * - 2
      - With the start-up removed, the current 4 ms after the event is near zero, so 90 % of it is
        reached at once or the measure fails and voids the run.
@@ -33,7 +36,10 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
      - Times count from the start of the event against 90 % of the larger of the final current and
        5 nA, and the testbench prints 4000 us when the level is never reached. The fault has entries
        on startup_final and startup_release.
-     - Start-up testbench and faults no_startup and no_startup_release, step 2. Not built yet.
+     - The rule is in ``nutbias/startup.py`` with its tests, and ``tb/startup_sweep.py`` uses it.
+       The fault entries no_startup and no_startup_release are written and run, but signoff reports
+       that their rows fail without the fault too, because the start-up testbench of step 2 is not
+       built yet; both stay in signoff/pending.
    * - 3
      - A simulated VDDmin taken at 90 % of the 3.3 V current measures line regulation instead of
        the knee.
@@ -59,15 +65,20 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        series has about 50 mV of overdrive, and the DC rows still pass.
      - high
      - The start-up rows run at 2.2 and 3.3 V, and a row holds the output current at 2.2 V.
-     - Still open. The first start-up branch has exactly this weakness (MP1 and MS1 in series), and
-       prototype transients at 2.2 V and -40 C stayed at zero. The start-up testbench of step 2
-       measures it, and the branch is redesigned there.
+     - Partly fixed. The start-up branch now pulls vbp down through one nfet (MS1), with its gate
+       lifted by a native-biased pfet, so the path no longer stacks two thresholds. The start-up
+       sweep starts the extracted cell after a 2.2 V ramp at every corner and temperature (at most
+       14.7 us), but the release from the held zero state takes up to 3.2 ms at -40 C and 2.2 V
+       (First sizing of the symmetric reference, section Start-up branch). Still open, with the
+       start-up rows in signoff/pending, until the start-up testbench of step 2 measures it.
    * - 7
      - A settled start-up that takes 0.5 nA from vbp raises the output by about 20 %, and a 3 pA leak
        at tt becomes about 1 nA at ff and 85 C.
      - high
      - The residual current into vbp and vbn must stay below 50 pA at ff, 85 C and 3.6 V.
-     - Expected residual in doc/sizing.rst. The start-up residual check comes in step 2.
+     - The start-up sweep measures the current from vbp into MS1 on the extracted netlist: at most
+       5.8 pA at ff, 85 C, 3.6 V (First sizing of the symmetric reference, section Start-up
+       branch). The start-up residual check of the tool comes in step 2.
    * - 8
      - The mismatch budget from (13) alone misses the whole-loop sensitivity, which is 1.1 to 1.5
        times higher and grows by 1.29 at -40 C.
@@ -103,5 +114,7 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
      - high
      - t90 is the last upward crossing of the level within each 4 ms window, and the testbench prints
        4000 us when iout is below the level at the end of the window.
-     - Start-up testbench, step 2. Not built yet, and listed with the start-up rows in
-       signoff/pending.
+     - The rule is written in ``nutbias/startup.py`` and tested on made-up waveforms, among them
+       this case (a kick at 50 us, a fall to 2 nA, the level regained near 2 ms). The start-up sweep
+       uses it. The start-up testbench of step 2, which signoff judges, is not built yet, and the
+       rule stands in the reasons of the start-up rows in signoff/pending.

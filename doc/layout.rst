@@ -29,7 +29,9 @@ NMOS 3       dummy, MN2 (8 segments), MN7, MS2, dummy, MS1
 
 A dummy is a segment of its neighbour's size with gate, source and drain tied to its own rail, so that
 LVS drops it. The PMOS row sits in one n-well inside an n+ ring tied to vdd. The NMOS rows sit inside a
-p+ ring tied to vss. Both rings are closed frames of tap with contacts, li1 and metal1 all round, and
+p+ ring tied to vss, with a p+ tap strip between each two NMOS rows; the strips run across the ring
+and share its implant, so that no device is more than 15 um from a substrate tap (Magic's rule
+LU.2 failed with the ring alone). Both rings are closed frames of tap with contacts, li1 and metal1 all round, and
 layout/checks/guard_ring.py checks them (``make guard-check``). One thick-oxide (hvi) rectangle covers
 every device.
 
@@ -48,8 +50,12 @@ What this first layout does not do
 The placement is a plain row plan, not the common-centroid arrangement that the tool-sized cell will
 get. MN3 and MN4 sit side by side but are not interdigitated, and the mirror stacks are in design-file
 order rather than around a centroid. Series segments do not share diffusion, gates are contacted on
-one side only, the rails are not widened, and the ports are text labels without pin shapes. The 15 um
-tap-distance rule is met by the rings alone with three NMOS rows, so more rows will need tap strips
-between them. Fill and antenna rules are not checked.
+one side only, the rails are not widened, and the ports are text labels without pin shapes. The tap
+strips are not checked by the guard ring check, which checks the two rings only. Fill and antenna
+rules are not checked. The router knows no local nets: the start-up node su runs through the
+channels and the trunks like every other net, and carries 43 fF of wiring capacitance in the
+extracted netlist, most of it to vbn, g1, g2, vbp and vss. That capacitance slows the start-up from
+the held zero state at -40 C (First sizing of the symmetric reference, section Start-up branch).
 
-The cell measured 329.9 um by 64.8 um in the build of this issue (``make layout``).
+The cell measured 333.8 um by 69.8 um (23,312 um2) in the build of this issue (``make layout``, and
+the area figure of the full signoff run).
