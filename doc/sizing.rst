@@ -154,7 +154,11 @@ netlist (``data/startup_sweep_extracted.txt``), the current from vbp into MS1 is
 ff, 85 C, 3.6 V and at most 9.7 pA anywhere (sf, 85 C, 3.6 V), under the 50 pA limit. Most of it is
 ngspice's gmin of 1e-12 S across MS1's drain junction: at tt, -40 C and 3.3 V the figure is 2.2 pA
 with 2.20 V on vbp, which is gmin times that voltage, so the device's own leakage is below 0.01 pA
-there. The residual into vbn is the gate leakage of MS2, which the thick-oxide model does not give.
+there. As a second simulation of the same operating point, the sweep's output and supply current on the
+schematic at tt, -40 C, 3.3 V (8.834 and 26.313 nA) equal those of ``signoff sim`` above (8.8337 and
+26.313 nA). The t90 of the sweep is compared with ngspice's own measure of the last rise on one
+made-up waveform in the tests (tests/test_startup_sweep.py). The residual into vbn is the gate
+leakage of MS2, which the thick-oxide model does not give.
 The branch itself draws three times the native current: in a separate operating point of MS3, MS4
 and MS5 alone at tt with su held at 0.5 V, MS4 gave 18.9 pA at -40 C and 3.1 nA at 85 C, so the
 branch takes about 28 pA and 4.6 nA there.

@@ -27,6 +27,7 @@ from __future__ import annotations
 import argparse
 import concurrent.futures
 import itertools
+import math
 import os
 import re
 import subprocess
@@ -134,18 +135,52 @@ def ngspice(deck, folder):
     return done.stdout
 
 
+def parse_figures(out):
+    """The three numbers of the one 'figures' line that the operating point deck echoes."""
+    rows = [line.split()[1:] for line in out.splitlines() if line.startswith("figures ")]
+    if len(rows) != 1 or len(rows[0]) != 3:
+        raise SweepError(f"expected one figures line of three numbers, found {rows}")
+    try:
+        values = [float(value) for value in rows[0]]
+    except ValueError as error:
+        raise SweepError(f"figures line {rows[0]} does not parse") from error
+    if not all(math.isfinite(value) for value in values):
+        raise SweepError(f"figures line {rows[0]} holds a value that is not finite")
+    return values
+
+
+def worst(rows, figure):
+    """The row with the greatest figure(row); the first of equals."""
+    if not rows:
+        raise SweepError("no rows to pick a worst case from")
+    best = rows[0]
+    for row in rows[1:]:
+        if figure(row) > figure(best):
+            best = row
+    return best
+
+
 def run_dc(args):
     process, temp, vdd, cell, work = args
     folder = Path(tempfile.mkdtemp(prefix=f"dc_{process}_{temp}_{vdd}_", dir=work))
     (folder / "cell.spice").write_text(cell)
     out = ngspice(dc_deck(process, temp, vdd), folder)
-    rows = [line.split()[1:] for line in out.splitlines() if line.startswith("figures ")]
-    if len(rows) != 1 or len(rows[0]) != 3:
-        raise SweepError(f"{folder.name}: no figures line in the output")
     try:
-        return process, temp, vdd, [float(value) for value in rows[0]]
-    except ValueError as error:
-        raise SweepError(f"{folder.name}: figures line {rows[0]} does not parse") from error
+        return process, temp, vdd, parse_figures(out)
+    except SweepError as error:
+        raise SweepError(f"{folder.name}: {error}") from error
+
+
+def read_wave(path):
+    """Times (s) and currents (nA) from ngspice's wrdata of one vector."""
+    times, currents = [], []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 2:
+            raise ValueError(f"{path}:{number}: expected time and current, found {line!r}")
+        times.append(float(fields[0]))
+        currents.append(float(fields[1]))
+    return times, currents
 
 
 def run_tran(args):
@@ -153,12 +188,8 @@ def run_tran(args):
     folder = Path(tempfile.mkdtemp(prefix=f"tran_{process}_{temp}_{vdd}_", dir=work))
     (folder / "cell.spice").write_text(cell)
     ngspice(tran_deck(process, temp, vdd), folder)
-    times, currents = [], []
     try:
-        for line in (folder / "wave.txt").read_text().splitlines():
-            t, i = line.split()
-            times.append(float(t))
-            currents.append(float(i))
+        times, currents = read_wave(folder / "wave.txt")
         ramp = measure(times, currents, 0.0)
         release = measure(times, currents, RELEASE)
     except (OSError, ValueError, StartupError) as error:
@@ -200,9 +231,9 @@ def main(argv=None):
     for process, temp, vdd, ramp, release in tran:
         lines.append(f"{process:8} {temp:5d} {vdd:4.1f} {ramp.t90_us:9.1f} {ramp.final_na:9.3f} "
                      f"{release.t90_us:9.1f} {release.final_na:9.3f}")
-    worst_ms1 = max(dc, key=lambda row: row[3][2])
-    worst_ramp = max(tran, key=lambda row: row[3].t90_us)
-    worst_release = max(tran, key=lambda row: row[4].t90_us)
+    worst_ms1 = worst(dc, lambda row: row[3][2])
+    worst_ramp = worst(tran, lambda row: row[3].t90_us)
+    worst_release = worst(tran, lambda row: row[4].t90_us)
     lines += ["# Worst cases",
               f"# largest MS1 current from vbp: {worst_ms1[3][2]:.2f} pA at "
               f"{worst_ms1[0]} {worst_ms1[1]} C {worst_ms1[2]} V",
