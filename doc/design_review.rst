@@ -65,20 +65,21 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        series has about 50 mV of overdrive, and the DC rows still pass.
      - high
      - The start-up rows run at 2.2 and 3.3 V, and a row holds the output current at 2.2 V.
-     - Partly fixed. The start-up branch now pulls vbp down through one nfet (MS1), with its gate
-       lifted by a native-biased pfet, so the path no longer stacks two thresholds. The start-up
-       sweep starts the extracted cell after a 2.2 V ramp at every corner and temperature (at most
-       14.7 us), but the release from the held zero state takes up to 3.2 ms at -40 C and 2.2 V
-       (First sizing of the symmetric reference, section Start-up branch). Still open, with the
-       start-up rows in signoff/pending, until the start-up testbench of step 2 measures it.
+     - Fixed in the circuit, not yet measured by signoff. The start-up branch pulls vbp down
+       through one nfet (MS1), whose gate a regenerative native pair lifts, so the path no longer
+       stacks two thresholds. The start-up sweep (``tb/startup_sweep.py``) starts the extracted cell
+       at 2.2 and 3.3 V at every corner and temperature, at most 17.9 us after the ramp and 0.2 us
+       after the release (First sizing of the symmetric reference, section Start-up branch). The
+       start-up rows stay in signoff/pending until the start-up testbench of step 2 measures them.
    * - 7
      - A settled start-up that takes 0.5 nA from vbp raises the output by about 20 %, and a 3 pA leak
        at tt becomes about 1 nA at ff and 85 C.
      - high
      - The residual current into vbp and vbn must stay below 50 pA at ff, 85 C and 3.6 V.
      - The start-up sweep measures the current from vbp into MS1 on the extracted netlist: at most
-       5.8 pA at ff, 85 C, 3.6 V (First sizing of the symmetric reference, section Start-up
-       branch). The start-up residual check of the tool comes in step 2.
+       8.3 pA at ff, 85 C, 3.6 V, and 12.6 pA at sf, 85 C, 3.6 V (First sizing of the symmetric
+       reference, section Start-up branch). The start-up residual check of the tool comes in
+       step 2.
    * - 8
      - The mismatch budget from (13) alone misses the whole-loop sensitivity, which is 1.1 to 1.5
        times higher and grows by 1.29 at -40 C.
@@ -118,3 +119,13 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        this case (a kick at 50 us, a fall to 2 nA, the level regained near 2 ms). The start-up sweep
        uses it. The start-up testbench of step 2, which signoff judges, is not built yet, and the
        rule stands in the reasons of the start-up rows in signoff/pending.
+   * - 14
+     - A start-up branch that regenerates (its pull-up grows with the node it lifts) has a second
+       resting state with the core running, if the device that senses the running core sinks less
+       than the pull-up gives part way up. Found in this issue's own mismatch run, not in the plan:
+       3 of 40 samples at tt and 85 C rested there with 570 to 670 nA of supply current.
+     - high
+     - The sense device MS2 must sink more than MS4 gives at every forced su, with the core in the
+       loop, at every corner and temperature; the first sizing keeps a least ratio of 5.68.
+     - ``tb/startup_latch.py`` and its tests; the ratio table in ``data/startup_latch_schematic.txt``.
+       The check runs on the schematic only and is not part of CI.

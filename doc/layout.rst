@@ -22,9 +22,9 @@ Row          Contents, left to right
 ============ ===========================================================================
 PMOS         dummy, the mirror and output stacks (MP1 to MP4, MPO, in the order of the
              design file), dummy, the start-up pfets MS3 and MS4
-NMOS 1       dummy, MN3, MN4, dummy, MN8, dummy, MS5
-NMOS 2       dummy, MN1 (12 segments), dummy
-NMOS 3       dummy, MN2 (8 segments), MN7, MS2, dummy, MS1
+NMOS 1       dummy, MN3, MN4, dummy, MN8, dummy
+NMOS 2       dummy, MN1 (12 segments), dummy, MS6, MS5, MS2, MS1, dummy
+NMOS 3       dummy, MN2 (8 segments), MN7, dummy
 ============ ===========================================================================
 
 A dummy is a segment of its neighbour's size with gate, source and drain tied to its own rail, so that
@@ -44,6 +44,13 @@ Nets that reach more than one channel are joined by vertical metal3 trunks with 
 the rings. The vdd and vss tracks drop onto their rings. The five ports are labelled on metal2 in the
 top cell.
 
+Tracks within a channel and the trunks follow one net order per cell (``NET_ORDER`` in
+``layout/place.py``), with nets that are not listed after it in alphabetical order. The order keeps
+the start-up node su between vss and vbp and away from vbn. The hold of the start-up testbench pulls
+vbn down by about 1 V, and each femtofarad from vbn to su kicks su below vss, which the start-up
+branch must then recover from at its small running current. The start-up nfets sit at the right end
+of the longest NMOS row, next to the trunks, so that su's tracks are short.
+
 What this first layout does not do
 ----------------------------------
 
@@ -53,9 +60,10 @@ order rather than around a centroid. Series segments do not share diffusion, gat
 one side only, the rails are not widened, and the ports are text labels without pin shapes. The tap
 strips are not checked by the guard ring check, which checks the two rings only. Fill and antenna
 rules are not checked. The router knows no local nets: the start-up node su runs through the
-channels and the trunks like every other net, and carries 43 fF of wiring capacitance in the
-extracted netlist, most of it to vbn, g1, g2, vbp and vss. That capacitance slows the start-up from
-the held zero state at -40 C (First sizing of the symmetric reference, section Start-up branch).
+channels and the trunks like every other net. In the extracted netlist of the final layout it carries
+34 fF of wiring capacitance, 17.3 fF of it to vss, 8.2 fF to vbp and 0.5 fF to vbn (in the first
+layout of this issue, with alphabetical order and the start-up nfets in the bottom row, it was
+43 fF, 10.3 fF of it to vbn; First sizing of the symmetric reference, section Start-up branch).
 
-The cell measured 333.8 um by 69.8 um (23,312 um2) in the build of this issue (``make layout``, and
-the area figure of the full signoff run).
+The cell measured 359.7 um by 78.6 um (28,288 um2) in the final build of this issue (``make layout``,
+and the area figure of the full signoff run).

@@ -27,15 +27,17 @@ p2l2       2.0      2        1.774   1.028      58.1
 ========== ======== ======== ======= ========== ===========
 
 The two nfet segments of the start-up branch are fitted the same way from their own deck,
-``data/acm_tt_startup.spice``, into ``data/acm_tt_startup.csv``: n0p42l2 (0.42 um by 2 um) gives
-n = 2.151, VT0 = 0.893 V and I_SH = 286.6 nA, and n2l2 (2 um by 2 um) gives n = 2.122, VT0 =
-0.914 V and I_SH = 291.8 nA. The native segment nat1l20 is not fitted, because it is used only at
-zero gate-source voltage and a sweep from 0 V has no weak-inversion points for it.
+``data/acm_tt_startup.spice``, into ``data/acm_tt_startup.csv``: n2l2 (2 um by 2 um, MS1) gives
+n = 2.123, VT0 = 0.914 V and I_SH = 292.1 nA, and n2l0p5 (2 um by 0.5 um, MS2) gives n = 2.214,
+VT0 = 0.871 V and I_SH = 420.0 nA. The native segments nat1l20 and nat10l4 are not fitted: while the
+core runs they sit at or near zero gate-source voltage, where a sweep that starts at 0 V has no
+weak-inversion points.
 
-The fit window starts at a multiple of the current at zero gate voltage. When the two start-up
-segments were first added to the core devices' deck, the fits of n8l20 and n6p3l20 moved by up to
-1.4 % in I_SH and 0.1 % in n, although their own devices did not change; which input moved was not
-traced. Their deck was therefore left as it was, and it reproduces the table above exactly.
+The fit window starts at a multiple of the current at zero gate voltage. When start-up segments
+were first added to the core devices' deck, the fits of n8l20 and n6p3l20 moved by up to 1.4 % in
+I_SH and 0.1 % in n, although their own devices did not change, and the fit of n2l2 moved by 0.1 %
+when the other segment of its deck changed; which input moved was not traced. The core devices' deck
+was therefore left as it was, and it reproduces the table above exactly.
 
 Note that the narrow nfet has a sheet current 30 % below the wide ones, so each SCM uses the value of
 its own segment. The kit's thick-oxide models also have no constant slope factor in weak inversion.
@@ -104,92 +106,115 @@ above. We therefore widened MN8 to 6.3 um, which raises VY and the loop current.
 close this gap in the tool itself.
 
 Output and supply current at 3.3 V, from ``signoff sim signoff/nutbias.toml dc --schematic --at
-temp=-40,27,85`` (schematic) and from the full ``signoff run signoff/nutbias.toml`` of this issue,
-which simulates the netlist that Magic extracts from the layout with wire resistance and
-capacitance (spec/table.md and spec/values.csv of that run). The two agree to within 0.1 nA at
-every point:
+temp=-40,27,85`` (schematic) and from the full ``signoff run signoff/nutbias.toml`` of the final
+layout of this issue, which simulates the netlist that Magic extracts from the layout with wire
+resistance and capacitance (spec/table.md and spec/values.csv of that run). The two agree to within
+0.02 nA at every point:
 
 ====== ============================== ============================== =====================
 Corner iout -40 / 27 / 85 C, schematic iout -40 / 27 / 85 C, extracted isupply -40 / 27 / 85 C,
        (nA)                           (nA)                           extracted (nA)
 ====== ============================== ============================== =====================
-tt     8.83 / 9.45 / 9.58             8.83 / 9.45 / 9.59             26.3 / 29.5 / 37.3
-ss     9.54 / 10.06 / 10.14           9.54 / 10.06 / 10.15           28.4 / 30.6 / 34.9
-ff     8.11 / 8.82 / 9.00             8.11 / 8.81 / 9.01             24.2 / 29.1 / 43.1
-sf     6.93 / 7.78 / 8.09             6.92 / 7.78 / 8.10             20.8 / 27.5 / 46.0
-fs     11.00 / 11.28 / 11.20          10.99 / 11.27 / 11.20          32.6 / 33.9 / 36.7
+tt     8.83 / 9.45 / 9.58             8.83 / 9.44 / 9.59             26.3 / 29.5 / 37.2
+ss     9.54 / 10.06 / 10.14           9.54 / 10.06 / 10.15           28.4 / 30.6 / 34.8
+ff     8.11 / 8.82 / 9.01             8.11 / 8.81 / 9.02             24.2 / 29.1 / 43.0
+sf     6.93 / 7.78 / 8.10             6.92 / 7.78 / 8.11             20.8 / 27.4 / 45.8
+fs     11.00 / 11.28 / 11.20          10.99 / 11.27 / 11.21          32.6 / 33.9 / 36.7
 ====== ============================== ============================== =====================
 
 The corners ss_rc_high and ff_rc_low give the same figures as ss and ff, since wire resistance and
 capacitance do not move a DC current. The output current row (5 to 20 nA) and the supply current
 row (at most 60 nA) are met at all 21 points after extraction. The supply current rises steeply at
-85 C because the native device of the start-up branch (below) passes more current when hot. The
-mismatch row is not met: sigma/mean over 40 samples at tt is 0.0634 at -40 C after extraction
-(0.0615 on the schematic), over the limit of 0.06; it stays in signoff/pending until the tool sizes
-for mismatch.
+85 C because the native devices of the start-up branch (below) pass more current when hot.
+
+The mismatch row is not met. Over signoff's 40 fixed-seed samples, sigma/mean at tt is 0.0618 at
+-40 C after extraction, over the limit of 0.06, and 0.0500 and 0.0442 at 27 and 85 C (see
+signoff/pending). The extracted devices are numbered by the layout, so the draw
+changes with every layout change: two earlier layouts of this issue, with the same core, gave 0.0634
+and 0.0516. On the schematic, where devices keep their names, ``signoff sim signoff/nutbias.toml dc
+--schematic --corner tt --samples 40 --at temp=-40 --seed N`` for N = 1 to 5 gave 0.0604, 0.0520,
+0.0545, 0.0687 and 0.0564, a mean of 0.058. The first sizing therefore sits at the limit, and the
+tool must size for mismatch in a later step.
 
 Start-up branch
 ---------------
 
-The loop also has a solution at zero current. The branch has five devices:
+The loop also has a solution at zero current. The branch has six devices:
 
-- MS5, a native nfet (sky130_fd_pr__nfet_05v0_nvt, 1 um by 20 um) with gate and source at vss, sets
-  a small current of its own in MS3, a diode-connected pfet (2 um by 2 um);
-- MS4, two units of the same pfet as MS3, copies twice that current into node su;
-- MS2, an nfet of 2 um by 2 um from su to vss with its gate on vbn, pulls su down once the core
+- MS6, a native nfet (sky130_fd_pr__nfet_05v0_nvt, 10 um by 4 um) with gate and source at vss,
+  limits the branch current;
+- MS5, a native nfet of 1 um by 20 um, sits above MS6 with its gate on su and feeds the
+  diode-connected pfet MS3 (2 um by 2 um);
+- MS4, two units of the same pfet as MS3, copies twice the diode current into node su;
+- MS2, an nfet of 2 um by 0.5 um from su to vss with its gate on vbn, pulls su down once the core
   runs;
-- MS1, an nfet of 0.42 um by 2 um from vbp to vss with its gate on su, pulls vbp down while the core
-  is off.
+- MS1, an nfet of 2 um by 2 um from vbp to vss with its gate on su, pulls vbp down while the core is
+  off.
 
-With the core off, vbn is near vss, MS2 is off, MS4 lifts su, and MS1 pulls vbp down, which turns
-on MP1 and the mirrors. Once vbn reaches its running value (0.70 to 0.99 V over the corners and temperatures at 3.3 V,
-on the schematic), MS2
-sinks far more than MS4 gives, su falls to within 5 mV of vss, and MS1 is off. The path from vbp to
-vss goes through one nfet only, so the start-up does not need two thresholds in series.
+While the core runs, su sits within 5 mV of vss, and MS5 passes only its own current at zero
+gate-source voltage, which MS4 doubles into MS2. While the core is off, vbn is near vss and MS2 is
+off, so su rises; MS5 then passes exponentially more, MS4 lifts su faster still, and the current
+grows until MS6 limits it. The node thus has to climb only a few n phit by its small seed current
+before it runs away, instead of the whole threshold of MS1. su lifts the gate of MS1, which pulls vbp
+down and turns on MP1 and the mirrors. Once vbn reaches its running value (0.70 to 0.99 V over the
+corners and temperatures at 3.3 V, on the schematic), MS2 sinks far more than MS4 gives, su falls,
+MS5 returns to its seed current and MS1 is off. The path from vbp to vss goes through one nfet only.
+
+Latch margin. Because MS5 regenerates, the branch could also rest with su part way up while the core
+runs, if MS2 at the running vbn sinks less than MS4 gives there. The first regenerative version
+(MS6 10 um by 2 um, MS2 2 um by 2 um, MS1 0.42 um by 2 um) did: its full signoff run gave a
+sigma/mean of 0.103 at tt and 85 C, and ``signoff sim signoff/nutbias.toml dc --corner tt --samples
+40 --at temp=85`` showed 3 of the 40 samples settled with 570 to 670 nA of supply current. ``tb/startup_latch.py``
+now forces su from 0.1 to 0.8 V in the schematic netlist, with the core and MS1 still in the loop,
+splits the drains of MS2 and MS4 onto their own sources at the same voltage, and prints the ratio of
+their currents at 3.6 V (``data/startup_latch_schematic.txt``). For that first version the least
+ratio was 0.46 (sf, 85 C, su = 0.3 V, in a prototype of the same check with the start-up devices
+written out by hand), so a latched state existed even without mismatch. A longer
+MS6 (less current at its limit), a wider MS1 (which raises vbn sooner when su rises) and the short
+MS2 raise the least ratio to 5.68 (fs, 85 C, su = 0.3 V; 6.82 at sf, 85 C). The figure is compared
+with a hand calculation in the tests on a cell of resistors (tests/test_startup_latch.py).
 
 Expected residual current into vbp and vbn. MS1 is the only start-up device on vbp, and vbn reaches
 only the gate of MS2. ``tb/startup_sweep.py`` puts a 0 V source in series with MS1's vbp terminal
 and runs an operating point at every corner and temperature at 3.3 and 3.6 V. On the extracted
-netlist (``data/startup_sweep_extracted.txt``), the current from vbp into MS1 is at most 5.8 pA at
-ff, 85 C, 3.6 V and at most 9.7 pA anywhere (sf, 85 C, 3.6 V), under the 50 pA limit. Most of it is
+netlist (``data/startup_sweep_extracted.txt``), the current from vbp into MS1 is at most 8.3 pA at
+ff, 85 C, 3.6 V and at most 12.6 pA anywhere (sf, 85 C, 3.6 V), under the 50 pA limit. Part of it is
 ngspice's gmin of 1e-12 S across MS1's drain junction: at tt, -40 C and 3.3 V the figure is 2.2 pA
-with 2.20 V on vbp, which is gmin times that voltage, so the device's own leakage is below 0.01 pA
-there. As a second simulation of the same operating point, the sweep's output and supply current on the
-schematic at tt, -40 C, 3.3 V (8.834 and 26.313 nA) equal those of ``signoff sim`` above (8.8337 and
-26.313 nA). The t90 of the sweep is compared with ngspice's own measure of the last rise on one
-made-up waveform in the tests (tests/test_startup_sweep.py). The residual into vbn is the gate
-leakage of MS2, which the thick-oxide model does not give.
-The branch itself draws three times the native current: in a separate operating point of MS3, MS4
-and MS5 alone at tt with su held at 0.5 V, MS4 gave 18.9 pA at -40 C and 3.1 nA at 85 C, so the
-branch takes about 28 pA and 4.6 nA there.
+with 2.20 V on vbp, which is gmin times that voltage. As a second simulation of the same operating
+point, the sweep's output and supply current on the schematic at tt, -40 C, 3.3 V (8.834 and 26.312
+nA, ``data/startup_sweep_schematic.txt``) equal those of ``signoff sim`` above (8.8337 and 26.312
+nA). The residual into vbn is the gate leakage of MS2, which the thick-oxide model does not give.
 
 Start-up in transient. The same script ramps the supply from 0 to 2.2 V and to 3.3 V in 10 us, holds
 vbp at vdd and vbn at vss through switches from 4 to 5 ms, releases them, and takes t90 as the last
 upward crossing of 90 % of the larger of the final current and 5 nA within 4 ms of each event
 (``nutbias/startup.py``, the rule of the design review, case 13). The switches are ideal elements of
-this bench only. Results:
+this bench only. The t90 is compared with ngspice's own measure of the last rise on one made-up
+waveform in the tests (tests/test_startup_sweep.py). Results:
 
 ======================== ===================================== =====================================
 Netlist                  longest t90 after the ramp            longest t90 after the release
 ======================== ===================================== =====================================
-schematic                340 us (fs, -40 C, 2.2 V)             1.7 us (fs, -40 C, 2.2 V)
-extracted                14.7 us (ss, -40 C, 2.2 V)            3211 us (fs, -40 C, 2.2 V)
+schematic                219 us (fs, -40 C, 2.2 V)             0.1 us (ss, 85 C, 2.2 V)
+extracted                17.9 us (ss, -40 C, 2.2 V)            0.2 us (ss, 85 C, 2.2 V)
 ======================== ===================================== =====================================
 
-The cell starts after the ramp at every corner and temperature at both supplies, on both netlists.
-After the release, the extracted cell is slow at -40 C: 669 us at tt and 2.2 V, 2098 us at ss and
-2.2 V, 3211 us at fs and 2.2 V, and 125 and 198 us at ss and fs at 3.3 V; every other point takes
-under 20 us. The start-up release row (1000 us) would fail at ss and fs, -40 C, 2.2 V. The cause is
-the native current at -40 C, about 4 pA per device at fs, which must charge su through about 1 V:
-the hold pulls vbn down, which couples su about 0.2 V below vss, and MS1 must then sink nearly the
-whole core current before the loop takes over, because vbp carries the gates of six long pfet stacks
-(about 3 pF). On the schematic, su has no wiring capacitance and charges during the 1 ms hold, so
-the release is fast there. Three changes were tried in scratch copies, and none met the release row at fs, -40 C, 2.2 V:
-(1) a native MS1 from vbp to vbn, which never started the cell, because the current it moves into
-vbn finds no path to vss while g1 and g2 are low; (2) four MS4 units, a 2 um by 1 um MS1 and the
-branch placed in the MN1 row next to the trunks, so that su carries 21 fF of wiring instead of
-43 fF (2223 us on the extracted netlist, and the supply current at sf, 85 C rose to 64.4 nA, over
-the 60 nA row); (3) the same placement with the present devices (over 4000 us, which we take to be
-the loss of su's coupling to vbp, which the hold pulls up; this was not isolated). The native current rises about 165 times from -40 to 85 C, so more of it at -40 C costs supply
-current at 85 C. The start-up rows stay in signoff/pending, and the branch is redesigned with the
-start-up testbench in the next step.
+The cell starts after the ramp and after the release at every corner and temperature at both
+supplies, on both netlists, and ends each window between 6.08 and 11.28 nA. These are design-time
+figures; the start-up rows stay in signoff/pending until the start-up testbench of the next step
+measures them under signoff.
+
+How the branch got here. The first branch of this issue had a single native device (1 um by 20 um,
+gate at vss) as the bias of MS3, an MS1 of 0.42 um by 2 um and an MS2 of 2 um by 2 um. On the
+extracted netlist it took up to 3211 us after the release (fs, -40 C, 2.2 V), because the native
+current at -40 C, about 4 pA at fs, had to charge su through about 1 V, and the hold coupled su
+about 0.2 V below vss through 10 fF of wiring to vbn. These changes were tried in scratch copies and
+dropped: a native MS1 from vbp to vbn (never started the cell: the current it moves into vbn finds no
+path to vss while g1 and g2 are low); four MS4 units with a 2 um by 1 um MS1 and the branch placed
+next to the trunks (2223 us, and 64.4 nA of supply current at sf, 85 C, over the row); the same
+placement with the first devices (over 4000 us). The regenerative pair MS5 and MS6 removed the need
+to charge su through a whole threshold at the seed current. Two layout changes then removed the
+kick: the routing order of the layout keeps su away from vbn (its wiring to vbn fell from 10 fF to
+0.5 fF; Layout of the symmetric reference, section Wiring), and MS2 went from 8 um by 2 um to 2 um
+by 0.5 um, whose smaller channel charge kicks su less when the hold turns it off (the release at fs,
+-40 C, 2.2 V went from 736 us to 0.2 us on the extracted netlist).

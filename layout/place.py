@@ -30,11 +30,28 @@ RAILS = {"p": "vdd", "n": "vss"}
 # on its right at the start of a row. The PMOS row needs no plan.
 NMOS_ROWS = {
     "sbcs_symmetric": [
-        ["-", "MN3", "MN4", "-", "MN8", "-", "MS5"],
-        ["-", "MN1", "-"],
-        ["-", "MN2", "MN7", "MS2", "-", "MS1"],
+        ["-", "MN3", "MN4", "-", "MN8", "-"],
+        ["-", "MN1", "-", "MS6", "MS5", "MS2", "MS1", "-"],
+        ["-", "MN2", "MN7", "-"],
     ],
 }
+
+# Order of the nets in each routing channel (tracks, from the row outwards)
+# and of the trunks (left to right). Nets not listed follow in alphabetical
+# order. The start-up node su sits between vss and vbp, away from vbn: the
+# hold of the start-up testbench pulls vbn down by about 1 V, and every
+# femtofarad from vbn to su kicks su below vss, which the start-up branch must
+# then recover from at its small running current.
+NET_ORDER = {
+    "sbcs_symmetric": ["vdd", "vbn", "g1", "g2", "x", "y", "iout", "sa", "sm", "vss", "su", "vbp"],
+}
+
+
+def net_order(cell):
+    """Sort key for the nets of a channel or of the trunks."""
+    order = NET_ORDER.get(cell, [])
+    return lambda net: (order.index(net), "") if net in order else (len(order), net)
+
 
 # Layers
 NWELL = (64, 20)
@@ -265,7 +282,7 @@ def plan_stubs(rows, ports):
     return straps, stubs
 
 
-def layout_rows(rows, indices, stubs, y_top, tracks, strips=None):
+def layout_rows(rows, indices, stubs, y_top, tracks, order, strips=None):
     """Places the rows of one region and assigns their tracks, from y_top down.
 
     With a list in strips, a tap strip is left between neighbouring rows and its
@@ -278,8 +295,8 @@ def layout_rows(rows, indices, stubs, y_top, tracks, strips=None):
     y = y_top
     for row_index in indices:
         row = rows[row_index][1]
-        gate_nets = sorted(channels.get((row_index, "gate"), ()))
-        sd_nets = sorted(channels.get((row_index, "sd"), ()))
+        gate_nets = sorted(channels.get((row_index, "gate"), ()), key=order)
+        sd_nets = sorted(channels.get((row_index, "sd"), ()), key=order)
         above = max(device.foot.bbox.top for device in row)
         below = min(device.foot.bbox.bottom for device in row)
         row_top = y - 2 * CHANNEL_MARGIN - max(len(gate_nets) - 1, 0) * TRACK_PITCH
@@ -442,12 +459,12 @@ def tie_rail(canvas, spans, tracks, region_rows, net, x, reach):
             reach[key] = max(reach.get(key, x), x + WIRE)
 
 
-def draw_trunks(canvas, spans, tracks, x_start, reach):
+def draw_trunks(canvas, spans, tracks, x_start, reach, order):
     nets = {}
     for channel, net in spans:
         nets.setdefault(net, []).append((channel, net))
     x = x_start
-    for net in sorted(nets):
+    for net in sorted(nets, key=order):
         keys = nets[net]
         if len(keys) < 2:
             continue
@@ -503,12 +520,13 @@ def build(design_path, gds_path):
 
     # PMOS rows in one n-well with the n+ ring, NMOS rows below in the p+ ring
     tracks = {}
-    layout_rows(rows, pmos, stub_list, 0, tracks)
+    order = net_order(design.name)
+    layout_rows(rows, pmos, stub_list, 0, tracks, order)
     pmos_inner = content_box(rows, tracks, pmos).enlarged(RING_MARGIN, RING_MARGIN)
     nwell = pmos_inner.enlarged(RING_WIDTH + NWELL_ENCLOSURE, RING_WIDTH + NWELL_ENCLOSURE)
     nmos_top = nwell.bottom - NWELL_GAP - RING_WIDTH - RING_MARGIN
     strips = []
-    layout_rows(rows, nmos, stub_list, nmos_top, tracks, strips)
+    layout_rows(rows, nmos, stub_list, nmos_top, tracks, order, strips)
     nmos_inner = content_box(rows, tracks, nmos).enlarged(RING_MARGIN, RING_MARGIN)
 
     draw_devices(canvas, rows)
@@ -528,7 +546,7 @@ def build(design_path, gds_path):
 
     # Trunks beyond the rings join nets across channels
     edge = max(nwell.right, nmos_inner.right + RING_WIDTH + IMPLANT_ENCLOSURE)
-    draw_trunks(canvas, spans, tracks, edge + TRUNK_CLEARANCE, reach)
+    draw_trunks(canvas, spans, tracks, edge + TRUNK_CLEARANCE, reach, order)
     draw_tracks(canvas, spans, tracks, reach)
     label_ports(canvas, design.ports, spans, tracks)
 

@@ -57,13 +57,15 @@ def probe_ms1(netlist):
     """The netlist with a 0 V source vprobe_ms1 between vbp and MS1's vbp terminal.
 
     MS1 is the one device whose gate is on net su and one of whose channel
-    terminals is on vbp (in an extracted netlist, on a piece named vbp__...).
+    terminals is on vbp (in an extracted netlist, on pieces named su__... and
+    vbp__...).
     """
     lines = netlist.splitlines()
     hits = []
     for index, line in enumerate(lines):
         fields = line.split()
-        if len(fields) < 5 or not fields[0][:1] in "Xx" or fields[2] != "su":
+        gate = fields[2] if len(fields) > 2 else ""
+        if len(fields) < 5 or fields[0][:1] not in "Xx" or not (gate == "su" or gate.startswith("su__")):
             continue
         for terminal in (1, 3):
             if fields[terminal] == "vbp" or fields[terminal].startswith("vbp__"):

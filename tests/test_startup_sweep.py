@@ -23,7 +23,7 @@ XMS2 su vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 m=1
 """
 
 EXTRACTED = """.subckt sbcs_symmetric vdd vss iout vbp vbn
-X38 vss__label1xt2 su vbp__label5xt0 vss__label1xt1 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2
+X38 vss__label1xt2 su__a_35855_7018t3 vbp__label5xt0 vss__label1xt1 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2
 X39 su vbn__a_1_2t0 vss__label1xt3 vss__label1xt1 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
 .ends
 """
@@ -38,8 +38,13 @@ def test_probe_on_the_schematic_netlist():
 
 def test_probe_on_the_extracted_netlist_finds_vbp_on_the_third_terminal():
     out = sweep.probe_ms1(EXTRACTED)
-    assert "X38 vss__label1xt2 su ms1_probe vss__label1xt1" in out
+    assert "X38 vss__label1xt2 su__a_35855_7018t3 ms1_probe vss__label1xt1" in out
     assert "vprobe_ms1 vbp__label5xt0 ms1_probe 0" in out
+
+
+def test_probe_ignores_a_net_that_only_starts_with_su():
+    with pytest.raises(sweep.SweepError):
+        sweep.probe_ms1(SCHEMATIC.replace("XMS1 vbp su", "XMS1 vbp sum"))
 
 
 def test_probe_without_ms1_fails():
