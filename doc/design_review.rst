@@ -101,7 +101,8 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
      - CI time was not shown to close on two cores.
      - open
      - The first issue measures .ci/run pinned to two cores against a budget of 45 minutes.
-     - Closing notes of each issue.
+     - A clean clone's ``taskset -c 0,1 bash .ci/run`` took 87 s at the commit of step 1 that
+       brought the regenerative start-up branch; later times are in the closing notes.
    * - 12
      - The bias tree raises the load on vbp from 6 to 22 pfet units and may slow the start-up.
      - open

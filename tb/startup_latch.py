@@ -25,10 +25,14 @@ import itertools
 import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from nutbias.bench import BenchError, least, run_ngspice, write_table  # noqa: E402
 
 CELL = "sbcs_symmetric"
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
@@ -38,8 +42,7 @@ FORCED = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8]
 RUN_LIMIT = 600
 
 
-class LatchError(RuntimeError):
-    pass
+LatchError = BenchError
 
 
 def split_su(netlist):
@@ -114,32 +117,13 @@ def parse_currents(out):
     return ms2, ms4
 
 
-def least(rows, figure):
-    """The row with the least figure(row); the first of equals."""
-    if not rows:
-        raise LatchError("no rows to pick the least from")
-    best = rows[0]
-    for row in rows[1:]:
-        if figure(row) < figure(best):
-            best = row
-    return best
-
-
 def run(args):
     process, temp, su, cell, work = args
     folder = Path(tempfile.mkdtemp(prefix=f"latch_{process}_{temp}_{su}_", dir=work))
     (folder / "cell.spice").write_text(cell)
-    (folder / "run.spice").write_text(deck(process, temp, su))
+    out = run_ngspice(deck(process, temp, su), folder, RUN_LIMIT)
     try:
-        done = subprocess.run(["ngspice", "-b", "run.spice"], cwd=folder, capture_output=True, text=True,
-                              timeout=RUN_LIMIT, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired as error:
-        raise LatchError(f"{folder.name}: ngspice did not finish in {RUN_LIMIT} s") from error
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"^\s*Error", done.stdout + done.stderr, re.M | re.I):
-        raise LatchError(f"{folder.name}: ngspice failed, see {folder / 'run.log'}")
-    try:
-        ms2, ms4 = parse_currents(done.stdout)
+        ms2, ms4 = parse_currents(out)
     except LatchError as error:
         raise LatchError(f"{folder.name}: {error}") from error
     return process, temp, su, ms2, ms4
@@ -176,10 +160,7 @@ def main(argv=None):
     worst = least(rows, ratio)
     lines.append(f"# least ratio: {ratio(worst):.2f} at {worst[0]} {worst[1]} C, su = {worst[2]} V "
                  f"(MS2 {worst[3]:.4g} nA, MS4 {worst[4]:.4g} nA)")
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    partial = Path(args.out).with_suffix(".part")
-    partial.write_text("\n".join(lines) + "\n")
-    partial.replace(args.out)
+    write_table(args.out, lines)
     print("\n".join(lines))
     return 0
 

@@ -29,8 +29,6 @@ import concurrent.futures
 import itertools
 import math
 import os
-import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -38,6 +36,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from nutbias.bench import BenchError, greatest, run_ngspice, write_table  # noqa: E402
 from nutbias.startup import StartupError, measure  # noqa: E402
 
 CELL = "sbcs_symmetric"
@@ -49,8 +48,7 @@ RUN_LIMIT = 600       # s for one ngspice run, far over the few seconds it takes
 RELEASE = 5e-3        # s, end of the hold
 
 
-class SweepError(RuntimeError):
-    pass
+SweepError = BenchError
 
 
 def probe_ms1(netlist):
@@ -123,20 +121,6 @@ wrdata wave.txt iout_na
 """
 
 
-def ngspice(deck, folder):
-    (folder / "run.spice").write_text(deck)
-    env = {**os.environ, "OMP_NUM_THREADS": "1"}
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.spice"], cwd=folder, capture_output=True,
-                              text=True, timeout=RUN_LIMIT, env=env)
-    except subprocess.TimeoutExpired as error:
-        raise SweepError(f"{folder.name}: ngspice did not finish in {RUN_LIMIT} s") from error
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"^\s*Error", done.stdout + done.stderr, re.M | re.I):
-        raise SweepError(f"{folder.name}: ngspice failed, see {folder / 'run.log'}")
-    return done.stdout
-
-
 def parse_figures(out):
     """The three numbers of the one 'figures' line that the operating point deck echoes."""
     rows = [line.split()[1:] for line in out.splitlines() if line.startswith("figures ")]
@@ -151,22 +135,11 @@ def parse_figures(out):
     return values
 
 
-def worst(rows, figure):
-    """The row with the greatest figure(row); the first of equals."""
-    if not rows:
-        raise SweepError("no rows to pick a worst case from")
-    best = rows[0]
-    for row in rows[1:]:
-        if figure(row) > figure(best):
-            best = row
-    return best
-
-
 def run_dc(args):
     process, temp, vdd, cell, work = args
     folder = Path(tempfile.mkdtemp(prefix=f"dc_{process}_{temp}_{vdd}_", dir=work))
     (folder / "cell.spice").write_text(cell)
-    out = ngspice(dc_deck(process, temp, vdd), folder)
+    out = run_ngspice(dc_deck(process, temp, vdd), folder, RUN_LIMIT)
     try:
         return process, temp, vdd, parse_figures(out)
     except SweepError as error:
@@ -189,7 +162,7 @@ def run_tran(args):
     process, temp, vdd, cell, work = args
     folder = Path(tempfile.mkdtemp(prefix=f"tran_{process}_{temp}_{vdd}_", dir=work))
     (folder / "cell.spice").write_text(cell)
-    ngspice(tran_deck(process, temp, vdd), folder)
+    run_ngspice(tran_deck(process, temp, vdd), folder, RUN_LIMIT)
     try:
         times, currents = read_wave(folder / "wave.txt")
         ramp = measure(times, currents, 0.0)
@@ -233,9 +206,9 @@ def main(argv=None):
     for process, temp, vdd, ramp, release in tran:
         lines.append(f"{process:8} {temp:5d} {vdd:4.1f} {ramp.t90_us:9.1f} {ramp.final_na:9.3f} "
                      f"{release.t90_us:9.1f} {release.final_na:9.3f}")
-    worst_ms1 = worst(dc, lambda row: row[3][2])
-    worst_ramp = worst(tran, lambda row: row[3].t90_us)
-    worst_release = worst(tran, lambda row: row[4].t90_us)
+    worst_ms1 = greatest(dc, lambda row: row[3][2])
+    worst_ramp = greatest(tran, lambda row: row[3].t90_us)
+    worst_release = greatest(tran, lambda row: row[4].t90_us)
     lines += ["# Worst cases",
               f"# largest MS1 current from vbp: {worst_ms1[3][2]:.2f} pA at "
               f"{worst_ms1[0]} {worst_ms1[1]} C {worst_ms1[2]} V",
@@ -243,10 +216,7 @@ def main(argv=None):
               f"{worst_ramp[0]} {worst_ramp[1]} C {worst_ramp[2]} V",
               f"# longest t90 after the release: {worst_release[4].t90_us:.1f} us at "
               f"{worst_release[0]} {worst_release[1]} C {worst_release[2]} V"]
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    partial = Path(args.out).with_suffix(".part")
-    partial.write_text("\n".join(lines) + "\n")
-    partial.replace(args.out)
+    write_table(args.out, lines)
     print("\n".join(lines))
     return 0
 

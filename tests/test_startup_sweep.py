@@ -74,15 +74,15 @@ def test_missing_or_garbled_figures_fail(out):
         sweep.parse_figures(out)
 
 
-def test_worst_picks_the_greatest_in_both_orders():
+def test_greatest_picks_the_greatest_in_both_orders():
     rows = [("a", 2.0), ("b", 9.7)]
-    assert sweep.worst(rows, lambda row: row[1])[0] == "b"
-    assert sweep.worst(rows[::-1], lambda row: row[1])[0] == "b"
+    assert sweep.greatest(rows, lambda row: row[1])[0] == "b"
+    assert sweep.greatest(rows[::-1], lambda row: row[1])[0] == "b"
 
 
-def test_worst_of_nothing_fails():
+def test_greatest_of_nothing_fails():
     with pytest.raises(sweep.SweepError):
-        sweep.worst([], lambda row: row)
+        sweep.greatest([], lambda row: row)
 
 
 def test_wave_reader(tmp_path):
