@@ -35,3 +35,10 @@ def test_table_is_written_whole(tmp_path):
     write_table(path, ["a", "b"])
     assert path.read_text() == "a\nb\n"
     assert not (tmp_path / "sub" / "table.part").exists()
+
+
+def test_runner_past_its_limit_fails(tmp_path):
+    # A limit of 1 ms is past for any ngspice run, which needs longer to start
+    deck = "runner\nv1 a 0 1.5\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(BenchError):
+        run_ngspice(deck, tmp_path, 0.001)
