@@ -25,9 +25,9 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
      - high
      - The mirror fault doubles MP1. MP3 and MP4 are listed as cases the row cannot catch, and the
        tool prints its prediction for all four.
-     - Fault double_pmos_mirror doubles MP1 in the design file. In the full signoff run of step 1
-       the output fell to 0.54 to 2.28 nA at every corner and temperature, and the output current
-       row caught it. The MP3 and MP4 cases and the tool's prediction for all four come with the
+     - Fault double_pmos_mirror doubles MP1 in the design file. In the last full signoff run of
+       step 1 (final start-up branch) the output fell to 0.35 to 2.28 nA at all 21 corner and
+       temperature points, and the output current row caught it. The MP3 and MP4 cases and the tool's prediction for all four come with the
        library, step 3.
    * - 2
      - With the start-up removed, the current 4 ms after the event is near zero, so 90 % of it is
@@ -124,7 +124,9 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
      - A start-up branch that regenerates (its pull-up grows with the node it lifts) has a second
        resting state with the core running, if the device that senses the running core sinks less
        than the pull-up gives part way up. Found in this issue's own mismatch run, not in the plan:
-       3 of 40 samples at tt and 85 C rested there with 570 to 670 nA of supply current.
+       the full signoff run of the first regenerative branch gave a sigma/mean of 0.103 at tt and
+       85 C, and ``signoff sim signoff/nutbias.toml dc --corner tt --samples 40 --at temp=85`` then
+       showed 3 of 40 samples resting there with 570 to 670 nA of supply current.
      - high
      - The sense device MS2 must sink more than MS4 gives at every forced su, with the core in the
        loop, at every corner and temperature; the first sizing keeps a least ratio of 5.68.

@@ -31,7 +31,8 @@ A dummy is a segment of its neighbour's size with gate, source and drain tied to
 LVS drops it. The PMOS row sits in one n-well inside an n+ ring tied to vdd. The NMOS rows sit inside a
 p+ ring tied to vss, with a p+ tap strip between each two NMOS rows; the strips run across the ring
 and share its implant, so that no device is more than 15 um from a substrate tap (Magic's rule
-LU.2 failed with the ring alone). Both rings are closed frames of tap with contacts, li1 and metal1 all round, and
+LU.2 failed with the ring alone in ``signoff run signoff/nutbias.toml --only drc`` of an earlier
+build of this issue). Both rings are closed frames of tap with contacts, li1 and metal1 all round, and
 layout/checks/guard_ring.py checks them (``make guard-check``). One thick-oxide (hvi) rectangle covers
 every device.
 
@@ -60,7 +61,8 @@ order rather than around a centroid. Series segments do not share diffusion, gat
 one side only, the rails are not widened, and the ports are text labels without pin shapes. The tap
 strips are not checked by the guard ring check, which checks the two rings only. Fill and antenna
 rules are not checked. The router knows no local nets: the start-up node su runs through the
-channels and the trunks like every other net. In the extracted netlist of the final layout it carries
+channels and the trunks like every other net. In the netlist that ``signoff extract
+signoff/nutbias.toml sbcs_symmetric`` wrote from the final layout, it carries
 34 fF of wiring capacitance, 17.3 fF of it to vss, 8.2 fF to vbp and 0.5 fF to vbn (in the first
 layout of this issue, with alphabetical order and the start-up nfets in the bottom row, it was
 43 fF, 10.3 fF of it to vbn; First sizing of the symmetric reference, section Start-up branch).

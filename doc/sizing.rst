@@ -151,13 +151,14 @@ The loop also has a solution at zero current. The branch has six devices:
 - MS1, an nfet of 2 um by 2 um from vbp to vss with its gate on su, pulls vbp down while the core is
   off.
 
-While the core runs, su sits within 5 mV of vss, and MS5 passes only its own current at zero
+While the core runs, su sits within 5 mV of vss (operating points of an uncommitted prototype deck
+of this issue, with the same devices written out by hand, at every corner and temperature), and MS5 passes only its own current at zero
 gate-source voltage, which MS4 doubles into MS2. While the core is off, vbn is near vss and MS2 is
 off, so su rises; MS5 then passes exponentially more, MS4 lifts su faster still, and the current
 grows until MS6 limits it. The node thus has to climb only a few n phit by its small seed current
 before it runs away, instead of the whole threshold of MS1. su lifts the gate of MS1, which pulls vbp
 down and turns on MP1 and the mirrors. Once vbn reaches its running value (0.70 to 0.99 V over the
-corners and temperatures at 3.3 V, on the schematic), MS2 sinks far more than MS4 gives, su falls,
+corners and temperatures at 3.3 V, in the same prototype operating points), MS2 sinks far more than MS4 gives, su falls,
 MS5 returns to its seed current and MS1 is off. The path from vbp to vss goes through one nfet only.
 
 Latch margin. Because MS5 regenerates, the branch could also rest with su part way up while the core
@@ -180,7 +181,7 @@ and runs an operating point at every corner and temperature at 3.3 and 3.6 V. On
 netlist (``data/startup_sweep_extracted.txt``), the current from vbp into MS1 is at most 8.3 pA at
 ff, 85 C, 3.6 V and at most 12.6 pA anywhere (sf, 85 C, 3.6 V), under the 50 pA limit. Part of it is
 ngspice's gmin of 1e-12 S across MS1's drain junction: at tt, -40 C and 3.3 V the figure is 2.2 pA
-with 2.20 V on vbp, which is gmin times that voltage. As a second simulation of the same operating
+with 2.20 V on vbp in the prototype operating point, which is gmin times that voltage. As a second simulation of the same operating
 point, the sweep's output and supply current on the schematic at tt, -40 C, 3.3 V (8.834 and 26.312
 nA, ``data/startup_sweep_schematic.txt``) equal those of ``signoff sim`` above (8.8337 and 26.312
 nA). The residual into vbn is the gate leakage of MS2, which the thick-oxide model does not give.
@@ -204,7 +205,10 @@ supplies, on both netlists, and ends each window between 6.08 and 11.28 nA. Thes
 figures; the start-up rows stay in signoff/pending until the start-up testbench of the next step
 measures them under signoff.
 
-How the branch got here. The first branch of this issue had a single native device (1 um by 20 um,
+How the branch got here. The figures in this paragraph come from ``tb/startup_sweep.py`` on the
+extracted netlist of each build (the first one is ``data/startup_sweep_extracted.txt`` as committed in
+1dcb835; the others were builds in scratch copies, not committed), supply currents included. The
+first branch of this issue had a single native device (1 um by 20 um,
 gate at vss) as the bias of MS3, an MS1 of 0.42 um by 2 um and an MS2 of 2 um by 2 um. On the
 extracted netlist it took up to 3211 us after the release (fs, -40 C, 2.2 V), because the native
 current at -40 C, about 4 pA at fs, had to charge su through about 1 V, and the hold coupled su
