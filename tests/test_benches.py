@@ -1,0 +1,150 @@
+"""The measures of the signoff testbenches in tb/, run by ngspice on stand-in cells whose output
+current is known in closed form, against hand calculations and nutbias.startup."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from nutbias.startup import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+PORTS = "vdd vss iout vbp vbn"
+
+
+def stand_in(body):
+    """A cell of the same ports whose output is one current source; vbp and vbn are tied off by
+    1 Gohm so that the hold switches of the startup bench see a DC path."""
+    return (f".subckt sbcs_symmetric {PORTS}\n{body}\n"
+            "rbp vbp vss 1g\nrbn vbn vss 1g\n.ends\n")
+
+
+def run_bench(bench, cell, tmp_path, vdd=None, deck=None):
+    """Runs tb/BENCH.spice (or the deck text given) with its model and netlist lines swapped for
+    the stand-in cell, as signoff swaps them for its own; returns {figure: [values]} of the
+    'name = number' lines, and ngspice's output."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    if deck is None:
+        deck = (ROOT / "tb" / f"{bench}.spice").read_text()
+    kept = [line for line in deck.splitlines() if not line.lower().startswith((".include", ".lib"))]
+    if vdd is not None:
+        kept = [f".param vdd={vdd}" if line.startswith(".param vdd=") else line for line in kept]
+    kept.insert(1, cell)
+    (tmp_path / "run.spice").write_text("\n".join(kept) + "\n")
+    done = subprocess.run(["ngspice", "-b", "run.spice"], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    assert done.returncode == 0, done.stdout + done.stderr
+    figures = {}
+    for match in re.finditer(r"^(\w+) = (\S+)$", done.stdout, re.M):
+        figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return figures, done.stdout
+
+
+# Output current of 8 nA + 2 nA/V x vdd, into the 1 V load
+LINEAR = stand_in("bout vdd iout i = 1e-9 * (8 + 2 * v(vdd))")
+
+
+def test_line_regulation_by_hand(tmp_path):
+    # I(2.2) = 12.4, I(3.3) = 14.6, I(3.6) = 15.2 nA: 100 x 2.8 / (1.4 x 14.6) = 13.699 %/V
+    figures, _ = run_bench("line", LINEAR, tmp_path)
+    assert figures["regulation"] == [pytest.approx(13.699, rel=1e-4)]
+
+
+def test_line_regulation_is_a_magnitude(tmp_path):
+    falling = stand_in("bout vdd iout i = 1e-9 * (20 - 2 * v(vdd))")
+    # I(2.2) = 15.6, I(3.3) = 13.4, I(3.6) = 12.8 nA: 100 x 2.8 / (1.4 x 13.4) = 14.925 %/V
+    figures, _ = run_bench("line", falling, tmp_path)
+    assert figures["regulation"] == [pytest.approx(14.925, rel=1e-4)]
+
+
+@pytest.mark.parametrize("vdd, slope", [(2.2, 100 * 2 / 12.4), (3.3, 100 * 2 / 14.6)])
+def test_lowvdd_slope_by_hand(tmp_path, vdd, slope):
+    figures, _ = run_bench("lowvdd", LINEAR, tmp_path, vdd=vdd)
+    assert figures["slope"] == [pytest.approx(slope, rel=1e-4)]
+    assert figures["iout"] == [pytest.approx(8 + 2 * vdd, rel=1e-6)]
+
+
+def test_lowvdd_just_past_the_limit_reads_past_it(tmp_path):
+    # 1.01 nA/V on 10 nA at 2.2 V: 10.1 %/V, just past the specification's 10 %/V
+    cell = stand_in("bout vdd iout i = 1e-9 * (10 + 1.01 * (v(vdd) - 2.2))")
+    figures, _ = run_bench("lowvdd", cell, tmp_path, vdd=2.2)
+    assert figures["slope"][0] == pytest.approx(10.1, rel=1e-4)
+    assert figures["slope"][0] > 10
+
+
+def test_tempco_drift_by_hand(tmp_path):
+    # 10 nA at 27 C, 0.02 nA/K: 8.66 nA at -40 C, 11.16 nA at 85 C, so 100 x 2.5 / 10 = 25 %
+    cell = stand_in("bout vdd iout i = 1e-9 * (10 + 0.02 * (temper - 27))")
+    figures, _ = run_bench("tempco", cell, tmp_path)
+    assert figures["drift"] == [pytest.approx(25.0, rel=1e-4)]
+
+
+def test_tempco_takes_the_spread_with_a_peak_inside(tmp_path):
+    # A parabola with its top at 27 C: 10 nA there, 10 - 0.0004 x 67^2 = 8.2044 nA at -40 C
+    cell = stand_in("bout vdd iout i = 1e-9 * (10 - 0.0004 * (temper - 27) * (temper - 27))")
+    figures, _ = run_bench("tempco", cell, tmp_path)
+    assert figures["drift"] == [pytest.approx(17.956, rel=1e-4)]
+
+
+def startup_cell(ramp_points, release_points):
+    """A cell whose output follows ramp_points (us, nA) from 0, flat to 4 ms, and
+    release_points from 5 ms."""
+    points = [(t * 1e-6, i) for t, i in ramp_points]
+    points += [(4e-3, ramp_points[-1][1]), (4e-3 + 1e-6, 0.0)]
+    points += [(5e-3 + t * 1e-6, i) for t, i in release_points]
+    pwl = " ".join(f"{t:.9g} {i * 1e-9:.9g}" for t, i in points)
+    return stand_in(f"iout_source vdd iout pwl({pwl})")
+
+
+def test_startup_single_rise_by_hand(tmp_path):
+    # 10 nA reached at 100 us after each event: level 9 nA, crossed at 90 us
+    cell = startup_cell([(0, 0), (100, 10)], [(0, 0), (100, 10), (4100, 10)])
+    figures, _ = run_bench("startup", cell, tmp_path)
+    assert figures["t90_ramp"] == [pytest.approx(90, abs=0.5)]
+    assert figures["t90_release"] == [pytest.approx(90, abs=0.5)]
+    assert figures["iout_end"] == [pytest.approx(10, rel=1e-3), pytest.approx(10, rel=1e-3)]
+
+
+def test_startup_takes_the_last_rise_as_nutbias_startup_does(tmp_path):
+    # Design review, case 13: a kick through the level at 50 us, a fall to 2 nA, the level
+    # regained near 2 ms. The bench's figure must equal nutbias.startup's on the same points.
+    kick = [(0, 0), (50, 10), (100, 2), (1900, 2), (2000, 10)]
+    cell = startup_cell(kick, [(0, 0), (100, 10), (4100, 10)])
+    figures, _ = run_bench("startup", cell, tmp_path)
+    times = [t * 1e-6 for t, _ in kick] + [4e-3]
+    currents = [i for _, i in kick] + [10.0]
+    assert measure(times, currents, 0.0).t90_us == pytest.approx(1987.5)
+    assert figures["t90_ramp"] == [pytest.approx(1987.5, abs=1.0)]
+
+
+def test_startup_that_rests_at_zero_prints_the_window(tmp_path):
+    # Started after the ramp, but after the release the output stays at 3 nA, under 4.5 nA
+    cell = startup_cell([(0, 0), (100, 10)], [(0, 0), (100, 3), (4100, 3)])
+    figures, _ = run_bench("startup", cell, tmp_path)
+    assert figures["t90_release"] == [4000]
+    assert figures["iout_end"][1] == pytest.approx(3, rel=1e-3)
+
+
+def test_startup_final_currents_in_both_orders(tmp_path):
+    # Unequal finals after the two events, each way round: both are printed under iout_end
+    for ramp_final, release_final in ((9.0, 12.0), (12.0, 9.0)):
+        cell = startup_cell([(0, 0), (100, ramp_final)],
+                            [(0, 0), (100, release_final), (4100, release_final)])
+        folder = tmp_path / f"r{ramp_final:g}"
+        folder.mkdir()
+        figures, _ = run_bench("startup", cell, folder)
+        assert figures["iout_end"] == [pytest.approx(ramp_final, rel=1e-3),
+                                       pytest.approx(release_final, rel=1e-3)]
+
+
+def test_line_sweep_off_its_points_prints_no_figure(tmp_path):
+    # A deck whose sweep misses 3.6 V must leave the figure out, which signoff then fails
+    deck = (ROOT / "tb" / "line.spice").read_text().replace("dc vsupply 2.2 3.6 0.1",
+                                                              "dc vsupply 2.2 3.5 0.1")
+    figures, out = run_bench("line", LINEAR, tmp_path, deck=deck)
+    assert "regulation" not in figures
+    assert "line: the sweep does not hold" in out
