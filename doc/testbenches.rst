@@ -1,0 +1,95 @@
+Testbenches of the symmetric reference
+======================================
+
+Every binding row of the symmetric cell is judged by ``signoff`` on one of five plain ngspice decks
+in tb/. Each deck instantiates ``sbcs_symmetric`` by name, feeds it from ``{vdd}`` and prints its
+figures as ``name = number``. signoff replaces the deck's model and netlist lines with its own corner
+header and the netlist that Magic extracts from the layout, so a deck runs by hand on the schematic
+netlist (``ngspice -b tb/NAME.spice`` from tb/, after ``make``) and under signoff on the extracted
+cell without a change. The load is a voltage source of 1.0 V on ``iout``, inside the range of 0.5 V to
+vdd minus 0.4 V that the cell is specified for.
+
+========= ===================== ================================================================
+Bench     Prints                Method
+========= ===================== ================================================================
+dc        ``iout``,             operating point at ``{vdd}``, both currents in nA and positive
+          ``isupply``
+line      ``regulation``        DC sweep of the supply from 2.2 to 3.6 V in 0.1 V steps,
+                                100 abs(I(3.6) - I(2.2)) / (1.4 I(3.3)) in %/V
+lowvdd    ``slope``, ``iout``   DC sweep of three points, ``{vdd}`` and 50 mV either side,
+                                100 abs(I(+50 mV) - I(-50 mV)) / (0.1 V x I(vdd)) in %/V, and the
+                                current at ``{vdd}`` in nA
+startup   ``t90_ramp``,         transient of 9 ms with Gear integration, described below
+          ``t90_release``,
+          ``iout_end`` (twice)
+tempco    ``drift``             DC sweep of the temperature from -40 to 85 C in 1 K steps,
+                                100 (greatest minus least current) / I(27 C) in %
+========= ===================== ================================================================
+
+The line and lowvdd benches check that their sweep holds the points they read (2.2, 3.3 and
+3.6 V, or three points around ``{vdd}``) and print no figure otherwise, so a changed sweep fails the
+row as a missing figure instead of reading the wrong point. The slope is taken as a magnitude, as the
+line regulation is, so a negative slope cannot pass a lone maximum by its sign.
+
+Start-up bench
+--------------
+
+The supply ramps from 0 to ``{vdd}`` in 10 us, and the load ramps with it from 0 to 1.0 V, so that
+``iout`` is never forced above a supply that is still low (a load held at 1.0 V from the start
+forward-biases the drain junctions of the output mirror by 3 mA at t = 0). At 4 ms two switches of
+the bench hold ``vbp`` at vdd and ``vbn`` at vss through 1 kohm for 1 ms, and at 5 ms they let go.
+The switches are ideal elements of the bench only, never of the cell.
+
+Each time is counted from its event (the start of the ramp, or the release at 5 ms) to the last
+upward crossing, within 4 ms of the event, of 90 % of the larger of the final current and 5 nA. The
+final current is the current 4 ms after the event. A window that ends below its level prints 4000 us
+instead of leaving a failed measure, so a cell that rests at zero fails its row rather than voiding
+the run. This is the rule of ``nutbias/startup.py`` and of the design review (cases 2 and 13).
+
+``iout_end`` is printed twice, once 4 ms after the ramp and once 4 ms after the release. signoff
+judges every value printed under a name, so both final currents are held to the startup_final row
+(5 to 20 nA). The deck uses Gear integration because the trapezoidal rule rang on the current of the
+load source after the release, with alternate time points at 7.2 and 11.7 nA in a run of the
+schematic at tt, 27 C.
+
+While the hold is on, the start-up branch is fully on (su at vdd), and MS1 pulls ``vbp`` down to
+about 3.07 V against the 1 kohm switch. When the switches let go, MS1 pulls ``vbp`` down at once, and
+the core is running within a microsecond. The release therefore takes 0.64 to 0.71 us at every
+corner, and the longest times are those after the ramp, at -40 C and 2.2 V.
+
+Checks of the measures
+----------------------
+
+tests/test_benches.py runs each deck, with its model and netlist lines taken out as signoff does,
+on stand-in cells whose output current is a closed-form function of the supply, the temperature or
+the time, and compares the figures with hand calculations: the line regulation and the slope of a
+linear cell (also one that falls with the supply), the drift of a linear and of a parabolic cell,
+the t90 of a single rise, the last rise of case 13 against ``nutbias.startup.measure`` on the same
+points, a cell that rests under the level after the release (4000 us), unequal final currents in
+both orders, and a line sweep that misses its points (no figure).
+
+Results after extraction
+------------------------
+
+The figures below come from the whole ``signoff run signoff/nutbias.toml`` of the commit that
+added the benches (spec/table.md and spec/values.csv of that run), on the extracted netlist with wire
+resistance and capacitance, over the seven corners of the specification.
+
+======================= ========== ============================ ================================
+Row                     Limit      Worst                        Status
+======================= ========== ============================ ================================
+line_regulation         10 %/V     8.58 %/V (tt, 27 C)          met
+regulation_2v2          10 %/V     13.27 %/V (sf, -40 C)        missed at 10 of 21 points
+output_current_2v2      5 to 20 nA 6.08 nA (sf, -40 C)          met
+startup_ramp            1000 us    18.5 us (ss, -40 C, 2.2 V)   met
+startup_release         1000 us    0.71 us (ss, 85 C, 2.2 V)    met
+startup_final           5 to 20 nA 6.08 nA (sf, -40 C, 2.2 V)   met
+line_regulation_corners 10 %/V     10.97 %/V (sf, -40 C)        missed at 3 of 21 points, stretch
+temperature_drift       none       8.09 % (tt), 15.3 % (sf)     measured, stretch
+======================= ========== ============================ ================================
+
+The slope at 2.2 V exceeds 10 %/V at every corner at -40 C (11.3 to 13.3 %/V) and at sf and ff at
+27 C (10.9 and 10.5 %/V). It stays in signoff/pending until the tool sizes the cell against the line
+budget. The corners ss_rc_high and ff_rc_low repeat ss and ff to every digit, in the transient too,
+because signoff swaps only the kit's resistor and capacitor models for them and leaves the extracted
+wiring as it is (see signoff/pending, row wiring_corners).
