@@ -36,10 +36,10 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
      - Times count from the start of the event against 90 % of the larger of the final current and
        5 nA, and the testbench prints 4000 us when the level is never reached. The fault has entries
        on startup_final and startup_release.
-     - The rule is in ``nutbias/startup.py`` with its tests, and ``tb/startup_sweep.py`` uses it.
-       The fault entries no_startup and no_startup_release are written and run, but signoff reports
-       that their rows fail without the fault too, because the start-up testbench of step 2 is not
-       built yet; both stay in signoff/pending.
+     - The startup testbench (``tb/startup.spice``) applies the rule under signoff, and
+       tests/test_benches.py checks it on stand-in cells. In the whole signoff run of step 2, fault
+       no_startup was caught by startup_final (0.0024 to 0.0047 nA at all 84 final currents) and
+       no_startup_release by startup_release (4000 us at all 42 points).
    * - 3
      - A simulated VDDmin taken at 90 % of the 3.3 V current measures line regulation instead of
        the knee.
@@ -59,18 +59,18 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        zero.
      - medium
      - vbn is a port, and the testbench holds vbp at vdd and vbn at vss for 1 ms before the release.
-     - vbn is a port of the cell (step 1). The start-up testbench comes in step 2.
+     - The startup testbench holds both through switches from 4 to 5 ms. After extraction the
+       release took at most 0.71 us (ss, 85 C, 2.2 V) in the whole signoff run of step 2.
    * - 6
      - No binding row starts the cell at 2.2 V. At ss and -40 C a start-up path of two devices in
        series has about 50 mV of overdrive, and the DC rows still pass.
      - high
      - The start-up rows run at 2.2 and 3.3 V, and a row holds the output current at 2.2 V.
-     - Fixed in the circuit, not yet measured by signoff. The start-up branch pulls vbp down
-       through one nfet (MS1), whose gate a regenerative native pair lifts, so the path no longer
-       stacks two thresholds. The start-up sweep (``tb/startup_sweep.py``) starts the extracted cell
-       at 2.2 and 3.3 V at every corner and temperature, at most 17.9 us after the ramp and 0.2 us
-       after the release (First sizing of the symmetric reference, section Start-up branch). The
-       start-up rows stay in signoff/pending until the start-up testbench of step 2 measures them.
+     - The start-up branch pulls vbp down through one nfet (MS1), whose gate a regenerative native
+       pair lifts, so the path no longer stacks two thresholds. In the whole signoff run of step 2
+       the extracted cell started at 2.2 and 3.3 V at every corner and temperature, at most 18.5 us
+       after the ramp (ss, -40 C, 2.2 V), and output_current_2v2 was met with 6.08 nA at the least
+       (sf, -40 C) (Testbenches of the symmetric reference, section Results after extraction).
    * - 7
      - A settled start-up that takes 0.5 nA from vbp raises the output by about 20 %, and a 3 pA leak
        at tt becomes about 1 nA at ff and 85 C.
@@ -116,10 +116,10 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
      - high
      - t90 is the last upward crossing of the level within each 4 ms window, and the testbench prints
        4000 us when iout is below the level at the end of the window.
-     - The rule is written in ``nutbias/startup.py`` and tested on made-up waveforms, among them
-       this case (a kick at 50 us, a fall to 2 nA, the level regained near 2 ms). The start-up sweep
-       uses it. The start-up testbench of step 2, which signoff judges, is not built yet, and the
-       rule stands in the reasons of the start-up rows in signoff/pending.
+     - The rule is written in ``nutbias/startup.py`` and in the startup testbench, which signoff
+       judges. Both are tested on made-up waveforms, among them this case (a kick at 50 us, a fall to
+       2 nA, the level regained near 2 ms), and the bench's figure equals the module's on it
+       (tests/test_benches.py).
    * - 14
      - A start-up branch that regenerates (its pull-up grows with the node it lifts) has a second
        resting state with the core running, if the device that senses the running core sinks less

@@ -202,8 +202,8 @@ extracted                17.9 us (ss, -40 C, 2.2 V)            0.2 us (ss, 85 C,
 
 The cell starts after the ramp and after the release at every corner and temperature at both
 supplies, on both netlists, and ends each window between 6.08 and 11.28 nA. These are design-time
-figures; the start-up rows stay in signoff/pending until the start-up testbench of the next step
-measures them under signoff.
+figures. The rows themselves are judged by signoff on the startup testbench (Testbenches of the
+symmetric reference).
 
 How the branch got here. The figures in this paragraph come from ``tb/startup_sweep.py`` on the
 extracted netlist of each build (the first one is ``data/startup_sweep_extracted.txt`` as committed in
