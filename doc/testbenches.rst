@@ -5,7 +5,7 @@ Every binding row of the symmetric cell is judged by ``signoff`` on one of five 
 in tb/. Each deck instantiates ``sbcs_symmetric`` by name, feeds it from ``{vdd}`` and prints its
 figures as ``name = number``. signoff replaces the deck's model and netlist lines with its own corner
 header and the netlist that Magic extracts from the layout, so a deck runs by hand on the schematic
-netlist (``ngspice -b tb/NAME.spice`` from tb/, after ``make``) and under signoff on the extracted
+netlist (``ngspice -b tb/NAME.spice`` from the project's root, after ``make``) and under signoff on the extracted
 cell without a change. The load is a voltage source of 1.0 V on ``iout``, inside the range of 0.5 V to
 vdd minus 0.4 V that the cell is specified for.
 

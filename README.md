@@ -13,7 +13,7 @@ make test   # builds every netlist and layout from source, runs the unit tests a
 
 `make` sets up a Python environment in .venv, writes xschem/CELL.sch and CELL.sym from the design file, has xschem write the LVS netlist build/netlist/CELL.spice, and draws build/gds/CELL.gds. `make test` also runs the unit tests and `signoff run signoff/nutbias.toml` whole. CI (.ci/run) runs `make test` and then prints signoff/pending, the list of rows that are not met yet.
 
-The schematic can be rewritten on its own with `python -m nutbias.cli schematic design/sbcs_symmetric.toml --out xschem`. The files in xschem/ are generated, so edit the design file and regenerate rather than editing them. The testbenches in tb/ (dc, line, lowvdd, startup and tempco, described in doc/testbenches.rst) run by hand from tb/ with `ngspice -b NAME.spice` once the netlist is built, on the schematic at tt and 27 C; `signoff run` runs them on the extracted cell at every corner. `python tb/startup_sweep.py build/netlist/sbcs_symmetric.spice OUT` (or the extracted netlist that `signoff extract signoff/nutbias.toml` writes) runs the design-time start-up sweep of doc/sizing.rst; it is not a signoff bench. `python tb/startup_latch.py build/netlist/sbcs_symmetric.spice OUT` checks on the schematic that the start-up branch has no second resting state while the core runs.
+The schematic can be rewritten on its own with `python -m nutbias.cli schematic design/sbcs_symmetric.toml --out xschem`. The files in xschem/ are generated, so edit the design file and regenerate rather than editing them. The testbenches in tb/ (dc, line, lowvdd, startup and tempco, described in doc/testbenches.rst) run by hand from the project's root with `ngspice -b tb/NAME.spice` once the netlist is built, on the schematic at tt and 27 C; `signoff run` runs them on the extracted cell at every corner. `python tb/startup_sweep.py build/netlist/sbcs_symmetric.spice OUT` (or the extracted netlist that `signoff extract signoff/nutbias.toml` writes) runs the design-time start-up sweep of doc/sizing.rst; it is not a signoff bench. `python tb/startup_latch.py build/netlist/sbcs_symmetric.spice OUT` checks on the schematic that the start-up branch has no second resting state while the core runs.
 
 ## Ports
 
