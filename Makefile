@@ -7,7 +7,7 @@ VENV = .venv
 PY = $(VENV)/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup schematic netlists layout guard-check signoff test clean
+.PHONY: all setup schematic netlists layout guard-check startup-check signoff test clean
 
 all: netlists layout
 
@@ -32,12 +32,17 @@ layout: setup
 guard-check: setup
 	$(PY) layout/checks/guard_ring.py build/gds/$(CELL).gds
 
+# Start-up residual into vbp and vbn at ff, 85 C, 3.6 V, on the schematic through signoff sim
+startup-check: netlists
+	$(PY) -m nutbias.residual check --out build/startup_residual.txt
+
 signoff: netlists layout
 	signoff run signoff/nutbias.toml
 
 test: netlists layout
 	$(PY) -m pytest -q tests
 	$(MAKE) guard-check
+	$(MAKE) startup-check
 	signoff run signoff/nutbias.toml
 
 clean:

@@ -13,6 +13,8 @@ make test   # builds every netlist and layout from source, runs the unit tests a
 
 `make` sets up a Python environment in .venv, writes xschem/CELL.sch and CELL.sym from the design file, has xschem write the LVS netlist build/netlist/CELL.spice, and draws build/gds/CELL.gds. `make test` also runs the unit tests and `signoff run signoff/nutbias.toml` whole. CI (.ci/run) runs `make test` and then prints signoff/pending, the list of rows that are not met yet.
 
+`make startup-check`, which `make test` also runs, simulates the schematic at ff, 85 C and 3.6 V through `signoff sim` and fails when the settled start-up branch takes more than 50 pA from `vbp` or puts more than 50 pA into `vbn` (doc/sizing.rst, section Start-up branch).
+
 The schematic can be rewritten on its own with `python -m nutbias.cli schematic design/sbcs_symmetric.toml --out xschem`. The files in xschem/ are generated, so edit the design file and regenerate rather than editing them. The DC testbench runs by hand with `ngspice -b tb/dc.spice` once the netlist is built, and prints `iout` and `isupply` in nA at tt and 27 C. `python tb/startup_sweep.py build/netlist/sbcs_symmetric.spice OUT` (or the extracted netlist that `signoff extract signoff/nutbias.toml` writes) runs the design-time start-up sweep of doc/sizing.rst; it is not a signoff bench. `python tb/startup_latch.py build/netlist/sbcs_symmetric.spice OUT` checks on the schematic that the start-up branch has no second resting state while the core runs.
 
 ## Ports
