@@ -76,10 +76,11 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        at tt becomes about 1 nA at ff and 85 C.
      - high
      - The residual current into vbp and vbn must stay below 50 pA at ff, 85 C and 3.6 V.
-     - The start-up sweep measures the current from vbp into MS1 on the extracted netlist: at most
-       8.3 pA at ff, 85 C, 3.6 V, and 12.6 pA at sf, 85 C, 3.6 V (First sizing of the symmetric
-       reference, section Start-up branch). The start-up residual check of the tool comes in
-       step 2.
+     - ``make startup-check`` holds the residual into vbp and vbn to 50 pA at ff, 85 C, 3.6 V on the
+       schematic, and compares it with the output shift that it causes. The committed run
+       (``data/startup_residual_schematic.txt``) gives 8.01 pA from vbp and 0 pA into vbn. The
+       start-up sweep gives at most 8.3 pA at ff, 85 C, 3.6 V on the extracted netlist, and 12.6 pA
+       at sf, 85 C, 3.6 V (First sizing of the symmetric reference, section Start-up branch).
    * - 8
      - The mismatch budget from (13) alone misses the whole-loop sensitivity, which is 1.1 to 1.5
        times higher and grows by 1.29 at -40 C.

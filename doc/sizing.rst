@@ -176,15 +176,30 @@ MS2 raise the least ratio to 5.68 (fs, 85 C, su = 0.3 V; 6.82 at sf, 85 C). The 
 with a hand calculation in the tests on a cell of resistors (tests/test_startup_latch.py).
 
 Expected residual current into vbp and vbn. MS1 is the only start-up device on vbp, and vbn reaches
-only the gate of MS2. ``tb/startup_sweep.py`` puts a 0 V source in series with MS1's vbp terminal
-and runs an operating point at every corner and temperature at 3.3 and 3.6 V. On the extracted
-netlist (``data/startup_sweep_extracted.txt``), the current from vbp into MS1 is at most 8.3 pA at
-ff, 85 C, 3.6 V and at most 12.6 pA anywhere (sf, 85 C, 3.6 V), under the 50 pA limit. Part of it is
-ngspice's gmin of 1e-12 S across MS1's drain junction: at tt, -40 C and 3.3 V the figure is 2.2 pA
-with 2.20 V on vbp in the prototype operating point, which is gmin times that voltage. As a second simulation of the same operating
-point, the sweep's output and supply current on the schematic at tt, -40 C, 3.3 V (8.834 and 26.312
-nA, ``data/startup_sweep_schematic.txt``) equal those of ``signoff sim`` above (8.8337 and 26.312
-nA). The residual into vbn is the gate leakage of MS2, which the thick-oxide model does not give.
+only the gate of MS2. ``make startup-check`` (``nutbias/residual.py``) holds both currents to the 50
+pA limit at ff, 85 C and 3.6 V on the schematic. It runs its own command bench through ``signoff sim
+signoff/nutbias.toml residual --schematic --corner ff --at vdd=3.6 --at temp=85``, so the corner is
+built from signoff's own header, and it puts 0 V sources in series with MS1's vbp terminal and MS2's
+gate. In the committed run (``data/startup_residual_schematic.txt``) the branch takes 8.01 pA from
+vbp and puts 0 pA into vbn, because the thick-oxide model gives no gate current. About 2.8 pA of the
+8.01 pA is ngspice's gmin of 1e-12 S across MS1's drain junction, with 2.78 V on vbp. Deck A of that
+run, rerun by hand with gmin = 1e-13 S, gives 5.51 pA. The start-up sweep's schematic table
+(``data/startup_sweep_schematic.txt``) gives the same 8.01 pA at this point. On the extracted netlist
+(``data/startup_sweep_extracted.txt``) the sweep gives at most 8.3 pA at ff, 85 C, 3.6 V and 12.6 pA
+anywhere (sf, 85 C, 3.6 V).
+
+As a second simulation, the same bench compares the probed current with the output shift that it
+causes. All its operating points run with reltol = 1e-6 and abstol = 1e-16. Without MS1 to MS6, and
+held in the running state by a nodeset from the whole cell, the output falls from 9.224498 nA to
+9.188656 nA, and a test current of 50 pA drawn from vbp lifts it to 9.410482 nA. The residual implied
+by the 35.8 pA shift is then 8.08 pA, 1.009 times the probed one, and the check fails outside 0.8 to
+1.25. The cell without start-up devices, run again from the node voltages of the test run, moves the
+output by 3.8e-5 of that shift, so the shift is resolved. The 0.9 % excess is the curvature of the
+output against the drawn current. Deck C of the committed run, rerun by hand with 8, 25 and 100 pA,
+gives ratios of 1.0000, 1.0035 and 1.018. The whole cell's 9.2245 nA equals the dc testbench's figure
+from ``signoff sim signoff/nutbias.toml dc --schematic --corner ff --at vdd=3.6 --at temp=85``. The
+sweep's table shows 9.199 nA for the same point, 0.3 % lower, because the sweep runs ngspice without
+the .spiceinit that signoff supplies (``ngbehavior=hsa``).
 
 Start-up in transient. The same script ramps the supply from 0 to 2.2 V and to 3.3 V in 10 us, holds
 vbp at vdd and vbn at vss through switches from 4 to 5 ms, releases them, and takes t90 as the last
