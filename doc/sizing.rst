@@ -136,6 +136,64 @@ and 0.0516. On the schematic, where devices keep their names, ``signoff sim sign
 0.0545, 0.0687 and 0.0564, a mean of 0.058. The first sizing therefore sits at the limit, and the
 tool must size for mismatch in a later step.
 
+Design faults
+-------------
+
+The two design faults of signoff/nutbias.toml must fail the specification's output current row (5
+to 20 nA at 3.3 V). half_scm_width builds MN1 from 0.5 um segments in place of 1 um, and
+double_pmos_mirror gives MP1 a second parallel stack. We also looked at the other mirror devices:
+MP2, MP3 or MP4 doubled (a second stack) and MP3 or MP4 at half width (4 um segments).
+
+The hand prediction comes from ``doc/fault_estimates.py``, which solves the loop with the relations
+above. Each mirror branch carries its W/L ratio to MP1 times the diode current, so a mirror fault
+changes the current ratio inside an SCM (MP3 doubled puts 2I into MN2 and 3I into MN1). SCM1 and
+SCM2 are solved with (7) to (9) at their own currents, with the I_SH of each device's own segment.
+MN3 and MN4 share their gate, so VX - VY = phit (F(i4) - F(i3)), which is phit ln(I4/I3) in weak
+inversion for equal devices (phit, not n phit, because the gate is common). brentq finds the
+core current, and the script fails unless the loop has exactly one root between 1 pA and 10 uA. The
+0.5 um segment is fitted like the others from its own deck, ``python -m nutbias.extract
+data/acm_tt_faults.spice data/acm_tt_faults.csv``, and gives I_SH = 186.4 nA. Its VT0 is 11 mV below
+that of the 1 um segment, which (7) to (9) leave out because they give both devices of an SCM one
+pinch-off voltage. The table is ``data/fault_estimates.txt``, written by ``.venv/bin/python
+doc/fault_estimates.py data/fault_estimates.txt``.
+
+The schematic figures come from a scratch copy of the worktree for each case, with the fault patch
+applied or the design file edited, then ``make netlists`` and ``signoff sim -j 3
+signoff/nutbias.toml dc --schematic --corner tt`` for tt and 27 C. The last column is from ``signoff
+sim -j 3 --samples 0 signoff/nutbias.toml dc --schematic --corner tt,ss,ff,sf,fs --at
+temp=-40,27,85`` in the same copies, 15 points for each case. The schematic figures were typed from
+the lines these runs printed.
+
+=================== ========== ========== ============ ============ ======================= ==============
+Case                Hand (nA)  Hand ratio Sim tt 27 C  Sim ratio    Sim, 15 points (nA)     Points outside
+=================== ========== ========== ============ ============ ======================= ==============
+nominal             13.76      1.000      9.45         1.000        6.93 to 11.28           none
+half_scm_width      2.74       0.199      2.57         0.272        2.25 to 2.70            15 of 15
+double_pmos_mirror  1.59       0.115      1.42         0.150        0.37 to 2.28            15 of 15
+MP2 doubled         49.22      3.578      25.11        2.658        19.68 to 28.77          14 of 15
+MP3 doubled         11.42      0.830      7.67         0.811        5.76 to 9.00            none
+MP4 doubled         11.50      0.836      7.71         0.816        5.41 to 9.51            none
+MP3 at half width   12.14      0.883      9.45         1.000        6.88 to 11.45           none
+MP4 at half width   18.71      1.360      11.34        1.201        8.13 to 13.53           none
+=================== ========== ========== ============ ============ ======================= ==============
+
+On the first sizing the simulation came out 32 % below the hand calculation, and the nominal case
+repeats that (9.45 nA against 13.76 nA), so the absolute hand figures read high. Compare the ratios
+to the predicted nominal instead. The hand model overstates every large move (0.199 against 0.272,
+3.58 against 2.66), which fits the kit's weaker dependence of the current on the source voltage
+noted above. For MP3 at half width it predicts a 12 % drop where the schematic shows none. We have
+not traced that case further.
+
+Both named faults fail the row at all 15 points and stay below 2.7 nA. Doubling MP1 halves the
+current of MN4 against MN3, which asks for X 18 mV (phit ln 2) below Y, and it also halves the output
+gain. Halving MN1 raises alpha from 4 to 7, so SCM1 reaches VY at a far lower current. MP2
+doubled is caught everywhere but at sf and -40 C (19.68 nA). The row cannot catch the MP3 and MP4
+cases at any corner or temperature. These two mirrors only set the current ratio inside SCM1 or
+SCM2, and an SCM voltage depends on that ratio through a logarithm, so a factor of two in either
+mirror moves the output by about 20 % on the schematic. The faulty cells span 5.41 to 13.53 nA over
+the corners and temperatures, and the good one 6.93 to 11.28 nA, so no window on the output current
+alone can separate them.
+
 Start-up branch
 ---------------
 
