@@ -25,10 +25,16 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
      - high
      - The mirror fault doubles MP1. MP3 and MP4 are listed as cases the row cannot catch, and the
        tool prints its prediction for all four.
-     - Fault double_pmos_mirror doubles MP1 in the design file. In the last full signoff run of
-       step 1 (final start-up branch) the output fell to 0.35 to 2.28 nA at all 21 corner and
-       temperature points, and the output current row caught it. The MP3 and MP4 cases and the tool's prediction for all four come with the
-       library, step 3.
+     - Fault double_pmos_mirror doubles MP1 in the design file. In the whole signoff run of step 2
+       the output fell to 0.35 to 2.28 nA at all 21 corner and temperature points after extraction,
+       and the output current row caught it. The hand relations predict 1.59 nA at tt and 27 C
+       (First sizing of the symmetric reference, section Design faults). The same section gives the
+       hand prediction and the schematic figures at 15 points for MP2, MP3 and MP4 doubled and for
+       MP3 and MP4 at half width. MP2 doubled leaves the row at 14 of the 15 points. The row cannot
+       catch MP3 or MP4 doubled (hand 11.42 and 11.50 nA, schematic 5.41 to 9.51 nA) or at half
+       width (hand 12.14 and 18.71 nA, schematic 6.88 to 13.53 nA), and these four stay listed as
+       faults that no row catches. The tool's own prediction of all four mirror cases comes with the
+       prediction check, step 5.
    * - 2
      - With the start-up removed, the current 4 ms after the event is near zero, so 90 % of it is
        reached at once or the measure fails and voids the run.
