@@ -194,6 +194,13 @@ mirror moves the output by about 20 % on the schematic. The faulty cells span 5.
 the corners and temperatures, and the good one 6.93 to 11.28 nA, so no window on the output current
 alone can separate them.
 
+The two start-up faults, no_startup and no_startup_release, take the whole start-up branch out.
+The loop then keeps its solution at zero current, which the relations above do not see, and the
+hand prediction is an output of leakage alone, far under 1 nA, after the ramp and after the release.
+In the whole signoff run that added the startup testbench (Testbenches of the symmetric reference)
+the extracted cell under this fault ended both windows at 0.0024 to 0.0047 nA at every corner,
+temperature and supply, so startup_final and startup_release both fail as they must.
+
 Start-up branch
 ---------------
 
