@@ -52,6 +52,60 @@ vbn down by about 1 V, and each femtofarad from vbn to su kicks su below vss, wh
 branch must then recover from at its small running current. The start-up nfets sit at the right end
 of the longest NMOS row, next to the trunks, so that su's tracks are short.
 
+Wiring corners
+--------------
+
+The specification's corners ss_rc_high and ff_rc_low put slow devices with high wiring RC and
+fast devices with low. signoff builds them by loading the kit's resistor and capacitor model files
+of that corner next to the ss or ff transistor models. The extracted wiring resistors and
+capacitors (Rw and Cw in the netlist that signoff extracts) keep their nominal values, and our cell
+has no kit resistor or capacitor, so these two corners repeat ss and ff to every digit (startup_ramp
+18.532 us at ss and at ss_rc_high, -40 C, 2.2 V). This stays open as a ``tool:`` row in
+signoff/pending.
+
+We stand in for them with the command bench startup_wiring (``python3 -m nutbias.wiring``). For
+each run at an rc corner it copies signoff's extracted netlist with every R and C value scaled, and
+runs tb/startup.spice with its includes replaced by signoff's header and the scaled copy. Its rows
+startup_wiring_ramp, startup_wiring_release and startup_wiring_final hold the limits of the
+start-up rows at the two rc corners, 2.2 and 3.3 V, and -40, 27 and 85 C. A corner whose name ends
+in neither rc_high nor rc_low is an error for this bench.
+
+The factors are read at each run from the kit's OpenRCX rule files that were calibrated against
+Magic (``libs.tech/openlane/rules.openrcx.sky130A.{min,nom,max}.magic``). These files hold six
+layers, li1 and metal1 to metal5, and no poly. For each layer we take the capacitance of a lone
+minimum-width wire over the substrate (coupling plus fringe in the last row of its OVER 0 table)
+and its resistance (last row of RESOVER 0). The high factor is the greatest max/nom ratio over the
+layers, the low factor the least min/nom ratio, for capacitance and resistance each:
+
+=========== ================== =================
+Corner      Capacitors         Resistors
+=========== ================== =================
+ss_rc_high  1.8605 (metal2)    1.3281 (li1)
+ff_rc_low   0.8905 (metal5)    0.7241 (metal5)
+=========== ================== =================
+
+Note that the min file gives a lone wire 1.48 to 1.73 times the nominal capacitance on li1 to
+metal4, so only metal5 yields a low capacitance factor under 1. We take the files as they are.
+
+With both factors set to 1, the bench's functions reproduced signoff's startup figures at
+ss_rc_high, -40 C, 2.2 V to every digit (18.532 us, 0.679 us, 8.52783 nA; a run by hand, not
+committed). In the full ``signoff run signoff/nutbias.toml`` on branch wiring (commit f01ea20) all
+three rows were met:
+
+======================= =============================== ====================================
+Row                     startup_wiring                  startup, same corners
+======================= =============================== ====================================
+ramp, greatest          11.86 us (ss_rc_high, -40 C,    18.532 us (ss_rc_high, -40 C, 2.2 V)
+                        2.2 V)
+release, greatest       0.716 us (ss_rc_high, 85 C,     0.708 us (ss_rc_high, 85 C, 2.2 V)
+                        2.2 V)
+final current           7.1646 to 10.150 nA             7.1640 to 10.151 nA
+======================= =============================== ====================================
+
+The capacitance does the work. At ss_rc_high, -40 C, 2.2 V the ramp time was 11.859 us with only
+the capacitors scaled and 18.533 us with only the resistors scaled (runs by hand). At 27 C the extra
+capacitance lengthens the ramp a little instead (7.74 to 8.01 us at 2.2 V).
+
 What this first layout does not do
 ----------------------------------
 
