@@ -1,0 +1,102 @@
+"""The ACM relations (1) to (4) of "A 2-nW 1.1-V Self-Biased Current Reference in CMOS Technology"
+(Section II), in SI units. doc/acm.rst derives them."""
+
+from __future__ import annotations
+
+import math
+
+from scipy.optimize import brentq
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+
+# Inversion levels that the relations are used for: deep weak inversion up to strong inversion
+LEVEL_RANGE = (1e-15, 1e5)
+
+
+class ACMError(ValueError):
+    """An argument outside the range where a relation holds, or a root that can't be found."""
+
+
+def thermal_voltage(temp_c):
+    """phit = kT/q in V at temp_c in degrees C."""
+    kelvin = temp_c + KELVIN
+    if not kelvin > 0:
+        raise ACMError(f"temperature {temp_c} C is at or below absolute zero")
+    return BOLTZMANN * kelvin / CHARGE
+
+
+def specific_current(sheet_current, w, l):
+    """(2): I_S = I_SH W/L, with the sheet specific current I_SH in A."""
+    for name, value in (("sheet current", sheet_current), ("w", w), ("l", l)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ACMError(f"{name} must be a positive number, not {value!r}")
+    return sheet_current * w / l
+
+
+def level_voltage(level):
+    """(4): (VP - VS)/phit, or (VP - VD)/phit, for the forward, or reverse, inversion level.
+
+    F(i) = sqrt(1 + i) - 2 + ln(sqrt(1 + i) - 1). For a small level the difference
+    sqrt(1 + i) - 1 is taken as i / (sqrt(1 + i) + 1), which keeps its digits.
+    """
+    _check_level(level)
+    return _level_voltage(level)
+
+
+def _level_voltage(level):
+    root = math.sqrt(1.0 + level)
+    return root - 2.0 + math.log(level / (root + 1.0))
+
+
+def inversion_level(normalised):
+    """The inverse of level_voltage: the level i with F(i) = normalised, (VP - VS)/phit."""
+    if not math.isfinite(normalised):
+        raise ACMError(f"(VP - VS)/phit = {normalised!r} is not finite")
+    low, high = (math.log(bound) for bound in LEVEL_RANGE)
+    function = lambda log_level: _level_voltage(math.exp(log_level)) - normalised  # noqa: E731
+    if function(low) > 0 or function(high) < 0:
+        raise ACMError(f"(VP - VS)/phit = {normalised:g} gives a level outside "
+                       f"{LEVEL_RANGE[0]:g} to {LEVEL_RANGE[1]:g}")
+    level = math.exp(brentq(function, low, high, xtol=1e-14, rtol=1e-14))
+    return min(max(level, LEVEL_RANGE[0]), LEVEL_RANGE[1])
+
+
+def pinch_off_voltage(vg, vt0, n):
+    """VP = (VG - VT0)/n, the linear approximation that goes with (4)."""
+    if not n > 0:
+        raise ACMError(f"slope factor {n!r} must be positive")
+    return (vg - vt0) / n
+
+
+def gate_voltage(vp, vt0, n):
+    """The inverse of pinch_off_voltage."""
+    if not n > 0:
+        raise ACMError(f"slope factor {n!r} must be positive")
+    return vt0 + n * vp
+
+
+def levels(vg, vs, vd, vt0, n, phit):
+    """Forward and reverse inversion levels from the terminal voltages, all referred to the body."""
+    vp = pinch_off_voltage(vg, vt0, n)
+    return inversion_level((vp - vs) / phit), inversion_level((vp - vd) / phit)
+
+
+def drain_current(specific, forward, reverse):
+    """(1): ID = IF - IR = I_S (i_f - i_r)."""
+    _check_level(forward)
+    _check_level(reverse)
+    if not specific > 0:
+        raise ACMError(f"specific current {specific!r} must be positive")
+    return specific * (forward - reverse)
+
+
+def source_voltage(vp, level, phit):
+    """VS (or VD) at which the forward (or reverse) level is level, from (4)."""
+    return vp - phit * level_voltage(level)
+
+
+def _check_level(level):
+    if not (isinstance(level, (int, float)) and LEVEL_RANGE[0] <= level <= LEVEL_RANGE[1]):
+        raise ACMError(f"inversion level {level!r} is outside {LEVEL_RANGE[0]:g} to {LEVEL_RANGE[1]:g}")
