@@ -1,3 +1,4 @@
+import doctest
 import math
 from pathlib import Path
 
@@ -8,7 +9,8 @@ from nutbias import acm, params, scm
 from nutbias.acm import LEVEL_RANGE, ACMError
 
 PHIT = 0.02585
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 
 
 def hand_f(level):
@@ -251,3 +253,9 @@ NAN = float("nan")
 def test_garbled_input_fails(call):
     with pytest.raises(ACMError):
         call()
+
+
+def test_sessions_of_the_acm_notes():
+    result = doctest.testfile(str(ROOT / "doc" / "acm.rst"), module_relative=False)
+    assert result.attempted >= 10
+    assert result.failed == 0
