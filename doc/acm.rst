@@ -59,7 +59,7 @@ linear approximation that ACM uses with it.
 
 ``acm.level_voltage`` is F. It computes sqrt(1 + i) - 1 as i/(sqrt(1 + i) + 1) so that deep weak
 inversion keeps its digits. ``acm.inversion_level`` inverts it with scipy's brentq on the logarithm
-of the level, over ``LEVEL_RANGE`` (1e-15 to 1e5), and fails outside that range.
+of the level, over ``LEVEL_RANGE`` (1e-250 to 1e5, so that the reverse level of a drain saturated by several volts is inside), and fails outside that range.
 
 The self-cascode MOSFET
 -----------------------

@@ -11,17 +11,25 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
 
-# Inversion levels that the relations are used for: deep weak inversion up to strong inversion
-LEVEL_RANGE = (1e-15, 1e5)
+# Inversion levels that the relations are used for: deep weak inversion up to strong inversion.
+# The low end reaches the reverse level of a drain saturated by several volts.
+LEVEL_RANGE = (1e-250, 1e5)
 
 
 class ACMError(ValueError):
     """An argument outside the range where a relation holds, or a root that can't be found."""
 
 
+def number(name, value):
+    """value as a float, or ACMError when it is not a finite real number."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ACMError(f"{name} must be a finite number, not {value!r}")
+    return float(value)
+
+
 def thermal_voltage(temp_c):
     """phit = kT/q in V at temp_c in degrees C."""
-    kelvin = temp_c + KELVIN
+    kelvin = number("temperature", temp_c) + KELVIN
     if not kelvin > 0:
         raise ACMError(f"temperature {temp_c} C is at or below absolute zero")
     return BOLTZMANN * kelvin / CHARGE
@@ -30,8 +38,8 @@ def thermal_voltage(temp_c):
 def specific_current(sheet_current, w, l):
     """(2): I_S = I_SH W/L, with the sheet specific current I_SH in A."""
     for name, value in (("sheet current", sheet_current), ("w", w), ("l", l)):
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-            raise ACMError(f"{name} must be a positive number, not {value!r}")
+        if number(name, value) <= 0:
+            raise ACMError(f"{name} must be positive, not {value!r}")
     return sheet_current * w / l
 
 
@@ -52,8 +60,7 @@ def _level_voltage(level):
 
 def inversion_level(normalised):
     """The inverse of level_voltage: the level i with F(i) = normalised, (VP - VS)/phit."""
-    if not math.isfinite(normalised):
-        raise ACMError(f"(VP - VS)/phit = {normalised!r} is not finite")
+    normalised = number("(VP - VS)/phit", normalised)
     low, high = (math.log(bound) for bound in LEVEL_RANGE)
     function = lambda log_level: _level_voltage(math.exp(log_level)) - normalised  # noqa: E731
     if function(low) > 0 or function(high) < 0:
@@ -65,38 +72,49 @@ def inversion_level(normalised):
 
 def pinch_off_voltage(vg, vt0, n):
     """VP = (VG - VT0)/n, the linear approximation that goes with (4)."""
-    if not n > 0:
-        raise ACMError(f"slope factor {n!r} must be positive")
-    return (vg - vt0) / n
+    return (number("VG", vg) - number("VT0", vt0)) / _slope_factor(n)
 
 
 def gate_voltage(vp, vt0, n):
     """The inverse of pinch_off_voltage."""
-    if not n > 0:
-        raise ACMError(f"slope factor {n!r} must be positive")
-    return vt0 + n * vp
+    return number("VT0", vt0) + _slope_factor(n) * number("VP", vp)
 
 
 def levels(vg, vs, vd, vt0, n, phit):
     """Forward and reverse inversion levels from the terminal voltages, all referred to the body."""
     vp = pinch_off_voltage(vg, vt0, n)
-    return inversion_level((vp - vs) / phit), inversion_level((vp - vd) / phit)
+    phit = _thermal(phit)
+    return (inversion_level((vp - number("VS", vs)) / phit),
+            inversion_level((vp - number("VD", vd)) / phit))
 
 
 def drain_current(specific, forward, reverse):
     """(1): ID = IF - IR = I_S (i_f - i_r)."""
     _check_level(forward)
     _check_level(reverse)
-    if not specific > 0:
+    if number("specific current", specific) <= 0:
         raise ACMError(f"specific current {specific!r} must be positive")
     return specific * (forward - reverse)
 
 
 def source_voltage(vp, level, phit):
     """VS (or VD) at which the forward (or reverse) level is level, from (4)."""
-    return vp - phit * level_voltage(level)
+    return number("VP", vp) - _thermal(phit) * level_voltage(level)
+
+
+def _slope_factor(n):
+    if number("slope factor", n) <= 0:
+        raise ACMError(f"slope factor {n!r} must be positive")
+    return float(n)
+
+
+def _thermal(phit):
+    if number("phit", phit) <= 0:
+        raise ACMError(f"phit {phit!r} must be positive")
+    return float(phit)
 
 
 def _check_level(level):
-    if not (isinstance(level, (int, float)) and LEVEL_RANGE[0] <= level <= LEVEL_RANGE[1]):
+    if isinstance(level, bool) or not (isinstance(level, (int, float))
+                                       and LEVEL_RANGE[0] <= level <= LEVEL_RANGE[1]):
         raise ACMError(f"inversion level {level!r} is outside {LEVEL_RANGE[0]:g} to {LEVEL_RANGE[1]:g}")

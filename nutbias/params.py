@@ -56,9 +56,11 @@ def read(path):
     """Reads a table written by nutbias.extract: one comment line, a header, then one row a segment."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
+        lines = path.read_text(encoding="utf-8").splitlines()
     except OSError as error:
         raise ParameterError(f"{path}: {error.strerror or error}") from error
+    except UnicodeDecodeError as error:
+        raise ParameterError(f"{path}: not a UTF-8 text table ({error.reason})") from error
     body = [line for line in lines if line.strip() and not line.startswith("#")]
     if not body:
         raise ParameterError(f"{path}: the table is empty")

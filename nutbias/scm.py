@@ -14,7 +14,7 @@ from dataclasses import dataclass
 
 from scipy.optimize import brentq
 
-from nutbias.acm import LEVEL_RANGE, ACMError, level_voltage
+from nutbias.acm import LEVEL_RANGE, ACMError, level_voltage, number
 
 
 @dataclass(frozen=True)
@@ -32,14 +32,15 @@ class SCM:
 def alpha(s1, s2, ratio):
     """(7): i_f1 / i_f2 = 1 + ratio S2/S1, for aspect ratios S1, S2 and ratio = ID1/ID2."""
     for name, value in (("S1", s1), ("S2", s2), ("ratio", ratio)):
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-            raise ACMError(f"{name} must be a positive number, not {value!r}")
+        _positive(name, value)
     return 1.0 + ratio * s2 / s1
 
 
 def aspect_ratio_2(s1, alpha_value, ratio):
     """S2 from S1 for a given alpha, the inverse of alpha()."""
     _check_alpha(alpha_value)
+    _positive("S1", s1)
+    _positive("ratio", ratio)
     return (alpha_value - 1.0) * s1 / ratio
 
 
@@ -51,8 +52,8 @@ def voltage(forward_1, alpha_value):
 
 def solve_current(current_2, specific_2, alpha_value):
     """The SCM at the current ID2 of the saturated device: i_f2 = ID2/I_S2 and i_f1 = alpha i_f2."""
-    if not (current_2 > 0 and specific_2 > 0):
-        raise ACMError(f"current {current_2!r} and specific current {specific_2!r} must be positive")
+    _positive("current", current_2)
+    _positive("specific current", specific_2)
     forward_2 = current_2 / specific_2
     forward_1 = alpha_value * forward_2
     return SCM(forward_1, forward_2, alpha_value, voltage(forward_1, alpha_value))
@@ -65,8 +66,9 @@ def solve_voltage(normalised, alpha_value):
     below that limit has no solution.
     """
     _check_alpha(alpha_value)
+    normalised = number("VX/phit", normalised)
     floor = math.log(alpha_value)
-    if not math.isfinite(normalised) or normalised <= floor:
+    if normalised <= floor:
         raise ACMError(f"VX/phit = {normalised!r} is at or below the weak-inversion limit "
                        f"ln(alpha) = {floor:.6g}, so no level gives it")
     low = math.log(LEVEL_RANGE[0] * alpha_value) + 1e-9
@@ -91,8 +93,7 @@ def sensitivity(forward_1, alpha_value, phit):
     d(VX/phit)/d(ln i_f1) = i_f1/(2(sqrt(1 + i_f1) - 1)) - (i_f1/alpha)/(2(sqrt(1 + i_f1/alpha) - 1)).
     """
     _check_alpha(alpha_value)
-    if not phit > 0:
-        raise ACMError(f"phit {phit!r} must be positive")
+    _positive("phit", phit)
     slope = _log_slope(forward_1) - _log_slope(forward_1 / alpha_value)
     return 1.0 / (phit * slope)
 
@@ -103,6 +104,11 @@ def _log_slope(level):
     return (math.sqrt(1.0 + level) + 1.0) / 2.0
 
 
+def _positive(name, value):
+    if number(name, value) <= 0:
+        raise ACMError(f"{name} must be positive, not {value!r}")
+
+
 def _check_alpha(alpha_value):
-    if not (isinstance(alpha_value, (int, float)) and math.isfinite(alpha_value) and alpha_value > 1):
+    if number("alpha", alpha_value) <= 1:
         raise ACMError(f"alpha {alpha_value!r} must be above one")

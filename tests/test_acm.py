@@ -63,9 +63,6 @@ def test_source_voltage():
     assert acm.source_voltage(0.1, 8.0, PHIT) == pytest.approx(0.1 - PHIT * (1 + math.log(2.0)), abs=1e-15)
 
 
-@pytest.mark.xfail(strict=False, raises=ACMError,
-                   reason="levels() raises for a saturated drain: the reverse level at VD - VP above "
-                   "about 0.94 V is below LEVEL_RANGE[0] = 1e-15 and inversion_level rejects it")
 def test_saturated_device_from_terminal_voltages():
     forward, reverse = acm.levels(0.9, 0.0, 2.0, 0.9, 2.0, PHIT)
     assert forward == pytest.approx(3.0, rel=1e-9)
@@ -138,7 +135,7 @@ def test_level_outside_range_fails(level):
 
 def test_voltage_outside_level_range_fails():
     with pytest.raises(ACMError):
-        acm.inversion_level(hand_f(LEVEL_RANGE[0]) - 1e-6)
+        acm.inversion_level(math.log(LEVEL_RANGE[0] / 2.0) - 1.0 - 1e-6)
     with pytest.raises(ACMError):
         acm.inversion_level(hand_f(LEVEL_RANGE[1]) + 1e-6)
 
@@ -166,19 +163,12 @@ def test_non_positive_specific_current_fails():
             acm.drain_current(specific, 8.0, 3.0)
 
 
-_PHIT_BUG = pytest.mark.xfail(strict=False, reason="levels() and source_voltage() do not check phit: "
-                              "a negative phit gives wrong values silently, zero a ZeroDivisionError "
-                              "or VP itself")
-
-
-@_PHIT_BUG
 @pytest.mark.parametrize("phit", [0.0, -PHIT])
 def test_non_positive_phit_fails_in_levels(phit):
     with pytest.raises(ACMError):
         acm.levels(1.1, 0.0, 0.1, 0.9, 2.0, phit)
 
 
-@_PHIT_BUG
 @pytest.mark.parametrize("phit", [0.0, -PHIT])
 def test_non_positive_phit_fails_in_source_voltage(phit):
     with pytest.raises(ACMError):
@@ -194,36 +184,31 @@ def test_temperature_at_absolute_zero_fails():
 
 # Garbled input
 
-_TYPE_BUG = pytest.mark.xfail(strict=False, raises=TypeError,
-                              reason="the check compares or computes before it tests the type, so a "
-                              "string raises TypeError, not ACMError")
-_NAN_BUG = pytest.mark.xfail(strict=False, reason="the voltage arguments are not checked, so NaN passes "
-                             "through as a NaN result")
 NAN = float("nan")
 
 
 @pytest.mark.parametrize("call", [
-    pytest.param(lambda: acm.thermal_voltage("27"), marks=_TYPE_BUG, id="thermal_voltage-str"),
+    pytest.param(lambda: acm.thermal_voltage("27"), id="thermal_voltage-str"),
     pytest.param(lambda: acm.thermal_voltage(NAN), id="thermal_voltage-nan"),
     pytest.param(lambda: acm.specific_current("1e-7", 1.0, 20.0), id="specific_current-str"),
     pytest.param(lambda: acm.specific_current(1e-7, NAN, 20.0), id="specific_current-nan"),
     pytest.param(lambda: acm.level_voltage("3"), id="level_voltage-str"),
     pytest.param(lambda: acm.level_voltage(NAN), id="level_voltage-nan"),
-    pytest.param(lambda: acm.inversion_level("0"), marks=_TYPE_BUG, id="inversion_level-str"),
+    pytest.param(lambda: acm.inversion_level("0"), id="inversion_level-str"),
     pytest.param(lambda: acm.inversion_level(NAN), id="inversion_level-nan"),
-    pytest.param(lambda: acm.pinch_off_voltage("1.1", 0.9, 2.0), marks=_TYPE_BUG, id="pinch_off_voltage-str"),
-    pytest.param(lambda: acm.pinch_off_voltage(1.1, 0.9, "2"), marks=_TYPE_BUG, id="pinch_off_voltage-str-n"),
-    pytest.param(lambda: acm.pinch_off_voltage(NAN, 0.9, 2.0), marks=_NAN_BUG, id="pinch_off_voltage-nan"),
-    pytest.param(lambda: acm.pinch_off_voltage(1.1, NAN, 2.0), marks=_NAN_BUG,
+    pytest.param(lambda: acm.pinch_off_voltage("1.1", 0.9, 2.0), id="pinch_off_voltage-str"),
+    pytest.param(lambda: acm.pinch_off_voltage(1.1, 0.9, "2"), id="pinch_off_voltage-str-n"),
+    pytest.param(lambda: acm.pinch_off_voltage(NAN, 0.9, 2.0), id="pinch_off_voltage-nan"),
+    pytest.param(lambda: acm.pinch_off_voltage(1.1, NAN, 2.0),
                  id="pinch_off_voltage-nan-vt0"),
     pytest.param(lambda: acm.pinch_off_voltage(1.1, 0.9, NAN), id="pinch_off_voltage-nan-n"),
-    pytest.param(lambda: acm.gate_voltage(NAN, 0.9, 2.0), marks=_NAN_BUG, id="gate_voltage-nan"),
+    pytest.param(lambda: acm.gate_voltage(NAN, 0.9, 2.0), id="gate_voltage-nan"),
     pytest.param(lambda: acm.levels(1.1, NAN, 0.1, 0.9, 2.0, PHIT), id="levels-nan"),
-    pytest.param(lambda: acm.levels(1.1, "0", 0.1, 0.9, 2.0, PHIT), marks=_TYPE_BUG, id="levels-str"),
-    pytest.param(lambda: acm.drain_current("1e-9", 8.0, 3.0), marks=_TYPE_BUG, id="drain_current-str"),
+    pytest.param(lambda: acm.levels(1.1, "0", 0.1, 0.9, 2.0, PHIT), id="levels-str"),
+    pytest.param(lambda: acm.drain_current("1e-9", 8.0, 3.0), id="drain_current-str"),
     pytest.param(lambda: acm.drain_current(NAN, 8.0, 3.0), id="drain_current-nan"),
     pytest.param(lambda: acm.drain_current(1e-9, NAN, 3.0), id="drain_current-nan-level"),
-    pytest.param(lambda: acm.source_voltage(NAN, 8.0, PHIT), marks=_NAN_BUG, id="source_voltage-nan"),
+    pytest.param(lambda: acm.source_voltage(NAN, 8.0, PHIT), id="source_voltage-nan"),
     pytest.param(lambda: acm.source_voltage(0.1, "8", PHIT), id="source_voltage-str"),
 ])
 def test_garbled_input_fails(call):

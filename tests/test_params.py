@@ -48,9 +48,7 @@ def test_missing_lookups_fail():
     ("params_zero_n.csv", "row 3: W, L, n and I_SH must be positive"),
     ("params_negative_n.csv", "row 3: W, L, n and I_SH must be positive"),
     ("params_duplicate_segment.csv", "stands twice"),
-    pytest.param("params_latin1.csv", "", marks=pytest.mark.xfail(
-        strict=False, raises=UnicodeDecodeError,
-        reason="read() catches only OSError, so a file that is not UTF-8 raises UnicodeDecodeError")),
+    ("params_latin1.csv", "not a UTF-8 text table"),
 ])
 def test_bad_table_fails(name, message):
     assert (CASES / name).exists() == (name != "params_missing.csv")

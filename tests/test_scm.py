@@ -206,8 +206,6 @@ def test_non_positive_sizes_or_ratio_fail(s1, s2, ratio):
         scm.alpha(s1, s2, ratio)
 
 
-@pytest.mark.xfail(strict=False, reason="aspect_ratio_2() checks only alpha: a non-positive S1 returns a "
-                   "non-positive S2 and a zero ratio raises ZeroDivisionError")
 @pytest.mark.parametrize("s1, ratio", [(0.0, 2.0), (-1.0, 2.0), (1.0, 0.0), (1.0, -2.0)])
 def test_aspect_ratio_2_non_positive_fails(s1, ratio):
     with pytest.raises(ACMError):
@@ -228,25 +226,22 @@ def test_non_positive_phit_fails(phit):
 
 # Garbled input
 
-_TYPE_BUG = pytest.mark.xfail(strict=False, raises=TypeError,
-                              reason="the check compares before it tests the type, so a string raises "
-                              "TypeError, not ACMError")
 NAN = float("nan")
 
 
 @pytest.mark.parametrize("call", [
     pytest.param(lambda: scm.alpha("1", 1.5, 2.0), id="alpha-str"),
     pytest.param(lambda: scm.alpha(1.0, NAN, 2.0), id="alpha-nan"),
-    pytest.param(lambda: scm.aspect_ratio_2("1", 4.0, 2.0), marks=_TYPE_BUG, id="aspect_ratio_2-str"),
+    pytest.param(lambda: scm.aspect_ratio_2("1", 4.0, 2.0), id="aspect_ratio_2-str"),
     pytest.param(lambda: scm.aspect_ratio_2(1.0, NAN, 2.0), id="aspect_ratio_2-nan"),
     pytest.param(lambda: scm.voltage("10", 4.0), id="voltage-str"),
     pytest.param(lambda: scm.voltage(NAN, 4.0), id="voltage-nan"),
-    pytest.param(lambda: scm.solve_current("5e-9", 1e-9, 4.0), marks=_TYPE_BUG, id="solve_current-str"),
+    pytest.param(lambda: scm.solve_current("5e-9", 1e-9, 4.0), id="solve_current-str"),
     pytest.param(lambda: scm.solve_current(NAN, 1e-9, 4.0), id="solve_current-nan"),
-    pytest.param(lambda: scm.solve_voltage("2.9", 4.0), marks=_TYPE_BUG, id="solve_voltage-str"),
+    pytest.param(lambda: scm.solve_voltage("2.9", 4.0), id="solve_voltage-str"),
     pytest.param(lambda: scm.solve_voltage(NAN, 4.0), id="solve_voltage-nan"),
     pytest.param(lambda: scm.weak_inversion_voltage("4"), id="weak_inversion_voltage-str"),
-    pytest.param(lambda: scm.sensitivity(17.6, 4.0, "0.026"), marks=_TYPE_BUG, id="sensitivity-str"),
+    pytest.param(lambda: scm.sensitivity(17.6, 4.0, "0.026"), id="sensitivity-str"),
     pytest.param(lambda: scm.sensitivity(17.6, 4.0, NAN), id="sensitivity-nan"),
     pytest.param(lambda: scm.sensitivity(NAN, 4.0, PHIT), id="sensitivity-nan-level"),
 ])
