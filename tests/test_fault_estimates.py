@@ -1,10 +1,16 @@
-"""The hand estimate of the design faults: relation (4), SCM1 against the first sizing, the loop's root and its inputs."""
+"""The hand estimate of the design faults: SCM1 against the first sizing, the loop's root and its inputs."""
 
 import importlib.util
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
+
+from nutbias import acm, scm
+from nutbias.design import Segment, load
+from nutbias.loop import solve
+from nutbias.params import ParameterError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -15,94 +21,73 @@ spec.loader.exec_module(estimates)
 FAULT_TABLE = ROOT / "data" / "acm_tt_faults.csv"
 
 
-def nominal_cell():
-    shapes, devices = estimates.read_design()
-    return estimates.Cell(shapes, devices, estimates.read_segments(estimates.TABLES))
-
-
-def test_pinch_off_term_by_hand():
-    # i = 8: sqrt(9) - 2 + ln(3 - 1) = 1 + ln 2
-    assert estimates.pinch_off_term(8.0) == pytest.approx(1.0 + math.log(2.0), rel=1e-12)
-    assert estimates.pinch_off_term(3.0) == pytest.approx(0.0, abs=1e-12)
-    for level in (1e-4, 0.08, 4.39, 17.6, 300.0):
-        assert estimates.inversion_level(estimates.pinch_off_term(level)) == pytest.approx(level, rel=1e-9)
+def nominal():
+    return load(estimates.DESIGN), estimates.read_tables(estimates.TABLES)
 
 
 def test_scm1_at_5na_matches_the_first_sizing():
     # First sizing of the symmetric reference, section Hand calculation: 0.760 and 1.140 nA,
     # i_f2 = 4.39, i_f1 = 17.6, VX = 75.1 mV (the doc rounds phit to 25.85 mV)
-    cell = nominal_cell()
-    assert cell.specific_current("MN1") == pytest.approx(0.760e-9, rel=2e-3)
-    assert cell.specific_current("MN2") == pytest.approx(1.140e-9, rel=2e-3)
-    vx, forward1, forward2 = cell.scm({"MN1": 10e-9, "MN2": 5e-9}, "MN1", "MN2")
-    assert forward2 == pytest.approx(4.39, abs=0.005)
-    assert forward1 == pytest.approx(17.6, abs=0.05)
-    assert vx == pytest.approx(75.1e-3, abs=0.1e-3)
+    design, table = nominal()
+    specific = solve(design, table).specific
+    assert specific["MN1"] == pytest.approx(0.760e-9, rel=2e-3)
+    assert specific["MN2"] == pytest.approx(1.140e-9, rel=2e-3)
+    alpha = scm.alpha(specific["MN1"], specific["MN2"], 2.0)
+    pair = scm.solve_current(5e-9, specific["MN2"], alpha)
+    assert pair.forward_2 == pytest.approx(4.39, abs=0.005)
+    assert pair.forward_1 == pytest.approx(17.6, abs=0.05)
+    assert acm.thermal_voltage(27.0) * pair.voltage == pytest.approx(75.1e-3, abs=0.1e-3)
 
 
 def test_loop_of_the_first_sizing_gives_5na():
     # The hand calculation put MN8 at 4.75 um for a core current of 5 nA
-    shapes, devices = estimates.read_design()
-    segments = estimates.read_segments(estimates.TABLES)
-    sheet = segments["n6p3l20"]
-    segments["n6p3l20"] = estimates.Segment(4.75, 20.0, sheet.n, sheet.vt0, sheet.ish)
-    cell = estimates.Cell({**shapes, "n6p3l20": (4.75, 20.0)}, devices, segments)
-    assert cell.solve() == pytest.approx(5e-9, rel=0.01)
+    design, table = nominal()
+    narrow = Segment("n6p3l20", "sky130_fd_pr__nfet_g5v0d10v5", 4.75, 20.0)
+    devices = tuple(replace(device, segment=narrow) if device.name == "MN8" else device
+                    for device in design.devices)
+    rows = tuple(replace(row, w=4.75) if row.segment == "n6p3l20" else row for row in table.rows)
+    core = solve(replace(design, devices=devices), replace(table, rows=rows)).core
+    assert core == pytest.approx(5e-9, rel=0.01)
 
 
 def test_mirror_fault_changes_the_scm_current_ratio():
-    shapes, devices = estimates.read_design()
-    devices = {name: dict(entry) for name, entry in devices.items()}
-    estimates.double("MP3")(devices)
-    cell = estimates.Cell(shapes, devices, estimates.read_segments(estimates.TABLES))
-    currents = cell.branches(1e-9)
-    assert currents["MN2"] == pytest.approx(2e-9)
-    assert currents["MN1"] == pytest.approx(3e-9)
-    assert currents["MN7"] == pytest.approx(2e-9)
-    assert cell.output(1e-9) == pytest.approx(2e-9)
+    design, table = nominal()
+    solution = solve(estimates.double("MP3")(design), table)
+    currents, core = solution.currents, solution.core
+    assert currents["MN2"] == pytest.approx(2 * core)
+    assert currents["MN1"] == pytest.approx(3 * core)
+    assert currents["MN7"] == pytest.approx(2 * core)
+    assert solution.output == pytest.approx(2 * core)
 
 
 def test_committed_table_is_current():
-    shapes, devices = estimates.read_design()
-    text = estimates.table(estimates.estimate(estimates.read_segments(estimates.TABLES), shapes, devices))
+    design, table = nominal()
+    text = estimates.table(estimates.estimate(table, design))
     assert (ROOT / "data" / "fault_estimates.txt").read_text() == text
 
 
-def test_root_just_inside_the_bracket_is_found():
-    low, high = estimates.BRACKET
-    root = high / 1.02
-    assert estimates.single_root(lambda x: math.log(x / root), low, high) == pytest.approx(root, rel=1e-9)
-
-
-def test_root_just_past_the_bracket_fails():
-    low, high = estimates.BRACKET
-    with pytest.raises(estimates.EstimateError, match="0 roots"):
-        estimates.single_root(lambda x: math.log(x / (high * 1.02)), low, high)
-
-
-@pytest.mark.parametrize("first, second", [(-10.0, -7.0), (-9.95, -7.05)])
-def test_two_roots_fail(first, second):
-    # on grid points and between them
-    with pytest.raises(estimates.EstimateError, match="2 roots"):
-        estimates.single_root(lambda x: (math.log10(x) - first) * (math.log10(x) - second), 1e-12, 1e-5)
-
-
 @pytest.mark.parametrize("table, message", [
-    ("acm_garbled.csv", "not a number"),
+    ("acm_garbled.csv", "could not convert"),
     ("acm_short_row.csv", "7 fields"),
-    ("no_such_table.csv", "no such parameter table"),
+    ("no_such_table.csv", "No such file"),
 ])
 def test_bad_table_fails(table, message):
-    with pytest.raises(estimates.EstimateError, match=message):
-        estimates.read_segments([CASES / table, FAULT_TABLE])
+    with pytest.raises(ParameterError, match=message):
+        estimates.read_tables([CASES / table, FAULT_TABLE])
 
 
 def test_missing_segment_row_fails(monkeypatch, capsys):
     monkeypatch.setattr(estimates, "TABLES", (CASES / "acm_no_n1l20.csv", FAULT_TABLE))
     assert estimates.main([]) == 1
-    assert "no ACM parameters for segment n1l20" in capsys.readouterr().err
+    assert "no segment n1l20" in capsys.readouterr().err
 
 
 def test_duplicate_segment_fails():
     with pytest.raises(estimates.EstimateError, match="appears twice"):
-        estimates.read_segments([FAULT_TABLE, FAULT_TABLE])
+        estimates.read_tables([FAULT_TABLE, FAULT_TABLE])
+
+
+def test_unknown_device_fails():
+    design, _ = nominal()
+    with pytest.raises(estimates.EstimateError, match="no device MP9"):
+        estimates.double("MP9")(design)

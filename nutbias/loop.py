@@ -1,0 +1,347 @@
+"""Operating point of a sized reference: the core loop solved with the ACM relations (4) and the SCM
+relations (7) to (9) of "A 2-nW 1.1-V Self-Biased Current Reference in CMOS Technology".
+
+Given the current I of the diode MP1, the PMOS mirrors set every branch current, SCM1 (MN1, MN2)
+gives VX and SCM2 (MN7, MN8) gives VY, or VY = 0 in the simple cell. MN3 and MN4 share their gate,
+so the loop closes where VX - VY equals phit (F(i4) - F(i3)) plus their threshold offsets over n.
+The loop also holds at zero current, which a start-up branch must leave. The start-up devices
+(names beginning with MS) are not part of the loop, so their residual current into vbp and vbn is
+left out here (nutbias.residual checks it).
+
+The two devices of an SCM, of the level-shift pair and of the mirror share one pinch-off voltage,
+as in (7) to (10), so the VT0 and n of different segments in one pair are left out. A threshold
+offset moves only its own device's pinch-off voltage, by -dVT/n. The mirror devices are all taken
+at MP1's n and sheet current and differ from it only in aspect ratio and offset, so only MP1's
+segment needs a row in the table among the PMOS devices. Every device but MN1 and MN7 is taken as
+saturated, with a reverse level of zero.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.optimize import brentq
+
+from nutbias import acm
+from nutbias.acm import level_voltage, inversion_level
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+TOPOLOGIES = ("symmetric", "simple")
+MIRRORS = {"symmetric": ("MP1", "MP2", "MP3", "MP4", "MPO"), "simple": ("MP1", "MP2", "MP3", "MPO")}
+NMOS = {"symmetric": ("MN1", "MN2", "MN3", "MN4", "MN7", "MN8"), "simple": ("MN1", "MN2", "MN3", "MN4")}
+STARTUP_PREFIX = "MS"
+
+# Core currents searched for the loop's root, a decade either side of anything sensible
+BRACKET = (1e-12, 1e-5)
+GRID_POINTS = 701
+
+# The search stops below 10 uA where a device would pass this level, far into strong inversion,
+# because (4) is not used up there and the level range of nutbias.acm ends at 1e5.
+HIGHEST_LEVEL = 1e4
+
+
+class LoopError(ValueError):
+    """A design that is not a cell of the two topologies, or a loop without exactly one running point."""
+
+
+@dataclass(frozen=True)
+class Cell:
+    """The core devices of a design by their role, found from their nets."""
+    topology: str
+    devices: dict            # role -> nutbias.design.Device
+    nets: dict               # label (vbp, vbn, g1, g2, x, y) -> net of the design
+    startup: tuple[str, ...]
+
+    def role(self, name):
+        for role, device in self.devices.items():
+            if device.name == name:
+                return role
+        if name in self.startup:
+            raise LoopError(f"{name} is a start-up device, outside the loop")
+        raise LoopError(f"no core device {name}")
+
+
+@dataclass(frozen=True)
+class Solution:
+    """The running point. Node voltages are referred to vss, except vsg, which MP1 has below vdd."""
+    topology: str
+    temp_c: float
+    phit: float
+    core: float
+    output: float
+    currents: dict
+    forward: dict
+    reverse: dict
+    specific: dict
+    vx: float
+    vy: float
+    vsg: float
+    voltages: dict
+    cell: Cell = field(repr=False)
+    offsets: dict = field(default_factory=dict)
+
+    def name(self, role):
+        return self.cell.devices[role].name
+
+
+def aspect(device):
+    """W/L of a whole device: a stack of series segments in parallel units."""
+    return device.segment.w * device.units / (device.segment.l * device.series)
+
+
+def identify(design):
+    """The core devices of a symmetric or simple cell, found by their nets."""
+    where = f"{design.path}"
+    cell = design.data.get("cell", {})
+    topology = cell.get("topology")
+    if topology not in TOPOLOGIES:
+        raise LoopError(f"{where}: [cell] topology is {topology!r}, not one of {', '.join(TOPOLOGIES)}")
+
+    startup = tuple(device.name for device in design.devices if device.name.upper().startswith(STARTUP_PREFIX))
+    core = [device for device in design.devices if device.name not in startup]
+    found = {}
+
+    def one(role, what, test):
+        matches = [device for device in core if test(device)]
+        if not matches:
+            raise LoopError(f"{where}: no {role} ({what}) in the {topology} cell")
+        if len(matches) > 1:
+            names = ", ".join(device.name for device in matches)
+            raise LoopError(f"{where}: {names} all fit {role} ({what}); the cell needs exactly one")
+        found[role] = matches[0]
+        return matches[0]
+
+    def diode(device, net):
+        return device.drain == net and device.gate == net
+
+    one("MP1", "pfet diode on vbp, source at vdd", lambda d: diode(d, "vbp") and d.source == "vdd")
+    x = one("MN3", "nfet from vbp, gate on vbn", lambda d: d.drain == "vbp" and d.gate == "vbn").source
+    y = one("MN4", "nfet diode on vbn", lambda d: diode(d, "vbn")).source
+    g1 = one("MN1", f"nfet from {x} to vss", lambda d: d.drain == x and d.source == "vss").gate
+    one("MN2", f"nfet diode on {g1}, source at {x}", lambda d: diode(d, g1) and d.source == x)
+    mirror = lambda net: lambda d: d.gate == "vbp" and d.source == "vdd" and d.drain == net  # noqa: E731
+    one("MP2", "pfet mirror into vbn", mirror("vbn"))
+    one("MP3", f"pfet mirror into {g1}", mirror(g1))
+    one("MPO", "pfet mirror into iout", mirror("iout"))
+    nets = {"vbp": "vbp", "vbn": "vbn", "g1": g1, "x": x, "y": y}
+
+    if topology == "symmetric":
+        if y == "vss":
+            raise LoopError(f"{where}: the symmetric cell has MN4's source at vss; it needs SCM2 at Y")
+        g2 = one("MN7", f"nfet from {y} to vss", lambda d: d.drain == y and d.source == "vss").gate
+        one("MN8", f"nfet diode on {g2}, source at {y}", lambda d: diode(d, g2) and d.source == y)
+        one("MP4", f"pfet mirror into {g2}", mirror(g2))
+        nets["g2"] = g2
+        mn3, mn4 = found["MN3"], found["MN4"]
+        if (mn3.segment, mn3.series, mn3.units) != (mn4.segment, mn4.series, mn4.units):
+            raise LoopError(f"{where}: the symmetric cell needs MN3 and MN4 of one size, but {mn3.name} and "
+                            f"{mn4.name} differ")
+    elif y != "vss":
+        raise LoopError(f"{where}: the simple cell needs MN4's source at vss, not at {y}")
+
+    internal = [nets[label] for label in ("x", "g1", "g2", "y") if label in nets and nets[label] != "vss"]
+    if len(set(internal)) != len(internal) or set(internal) & {"vdd", "vss", "vbp", "vbn", "iout"}:
+        raise LoopError(f"{where}: the core nets {', '.join(f'{k}={v}' for k, v in nets.items())} "
+                        "must be distinct internal nets")
+
+    for device in core:
+        if device not in found.values():
+            raise LoopError(f"{where}: {device.name} is not a core device of the {topology} cell and not a "
+                            f"start-up device ({STARTUP_PREFIX}*)")
+    for role, device in found.items():
+        model, body = (PFET, "vdd") if role.startswith("MP") else (NFET, "vss")
+        if device.segment.model != model:
+            raise LoopError(f"{where}: {device.name} ({role}) is a {device.segment.model}, not a {model}")
+        if device.body != body:
+            raise LoopError(f"{where}: {device.name} ({role}) has its body on {device.body}, not on {body}")
+
+    if topology == "simple":
+        ratio = aspect(found["MN3"]) / aspect(found["MN4"])
+        if not ratio > 1.0:
+            raise LoopError(f"{where}: the simple cell needs K = S3/S4 above one, but K = {ratio:.4g}")
+    return Cell(topology, found, nets, startup)
+
+
+@dataclass(frozen=True)
+class _Device:
+    specific: float
+    aspect: float
+    n: float
+    vt0: float
+    offset: float
+
+
+class _Loop:
+    def __init__(self, cell, table, phit, offsets):
+        self.cell = cell
+        self.phit = phit
+        self.mirrors = MIRRORS[cell.topology]
+        self.nmos = NMOS[cell.topology]
+        diode = cell.devices["MP1"]
+        reference = self._row(table, diode)
+        self.parts = {}
+        for role, device in cell.devices.items():
+            row = reference if role.startswith("MP") else self._row(table, device)
+            ratio = aspect(device)
+            self.parts[role] = _Device(acm.specific_current(row.sheet, ratio, 1.0), ratio, row.n, row.vt0,
+                                       offsets.get(role, 0.0))
+
+    @staticmethod
+    def _row(table, device):
+        row = table.segment(device.segment.name)
+        segment = device.segment
+        if row.model != segment.model or abs(row.w - segment.w) > 1e-6 or abs(row.l - segment.l) > 1e-6:
+            raise LoopError(f"{device.name}: segment {segment.name} is {segment.model} {segment.w:g}/{segment.l:g} "
+                            f"in the design but {row.model} {row.w:g}/{row.l:g} in {table.path}")
+        return row
+
+    def currents(self, core):
+        parts, phit = self.parts, self.phit
+        diode = parts["MP1"]
+        currents = {"MP1": core}
+        for role in self.mirrors[1:]:
+            part = parts[role]
+            ratio = part.aspect / diode.aspect
+            shift = (diode.offset - part.offset) / (diode.n * phit)
+            if shift == 0.0:
+                currents[role] = ratio * core
+            else:
+                level = inversion_level(level_voltage(core / diode.specific) + shift)
+                currents[role] = ratio * diode.specific * level
+        currents["MN3"] = core
+        currents["MN4"] = currents["MP2"]
+        currents["MN2"] = currents["MP3"]
+        currents["MN1"] = currents["MN3"] + currents["MN2"]
+        if self.cell.topology == "symmetric":
+            currents["MN8"] = currents["MP4"]
+            currents["MN7"] = currents["MN4"] + currents["MN8"]
+        return currents
+
+    def scm(self, currents, triode, saturated):
+        """(7) to (9), with MN1's reverse level moved off i_f2 by the two devices' offsets."""
+        one, two = self.parts[triode], self.parts[saturated]
+        forward_2 = currents[saturated] / two.specific
+        shift = (two.offset / two.n - one.offset / one.n) / self.phit
+        reverse_1 = forward_2 if shift == 0.0 else inversion_level(level_voltage(forward_2) + shift)
+        forward_1 = reverse_1 + currents[triode] / one.specific
+        voltage = self.phit * (level_voltage(forward_1) - level_voltage(reverse_1))
+        return voltage, forward_1, reverse_1, forward_2
+
+    def pair(self, currents):
+        """VX - VY that MN3 and MN4 ask for at their currents."""
+        three, four = self.parts["MN3"], self.parts["MN4"]
+        level_3 = currents["MN3"] / three.specific
+        level_4 = currents["MN4"] / four.specific
+        offset = four.offset / four.n - three.offset / three.n
+        return self.phit * (level_voltage(level_4) - level_voltage(level_3)) + offset, level_3, level_4
+
+    def sides(self, core):
+        currents = self.currents(core)
+        vx = self.scm(currents, "MN1", "MN2")[0]
+        vy = self.scm(currents, "MN7", "MN8")[0] if self.cell.topology == "symmetric" else 0.0
+        return vx, vy, self.pair(currents)[0]
+
+    def residual(self, core):
+        vx, vy, asked = self.sides(core)
+        return vx - vy - asked
+
+    def top(self):
+        """The highest core current searched, where the fullest device reaches HIGHEST_LEVEL."""
+        low = BRACKET[0]
+        currents = self.currents(low)
+        fullest = max(currents[role] / self.parts[role].specific for role in self.mirrors + self.nmos)
+        return min(BRACKET[1], HIGHEST_LEVEL * low / fullest)
+
+
+def single_root(function, low, high, points=GRID_POINTS):
+    """The one sign change of function on a log grid from low to high, refined with brentq."""
+    grid = np.logspace(math.log10(low), math.log10(high), points)
+    values = np.array([function(x) for x in grid])
+    if not np.all(np.isfinite(values)):
+        raise LoopError("loop equation is not finite inside the bracket")
+    roots = [(k, k) for k in np.flatnonzero(values == 0)]
+    roots += [(k, k + 1) for k in np.flatnonzero(values[:-1] * values[1:] < 0)]
+    if len(roots) != 1:
+        raise LoopError(f"loop equation has {len(roots)} roots between {low:g} and {high:g} A, not one")
+    left, right = roots[0]
+    if left == right:
+        return float(grid[left])
+    return brentq(function, grid[left], grid[right], xtol=1e-18, rtol=1e-12)
+
+
+def solve(design, table, temp_c=27.0, offsets=None):
+    """The running point of design with the parameters of table (a nutbias.params.Table) at temp_c.
+
+    Only phit follows temp_c. n, VT0 and I_SH stay those of the table until per-corner and
+    per-temperature parameters exist. offsets maps device names to threshold shifts in V, each a
+    rise of |VT| (so a positive shift weakens an nfet and a pfet alike).
+    """
+    cell = identify(design)
+    phit = acm.thermal_voltage(temp_c)
+    shifts = {}
+    for name, value in (offsets or {}).items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise LoopError(f"offset of {name} must be a finite number of volts, not {value!r}")
+        shifts[cell.role(name)] = float(value)
+    loop = _Loop(cell, table, phit, shifts)
+
+    try:
+        low, high = BRACKET[0], loop.top()
+        if not high > 10 * low:
+            raise LoopError(f"{design.path}: a device reaches level {HIGHEST_LEVEL:g} below {10 * low:g} A")
+        start = loop.sides(low)
+        if start[0] - start[1] >= start[2]:
+            raise LoopError(_no_start(design, cell, loop, low, start))
+        core = single_root(loop.residual, low, high)
+    except acm.ACMError as error:
+        raise LoopError(f"{design.path}: {error}") from error
+    return _solution(cell, loop, temp_c, core, shifts)
+
+
+def _no_start(design, cell, loop, low, sides):
+    vx, vy, asked = sides
+    currents = loop.currents(low)
+    _, forward_1, reverse_1, _ = loop.scm(currents, "MN1", "MN2")
+    text = (f"{design.path}: at {low:g} A SCM1 already gives VX - VY = {(vx - vy) * 1e3:.4g} mV, at or above the "
+            f"{asked * 1e3:.4g} mV that MN3 and MN4 ask for, so the loop has no running point. In weak inversion "
+            f"SCM1 gives phit ln(alpha1) with alpha1 = {forward_1 / reverse_1:.4g}, ")
+    if cell.topology == "symmetric":
+        _, forward_7, reverse_7, _ = loop.scm(currents, "MN7", "MN8")
+        return text + f"which must stay below SCM2's alpha2 = {forward_7 / reverse_7:.4g}"
+    three, four = loop.parts["MN3"], loop.parts["MN4"]
+    ratio = (three.specific / four.specific) * (currents["MN4"] / currents["MN3"])
+    return text + f"which must stay below K = {ratio:.4g}"
+
+
+def _solution(cell, loop, temp_c, core, shifts):
+    phit, parts = loop.phit, loop.parts
+    currents = loop.currents(core)
+    vx, forward_1, reverse_1, forward_2 = loop.scm(currents, "MN1", "MN2")
+    _, level_3, level_4 = loop.pair(currents)
+    forward = {"MN1": forward_1, "MN2": forward_2, "MN3": level_3, "MN4": level_4}
+    reverse = {"MN1": reverse_1, "MN2": 0.0, "MN3": 0.0, "MN4": 0.0}
+
+    def gate(role, source, level):
+        part = parts[role]
+        return part.vt0 + part.offset + part.n * (source + phit * level_voltage(level))
+
+    vy = 0.0
+    voltages = {"x": vx, "g1": gate("MN1", 0.0, forward_1)}
+    if cell.topology == "symmetric":
+        vy, forward_7, reverse_7, forward_8 = loop.scm(currents, "MN7", "MN8")
+        forward.update(MN7=forward_7, MN8=forward_8)
+        reverse.update(MN7=reverse_7, MN8=0.0)
+        voltages.update(y=vy, g2=gate("MN7", 0.0, forward_7))
+    voltages["vbn"] = gate("MN4", vy, level_4)
+
+    diode = parts["MP1"]
+    for role in loop.mirrors:
+        forward[role] = currents[role] / parts[role].specific
+        reverse[role] = 0.0
+    vsg = diode.vt0 + diode.offset + diode.n * phit * level_voltage(forward["MP1"])
+    specific = {role: part.specific for role, part in parts.items()}
+    return Solution(cell.topology, temp_c, phit, core, currents["MPO"], currents, forward, reverse, specific,
+                    vx, vy, vsg, voltages, cell, dict(shifts))

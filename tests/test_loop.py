@@ -1,0 +1,265 @@
+"""The loop of a sized cell: the present design, the weak-inversion limits, the limits of each topology,
+offsets, and inputs that must fail."""
+
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from nutbias import loop, scm
+from nutbias.acm import level_voltage, thermal_voltage
+from nutbias.design import load
+from nutbias.loop import LoopError, solve
+from nutbias.params import ParameterError, read
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+TABLE = CASES / "params_tt.csv"
+
+
+@pytest.fixture(scope="module")
+def table():
+    return read(TABLE)
+
+
+@pytest.fixture(scope="module")
+def design():
+    return load(ROOT / "design" / "sbcs_symmetric.toml")
+
+
+@pytest.fixture(scope="module")
+def simple():
+    return load(CASES / "loop_simple.toml")
+
+
+def variant(design, **edits):
+    """design with devices edited (a dict of new fields, segment by name) or dropped (None)."""
+    devices = []
+    for device in design.devices:
+        if device.name not in edits:
+            devices.append(device)
+        elif edits[device.name] is not None:
+            changes = dict(edits[device.name])
+            if "segment" in changes:
+                changes["segment"] = design.segments[changes["segment"]]
+            devices.append(replace(device, **changes))
+    return replace(design, devices=tuple(devices))
+
+
+def nominal_row():
+    lines = (ROOT / "data" / "fault_estimates.txt").read_text().splitlines()
+    header = lines[2].split()
+    fields = next(line.split() for line in lines if line.startswith("nominal "))
+    return dict(zip(header, [fields[0]] + [float(field) for field in fields[1:]]))
+
+
+# Present design
+
+def test_present_design_matches_the_fault_estimates_nominal(design, table):
+    row = nominal_row()
+    solution = solve(design, table)
+    assert solution.core * 1e9 == pytest.approx(row["I_MP1_nA"], abs=5e-4)
+    assert solution.output * 1e9 == pytest.approx(row["iout_nA"], abs=5e-4)
+    assert solution.vx * 1e3 == pytest.approx(row["VX_mV"], abs=0.05)
+    for role, key in (("MN1", "if1"), ("MN2", "if2")):
+        assert solution.forward[role] == pytest.approx(row[key], abs=0.005)
+    for role, key in (("MN7", "if7"), ("MN8", "if8")):
+        assert solution.forward[role] == pytest.approx(row[key], abs=5e-4)
+
+
+def test_branches_and_nodes_of_the_present_design(design, table):
+    solution = solve(design, table)
+    currents = solution.currents
+    assert currents["MP1"] == solution.core == currents["MN3"]
+    assert currents["MN1"] == pytest.approx(currents["MN3"] + currents["MN2"], rel=1e-12)
+    assert currents["MN7"] == pytest.approx(currents["MN4"] + currents["MN8"], rel=1e-12)
+    assert solution.output == pytest.approx(2 * solution.core, rel=1e-12)
+    # MN3 and MN4 equal at equal currents, so X sits on Y
+    assert solution.vx == pytest.approx(solution.vy, abs=1e-12)
+    assert solution.reverse["MN1"] == pytest.approx(solution.forward["MN2"], rel=1e-12)
+    # g1 from (4) at MN1's source: VT0 + n phit F(i_f1) with n1l20's row
+    assert solution.voltages["g1"] == pytest.approx(
+        0.8880 + 2.0441 * solution.phit * level_voltage(solution.forward["MN1"]), rel=1e-12)
+
+
+def test_only_phit_follows_temperature(design, table):
+    # Every term of the loop is phit times a function of the levels, so with one table the current
+    # stays put and VX is PTAT.
+    room, cold = solve(design, table, 27.0), solve(design, table, -40.0)
+    assert cold.core == pytest.approx(room.core, rel=1e-9)
+    assert cold.vx / room.vx == pytest.approx(thermal_voltage(-40.0) / thermal_voltage(27.0), rel=1e-9)
+
+
+# Weak-inversion limits
+
+def weak_symmetric(design, units_8):
+    # alpha1 = 1 + 2 S2/S1 = 3, alpha2 = 1 + 2 units_8/100
+    return variant(design, MN1={"series": 1}, MN2={"series": 1},
+                   MN7={"segment": "n8l20", "units": 100}, MN8={"segment": "n8l20", "units": units_8})
+
+
+def test_symmetric_cell_in_weak_inversion_gives_phit_ln_alpha(design, table):
+    solution = solve(weak_symmetric(design, 101), table)
+    assert max(solution.forward.values()) < 0.05
+    assert solution.vx == pytest.approx(solution.phit * math.log(3.0), rel=0.01)
+
+
+@pytest.mark.parametrize("units_8, alpha_2", [(100, "3"), (99, "2.98")])
+def test_symmetric_cell_with_alpha2_at_or_below_alpha1_fails(design, table, units_8, alpha_2):
+    with pytest.raises(LoopError, match=f"alpha1 = 3, which must stay below SCM2's alpha2 = {alpha_2}$"):
+        solve(weak_symmetric(design, units_8), table)
+
+
+def test_simple_cell_gives_phit_ln_k(simple, table):
+    solution = solve(simple, table)
+    assert solution.topology == "simple" and solution.vy == 0.0
+    assert max(solution.forward["MN3"], solution.forward["MN4"]) < 0.02
+    assert solution.vx == pytest.approx(solution.phit * math.log(8.0), rel=0.005)
+    # SCM1 then works at the level (14.a) gives for VX/phit = ln K
+    pair = scm.solve_voltage(solution.vx / solution.phit, 4.0)
+    assert solution.forward["MN1"] == pytest.approx(pair.forward_1, rel=1e-3)
+
+
+@pytest.mark.parametrize("units_3, units_4, k", [(1, 1, "1"), (1, 2, "0.5")])
+def test_simple_cell_with_k_at_or_below_one_fails(simple, table, units_3, units_4, k):
+    cell = variant(simple, MN3={"units": units_3}, MN4={"units": units_4})
+    with pytest.raises(LoopError, match=f"K = S3/S4 above one, but K = {k}$"):
+        solve(cell, table)
+
+
+def test_simple_cell_needs_k_above_alpha(simple, table):
+    # SCM1 has alpha = 4, so K = 4 gives no running point and K = 5 does
+    with pytest.raises(LoopError, match="alpha1 = 4, which must stay below K = 4"):
+        solve(variant(simple, MN3={"units": 4}), table)
+    solution = solve(variant(simple, MN3={"units": 5}), table)
+    assert solution.vx == pytest.approx(solution.phit * math.log(5.0), rel=0.01)
+
+
+# Offsets
+
+def test_mn3_offset_against_13(design, table):
+    # With SCM2 in deep weak inversion (MN7 and MN8 eight times wider) VY holds still, and
+    # d ln I / dVT3 = -(13) / n3, since a threshold shift moves MN3's VP by -dVT/n.
+    cell = variant(design, MN7={"units": 8}, MN8={"units": 8})
+    solution = solve(cell, table)
+    assert solution.forward["MN7"] < 0.2
+    alpha = solution.forward["MN1"] / solution.reverse["MN1"]
+    hand = -scm.sensitivity(solution.forward["MN1"], alpha, solution.phit) / 2.0422
+    step = 1e-4
+    response = math.log(solve(cell, table, offsets={"MN3": step}).core
+                        / solve(cell, table, offsets={"MN3": -step}).core) / (2 * step)
+    assert response == pytest.approx(hand, rel=0.3)
+
+
+def test_mn3_offset_of_the_present_design(design, table):
+    # VY moves with the current here (i_f7 = 1.6): the loop is (13) for SCM1 less the same slope
+    # for SCM2, 1.1 to 1.5 times (13) alone.
+    solution = solve(design, table)
+    slope = {}
+    for triode, saturated in (("MN1", "MN2"), ("MN7", "MN8")):
+        forward, reverse = solution.forward[triode], solution.reverse[triode]
+        slope[triode] = (math.sqrt(1 + forward) - math.sqrt(1 + reverse)) / 2
+    hand = -1.0 / (2.0422 * solution.phit * (slope["MN1"] - slope["MN7"]))
+    step = 1e-4
+    response = math.log(solve(design, table, offsets={"MN3": step}).core
+                        / solve(design, table, offsets={"MN3": -step}).core) / (2 * step)
+    assert response == pytest.approx(hand, rel=1e-3)
+    alpha = solution.forward["MN1"] / solution.reverse["MN1"]
+    alone = -scm.sensitivity(solution.forward["MN1"], alpha, solution.phit) / 2.0422
+    assert 1.1 < response / alone < 1.5
+
+
+def test_scm_offset_splits_the_pinch_off_voltages(design, table):
+    # 1 mV on MN2 lowers its VP by 1 mV / n and X with it, so MN1's drain level rises off i_f2
+    solution = solve(design, table, offsets={"MN2": 1e-3})
+    shift = 1e-3 / 2.0441 / solution.phit
+    assert level_voltage(solution.reverse["MN1"]) == pytest.approx(
+        level_voltage(solution.forward["MN2"]) + shift, abs=1e-9)
+
+
+@pytest.mark.parametrize("offsets, message", [
+    ({"MS1": 1e-3}, "MS1 is a start-up device, outside the loop"),
+    ({"MX9": 1e-3}, "no core device MX9"),
+    ({"MN1": float("nan")}, "offset of MN1 must be a finite number"),
+    ({"MN1": "1m"}, "offset of MN1 must be a finite number"),
+])
+def test_bad_offsets_fail(design, table, offsets, message):
+    with pytest.raises(LoopError, match=message):
+        solve(design, table, offsets=offsets)
+
+
+# Designs and tables that don't fit
+
+@pytest.mark.parametrize("edits, message", [
+    ({"MN7": None}, "no MN7"),
+    ({"MP1": None}, "no MP1"),
+    ({"MPO": None}, "no MPO"),
+    ({"MN4": {"units": 2}}, "MN3 and MN4 of one size"),
+    ({"MN1": {"body": "x"}}, "MN1 .MN1. has its body on x"),
+    ({"MP3": {"segment": "n8l20"}}, "MP3 .MP3. is a sky130_fd_pr__nfet_g5v0d10v5"),
+    ({"MS1": {"name": "MX1"}}, "MX1 is not a core device"),
+])
+def test_design_that_does_not_fit_fails(design, table, edits, message):
+    with pytest.raises(LoopError, match=message):
+        solve(variant(design, **edits), table)
+
+
+def test_two_output_devices_fail(design, table):
+    extra = replace(next(device for device in design.devices if device.name == "MPO"), name="MPO2")
+    with pytest.raises(LoopError, match="MPO, MPO2 all fit MPO"):
+        solve(replace(design, devices=design.devices + (extra,)), table)
+
+
+@pytest.mark.parametrize("topology", ["simple", "cascode", None])
+def test_wrong_topology_fails(design, table, topology):
+    cell = dict(design.data["cell"])
+    if topology is None:
+        del cell["topology"]
+    else:
+        cell["topology"] = topology
+    message = "needs MN4's source at vss" if topology == "simple" else "topology is"
+    with pytest.raises(LoopError, match=message):
+        solve(replace(design, data={**design.data, "cell": cell}), table)
+
+
+def test_missing_table_row_fails(design):
+    with pytest.raises(ParameterError, match="no segment n1l20"):
+        solve(design, read(CASES / "acm_no_n1l20.csv"))
+
+
+def test_table_row_of_another_geometry_fails(design, table):
+    rows = tuple(replace(row, w=4.0) if row.segment == "n8l20" else row for row in table.rows)
+    with pytest.raises(LoopError, match="segment n8l20 is .* 8/20 in the design but .* 4/20"):
+        solve(design, replace(table, rows=rows))
+
+
+@pytest.mark.parametrize("name, message", [
+    ("acm_garbled.csv", "could not convert"),
+    ("acm_short_row.csv", "7 fields"),
+    ("no_such_table.csv", "No such file"),
+])
+def test_missing_or_garbled_table_fails(name, message):
+    with pytest.raises(ParameterError, match=message):
+        read(CASES / name)
+
+
+# The root search
+
+def test_root_just_inside_the_bracket_is_found():
+    low, high = loop.BRACKET
+    root = high / 1.02
+    assert loop.single_root(lambda x: math.log(x / root), low, high) == pytest.approx(root, rel=1e-9)
+
+
+def test_root_just_past_the_bracket_fails():
+    low, high = loop.BRACKET
+    with pytest.raises(LoopError, match="0 roots"):
+        loop.single_root(lambda x: math.log(x / (high * 1.02)), low, high)
+
+
+@pytest.mark.parametrize("first, second", [(-10.0, -7.0), (-9.95, -7.05)])
+def test_two_roots_fail(first, second):
+    # on grid points and between them
+    with pytest.raises(LoopError, match="2 roots"):
+        loop.single_root(lambda x: (math.log10(x) - first) * (math.log10(x) - second), 1e-12, 1e-5)
