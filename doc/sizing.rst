@@ -145,12 +145,13 @@ double_pmos_mirror gives MP1 a second parallel stack. We also looked at the othe
 MP2, MP3 or MP4 doubled (a second stack) and MP3 or MP4 at half width (4 um segments).
 
 The hand prediction comes from ``doc/fault_estimates.py``, which solves the loop with the relations
-above. Each mirror branch carries its W/L ratio to MP1 times the diode current, so a mirror fault
+above through ``nutbias.loop``. Each mirror branch carries its W/L ratio to MP1 times the diode current, so a mirror fault
 changes the current ratio inside an SCM (MP3 doubled puts 2I into MN2 and 3I into MN1). SCM1 and
 SCM2 are solved with (7) to (9) at their own currents, with the I_SH of each device's own segment.
 MN3 and MN4 share their gate, so VX - VY = phit (F(i4) - F(i3)), which is phit ln(I4/I3) in weak
 inversion for equal devices (phit, not n phit, because the gate is common). brentq finds the
-core current, and the script fails unless the loop has exactly one root between 1 pA and 10 uA. The
+core current, and the script fails unless the loop has exactly one root between 1 pA and 10 uA (or
+the lower current at which a device would reach an inversion level of 10^4). The
 0.5 um segment is fitted like the others from its own deck, ``python -m nutbias.extract
 data/acm_tt_faults.spice data/acm_tt_faults.csv``, and gives I_SH = 186.4 nA. Its VT0 is 11 mV below
 that of the 1 um segment, which (7) to (9) leave out because they give both devices of an SCM one

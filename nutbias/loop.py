@@ -1,20 +1,5 @@
-"""Operating point of a sized reference: the core loop solved with the ACM relations (4) and the SCM
-relations (7) to (9) of "A 2-nW 1.1-V Self-Biased Current Reference in CMOS Technology".
-
-Given the current I of the diode MP1, the PMOS mirrors set every branch current, SCM1 (MN1, MN2)
-gives VX and SCM2 (MN7, MN8) gives VY, or VY = 0 in the simple cell. MN3 and MN4 share their gate,
-so the loop closes where VX - VY equals phit (F(i4) - F(i3)) plus their threshold offsets over n.
-The loop also holds at zero current, which a start-up branch must leave. The start-up devices
-(names beginning with MS) are not part of the loop, so their residual current into vbp and vbn is
-left out here (nutbias.residual checks it).
-
-The two devices of an SCM, of the level-shift pair and of the mirror share one pinch-off voltage,
-as in (7) to (10), so the VT0 and n of different segments in one pair are left out. A threshold
-offset moves only its own device's pinch-off voltage, by -dVT/n. The mirror devices are all taken
-at MP1's n and sheet current and differ from it only in aspect ratio and offset, so only MP1's
-segment needs a row in the table among the PMOS devices. Every device but MN1 and MN7 is taken as
-saturated, with a reverse level of zero.
-"""
+"""Running point of a sized reference, from the ACM relation (4) and the SCM relations (7) to (9) of
+"A 2-nW 1.1-V Self-Biased Current Reference in CMOS Technology"."""
 
 from __future__ import annotations
 
@@ -164,6 +149,19 @@ def identify(design):
             raise LoopError(f"{where}: the simple cell needs K = S3/S4 above one, but K = {ratio:.4g}")
     return Cell(topology, found, nets, startup)
 
+
+# Given the current I of the diode MP1, the mirrors set every branch, SCM1 gives VX and SCM2 gives VY
+# (VY = 0 in the simple cell). MN3 and MN4 share their gate, so the loop closes where VX - VY equals
+# phit (F(i4) - F(i3)) plus their offsets over n. The zero-current solution is left to the start-up
+# branch. The start-up devices (MS*) are not part of the loop, so any current they still take from
+# vbp or put into vbn is left out here (nutbias.residual checks it on the schematic).
+#
+# The two devices of an SCM, of the level-shift pair and of the mirror share one pinch-off voltage, as
+# in (7) to (10), so a VT0 or n that differs between their segments is left out. A threshold offset
+# moves only its own device's VP, by -dVT/n. The mirrors are all taken at MP1's n and sheet current and
+# differ from it in aspect ratio and offset only, so among the pfets only MP1's segment needs a row.
+# Every device but MN1 and MN7 is taken as saturated, with a reverse level of zero, and no device has
+# an Early effect.
 
 @dataclass(frozen=True)
 class _Device:

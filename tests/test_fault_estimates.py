@@ -1,7 +1,6 @@
 """The hand estimate of the design faults: SCM1 against the first sizing, the loop's root and its inputs."""
 
 import importlib.util
-import math
 from dataclasses import replace
 from pathlib import Path
 
