@@ -10,6 +10,7 @@ import sys
 from dataclasses import dataclass
 
 from nutbias import loop, mismatch, params
+from nutbias.acm import LEVEL_RANGE, drain_current, inversion_level, pinch_off_voltage, specific_current
 from nutbias.design import DesignError, load
 from nutbias.loop import NFET, PFET, LoopError
 from nutbias.params import ParameterError
@@ -36,6 +37,9 @@ LAYOUT_FACTOR = 8.887
 
 # The node each charge time is taken on, and the device whose current charges it
 CHARGERS = {"vbp": "MN3", "vbn": "MP2", "g1": "MP3", "g2": "MP4", "x": "MN1", "y": "MN7"}
+
+# The start-up pull-down on vbp is taken with its gate at the lowest supply of the specification
+LOWEST_SUPPLY = 2.2
 
 
 class BudgetError(ValueError):
@@ -112,15 +116,17 @@ def gate_capacitance(device):
     return EPSILON_OX / TOXE[model] * area
 
 
-def charge_times(design, solution):
+def charge_times(design, solution, table=None):
     """C dV / I of each internal node, at its running voltage and the running current of its charger.
 
     C counts the gate capacitance Cox W L of every gate on the node and nothing else (no junction,
     overlap or wiring capacitance), so x and y, which carry no gate, come out at zero. vbp is
-    discharged by MN3 alone here, although the start-up branch pulls it down too. With one parameter
-    table the slowest case we can compute is phit at -40 C, not the sf and fs corners of the budget.
+    discharged by MN3 and by the start-up pull-down (startup_pull), which does the work while the
+    core is still off. With one parameter table the slowest case we can compute is phit at -40 C,
+    not the sf and fs corners of the budget.
     """
     swings = dict(solution.voltages, vbp=solution.vsg)
+    pull = startup_pull(design, table, solution.phit) if table is not None else 0.0
     charges = {}
     for label, role in CHARGERS.items():
         if label not in solution.cell.nets:
@@ -129,10 +135,30 @@ def charge_times(design, solution):
         if net == "vss":
             continue
         capacitance = sum(gate_capacitance(device) for device in design.devices if device.gate == net)
-        current = solution.currents[role]
+        current = solution.currents[role] + (pull if label == "vbp" else 0.0)
         swing = swings[label]
         charges[label] = Charge(label, capacitance, swing, current, capacitance * swing / current)
     return charges
+
+
+def startup_pull(design, table, phit):
+    """Current of the start-up devices that pull vbp down (an nfet from vbp to vss with its gate on
+    su), each saturated with its gate at LOWEST_SUPPLY, from (1) to (4) and its segment's row of the
+    table. Zero when the design has none. The latch that lifts su first is not modelled here, and the
+    startup testbench measures the whole event.
+    """
+    total = 0.0
+    for device in design.devices:
+        if device.gate != "su" or "vbp" not in (device.drain, device.source):
+            continue
+        if device.segment.model != NFET or "vss" not in (device.drain, device.source):
+            raise BudgetError(f"{device.name}: a start-up device on vbp is expected to be an nfet to vss")
+        row = table.geometry(device.segment.model, device.segment.w, device.segment.l)
+        vp = pinch_off_voltage(LOWEST_SUPPLY, row.vt0, row.n)
+        specific = specific_current(row.sheet, device.segment.w * device.units,
+                                    device.segment.l * device.series)
+        total += drain_current(specific, inversion_level(vp / phit), LEVEL_RANGE[0])
+    return total
 
 
 def check_charge_times(charges, limit=NODE_SHARE * STARTUP_LIMIT):
@@ -168,7 +194,7 @@ def budget(design, table, check=True):
     """
     room = loop.solve(design, table, ROOM)
     cold = loop.solve(design, table, COLD)
-    charges = charge_times(design, cold)
+    charges = charge_times(design, cold, table)
     if check:
         check_charge_times(charges)
 

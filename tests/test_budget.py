@@ -85,17 +85,30 @@ def test_charge_time_of_vbp_by_hand(result, design, table):
     capacitance = 3.45e-11 / 1.175e-8 * 6 * 8e-6 * 40e-6
     vbp = result.charges["vbp"]
     assert vbp.capacitance == pytest.approx(capacitance, rel=1e-12)
-    assert vbp.time == pytest.approx(capacitance * cold.vsg / cold.core, rel=1e-12)
-    assert vbp.time * 1e6 == pytest.approx(838.1, abs=0.05)
+    # MS1 (n2l2: n 2.1227, VT0 0.9139 V, I_SH 292.13 nA) with its gate at 2.2 V: VP/phit = 30.16 at
+    # -40 C, so sqrt(1 + i) = 28.84 from (4) and i = 831, about 243 uA
+    pull = budget.startup_pull(design, table, cold.phit)
+    assert pull == pytest.approx(242.5e-6, rel=2e-3)
+    assert vbp.current == pytest.approx(cold.core + pull, rel=1e-12)
+    assert vbp.time == pytest.approx(capacitance * cold.vsg / (cold.core + pull), rel=1e-12)
+    # MN3 alone, as without a start-up branch, would take 838.1 us
+    assert capacitance * cold.vsg / cold.core * 1e6 == pytest.approx(838.1, abs=0.05)
     # vbn carries MN3, MN4 and the gate of MS2
     vbn = result.charges["vbn"]
     assert vbn.capacitance == pytest.approx(3.45e-11 / 1.16e-8 * (2 * 320 + 1) * 1e-12, rel=1e-12)
     assert result.charges["x"].time == 0.0 and result.charges["y"].time == 0.0
 
 
-def test_present_design_is_rejected_on_vbp(design, table):
+def test_design_without_startup_is_rejected_on_vbp(design, table):
+    # Without MS1 only MN3's current discharges the six pfet gates on vbp
+    bare = replace(design, devices=tuple(device for device in design.devices if not device.name.startswith("MS")))
     with pytest.raises(BudgetError, match=r"node vbp takes C dV / I = 838.1 us to charge, over the limit of 400 us"):
-        budget.budget(design, table)
+        budget.budget(bare, table)
+
+
+def test_present_design_passes_with_vbn_slowest(result):
+    worst = budget.check_charge_times(result.charges)
+    assert worst.node == "vbn" and worst.time * 1e6 == pytest.approx(243.5, abs=0.05)
 
 
 def charges(first, second):
@@ -144,13 +157,13 @@ def test_gate_of_an_unknown_model_fails(design):
 
 
 def test_command_prints_the_budget_and_fails_past_the_limit(capsys):
-    assert budget.main([str(ROOT / "design" / "sbcs_symmetric.toml"), str(TABLE)]) == 1
+    assert budget.main([str(CASES / "budget_no_startup.toml"), str(TABLE)]) == 1
     out, err = capsys.readouterr()
     assert "sigma/mean at -40 C" in out and "node vbp takes" in err
-    # the same cell with 2 um by 2 um mirrors charges vbp in 9 us and passes
-    assert budget.main([str(CASES / "budget_small_mirrors.toml"), str(TABLE)]) == 0
+    # the present cell, whose start-up device pulls vbp down, passes
+    assert budget.main([str(ROOT / "design" / "sbcs_symmetric.toml"), str(TABLE)]) == 0
     out, err = capsys.readouterr()
-    assert "vbp       9.1 us" in out and err == ""
+    assert "vbn     243.5 us" in out and err == ""
 
 
 @pytest.mark.parametrize("name", ["acm_garbled.csv", "no_such_table.csv"])
