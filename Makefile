@@ -7,7 +7,7 @@ VENV = .venv
 PY = $(VENV)/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup schematic netlists layout guard-check startup-check signoff test clean
+.PHONY: all setup schematic netlists layout guard-check startup-check bench-size signoff test clean
 
 all: netlists layout
 
@@ -35,6 +35,10 @@ guard-check: setup
 # Start-up residual into vbp and vbn at ff, 85 C, 3.6 V, on the schematic through signoff sim
 startup-check: netlists
 	$(PY) -m nutbias.residual check --out build/startup_residual.txt
+
+# Wall time of nutbias size against its one-second goal, not part of make test
+bench-size: setup
+	$(PY) tests/bench_size.py data/bench_size.txt
 
 signoff: netlists layout
 	signoff run signoff/nutbias.toml

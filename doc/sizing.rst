@@ -93,6 +93,44 @@ Supply. Six branches carry I (MP1 to MP4 and two MPO units), so the predicted su
 Every device longer than 20 um is a series stack of equal segments of 20 um, because the kit's
 g5v0d10v5 models stop at L = 20.2 um.
 
+Sizing by the tool
+------------------
+
+``nutbias size --topology symmetric --current 5n --gain 2 --alpha 4 --if1 17.6 --mn7-series 1``
+repeats this calculation from ``tests/cases/params_tt.csv``, which holds the sweep values above, and
+its output is committed as ``tests/cases/size_symmetric_first.toml``. Every device except MN8 comes
+out as in the design file. With MN1 and MN2 at twelve and eight segments the levels are i_f2 = 4.388
+and i_f1 = 17.55, and VX = 75.10 mV. SCM2, solved with the full relations for VY = VX with one 1 um by
+20 um MN7, gives i_f7 = 1.179, i_f8 = 0.0824 and W8 = 4.75 um.
+
+The hand calculation's i_f7 = 1.16 was a slip. MN7 carries 2I, so i_f7 - i_f8 = 10 nA / 9.12 nA =
+1.097, whereas 1.16 - 0.08 would give only 9.85 nA. Its W8 = 4.75 um was right. Note that i_f7 / i_f8
+= 14.3 is not 1 + 2 S8/S7 = 10.5, because the sheet current of MN8's wide segment is 1.40 times that
+of MN7's 1 um segment. VY lies 6.3 mV above phit ln(14.3), the weak-inversion value of (11).
+
+The table has no 4.75 um row, so the tool gives MN8 the I_SH, n and VT0 of the nearest row (6.3 um,
+I_SH = 255.5 nA). It accepts such a width only while I_SH, interpolated linearly in 1/W between the
+two rows around it, stays within 2 % of the nearest row (251.0 nA at 4.75 um, 1.8 % below). The design
+file keeps the 6.3 um that the simulation below asked for. The tool will move towards it only once
+the source-referred extraction replaces the gate-sweep values.
+
+The supply estimate of Section V of "A 2-nW 1.1-V Self-Biased Current Reference in CMOS Technology"
+takes the two leftmost branches. The diode MP1 over MN3 needs VSG + VDSsat + VX = 0.979 + 0.105 +
+0.075 = 1.159 V, and MP3 over SCM1 needs VSDsat + VG1 = 0.107 + 1.074 = 1.181 V, so SCM1 sets the
+estimate at tt and 27 C. The paper's first-order form (12.b) puts every saturation voltage and VX at
+100 mV and the gate voltages at their thresholds, which gives max(|VT0P|, VT0N) + 200 mV = 1.31 V on
+the PMOS branch. For our devices that form misplaces both branches. MP1 at i = 0.33 sits 136 mV below
+|VT0P|, and i_f1 = 17.6 with n = 2.04 lifts G1 186 mV above VT0N. The budget's VDDmin is taken at sf
+and fs at -40 C, which needs the per-corner table.
+
+The simple cell is sized the same way. ``nutbias size --topology simple --current 5n --gain 2 --k 4
+--if1 10`` (``tests/cases/size_simple_k4.toml``) gives MN3 as four stacks of MN4, VX = phit ln 4 =
+35.86 mV, and MN1 and MN2 as 5 and 10 segments. At alpha near 2 the current moves strongly with the
+ratio S2/S1, so the tool picks the pair of stacks near the ideal sizes with the fewest segments that
+keeps the current of (14.a) within 2 % (5.10 nA, with i_f1 = 11.2 in place of 10). ``make
+bench-size`` times the command. Each run takes 0.6 to 0.7 s (``data/bench_size.txt``), of which the
+sizing itself is under 20 ms and most of the rest is the import of scipy.optimize.
+
 Simulation against the hand calculation
 ---------------------------------------
 

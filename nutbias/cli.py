@@ -5,8 +5,10 @@ from __future__ import annotations
 import argparse
 import sys
 
-from nutbias import schematic
+from nutbias import schematic, size
 from nutbias.design import DesignError
+from nutbias.params import ParameterError
+from nutbias.topology import SizingError
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -17,11 +19,22 @@ def main(argv: list[str] | None = None) -> int:
     drawing.add_argument("design", help="design file, design/CELL.toml")
     drawing.add_argument("--out", default="xschem", help="folder for CELL.sch and CELL.sym (default: xschem)")
 
+    sizing = commands.add_parser("size", help="size a cell and write its design file")
+    size.add_arguments(sizing)
+
+    argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
     try:
         if args.command == "schematic":
             for path in schematic.write(args.design, args.out):
                 print(f"wrote {path}")
+        elif args.command == "size":
+            result, path = size.run(args, argv)
+            print(size.summary(result))
+            print(f"wrote {path}")
+    except (SizingError, ParameterError) as error:
+        print(f"nutbias: error: {error}", file=sys.stderr)
+        return 1
     except DesignError as error:
         print(f"nutbias: error: {error}", file=sys.stderr)
         return 1
