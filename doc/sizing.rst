@@ -78,8 +78,10 @@ SCM1. We choose alpha = 4, so S2/S1 = 1.5, and MN1 as a stack of twelve 1 um by 
 - sensitivity (13) at i_f1 = 17.6: 3.9 %/mV.
 
 SCM2. MN7 is one 1 um by 20 um segment, so I_S7 = 9.12 nA. MN8 is one segment of width W8 and length
-20 um. Solving VY = 75.1 mV at 5 nA with the full relations gives W8 = 4.75 um, i_f7 = 1.16 and
-i_f8 = 0.08. Relation (11) alone would put VY several millivolts off, because MN7 is near i_f7 = 1.
+20 um. Solving VY = 75.1 mV at 5 nA with the full relations gives W8 = 4.75 um, i_f7 = 1.18 and
+i_f8 = 0.082 (section Sizing by the tool; an earlier version of this note gave 1.16, which does not
+carry 2I through MN7). Relation (11) alone would put VY several millivolts off, because MN7 is near
+i_f7 = 1.
 
 Level-shift pair. MN3 and MN4 are stacks of two 8 um by 20 um segments, I_S = 51.3 nA, so each sits at
 i = 0.10, in weak inversion.

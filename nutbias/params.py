@@ -9,6 +9,10 @@ from pathlib import Path
 
 COLUMNS = ("segment", "model", "w_um", "l_um", "n", "vt0_v", "is_a", "ish_a")
 
+# Slope factors that a MOSFET can have, and the rounding that the table's five digits allow
+SLOPE_RANGE = (1.0, 4.0)
+SPECIFIC_TOLERANCE = 1e-3
+
 
 class ParameterError(ValueError):
     """A parameter table that is missing, garbled or lacks a geometry that was asked for."""
@@ -81,6 +85,12 @@ def read(path):
             raise ParameterError(f"{path}: row {number} holds a value that is not finite")
         if w <= 0 or l <= 0 or n <= 0 or sheet <= 0:
             raise ParameterError(f"{path}: row {number}: W, L, n and I_SH must be positive")
+        if not SLOPE_RANGE[0] <= n <= SLOPE_RANGE[1]:
+            raise ParameterError(f"{path}: row {number}: n = {n:g} is outside {SLOPE_RANGE[0]:g} to "
+                                 f"{SLOPE_RANGE[1]:g}")
+        if abs(values[4] - sheet * w / l) > SPECIFIC_TOLERANCE * sheet * w / l:
+            raise ParameterError(f"{path}: row {number}: I_S = {values[4]:g} A is not I_SH W/L = "
+                                 f"{sheet * w / l:g} A")
         rows.append(Parameters(fields[0], fields[1], w, l, n, vt0, sheet))
     names = [row.segment for row in rows]
     if len(set(names)) != len(names):

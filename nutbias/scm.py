@@ -30,7 +30,11 @@ class SCM:
 
 
 def alpha(s1, s2, ratio):
-    """(7): i_f1 / i_f2 = 1 + ratio S2/S1, for aspect ratios S1, S2 and ratio = ID1/ID2."""
+    """(7): i_f1 / i_f2 = 1 + ratio S2/S1, for aspect ratios S1, S2 and ratio = ID1/ID2.
+
+    The aspect ratios stand for the specific currents when both devices share one sheet current.
+    Where their segments differ (MN7 and MN8 of the first sizing), pass I_S1 and I_S2 instead.
+    """
     for name, value in (("S1", s1), ("S2", s2), ("ratio", ratio)):
         _positive(name, value)
     return 1.0 + ratio * s2 / s1

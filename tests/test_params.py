@@ -56,3 +56,17 @@ def test_bad_table_fails(name, message):
         read(CASES / name)
     assert name in str(error.value)
     assert message in str(error.value)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("params_n_high.csv", "n = 4.01 is outside 1 to 4"),
+    ("params_specific_off.csv", "is not I_SH W/L"),
+])
+def test_table_just_past_its_checks_fails(name, message):
+    with pytest.raises(ParameterError, match=message):
+        read(CASES / name)
+
+
+def test_table_just_inside_its_checks_reads():
+    row = read(CASES / "params_just_inside.csv").segment("n1l20")
+    assert row.n == 3.99
