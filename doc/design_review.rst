@@ -58,8 +58,10 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        instead of 5 nA.
      - medium
      - Both SCMs are solved with the full relations (7) to (9).
-     - The first sizing solves SCM2 with the full relations (doc/sizing.rst). The library test comes
-       in step 3.
+     - ``nutbias.topology`` sizes SCM2 and ``nutbias.loop`` solves it with the full relations. For the
+       first sizing they give i_f7 = 1.179 and i_f8 = 0.0824, with VY 6.3 mV above the value of (11)
+       (tests/test_topology.py; First sizing of the symmetric reference, section Sizing by the
+       tool).
    * - 5
      - Holding only vbp leaves vbn 79 mV below its running value, so the release does not start from
        zero.
@@ -92,13 +94,19 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        times higher and grows by 1.29 at -40 C.
      - high
      - Sensitivities come from the whole loop at -40 C, and the mismatch row runs at -40, 27 and 85 C.
-     - Library, step 3. The signoff mismatch row is pending.
+     - ``nutbias.mismatch`` takes the sensitivity of the whole loop to each device's threshold at
+       -40 and 27 C. For the first sizing it predicts 0.0736 and 0.0572 against signoff's 0.0618 and
+       0.0500, and MN3's whole-loop term is 1.32 times (13) alone (tests/test_mismatch.py,
+       data/budget_first_sizing.txt). The signoff mismatch row is pending.
    * - 9
      - At alpha = 16 MN8 needs about 5,400 um2 of gate, and charging G2 at 5 nA takes 0.93 ms.
      - high
      - The tool reports C dV / I of every node at the slow cold corner and rejects a sizing where one
        node takes more than 40 % of the start-up limit.
-     - Budget module, step 3. The first sizing keeps MN8 at 126 um2 of gate.
+     - ``nutbias.budget`` rejects a sizing whose slowest node takes more than 400 us, with cases just
+       past and under the limit (tests/test_budget.py). The first sizing's slowest node is vbn at
+       243.5 us with phit at -40 C and the tt table, and g2, with MN8 at 126 um2 of gate, takes
+       53.8 us. The sf and fs corners wait for the per-corner extraction, step 4.
    * - 10
      - A predicted 4.5 % leaves no room for model tolerance and the spread of a 40-sample sigma.
      - medium

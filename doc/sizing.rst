@@ -133,6 +133,40 @@ keeps the current of (14.a) within 2 % (5.10 nA, with i_f1 = 11.2 in place of 10
 bench-size`` times the command. Each run takes 0.6 to 0.7 s (``data/bench_size.txt``), of which the
 sizing itself is under 20 ms and most of the rest is the import of scipy.optimize.
 
+Budget of the first sizing
+--------------------------
+
+``python -m nutbias.budget design/sbcs_symmetric.toml tests/cases/params_tt.csv`` analyses the cell
+as it is drawn. ``nutbias.loop`` finds its running point with the relations above, and the budget
+adds the supply current, the mismatch, the supply estimate, the node charge times and the area. Its
+output is committed as ``data/budget_first_sizing.txt``. Every figure uses the one tt table, so a
+temperature moves only phit, and the per-corner extraction must replace it before the figures speak
+for sf and fs.
+
+========================== ==================== =============================================
+Figure                     Budget               Simulation
+========================== ==================== =============================================
+output, tt, 27 C           13.76 nA             9.45 nA (schematic, below)
+sigma/mean, -40 C          0.0736               0.0618 (signoff, extracted, 40 samples)
+sigma/mean, 27 C           0.0572               0.0500 (signoff, extracted, 40 samples)
+VDDmin, 27 C               1.230 V (g1 stack)   not simulated yet
+slowest node, -40 C        vbn, 243.5 us        startup_ramp at most 18.5 us (signoff)
+area                       28,287 um2           28,288 um2 (the layout the factor comes from)
+========================== ==================== =============================================
+
+The loop reads 46 % high, as the hand calculation did, and the mismatch 19 % and 14 % high. The
+three largest terms at -40 C are MN7 (0.046), MP1 (0.038) and MP2 (0.029), so a larger MN7 and longer
+mirrors come first when the tool sizes for the mismatch row. The whole-loop sensitivity to MN3's
+threshold is 1.32 times (13) alone, because VY moves with the current while MN7 sits near i_f7 = 1
+(design review, case 8).
+
+The charge time of a node counts only the gate capacitance on it. vbp carries the six mirror stacks
+(5.6 pF) and is pulled down by MN3 and by the start-up device MS1, taken with its gate at 2.2 V
+(243 uA from the ACM relations), so it takes well under a microsecond. Without the start-up branch
+MN3 alone would need 838 us, over the 400 us that the budget allows one node, and the budget rejects
+such a cell (tests/test_budget.py). The supply estimate here uses the running point of the loop, so
+it is 49 mV above the 1.181 V of the sizing step, which takes the target levels.
+
 Simulation against the hand calculation
 ---------------------------------------
 
