@@ -30,7 +30,7 @@ layout: setup
 	$(PY) layout/place.py $(DESIGN) build/gds/$(CELL).gds
 
 guard-check: setup
-	$(PY) layout/checks/guard_ring.py build/gds/$(CELL).gds
+	$(PY) layout/checks/guard_ring.py build/gds/$(CELL).gds $(DESIGN)
 
 # Start-up residual into vbp and vbn at ff, 85 C, 3.6 V, on the schematic through signoff sim
 startup-check: netlists

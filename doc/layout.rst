@@ -36,6 +36,14 @@ build of this issue). Both rings are closed frames of tap with contacts, li1 and
 layout/checks/guard_ring.py checks them (``make guard-check``). One thick-oxide (hvi) rectangle covers
 every device.
 
+The check also counts the gates (poly over diffusion) inside each ring against the design file, which
+it takes as its second argument. The p+ ring must hold one gate for each segment instance of every
+nfet, natives included, and the n+ ring one for each segment instance of every pfet. A gate whose poly
+and diffusions all sit on one net is taken as a dummy and reported, but not compared with the design.
+After ``make layout``, ``make guard-check`` printed 38 nmos gates in the p+ ring (30 segments and 8
+dummies) and 17 pmos gates in the n+ ring (15 segments and 2 dummies). The dummies match the row plan
+above, which tests/test_guard_ring.py checks on a fresh build.
+
 Wiring
 ------
 

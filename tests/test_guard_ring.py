@@ -8,23 +8,31 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "layout" / "checks" / "guard_ring.py"
-
-spec = importlib.util.spec_from_file_location("make_cases", ROOT / "tests" / "cases" / "guard_ring" / "make_cases.py")
-make_cases = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(make_cases)
+CASES = ROOT / "tests" / "cases" / "guard_ring"
+DESIGN = CASES / "guard_case.toml"
 
 
-def run(path, *extra):
-    result = subprocess.run([sys.executable, str(CHECK), str(path), *extra],
+def module(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    loaded = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loaded)
+    return loaded
+
+
+make_cases = module("make_cases", CASES / "make_cases.py")
+
+
+def run(path, *extra, design=DESIGN):
+    result = subprocess.run([sys.executable, str(CHECK), str(path), str(design), *extra],
                             capture_output=True, text=True, timeout=60)
     lines = result.stdout.splitlines()
     rings = {line.split(" guard ring")[0]: line for line in lines if " guard ring (" in line}
     return result.returncode, lines, rings
 
 
-def run_case(tmp_path, name, *extra):
+def run_case(tmp_path, name, *extra, design=DESIGN):
     path = make_cases.build(tmp_path / f"{name}.gds", **make_cases.CASES[name])
-    return run(path, *extra)
+    return run(path, *extra, design=design)
 
 
 def licon_gap(line):
@@ -129,3 +137,100 @@ def test_two_top_cells_fail(tmp_path):
     code, lines, _ = run_case(tmp_path, "two_top_cells")
     assert code == 1
     assert "single top cell" in lines[0] and lines[-1] == "guard rings: FAIL"
+
+
+# Gate counts against the design file
+
+def test_cleared_diffusion_fails(tmp_path):
+    code, lines, rings = run_case(tmp_path, "no_diffusion")
+    assert code == 1 and lines[-1] == "guard rings: FAIL"
+    assert "FAIL segment count off: 0 nmos gates inside (0 segments, expected 2, and 0 dummies)" in rings["p+"]
+    assert "FAIL segment count off: 0 pmos gates inside (0 segments, expected 1, and 0 dummies)" in rings["n+"]
+
+
+@pytest.mark.parametrize("name, ring, reason", [
+    ("nmos_moved_outside", "p+", "1 of 2 nmos gates outside the ring; segment count off: 1 nmos gate inside "
+                                 "(1 segment, expected 2, and 0 dummies)"),
+    ("pmos_moved_outside", "n+", "1 of 1 pmos gates outside the ring; segment count off: 0 pmos gates inside "
+                                 "(0 segments, expected 1, and 0 dummies)"),
+    ("nmos_one_too_many", "p+", "segment count off: 3 nmos gates inside (3 segments, expected 2, and 0 dummies)"),
+    ("nmos_one_too_few", "p+", "segment count off: 1 nmos gate inside (1 segment, expected 2, and 0 dummies)"),
+    ("pmos_one_too_many", "n+", "segment count off: 2 pmos gates inside (2 segments, expected 1, and 0 dummies)"),
+    ("pmos_one_too_few", "n+", "segment count off: 0 pmos gates inside (0 segments, expected 1, and 0 dummies)"),
+    ("nmos_dummy_half_tied", "p+", "segment count off: 3 nmos gates inside (3 segments, expected 2, and 0 dummies)"),
+    ("pmos_dummy_half_tied", "n+", "segment count off: 2 pmos gates inside (2 segments, expected 1, and 0 dummies)"),
+])
+def test_gate_count_off_fails(tmp_path, name, ring, reason):
+    code, lines, rings = run_case(tmp_path, name)
+    assert code == 1 and lines[-1] == "guard rings: FAIL"
+    assert f"FAIL {reason}" in rings[ring]
+    other = "n+" if ring == "p+" else "p+"
+    assert "PASS" in rings[other]
+
+
+def test_tied_dummies_are_not_segments(tmp_path):
+    code, lines, rings = run_case(tmp_path, "dummies_tied")
+    assert code == 0 and lines[-1] == "guard rings: PASS"
+    assert "3 nmos gates inside (2 segments, expected 2, and 1 dummy)" in rings["p+"]
+    assert "2 pmos gates inside (1 segment, expected 1, and 1 dummy)" in rings["n+"]
+
+
+def test_design_one_segment_more_fails(tmp_path):
+    design = tmp_path / "guard_case.toml"
+    text = DESIGN.read_text()
+    assert text.count("series = 1") == 3
+    design.write_text(text.replace("series = 1", "series = 2", 1))
+    code, lines, rings = run_case(tmp_path, "good", design=design)
+    assert code == 1 and lines[-1] == "guard rings: FAIL"
+    assert "segment count off: 1 pmos gate inside (1 segment, expected 2, and 0 dummies)" in rings["n+"]
+    assert "PASS" in rings["p+"]
+
+
+def test_missing_design_fails(tmp_path):
+    code, lines, _ = run_case(tmp_path, "good", design=tmp_path / "absent.toml")
+    assert code == 1
+    assert "no such design file" in lines[0] and lines[-1] == "guard rings: FAIL"
+
+
+def test_garbled_design_fails(tmp_path):
+    design = tmp_path / "garbled.toml"
+    design.write_text(DESIGN.read_text()[:300] + "\n[[device\n")
+    code, lines, _ = run_case(tmp_path, "good", design=design)
+    assert code == 1
+    assert "TOML syntax error" in lines[0] and lines[-1] == "guard rings: FAIL"
+
+
+def test_design_of_another_cell_fails(tmp_path):
+    code, lines, _ = run_case(tmp_path, "good", design=ROOT / "design" / "sbcs_symmetric.toml")
+    assert code == 1
+    assert "top cell guard_case, but" in lines[0] and lines[-1] == "guard rings: FAIL"
+
+
+def test_no_design_argument_fails(tmp_path):
+    path = make_cases.build(tmp_path / "good.gds")
+    result = subprocess.run([sys.executable, str(CHECK), str(path)], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1 and result.stdout.splitlines()[-1] == "guard rings: FAIL"
+
+
+def test_real_layout_matches_design_and_plan(tmp_path):
+    # The layout is drawn afresh, so that the test does not read a stale build
+    design_path = ROOT / "design" / "sbcs_symmetric.toml"
+    gds = tmp_path / "sbcs_symmetric.gds"
+    built = subprocess.run([sys.executable, str(ROOT / "layout" / "place.py"), str(design_path), str(gds)],
+                           capture_output=True, text=True, timeout=600)
+    assert built.returncode == 0, built.stderr
+
+    place = module("place", ROOT / "layout" / "place.py")
+    design = place.load(design_path)
+    expected = {}
+    for kind, row in place.plan_rows(design):
+        segments, dummies = expected.get(kind, (0, 0))
+        expected[kind] = (segments + sum(not one.dummy for one in row), dummies + sum(one.dummy for one in row))
+    assert expected == {"n": (30, 8), "p": (15, 2)}
+
+    code, lines, rings = run(gds, design=design_path)
+    assert code == 0 and lines[-1] == "guard rings: PASS"
+    for ring, kind, word in (("p+", "n", "nmos"), ("n+", "p", "pmos")):
+        segments, dummies = expected[kind]
+        assert (f"{segments + dummies} {word} gates inside ({segments} segments, expected {segments}, "
+                f"and {dummies} dummies)") in rings[ring]

@@ -1,4 +1,7 @@
-"""Small GDS cases for the guard ring check, drawn at test time: make_cases.py OUT_DIR writes them all."""
+"""Small GDS cases for the guard ring check, drawn at test time: make_cases.py OUT_DIR writes them all.
+
+Their design file is guard_case.toml: two nfet segments (one native) and one pfet segment.
+"""
 
 import math
 import sys
@@ -38,6 +41,16 @@ CASES = {
     "two_top_cells": {"extra_top": True},
     "nmos_outside": {"nmos_outside": True},
     "pmos_outside": {"pmos_outside": True},
+    "no_diffusion": {"clear": ("diff",)},
+    "nmos_moved_outside": {"nmos": 1, "nmos_outside": True},
+    "pmos_moved_outside": {"pmos": 0, "pmos_outside": True},
+    "nmos_one_too_many": {"nmos": 3},
+    "nmos_one_too_few": {"nmos": 1},
+    "pmos_one_too_many": {"pmos": 2},
+    "pmos_one_too_few": {"pmos": 0},
+    "dummies_tied": {"nmos_dummy": "tied", "pmos_dummy": "tied"},
+    "nmos_dummy_half_tied": {"nmos_dummy": "half"},
+    "pmos_dummy_half_tied": {"pmos_dummy": "half"},
 }
 
 
@@ -54,6 +67,17 @@ def transistor(cell, layers, x, y, implant):
     cell.shapes(layers["diff"]).insert(diff)
     cell.shapes(layers["poly"]).insert(box(x + 1.5, y - 0.5, x + 2.5, y + 2.5))
     cell.shapes(layers[implant]).insert(diff.enlarged(IMPLANT_OVERLAP, IMPLANT_OVERLAP))
+
+
+def dummy(cell, layers, x, y, implant, tie):
+    """A transistor with its gate tied by li1 to both diffusions, or with "half" to the left one only."""
+    transistor(cell, layers, x, y, implant)
+    licons = [box(x + 0.5, y + 0.9, x + 0.67, y + 1.07), box(x + 1.9, y + 2.2, x + 2.07, y + 2.37)]
+    if tie != "half":
+        licons.append(box(x + 3.3, y + 0.9, x + 3.47, y + 1.07))
+    for licon in licons:
+        cell.shapes(layers["licon"]).insert(licon)
+    cell.shapes(layers["li1"]).insert(db.Region(licons).bbox().enlarged(80, 80))
 
 
 def contact_centres(length, gaps=()):
@@ -106,8 +130,8 @@ def contact_points(left, bottom, right, top, gaps, corners_only):
 
 
 def build(path, p_ring=True, n_ring=True, p_gap=None, n_gap=None, licon_gaps=(), mcon_gaps=(),
-          corners_only=False, p_label="vss", n_label="vdd", nmos_outside=False, pmos_outside=False,
-          extra_top=False, omit=()):
+          corners_only=False, p_label="vss", n_label="vdd", nmos=2, pmos=1, nmos_outside=False,
+          pmos_outside=False, nmos_dummy=None, pmos_dummy=None, extra_top=False, omit=(), clear=()):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("guard_case")
@@ -116,10 +140,15 @@ def build(path, p_ring=True, n_ring=True, p_gap=None, n_gap=None, licon_gaps=(),
         "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "met1_label": (68, 5),
         "nsdm": (93, 44), "psdm": (94, 20)}.items()}
 
-    # devices
-    transistor(cell, layers, 2.0, 2.0, "nsdm")
-    transistor(cell, layers, 8.0, 2.0, "nsdm")
-    transistor(cell, layers, 3.0, 19.0, "psdm")
+    # devices, three slots in each ring
+    for slot in range(nmos):
+        transistor(cell, layers, 2.0 + 6.0 * slot, 2.0, "nsdm")
+    for slot in range(pmos):
+        transistor(cell, layers, 3.0 + 6.0 * slot, 19.0, "psdm")
+    if nmos_dummy:
+        dummy(cell, layers, 14.0, 2.0, "nsdm", nmos_dummy)
+    if pmos_dummy:
+        dummy(cell, layers, 15.0, 19.0, "psdm", pmos_dummy)
     if nmos_outside:
         transistor(cell, layers, 24.0, 2.0, "nsdm")
     if pmos_outside:
@@ -135,6 +164,8 @@ def build(path, p_ring=True, n_ring=True, p_gap=None, n_gap=None, licon_gaps=(),
     if n_ring:
         ring(cell, layers, N_RING, "nsdm", n_label, n_gap)
 
+    for name in clear:
+        layout.clear_layer(layers[name])
     if extra_top:
         layout.create_cell("stray")
     layout.write(str(path))
