@@ -7,7 +7,8 @@ VENV = .venv
 PY = $(VENV)/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup schematic netlists layout guard-check startup-check bench-size signoff test clean
+.PHONY: all setup schematic netlists layout guard-check startup-check startup-sweep startup-latch bench-size \
+	signoff test clean
 
 all: netlists layout
 
@@ -36,6 +37,14 @@ guard-check: setup
 startup-check: netlists
 	$(PY) -m nutbias.residual check --out build/startup_residual.txt
 
+# Start-up sweep and latch margin at every corner and temperature on the extracted cell, through
+# signoff sim; the committed tables in data/ are written by hand with the same scripts
+startup-sweep: netlists layout
+	$(PY) tb/startup_sweep.py run build/startup_sweep_extracted.txt
+
+startup-latch: netlists layout
+	$(PY) tb/startup_latch.py run build/startup_latch_extracted.txt
+
 # Wall time of nutbias size against its one-second goal, not part of make test
 bench-size: setup
 	$(PY) tests/bench_size.py data/bench_size.txt
@@ -47,6 +56,8 @@ test: netlists layout
 	$(PY) -m pytest -q tests
 	$(MAKE) guard-check
 	$(MAKE) startup-check
+	$(MAKE) startup-sweep
+	$(MAKE) startup-latch
 	signoff run signoff/nutbias.toml
 
 clean:

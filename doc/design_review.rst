@@ -87,8 +87,11 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
      - ``make startup-check`` holds the residual into vbp and vbn to 50 pA at ff, 85 C, 3.6 V on the
        schematic, and compares it with the output shift that it causes. The committed run
        (``data/startup_residual_schematic.txt``) gives 8.01 pA from vbp and 0 pA into vbn. The
-       start-up sweep gives at most 8.3 pA at ff, 85 C, 3.6 V on the extracted netlist, and 12.6 pA
-       at sf, 85 C, 3.6 V (First sizing of the symmetric reference, section Start-up branch).
+       start-up sweep (``make startup-sweep``, in ``make test``) holds MS1's current from vbp to
+       50 pA at every corner and temperature at 3.3 and 3.6 V on the extracted netlist and gives at
+       most 8.3 pA at ff, 85 C, 3.6 V, and 12.6 pA at sf, 85 C, 3.6 V
+       (``data/startup_sweep_extracted.txt``; First sizing of the symmetric reference, section
+       Start-up branch).
    * - 8
      - The mismatch budget from (13) alone misses the whole-loop sensitivity, which is 1.1 to 1.5
        times higher and grows by 1.29 at -40 C.
@@ -143,7 +146,13 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        85 C, and ``signoff sim signoff/nutbias.toml dc --corner tt --samples 40 --at temp=85`` then
        showed 3 of 40 samples resting there with 570 to 670 nA of supply current.
      - high
-     - The sense device MS2 must sink more than MS4 gives at every forced su, with the core in the
-       loop, at every corner and temperature; the first sizing keeps a least ratio of 5.68.
-     - ``tb/startup_latch.py`` and its tests; the ratio table in ``data/startup_latch_schematic.txt``.
-       The check runs on the schematic only and is not part of CI.
+     - The sense device MS2 must sink at least twice what MS4 gives at every forced su, with the core
+       in the loop, at every corner and temperature. The factor of 2 holds three sigma of mismatch
+       and leaves room for model error (First sizing of the symmetric reference, section Start-up
+       branch). The first sizing keeps a least ratio of 5.35.
+     - ``tb/startup_latch.py`` (``make startup-latch``, in ``make test``) runs through ``signoff sim``
+       on the extracted netlist at every corner and temperature and fails under the margin, with
+       tests in tests/test_startup_latch.py. Tables: ``data/startup_latch_extracted.txt`` and
+       ``data/startup_latch_schematic.txt``. The first regenerative branch
+       (tests/cases/design_first_regenerative.toml) fails it with a least ratio of 0.44 on the
+       schematic.

@@ -291,29 +291,121 @@ The loop also has a solution at zero current. The branch has six devices:
 - MS1, an nfet of 2 um by 2 um from vbp to vss with its gate on su, pulls vbp down while the core is
   off.
 
-While the core runs, su sits within 5 mV of vss (operating points of an uncommitted prototype deck
-of this issue, with the same devices written out by hand, at every corner and temperature), and MS5 passes only its own current at zero
-gate-source voltage, which MS4 doubles into MS2. While the core is off, vbn is near vss and MS2 is
-off, so su rises; MS5 then passes exponentially more, MS4 lifts su faster still, and the current
-grows until MS6 limits it. The node thus has to climb only a few n phit by its small seed current
-before it runs away, instead of the whole threshold of MS1. su lifts the gate of MS1, which pulls vbp
-down and turns on MP1 and the mirrors. Once vbn reaches its running value (0.70 to 0.99 V over the
-corners and temperatures at 3.3 V, in the same prototype operating points), MS2 sinks far more than MS4 gives, su falls,
-MS5 returns to its seed current and MS1 is off. The path from vbp to vss goes through one nfet only.
+While the core runs, su sits at most 0.69 mV above vss (ff, 85 C, 3.6 V), and MS5 passes only
+its own current at zero gate-source voltage, which MS4 doubles into MS2. While the core is off, vbn
+is near vss and MS2 is off, so su rises; MS5 then passes exponentially more, MS4 lifts su faster
+still, and the current grows until MS6 limits it. The node thus has to climb only a few n phit by its
+small seed current before it runs away, instead of the whole threshold of MS1. su lifts the gate of
+MS1, which pulls vbp down and turns on MP1 and the mirrors. Once vbn reaches its running value
+(0.703 to 0.989 V over the corners and temperatures at 3.3 V), MS2 sinks far more than MS4 gives, su
+falls, MS5 returns to its seed current and MS1 is off. The path from vbp to vss goes through one nfet
+only. The su and vbn figures are operating points of the start-up sweep below, on both netlists
+(``data/startup_sweep_schematic.txt`` and ``data/startup_sweep_extracted.txt``, which agree on vbn to
+the millivolt and on su to 0.01 mV).
 
-Latch margin. Because MS5 regenerates, the branch could also rest with su part way up while the core
-runs, if MS2 at the running vbn sinks less than MS4 gives there. The first regenerative version
-(MS6 10 um by 2 um, MS2 2 um by 2 um, MS1 0.42 um by 2 um) did: its full signoff run gave a
-sigma/mean of 0.103 at tt and 85 C, and ``signoff sim signoff/nutbias.toml dc --corner tt --samples
-40 --at temp=85`` showed 3 of the 40 samples settled with 570 to 670 nA of supply current. ``tb/startup_latch.py``
-now forces su from 0.1 to 0.8 V in the schematic netlist, with the core and MS1 still in the loop,
-splits the drains of MS2 and MS4 onto their own sources at the same voltage, and prints the ratio of
-their currents at 3.6 V (``data/startup_latch_schematic.txt``). For that first version the least
-ratio was 0.46 (sf, 85 C, su = 0.3 V, in a prototype of the same check with the start-up devices
-written out by hand), so a latched state existed even without mismatch. A longer
-MS6 (less current at its limit), a wider MS1 (which raises vbn sooner when su rises) and the short
-MS2 raise the least ratio to 5.68 (fs, 85 C, su = 0.3 V; 6.82 at sf, 85 C). The figure is compared
-with a hand calculation in the tests on a cell of resistors (tests/test_startup_latch.py).
+Sweep and latch check
+~~~~~~~~~~~~~~~~~~~~~
+
+Two design-time scripts back the start-up branch. ``tb/startup_sweep.py`` takes operating points and
+start-up transients, and ``tb/startup_latch.py`` measures the latch margin. Neither is a signoff
+row, but each holds its own limits and exits with status 1 past any of them, with a line that names
+the corner, temperature, supply and figure (for example ``FAIL: t90 after the ramp 4000.0 us at fs,
+-40 C, 2.2 V, over the limit of 1000 us``). A run that fails, a log that does not parse or a missing
+run is an error and writes no table.
+
+Both build their corners exactly as signoff does. Each is a command bench in
+signoff/nutbias.toml (startup_sweep_dc, startup_sweep_tran and startup_latch) whose decks include
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, and no row names them, so ``signoff run`` leaves them out. The
+scripts drive them through ``signoff sim`` for tt, ss, ff, sf and fs at -40, 27 and 85 C, for
+example ``signoff sim signoff/nutbias.toml startup_sweep_tran --corner tt,ss,ff,sf,fs --at
+temp=-40,27,85 --at vdd=2.2,3.3``, and read the figures from each run's command.log. The extracted
+netlist is the default, and ``--schematic`` selects the schematic. The benches therefore get
+signoff's model files, corner files and .spiceinit.
+
+=================== ========================== ============ =========================================
+Script              Figure                     Supplies     Limit
+=================== ========================== ============ =========================================
+startup_sweep.py    t90 after each event       2.2, 3.3 V   at most 1000 us
+startup_sweep.py    final current, each event  2.2, 3.3 V   5 to 20 nA
+startup_sweep.py    MS1 current from vbp       3.3, 3.6 V   at most 50 pA in magnitude
+startup_latch.py    least ratio MS2 / MS4      3.6 V        at least 2 at every forced su
+both                iout and isupply, 2 points             within 0.1 % of signoff's dc testbench
+=================== ========================== ============ =========================================
+
+As a check of the corners, each script runs signoff's own dc testbench at one ss and one ff point
+(``signoff sim --samples 0 signoff/nutbias.toml dc --corner ss --at temp=-40 --at vdd=3.3``, and ff
+at 85 C) and fails if its own operating point differs by more than 0.1 %. The latch check does the
+same at 3.6 V with su left free. In the committed tables:
+
+================================= ====================== ====================== ======================
+Table                             Point                  iout, script / dc (nA) isupply, script / dc
+================================= ====================== ====================== ======================
+startup_sweep_extracted.txt       ss, -40 C, 3.3 V       9.53897 / 9.53897      28.37234 / 28.37230
+startup_sweep_extracted.txt       ff, 85 C, 3.3 V        9.01707 / 9.01890      42.97954 / 42.98500
+startup_sweep_schematic.txt       ss, -40 C, 3.3 V       9.54262 / 9.54262      28.38369 / 28.38370
+startup_sweep_schematic.txt       ff, 85 C, 3.3 V        9.00759 / 9.00759      42.95016 / 42.95020
+startup_latch_extracted.txt       ss, -40 C, 3.6 V       9.80070 / 9.80069      29.09893 / 29.09890
+startup_latch_extracted.txt       ff, 85 C, 3.6 V        9.23404 / 9.23639      48.99154 / 48.99930
+================================= ====================== ====================== ======================
+
+The schematic latch table agrees to within 0.001 % at both points. The largest difference is 0.025 %,
+on the extracted netlist at ff and 85 C, where our decks run with reltol = 1e-4 and the dc testbench
+with ngspice's default. The sweep as committed in cb36a8e (``data/startup_sweep_extracted.txt``)
+read 9.484 nA of output current at ss and -40 C and 42.02 nA of supply current at ff and 85 C,
+against 9.539 and 42.985 nA from signoff, because it built its corners itself, from the kit's
+``.lib`` entry and without the .spiceinit that signoff supplies. Which of the two made the difference
+was not traced.
+
+Both scripts run in ``make test`` on the extracted netlist (``make startup-sweep`` and ``make
+startup-latch``, after ``make startup-check``) and write their tables into build/. Pinned to two
+cores (``taskset -c 0,1``) at their default of three parallel runs, ``tb/startup_sweep.py run`` took
+2 min 3 s on the extracted netlist and ``tb/startup_latch.py run`` 37 s, so both stay under the five
+minutes that a script may take in CI. The committed tables in data/ are written by the same scripts
+by hand, for example ``python3 tb/startup_sweep.py run data/startup_sweep_schematic.txt
+--schematic``.
+
+Latch margin
+~~~~~~~~~~~~
+
+Because MS5 regenerates, the branch could also rest with su part way up while the core runs, if MS2
+at the running vbn sinks less than MS4 gives there. The first regenerative version (MS6 10 um by
+2 um, MS2 2 um by 2 um, MS1 0.42 um by 2 um) did: its full signoff run gave a sigma/mean of 0.103 at
+tt and 85 C, and ``signoff sim signoff/nutbias.toml dc --corner tt --samples 40 --at temp=85`` showed
+3 of the 40 samples settled with 570 to 670 nA of supply current. A longer MS6 (less current at its
+limit), a wider MS1 (which raises vbn sooner when su rises) and the short MS2 removed that state.
+The latch check below rejects that version. In a scratch copy of the project with
+tests/cases/design_first_regenerative.toml in place of the design file, ``make netlists`` and then
+``python3 tb/startup_latch.py run OUT --schematic`` exit with status 1. The least ratio is 0.44 (ff,
+85 C, su = 0.4 V), 0.46 at sf and 85 C, and 7 of the 15 corner and temperature points fall under the
+margin.
+
+``tb/startup_latch.py`` forces su from 0.1 to 0.8 V with the core and MS1 still in the loop, splits
+the drains of MS2 and MS4 onto their own sources at the same voltage, and takes the ratio of their
+currents at 3.6 V. It finds MS2 and the MS4 units by their nets, not by their names (MS2 is the nfet
+with its gate on vbn and a channel terminal on su, the MS4 units the pfets with their gate on sa and
+a channel terminal on su, where a net may be one of its extracted pieces), and it checks their count
+against the design file. It therefore runs on the extracted netlist as well as on the schematic. The
+least ratio is 5.35 on the extracted netlist and 5.38 on the schematic, both at ff, 85 C and su =
+0.3 V (``data/startup_latch_extracted.txt``, ``data/startup_latch_schematic.txt``). Every corner has
+its least ratio at 85 C (5.35 to 6.78), and none at -40 C is below 500. The currents are compared with
+a hand calculation on a cell of resistors in tests/test_startup_latch.py.
+
+The check fails below a ratio of 2. The factor covers what it does not simulate, the mismatch of MS2
+against MS4, and model error. With the kit's A_VT of 8.2 mV um for the nfet and 12 mV um for the
+pfet, MS2 (2 um by 0.5 um) has a threshold sigma of 8.2 mV, and the two MS4 units together (8 um2)
+4.2 mV, or 7.3 mV against the diode MS3 (2 um by 2 um) that sets their gate. A threshold shift moves
+a current by gm/ID times the shift, and gm/ID can't exceed its weak-inversion value 1/(n phit). With
+the slope factors of the tt fits (2.214 for MS2's segment, 1.774 for the pfet) and phit at 85 C, that
+is 14.6 /V for MS2 and 18.3 /V for MS4, so the sigma of ln(MS2 / MS4) is at most 0.18 with MS3
+counted. Three sigma is then a factor of 1.72, and the margin of 2 leaves a further factor of 1.17
+for model error beyond the five corners. At the least point the devices are in moderate inversion
+(i_f near 1.6 for MS2 and 4.2 for each MS4 unit, from the ACM relations with the tt parameters), where
+gm/ID is about 11 /V for both and three sigma is only a factor of 1.45. At -40 C the weak-inversion
+gm/ID is 1.54 times higher and a ratio of 2 would hold only 2.5 sigma, but the ratios there are over
+500. The 1.72 is recomputed from the design file in tests/test_startup_latch.py.
+
+Residual and transients
+~~~~~~~~~~~~~~~~~~~~~~~
 
 Expected residual current into vbp and vbn. MS1 is the only start-up device on vbp, and vbn reaches
 only the gate of MS2. ``make startup-check`` (``nutbias/residual.py``) holds both currents to the 50
@@ -337,16 +429,16 @@ by the 35.8 pA shift is then 8.08 pA, 1.009 times the probed one, and the check 
 output by 3.8e-5 of that shift, so the shift is resolved. The 0.9 % excess is the curvature of the
 output against the drawn current. Deck C of the committed run, rerun by hand with 8, 25 and 100 pA,
 gives ratios of 1.0000, 1.0035 and 1.018. The whole cell's 9.2245 nA equals the dc testbench's figure
-from ``signoff sim signoff/nutbias.toml dc --schematic --corner ff --at vdd=3.6 --at temp=85``. The
-sweep's table shows 9.199 nA for the same point, 0.3 % lower, because the sweep runs ngspice without
-the .spiceinit that signoff supplies (``ngbehavior=hsa``).
+from ``signoff sim signoff/nutbias.toml dc --schematic --corner ff --at vdd=3.6 --at temp=85``, and
+the sweep's schematic table shows 9.224 nA there too.
 
-Start-up in transient. The same script ramps the supply from 0 to 2.2 V and to 3.3 V in 10 us, holds
-vbp at vdd and vbn at vss through switches from 4 to 5 ms, releases them, and takes t90 as the last
+Start-up in transient. The sweep ramps the supply from 0 to 2.2 V and to 3.3 V in 10 us, holds vbp
+at vdd and vbn at vss through switches from 4 to 5 ms, releases them, and takes t90 as the last
 upward crossing of 90 % of the larger of the final current and 5 nA within 4 ms of each event
 (``nutbias/startup.py``, the rule of the design review, case 13). The switches are ideal elements of
 this bench only. The t90 is compared with ngspice's own measure of the last rise on one made-up
-waveform in the tests (tests/test_startup_sweep.py). Results:
+waveform in the tests (tests/test_startup_sweep.py). Results, from ``data/startup_sweep_schematic.txt``
+and ``data/startup_sweep_extracted.txt``:
 
 ======================== ===================================== =====================================
 Netlist                  longest t90 after the ramp            longest t90 after the release

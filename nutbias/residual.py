@@ -10,14 +10,14 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from nutbias.bench import BenchError, greatest, run_ngspice, write_table
+from nutbias.bench import (BenchError, cell_span, greatest, instances, parse_figures as read_figures,
+                           printed, run_ngspice, set_net, signoff_inputs, terminals, write_table)
 
 CELL = "sbcs_symmetric"
 PORTS = ("vdd", "vss", "iout", "vbp", "vbn")
@@ -54,47 +54,16 @@ FIGURES = {
     "temp": "C",
 }
 STARTUP_DEVICE = re.compile(r"^xms\d", re.I)
-NODE_COUNT = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "g": 4, "e": 4, "m": 4}
 
 
 # Netlist editing
 
 def _cell_span(lines):
-    starts = [i for i, line in enumerate(lines)
-              if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1] == CELL]
-    if len(starts) != 1:
-        raise BenchError(f"expected one .subckt {CELL}, found {len(starts)}")
-    start = starts[0]
-    for end in range(start + 1, len(lines)):
-        if lines[end].split()[:1] and lines[end].split()[0].lower() == ".ends":
-            return start, end
-    raise BenchError(f".subckt {CELL} has no .ends")
-
-
-def terminals(fields):
-    """The nets of one instance line, in order."""
-    kind = fields[0][0].lower()
-    if kind == "x":
-        plain = [field for field in fields[1:] if "=" not in field]
-        return plain[:-1]
-    if kind in NODE_COUNT:
-        return fields[1:1 + NODE_COUNT[kind]]
-    raise BenchError(f"can't read the nets of {fields[0]}")
+    return cell_span(lines, CELL)
 
 
 def _instances(lines):
-    start, end = _cell_span(lines)
-    found = []
-    for index in range(start + 1, end):
-        fields = lines[index].split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if fields[0].startswith("+"):
-            raise BenchError(f"continuation line in {CELL}: {lines[index]!r}")
-        if fields[0].startswith("."):
-            raise BenchError(f"unexpected directive in {CELL}: {lines[index]!r}")
-        found.append((index, fields))
-    return found
+    return instances(lines, CELL)
 
 
 def ports(netlist):
@@ -120,19 +89,6 @@ def _one_device(instances, gate, channel, name):
     return hits[0]
 
 
-def _set_net(line, position, net):
-    """The line with its position-th net (from 0) replaced."""
-    fields = line.split()
-    seen = -1
-    for index in range(1, len(fields)):
-        if "=" not in fields[index]:
-            seen += 1
-            if seen == position:
-                fields[index] = net
-                return " ".join(fields)
-    raise BenchError(f"{fields[0]} has no net {position}")
-
-
 def probe(netlist):
     """The netlist with 0 V sources vprobe_vbp (vbp into MS1) and vprobe_vbn (MS2's gate into vbn).
 
@@ -147,8 +103,8 @@ def probe(netlist):
     for index in (ms1, ms2):
         if not STARTUP_DEVICE.match(lines[index].split()[0]):
             raise BenchError(f"{lines[index].split()[0]} is not named as a start-up device (XMS...)")
-    lines[ms1] = _set_net(lines[ms1], ms1_terminal, "ms1_vbp")
-    lines[ms2] = _set_net(lines[ms2], 1, "ms2_vbn")
+    lines[ms1] = set_net(lines[ms1], ms1_terminal, "ms1_vbp")
+    lines[ms2] = set_net(lines[ms2], 1, "ms2_vbn")
     for _, fields in _instances(lines):
         if STARTUP_DEVICE.match(fields[0]) and {"vbp", "vbn"} & set(terminals(fields)):
             raise BenchError(f"start-up device {fields[0]} is on vbp or vbn outside the probes")
@@ -216,26 +172,6 @@ def deck_core(header, order, nodes, nodeset, test_current_pa, label):
     return "\n".join(lines) + "\n" + _control([("fig_iout", "i(vload) * 1e9")], nodes)
 
 
-def printed(out, names):
-    """The values that ngspice's print gave for names, as floats; each must be there and finite."""
-    found = {}
-    for line in out.splitlines():
-        match = re.fullmatch(r"(\S+) = (\S+)", line.strip())
-        if match:
-            found[match[1]] = match[2]
-    values = {}
-    for name in names:
-        if name not in found:
-            raise BenchError(f"ngspice printed no {name}")
-        try:
-            values[name] = float(found[name])
-        except ValueError as error:
-            raise BenchError(f"{name} = {found[name]} does not parse") from error
-        if not math.isfinite(values[name]):
-            raise BenchError(f"{name} = {found[name]} is not finite")
-    return values
-
-
 def _run(deck, cell, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cell.spice").write_text(cell)
@@ -278,14 +214,8 @@ def simulate(header, netlist, folder):
 
 def bench():
     """The command bench: reads signoff's header and netlist and prints the figures."""
-    paths = {}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(name):
-            raise BenchError(f"{name} is not set; the bench runs under signoff")
-        paths[name] = Path(os.environ[name]).resolve()
-    if not paths["SIGNOFF_HEADER"].is_file():
-        raise BenchError(f"no header {paths['SIGNOFF_HEADER']}")
-    figures = simulate(paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"].read_text(), paths["SIGNOFF_DIR"])
+    header, netlist, folder = signoff_inputs()
+    figures = simulate(header, netlist.read_text(), folder)
     for name in FIGURES:
         print(f"{name} = {figures[name]:.15g}")
 
@@ -294,28 +224,7 @@ def bench():
 
 def parse_figures(text):
     """The figures of the bench's output, which holds nothing else."""
-    figures = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if not match:
-            raise BenchError(f"line {number} is not a figure: {line.strip()!r}")
-        name, value = match.groups()
-        if name not in FIGURES:
-            raise BenchError(f"line {number}: unknown figure {name}")
-        if name in figures:
-            raise BenchError(f"line {number}: {name} is printed twice")
-        try:
-            figures[name] = float(value)
-        except ValueError as error:
-            raise BenchError(f"line {number}: {name} = {value} does not parse") from error
-        if not math.isfinite(figures[name]):
-            raise BenchError(f"line {number}: {name} = {value} is not finite")
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise BenchError(f"no figure {', '.join(missing)}")
-    return figures
+    return read_figures(text, FIGURES)
 
 
 def judge(figures):

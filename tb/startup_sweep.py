@@ -1,149 +1,120 @@
 #!/usr/bin/env python3
-"""Start-up sweep of the symmetric cell, the evidence for its start-up branch.
+"""Start-up sweep of the symmetric cell at every corner and temperature, through signoff sim.
 
-This is a design-time sweep, not a signoff bench: the startup testbench of the
-specification follows in the next issue and will be judged by signoff. It runs,
-for each process corner at -40, 27 and 85 C:
-
-- an operating point at 3.3 and 3.6 V, which prints the output and supply
-  current and the current that the start-up device MS1 takes from vbp (through
-  a 0 V source put in series with its vbp terminal, so the figure holds the
-  junction leakage and ngspice's gmin as well as the channel current);
-- a transient at 2.2 and 3.3 V: the supply ramps from 0 in 10 us, at 4 ms
-  switches hold vbp at vdd and vbn at vss for 1 ms, and at 5 ms they let go.
-  Each phase's t90 follows nutbias.startup (the last upward crossing in a 4 ms
-  window).
-
-    python tb/startup_sweep.py NETLIST OUT [--jobs N]
-
-NETLIST is build/netlist/sbcs_symmetric.spice (the schematic) or
-build/extracted/sbcs_symmetric.spice (from `signoff extract`). Every ngspice
-run has one thread and its own folder. A run that fails, or a figure that
-can't be read, stops the sweep with an error and writes no table.
+    python3 tb/startup_sweep.py run OUT [--schematic] [-j N]   runs the sweep, writes the table, judges it
+    python3 tb/startup_sweep.py bench dc|tran                  the command benches that signoff runs
 """
 
 from __future__ import annotations
 
 import argparse
-import concurrent.futures
-import itertools
-import math
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nutbias.bench import BenchError, greatest, run_ngspice, write_table  # noqa: E402
+from nutbias.bench import (BenchError, PROCESSES, TEMPS, check_point, compare, greatest,  # noqa: E402
+                           instances, least, on_net, parse_figures, printed, run_ngspice, set_net,
+                           shown, signoff_dc, signoff_inputs, signoff_sim, terminals, where, write_table)
+from nutbias.residual import ports  # noqa: E402
 from nutbias.startup import StartupError, measure  # noqa: E402
 
 CELL = "sbcs_symmetric"
-PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
-TEMPS = [-40, 27, 85]
-DC_SUPPLIES = [3.3, 3.6]
-RAMP_SUPPLIES = [2.2, 3.3]
+BENCHES = {"dc": "startup_sweep_dc", "tran": "startup_sweep_tran"}
+DC_SUPPLIES = (3.3, 3.6)
+RAMP_SUPPLIES = (2.2, 3.3)
 RUN_LIMIT = 600       # s for one ngspice run, far over the few seconds it takes
 RELEASE = 5e-3        # s, end of the hold
+OPTIONS = ".option reltol=1e-4 abstol=1e-14 method=gear"
 
+DC_FIGURES = ("iout", "isupply", "ims1", "vbn", "su", "vdd", "temp")
+TRAN_FIGURES = ("t90_ramp", "end_ramp", "t90_release", "end_release", "vdd", "temp")
+
+# Limits
+T90_MAX_US = 1000.0
+FINAL_NA = (5.0, 20.0)
+MS1_MAX_PA = 50.0
+
+# Points compared with signoff's dc testbench, and how close they must come
+REFERENCES = (("ss", -40, 3.3), ("ff", 85, 3.3))
+TOLERANCE = 0.001
 
 SweepError = BenchError
 
 
+# Netlist
+
 def probe_ms1(netlist):
     """The netlist with a 0 V source vprobe_ms1 between vbp and MS1's vbp terminal.
 
-    MS1 is the one device whose gate is on net su and one of whose channel
-    terminals is on vbp (in an extracted netlist, on pieces named su__... and
-    vbp__...).
+    MS1 is the one device whose gate is on su and one of whose channel terminals is on vbp (in an
+    extracted netlist, on pieces named su__... and vbp__...).
     """
     lines = netlist.splitlines()
     hits = []
-    for index, line in enumerate(lines):
-        fields = line.split()
-        gate = fields[2] if len(fields) > 2 else ""
-        if len(fields) < 5 or fields[0][:1] not in "Xx" or not (gate == "su" or gate.startswith("su__")):
+    for index, fields in instances(lines, CELL):
+        nets = terminals(fields)
+        if fields[0][0].lower() != "x" or len(nets) != 4 or not on_net(nets[1], "su"):
             continue
-        for terminal in (1, 3):
-            if fields[terminal] == "vbp" or fields[terminal].startswith("vbp__"):
-                hits.append((index, terminal))
+        hits += [(index, terminal) for terminal in (0, 2) if on_net(nets[terminal], "vbp")]
     if len(hits) != 1:
         raise SweepError(f"expected one device with gate su on vbp (MS1), found {len(hits)}")
     index, terminal = hits[0]
-    fields = lines[index].split()
-    node = fields[terminal]
-    fields[terminal] = "ms1_probe"
-    lines[index] = " ".join(fields)
+    node = terminals(lines[index].split())[terminal]
+    lines[index] = set_net(lines[index], terminal, "ms1_probe")
     lines.insert(index + 1, f"vprobe_ms1 {node} ms1_probe 0")
     return "\n".join(lines) + "\n"
 
 
-def header(process, temp):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise SweepError("PDK_ROOT is not set")
-    return (f"{CELL} start-up sweep\n"
-            f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {process}\n"
-            f".temp {temp}\n"
-            ".option reltol=1e-4 abstol=1e-14 method=gear\n"
-            ".include cell.spice\n"
-            f"xdut vdd 0 iout vbp vbn {CELL}\n"
-            "vload iout 0 1.0\n")
+# Decks
+
+def _testbench(header, order):
+    return (f".include {header}\n{OPTIONS}\n.include cell.spice\n"
+            f"xdut {' '.join(order)} {CELL}\n"
+            "vground vss 0 0\n"
+            "vload iout 0 1.0\n"
+            "btemp temp_probe 0 v=temper\n")
 
 
-def dc_deck(process, temp, vdd):
-    return header(process, temp) + f"""vsupply vdd 0 {vdd}
+def dc_deck(header, order):
+    return (f"{CELL} start-up sweep: operating point\n" + _testbench(header, order)
+            + """vsupply vdd 0 {vdd}
 .control
 op
-let iout_na = i(vload) * 1e9
-let isupply_na = -i(vsupply) * 1e9
-let ims1_pa = i(v.xdut.vprobe_ms1) * 1e12
-echo "figures $&iout_na $&isupply_na $&ims1_pa"
+set numdgt=15
+let fig_iout = i(vload) * 1e9
+let fig_isupply = -i(vsupply) * 1e9
+let fig_ims1 = i(v.xdut.vprobe_ms1) * 1e12
+let fig_vbn = v(vbn)
+let fig_su = v(xdut.su) * 1e3
+let fig_vdd = v(vdd)
+let fig_temp = v(temp_probe)
+print fig_iout fig_isupply fig_ims1 fig_vbn fig_su fig_vdd fig_temp
 .endc
 .end
-"""
+""")
 
 
-def tran_deck(process, temp, vdd):
-    return header(process, temp) + f"""vsupply vdd 0 pwl(0 0 10u {vdd})
+def tran_deck(header, order):
+    # The supply ramps from 0 in 10 us; at 4 ms switches hold vbp at vdd and vbn at vss for 1 ms
+    return (f"{CELL} start-up sweep: ramp and release\n" + _testbench(header, order)
+            + """vsupply vdd 0 pwl(0 0 10u {vdd})
 .model hold_switch sw vt=0.5 vh=0.1 ron=1k roff=1e16
 shold_p vbp vdd hold 0 hold_switch
-shold_n vbn 0 hold 0 hold_switch
+shold_n vbn vss hold 0 hold_switch
 vhold hold 0 pwl(0 0 4m 0 4.0001m 1 5m 1 5.0001m 0)
 .control
 tran 2u 9m 0 10u
-let iout_na = i(vload) * 1e9
 set numdgt=15
+let iout_na = i(vload) * 1e9
 wrdata wave.txt iout_na
+let fig_vdd = v(vdd)[length(v(vdd)) - 1]
+let fig_temp = v(temp_probe)[0]
+print fig_vdd fig_temp
 .endc
 .end
-"""
-
-
-def parse_figures(out):
-    """The three numbers of the one 'figures' line that the operating point deck echoes."""
-    rows = [line.split()[1:] for line in out.splitlines() if line.startswith("figures ")]
-    if len(rows) != 1 or len(rows[0]) != 3:
-        raise SweepError(f"expected one figures line of three numbers, found {rows}")
-    try:
-        values = [float(value) for value in rows[0]]
-    except ValueError as error:
-        raise SweepError(f"figures line {rows[0]} does not parse") from error
-    if not all(math.isfinite(value) for value in values):
-        raise SweepError(f"figures line {rows[0]} holds a value that is not finite")
-    return values
-
-
-def run_dc(args):
-    process, temp, vdd, cell, work = args
-    folder = Path(tempfile.mkdtemp(prefix=f"dc_{process}_{temp}_{vdd}_", dir=work))
-    (folder / "cell.spice").write_text(cell)
-    out = run_ngspice(dc_deck(process, temp, vdd), folder, RUN_LIMIT)
-    try:
-        return process, temp, vdd, parse_figures(out)
-    except SweepError as error:
-        raise SweepError(f"{folder.name}: {error}") from error
+""")
 
 
 def read_wave(path):
@@ -158,67 +129,162 @@ def read_wave(path):
     return times, currents
 
 
-def run_tran(args):
-    process, temp, vdd, cell, work = args
-    folder = Path(tempfile.mkdtemp(prefix=f"tran_{process}_{temp}_{vdd}_", dir=work))
-    (folder / "cell.spice").write_text(cell)
-    run_ngspice(tran_deck(process, temp, vdd), folder, RUN_LIMIT)
+def bench(kind):
+    """One command bench run: the figures of one corner, temperature and supply on standard output."""
+    header, netlist, folder = signoff_inputs()
+    text = netlist.read_text()
+    order = ports(text)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cell.spice").write_text(probe_ms1(text))
+    if kind == "dc":
+        out = run_ngspice(dc_deck(header, order), folder, RUN_LIMIT)
+        values = printed(out, [f"fig_{name}" for name in DC_FIGURES])
+        figures = {name: values[f"fig_{name}"] for name in DC_FIGURES}
+    else:
+        out = run_ngspice(tran_deck(header, order), folder, RUN_LIMIT)
+        values = printed(out, ["fig_vdd", "fig_temp"])
+        try:
+            times, currents = read_wave(folder / "wave.txt")
+            ramp = measure(times, currents, 0.0)
+            release = measure(times, currents, RELEASE)
+        except (OSError, ValueError, StartupError) as error:
+            raise SweepError(f"{folder}: {error}") from error
+        figures = {"t90_ramp": ramp.t90_us, "end_ramp": ramp.final_na,
+                   "t90_release": release.t90_us, "end_release": release.final_na,
+                   "vdd": values["fig_vdd"], "temp": values["fig_temp"]}
+    for name, value in figures.items():
+        print(f"{name} = {value:.15g}")
+
+
+# Judgement
+
+def read_runs(logs, names):
+    """{point: figures} from each run's command.log; a log that does not parse, or a run at another
+    supply or temperature, raises SweepError."""
+    runs = {}
+    for point, text in logs.items():
+        try:
+            runs[point] = parse_figures(text, names)
+            check_point(point, runs[point])
+        except BenchError as error:
+            raise SweepError(f"{where(point)}: {error}") from error
+    return runs
+
+
+def judge(dc, tran, references):
+    """The table's lines and the failures of the sweep. dc and tran map (process, temp, vdd) to the
+    figures of a run, and references map a point to signoff's dc figures there."""
+    failures = []
+    for point, figures in tran.items():
+        for event in ("ramp", "release"):
+            t90, final = figures[f"t90_{event}"], figures[f"end_{event}"]
+            if not t90 <= T90_MAX_US:
+                failures.append(f"t90 after the {event} {t90:.1f} us at {where(point)}, "
+                                f"over the limit of {T90_MAX_US:g} us")
+            if not FINAL_NA[0] <= final <= FINAL_NA[1]:
+                failures.append(f"final current after the {event} {final:.3f} nA at {where(point)}, "
+                                f"outside {FINAL_NA[0]:g} to {FINAL_NA[1]:g} nA")
+    for point, figures in dc.items():
+        if not abs(figures["ims1"]) <= MS1_MAX_PA:
+            failures.append(f"MS1 current from vbp {figures['ims1']:.2f} pA at {where(point)}, "
+                            f"over the limit of {MS1_MAX_PA:g} pA")
+
+    lines = ["# Operating point: output and supply current (nA), MS1 current from vbp (pA), vbn (V) "
+             "and su (mV).",
+             f"{'process':8} {'temp':>5} {'vdd':>4} {'iout':>8} {'isupply':>8} {'ims1_pA':>8} {'vbn':>6} "
+             f"{'su_mV':>6}"]
+    for (process, temp, vdd), figures in dc.items():
+        lines.append(f"{process:8} {temp:5d} {vdd:4.1f} {figures['iout']:8.3f} {figures['isupply']:8.3f} "
+                     f"{figures['ims1']:8.2f} {figures['vbn']:6.3f} {figures['su']:6.2f}")
+    lines += ["# Transient: t90 (us) and final current (nA) of the ramp and of the release.",
+              f"{'process':8} {'temp':>5} {'vdd':>4} {'t90_ramp':>9} {'end_ramp':>9} "
+              f"{'t90_rel':>9} {'end_rel':>9}"]
+    for (process, temp, vdd), figures in tran.items():
+        lines.append(f"{process:8} {temp:5d} {vdd:4.1f} {figures['t90_ramp']:9.1f} "
+                     f"{figures['end_ramp']:9.3f} {figures['t90_release']:9.1f} {figures['end_release']:9.3f}")
+
+    lines.append(f"# Against signoff's dc testbench (within {TOLERANCE:.1%}):")
+    for point, theirs in references.items():
+        if point not in dc:
+            failures.append(f"no sweep run at {where(point)} to compare with signoff's dc")
+            continue
+        ours = dc[point]
+        misses = compare(ours, theirs, TOLERANCE)
+        failures += [f"{miss} at {where(point)}" for miss in misses]
+        lines.append(f"# {where(point)}: " + ", ".join(
+            f"{name} {ours[name]:.5f} nA here, {theirs[name]:.5f} nA from dc "
+            f"({(ours[name] - theirs[name]) / theirs[name]:+.3%})" for name in theirs))
+
+    lines.append("# Worst cases")
+    rows = list(tran.items())
+    ends = [(point, event, figures[f"end_{event}"])
+            for point, figures in rows for event in ("ramp", "release")]
+    if rows:
+        for event in ("ramp", "release"):
+            point, figures = greatest(rows, lambda row: row[1][f"t90_{event}"])
+            lines.append(f"# longest t90 after the {event}: {figures[f't90_{event}']:.1f} us "
+                         f"at {where(point)}")
+        point, event, value = least(ends, lambda row: row[2])
+        lines.append(f"# least final current: {value:.3f} nA after the {event} at {where(point)}")
+        point, event, value = greatest(ends, lambda row: row[2])
+        lines.append(f"# greatest final current: {value:.3f} nA after the {event} at {where(point)}")
+    if dc:
+        point, figures = greatest(list(dc.items()), lambda row: abs(row[1]["ims1"]))
+        lines.append(f"# largest MS1 current from vbp: {figures['ims1']:.2f} pA at {where(point)}")
+    if not rows or not dc:
+        failures.append("the sweep has no transient or no operating point")
+    return lines, failures
+
+
+def run(out, schematic=False, jobs=3, work=None):
+    netlist = "schematic" if schematic else "extracted"
+    work = Path(work or ROOT / "build" / "signoff" / "startup_sweep" / netlist)
     try:
-        times, currents = read_wave(folder / "wave.txt")
-        ramp = measure(times, currents, 0.0)
-        release = measure(times, currents, RELEASE)
-    except (OSError, ValueError, StartupError) as error:
-        raise SweepError(f"{folder.name}: {error}") from error
-    return process, temp, vdd, ramp, release
+        logs, dc_command = signoff_sim(BENCHES["dc"], PROCESSES, TEMPS, DC_SUPPLIES, work / "dc",
+                                       schematic, jobs)
+        dc = read_runs(logs, DC_FIGURES)
+        logs, tran_command = signoff_sim(BENCHES["tran"], PROCESSES, TEMPS, RAMP_SUPPLIES, work / "tran",
+                                         schematic, jobs)
+        tran = read_runs(logs, TRAN_FIGURES)
+        references, reference_commands = {}, []
+        for point in REFERENCES:
+            references[point], command = signoff_dc(point, work / f"dc_{point[0]}", schematic)
+            reference_commands.append(shown(command))
+    except BenchError as error:
+        print(f"startup_sweep: error: {error}", file=sys.stderr)
+        return 1
+
+    lines, failures = judge(dc, tran, references)
+    commands = [shown(dc_command), shown(tran_command)] + reference_commands
+    option = " --schematic" if schematic else ""
+    table = [f"# Generated by tb/startup_sweep.py run {out}{option}, on the {netlist} netlist; do not edit.",
+             *[f"# It ran {command}" for command in commands]] + lines
+    table += [f"FAIL: {failure}" for failure in failures]
+    table.append(f"startup_sweep: {'FAIL' if failures else 'PASS'}")
+    write_table(out, table)
+    print("\n".join(table))
+    return 1 if failures else 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("netlist")
-    parser.add_argument("out")
-    parser.add_argument("--jobs", type=int, default=4)
+    commands = parser.add_subparsers(dest="command", required=True)
+    sub = commands.add_parser("run")
+    sub.add_argument("out")
+    sub.add_argument("--schematic", action="store_true")
+    sub.add_argument("-j", "--jobs", type=int, default=3)
+    sub = commands.add_parser("bench")
+    sub.add_argument("kind", choices=sorted(BENCHES))
     args = parser.parse_args(argv)
-    try:
-        cell = probe_ms1(Path(args.netlist).read_text())
-    except (OSError, SweepError) as error:
-        print(f"startup_sweep: error: {error}", file=sys.stderr)
-        return 1
 
-    work = Path(tempfile.mkdtemp(prefix="startup_sweep_"))
-    dc_jobs = [(p, t, v, cell, work) for p, t, v in itertools.product(PROCESSES, TEMPS, DC_SUPPLIES)]
-    tran_jobs = [(p, t, v, cell, work) for p, t, v in itertools.product(PROCESSES, TEMPS, RAMP_SUPPLIES)]
-    try:
-        with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-            dc = list(pool.map(run_dc, dc_jobs))
-            tran = list(pool.map(run_tran, tran_jobs))
-    except SweepError as error:
-        print(f"startup_sweep: error: {error} (run folders in {work})", file=sys.stderr)
-        return 1
-
-    lines = [f"# Generated by tb/startup_sweep.py from {args.netlist}; do not edit.",
-             "# Operating point: output and supply current (nA), MS1 current from vbp (pA).",
-             f"{'process':8} {'temp':>5} {'vdd':>4} {'iout':>8} {'isupply':>8} {'ims1_pA':>8}"]
-    for process, temp, vdd, (iout, isupply, ims1) in dc:
-        lines.append(f"{process:8} {temp:5d} {vdd:4.1f} {iout:8.3f} {isupply:8.3f} {ims1:8.2f}")
-    lines += ["# Transient: t90 (us) and final current (nA) of the ramp and of the release.",
-              f"{'process':8} {'temp':>5} {'vdd':>4} {'t90_ramp':>9} {'end_ramp':>9} "
-              f"{'t90_rel':>9} {'end_rel':>9}"]
-    for process, temp, vdd, ramp, release in tran:
-        lines.append(f"{process:8} {temp:5d} {vdd:4.1f} {ramp.t90_us:9.1f} {ramp.final_na:9.3f} "
-                     f"{release.t90_us:9.1f} {release.final_na:9.3f}")
-    worst_ms1 = greatest(dc, lambda row: row[3][2])
-    worst_ramp = greatest(tran, lambda row: row[3].t90_us)
-    worst_release = greatest(tran, lambda row: row[4].t90_us)
-    lines += ["# Worst cases",
-              f"# largest MS1 current from vbp: {worst_ms1[3][2]:.2f} pA at "
-              f"{worst_ms1[0]} {worst_ms1[1]} C {worst_ms1[2]} V",
-              f"# longest t90 after the ramp: {worst_ramp[3].t90_us:.1f} us at "
-              f"{worst_ramp[0]} {worst_ramp[1]} C {worst_ramp[2]} V",
-              f"# longest t90 after the release: {worst_release[4].t90_us:.1f} us at "
-              f"{worst_release[0]} {worst_release[1]} C {worst_release[2]} V"]
-    write_table(args.out, lines)
-    print("\n".join(lines))
-    return 0
+    if args.command == "bench":
+        try:
+            bench(args.kind)
+        except (OSError, BenchError) as error:
+            print(f"startup_sweep bench: error: {error}", file=sys.stderr)
+            return 1
+        return 0
+    return run(args.out, args.schematic, args.jobs)
 
 
 if __name__ == "__main__":

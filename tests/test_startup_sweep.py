@@ -1,19 +1,22 @@
-"""The start-up sweep's own parts: the MS1 probe, the figure parser, the worst pick and the
-waveform reader, and one t90 against ngspice's own measure on the same waveform."""
+"""The start-up sweep: MS1 probe, limits and worst picks, the comparison with signoff's dc, the run
+logs, the benches on a resistor cell, and one t90 against ngspice's own measure."""
 
 import importlib.util
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+from nutbias import bench
+from nutbias.startup import measure
+
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 spec = importlib.util.spec_from_file_location("startup_sweep", ROOT / "tb" / "startup_sweep.py")
 sweep = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(sweep)
-
-from nutbias.startup import measure  # noqa: E402
 
 SCHEMATIC = """.subckt sbcs_symmetric vdd vss iout vbp vbn
 XMN3_S1 vbp vbn mn3_n1 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=8 nf=1 m=1
@@ -25,15 +28,18 @@ XMS2 su vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 m=1
 EXTRACTED = """.subckt sbcs_symmetric vdd vss iout vbp vbn
 X38 vss__label1xt2 su__a_35855_7018t3 vbp__label5xt0 vss__label1xt1 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2
 X39 su vbn__a_1_2t0 vss__label1xt3 vss__label1xt1 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+Rw1 su su__a_35855_7018t3 55.5
 .ends
 """
 
 
+# MS1 probe
+
 def test_probe_on_the_schematic_netlist():
     out = sweep.probe_ms1(SCHEMATIC).splitlines()
-    assert "XMS1 ms1_probe su vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=0.42 nf=1 m=1" in out
-    assert out[out.index("XMS1 ms1_probe su vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=0.42 nf=1 m=1") + 1] \
-        == "vprobe_ms1 vbp ms1_probe 0"
+    line = "XMS1 ms1_probe su vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=0.42 nf=1 m=1"
+    assert line in out
+    assert out[out.index(line) + 1] == "vprobe_ms1 vbp ms1_probe 0"
 
 
 def test_probe_on_the_extracted_netlist_finds_vbp_on_the_third_terminal():
@@ -42,48 +48,239 @@ def test_probe_on_the_extracted_netlist_finds_vbp_on_the_third_terminal():
     assert "vprobe_ms1 vbp__label5xt0 ms1_probe 0" in out
 
 
-def test_probe_ignores_a_net_that_only_starts_with_su():
+@pytest.mark.parametrize("netlist", [
+    SCHEMATIC.replace("XMS1 vbp su", "XMS1 vbp sum"),
+    SCHEMATIC.replace("XMS1 vbp su", "XMS1 vbp sx"),
+    SCHEMATIC.replace(".ends", "XMS9 vbp su vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1\n.ends"),
+    SCHEMATIC.replace(".subckt sbcs_symmetric", ".subckt other"),
+], ids=["su_prefix", "no_ms1", "two_ms1", "no_cell"])
+def test_probe_refuses(netlist):
     with pytest.raises(sweep.SweepError):
-        sweep.probe_ms1(SCHEMATIC.replace("XMS1 vbp su", "XMS1 vbp sum"))
+        sweep.probe_ms1(netlist)
 
 
-def test_probe_without_ms1_fails():
-    with pytest.raises(sweep.SweepError):
-        sweep.probe_ms1(SCHEMATIC.replace("XMS1 vbp su", "XMS1 vbp sx"))
+# Limits and worst picks
+
+def dc_figures(iout=9.0, isupply=30.0, ims1=5.0):
+    return {"iout": iout, "isupply": isupply, "ims1": ims1, "vbn": 0.8, "su": 0.5}
 
 
-def test_probe_with_two_candidates_fails():
-    doubled = SCHEMATIC.replace(".ends", "XMS9 vbp su vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1\n.ends")
-    with pytest.raises(sweep.SweepError):
-        sweep.probe_ms1(doubled)
+def tran_figures(t90_ramp=10.0, end_ramp=9.0, t90_release=0.2, end_release=9.0):
+    return {"t90_ramp": t90_ramp, "end_ramp": end_ramp, "t90_release": t90_release,
+            "end_release": end_release}
 
 
-def test_figures_line_parses():
-    assert sweep.parse_figures("noise\nfigures 8.8 26.3 2.2\n") == [8.8, 26.3, 2.2]
+REFERENCES = {("ss", -40, 3.3): {"iout": 9.0, "isupply": 30.0}}
 
 
-@pytest.mark.parametrize("out", [
+def judged(dc=None, tran=None, references=REFERENCES):
+    dc = dc or {("ss", -40, 3.3): dc_figures()}
+    dc.setdefault(("ss", -40, 3.3), dc_figures())
+    tran = tran or {("ss", -40, 2.2): tran_figures()}
+    return sweep.judge(dc, tran, references)
+
+
+def test_a_good_sweep_passes():
+    lines, failures = judged()
+    assert failures == []
+    assert "# longest t90 after the ramp: 10.0 us at ss, -40 C, 2.2 V" in lines
+
+
+@pytest.mark.parametrize("event", ["ramp", "release"])
+@pytest.mark.parametrize("t90, fails", [(1000.0, False), (1000.1, True)])
+def test_t90_limit(event, t90, fails):
+    _, failures = judged(tran={("fs", -40, 2.2): tran_figures(**{f"t90_{event}": t90})})
+    assert bool(failures) == fails
+    if fails:
+        assert failures == [f"t90 after the {event} 1000.1 us at fs, -40 C, 2.2 V, over the limit of 1000 us"]
+
+
+@pytest.mark.parametrize("event", ["ramp", "release"])
+@pytest.mark.parametrize("final, fails", [(4.99, True), (5.0, False), (20.0, False), (20.01, True),
+                                          (0.002, True)])
+def test_final_current_limits(event, final, fails):
+    _, failures = judged(tran={("sf", 85, 3.3): tran_figures(**{f"end_{event}": final})})
+    assert bool(failures) == fails
+    if fails:
+        assert failures[0].startswith(f"final current after the {event} {final:.3f} nA at sf, 85 C, 3.3 V")
+
+
+@pytest.mark.parametrize("ims1, fails", [(50.0, False), (50.01, True), (-50.01, True), (500.0, True)])
+def test_ms1_limit(ims1, fails):
+    _, failures = judged(dc={("ff", 85, 3.6): dc_figures(ims1=ims1)})
+    assert bool(failures) == fails
+    if fails:
+        assert failures == [f"MS1 current from vbp {ims1:.2f} pA at ff, 85 C, 3.6 V, over the limit of 50 pA"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_picks_in_both_orders(order):
+    tran = [(("tt", 27, 3.3), tran_figures(t90_ramp=12.0, end_ramp=6.1, t90_release=0.3, end_release=9.0)),
+            (("ss", -40, 2.2), tran_figures(t90_ramp=18.0, end_ramp=8.0, t90_release=0.1, end_release=11.3))]
+    dc = [(("sf", 85, 3.6), dc_figures(ims1=12.6)), (("ss", -40, 3.3), dc_figures(ims1=-2.0))]
+    lines, failures = sweep.judge(dict(dc[::order]), dict(tran[::order]), REFERENCES)
+    assert failures == []
+    assert "# longest t90 after the ramp: 18.0 us at ss, -40 C, 2.2 V" in lines
+    assert "# longest t90 after the release: 0.3 us at tt, 27 C, 3.3 V" in lines
+    assert "# least final current: 6.100 nA after the ramp at tt, 27 C, 3.3 V" in lines
+    assert "# greatest final current: 11.300 nA after the release at ss, -40 C, 2.2 V" in lines
+    assert "# largest MS1 current from vbp: 12.60 pA at sf, 85 C, 3.6 V" in lines
+
+
+def test_largest_ms1_current_is_taken_by_magnitude():
+    dc = {("sf", 85, 3.6): dc_figures(ims1=12.6), ("ss", -40, 3.3): dc_figures(ims1=-20.0)}
+    lines, _ = sweep.judge(dc, {("ss", -40, 2.2): tran_figures()}, REFERENCES)
+    assert "# largest MS1 current from vbp: -20.00 pA at ss, -40 C, 3.3 V" in lines
+
+
+def test_an_empty_sweep_fails():
+    _, failures = sweep.judge({}, {}, {})
+    assert failures
+
+
+# Against signoff's dc
+
+@pytest.mark.parametrize("name", ["iout", "isupply"])
+@pytest.mark.parametrize("factor, fails", [(1.00099, False), (0.99901, False), (1.0011, True), (0.9989, True),
+                                           (0.997, True)])
+def test_comparison_with_signoff_dc(name, factor, fails):
+    figures = dc_figures()
+    figures[name] *= factor
+    _, failures = judged(dc={("ss", -40, 3.3): figures})
+    assert bool(failures) == fails
+    if fails:
+        assert failures[0].startswith(f"{name} ") and failures[0].endswith("at ss, -40 C, 3.3 V")
+
+
+def test_comparison_without_its_point_fails():
+    _, failures = sweep.judge({("tt", 27, 3.3): dc_figures()}, {("ss", -40, 2.2): tran_figures()}, REFERENCES)
+    assert failures == ["no sweep run at ss, -40 C, 3.3 V to compare with signoff's dc"]
+
+
+# Run logs
+
+DC_LOG = "iout = 9.5\nisupply = 28.4\nims1 = 2.2\nvbn = 0.8\nsu = 0.4\nvdd = 3.3\ntemp = -40\n"
+
+
+def test_a_good_log_reads():
+    runs = sweep.read_runs({("ss", -40, 3.3): DC_LOG}, sweep.DC_FIGURES)
+    assert runs[("ss", -40, 3.3)]["ims1"] == 2.2
+
+
+@pytest.mark.parametrize("log", [
     "",
-    "figures 8.8 26.3\n",
-    "figures 8.8 26.3 nope\n",
-    "figures 8.8 26.3 nan\n",
-    "figures 1 2 3\nfigures 1 2 3\n",
-])
-def test_missing_or_garbled_figures_fail(out):
+    DC_LOG.replace("ims1 = 2.2\n", ""),
+    DC_LOG.replace("ims1 = 2.2", "ims1 = 2.2p"),
+    DC_LOG.replace("ims1 = 2.2", "ims1 = nan"),
+    DC_LOG + "ims1 = 2.2\n",
+    DC_LOG + "Error: no convergence\n",
+    DC_LOG.replace("vdd = 3.3", "vdd = 3.6"),
+    DC_LOG.replace("temp = -40", "temp = 27"),
+], ids=["empty", "missing", "garbled", "nan", "twice", "stray_line", "other_supply", "other_temperature"])
+def test_a_missing_or_garbled_log_fails(log):
     with pytest.raises(sweep.SweepError):
-        sweep.parse_figures(out)
+        sweep.read_runs({("ss", -40, 3.3): log}, sweep.DC_FIGURES)
 
 
-def test_greatest_picks_the_greatest_in_both_orders():
-    rows = [("a", 2.0), ("b", 9.7)]
-    assert sweep.greatest(rows, lambda row: row[1])[0] == "b"
-    assert sweep.greatest(rows[::-1], lambda row: row[1])[0] == "b"
+def test_run_fails_when_signoff_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "SIGNOFF", "false")
+    out = tmp_path / "table.txt"
+    assert sweep.run(out, work=tmp_path / "work") == 1
+    assert not out.exists()
 
 
-def test_greatest_of_nothing_fails():
-    with pytest.raises(sweep.SweepError):
-        sweep.greatest([], lambda row: row)
+def fake_runs(monkeypatch, dc_log=None, tran_log=None):
+    def signoff_sim(name, processes, temps, supplies, out, schematic, jobs):
+        logs = {}
+        for point in bench.points(processes, temps, supplies):
+            if name.endswith("_dc"):
+                text = dc_log(point) if dc_log else DC_LOG
+            else:
+                text = tran_log(point) if tran_log else ("t90_ramp = 10\nend_ramp = 9\nt90_release = 0.1\n"
+                                                         "end_release = 9\n")
+            logs[point] = text.replace("vdd = 3.3", "").replace("temp = -40", "") \
+                + f"\nvdd = {point[2]}\ntemp = {point[1]}\n"
+        return logs, ["signoff", "sim", "-j", str(jobs), "--out", str(out), "signoff/nutbias.toml", name]
 
+    def signoff_dc(point, out, schematic):
+        return {"iout": 9.5, "isupply": 28.4}, ["signoff", "sim", "dc"]
+
+    monkeypatch.setattr(sweep, "signoff_sim", signoff_sim)
+    monkeypatch.setattr(sweep, "signoff_dc", signoff_dc)
+
+
+def test_run_writes_and_passes_a_good_table(monkeypatch, tmp_path):
+    fake_runs(monkeypatch)
+    out = tmp_path / "table.txt"
+    assert sweep.run(out, work=tmp_path) == 0
+    text = out.read_text()
+    assert text.startswith(f"# Generated by tb/startup_sweep.py run {out}, on the extracted netlist")
+    assert text.endswith("startup_sweep: PASS\n")
+
+
+def test_run_fails_past_a_limit(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tran_log=lambda point: "t90_ramp = 4000\nend_ramp = 0.002\nt90_release = 0.1\n"
+              "end_release = 9\n" if point == ("fs", -40, 2.2) else "t90_ramp = 10\nend_ramp = 9\n"
+              "t90_release = 0.1\nend_release = 9\n")
+    out = tmp_path / "table.txt"
+    assert sweep.run(out, work=tmp_path) == 1
+    text = out.read_text()
+    assert "FAIL: t90 after the ramp 4000.0 us at fs, -40 C, 2.2 V, over the limit of 1000 us" in text
+    assert "FAIL: final current after the ramp 0.002 nA at fs, -40 C, 2.2 V" in text
+    assert text.endswith("startup_sweep: FAIL\n")
+
+
+def test_run_fails_on_a_garbled_log_and_writes_no_table(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, dc_log=lambda point: DC_LOG.replace("ims1 = 2.2", "ims1 = x")
+              if point == ("sf", 85, 3.6) else DC_LOG)
+    out = tmp_path / "table.txt"
+    assert sweep.run(out, work=tmp_path) == 1
+    assert not out.exists()
+
+
+# The benches on a resistor cell, against a hand calculation
+
+def run_bench(tmp_path, kind):
+    environment = {**os.environ, "SIGNOFF_HEADER": str(CASES / "residual_header.spice"),
+                   "SIGNOFF_NETLIST": str(CASES / "residual_cell.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    done = subprocess.run([sys.executable, "tb/startup_sweep.py", "bench", kind], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stderr
+    names = sweep.DC_FIGURES if kind == "dc" else sweep.TRAN_FIGURES
+    return sweep.read_runs({("ff", 85, 3.6): done.stdout}, names)[("ff", 85, 3.6)]
+
+
+def test_dc_bench_on_a_resistor_cell(tmp_path):
+    # vbp: 1 G from vdd, 1 G to vss and MS1's 100 G channel; vbn the same with MS2's 200 G gate
+    figures = run_bench(tmp_path, "dc")
+    vdd = 3.6
+    below = 1 / (1 / 1e9 + 1 / 100e9)
+    vbp = vdd * below / (1e9 + below)
+    below = 1 / (1 / 1e9 + 1 / 200e9)
+    vbn = vdd * below / (1e9 + below)
+    assert figures["ims1"] == pytest.approx(vbp / 100e9 * 1e12, rel=1e-6)
+    assert figures["iout"] == pytest.approx(vbp, rel=1e-6)
+    assert figures["isupply"] == pytest.approx(vdd - vbp + vdd - vbn, rel=1e-6)
+    assert figures["vbn"] == pytest.approx(vbn, rel=1e-6)
+
+
+def test_tran_bench_on_a_resistor_cell_that_never_reaches_the_level(tmp_path):
+    # The output rests at v(vbp) x 1 nS = 1.79 nA, under 90 % of 5 nA, so both windows count whole
+    figures = run_bench(tmp_path, "tran")
+    assert figures["t90_ramp"] == 4000.0 and figures["t90_release"] == 4000.0
+    assert figures["end_ramp"] == pytest.approx(1.791, abs=0.001)
+    assert figures["end_release"] == pytest.approx(1.791, abs=0.001)
+    _, failures = sweep.judge({("ss", -40, 3.3): dc_figures()}, {("ff", 85, 3.6): figures}, REFERENCES)
+    assert len(failures) == 4
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert sweep.main(["bench", "dc"]) == 1
+
+
+# t90 against ngspice
 
 def test_wave_reader(tmp_path):
     path = tmp_path / "wave.txt"
