@@ -170,12 +170,12 @@ it is 49 mV above the 1.181 V of the sizing step, which takes the target levels.
 Simulation against the hand calculation
 ---------------------------------------
 
-The hand-sized cell (W8 = 4.75 um) gave 6.83 nA of output current at tt, 27 C and 3.3 V in an
-ngspice operating point of a netlist of the same devices typed for that run, 32 % below the 10 nA
-target. Both SCM voltages come out higher in simulation than in the ACM relations: VX was 100 mV at a
-core current of 3.4 nA, where (8) and (9) give 66 mV. The kit's models move the current less with the
-source voltage than the ACM's factor 1/phit, which is the same effect as the varying slope factor
-above. We therefore widened MN8 to 6.3 um, which raises VY and the loop current. The output is then
+The hand-sized cell (W8 = 4.75 um, the tool's tests/cases/size_symmetric_first.toml) gives 6.84 nA
+of output current at tt, 27 C and 3.3 V on the schematic, 32 % below the 10 nA target
+(``data/dc_hand_sizing_schematic.csv``, which names its run). The kit's thick-oxide models move the
+current less with the source voltage than the ACM's factor 1/phit, the same effect as the varying
+slope factor above, so the SCM voltages that the gate-sweep values predict are too low. We therefore
+widened MN8 to 6.3 um, which raises VY and the loop current. The output is then
 9.45 nA at tt and 27 C. The per-corner extraction and the prediction check of the later steps must
 close this gap in the tool itself.
 
@@ -232,7 +232,7 @@ that of the 1 um segment, which (7) to (9) leave out because they give both devi
 pinch-off voltage. The table is ``data/fault_estimates.txt``, written by ``.venv/bin/python
 doc/fault_estimates.py data/fault_estimates.txt``.
 
-The schematic figures come from a scratch copy of the worktree for each case, with the fault patch
+The schematic figures come from a scratch copy of the project for each case, with the fault patch
 applied or the design file edited, then ``make netlists`` and ``signoff sim -j 3
 signoff/nutbias.toml dc --schematic --corner tt`` for tt and 27 C. The last column is from ``signoff
 sim -j 3 --samples 0 signoff/nutbias.toml dc --schematic --corner tt,ss,ff,sf,fs --at
@@ -452,20 +452,18 @@ supplies, on both netlists, and ends each window between 6.08 and 11.28 nA. Thes
 figures. The rows themselves are judged by signoff on the startup testbench (Testbenches of the
 symmetric reference).
 
-How the branch got here. The figures in this paragraph come from ``tb/startup_sweep.py`` on the
-extracted netlist of each build (the first one is ``data/startup_sweep_extracted.txt`` as committed in
-1dcb835; the others were builds in scratch copies, not committed), supply currents included. The
-first branch of this issue had a single native device (1 um by 20 um,
+How the branch got here. The first branch of this issue had a single native device (1 um by 20 um,
 gate at vss) as the bias of MS3, an MS1 of 0.42 um by 2 um and an MS2 of 2 um by 2 um. On the
-extracted netlist it took up to 3211 us after the release (fs, -40 C, 2.2 V), because the native
-current at -40 C, about 4 pA at fs, had to charge su through about 1 V, and the hold coupled su
-about 0.2 V below vss through 10 fF of wiring to vbn. These changes were tried in scratch copies and
-dropped: a native MS1 from vbp to vbn (never started the cell: the current it moves into vbn finds no
-path to vss while g1 and g2 are low); four MS4 units with a 2 um by 1 um MS1 and the branch placed
-next to the trunks (2223 us, and 64.4 nA of supply current at sf, 85 C, over the row); the same
-placement with the first devices (over 4000 us). The regenerative pair MS5 and MS6 removed the need
-to charge su through a whole threshold at the seed current. Two layout changes then removed the
-kick: the routing order of the layout keeps su away from vbn (its wiring to vbn fell from 10 fF to
-0.5 fF; Layout of the symmetric reference, section Wiring), and MS2 went from 8 um by 2 um to 2 um
-by 0.5 um, whose smaller channel charge kicks su less when the hold turns it off (the release at fs,
--40 C, 2.2 V went from 736 us to 0.2 us on the extracted netlist).
+extracted netlist it took up to 3211 us after the release (fs, -40 C, 2.2 V;
+``data/startup_sweep_extracted.txt`` as committed in 1dcb835), because the native current at -40 C
+had to charge su through about one threshold, and the hold coupled su below vss through the wiring
+to vbn. Several other branches were tried in scratch copies and dropped, and their figures were not
+committed, so only the outcome is given here: a native MS1 from vbp to vbn never started the cell,
+because the current it moves into vbn finds no path to vss while g1 and g2 are low, and four MS4
+units with a 2 um by 1 um MS1 placed next to the trunks missed both the release time and the supply
+current row at sf and 85 C. The regenerative pair MS5 and MS6 removed the need to charge su through
+a whole threshold at the seed current. Two layout changes then removed the kick: the routing order
+of the layout keeps su away from vbn (its wiring to vbn fell from 10 fF to 0.5 fF; Layout of the
+symmetric reference, section Wiring), and MS2 went from 8 um by 2 um to 2 um by 0.5 um, whose smaller
+channel charge kicks su less when the hold turns it off. The release now takes at most 0.2 us on the
+extracted netlist (``data/startup_sweep_extracted.txt``).
