@@ -156,3 +156,87 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        ``data/startup_latch_schematic.txt``. The first regenerative branch
        (tests/cases/design_first_regenerative.toml) fails it with a least ratio of 0.44 on the
        schematic.
+   * - 15
+     - A design-time script that can't fail: the start-up sweep and the latch check ended with status 0
+       whatever they measured, so a latched branch (least ratio 0.46) or a cell that never started
+       (4000 us, 0.002 nA, 500 pA from vbp) passed (second review of the first landing, case 1).
+     - high
+     - Both scripts hold their limits (t90 at most 1000 us after each event, a final current from 5
+       to 20 nA, at most 50 pA from vbp, a least latch ratio of at least 2) and exit non-zero past
+       them with the corner, temperature, supply and figure.
+     - tests/test_startup_sweep.py and tests/test_startup_latch.py, with cases just past and inside
+       every limit. ``make startup-sweep`` and ``make startup-latch`` run in ``make test`` on the
+       extracted netlist. The first regenerative branch (tests/cases/design_first_regenerative.toml)
+       fails the latch check with a least ratio of 0.44.
+   * - 16
+     - The guard ring check passed a ring that guards nothing: with the diffusion layer cleared it
+       printed "0 nmos gates inside" and PASS (second review, case 2).
+     - high
+     - The check counts the gates inside each ring against the design file's nfet or pfet segment
+       instances, and tells dummies apart by one net on gate and diffusions.
+     - tests/test_guard_ring.py: cleared diffusion, a gate outside its ring, one gate too many or too
+       few, and the real layout (30 and 15 segments, 8 and 2 dummies) against the design file.
+   * - 17
+     - The start-up sweep's ss and ff points were not signoff's: its plain ``.lib`` header and its
+       own ngspice settings gave 9.484 nA against signoff's 9.54 nA at ss, -40 C (second review,
+       case 3).
+     - medium
+     - The sweep and the latch check run as command benches through ``signoff sim`` with signoff's
+       own header and settings.
+     - Their tests compare one ss and one ff point with signoff's dc to within 0.1 %. The committed
+       tables differ by at most 0.025 % (First sizing of the symmetric reference, section Start-up
+       branch).
+   * - 18
+     - The slope at 2.2 V was listed only as an unbuilt testbench while plain sweeps already gave
+       11.3 to 13.3 %/V at -40 C (second review, case 4).
+     - high
+     - The lowvdd testbench measures it under signoff, and signoff/pending gives the worst figure and
+       where it occurs.
+     - The whole signoff run of step 2: 13.27 %/V at sf, -40 C, 10 of 21 points over the limit. The
+       tool sizes against the line budget in step 6.
+   * - 19
+     - Figures in the sizing notes came from uncommitted prototype decks and scratch builds, and
+       i_f7 = 1.16 with i_f8 = 0.08 does not carry 2I through MN7 (second review, case 5).
+     - medium
+     - Prototype figures were re-run and committed or removed, and i_f7 is 1.18 from the full
+       relations.
+     - The sizing notes name a committed data file or a signoff run for each figure, and
+       tests/test_topology.py holds i_f7 = 1.179.
+   * - 20
+     - MP3 or MP4 at half width leave the output inside every row (9.45, 6.88 and 11.26 nA, and
+       11.34, 8.13 and 13.53 nA, at three points of a random fault draw; second review, case 6).
+     - medium
+     - None in the circuit: the row can't tell them from a good cell over the corners. They are
+       listed with row 1.
+     - First sizing of the symmetric reference, section Design faults (hand 12.14 and 18.71 nA,
+       schematic 6.88 to 13.53 nA at 15 points).
+   * - S1
+     - Read at the single point i_f = 3, the source sweep is ill defined on this kit, and VP moves by
+       over 100 mV with the crossing taken.
+     - high
+     - The whole relation (4) for ID against VS is fitted at each gate voltage over 1 to 100 nA, and
+       a fit with more than one solution fails.
+     - Per-corner extraction, step 4, with its synthetic-curve and hand-fit tests.
+   * - S2
+     - A self-biased cascode does not fit at 2.2 V at sf, -40 C, and a PMOS cascode leaves MN3's own
+       drain term.
+     - high
+     - Only separately biased cascodes, with their bias in the supply and start-up budgets, and a
+       review before one is drawn.
+     - The tool-sized cell, step 6, with headroom checked at sf and fs at -40 C.
+   * - S3
+     - A start-up trigger that keeps its zero-state current spreads by three decades over
+       temperature, so a trigger sized for 2 nA hot takes 2 to 7 ms cold.
+     - high
+     - The settled branch is held to 2 nA at tt, 27 C and 5 nA everywhere, and the least trigger must
+       regenerate within 0.4 ms at ss, sf and fs, -40 C, 2.2 V.
+     - The present branch is cut off by vbn once the core runs. The settled branch current and the
+       trigger time are measured in the tool-sized cell, step 6. The startup rows are met now.
+   * - S4
+     - One drain-sensitivity value per device cannot predict both line regulation and the slope at
+       2.2 V.
+     - medium
+     - The drain sensitivity is tabulated against VDS from 0.5 to 2.5 V and integrated along each
+       device's path.
+     - Per-corner extraction, step 4 (the table), and the prediction check, step 5 (line regulation
+       and slope at 2.2 V against simulation).
