@@ -7,7 +7,7 @@ VENV = .venv
 PY = $(VENV)/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup schematic netlists layout guard-check startup-check bench-size signoff test clean
+.PHONY: all setup schematic netlists layout guard-check startup-check bench-size figures scm-methods pelgrom signoff test clean
 
 all: netlists layout
 
@@ -15,7 +15,7 @@ setup: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet -e '.[test]'
+	$(VENV)/bin/pip install --quiet -e '.[test,figures]'
 	touch $@
 
 # Schematic and LVS netlist, both from the design file
@@ -39,6 +39,21 @@ startup-check: netlists
 # Wall time of nutbias size against its one-second goal, not part of make test
 bench-size: setup
 	$(PY) tests/bench_size.py data/bench_size.txt
+
+# Device pictures, the studies' source fit and the triode table, from the sweeps bench at tt and 27 C
+SWEEPS = build/signoff/nutbias.sim.sweeps/spec/sweeps/tt_temp_27.0
+figures: netlists
+	signoff sim signoff/nutbias.toml sweeps --schematic --corner tt --at temp=27
+	$(PY) -m nutbias.sourcefit $(SWEEPS) data/source_fit_tt.csv
+	$(PY) doc/figures/devices.py $(SWEEPS) doc/figures data/triode_n1l20_tt.txt
+
+# SCM1 alone against the ACM relations with each parameter set, at tt and 27 C
+scm-methods: netlists
+	$(PY) -m nutbias.scmtest check --out data/scm_methods.txt
+
+# Matched pairs, 100 fixed-seed samples, against the Pelgrom coefficients of nutbias.mismatch
+pelgrom: netlists
+	$(PY) -m nutbias.pelgrom check --out data/pelgrom_tt.txt
 
 signoff: netlists layout
 	signoff run signoff/nutbias.toml
