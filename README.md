@@ -19,6 +19,8 @@ make test   # builds every netlist and layout from source, runs the unit tests a
 
 The schematic can be rewritten on its own with `python -m nutbias.cli schematic design/sbcs_symmetric.toml --out xschem`. The files in xschem/ are generated, so edit the design file and regenerate rather than editing them. The testbenches in tb/ (dc, line, lowvdd, startup and tempco, described in doc/testbenches.rst) run by hand from the project's root with `ngspice -b tb/NAME.spice` once the netlist is built, on the schematic at tt and 27 C; `signoff run` runs them on the extracted cell at every corner. `python tb/startup_sweep.py build/netlist/sbcs_symmetric.spice OUT` (or the extracted netlist that `signoff extract signoff/nutbias.toml` writes) runs the design-time start-up sweep of doc/sizing.rst; it is not a signoff bench. `python tb/startup_latch.py build/netlist/sbcs_symmetric.spice OUT` checks on the schematic that the start-up branch has no second resting state while the core runs.
 
+Three studies of the device parameters run through `signoff sim` at tt and 27 C and are described in doc/extraction.rst: `make scm-methods` compares SCM1 alone in ngspice with the ACM relations under each parameter set (data/scm_methods.txt), `make pelgrom` runs 100 fixed-seed mismatch samples of matched pairs against the Pelgrom coefficients of nutbias.mismatch (data/pelgrom_tt.txt), and `make figures` draws the gate and source sweeps of one nfet and one pfet segment against their fits (doc/figures).
+
 ## Ports
 
 | Port | Direction | Description |
@@ -43,4 +45,4 @@ The flow needs these tools on the machine. None of them is part of the project.
 | KLayout | placement and wiring through klayout.db, DRC |
 | sky130A PDK | under $PDK_ROOT |
 
-Python 3.11 or later is needed, and `make setup` installs numpy, scipy, klayout and pytest from PyPI into .venv. Only a `signoff` run whose last line is SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure is still listed in signoff/pending.
+Python 3.11 or later is needed, and `make setup` installs numpy, scipy, klayout, pytest and matplotlib (for `make figures`) from PyPI into .venv. Only a `signoff` run whose last line is SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that every failure is still listed in signoff/pending.
