@@ -101,3 +101,36 @@ def test_cards_and_devices():
         cellnet.cards("XMN1 a b c d sky130_fd_pr__nfet_g5v0d10v5 l=20 w=1u\n")
     with pytest.raises(BenchError):
         cellnet.cards("XMN1 a b c d sky130_fd_pr__nfet_g5v0d10v5 l=20\n")
+
+
+def test_starts_that_end_apart_are_two_solutions(monkeypatch):
+    ends = iter([[0.30, np.log(9.5e-9), np.log(1.4)], [0.30, np.log(9.5e-9), np.log(1.4)],
+                 [0.30 + 2 * sourcefit.SAME_VOLTAGE, np.log(9.5e-9), np.log(1.4)]])
+
+    class Result:
+        success = True
+        message = ""
+
+        def __init__(self, x):
+            self.x = np.array(x)
+
+    monkeypatch.setattr(sourcefit, "least_squares", lambda *args, **kwargs: Result(next(ends)))
+    vg, vs, current = synthetic()[1]
+    with pytest.raises(sourcefit.FitError, match="more than one solution"):
+        sourcefit.fit_gate(vg, vs, current)
+
+
+def test_starts_that_end_together_are_one_solution(monkeypatch):
+    ends = iter([[0.30, np.log(9.5e-9), np.log(1.4)]] * 2
+                + [[0.30 + 0.5 * sourcefit.SAME_VOLTAGE, np.log(9.5e-9) + 0.5 * sourcefit.SAME_RATIO, np.log(1.4)]])
+
+    class Result:
+        success = True
+        message = ""
+
+        def __init__(self, x):
+            self.x = np.array(x)
+
+    monkeypatch.setattr(sourcefit, "least_squares", lambda *args, **kwargs: Result(next(ends)))
+    vg, vs, current = synthetic()[1]
+    assert sourcefit.fit_gate(vg, vs, current).vp == pytest.approx(0.30)
