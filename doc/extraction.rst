@@ -46,8 +46,9 @@ classic reading takes VP where gms/ID = 2/(3 phit), that is i_f = 3. The weak-in
 gms phit / ID is only 0.80 to 0.89 for the wide nfet, and for the nfet 8/20 at VG of 1.5 and 2 V the
 curve lies on 2/3 from 1 to 40 nA and crosses it four or five times, so VP moves by more than 100 mV
 with the crossing taken (Design review of the plan, second round, case S1). For the 1 um wide
-segment of SCM1 the peak is lower still, 0.66 (figure below), so the 2/3 point does not exist
-there at all.
+segment of SCM1, gms phit / ID stays at or below 0.66 inside the window at gate voltages of 1 to
+2 V (figure below). The table's peak_gms is taken at every gate voltage of the sweep and down to a
+hundredth of the window, where the curve rises again, and reads 0.91 for that segment.
 
 The fit and its bound
 ---------------------
@@ -65,8 +66,11 @@ more than 1 mV also stops the run.
 
 Note that n from the source sweep is not the gate-sweep n. It relates VG to VP on the source's
 scale, where the source slope is 1/(k phit), so the product of n and k from the source sweep is
-near the gate-sweep n. For n1l20 at tt and 27 C the gate sweep gives n = 2.044, and our own source
-fit below gives n = 1.34 and k = 1.40, whose product is 1.88.
+near the gate-sweep n. For n1l20 at tt and 27 C the gate sweep gives n = 2.030, and the source
+sweep n = 1.429 and k = 1.388, whose product is 1.98. The source values are read at VP = 0, near
+threshold. Higher up, VP grows more slowly than (VG - VT0)/n, and at VG = 2 V the fitted curve of
+the picture below sits 43 mV to the left of ngspice at 10 nA. VX does not depend on n or VT0, but a
+gate voltage computed from them reads low there.
 
 The whole extraction of both devices, five corners, three temperatures and the full grid takes
 PENDING(extract: time of a whole run pinned to two cores), and .ci/run PENDING(extract: time
@@ -82,34 +86,35 @@ gate voltage per volt of drain voltage at constant current (DIBL, mV/V) and gds/
 VDS = 0.5, 1.0, 1.5, 2.0 and 2.5 V, at inversion levels of 0.1 and 10. The table is
 data/g5v0d10v5_drain.csv. At constant current dVG/dVD = -gds/gm, so DIBL is gds/gm, with gm/ID from
 two gate voltages a step either side and gds/ID from neighbouring drain voltages. The line budget
-integrates it along each device's drain voltage path. An excerpt for MN3's segment at tt and 27 C:
+integrates it along each device's drain voltage path. An excerpt for MN3's segment (n8l20) at tt and
+27 C, DIBL in mV/V and gds/ID in 1/V:
 
-======== ===== ============= ============= ============= ============= =============
-Segment  Level VDS 0.5 V     1.0 V         1.5 V         2.0 V         2.5 V
-======== ===== ============= ============= ============= ============= =============
-n8l20    0.1   PENDING       PENDING       PENDING       PENDING       PENDING
-n8l20    10    PENDING       PENDING       PENDING       PENDING       PENDING
-======== ===== ============= ============= ============= ============= =============
+======= ======= ============ ============ ============ ============ ============
+Level   VG (V)  VDS 0.5 V    1.0 V        1.5 V        2.0 V        2.5 V
+======= ======= ============ ============ ============ ============ ============
+0.1     0.687   1.16, 0.021  0.54, 0.010  0.45, 0.008  0.43, 0.008  0.43, 0.008
+10      1.000   3.91, 0.033  0.63, 0.005  0.37, 0.003  0.30, 0.003  0.30, 0.002
+======= ======= ============ ============ ============ ============ ============
 
-(PENDING(extract): DIBL in mV/V and gds/ID in 1/V from data/g5v0d10v5_drain.csv once that run has
-finished.)
+The DIBL at level 10 falls from 0.63 mV/V at 1 V to 0.30 mV/V at 2 V, as case S4 found for MN3,
+and near 0.5 V it rises steeply because the device leaves saturation.
 
 Pictures of the fits
 --------------------
 
 ``make figures`` runs the sweeps bench (``signoff sim signoff/nutbias.toml sweeps --schematic
 --corner tt --at temp=27``, nutbias/sweeps.py), which sweeps the gate and the source of one nfet and
-one pfet segment of the cell. It then writes data/source_fit_tt.csv and the two pictures below with
-doc/figures/devices.py. The fitted curves take their values from data/g5v0d10v5.csv where it exists.
-Until then the gate values come from data/acm_tt.csv and the source values from
-data/source_fit_tt.csv, our own minimal source fit (below), and the legend names the file used.
+one pfet segment of the cell. It then writes data/source_fit_tt.csv (our own source fit, below)
+and the two pictures below with doc/figures/devices.py. The fitted curves take their values from
+data/g5v0d10v5.csv. Without that table the gate values come from data/acm_tt.csv and the source
+values from data/source_fit_tt.csv. The legend names the file used.
 
 .. figure:: figures/nfet_n1l20_tt27.png
 
-   n1l20 (1 um by 20 um, the segment of MN1, MN2 and MN7) at tt and 27 C, from ``make figures``.
-   Left: ID and gm/ID against VG from ngspice (black) and from the gate values of data/acm_tt.csv
-   (red). Right: ID and gms/ID against VS at five gate voltages, with the source values of
-   data/source_fit_tt.csv dashed. gms/ID peaks near 26 /V, against 1/phit = 38.7 /V.
+   n1l20 (1 um by 20 um, the segment of MN1, MN2 and MN7) at tt and 27 C, from ``make figures``
+   with data/g5v0d10v5.csv. Left: ID and gm/ID against VG from ngspice (black) and from the gate row
+   (red). Right: ID and gms/ID against VS at five gate voltages, with the source row dashed. gms/ID
+   stays near 26 /V in the window, against 1/phit = 38.7 /V.
 
 .. figure:: figures/pfet_p8l20_tt27.png
 
@@ -118,30 +123,36 @@ data/source_fit_tt.csv, our own minimal source fit (below), and the legend names
 
 The gate fit follows ngspice from the leakage floor to about 1 uA, and the local slope of the kit's
 curve bends around the fitted 1/(n phit), because the model has no constant slope factor in weak
-inversion. In the source sweeps gms/ID never reaches 1/phit. Each gate voltage on its own fits the
-window to 3.2 % (nfet) and 1.4 % (pfet).
+inversion. In the source sweeps gms/ID never reaches 1/phit. With the source row, the pfet curves sit
+within 5 mV of ngspice at 10 nA at every gate voltage. The nfet curve fits at 1 V (4.6 % over the
+window) and moves away above, by 43 mV at 2 V, as the section on the fit explains. These shifts were
+computed from the sweeps of ``make figures`` and the rows by a one-off script that is not
+committed.
 
 Our own source fit
 ~~~~~~~~~~~~~~~~~~
 
-nutbias/sourcefit.py is a minimal stand-in for the source rows of data/g5v0d10v5.csv, so that the
-SCM test and the pictures could be made before the extraction had run. It fits relation (4) at
-each gate voltage of the sweeps bench (1.0 to 2.0 V for the nfet, 1.25 to 2.0 V for the pfet) over
-1 to 100 nA, takes n and VT0 from a straight line of VG against VP, and averages I_S (geometric
-mean) and k over the gate voltages. It covers n1l20 and p8l20 at tt and 27 C only
-(data/source_fit_tt.csv):
+nutbias/sourcefit.py is a second, minimal source fit, written before data/g5v0d10v5.csv existed and
+kept as an independent check of it. It fits relation (4) at each gate voltage of the sweeps bench
+(1.0 to 2.0 V for the nfet, 1.25 to 2.0 V for the pfet) over 1 to 100 nA, takes n and VT0 from a
+straight line of VG against VP, and averages I_S (geometric mean) and k over the gate voltages.
+Each gate voltage on its own fits its window to 3.2 % (nfet) and 1.4 % (pfet). It covers n1l20 and
+p8l20 at tt and 27 C (data/source_fit_tt.csv), next to the extraction's source rows:
 
-======= ====== ======= =========== ====== ================= ===========
-Segment n      VT0 (V) I_SH (nA)   k      peak gms phit/ID  worst error
-======= ====== ======= =========== ====== ================= ===========
-n1l20   1.340  0.904   190.2       1.396  0.662             15.3 %
-p8l20   1.263  1.126   72.6        1.418  0.730             17.1 %
-======= ====== ======= =========== ====== ================= ===========
+======= ================ ====== ======= =========== ====== ===========
+Segment Fit              n      VT0 (V) I_SH (nA)   k      worst error
+======= ================ ====== ======= =========== ====== ===========
+n1l20   our own          1.340  0.904   190.2       1.396  15.3 %
+n1l20   extraction       1.429  0.892   196.1       1.388  3.2 %
+p8l20   our own          1.263  1.126   72.6        1.418  17.1 %
+p8l20   extraction       1.289  1.104   66.5        1.376  3.1 %
+======= ================ ====== ======= =========== ====== ===========
 
-Its combined values miss the extraction's 5 % bound by a wide margin, because VG against VP is not
-a straight line and I_S falls by 7 % (nfet) and 19 % (pfet) over the gate voltages. The extraction
-reads the values at VP = 0 instead. The stand-in must give way to data/g5v0d10v5.csv, and
-nutbias.scmtest and doc/figures/devices.py take that table as soon as it exists.
+The two agree on k to 3 % and on I_SH to 3 % (nfet) and 9 % (pfet). Our combined values miss the
+extraction's 5 % bound, because VG against VP is not a straight line and I_S falls by 7 % (nfet) and
+19 % (pfet) over the gate voltages, so the extraction's reading at VP = 0 is the one to use. Against
+SCM1 (below) our values give VX 6.5, 12.5 and 21.4 % low at the three levels, within 1.4 points of
+the extraction's source row.
 
 The SCM test of the two methods
 -------------------------------
@@ -156,26 +167,28 @@ in (8) and (9), and VG = VT0 + n VP. The last two columns turn the question roun
 that the relations need to produce the simulated VX, which is what the loop asks of SCM1, since
 the loop sets VX.
 
-=========== ============ ======= ====== ============ ============ ==================
-ID2 (nA)    VX sim (mV)  Set     i_f1   VX ACM (mV)  VX error     ID2 at sim VX (nA)
-=========== ============ ======= ====== ============ ============ ==================
-0.855       69.27        gate    3.00   46.76        -32.5 %      3.92
-5.0         118.10       gate    17.55  75.10        -36.4 %      16.52
-28.5        258.86       gate    100.0  148.57       -42.6 %      98.30
-0.855       69.27        source  2.88   64.74        -6.5 %       1.20
-5.0         118.10       source  16.82  103.30       -12.5 %      7.31
-28.5        258.86       source  95.88  203.58       -21.4 %      49.30
-=========== ============ ======= ====== ============ ============ ==================
+========= ============ ============ ====== ============ ========= ==================
+ID2 (nA)  VX sim (mV)  Set          i_f1   VX ACM (mV)  VX error  ID2 at sim VX (nA)
+========= ============ ============ ====== ============ ========= ==================
+0.855     69.27        gate, first  3.00   46.76        -32.5 %   3.92
+5.0       118.10       gate, first  17.55  75.10        -36.4 %   16.52
+28.5      258.86       gate, first  100.0  148.57       -42.6 %   98.30
+0.855     69.27        gate         2.57   45.48        -34.3 %   4.58
+5.0       118.10       gate         15.05  71.31        -39.6 %   19.27
+28.5      258.86       gate         85.79  139.10       -46.3 %   114.64
+0.855     69.27        source       2.79   64.01        -7.6 %    1.27
+5.0       118.10       source       16.32  101.65       -13.9 %   7.66
+28.5      258.86       source       93.00  199.77       -22.8 %   51.49
+========= ============ ============ ====== ============ ========= ==================
 
-The gate set is data/acm_tt.csv (n1l20: I_SH = 182.3 nA, n = 2.044, VT0 = 0.888 V). The source set is
-our own fit of data/source_fit_tt.csv (I_SH = 190.2 nA, n = 1.340, VT0 = 0.904 V, k = 1.396), since
-data/g5v0d10v5.csv had not been written when the table was made. The table with VG1 is
-data/scm_methods.txt. PENDING(extract): the source rows of data/g5v0d10v5.csv, entered by
-``make scm-methods`` once that table exists.
+"gate, first" is the first sizing's data/acm_tt.csv (n1l20: I_SH = 182.3 nA, n = 2.044, VT0 =
+0.888 V). "gate" and "source" are the n1l20 rows of data/g5v0d10v5.csv at tt and 27 C (I_SH = 212.6
+nA with n = 2.030, and I_SH = 196.1 nA with n = 1.429, VT0 = 0.892 V and k = 1.388). The table with
+VG1 and the first line of each parameter table is data/scm_methods.txt.
 
-The tool uses the source set for the SCMs. It cuts the VX error at the design point from 36 % to
-12.5 % and the current error at the simulated VX from a factor of 3.3 to 46 %. The gap of the first
-sizing was mostly the factor k. With k = 1.4 the relations still read low, and more so at high
+The tool uses the source set for the SCMs. It cuts the VX error at the design point from 40 % to
+14 % and the current error at the simulated VX from a factor of 3.9 to 53 %. The gap of the first
+sizing was mostly the factor k. With k = 1.39 the relations still read low, and more so at high
 levels. The rest of the gap sits on the triode side of MN1. ``make figures`` also sweeps the drain
 of one n1l20 segment at VG = 1.1 V with the source at ground (data/triode_n1l20_tt.txt). Relation
 (1) with i_r from the drain, as (6) uses it, gives the current at small VDS:
@@ -183,10 +196,10 @@ of one n1l20 segment at VG = 1.1 V with the source at ground (data/triode_n1l20_
 ============ ============================ ========= ==========
 VDS (V)      ngspice ID / ID(2 V)          gate set  source set
 ============ ============================ ========= ==========
-0.01         0.074                        0.130     0.094
-0.05         0.336                        0.544     0.414
-0.10         0.588                        0.844     0.698
-0.20         0.869                        0.994     0.954
+0.01         0.074                        0.133     0.094
+0.05         0.336                        0.553     0.416
+0.10         0.588                        0.852     0.700
+0.20         0.869                        0.995     0.955
 ============ ============================ ========= ==========
 
 The kit's device leaves the linear region more slowly than either set predicts, so MN1 carries less
@@ -195,10 +208,10 @@ at a given VX than (6) says, and VX must rise to pass 2 ID2. The same k serves t
 how much of it is left in the whole loop, where SCM2 is built the same way (a triode n1l20 under a
 lifted diode) and may err in the same sense.
 
-With the source set, SCM1 of the first sizing at 5 nA comes out at i_f2 = 4.21, i_f1 = 16.8 and
-VX = 103.3 mV, against 75.1 mV with the gate set and 118.1 mV in ngspice. The whole hand sizing of
-doc/sizing.rst has not been recomputed with the source set here. SCM2 needs the source rows of
-n6p3l20, and nutbias.loop does not yet carry k.
+With the source set, SCM1 of the first sizing at 5 nA comes out at i_f2 = 4.08, i_f1 = 16.3 and
+VX = 101.7 mV, against 75.1 mV with the first gate set and 118.1 mV in ngspice. The whole hand
+sizing of doc/sizing.rst has not been recomputed with the source set in this note, because
+nutbias.loop does not carry k yet.
 
 The tests (tests/test_scmtest.py) hold the relations at the first sizing to the hand value of
 75.09 mV, check the bench on square-law stand-ins of the two models against VX = sqrt(16 ID2/K), and
