@@ -9,10 +9,6 @@ data/g5v0d10v5.csv, one row for each model, corner, temperature, method and segm
 includes the corner header that signoff builds, because the extraction runs as a signoff command
 bench. The paper's 1.5 um values are never used.
 
-This note explains the two methods, the fit and its bound, and the drain table, and then the three
-studies that test the result: one SCM in ngspice against the relations, a Monte Carlo of matched
-pairs against the Pelgrom coefficients, and pictures of the fits.
-
 Two methods
 -----------
 
@@ -96,8 +92,8 @@ Level   VG (V)  VDS 0.5 V    1.0 V        1.5 V        2.0 V        2.5 V
 10      1.000   3.91, 0.033  0.63, 0.005  0.37, 0.003  0.30, 0.003  0.30, 0.002
 ======= ======= ============ ============ ============ ============ ============
 
-The DIBL at level 10 falls from 0.63 mV/V at 1 V to 0.30 mV/V at 2 V, as case S4 found for MN3,
-and near 0.5 V it rises steeply because the device leaves saturation.
+The DIBL at level 10 falls from 0.63 mV/V at 1 V to 0.30 mV/V at 2 V, the trend that case S4 found
+for MN3, and at 0.5 V it is two (level 0.1) to six (level 10) times its value at 1 V.
 
 Pictures of the fits
 --------------------
@@ -161,7 +157,8 @@ The SCM test of the two methods
 (``signoff sim signoff/nutbias.toml scm_methods --schematic --corner tt --at temp=27``) takes the
 twelve MN1 and eight MN2 segments from the cell's netlist, feeds ID2 into the diode MN2 with one
 current source and a second ID2 into X, so that MN1 carries 2 ID2, and reads VX and VG1 at three
-currents. The currents put i_f1 at 3, 17.55 (the first sizing) and 100 with the gate values. The
+currents. The currents put i_f1 at 3, 17.55 (the first sizing) and 100 with the first sizing's gate
+values (data/acm_tt.csv). The
 same SCM is then solved with (7) to (9) with each set. The source set puts k phit in place of phit
 in (8) and (9), and VG = VT0 + n VP. The last two columns turn the question round: they give the ID2
 that the relations need to produce the simulated VX, which is what the loop asks of SCM1, since
@@ -187,9 +184,9 @@ nA with n = 2.030, and I_SH = 196.1 nA with n = 1.429, VT0 = 0.892 V and k = 1.3
 VG1 and the first line of each parameter table is data/scm_methods.txt.
 
 The tool uses the source set for the SCMs. It cuts the VX error at the design point from 40 % to
-14 % and the current error at the simulated VX from a factor of 3.9 to 53 %. The gap of the first
-sizing was mostly the factor k. With k = 1.39 the relations still read low, and more so at high
-levels. The rest of the gap sits on the triode side of MN1. ``make figures`` also sweeps the drain
+14 % and the current error at the simulated VX from a factor of 3.9 to 53 %. Most of the gate set's
+VX error is the factor k. With k = 1.39 the relations still read low, and more so at high levels. A
+likely cause of the rest is the triode side of MN1. ``make figures`` also sweeps the drain
 of one n1l20 segment at VG = 1.1 V with the source at ground (data/triode_n1l20_tt.txt). Relation
 (1) with i_r from the drain, as (6) uses it, gives the current at small VDS:
 
@@ -203,8 +200,8 @@ VDS (V)      ngspice ID / ID(2 V)          gate set  source set
 ============ ============================ ========= ==========
 
 The kit's device leaves the linear region more slowly than either set predicts, so MN1 carries less
-at a given VX than (6) says, and VX must rise to pass 2 ID2. The same k serves the drain side in
-(4), and the source sweep alone cannot see this. The prediction check of the next step must show
+at a given VX than (6) says, and VX must rise to pass 2 ID2. We use the same k for the drain in (4),
+and the source sweep cannot test that, because its drain stays saturated. The prediction check of the next step must show
 how much of it is left in the whole loop, where SCM2 is built the same way (a triode n1l20 under a
 lifted diode) and may err in the same sense.
 
