@@ -1,0 +1,248 @@
+Device parameters from the kit's models
+=======================================
+
+The sizing tool describes every segment by three ACM values, the sheet specific current I_SH, the
+slope factor n and the threshold VT0 (ACM relations of the sizing library, relations (2) and (4)).
+``nutbias extract`` takes them from ngspice runs on the kit's sky130_fd_pr__nfet_g5v0d10v5 and
+sky130_fd_pr__pfet_g5v0d10v5 models at tt, ss, ff, sf and fs and at -40, 27 and 85 C, and writes
+data/g5v0d10v5.csv, one row for each model, corner, temperature, method and segment. Every deck
+includes the corner header that signoff builds, because the extraction runs as a signoff command
+bench. The paper's 1.5 um values are never used.
+
+Two methods
+-----------
+
+The gate sweep is the method of the first sizing. The source and body are at ground, the drain is
+2 V above the source, and the gate is swept. Relation (4) with VS = 0 is fitted to ID(VG), which gives
+n, VT0 and I_S. This is how a mirror works, with its source on the rail and its gate driven, so the
+gate values serve the gm/ID of the mirrors and their mismatch terms.
+
+A gate sweep alone does not serve the SCMs. In SCM1 and SCM2 the saturated device (MN2, MN8) has
+its source lifted to X or Y, and the current follows that source voltage. Relation (4) says the
+source enters with phit, and the gate with n phit. The kit's thick-oxide models do not agree: at
+fixed gate voltage the current falls more slowly with VS than exp(-VS/phit). With the gate values
+the first sizing predicted 6.83 nA of output current where ngspice gave 9.45 nA, and VX at 66 mV
+where the cell ran at 100 mV (First sizing of the symmetric reference, section Simulation against
+the hand calculation).
+
+The source sweep measures that dependence directly, as the ACM method does. The gate is held at a
+set of voltages, the body is at ground, the drain stays 2 V above the source, and the source is
+swept. At each gate voltage the whole relation (4),
+
+::
+
+  (VP - VS) / (k phit) = F(ID / I_S)
+
+is fitted to ID(VS), with VP, I_S and the factor k on phit free. Then n is dVG/dVP and VT0 is the
+gate voltage at VP = 0. The table also gives k and the peak of gms phit / ID. The source values
+serve the SCMs.
+
+The fit is made over the whole curve because a single point does not work on this kit. The
+classic reading takes VP where gms/ID = 2/(3 phit), that is i_f = 3. The weak-inversion peak of
+gms phit / ID is only 0.80 to 0.89 for the wide nfet, and for the nfet 8/20 at VG of 1.5 and 2 V the
+curve lies on 2/3 from 1 to 40 nA and crosses it four or five times, so VP moves by more than 100 mV
+with the crossing taken (Design review of the plan, second round, case S1). For the 1 um wide
+segment of SCM1, gms phit / ID stays at or below 0.66 inside the window at gate voltages of 1 to
+2 V (figure below). The table's peak_gms is taken at every gate voltage of the sweep and down to a
+hundredth of the window, where the curve rises again, and reads 0.91 for that segment.
+
+The fit and its bound
+---------------------
+
+Both fits use the same currents, 1 to 100 nA for W/L = 1/20, scaled with W/L, so that every
+geometry of a model is fitted over the same inversion levels (about 0.1 to 10 for the nfet). Each
+fit is run from several starting points. Two minima of similar cost whose parameters differ at the
+printed precision are two solutions, and the run stops.
+
+Every fit records its worst relative current error over its window (worst_error). A fit worse
+than 5 % stops the run with a message that names the device, corner, temperature and geometry. In
+the source fit, VG against VP is fitted with a cubic, whose value and slope at VP = 0 give VT0 and
+n, and I_S and k are read at VP = 0 from quadratics in VP. A cubic that misses any gate voltage by
+more than 1 mV also stops the run.
+
+Note that n from the source sweep is not the gate-sweep n. It relates VG to VP on the source's
+scale, where the source slope is 1/(k phit), so the product of n and k from the source sweep is
+near the gate-sweep n. For n1l20 at tt and 27 C the gate sweep gives n = 2.030, and the source
+sweep n = 1.429 and k = 1.388, whose product is 1.98. The source values are read at VP = 0, near
+threshold. Higher up, VP grows more slowly than (VG - VT0)/n, and at VG = 2 V the fitted curve of
+the picture below sits 43 mV to the left of ngspice at 10 nA. VX does not depend on n or VT0, but a
+gate voltage computed from them reads low there.
+
+The whole extraction of both devices, five corners, three temperatures and the full grid takes
+PENDING(extract: time of a whole run pinned to two cores), and .ci/run PENDING(extract: time
+pinned to two cores).
+
+Drain sensitivity
+-----------------
+
+One value of DIBL per device does not serve the line budget. MN3 at L = 20 um moves X by 0.52 mV/V
+at VDS = 0.85 V and by 0.30 mV/V at 2.35 V (Design review of the plan, second round, case S4).
+The extraction therefore tabulates, for every geometry, corner and temperature, the shift of the
+gate voltage per volt of drain voltage at constant current (DIBL, mV/V) and gds/ID (1/V), at
+VDS = 0.5, 1.0, 1.5, 2.0 and 2.5 V, at inversion levels of 0.1 and 10. The table is
+data/g5v0d10v5_drain.csv. At constant current dVG/dVD = -gds/gm, so DIBL is gds/gm, with gm/ID from
+two gate voltages a step either side and gds/ID from neighbouring drain voltages. The line budget
+integrates it along each device's drain voltage path. An excerpt for MN3's segment (n8l20) at tt and
+27 C, DIBL in mV/V and gds/ID in 1/V:
+
+======= ======= ============ ============ ============ ============ ============
+Level   VG (V)  VDS 0.5 V    1.0 V        1.5 V        2.0 V        2.5 V
+======= ======= ============ ============ ============ ============ ============
+0.1     0.687   1.16, 0.021  0.54, 0.010  0.45, 0.008  0.43, 0.008  0.43, 0.008
+10      1.000   3.91, 0.033  0.63, 0.005  0.37, 0.003  0.30, 0.003  0.30, 0.002
+======= ======= ============ ============ ============ ============ ============
+
+The DIBL at level 10 falls from 0.63 mV/V at 1 V to 0.30 mV/V at 2 V, the trend that case S4 found
+for MN3, and at 0.5 V it is two (level 0.1) to six (level 10) times its value at 1 V.
+
+Pictures of the fits
+--------------------
+
+``make figures`` runs the sweeps bench (``signoff sim signoff/nutbias.toml sweeps --schematic
+--corner tt --at temp=27``, nutbias/sweeps.py), which sweeps the gate and the source of one nfet and
+one pfet segment of the cell. It then writes data/source_fit_tt.csv (our own source fit, below)
+and the two pictures below with doc/figures/devices.py. The fitted curves take their values from
+data/g5v0d10v5.csv. Without that table the gate values come from data/acm_tt.csv and the source
+values from data/source_fit_tt.csv. The legend names the file used.
+
+.. figure:: figures/nfet_n1l20_tt27.png
+
+   n1l20 (1 um by 20 um, the segment of MN1, MN2 and MN7) at tt and 27 C, from ``make figures``
+   with data/g5v0d10v5.csv. Left: ID and gm/ID against VG from ngspice (black) and from the gate row
+   (red). Right: ID and gms/ID against VS at five gate voltages, with the source row dashed. gms/ID
+   stays near 26 /V in the window, against 1/phit = 38.7 /V.
+
+.. figure:: figures/pfet_p8l20_tt27.png
+
+   p8l20 (8 um by 20 um, the segment of the mirrors) at tt and 27 C, in magnitudes, from
+   ``make figures``, drawn as the nfet picture with four gate voltages.
+
+The gate fit follows ngspice from the leakage floor to about 1 uA, and the local slope of the kit's
+curve bends around the fitted 1/(n phit), because the model has no constant slope factor in weak
+inversion. In the source sweeps gms/ID never reaches 1/phit. With the source row, the pfet curves sit
+within 5 mV of ngspice at 10 nA at every gate voltage. The nfet curve fits at 1 V (4.6 % over the
+window) and moves away above, by 43 mV at 2 V, as the section on the fit explains. These shifts were
+computed from the sweeps of ``make figures`` and the rows by a one-off script that is not
+committed.
+
+Our own source fit
+~~~~~~~~~~~~~~~~~~
+
+nutbias/sourcefit.py is a second, minimal source fit, written before data/g5v0d10v5.csv existed and
+kept as an independent check of it. It fits relation (4) at each gate voltage of the sweeps bench
+(1.0 to 2.0 V for the nfet, 1.25 to 2.0 V for the pfet) over 1 to 100 nA, takes n and VT0 from a
+straight line of VG against VP, and averages I_S (geometric mean) and k over the gate voltages.
+Each gate voltage on its own fits its window to 3.2 % (nfet) and 1.4 % (pfet). It covers n1l20 and
+p8l20 at tt and 27 C (data/source_fit_tt.csv), next to the extraction's source rows:
+
+======= ================ ====== ======= =========== ====== ===========
+Segment Fit              n      VT0 (V) I_SH (nA)   k      worst error
+======= ================ ====== ======= =========== ====== ===========
+n1l20   our own          1.340  0.904   190.2       1.396  15.3 %
+n1l20   extraction       1.429  0.892   196.1       1.388  3.2 %
+p8l20   our own          1.263  1.126   72.6        1.418  17.1 %
+p8l20   extraction       1.289  1.104   66.5        1.376  3.1 %
+======= ================ ====== ======= =========== ====== ===========
+
+The two agree on k to 3 % and on I_SH to 3 % (nfet) and 9 % (pfet). Our combined values miss the
+extraction's 5 % bound, because VG against VP is not a straight line and I_S falls by 7 % (nfet) and
+19 % (pfet) over the gate voltages, so the extraction's reading at VP = 0 is the one to use. Against
+SCM1 (below) our values give VX 6.5, 12.5 and 21.4 % low at the three levels, within 1.4 points of
+the extraction's source row.
+
+The SCM test of the two methods
+-------------------------------
+
+``make scm-methods`` (nutbias/scmtest.py) runs SCM1 of the cell on its own. The bench
+(``signoff sim signoff/nutbias.toml scm_methods --schematic --corner tt --at temp=27``) takes the
+twelve MN1 and eight MN2 segments from the cell's netlist, feeds ID2 into the diode MN2 with one
+current source and a second ID2 into X, so that MN1 carries 2 ID2, and reads VX and VG1 at three
+currents. The currents put i_f1 at 3, 17.55 (the first sizing) and 100 with the first sizing's gate
+values (data/acm_tt.csv). The
+same SCM is then solved with (7) to (9) with each set. The source set puts k phit in place of phit
+in (8) and (9), and VG = VT0 + n VP. The last two columns turn the question round: they give the ID2
+that the relations need to produce the simulated VX, which is what the loop asks of SCM1, since
+the loop sets VX.
+
+========= ============ ============ ====== ============ ========= ==================
+ID2 (nA)  VX sim (mV)  Set          i_f1   VX ACM (mV)  VX error  ID2 at sim VX (nA)
+========= ============ ============ ====== ============ ========= ==================
+0.855     69.27        gate, first  3.00   46.76        -32.5 %   3.92
+5.0       118.10       gate, first  17.55  75.10        -36.4 %   16.52
+28.5      258.86       gate, first  100.0  148.57       -42.6 %   98.30
+0.855     69.27        gate         2.57   45.48        -34.3 %   4.58
+5.0       118.10       gate         15.05  71.31        -39.6 %   19.27
+28.5      258.86       gate         85.79  139.10       -46.3 %   114.64
+0.855     69.27        source       2.79   64.01        -7.6 %    1.27
+5.0       118.10       source       16.32  101.65       -13.9 %   7.66
+28.5      258.86       source       93.00  199.77       -22.8 %   51.49
+========= ============ ============ ====== ============ ========= ==================
+
+"gate, first" is the first sizing's data/acm_tt.csv (n1l20: I_SH = 182.3 nA, n = 2.044, VT0 =
+0.888 V). "gate" and "source" are the n1l20 rows of data/g5v0d10v5.csv at tt and 27 C (I_SH = 212.6
+nA with n = 2.030, and I_SH = 196.1 nA with n = 1.429, VT0 = 0.892 V and k = 1.388). The table with
+VG1 and the first line of each parameter table is data/scm_methods.txt.
+
+The tool uses the source set for the SCMs. It cuts the VX error at the design point from 40 % to
+14 % and the current error at the simulated VX from a factor of 3.9 to 53 %. Most of the gate set's
+VX error is the factor k. With k = 1.39 the relations still read low, and more so at high levels. A
+likely cause of the rest is the triode side of MN1. ``make figures`` also sweeps the drain
+of one n1l20 segment at VG = 1.1 V with the source at ground (data/triode_n1l20_tt.txt). Relation
+(1) with i_r from the drain, as (6) uses it, gives the current at small VDS:
+
+============ ============================ ========= ==========
+VDS (V)      ngspice ID / ID(2 V)          gate set  source set
+============ ============================ ========= ==========
+0.01         0.074                        0.133     0.094
+0.05         0.336                        0.553     0.416
+0.10         0.588                        0.852     0.700
+0.20         0.869                        0.995     0.955
+============ ============================ ========= ==========
+
+The kit's device leaves the linear region more slowly than either set predicts, so MN1 carries less
+at a given VX than (6) says, and VX must rise to pass 2 ID2. We use the same k for the drain in (4),
+and the source sweep cannot test that, because its drain stays saturated. The prediction check of the next step must show
+how much of it is left in the whole loop, where SCM2 is built the same way (a triode n1l20 under a
+lifted diode) and may err in the same sense.
+
+With the source set, SCM1 of the first sizing at 5 nA comes out at i_f2 = 4.08, i_f1 = 16.3 and
+VX = 101.7 mV, against 75.1 mV with the first gate set and 118.1 mV in ngspice. The whole hand
+sizing of doc/sizing.rst has not been recomputed with the source set in this note, because
+nutbias.loop does not carry k yet.
+
+The tests (tests/test_scmtest.py) hold the relations at the first sizing to the hand value of
+75.09 mV, check the bench on square-law stand-ins of the two models against VX = sqrt(16 ID2/K), and
+make a garbled or incomplete bench output, a current of the wrong sense in vss, another
+temperature or other segment counts fail.
+
+Pelgrom check
+-------------
+
+nutbias.mismatch takes the kit's coefficients, A_VT = 8.2 mV um for the nfet and 12 mV um for the
+pfet (sw_mm_vth0 in models_global.spice, VT only), and gives one device sigma_VT = A_VT / sqrt(W L),
+with a series stack taken as one device of its whole area. The two sides of a matched pair each
+draw their own threshold, so the gate-voltage difference of a pair has sigma = sqrt(2) A_VT /
+sqrt(W L). The kit's comment on the nfet value (11.6/sqrt(2)) reads the same way.
+
+``make pelgrom`` (nutbias/pelgrom.py) runs four pairs of diode-connected devices at 5 nA, with
+signoff's mismatch switched on as for the mismatch row (MC_MM_SWITCH=1, a seed for each sample, here
+signoff's seeds 1 to 100): one 8 um by 20 um segment and a stack of two, of each model, which are
+the segments of MN3, MN4 and the mirrors. It first runs the nominal point, where the two sides
+must agree to 1 uV. It fails when a measured sigma falls outside 0.820 to 1.185 times the
+predicted value, the two-sided 99 % band of a 100-sample sigma, so a coefficient off by sqrt(2)
+fails either way. At tt and 27 C (data/pelgrom_tt.txt):
+
+===== ====== ========== ======= ================ ================ =======
+Pair  Model  Segments   VG (V)  sigma, MC (mV)   Pelgrom (mV)     Ratio
+===== ====== ========== ======= ================ ================ =======
+n1    nfet   1 x 8/20   0.649   1.045            0.917            1.140
+n2    nfet   2 x 8/20   0.685   0.615            0.648            0.949
+p1    pfet   1 x 8/20   0.948   1.338            1.342            0.997
+p2    pfet   2 x 8/20   0.980   0.995            0.949            1.048
+===== ====== ========== ======= ================ ================ =======
+
+All four lie inside the band. The single nfet reads 14 % high on this draw. A second draw of 100
+samples (``--seed 2``, signoff's seeds 20001 to 20100, run by hand and not committed) gave ratios of
+0.844, 1.092, 1.020 and 0.956, so the two draws of the single nfet pool to 1.00. The coefficients
+that nutbias.mismatch uses, and its stack rule, agree with the kit to within the spread of 100
+samples.
