@@ -7,7 +7,7 @@ VENV = .venv
 PY = $(VENV)/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup schematic netlists layout guard-check startup-check bench-size signoff test clean
+.PHONY: all setup schematic netlists layout guard-check startup-check extract extract-check bench-size signoff test clean
 
 all: netlists layout
 
@@ -36,6 +36,15 @@ guard-check: setup
 startup-check: netlists
 	$(PY) -m nutbias.residual check --out build/startup_residual.txt
 
+# Device parameters at every corner and temperature through signoff sim (about 5 minutes on
+# three cores), written to data/g5v0d10v5.csv and data/g5v0d10v5_drain.csv; not part of make test
+extract: netlists
+	$(PY) -m nutbias.cli extract
+
+# A fixed subset of the extraction, compared with the committed tables at their printed precision
+extract-check: netlists
+	$(PY) -m nutbias.cli extract --check
+
 # Wall time of nutbias size against its one-second goal, not part of make test
 bench-size: setup
 	$(PY) tests/bench_size.py data/bench_size.txt
@@ -47,6 +56,7 @@ test: netlists layout
 	$(PY) -m pytest -q tests
 	$(MAKE) guard-check
 	$(MAKE) startup-check
+	$(MAKE) extract-check
 	signoff run signoff/nutbias.toml
 
 clean:

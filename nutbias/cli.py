@@ -5,8 +5,9 @@ from __future__ import annotations
 import argparse
 import sys
 
-from nutbias import schematic, size
+from nutbias import schematic, size, sweep
 from nutbias.design import DesignError
+from nutbias.extract import ExtractError
 from nutbias.params import ParameterError
 from nutbias.topology import SizingError
 
@@ -22,6 +23,9 @@ def main(argv: list[str] | None = None) -> int:
     sizing = commands.add_parser("size", help="size a cell and write its design file")
     size.add_arguments(sizing)
 
+    extraction = commands.add_parser("extract", help="fit the device parameters at every corner and temperature")
+    sweep.add_arguments(extraction)
+
     argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
     try:
@@ -32,6 +36,11 @@ def main(argv: list[str] | None = None) -> int:
             result, path = size.run(args, argv)
             print(size.summary(result))
             print(f"wrote {path}")
+        elif args.command == "extract":
+            return sweep.run(args, argv)
+    except ExtractError as error:
+        print(f"nutbias: error: {error}", file=sys.stderr)
+        return 1
     except (SizingError, ParameterError) as error:
         print(f"nutbias: error: {error}", file=sys.stderr)
         return 1

@@ -1,9 +1,9 @@
-"""ACM parameters (n, VT0, I_S and the sheet value I_SH) from gate sweeps of saturated devices.
+"""ACM parameters (n, VT0, I_S and the sheet value I_SH) of saturated devices, fitted two ways.
 
-With source and body at ground, VG = VT0 where i_f = 3 and gm/Id = 2/(3 n phit) there. That
-point gives the first guess. The kit's thick-oxide models have no constant slope factor in weak
-inversion, so the values are then fitted by least squares to the ACM current over the range the
-references use, from the leakage floor up to about i_f = 30.
+The gate fit sweeps the gate with source and body at ground. The source fit holds the gate at a set
+of voltages and sweeps the source, fits relation (4) with a free factor on phit at each gate
+voltage, and takes n and VT0 from VP against VG. nutbias.sweep runs the decks for every corner.
+The older gate-sweep fit (fit_sweep) stays for data/acm_tt.csv, which it reproduces.
 """
 
 import csv
@@ -12,12 +12,15 @@ import re
 import subprocess
 import sys
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
-from scipy.special import lambertw
+from scipy.special import lambertw, wrightomega
+
+from nutbias import acm
+from nutbias.bench import greatest
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -26,6 +29,23 @@ CHARGE = 1.602176634e-19
 FLOOR_MULTIPLE = 100.0
 UPPER_LEVEL = 30.0
 
+# Both fits use the same currents: 1 to 100 nA at W/L = 1/20, scaled with W/L, so every geometry
+# of one model is fitted over the same inversion levels (about 0.1 to 10 for the nfet).
+WINDOW = (1e-9, 100e-9)
+WINDOW_ASPECT = 1.0 / 20.0
+
+# Worst relative current error that a fit may leave over its window, and worst residual of VG
+# against VP in the source fit. Past either the run stops.
+FIT_BOUND = 0.05
+LINE_BOUND = 0.002
+
+MIN_POINTS = 10
+MIN_GATES = 6
+
+# Two least-squares minima are two solutions when their costs are within a factor of two and
+# their parameters differ by more than the printed precision (1e-4 in n, VT0, VP, ln I_S, factor).
+SIMILAR_COST = 2.0
+SAME_PARAMETER = 1e-4
 
 class ExtractError(Exception):
     pass
@@ -98,9 +118,242 @@ def forward_level(normalised_pinch_off):
 
 
 def pinch_off_term(level):
-    """Relation (4): (VP - VS) / phit for an inversion level."""
-    root = np.sqrt(1.0 + np.asarray(level, dtype=float))
-    return root - 2.0 + np.log(root - 1.0)
+    """Relation (4): (VP - VS) / phit for an inversion level, acm.level_voltage over an array."""
+    return np.vectorize(acm.level_voltage, otypes=[float])(level)
+
+
+def log_level(normalised_pinch_off):
+    """ln i_f from (VP - VS) / phit, the inverse of relation (4), finite for any argument.
+
+    With q = sqrt(1 + i) - 1, (4) reads q + ln q = x + 1, so q is the Wright omega of x + 1,
+    ln q = x + 1 - q and i = q (q + 2).
+    """
+    x = np.asarray(normalised_pinch_off, dtype=float)
+    q = np.real(wrightomega(x + 1.0))
+    return x + 1.0 - q + np.log(q + 2.0)
+
+
+def window(w, l):
+    """The fit window in A of a W/L geometry."""
+    scale = (w / l) / WINDOW_ASPECT
+    return WINDOW[0] * scale, WINDOW[1] * scale
+
+
+def _columns(x, current, what):
+    """Voltages and currents of one sweep in nfet polarity; the current must be positive."""
+    x = np.asarray(x, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if x.ndim != 1 or x.shape != current.shape or len(x) < MIN_POINTS:
+        raise ExtractError(f"{what}: a sweep needs two equal columns of at least {MIN_POINTS} points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(current))):
+        raise ExtractError(f"{what}: the sweep holds a value that is not a number")
+    if np.any(np.diff(x) <= 0):
+        raise ExtractError(f"{what}: the swept voltage does not rise at every step")
+    if np.any(current <= 0):
+        raise ExtractError(f"{what}: a current that is not positive, so the sweep's sense is wrong")
+    return x, current
+
+
+def unique_minimum(residual, starts, what):
+    """The least-squares minimum of residual, run from every start; two minima of similar cost
+    that differ at the printed precision fail, because the fit then has two solutions."""
+    found = []
+    for start in starts:
+        result = least_squares(residual, start, method="lm", xtol=1e-15, ftol=1e-15, gtol=1e-15,
+                               max_nfev=4000)
+        if result.status > 0 and np.all(np.isfinite(result.fun)):
+            found.append(result)
+    if not found:
+        raise ExtractError(f"{what}: no start of the fit converged")
+    best = min(found, key=lambda result: result.cost)
+    similar = max(best.cost * SIMILAR_COST, 1e-14 * len(best.fun))
+    for result in found:
+        if result.cost <= similar and np.max(np.abs(result.x - best.x)) > SAME_PARAMETER:
+            raise ExtractError(f"{what}: the fit has two solutions of similar cost, "
+                               f"{_values(best.x)} (cost {best.cost:.3g}) and "
+                               f"{_values(result.x)} (cost {result.cost:.3g})")
+    return best
+
+
+def _values(x):
+    return "(" + ", ".join(f"{value:.5g}" for value in x) + ")"
+
+
+@dataclass
+class GateFit:
+    n: float
+    vt0: float
+    i_s: float
+    worst_error: float
+    points: int
+
+
+@dataclass
+class SourceCurve:
+    vg: float
+    vp: float
+    i_s: float
+    factor: float
+    worst_error: float
+    points: int
+    peak: float
+
+
+@dataclass
+class SourceFit:
+    n: float
+    vt0: float
+    i_s: float
+    factor: float
+    peak: float
+    worst_error: float
+    line_error: float
+    curves: list = field(default_factory=list)
+
+
+def fit_gate(vg, current, span, temp_c=27.0, what="gate sweep"):
+    """n, VT0 and I_S of relation (4) at VS = 0, fitted to ID(VG) over the currents in span."""
+    vg, current = _columns(vg, current, what)
+    low, high = span
+    if not (current[0] < low and current[-1] > high):
+        raise ExtractError(f"{what}: the sweep runs from {current[0]:.3g} to {current[-1]:.3g} A, "
+                           f"which does not cover the window {low:.3g} to {high:.3g} A")
+    inside = (current >= low) & (current <= high)
+    if inside.sum() < MIN_POINTS:
+        raise ExtractError(f"{what}: {inside.sum()} points inside the window, fewer than {MIN_POINTS}")
+    x, y = vg[inside], np.log(current[inside])
+    phit = acm.thermal_voltage(temp_c)
+
+    def residual(values):
+        slope, threshold, log_specific = values
+        return log_specific + log_level((x - threshold) / (slope * phit)) - y
+
+    middle = len(x) // 2
+    starts = []
+    for slope in (1.3, 1.8, 2.5):
+        for threshold in (x[0], x[middle], x[-1]):
+            starts.append([slope, threshold, y[middle] - log_level((x[middle] - threshold) / (slope * phit))])
+    best = unique_minimum(residual, starts, what)
+    slope, threshold, log_specific = best.x
+    if not slope > 0:
+        raise ExtractError(f"{what}: the fit gives a slope factor of {slope:.4g}")
+    worst = float(np.max(np.abs(np.expm1(best.fun))))
+    return GateFit(float(slope), float(threshold), float(np.exp(log_specific)), worst, int(inside.sum()))
+
+
+def fit_source_curve(vs, current, span, temp_c=27.0, what="source sweep"):
+    """VP, I_S and the factor on phit of relation (4), fitted to ID(VS) at one gate voltage over the
+    currents in span. The sweep must start above the window and end below it. The weak-inversion
+    peak of gms phit / ID is taken where VS >= 0, as in the SCMs."""
+    vs, current = _columns(vs, current, what)
+    low, high = span
+    if not (current[0] > high and current[-1] < low):
+        raise ExtractError(f"{what}: the sweep runs from {current[0]:.3g} to {current[-1]:.3g} A, "
+                           f"which does not cover the window {low:.3g} to {high:.3g} A")
+    inside = (current >= low) & (current <= high)
+    if inside.sum() < MIN_POINTS:
+        raise ExtractError(f"{what}: {inside.sum()} points inside the window, fewer than {MIN_POINTS}")
+    x, y = vs[inside], np.log(current[inside])
+    phit = acm.thermal_voltage(temp_c)
+
+    def residual(values):
+        pinch_off, log_specific, factor = values
+        return log_specific + log_level((pinch_off - x) / (factor * phit)) - y
+
+    middle = len(x) // 2
+    starts = []
+    for factor in (0.8, 1.0, 1.4):
+        for pinch_off in (x[0], x[middle], x[-1]):
+            starts.append([pinch_off, y[middle] - log_level((pinch_off - x[middle]) / (factor * phit)), factor])
+    best = unique_minimum(residual, starts, what)
+    pinch_off, log_specific, factor = best.x
+    if not factor > 0:
+        raise ExtractError(f"{what}: the fit gives a factor on phit of {factor:.4g}")
+    worst = float(np.max(np.abs(np.expm1(best.fun))))
+
+    # gms phit / ID at VS >= 0 from the window's top down to a hundredth of its foot
+    slope_range = (vs >= 0) & (current >= low / 100.0) & (current <= high)
+    if not slope_range.any():
+        raise ExtractError(f"{what}: no point at VS >= 0 inside the window")
+    ratio = -np.gradient(np.log(current), vs) * phit
+    peak = float(np.max(ratio[slope_range]))
+    return SourceCurve(0.0, float(pinch_off), float(np.exp(log_specific)), float(factor), worst,
+                       int(inside.sum()), peak)
+
+
+def fit_source(gates, vs, currents, span, temp_c=27.0, what="source sweep"):
+    """The source fit of one device: a curve at each gate voltage whose sweep starts above the window, then
+    a cubic VG(VP) over the curves, whose value and slope at VP = 0 are VT0 and n. I_S and the factor
+    are read at VP = 0 from quadratics in VP. VP must rise with VG and pass through zero."""
+    gates = np.asarray(gates, dtype=float)
+    if len(gates) != len(currents) or not len(gates):
+        raise ExtractError(f"{what}: {len(gates)} gate voltages but {len(currents)} sweeps")
+    curves = []
+    for gate, current in zip(gates, currents):
+        current = np.asarray(current, dtype=float)
+        if np.any(current <= 0):
+            raise ExtractError(f"{what} at VG = {gate:g} V: a current that is not positive, so the sweep's "
+                               "sense is wrong")
+        if len(current) and np.isfinite(current[0]) and current[0] <= span[1]:
+            continue
+        curve = fit_source_curve(vs, current, span, temp_c, f"{what} at VG = {gate:g} V")
+        curve.vg = float(gate)
+        curves.append(curve)
+    if len(curves) < MIN_GATES:
+        raise ExtractError(f"{what}: {len(curves)} gate voltages reach the top of the window at VS = 0, "
+                           f"fewer than {MIN_GATES}")
+    curves.sort(key=lambda curve: curve.vg)
+    vg = np.array([curve.vg for curve in curves])
+    vp = np.array([curve.vp for curve in curves])
+    if np.any(np.diff(vp) <= 0):
+        pairs = ", ".join(f"{g:g} V: {p * 1e3:.1f} mV" for g, p in zip(vg, vp))
+        raise ExtractError(f"{what}: VP does not rise with VG ({pairs}), so n has more than one value")
+
+    if not vp[0] < 0 < vp[-1]:
+        raise ExtractError(f"{what}: VP runs from {1e3 * vp[0]:.1f} to {1e3 * vp[-1]:.1f} mV over the gate "
+                           "voltages, so VP = 0 is not among them")
+    cubic = np.polyfit(vp, vg, 3)
+    line_error = float(np.max(np.abs(np.polyval(cubic, vp) - vg)))
+    if np.any(np.polyval(np.polyder(cubic), np.linspace(vp[0], vp[-1], 200)) <= 0):
+        raise ExtractError(f"{what}: VG against VP turns over inside the gate voltages")
+    n, vt0 = float(cubic[2]), float(cubic[3])
+    log_specific = np.polyval(np.polyfit(vp, np.log([curve.i_s for curve in curves]), 2), 0.0)
+    factor = float(np.polyval(np.polyfit(vp, [curve.factor for curve in curves], 2), 0.0))
+    worst = greatest(curves, lambda curve: curve.worst_error).worst_error
+    peak = greatest(curves, lambda curve: curve.peak).peak
+    return SourceFit(n, vt0, float(np.exp(log_specific)), factor, peak, worst, line_error, curves)
+
+
+@dataclass
+class DrainPoint:
+    vds: float
+    dibl: float         # mV/V, the fall of VG per volt of drain voltage at constant current
+    gds_id: float       # 1/V
+
+
+def drain_figures(vd, below, middle, above, step, points, what="drain sweep"):
+    """DIBL and gds/ID at each drain voltage in points, from ID(VD) at VG - step, VG and VG + step.
+
+    At constant current dVG/dVD = -gds/gm, so DIBL = gds/gm, with gm/ID from the two outer gates
+    and gds/ID from the neighbours in VD of the middle one.
+    """
+    sweeps = []
+    for name, current in (("VG - step", below), ("VG", middle), ("VG + step", above)):
+        x, current = _columns(vd, current, f"{what} at {name}")
+        sweeps.append(np.log(current))
+    low, centre, high = sweeps
+    found = []
+    for vds in points:
+        index = np.flatnonzero(np.abs(x - vds) < 1e-9)
+        if len(index) != 1 or index[0] in (0, len(x) - 1):
+            raise ExtractError(f"{what}: VDS = {vds:g} V is not inside the sweep")
+        k = index[0]
+        gds_id = (centre[k + 1] - centre[k - 1]) / (x[k + 1] - x[k - 1])
+        gm_id = (high[k] - low[k]) / (2.0 * step)
+        if not gm_id > 0:
+            raise ExtractError(f"{what}: gm/ID at VDS = {vds:g} V is {gm_id:.4g}, not positive")
+        found.append(DrainPoint(float(vds), float(1e3 * gds_id / gm_id), float(gds_id)))
+    return found
 
 
 def read_table(path):

@@ -182,7 +182,7 @@ class _Loop:
         reference = self._row(table, diode)
         self.parts = {}
         for role, device in cell.devices.items():
-            row = reference if role.startswith("MP") else self._row(table, device)
+            row = reference if role.startswith("MP") else self._row(table.for_role(role), device)
             ratio = aspect(device)
             self.parts[role] = _Device(acm.specific_current(row.sheet, ratio, 1.0), ratio, row.n, row.vt0,
                                        offsets.get(role, 0.0))
@@ -273,9 +273,10 @@ def single_root(function, low, high, points=GRID_POINTS):
 def solve(design, table, temp_c=27.0, offsets=None):
     """The running point of design with the parameters of table (a nutbias.params.Table) at temp_c.
 
-    Only phit follows temp_c. n, VT0 and I_SH stay those of the table until per-corner and
-    per-temperature parameters exist. offsets maps device names to threshold shifts in V, each a
-    rise of |VT| (so a positive shift weakens an nfet and a pfet alike).
+    Only phit follows temp_c. n, VT0 and I_SH are those of the table, which nutbias.params.read takes
+    at one corner and temperature, and the SCM devices take theirs from table.for_role. offsets maps
+    device names to threshold shifts in V, each a rise of |VT| (so a positive shift weakens an nfet
+    and a pfet alike).
     """
     cell = identify(design)
     phit = acm.thermal_voltage(temp_c)

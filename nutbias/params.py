@@ -1,4 +1,10 @@
-"""ACM parameter tables: n, VT0 and the sheet specific current of each segment geometry."""
+"""ACM parameter tables: n, VT0 and the sheet specific current of each segment geometry.
+
+Two formats are read. The first sizing's tables (data/acm_tt.csv) hold one gate-sweep row a segment
+at tt and 27 C. The per-corner table of nutbias extract (data/g5v0d10v5.csv) holds a gate row and
+a source row for every segment, corner and temperature, and read() takes the rows of one corner and
+temperature from it.
+"""
 
 from __future__ import annotations
 
@@ -8,6 +14,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 COLUMNS = ("segment", "model", "w_um", "l_um", "n", "vt0_v", "is_a", "ish_a")
+EXTRACTED_COLUMNS = ("model", "corner", "temp_c", "method", "segment", "w_um", "l_um", "n", "vt0_v", "is_a",
+                     "ish_a", "phit_factor", "peak_gms", "worst_error")
+METHODS = ("gate", "source")
+
+# The source slope serves the SCMs, the gate slope the mirrors, the level-shift pair and the rest
+SCM_ROLES = ("MN1", "MN2", "MN7", "MN8")
+ROLE_METHODS = {"scm": "source", "other": "gate"}
 
 # Slope factors that a MOSFET can have, and the rounding that the table's five digits allow
 SLOPE_RANGE = (1.0, 4.0)
@@ -27,12 +40,19 @@ class Parameters:
     n: float
     vt0: float        # V
     sheet: float      # A, I_SH
+    method: str = "gate"
+    phit_factor: float = 1.0
 
 
 @dataclass(frozen=True)
 class Table:
     path: Path
     rows: tuple[Parameters, ...]
+    corner: str = "tt"
+    temp_c: float = 27.0
+    method: str = "gate"
+    scm: Table | None = None
+    extracted: bool = False        # from the per-corner table of nutbias extract
 
     def segment(self, name):
         """The row of the segment called name."""
@@ -55,9 +75,22 @@ class Table:
             raise ParameterError(f"{self.path}: no row of {model}")
         return found
 
+    def for_role(self, role):
+        """The table that a device role takes its rows from: the SCM devices the source rows where
+        the table holds both methods, every other device this one."""
+        return self.scm if role in SCM_ROLES and self.scm is not None else self
 
-def read(path):
-    """Reads a table written by nutbias.extract: one comment line, a header, then one row a segment."""
+    def describe(self):
+        """Where the rows come from, as the design file's header gives it."""
+        where = f"{self.path} at {self.corner} and {self.temp_c:g} C"
+        if not self.extracted:
+            return where
+        if self.scm is not None:
+            return f"{where}, {self.scm.method} rows for the SCMs and {self.method} rows for the other devices"
+        return f"{where}, {self.method} rows"
+
+
+def _lines(path):
     path = Path(path)
     try:
         lines = path.read_text(encoding="utf-8").splitlines()
@@ -68,29 +101,56 @@ def read(path):
     body = [line for line in lines if line.strip() and not line.startswith("#")]
     if not body:
         raise ParameterError(f"{path}: the table is empty")
+    return path, body
+
+
+def _numbers(path, number, fields, names):
+    values = []
+    for name, field in zip(names, fields):
+        try:
+            values.append(float(field))
+        except ValueError as error:
+            raise ParameterError(f"{path}: row {number}: {error}") from error
+    if not all(math.isfinite(value) for value in values):
+        raise ParameterError(f"{path}: row {number} holds a value that is not finite")
+    return values
+
+
+def _check_device(path, number, w, l, n, specific, sheet):
+    if w <= 0 or l <= 0 or n <= 0 or sheet <= 0:
+        raise ParameterError(f"{path}: row {number}: W, L, n and I_SH must be positive")
+    if not SLOPE_RANGE[0] <= n <= SLOPE_RANGE[1]:
+        raise ParameterError(f"{path}: row {number}: n = {n:g} is outside {SLOPE_RANGE[0]:g} to "
+                             f"{SLOPE_RANGE[1]:g}")
+    if abs(specific - sheet * w / l) > SPECIFIC_TOLERANCE * sheet * w / l:
+        raise ParameterError(f"{path}: row {number}: I_S = {specific:g} A is not I_SH W/L = "
+                             f"{sheet * w / l:g} A")
+
+
+def read(path, corner=None, temp_c=None, method=None):
+    """Reads a parameter table. The per-corner format takes the rows of corner and temp_c (tt and
+    27 C unless given) and of method; with no method, the SCM devices take the source rows and the
+    others the gate rows (Table.for_role). The first sizing's format holds tt, 27 C and gate only."""
+    path, body = _lines(path)
     reader = csv.reader(body)
     header = tuple(next(reader))
-    if header != COLUMNS:
-        raise ParameterError(f"{path}: columns {','.join(header)}, expected {','.join(COLUMNS)}")
+    if header == COLUMNS:
+        return _read_first(path, reader, corner, temp_c, method)
+    if header == EXTRACTED_COLUMNS:
+        return _read_extracted(path, reader, corner, temp_c, method)
+    raise ParameterError(f"{path}: columns {','.join(header)}, expected {','.join(COLUMNS)} "
+                         f"or {','.join(EXTRACTED_COLUMNS)}")
+
+
+def _read_first(path, reader, corner, temp_c, method):
+    if corner not in (None, "tt") or (temp_c is not None and temp_c != 27.0) or method not in (None, "gate"):
+        raise ParameterError(f"{path}: the table holds tt, 27 C and gate-sweep rows only")
     rows = []
     for number, fields in enumerate(reader, 2):
         if len(fields) != len(COLUMNS):
             raise ParameterError(f"{path}: row {number} has {len(fields)} fields, not {len(COLUMNS)}")
-        try:
-            values = [float(field) for field in fields[2:]]
-        except ValueError as error:
-            raise ParameterError(f"{path}: row {number}: {error}") from error
-        w, l, n, vt0, _, sheet = values
-        if not all(math.isfinite(value) for value in values):
-            raise ParameterError(f"{path}: row {number} holds a value that is not finite")
-        if w <= 0 or l <= 0 or n <= 0 or sheet <= 0:
-            raise ParameterError(f"{path}: row {number}: W, L, n and I_SH must be positive")
-        if not SLOPE_RANGE[0] <= n <= SLOPE_RANGE[1]:
-            raise ParameterError(f"{path}: row {number}: n = {n:g} is outside {SLOPE_RANGE[0]:g} to "
-                                 f"{SLOPE_RANGE[1]:g}")
-        if abs(values[4] - sheet * w / l) > SPECIFIC_TOLERANCE * sheet * w / l:
-            raise ParameterError(f"{path}: row {number}: I_S = {values[4]:g} A is not I_SH W/L = "
-                                 f"{sheet * w / l:g} A")
+        w, l, n, vt0, specific, sheet = _numbers(path, number, fields[2:], COLUMNS[2:])
+        _check_device(path, number, w, l, n, specific, sheet)
         rows.append(Parameters(fields[0], fields[1], w, l, n, vt0, sheet))
     names = [row.segment for row in rows]
     if len(set(names)) != len(names):
@@ -98,3 +158,43 @@ def read(path):
     if not rows:
         raise ParameterError(f"{path}: the table has no rows")
     return Table(path, tuple(rows))
+
+
+def _read_extracted(path, reader, corner, temp_c, method):
+    corner = "tt" if corner is None else corner
+    temp_c = 27.0 if temp_c is None else float(temp_c)
+    if method not in (None,) + METHODS:
+        raise ParameterError(f"method {method!r} is not one of {', '.join(METHODS)}")
+    every, chosen = set(), {name: [] for name in METHODS}
+    for number, fields in enumerate(reader, 2):
+        if len(fields) != len(EXTRACTED_COLUMNS):
+            raise ParameterError(f"{path}: row {number} has {len(fields)} fields, not {len(EXTRACTED_COLUMNS)}")
+        model, row_corner, _, row_method, segment = fields[:5]
+        if row_method not in METHODS:
+            raise ParameterError(f"{path}: row {number}: method {row_method!r} is not one of {', '.join(METHODS)}")
+        numbers = _numbers(path, number, [fields[2]] + fields[5:12] + [fields[13]],
+                           ("temp_c",) + EXTRACTED_COLUMNS[5:12] + ("worst_error",))
+        row_temp, w, l, n, vt0, specific, sheet, factor, worst = numbers
+        if row_method == "source" or fields[12]:
+            _numbers(path, number, [fields[12]], ("peak_gms",))
+        _check_device(path, number, w, l, n, specific, sheet)
+        if not (factor > 0 and 0 <= worst < 1):
+            raise ParameterError(f"{path}: row {number}: the factor on phit must be positive and the worst "
+                                 "error within 0 to 1")
+        key = (model, row_corner, row_temp, row_method, segment)
+        if key in every:
+            raise ParameterError(f"{path}: row {number}: {segment} at {row_corner}, {row_temp:g} C, "
+                                 f"{row_method} stands twice")
+        every.add(key)
+        if row_corner == corner and abs(row_temp - temp_c) < 1e-9:
+            chosen[row_method].append(Parameters(segment, model, w, l, n, vt0, sheet, row_method, factor))
+
+    held = sorted({(key[1], key[2]) for key in every})
+    for name in (METHODS if method is None else (method,)):
+        if not chosen[name]:
+            points = ", ".join(f"{where} {temp:g} C" for where, temp in held) or "none"
+            raise ParameterError(f"{path}: no {name} rows at {corner} and {temp_c:g} C (held: {points})")
+    if method is not None:
+        return Table(path, tuple(chosen[method]), corner, temp_c, method, extracted=True)
+    scm = Table(path, tuple(chosen[ROLE_METHODS["scm"]]), corner, temp_c, ROLE_METHODS["scm"], extracted=True)
+    return Table(path, tuple(chosen[ROLE_METHODS["other"]]), corner, temp_c, ROLE_METHODS["other"], scm, True)

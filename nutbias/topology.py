@@ -17,9 +17,6 @@ from nutbias.params import Parameters, Table
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
-# The parameter table is taken at tt and 27 C until the per-corner extraction exists
-TEMPERATURE = 27.0
-
 # ID1/ID2 in both SCMs: the level-shift device feeds the middle node too
 RATIO = 2.0
 
@@ -309,6 +306,7 @@ class Sizing:
     voltage_y: float = 0.0                          # V, realised SCM2 (symmetric) or 0
     supply: Supply | None = None
     notes: list = field(default_factory=list)
+    table: Table | None = None                      # the parameter table sized from
 
 
 def _mirrors(sizing, table, mirror_level, width, branches):
@@ -385,8 +383,9 @@ def symmetric(table, current, gain, alpha, forward_1, *, forward_7=None, triode_
     forward_1 = _level("i_f1", forward_1, FORWARD_1_RANGE)
     if (forward_7 is None) == (triode_7_series is None):
         raise SizingError("choose either i_f7 or the MN7 stack, not both and not neither")
-    phit = acm.thermal_voltage(TEMPERATURE) if phit is None else phit
-    sizing = Sizing("symmetric", current, gain, phit)
+    phit = acm.thermal_voltage(table.temp_c) if phit is None else phit
+    scm_table = table.for_role("MN1")
+    sizing = Sizing("symmetric", current, gain, phit, table=table)
     sizing.choices = {"alpha": alpha, "if1": forward_1, "if7": forward_7, "mn7_series": triode_7_series,
                       "mirror_level": mirror_level, "shift_level": shift_level}
 
@@ -398,18 +397,18 @@ def symmetric(table, current, gain, alpha, forward_1, *, forward_7=None, triode_
     sizing.levels["MN3"] = sizing.levels["MN4"] = current / pair.specific
 
     # SCM1 from the realised stacks
-    _scm1(sizing, table, widths.scm1, forward_1, alpha)
+    _scm1(sizing, scm_table, widths.scm1, forward_1, alpha)
     first = scm.solve_current(current, sizing.devices["MN2"].specific,
                               scm.alpha(sizing.devices["MN1"].aspect, sizing.devices["MN2"].aspect, RATIO))
     sizing.levels.update(if1=first.forward_1, if2=first.forward_2, alpha=first.alpha)
     sizing.voltage_x = first.voltage * phit
 
     # SCM2 against the realised VX
-    triode_row = _row(table, NFET, widths.triode_7)
+    triode_row = _row(scm_table, NFET, widths.triode_7)
     if forward_7 is not None:
         forward_8 = scm2_from_triode_level(first.voltage, forward_7)
         ideal_7 = RATIO * current / (triode_row.sheet * (forward_7 - forward_8))
-        triode = stack(ideal_7, table, NFET, widths.triode_7)
+        triode = stack(ideal_7, scm_table, NFET, widths.triode_7)
     else:
         if isinstance(triode_7_series, bool) or not isinstance(triode_7_series, int) or triode_7_series < 1:
             raise SizingError(f"MN7 needs a whole number of series segments, not {triode_7_series!r}")
@@ -420,14 +419,14 @@ def symmetric(table, current, gain, alpha, forward_1, *, forward_7=None, triode_
     drive = RATIO * current / triode.specific
     forward_8 = scm2_saturated_level(first.voltage, drive)
     _level("i_f7", forward_8 + drive, FORWARD_7_RANGE)
-    saturated = _saturated(table, current, forward_8, widths.length_8)
+    saturated = _saturated(scm_table, current, forward_8, widths.length_8)
     sizing.devices["MN8"] = saturated
     forward_8 = current / saturated.specific
     forward_7 = forward_8 + drive
     sizing.levels.update(if7=forward_7, if8=forward_8, alpha7=forward_7 / forward_8,
                          alpha7_aspect=1 + RATIO * saturated.aspect / triode.aspect)
     sizing.voltage_y = phit * (acm.level_voltage(forward_7) - acm.level_voltage(forward_8))
-    interpolated, nearest = sheet_at_width(table, NFET, saturated.width, saturated.length)
+    interpolated, nearest = sheet_at_width(scm_table, NFET, saturated.width, saturated.length)
     if saturated.free:
         sizing.notes.append(f"MN8 at W = {saturated.width:g} um takes I_SH, n and VT0 of {nearest.segment}; "
                             f"I_SH interpolated in 1/W is {interpolated * 1e9:.1f} nA against "
@@ -459,8 +458,9 @@ def simple(table, current, gain, k, forward_1, *, mirror_level=0.33, shift_level
         raise SizingError("a parameter table is needed (nutbias.params.read)")
     current, gain = _common(current, gain)
     forward_2, alpha = simple_levels(forward_1, k)
-    phit = acm.thermal_voltage(TEMPERATURE) if phit is None else phit
-    sizing = Sizing("simple", current, gain, phit)
+    phit = acm.thermal_voltage(table.temp_c) if phit is None else phit
+    scm_table = table.for_role("MN1")
+    sizing = Sizing("simple", current, gain, phit, table=table)
     sizing.choices = {"k": k, "if1": forward_1, "mirror_level": mirror_level, "shift_level": shift_level}
 
     _mirrors(sizing, table, mirror_level, widths.mirror, ("MP1", "MP2", "MP3"))
@@ -477,10 +477,10 @@ def simple(table, current, gain, k, forward_1, *, mirror_level=0.33, shift_level
     # the full (13), so we take the pair of stacks near the ideal that keeps the current closest, and
     # the fewest segments among pairs within CURRENT_TOLERANCE.
     forward_2, alpha = simple_levels(forward_1, realised_k)
-    ideal_1, ideal_2 = scm_aspects(current, _row(table, NFET, widths.scm1).sheet, forward_1, alpha)
+    ideal_1, ideal_2 = scm_aspects(current, _row(scm_table, NFET, widths.scm1).sheet, forward_1, alpha)
     best = None
-    for triode in _near_stacks(ideal_1, table, widths.scm1):
-        for saturated in _near_stacks(ideal_2, table, widths.scm1):
+    for triode in _near_stacks(ideal_1, scm_table, widths.scm1):
+        for saturated in _near_stacks(ideal_2, scm_table, widths.scm1):
             realised_alpha = scm.alpha(triode.aspect, saturated.aspect, RATIO)
             try:
                 solved = scm.solve_voltage(math.log(realised_k), realised_alpha)

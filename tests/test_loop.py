@@ -263,3 +263,14 @@ def test_two_roots_fail(first, second):
     # on grid points and between them
     with pytest.raises(LoopError, match="2 roots"):
         loop.single_root(lambda x: (math.log10(x) - first) * (math.log10(x) - second), 1e-12, 1e-5)
+
+
+def test_scm_devices_take_the_source_rows_of_a_per_corner_table(design):
+    roles = read(ROOT / "data" / "g5v0d10v5.csv", "tt", 27.0)
+    source = read(ROOT / "data" / "g5v0d10v5.csv", "tt", 27.0, "source")
+    gate = read(ROOT / "data" / "g5v0d10v5.csv", "tt", 27.0, "gate")
+    mixed, all_source, all_gate = (solve(design, table) for table in (roles, source, gate))
+    for role in ("MN1", "MN2", "MN7", "MN8"):
+        assert mixed.specific[role] == all_source.specific[role] != all_gate.specific[role]
+    for role in ("MP1", "MN3", "MN4"):
+        assert mixed.specific[role] == all_gate.specific[role] != all_source.specific[role]

@@ -70,3 +70,64 @@ def test_table_just_past_its_checks_fails(name, message):
 def test_table_just_inside_its_checks_reads():
     row = read(CASES / "params_just_inside.csv").segment("n1l20")
     assert row.n == 3.99
+
+
+# The per-corner table of nutbias extract
+
+DATA = CASES.parent.parent / "data" / "g5v0d10v5.csv"
+
+
+def test_per_corner_table_takes_one_corner_and_method():
+    table = read(CASES / "params_extracted.csv", "ss", -40.0, "source")
+    row = table.segment("n1l20")
+    assert (row.method, row.n, row.vt0, row.sheet, row.phit_factor) == ("source", 1.41, 0.99, 1.8e-07, 1.35)
+    assert (table.corner, table.temp_c, table.method) == ("ss", -40.0, "source")
+    assert table.for_role("MN1") is table
+    assert read(CASES / "params_extracted.csv", "tt", 27.0, "gate").segment("n1l20").sheet == 2.1262e-07
+
+
+def test_per_corner_table_gives_the_scms_the_source_rows():
+    table = read(CASES / "params_extracted.csv")
+    assert (table.corner, table.temp_c) == ("tt", 27.0)
+    for role in ("MN1", "MN2", "MN7", "MN8"):
+        assert table.for_role(role).segment("n1l20").method == "source"
+    for role in ("MP1", "MPO", "MN3", "MN4"):
+        assert table.for_role(role).segment("n1l20").method == "gate"
+    assert "source rows for the SCMs and gate rows for the other devices" in table.describe()
+
+
+def test_committed_table_reads_at_every_corner_and_temperature():
+    for corner in ("tt", "ss", "ff", "sf", "fs"):
+        for temp in (-40.0, 27.0, 85.0):
+            table = read(DATA, corner, temp)
+            assert len(table.rows) == len(table.scm.rows) == 52
+    assert read(DATA, "ff", 85.0, "gate").segment("p8l20").vt0 < read(DATA, "ss", -40.0, "gate").segment("p8l20").vt0
+
+
+@pytest.mark.parametrize("where, message", [
+    (("ff", 27.0, None), r"no gate rows at ff and 27 C \(held: ss -40 C, tt 27 C\)"),
+    (("tt", 85.0, "source"), "no source rows at tt and 85 C"),
+    (("tt", 27.0, "drain"), "method 'drain' is not one of gate, source"),
+])
+def test_per_corner_table_without_the_rows_asked_fails(where, message):
+    with pytest.raises(ParameterError, match=message):
+        read(CASES / "params_extracted.csv", *where)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("params_extracted_twice.csv", "n1l20 at tt, 27 C, source stands twice"),
+    ("params_extracted_method.csv", "method 'drain' is not one of gate, source"),
+    ("params_extracted_no_peak.csv", "row 3: could not convert"),
+    ("params_extracted_double_sheet.csv", "is not I_SH W/L"),
+    ("params_extracted_worst.csv", "worst error within 0 to 1"),
+])
+def test_bad_per_corner_table_fails(name, message):
+    with pytest.raises(ParameterError, match=message):
+        read(CASES / name)
+
+
+def test_first_sizing_table_holds_only_tt_27_and_gate():
+    assert read(CASES / "params_tt.csv", "tt", 27.0, "gate").segment("n1l20").n == 2.0441
+    for where in (("ss", None, None), (None, 85.0, None), (None, None, "source")):
+        with pytest.raises(ParameterError, match="tt, 27 C and gate-sweep rows only"):
+            read(CASES / "params_tt.csv", *where)

@@ -144,3 +144,38 @@ def test_existing_file_kept(tmp_path, capsys):
     assert out.read_text() == "keep\n"
     assert main(FIRST + ["--out", str(out), "--force"]) == 0
     load(out)
+
+
+# Sizing from the per-corner table of nutbias extract
+
+EXTRACTED = ["--params", "data/g5v0d10v5.csv", "--corner", "tt", "--temp", "27"]
+
+
+def test_sizing_from_source_rows(tmp_path, capsys):
+    out = tmp_path / "source.toml"
+    argv = [word for word in FIRST if word not in ("--mn7-series", "1")] + ["--if7", "1.2"]
+    assert main(argv + EXTRACTED + ["--method", "source", "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "sized from data/g5v0d10v5.csv at tt and 27 C, source rows" in text.splitlines()[1]
+    load(out)
+
+
+def test_sizing_takes_the_method_of_each_role(tmp_path):
+    out = tmp_path / "roles.toml"
+    argv = [word for word in FIRST if word not in ("--mn7-series", "1")] + ["--if7", "1.2"]
+    assert main(argv + EXTRACTED + ["--out", str(out)]) == 0
+    assert "source rows for the SCMs and gate rows for the other devices" in out.read_text().splitlines()[1]
+
+
+def test_sizing_at_another_temperature_takes_its_phit(tmp_path):
+    out = tmp_path / "hot.toml"
+    argv = [word for word in FIRST if word not in ("--mn7-series", "1")] + ["--if7", "1.2"]
+    hot = ["--params", "data/g5v0d10v5.csv", "--corner", "ff", "--temp", "85", "--method", "gate"]
+    assert main(argv + hot + ["--out", str(out)]) == 0
+    assert tomllib.loads(out.read_text())["sizing"]["phit"] == pytest.approx(8.617333e-5 * 358.15, abs=1e-6)
+
+
+def test_sizing_at_a_corner_the_table_lacks_fails(tmp_path, capsys):
+    assert main(FIRST + ["--params", "data/g5v0d10v5.csv", "--corner", "nokit", "--out",
+                         str(tmp_path / "never.toml")]) == 1
+    assert "no gate rows at nokit and 27 C" in capsys.readouterr().err

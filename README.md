@@ -15,7 +15,9 @@ make test   # builds every netlist and layout from source, runs the unit tests a
 
 `make startup-check`, which `make test` also runs, simulates the schematic at ff, 85 C and 3.6 V through `signoff sim` and fails when the settled start-up branch takes more than 50 pA from `vbp` or puts more than 50 pA into `vbn` (doc/sizing.rst, section Start-up branch).
 
-`nutbias size` writes a design file from a core current, an output gain, a topology (`symmetric` or `simple`), the chosen levels and alpha (or K), and a parameter table (`--params`, tests/cases/params_tt.csv until the per-corner extraction exists). For example, `nutbias size --topology symmetric --current 5n --gain 2 --alpha 4 --if1 17.6 --mn7-series 1 --out design/NAME.toml` repeats the first sizing, and `--k 4` with `--topology simple` sizes the simple cell. It prints each device's aspect ratio against the one asked for, the levels, VX and VY and the supply estimate, and it refuses to overwrite a file without `--force`. The start-up branch is copied from design/sbcs_symmetric.toml (`--template`), not sized. doc/sizing.rst (section Sizing by the tool) compares the result with the hand calculation.
+`nutbias extract` (`make extract`) fits n, VT0 and the sheet specific current of both g5v0d10v5 devices at tt, ss, ff, sf and fs and at -40, 27 and 85 C, on a grid of segment geometries and every segment of design/, by a gate sweep and by a source sweep. It runs through `signoff sim`, so each deck carries signoff's own corner header, and writes data/g5v0d10v5.csv and the drain sensitivity in data/g5v0d10v5_drain.csv. `make extract-check`, which `make test` also runs, repeats a fixed subset and fails when it differs from the committed tables as printed.
+
+`nutbias size` writes a design file from a core current, an output gain, a topology (`symmetric` or `simple`), the chosen levels and alpha (or K), and a parameter table (`--params`, tests/cases/params_tt.csv by default). With data/g5v0d10v5.csv, `--corner` and `--temp` pick the rows (tt and 27 C by default), and the SCM devices take the source-sweep rows and the other devices the gate-sweep rows unless `--method` names one for all. For example, `nutbias size --topology symmetric --current 5n --gain 2 --alpha 4 --if1 17.6 --mn7-series 1 --out design/NAME.toml` repeats the first sizing, and `--k 4` with `--topology simple` sizes the simple cell. It prints each device's aspect ratio against the one asked for, the levels, VX and VY and the supply estimate, and it refuses to overwrite a file without `--force`. The start-up branch is copied from design/sbcs_symmetric.toml (`--template`), not sized. doc/sizing.rst (section Sizing by the tool) compares the result with the hand calculation.
 
 The schematic can be rewritten on its own with `python -m nutbias.cli schematic design/sbcs_symmetric.toml --out xschem`. The files in xschem/ are generated, so edit the design file and regenerate rather than editing them. The testbenches in tb/ (dc, line, lowvdd, startup and tempco, described in doc/testbenches.rst) run by hand from the project's root with `ngspice -b tb/NAME.spice` once the netlist is built, on the schematic at tt and 27 C; `signoff run` runs them on the extracted cell at every corner. `python tb/startup_sweep.py build/netlist/sbcs_symmetric.spice OUT` (or the extracted netlist that `signoff extract signoff/nutbias.toml` writes) runs the design-time start-up sweep of doc/sizing.rst; it is not a signoff bench. `python tb/startup_latch.py build/netlist/sbcs_symmetric.spice OUT` checks on the schematic that the start-up branch has no second resting state while the core runs.
 
