@@ -47,6 +47,7 @@ MIN_GATES = 6
 SIMILAR_COST = 2.0
 SAME_PARAMETER = 1e-4
 
+
 class ExtractError(Exception):
     pass
 
@@ -66,6 +67,10 @@ def thermal_voltage(temp_c):
 
 
 def fit_sweep(vg, current, temp_c=27.0):
+    # The window's top is 30 times the first guess of I_S, which rests on gm/ID at the first point
+    # above the floor and so on points near 100 pA that ngspice's default tolerances leave loose.
+    # That is how I_SH moved by up to 1.4 % with the other devices of a deck. fit_gate uses a
+    # window fixed in current instead; this fit stays only to reproduce data/acm_tt.csv.
     vg = np.abs(np.asarray(vg, dtype=float))
     current = np.abs(np.asarray(current, dtype=float))
     if vg.ndim != 1 or vg.shape != current.shape or len(vg) < 10:
