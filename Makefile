@@ -7,8 +7,8 @@ VENV = .venv
 PY = $(VENV)/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup schematic netlists layout guard-check startup-check startup-sweep startup-latch bench-size \
-	figures scm-methods pelgrom signoff test clean
+.PHONY: all setup schematic netlists layout guard-check startup-check startup-sweep startup-latch \
+	extract extract-check bench-size figures scm-methods pelgrom signoff test clean
 
 all: netlists layout
 
@@ -44,6 +44,14 @@ startup-sweep: netlists layout
 
 startup-latch: netlists layout
 	$(PY) tb/startup_latch.py run build/startup_latch_extracted.txt
+# Device parameters at every corner and temperature through signoff sim (about 5 minutes on
+# three cores), written to data/g5v0d10v5.csv and data/g5v0d10v5_drain.csv; not part of make test
+extract: netlists
+	$(PY) -m nutbias.cli extract
+
+# A fixed subset of the extraction, compared with the committed tables at their printed precision
+extract-check: netlists
+	$(PY) -m nutbias.cli extract --check
 
 # Wall time of nutbias size against its one-second goal, not part of make test
 bench-size: setup
@@ -73,6 +81,7 @@ test: netlists layout
 	$(MAKE) startup-check
 	$(MAKE) startup-sweep
 	$(MAKE) startup-latch
+	$(MAKE) extract-check
 	signoff run signoff/nutbias.toml
 
 clean:
