@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
+from nutbias.params import ParameterError
 from nutbias import acm
 from nutbias.acm import level_voltage, inversion_level
 
@@ -26,6 +27,10 @@ GRID_POINTS = 701
 # The search stops below 10 uA where a device would pass this level, far into strong inversion,
 # because (4) is not used up there and the level range of nutbias.acm ends at 1e5.
 HIGHEST_LEVEL = 1e4
+
+
+# A segment that the table lacks takes the row of the nearest width within this share of its own
+FREE_WIDTH_SPREAD = 0.35
 
 
 class LoopError(ValueError):
@@ -170,6 +175,7 @@ class _Device:
     n: float
     vt0: float
     offset: float
+    factor: float = 1.0      # the source sweep's factor on phit; 1 for gate-sweep rows
 
 
 class _Loop:
@@ -185,12 +191,25 @@ class _Loop:
             row = reference if role.startswith("MP") else self._row(table.for_role(role), device)
             ratio = aspect(device)
             self.parts[role] = _Device(acm.specific_current(row.sheet, ratio, 1.0), ratio, row.n, row.vt0,
-                                       offsets.get(role, 0.0))
+                                       offsets.get(role, 0.0), row.phit_factor)
 
     @staticmethod
     def _row(table, device):
-        row = table.segment(device.segment.name)
         segment = device.segment
+        try:
+            row = table.segment(segment.name)
+        except ParameterError:
+            # A free width that nutbias size chose (MN8) takes the nearest row of its model and length,
+            # as the sizing did
+            same = [row for row in table.models(segment.model) if abs(row.l - segment.l) < 1e-6]
+            if not same:
+                raise LoopError(f"{device.name}: no {segment.model} row of L = {segment.l:g} um in "
+                                f"{table.path} for segment {segment.name}") from None
+            nearest = min(same, key=lambda row: abs(row.w - segment.w))
+            if abs(nearest.w - segment.w) > FREE_WIDTH_SPREAD * segment.w:
+                raise LoopError(f"{device.name}: segment {segment.name} of W = {segment.w:g} um has no row "
+                                f"within {FREE_WIDTH_SPREAD:.0%} of its width in {table.path}") from None
+            return nearest
         if row.model != segment.model or abs(row.w - segment.w) > 1e-6 or abs(row.l - segment.l) > 1e-6:
             raise LoopError(f"{device.name}: segment {segment.name} is {segment.model} {segment.w:g}/{segment.l:g} "
                             f"in the design but {row.model} {row.w:g}/{row.l:g} in {table.path}")
@@ -222,10 +241,15 @@ class _Loop:
         """(7) to (9), with MN1's reverse level moved off i_f2 by the two devices' offsets."""
         one, two = self.parts[triode], self.parts[saturated]
         forward_2 = currents[saturated] / two.specific
-        shift = (two.offset / two.n - one.offset / one.n) / self.phit
+        # Both devices follow their sources as (4) with the triode device's factor on phit,
+        # VP - VS = factor phit F(i). The fitted factors of the segments differ by a few percent, about
+        # the spread of the fits, and such a difference alone would move VY of SCM2 by millivolts, so
+        # one factor per SCM is taken, as nutbias.topology sizes it.
+        factor = one.factor
+        shift = (two.offset / two.n - one.offset / one.n) / (factor * self.phit)
         reverse_1 = forward_2 if shift == 0.0 else inversion_level(level_voltage(forward_2) + shift)
         forward_1 = reverse_1 + currents[triode] / one.specific
-        voltage = self.phit * (level_voltage(forward_1) - level_voltage(reverse_1))
+        voltage = factor * self.phit * (level_voltage(forward_1) - level_voltage(reverse_1))
         return voltage, forward_1, reverse_1, forward_2
 
     def pair(self, currents):
@@ -234,7 +258,8 @@ class _Loop:
         level_3 = currents["MN3"] / three.specific
         level_4 = currents["MN4"] / four.specific
         offset = four.offset / four.n - three.offset / three.n
-        return self.phit * (level_voltage(level_4) - level_voltage(level_3)) + offset, level_3, level_4
+        drop = four.factor * level_voltage(level_4) - three.factor * level_voltage(level_3)
+        return self.phit * drop + offset, level_3, level_4
 
     def sides(self, core):
         currents = self.currents(core)
@@ -325,7 +350,7 @@ def _solution(cell, loop, temp_c, core, shifts):
 
     def gate(role, source, level):
         part = parts[role]
-        return part.vt0 + part.offset + part.n * (source + phit * level_voltage(level))
+        return part.vt0 + part.offset + part.n * (source + part.factor * phit * level_voltage(level))
 
     vy = 0.0
     voltages = {"x": vx, "g1": gate("MN1", 0.0, forward_1)}

@@ -118,11 +118,18 @@ def _counts(aspect, ratio):
     return (1, count) if long else (count, 1)
 
 
-def stack(aspect, table, model, width, length=None):
-    """The stack of table segments of one width nearest to aspect ratio S.
+# A stack within this of the aspect asked for is close enough, and then the one of fewest segments wins
+STACK_TOLERANCE = 0.05
 
-    Every row of that model and width that is at most 20 um long is tried, and the one that comes
-    closest wins, the longer segment on a tie.
+
+def stack(aspect, table, model, width, length=None):
+    """The stack of table segments of one width for aspect ratio S.
+
+    Every row of that model and width that is at most 20 um long is tried. Among the stacks within
+    STACK_TOLERANCE of S the one of fewest segments wins, the longer segment on a tie, so a long
+    device is built from the longest segments and not from hundreds of short ones (whose sheet
+    current differs from the row that the aspect was asked with). Where none is that close, the
+    closest wins.
     """
     aspect = _positive("aspect ratio", aspect)
     if length is not None:
@@ -131,12 +138,15 @@ def stack(aspect, table, model, width, length=None):
     short = [row for row in rows if row.l <= MAX_SEGMENT_L + 1e-9]
     if not short:
         _check_length(min(row.l for row in rows))
-    best = None
+    candidates = []
     for row in sorted(short, key=lambda row: -row.l):
         units, series = _counts(aspect, row.w / row.l)
-        candidate = Stack(row, series, units, row.w, row.l, aspect)
-        if best is None or abs(math.log1p(candidate.error)) < abs(math.log1p(best.error)) - 1e-12:
-            best = candidate
+        candidates.append(Stack(row, series, units, row.w, row.l, aspect))
+    close = [candidate for candidate in candidates if abs(candidate.error) <= STACK_TOLERANCE]
+    if close:
+        best = min(close, key=lambda candidate: (candidate.series * candidate.units, -candidate.length))
+    else:
+        best = min(candidates, key=lambda candidate: abs(math.log1p(candidate.error)))
     if best.series * best.units > MAX_SEGMENTS:
         raise SizingError(f"S = {aspect:.4g} needs {best.series * best.units} segments of {model} "
                           f"{best.width:g}/{best.length:g} um, more than {MAX_SEGMENTS}")
@@ -183,13 +193,18 @@ def free_width(aspect, table, model, length, grid=WIDTH_GRID):
 
 # (14.a) to (14.c)
 
-def simple_levels(forward_1, k):
-    """(14.a) and (14.b): i_f2 from ln K = F(i_f1) - F(i_f2), and alpha = i_f1/i_f2."""
+def simple_levels(forward_1, k, factor=1.0):
+    """(14.a) and (14.b): i_f2 from ln K = factor (F(i_f1) - F(i_f2)), and alpha = i_f1/i_f2.
+
+    factor is the source sweep's factor on phit of SCM1's segment (1 for gate-sweep rows): the
+    current of an SCM device follows its source voltage as (4) with factor x phit in place of phit.
+    """
+    factor = _positive("phit factor", factor)
     forward_1 = _level("i_f1", forward_1, FORWARD_1_RANGE)
     if isinstance(k, bool) or not isinstance(k, (int, float)) or not math.isfinite(k) or k <= 1:
         raise SizingError(f"K must be above one, not {k!r}")
     try:
-        forward_2 = acm.inversion_level(acm.level_voltage(forward_1) - math.log(k))
+        forward_2 = acm.inversion_level(acm.level_voltage(forward_1) - math.log(k) / factor)
     except ACMError as error:
         raise SizingError(f"K = {k:g} at i_f1 = {forward_1:g}: {error}") from None
     return forward_2, forward_1 / forward_2
@@ -401,12 +416,13 @@ def symmetric(table, current, gain, alpha, forward_1, *, forward_7=None, triode_
     first = scm.solve_current(current, sizing.devices["MN2"].specific,
                               scm.alpha(sizing.devices["MN1"].aspect, sizing.devices["MN2"].aspect, RATIO))
     sizing.levels.update(if1=first.forward_1, if2=first.forward_2, alpha=first.alpha)
-    sizing.voltage_x = first.voltage * phit
+    sizing.voltage_x = first.voltage * phit * sizing.devices["MN1"].row.phit_factor
 
-    # SCM2 against the realised VX
+    # SCM2 against the realised VX, in units of its own factor on phit
     triode_row = _row(scm_table, NFET, widths.triode_7)
+    normalised_y = sizing.voltage_x / (phit * triode_row.phit_factor)
     if forward_7 is not None:
-        forward_8 = scm2_from_triode_level(first.voltage, forward_7)
+        forward_8 = scm2_from_triode_level(normalised_y, forward_7)
         ideal_7 = RATIO * current / (triode_row.sheet * (forward_7 - forward_8))
         triode = stack(ideal_7, scm_table, NFET, widths.triode_7)
     else:
@@ -417,7 +433,7 @@ def symmetric(table, current, gain, alpha, forward_1, *, forward_7=None, triode_
         triode = Stack(triode_row, triode_7_series, 1, triode_row.w, triode_row.l, aspect)
     sizing.devices["MN7"] = triode
     drive = RATIO * current / triode.specific
-    forward_8 = scm2_saturated_level(first.voltage, drive)
+    forward_8 = scm2_saturated_level(normalised_y, drive)
     _level("i_f7", forward_8 + drive, FORWARD_7_RANGE)
     saturated = _saturated(scm_table, current, forward_8, widths.length_8)
     sizing.devices["MN8"] = saturated
@@ -425,7 +441,7 @@ def symmetric(table, current, gain, alpha, forward_1, *, forward_7=None, triode_
     forward_7 = forward_8 + drive
     sizing.levels.update(if7=forward_7, if8=forward_8, alpha7=forward_7 / forward_8,
                          alpha7_aspect=1 + RATIO * saturated.aspect / triode.aspect)
-    sizing.voltage_y = phit * (acm.level_voltage(forward_7) - acm.level_voltage(forward_8))
+    sizing.voltage_y = phit * triode.row.phit_factor * (acm.level_voltage(forward_7) - acm.level_voltage(forward_8))
     interpolated, nearest = sheet_at_width(scm_table, NFET, saturated.width, saturated.length)
     if saturated.free:
         sizing.notes.append(f"MN8 at W = {saturated.width:g} um takes I_SH, n and VT0 of {nearest.segment}; "
@@ -476,14 +492,15 @@ def simple(table, current, gain, k, forward_1, *, mirror_level=0.33, shift_level
     # SCM1 sized by (14.a) at the realised K. Rounding MN1 and MN2 on their own moves the current by
     # the full (13), so we take the pair of stacks near the ideal that keeps the current closest, and
     # the fewest segments among pairs within CURRENT_TOLERANCE.
-    forward_2, alpha = simple_levels(forward_1, realised_k)
+    factor = _row(scm_table, NFET, widths.scm1).phit_factor
+    forward_2, alpha = simple_levels(forward_1, realised_k, factor)
     ideal_1, ideal_2 = scm_aspects(current, _row(scm_table, NFET, widths.scm1).sheet, forward_1, alpha)
     best = None
     for triode in _near_stacks(ideal_1, scm_table, widths.scm1):
         for saturated in _near_stacks(ideal_2, scm_table, widths.scm1):
             realised_alpha = scm.alpha(triode.aspect, saturated.aspect, RATIO)
             try:
-                solved = scm.solve_voltage(math.log(realised_k), realised_alpha)
+                solved = scm.solve_voltage(math.log(realised_k) / triode.row.phit_factor, realised_alpha)
             except ACMError:
                 continue
             predicted = solved.forward_2 * saturated.specific

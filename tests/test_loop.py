@@ -224,7 +224,7 @@ def test_wrong_topology_fails(design, table, topology):
 
 
 def test_missing_table_row_fails(design):
-    with pytest.raises(ParameterError, match="no segment n1l20"):
+    with pytest.raises(LoopError, match="segment n1l20 of W = 1 um has no row"):
         solve(design, read(CASES / "acm_no_n1l20.csv"))
 
 
@@ -274,3 +274,20 @@ def test_scm_devices_take_the_source_rows_of_a_per_corner_table(design):
         assert mixed.specific[role] == all_source.specific[role] != all_gate.specific[role]
     for role in ("MP1", "MN3", "MN4"):
         assert mixed.specific[role] == all_gate.specific[role] != all_source.specific[role]
+
+
+def test_tool_sizing_from_the_extracted_table_runs_at_its_target(tmp_path):
+    # A second computation of the same cell: nutbias size puts SCM1 and SCM2 at VX = VY for 5 nA
+    # with the source rows and their factor on phit, and the loop of the written design must find
+    # that current again. Leaving the factor out of either side moves it by tens of percent.
+    from nutbias import cli, params
+    from nutbias.design import load
+    out = tmp_path / "sized.toml"
+    assert cli.main(["size", "--topology", "symmetric", "--current", "5n", "--gain", "2", "--alpha", "4",
+                     "--if1", "17.6", "--mn7-series", "1", "--params", str(ROOT / "data" / "g5v0d10v5.csv"),
+                     "--out", str(out)]) == 0
+    table = params.read(ROOT / "data" / "g5v0d10v5.csv", "tt", 27.0)
+    solution = solve(load(out), table, 27.0)
+    assert solution.core == pytest.approx(5e-9, rel=0.01)
+    assert table.for_role("MN1").segment("n1l20").phit_factor == pytest.approx(1.3875)
+    assert solution.vx == pytest.approx(0.1031, abs=0.0005)

@@ -10,6 +10,7 @@ from nutbias.topology import NFET, PFET, SizingError, Widths
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 TABLE = params.read(CASES / "params_tt.csv")
+EXTRACTED = params.read(ROOT / "data" / "g5v0d10v5.csv", "tt", 27.0, "gate")
 PHIT = 0.025864925786
 
 
@@ -279,6 +280,15 @@ def test_free_width_above_widest_row_splits_into_units():
 
 
 def test_too_many_segments():
-    # the table's only 2 um nfet rows are 0.5 and 2 um long
-    with pytest.raises(SizingError, match="needs 1542 segments .* more than 400"):
-        first_sizing(widths=Widths(scm1=2.0))
+    # The table's 2 um nfet rows are 0.5 and 2 um long, so SCM1 of 2 um segments is a long stack of
+    # 2 um segments: 400 of them at i_f1 = 18.25 and 401 at 18.3.
+    inside = topology.symmetric(TABLE, 5e-9, 2, 4.0, 18.25, triode_7_series=1, widths=Widths(scm1=2.0))
+    assert (inside.devices["MN1"].row.segment, inside.devices["MN1"].series) == ("n2l2", 400)
+    with pytest.raises(SizingError, match="needs 401 segments .* more than 400"):
+        topology.symmetric(TABLE, 5e-9, 2, 4.0, 18.3, triode_7_series=1, widths=Widths(scm1=2.0))
+
+
+def test_stack_takes_the_fewest_segments_within_tolerance():
+    # S = 1/240 of 1 um segments: twelve 20 um segments, never hundreds of short ones
+    best = topology.stack(1 / 240, EXTRACTED, NFET, 1.0)
+    assert (best.row.l, best.series, best.units) == (20.0, 12, 1)
