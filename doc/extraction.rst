@@ -68,9 +68,10 @@ threshold. Higher up, VP grows more slowly than (VG - VT0)/n, and at VG = 2 V th
 the picture below sits 43 mV to the left of ngspice at 10 nA. VX does not depend on n or VT0, but a
 gate voltage computed from them reads low there.
 
-The whole extraction of both devices, five corners, three temperatures and the full grid takes
-PENDING(extract: time of a whole run pinned to two cores), and .ci/run PENDING(extract: time
-pinned to two cores).
+The whole extraction of both devices, five corners, three temperatures and the full grid took
+8 min 16 s pinned to two cores with ``-j 2``, and 5 min 34 s with ``-j 3`` on six cores, and the two
+runs wrote identical tables. It stays out of CI. ``make extract-check`` repeats 32 rows and 160 drain
+rows of it in 16 s pinned to two cores, and ``make test`` runs it.
 
 Drain sensitivity
 -----------------
@@ -206,9 +207,9 @@ how much of it is left in the whole loop, where SCM2 is built the same way (a tr
 lifted diode) and may err in the same sense.
 
 With the source set, SCM1 of the first sizing at 5 nA comes out at i_f2 = 4.08, i_f1 = 16.3 and
-VX = 101.7 mV, against 75.1 mV with the first gate set and 118.1 mV in ngspice. The whole hand
-sizing of doc/sizing.rst has not been recomputed with the source set in this note, because
-nutbias.loop does not carry k yet.
+VX = 101.7 mV, against 75.1 mV with the first gate set and 118.1 mV in ngspice. nutbias.topology and
+nutbias.loop carry k for both SCMs, each SCM at its triode device's k, and the first sizing
+recomputed with this set is in First sizing of the symmetric reference, section Sizing by the tool.
 
 The tests (tests/test_scmtest.py) hold the relations at the first sizing to the hand value of
 75.09 mV, check the bench on square-law stand-ins of the two models against VX = sqrt(16 ID2/K), and

@@ -133,6 +133,24 @@ keeps the current of (14.a) within 2 % (5.10 nA, with i_f1 = 11.2 in place of 10
 bench-size`` times the command. Each run takes 0.6 to 0.7 s (``data/bench_size.txt``), of which the
 sizing itself is under 20 ms and most of the rest is the import of scipy.optimize.
 
+With the per-corner table
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same command with ``--params data/g5v0d10v5.csv`` sizes from the extracted rows at tt and 27 C:
+the SCM devices take the source-sweep rows with their factor k on phit (1.3875 for n1l20) and the
+other devices the gate-sweep rows (Device parameters from the kit's models). It gives
+MN1 and MN2 of 13 and 9 n1l20 segments (alpha = 3.89), MN3 and MN4 of two n8l20 segments, mirrors of
+seven 8 um by 5 um segments, one n1l20 segment for MN7 and MN8 at 5.47 um. VX comes out at 103.1 mV,
+because k lifts the SCM voltage, against 74.3 mV for the same levels without k. The loop of the
+written design (``nutbias.loop`` with the same rows) finds 5.002 nA, the target, which
+tests/test_loop.py holds.
+
+The present design file, solved by ``nutbias.loop`` with these rows, gives 12.46 nA of output current
+at tt and 27 C against 9.45 nA on the schematic, 32 % high, where the first table read 46 % high.
+The part that is left comes mostly from MN1's triode side (Device parameters from the kit's models,
+section The SCM test of the two methods). We keep the design file as it is until the prediction
+check of the next step has measured the tool against ngspice at more points.
+
 Budget of the first sizing
 --------------------------
 
