@@ -147,7 +147,7 @@ tests/test_loop.py holds.
 
 The present design file, solved by ``nutbias.loop`` with these rows, gives 12.46 nA of output current
 at tt and 27 C against 9.45 nA on the schematic, 32 % high, where the first table read 46 % high.
-The part that is left comes mostly from MN1's triode side (Device parameters from the kit's models,
+A likely cause of the part that is left is MN1's triode side (Device parameters from the kit's models,
 section The SCM test of the two methods). We keep the design file as it is until the prediction
 check of the next step has measured the tool against ngspice at more points.
 
