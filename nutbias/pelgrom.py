@@ -10,7 +10,6 @@ from __future__ import annotations
 
 import argparse
 import math
-import re
 import subprocess
 import sys
 import time
@@ -18,7 +17,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from nutbias import cellnet
-from nutbias.bench import BenchError, run_ngspice, write_table
+from nutbias.bench import BenchError, printed, run_ngspice, write_table
+from nutbias.bench import parse_figures as bench_figures
 
 CONFIG = "signoff/nutbias.toml"
 BENCH = "pelgrom"
@@ -97,47 +97,8 @@ def bench():
         print(f"{name} = {values[name]:.15g}")
 
 
-def printed(out, names):
-    found = {}
-    for line in out.splitlines():
-        match = re.fullmatch(r"(\S+) = (\S+)", line.strip())
-        if match:
-            found[match[1]] = match[2]
-    values = {}
-    for name in names:
-        if name not in found:
-            raise BenchError(f"ngspice printed no {name}")
-        try:
-            values[name] = float(found[name])
-        except ValueError:
-            raise BenchError(f"{name} = {found[name]} does not parse") from None
-        if not math.isfinite(values[name]):
-            raise BenchError(f"{name} = {found[name]} is not finite")
-    return values
-
-
-# Judgement
-
 def parse_figures(text):
-    figures = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if not match or match[1] not in figure_names():
-            raise BenchError(f"line {number} is not a figure of the bench: {line.strip()!r}")
-        if match[1] in figures:
-            raise BenchError(f"line {number}: {match[1]} is printed twice")
-        try:
-            figures[match[1]] = float(match[2])
-        except ValueError:
-            raise BenchError(f"line {number}: {match[1]} = {match[2]} does not parse") from None
-        if not math.isfinite(figures[match[1]]):
-            raise BenchError(f"line {number}: {match[1]} = {match[2]} is not finite")
-    missing = [name for name in figure_names() if name not in figures]
-    if missing:
-        raise BenchError(f"no figure {', '.join(missing)}")
-    return figures
+    return bench_figures(text, figure_names())
 
 
 def predicted(model, w, l, series):
