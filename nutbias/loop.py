@@ -10,7 +10,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from nutbias.params import ParameterError
-from nutbias import acm
+from nutbias import acm, scm
 from nutbias.acm import level_voltage, inversion_level
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -249,7 +249,7 @@ class _Loop:
         shift = (two.offset / two.n - one.offset / one.n) / (factor * self.phit)
         reverse_1 = forward_2 if shift == 0.0 else inversion_level(level_voltage(forward_2) + shift)
         forward_1 = reverse_1 + currents[triode] / one.specific
-        voltage = factor * self.phit * (level_voltage(forward_1) - level_voltage(reverse_1))
+        voltage = self.phit * scm.voltage_from_levels(forward_1, reverse_1, factor)
         return voltage, forward_1, reverse_1, forward_2
 
     def pair(self, currents):

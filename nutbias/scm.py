@@ -54,6 +54,13 @@ def voltage(forward_1, alpha_value):
     return level_voltage(forward_1) - level_voltage(forward_1 / alpha_value)
 
 
+def voltage_from_levels(forward, reverse, factor=1.0):
+    """(8) and (9) from both levels: VX/phit = factor (F(i_f1) - F(i_r1)), with i_r1 = i_f2 and the
+    source sweep's factor on phit (1 for gate-sweep rows)."""
+    _positive("factor", factor)
+    return factor * (level_voltage(forward) - level_voltage(reverse))
+
+
 def solve_current(current_2, specific_2, alpha_value):
     """The SCM at the current ID2 of the saturated device: i_f2 = ID2/I_S2 and i_f1 = alpha i_f2."""
     _positive("current", current_2)
