@@ -8,7 +8,7 @@ PY = $(VENV)/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all setup schematic netlists layout guard-check startup-check startup-sweep startup-latch \
-	extract extract-check bench-size figures scm-methods pelgrom signoff test clean
+	extract extract-check predict-check bench-size figures scm-methods pelgrom signoff test clean
 
 all: netlists layout
 
@@ -53,6 +53,11 @@ extract: netlists
 extract-check: netlists
 	$(PY) -m nutbias.cli extract --check
 
+# The tool's predictions of twelve sized cells and the mirror cases against ngspice at tt and 27 C,
+# through signoff sim; every miss must stand in signoff/pending
+predict-check: netlists
+	$(PY) -m nutbias.predict check
+
 # Wall time of nutbias size against its one-second goal, not part of make test
 bench-size: setup
 	$(PY) tests/bench_size.py data/bench_size.txt
@@ -82,6 +87,7 @@ test: netlists layout
 	$(MAKE) startup-sweep
 	$(MAKE) startup-latch
 	$(MAKE) extract-check
+	$(MAKE) predict-check
 	signoff run signoff/nutbias.toml
 
 clean:

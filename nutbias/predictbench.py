@@ -1,0 +1,142 @@
+"""The command bench of the prediction check: every cell that `python -m nutbias.predict` built, in
+ngspice under signoff's corner header. It runs on the system python3, so it imports no numpy."""
+
+from __future__ import annotations
+
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from nutbias.bench import BenchError, cell_span, instances, printed, run_ngspice, set_net, signoff_inputs, terminals
+
+CELLS = Path("build/predict/cells.txt")
+OFFSET = 1e-3                    # V, in series with the source of MN3
+SWEEP = (3.6, 0.6, -0.01)        # V, start, stop, step of the supply
+SWEEP_FILE = "sweep.txt"
+LOAD = 1.0                       # V on iout, as in tb/dc.spice
+RUN_LIMIT = 900                  # s for one cell, against about 10 s
+JOBS = 3
+
+# reltol and abstol tight enough that two operating points 1 mV apart differ by far more than the
+# solver's error
+OPTIONS = ".option reltol=1e-6 abstol=1e-16 vntol=1e-9"
+
+
+def read_cells(path=CELLS):
+    """[(name, kind, netlist)] of the cells list; kind is 'full' (op, offset and sweep) or 'op'."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror or error}; run python -m nutbias.predict build") from None
+    cells = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != 3 or fields[1] not in ("full", "op") or not re.fullmatch(r"\w+", fields[0]):
+            raise BenchError(f"{path}: line {number} is not 'NAME full|op NETLIST': {line!r}")
+        cells.append(tuple(fields))
+    if not cells:
+        raise BenchError(f"{path}: no cells")
+    return cells
+
+
+def subckt_name(netlist):
+    names = [line.split()[1] for line in netlist.splitlines()
+             if line.split()[:1] and line.split()[0].lower() == ".subckt"]
+    if len(names) != 1:
+        raise BenchError(f"expected one .subckt, found {len(names)}")
+    return names[0]
+
+
+def with_offset(netlist, cell):
+    """The netlist with a source voffset from node mn3_source (the source of every MN3 segment that
+    sat on x) to x, at 0 V until the deck alters it."""
+    lines = netlist.splitlines()
+    moved = 0
+    for index, fields in instances(lines, cell):
+        if not fields[0].upper().startswith("XMN3_"):
+            continue
+        nets = terminals(fields)
+        if nets[2] == "x":
+            lines[index] = set_net(lines[index], 2, "mn3_source")
+            moved += 1
+        if "x" in (nets[0], nets[1], nets[3]):
+            raise BenchError(f"{fields[0]} has a terminal other than its source on x")
+    if not moved:
+        raise BenchError(f"{cell}: no MN3 segment (XMN3_...) has its source on x")
+    _, end = cell_span(lines, cell)
+    lines[end:end] = ["voffset mn3_source x 0"]
+    return "\n".join(lines) + "\n", moved
+
+
+def deck(header, cell, ports, kind):
+    order = " ".join(ports)
+    lines = [f"{cell}: prediction check, output at a load of {LOAD:g} V",
+             f".include {header}", OPTIONS, ".include cell.spice",
+             f"xdut {order} {cell}", "vsupply vdd 0 3.3", "vground vss 0 0", f"vload iout 0 {LOAD:g}",
+             "btemp temp_probe 0 v=temper",
+             ".control", "set numdgt=15", "op",
+             "let fig_iout = i(vload) * 1e9", "let fig_temp = v(temp_probe)", "print fig_iout fig_temp"]
+    if kind == "full":
+        start, stop, step = SWEEP
+        lines += [f"alter @v.xdut.voffset[dc] = {OFFSET:g}", "op",
+                  "let fig_iout_offset = i(vload) * 1e9", "print fig_iout_offset",
+                  "alter @v.xdut.voffset[dc] = 0",
+                  f"dc vsupply {start:g} {stop:g} {step:g}",
+                  "set wr_singlescale", f"wrdata {SWEEP_FILE} i(vload)"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def simulate(header, name, kind, netlist_path, folder):
+    """The printed figures of one cell; the sweep stays in folder/sweep.txt."""
+    try:
+        netlist = Path(netlist_path).read_text()
+    except OSError as error:
+        raise BenchError(f"{name}: {netlist_path}: {error.strerror or error}") from None
+    cell = subckt_name(netlist)
+    start, _ = cell_span(netlist.splitlines(), cell)
+    ports = netlist.splitlines()[start].split()[2:]
+    if sorted(ports) != sorted(("vdd", "vss", "iout", "vbp", "vbn")):
+        raise BenchError(f"{name}: {cell} has ports {' '.join(ports)}")
+    if kind == "full":
+        netlist, _ = with_offset(netlist, cell)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cell.spice").write_text(netlist)
+    out = run_ngspice(deck(header, cell, ports, kind), folder, RUN_LIMIT)
+    names = ["fig_iout", "fig_temp"] + (["fig_iout_offset"] if kind == "full" else [])
+    return printed(out, names)
+
+
+def bench():
+    header, netlist, folder = signoff_inputs()
+    if not netlist.is_file():
+        raise BenchError(f"no netlist {netlist}")
+    cells = read_cells()
+    jobs = max(1, min(JOBS, int(os.environ.get("PREDICT_JOBS", JOBS))))
+    with ThreadPoolExecutor(jobs) as pool:
+        futures = [(name, kind, pool.submit(simulate, header, name, kind, path, folder / name))
+                   for name, kind, path in cells]
+        results = [(name, kind, future.result()) for name, kind, future in futures]
+    for name, kind, figures in results:
+        print(f"{name}__iout = {figures['fig_iout']:.15g}")
+        print(f"{name}__temp = {figures['fig_temp']:.15g}")
+        if kind == "full":
+            print(f"{name}__iout_offset = {figures['fig_iout_offset']:.15g}")
+    print(f"offset_mv = {OFFSET * 1e3:g}")
+
+
+def main(argv=None):
+    try:
+        bench()
+    except (OSError, BenchError) as error:
+        print(f"predict bench: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
