@@ -113,9 +113,7 @@ def simulate(header, name, kind, netlist_path, folder):
 
 def bench():
     header, netlist, folder = signoff_inputs()
-    if not netlist.is_file():
-        raise BenchError(f"no netlist {netlist}")
-    cells = read_cells()
+    cells = [(name, kind, netlist if path == "$SIGNOFF_NETLIST" else path) for name, kind, path in read_cells()]
     jobs = max(1, min(JOBS, int(os.environ.get("PREDICT_JOBS", JOBS))))
     with ThreadPoolExecutor(jobs) as pool:
         futures = [(name, kind, pool.submit(simulate, header, name, kind, path, folder / name))
