@@ -3,7 +3,6 @@ ngspice under signoff's corner header. It runs on the system python3, so it impo
 
 from __future__ import annotations
 
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,6 +17,7 @@ SWEEP_FILE = "sweep.txt"
 LOAD = 1.0                       # V on iout, as in tb/dc.spice
 RUN_LIMIT = 900                  # s for one cell, against about 10 s
 JOBS = 3
+PORTS = ("vdd", "vss", "iout", "vbp", "vbn")
 
 # reltol and abstol tight enough that two operating points 1 mV apart differ by far more than the
 # solver's error
@@ -45,10 +45,12 @@ def read_cells(path=CELLS):
 
 
 def subckt_name(netlist):
+    """The one subcircuit with the cell's five ports."""
     names = [line.split()[1] for line in netlist.splitlines()
-             if line.split()[:1] and line.split()[0].lower() == ".subckt"]
+             if line.split()[:1] and line.split()[0].lower() == ".subckt"
+             and sorted(line.split()[2:]) == sorted(PORTS)]
     if len(names) != 1:
-        raise BenchError(f"expected one .subckt, found {len(names)}")
+        raise BenchError(f"expected one .subckt with ports {' '.join(PORTS)}, found {len(names)}")
     return names[0]
 
 
@@ -100,8 +102,6 @@ def simulate(header, name, kind, netlist_path, folder):
     cell = subckt_name(netlist)
     start, _ = cell_span(netlist.splitlines(), cell)
     ports = netlist.splitlines()[start].split()[2:]
-    if sorted(ports) != sorted(("vdd", "vss", "iout", "vbp", "vbn")):
-        raise BenchError(f"{name}: {cell} has ports {' '.join(ports)}")
     if kind == "full":
         netlist, _ = with_offset(netlist, cell)
     folder.mkdir(parents=True, exist_ok=True)
@@ -114,8 +114,7 @@ def simulate(header, name, kind, netlist_path, folder):
 def bench():
     header, netlist, folder = signoff_inputs()
     cells = [(name, kind, netlist if path == "$SIGNOFF_NETLIST" else path) for name, kind, path in read_cells()]
-    jobs = max(1, min(JOBS, int(os.environ.get("PREDICT_JOBS", JOBS))))
-    with ThreadPoolExecutor(jobs) as pool:
+    with ThreadPoolExecutor(JOBS) as pool:
         futures = [(name, kind, pool.submit(simulate, header, name, kind, path, folder / name))
                    for name, kind, path in cells]
         results = [(name, kind, future.result()) for name, kind, future in futures]

@@ -54,6 +54,15 @@ def test_voltage_is_the_source_of_the_saturated_device():
     assert vx > 0
 
 
+def test_voltage_from_levels():
+    # F(8) - F(3) = 1 + ln 2, times the factor; swapped levels give the opposite sign
+    assert scm.voltage_from_levels(8.0, 3.0, 1.4) == pytest.approx(1.4 * (1 + math.log(2)), rel=1e-12)
+    assert scm.voltage_from_levels(17.55, 17.55 / 4) == pytest.approx(scm.voltage(17.55, 4.0), rel=1e-12)
+    assert scm.voltage_from_levels(3.0, 8.0) < 0
+    with pytest.raises(ACMError):
+        scm.voltage_from_levels(8.0, 3.0, 0.0)
+
+
 def test_first_sizing():
     sheet = params.read(CASES / "params_tt.csv").segment("n1l20").sheet
     specific_1 = acm.specific_current(sheet, 1.0, 240.0)
