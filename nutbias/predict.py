@@ -104,6 +104,10 @@ class Row:
     def shown(self):
         return "none" if self.predicted is None else f"{self.predicted:.4g}"
 
+    @property
+    def percent(self):
+        return "no prediction" if self.predicted is None else f"{100 * self.error:+.1f} %"
+
 
 def points():
     found = []
@@ -174,7 +178,7 @@ def judge(rows, listed):
     for row in rows:
         if row.miss and row.key not in listed:
             failures.append(f"unlisted miss {row.key}: predicted {row.shown}, simulated "
-                            f"{row.simulated:.4g} ({100 * row.error:+.1f} %)")
+                            f"{row.simulated:.4g} ({row.percent})")
         if not row.miss and row.key in listed:
             failures.append(f"{row.key} is listed in {PENDING} but no longer misses "
                             f"({100 * row.error:+.1f} %); remove the row")
@@ -193,7 +197,7 @@ def table(rows, run):
     for row in ordered:
         predicted = "none" if row.predicted is None else f"{row.predicted:.5g}"
         lines.append(f"{'MISS' if row.miss else 'ok':6} {row.cell:24} {row.figure:9} {predicted:>11} "
-                     f"{row.simulated:11.5g} {FIGURES[row.figure]:5} {100 * row.error:+7.1f}%")
+                     f"{row.simulated:11.5g} {FIGURES[row.figure]:5} {'none' if row.predicted is None else f'{100 * row.error:+.1f}%':>8}")
     lines.append("")
     lines.append(f"{'figure':9} {'points':>6} {'misses':>6} {'median |error|':>14} {'worst':>8}  worst at")
     for figure in FIGURES:
