@@ -8,7 +8,7 @@ PY = $(VENV)/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all setup schematic netlists layout guard-check startup-check startup-sweep startup-latch \
-	extract extract-check predict-check bench-size figures scm-methods pelgrom signoff test clean
+	extract extract-check predict-check predict-figure bench-size figures scm-methods pelgrom signoff test clean
 
 all: netlists layout
 
@@ -57,6 +57,11 @@ extract-check: netlists
 # through signoff sim; every miss must stand in signoff/pending
 predict-check: netlists
 	$(PY) -m nutbias.predict check
+
+# The picture of (13) against the simulated sensitivity, from the committed table that
+# python -m nutbias.predict check --out data/predict_tt.txt writes
+predict-figure: setup
+	$(PY) doc/figures/predict_sensitivity.py data/predict_tt.txt doc/figures/predict_sensitivity_tt27.png
 
 # Wall time of nutbias size against its one-second goal, not part of make test
 bench-size: setup
