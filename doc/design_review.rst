@@ -33,8 +33,11 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        MP3 and MP4 at half width. MP2 doubled leaves the row at 14 of the 15 points. The row cannot
        catch MP3 or MP4 doubled (hand 11.42 and 11.50 nA, schematic 5.41 to 9.51 nA) or at half
        width (hand 12.14 and 18.71 nA, schematic 6.88 to 13.53 nA), and these four stay listed as
-       faults that no row catches. The tool's own prediction of all four mirror cases comes with the
-       prediction check, step 5.
+       faults that no row catches. The prediction check (``make predict-check``, Predictions of the
+       tool against ngspice, section The mirror case) gives the tool's prediction of MP1 to MP4
+       doubled against ngspice at tt and 27 C: 1.906, 38.81, 10.52 and 10.05 nA against 1.418,
+       25.11, 7.665 and 7.705 nA. All four miss by 30 to 55 % and are listed in signoff/pending, while
+       the ratios to the drawn cell agree to about 4 % for MP1, MP3 and MP4.
    * - 2
      - With the start-up removed, the current 4 ms after the event is near zero, so 90 % of it is
        reached at once or the measure fails and voids the run.
@@ -52,7 +55,10 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
      - medium
      - The simulated VDDmin is the knee, the lowest supply within 10 % of the line fitted between
        2.2 and 3.6 V.
-     - Prediction check, step 5. Not built yet.
+     - ``make predict-check`` takes the knee from a DC sweep down from 3.6 V, and a knee search that
+       finds no knee fails (tests/test_predict.py). Over the twelve tool-sized cells the predicted
+       VDDmin is within 10.3 % of the knee (median 5.2 %), and the knees lie at 1.15 to 1.22 V
+       (Predictions of the tool against ngspice).
    * - 4
      - Using (11) for SCM2 with MN7 near i_f7 = 0.5 puts VY 2.5 mV high and the loop at 7.1 nA
        instead of 5 nA.
@@ -100,7 +106,11 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
      - ``nutbias.mismatch`` takes the sensitivity of the whole loop to each device's threshold at
        -40 and 27 C. For the first sizing it predicts 0.0736 and 0.0572 against signoff's 0.0618 and
        0.0500, and MN3's whole-loop term is 1.32 times (13) alone (tests/test_mismatch.py,
-       data/budget_first_sizing.txt). The signoff mismatch row is pending.
+       data/budget_first_sizing.txt). The signoff mismatch row is pending. The prediction check
+       compares both (13) and the whole loop with a 1 mV source at MN3's source in ngspice. In the
+       three symmetric cells the whole loop is 1.16 to 1.90 times (13) and within 27 % of
+       ngspice, where (13) alone misses by 36 % at i_f1 = 3 (Predictions of the tool against
+       ngspice).
    * - 9
      - At alpha = 16 MN8 needs about 5,400 um2 of gate, and charging G2 at 5 nA takes 0.93 ms.
      - high
@@ -240,5 +250,8 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
      - medium
      - The drain sensitivity is tabulated against VDS from 0.5 to 2.5 V and integrated along each
        device's path.
-     - Per-corner extraction, step 4 (the table), and the prediction check, step 5 (line regulation
-       and slope at 2.2 V against simulation).
+     - Per-corner extraction, step 4 (the table), and ``make predict-check`` (line regulation and
+       slope at 2.2 V of the three symmetric cells against simulation). The first-order sum reads 25
+       to 31 % low at every point, and the six misses are listed in signoff/pending. A likely cause
+       is the rule that a stack of N segments has 1/N of one segment's gds/ID (Predictions of the
+       tool against ngspice).

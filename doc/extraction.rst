@@ -204,7 +204,9 @@ The kit's device leaves the linear region more slowly than either set predicts, 
 at a given VX than (6) says, and VX must rise to pass 2 ID2. We use the same k for the drain in (4),
 and the source sweep cannot test that, because its drain stays saturated. The prediction check of the next step must show
 how much of it is left in the whole loop, where SCM2 is built the same way (a triode n1l20 under a
-lifted diode) and may err in the same sense.
+lifted diode) and may err in the same sense. In the three symmetric cells that the prediction check
+sizes with the source set, the loop's current lies 17 % below to 20 % above ngspice (Predictions of
+the tool against ngspice).
 
 With the source set, SCM1 of the first sizing at 5 nA comes out at i_f2 = 4.08, i_f1 = 16.3 and
 VX = 101.7 mV, against 75.1 mV with the first gate set and 118.1 mV in ngspice. nutbias.topology and

@@ -1,0 +1,177 @@
+Predictions of the tool against ngspice
+=======================================
+
+The sizing tool is only worth using if its numbers hold in simulation, so ``make predict-check``
+has the tool size twelve cells, predicts what each will do, and simulates them with the kit models.
+Every cell is sized at tt and 27 C from data/g5v0d10v5.csv (the SCM devices from the source-sweep
+rows with their factor k on phit, the others from the gate-sweep rows, as Device parameters from the
+kit's models chooses) for a core current of 5 nA and an output gain of 2. The nine simple cells are
+``nutbias size --topology simple --k K --if1 L`` for K = 2, 4 and 8 and L = 3, 10 and 30. The three
+symmetric cells are ``nutbias size --topology symmetric --alpha 3 --if7 1 --if1 L`` for the same
+levels. The mirrors sit at a level of 0.33 and MN3 and MN4 at 0.1 (the tool's defaults). At i_f1 = 3
+the sizer refuses alpha = 4 (MN8 falls between table rows), and alpha = 5 with MN7 as one segment
+gives a cell whose loop has no running point, so the symmetric cells take alpha = 3 and i_f7 = 1 at
+every level.
+
+Each design file goes to build/predict/, and xschem writes its netlist with the project's generator
+(nutbias.schematic and nutbias.netlist). The command bench ``predict`` of signoff/nutbias.toml
+(nutbias/predictbench.py) simulates all of them under signoff's tt, 27 C header, three ngspice runs
+at a time. The check then compares, prints the whole table with the misses first, and writes it to
+build/predict/table.txt.
+
+How each figure is found
+------------------------
+
+=========== ================================================= =================================================
+Figure      Predicted                                         Simulated
+=========== ================================================= =================================================
+current     output of ``nutbias.loop.solve`` (nA)             operating point at 3.3 V, load at 1.0 V
+vddmin      ``nutbias.budget.vdd_min`` of the loop's running  the knee: the lowest supply from which every
+            point, the highest stack from vdd to vss (12.a)   point up to 3.6 V lies within 10 % of the straight
+                                                              line fitted between 2.2 and 3.6 V (DC sweep from
+                                                              3.6 V down to 0.6 V in 10 mV steps)
+sens13      (13), ``scm.sensitivity`` at the loop's i_f1 and  -d ln I / dV of a 1 mV source in series with the
+            alpha, divided by MN1's k (%/mV)                  source of MN3, from two operating points
+sensloop    whole loop: -n3 times ``nutbias.mismatch``'s      as for sens13
+            d ln I / dVT of MN3
+line        drain table integrated along each device's        100 abs(I(3.6) - I(2.2)) / (1.4 I(3.3)) from the
+            VDS path, below                                   sweep, as tb/line.spice defines it
+slope       as line                                           100 abs(I(2.25) - I(2.15)) / (0.1 I(2.2)) from the
+                                                              sweep, as tb/lowvdd.spice defines it at 2.2 V
+=========== ================================================= =================================================
+
+The source of MN3 lifted by 1 mV lowers X, the SCM's voltage, by 1 mV, hence the minus sign. In the
+loop a threshold shift of MN3 moves its pinch-off voltage by dVT/n, so a 1 mV shift of the source is
+a threshold shift of n3 mV, with n3 from MN3's gate row. The knee search fails when a point inside 2.2
+to 3.6 V is itself more than 10 % off the line, or when the current stays within the band down to the
+sweep's lowest supply.
+
+Line regulation and the slope at 2.2 V are predicted for the symmetric cells only. The devices whose
+drain voltage follows the supply are MN3 (drain on vbp, VDS = vdd - VSG(MP1) - VX), MP2, MP3 and MP4
+(drains on vbn, g1 and g2) and the output mirror (drain at the 1.0 V load). The rest are diodes or have
+their drains on X and Y. A drain voltage lowers a device's threshold by its DIBL, so MN3, MP2, MP3 and
+MP4 each add -S DIBL to d ln I / dvdd, where S is the whole loop's d ln I / dVT of that device from
+``nutbias.mismatch``. The output mirror adds its own gds/ID. DIBL and gds/ID come from
+data/g5v0d10v5_drain.csv at each device's level and VDS, interpolated in VDS and in ln(level) between
+the tabulated levels of 0.1 and 10. A stack of N series segments takes 1/N of one segment's value,
+which holds in weak inversion when the top segment carries nearly all of the drain voltage. The sum
+is integrated from 2.2 V to each supply, and the two figures are then taken as the benches take them.
+
+Results
+-------
+
+A point more than 25 % from simulation is a miss. The table below is data/predict_tt.txt, which is
+build/predict/table.txt of the ``make predict-check`` run timed at the end of this note, copied
+unchanged (``python -m nutbias.predict check --out data/predict_tt.txt`` writes the same file).
+Each entry is predicted / simulated, and a star marks a miss. Sensitivities are in %/mV, line and
+slope in %/V.
+
+================ ============= ============= ============== ============== ============== ==============
+Cell             current (nA)  vddmin (V)    sens13         sensloop       line           slope
+================ ============= ============= ============== ============== ============== ==============
+simple_k2_if3    28.0 / 36.4   1.15 / 1.21   16.3 / 9.72 *  18.8 / 9.72 *
+simple_k2_if10   21.7 / 24.6   1.21 / 1.19   13.9 / 8.24 *  15.2 / 8.24 *
+simple_k2_if30   11.5 / 16.6 * 1.29 / 1.22   13.3 / 7.68 *  13.9 / 7.68 *
+simple_k4_if3    12.4 / 29.8 * 1.12 / 1.19   11.0 / 5.05 *  11.8 / 5.05 *
+simple_k4_if10   10.5 / 19.9 * 1.12 / 1.16   8.13 / 4.32 *  8.47 / 4.32 *
+simple_k4_if30   10.3 / 15.7 * 1.27 / 1.21   6.78 / 3.97 *  7.01 / 3.97 *
+simple_k8_if3    10.7 / 35.3 * 1.13 / 1.21   9.97 / 3.68 *  10.6 / 3.68 *
+simple_k8_if10   11.3 / 20.7 * 1.14 / 1.17   5.70 / 3.05 *  5.91 / 3.05 *
+simple_k8_if30   10.1 / 15.2 * 1.27 / 1.20   4.59 / 2.75 *  4.71 / 2.75 *
+symmetric_if3    10.3 / 12.4   1.13 / 1.21   9.19 / 14.3 *  17.5 / 14.3    8.07 / 10.8 *  9.06 / 13.1 *
+symmetric_if10   10.4 / 9.74   1.15 / 1.15   4.49 / 4.73    5.77 / 4.73    3.04 / 4.27 *  3.35 / 4.88 *
+symmetric_if30   10.3 / 8.60   1.27 / 1.15   2.41 / 2.21    2.79 / 2.21 *  1.76 / 2.45 *  1.94 / 2.76 *
+================ ============= ============= ============== ============== ============== ==============
+
+The median and worst relative error of each figure, with the four mirror cases counted under current:
+
+========= ====== ====== ============== ================================
+Figure    Points Misses Median |error| Worst
+========= ====== ====== ============== ================================
+current   16     11     34.0 %         -69.7 % (simple_k8_if3)
+vddmin    12     0      5.2 %          +10.3 % (symmetric_if30)
+sens13    12     10     69.3 %         +170.7 % (simple_k8_if3)
+sensloop  12     10     83.1 %         +187.8 % (simple_k8_if3)
+line      3      3      28.0 %         -28.9 % (symmetric_if10)
+slope     3      3      31.0 %         -31.4 % (symmetric_if10)
+========= ====== ====== ============== ================================
+
+Only vddmin meets the budget's 10 % median. The 37 misses each stand in signoff/pending as a row
+``predict:CELL:FIGURE`` with both values, and the check fails on a miss that is not listed and on a
+listed row that no longer misses.
+
+The symmetric cells come out within 20 % in current at all three levels. The simple cells run 1.13
+to 3.30 times the predicted current, and their sensitivity misses follow from that, because a higher
+current puts SCM1 at a higher level, where (13) is lower. A likely cause is the level-shift pair. In
+the simple cell VX is set by MN3 and MN4 alone, and the tool takes them from the gate rows, so VX =
+phit ln K. Their sources follow the kit's models with the factor k near 1.39, as the SCM's do, so
+the simulated VX is nearer k phit ln K. Solving SCM1 at that VX with ``scm.solve_voltage`` at each
+cell's realised alpha raises i_f1 by 2.2 to 3.9 times (a one-off calculation for four of the cells,
+not committed), against 1.3 to 3.3 times for the same four cells in simulation. That is the sense of
+the miss and its order, though not its size. In the symmetric cell the same
+shift appears on both sides of MN3 and MN4 and cancels.
+
+Line regulation and the slope read 25 to 31 % low in all three symmetric cells. A likely cause is the
+stack rule. A one-off ngspice deck (tt, 27 C, not committed) of one p8l5 segment and of a stack of
+seven, at the same gate voltage near the mirror's running point and VSD near 1.3 V, gave gds/ID of
+0.0584 /V and 0.0117 /V, a ratio of 1/5.0 rather than the 1/7 that the rule assumes. The mirrors of
+these cells are such stacks, and they carry most of the predicted sum.
+
+The mirror case
+---------------
+
+For the present design/sbcs_symmetric.toml the check doubles MP1, MP2, MP3 or MP4 (twice its
+parallel units) in a copy of the design file, predicts the output with ``nutbias.loop``, and simulates
+the copy. The drawn cell itself is simulated from the netlist that signoff hands the bench, and
+predicted at 12.46 nA against 9.448 nA simulated (+32 %, as in First sizing of the symmetric
+reference, section Sizing by the tool). It is printed beside the pairs and is not judged.
+
+============== ============== ============== ================= ================= =========
+Case           Predicted (nA) Simulated (nA) Predicted ratio   Simulated ratio   Error
+============== ============== ============== ================= ================= =========
+MP1 doubled    1.906          1.418          0.153             0.150             +34.4 % *
+MP2 doubled    38.81          25.11          3.115             2.658             +54.5 % *
+MP3 doubled    10.52          7.665          0.845             0.811             +37.3 % *
+MP4 doubled    10.05          7.705          0.807             0.816             +30.4 % *
+============== ============== ============== ================= ================= =========
+
+The ratio columns are against the drawn cell. All four pairs miss in absolute terms, by about the
+32 % of the drawn cell itself, while the ratios agree to within about 4 % for MP1, MP3 and MP4. MP2 doubled is
+overstated, as the hand relations overstated it before (First sizing of the symmetric reference,
+section Design faults). The tool thus sees that MP3 and MP4 doubled move the output by only 15 to
+20 %, the reason the output current row cannot catch them.
+
+Sensitivity against i_f1
+------------------------
+
+.. figure:: figures/predict_sensitivity_tt27.png
+
+   (13) over k against i_f1 for alpha = 1.2, 2 and 3 (lines, k = 1.39), in the manner of Fig. 4 of
+   "A 2-nW 1.1-V Self-Biased Current Reference in CMOS Technology", with each cell's (13) over its own
+   k at its own alpha (open) and the ngspice sensitivity (filled), both at the i_f1 of the loop's
+   running point. Drawn by ``make predict-figure`` (doc/figures/predict_sensitivity.py) from
+   data/predict_tt.txt.
+
+The simulated points of the simple cells lie well under their predictions, because the simulated
+cells run at higher levels than the loop's i_f1 at which they are drawn. The symmetric cells follow
+the alpha = 3 curve at i_f1 = 10 and 30. At i_f1 = 3 (13) alone reads 36 % low, and the whole loop,
+which adds the movement of VY through SCM2, comes within 23 %.
+
+The fault
+---------
+
+The fault swap_inversion_levels (tests/faults/swap_inversion_levels.patch) swaps the forward and
+reverse levels in ``scm.voltage_from_levels``, which ``nutbias.loop`` uses for both SCMs, so VX and VY
+change sign. Applied by hand to a copy of the project, ``make predict-check`` left every one of the
+17 designs without a running point and failed on 21 unlisted misses, among them
+``unlisted miss predict:symmetric_if10:current``, the line that the [[fault]] entry expects.
+
+Run time
+--------
+
+``taskset -c 0,1 make predict-check`` took 1 min 50 s of wall time, of which sizing and netlisting
+take a few seconds and the seventeen ngspice runs the rest. The tests of the check (tests/test_predict.py)
+hold the 25 % limit just inside and outside in both signs, the worst and median picks in both orders,
+missing and garbled bench output and sweep files, a failed knee search, a point that the tool refuses
+to size, the listed and unlisted miss rules, and the bench's sensitivity on a stand-in cell whose
+current is 1 nA exp((VG - VS)/50 mV), which must read 2 %/mV.
