@@ -151,7 +151,7 @@ A likely cause of the part that is left is MN1's triode side (Device parameters 
 section The SCM test of the two methods). We keep the design file as it is until the prediction
 check of the next step has measured the tool against ngspice at more points.
 That check (Predictions of the tool against ngspice) now puts three tool-sized symmetric cells
-within 20 % of ngspice in current, and the simple cells 13 to 70 % below it.
+within 20 % of ngspice in current, and the simple cells 12 to 70 % below it.
 
 Budget of the first sizing
 --------------------------
