@@ -27,7 +27,7 @@ Figure      Predicted                                         Simulated
 =========== ================================================= =================================================
 current     output of ``nutbias.loop.solve`` (nA)             operating point at 3.3 V, load at 1.0 V
 vddmin      ``nutbias.budget.vdd_min`` of the loop's running  the knee: the lowest supply from which every
-            point, the highest stack from vdd to vss (12.a)   point up to 3.6 V lies within 10 % of the straight
+            point, the highest stack from vdd to vss          point up to 3.6 V lies within 10 % of the straight
                                                               line fitted between 2.2 and 3.6 V (DC sweep from
                                                               3.6 V down to 0.6 V in 10 mV steps)
 sens13      (13), ``scm.sensitivity`` at the loop's i_f1 and  -d ln I / dV of a 1 mV source in series with the
@@ -39,6 +39,11 @@ line        drain table integrated along each device's        100 abs(I(3.6) - I
 slope       as line                                           100 abs(I(2.25) - I(2.15)) / (0.1 I(2.2)) from the
                                                               sweep, as tb/lowvdd.spice defines it at 2.2 V
 =========== ================================================= =================================================
+
+The VDDmin prediction is the sum of the ACM voltages along each branch at the loop's running point,
+the branch form (12.a), as ``nutbias.budget.vdd_min`` takes it. The first-order (12.b) of
+``nutbias.topology.vdd_min``, max(abs(VT0P), VT0N) plus 200 mV, gives 1.299 V for every cell and is
+not judged.
 
 The source of MN3 lifted by 1 mV lowers X, the SCM's voltage, by 1 mV, hence the minus sign. In the
 loop a threshold shift of MN3 moves its pinch-off voltage by dVT/n, so a 1 mV shift of the source is

@@ -1,6 +1,4 @@
-"""Prediction check: the tool sizes twelve cells, predicts their current, VDDmin, sensitivity to VX
-and, for the symmetric cells, line regulation and slope at 2.2 V, and holds each against ngspice at tt
-and 27 C. A point more than 25 % off is a miss, and every miss must stand in signoff/pending.
+"""Prediction check: the tool's sized cells against ngspice at tt and 27 C (doc/predictions.rst).
 
     python -m nutbias.predict check [--out FILE]   builds, simulates through signoff sim and judges
     python -m nutbias.predict build                 sizes, netlists and predicts only
@@ -55,16 +53,10 @@ FIT_RANGE = (2.2, 3.6)
 LINE_POINTS = (2.2, 3.3, 3.6)    # as tb/line.spice
 SLOPE_POINTS = (2.15, 2.2, 2.25)  # as tb/lowvdd.spice at 2.2 V
 
-# Devices whose drain voltage follows the supply in the symmetric cell, with the node under the drain
+# Devices whose drain voltage follows the supply in the symmetric cell, with the net on the drain
 DRAIN_NODES = {"MN3": "vbp", "MP2": "vbn", "MP3": "g1", "MP4": "g2", "MPO": "iout"}
 
 FIGURES = {"current": "nA", "vddmin": "V", "sens13": "%/mV", "sensloop": "%/mV", "line": "%/V", "slope": "%/V"}
-MEANING = {"current": "output current, op at 3.3 V",
-           "vddmin": "VDDmin: budget.vdd_min of the loop / knee",
-           "sens13": "d ln I/dVX: (13) over k / 1 mV at MN3's source",
-           "sensloop": "d ln I/dVX: whole loop / 1 mV at MN3's source",
-           "line": "line regulation 2.2 to 3.6 V",
-           "slope": "slope at 2.2 V"}
 
 
 class PredictError(RuntimeError):
