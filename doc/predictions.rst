@@ -88,10 +88,11 @@ symmetric_if10   10.4 / 9.74   1.15 / 1.15   4.49 / 4.73    5.77 / 4.73    3.04 
 symmetric_if30   10.3 / 8.60   1.27 / 1.15   2.41 / 2.21    2.79 / 2.21 *  1.76 / 2.45 *  1.94 / 2.76 *
 ================ ============= ============= ============== ============== ============== ==============
 
-The median and worst relative error of each figure, with the four mirror cases counted under current:
+The median of the absolute relative error and the worst relative error of each figure, with the four
+mirror cases counted under current:
 
 ========= ====== ====== ============== ================================
-Figure    Points Misses Median |error| Worst
+Figure    Points Misses Median         Worst
 ========= ====== ====== ============== ================================
 current   16     11     34.0 %         -69.7 % (simple_k8_if3)
 vddmin    12     0      5.2 %          +10.3 % (symmetric_if30)
