@@ -170,7 +170,10 @@ The fault swap_inversion_levels (tests/faults/swap_inversion_levels.patch) swaps
 reverse levels in ``scm.voltage_from_levels``, which ``nutbias.loop`` uses for both SCMs, so VX and VY
 change sign. Applied by hand to a copy of the project, ``make predict-check`` left every one of the
 17 designs without a running point and failed on 21 unlisted misses, among them
-``unlisted miss predict:symmetric_if10:current``, the line that the [[fault]] entry expects.
+``unlisted miss predict:symmetric_if10:current``, the line that the [[fault]] entry expects. In
+``signoff run signoff/nutbias.toml --only faults -j 3`` the clean copy passed ``make predict-check``
+and the fault's copy exited with 2 and printed that line, so the entry passed, as did the six other
+faults.
 
 Run time
 --------
