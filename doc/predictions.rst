@@ -179,7 +179,9 @@ Run time
 --------
 
 ``taskset -c 0,1 make predict-check`` took 1 min 50 s of wall time, of which sizing and netlisting
-take a few seconds and the seventeen ngspice runs the rest. The tests of the check (tests/test_predict.py)
+take a few seconds and the seventeen ngspice runs the rest. A whole ``make test`` with the check in it, pinned to cores
+2 to 7 rather than two, took 10 min 38 s and ended SIGNOFF OPEN on the two spec rows already in
+signoff/pending, with all seven faults caught. The tests of the check (tests/test_predict.py)
 hold the 25 % limit just inside and outside in both signs, the worst and median picks in both orders,
 missing and garbled bench output and sweep files, a failed knee search, a point that the tool refuses
 to size, the listed and unlisted miss rules, and the bench's sensitivity on a stand-in cell whose
