@@ -205,16 +205,16 @@ layout of this issue, which simulates the netlist that Magic extracts from the l
 resistance and capacitance (spec/table.md and spec/values.csv of that run). The two agree to within
 0.02 nA at every point:
 
-====== ============================== ============================== =====================
-Corner iout -40 / 27 / 85 C, schematic iout -40 / 27 / 85 C, extracted isupply -40 / 27 / 85 C,
-       (nA)                           (nA)                           extracted (nA)
-====== ============================== ============================== =====================
-tt     8.83 / 9.45 / 9.58             8.83 / 9.44 / 9.59             26.3 / 29.5 / 37.2
-ss     9.54 / 10.06 / 10.14           9.54 / 10.06 / 10.15           28.4 / 30.6 / 34.8
-ff     8.11 / 8.82 / 9.01             8.11 / 8.81 / 9.02             24.2 / 29.1 / 43.0
-sf     6.93 / 7.78 / 8.10             6.92 / 7.78 / 8.11             20.8 / 27.4 / 45.8
-fs     11.00 / 11.28 / 11.20          10.99 / 11.27 / 11.21          32.6 / 33.9 / 36.7
-====== ============================== ============================== =====================
+====== ======================== ======================== =========================
+Corner iout -40 / 27 / 85 C,    iout -40 / 27 / 85 C,    isupply -40 / 27 / 85 C,
+       schematic (nA)           extracted (nA)           extracted (nA)
+====== ======================== ======================== =========================
+tt     8.83 / 9.45 / 9.58       8.83 / 9.44 / 9.59       26.3 / 29.5 / 37.2
+ss     9.54 / 10.06 / 10.14     9.54 / 10.06 / 10.15     28.4 / 30.6 / 34.8
+ff     8.11 / 8.82 / 9.01       8.11 / 8.81 / 9.02       24.2 / 29.1 / 43.0
+sf     6.93 / 7.78 / 8.10       6.92 / 7.78 / 8.11       20.8 / 27.4 / 45.8
+fs     11.00 / 11.28 / 11.20    10.99 / 11.27 / 11.21    32.6 / 33.9 / 36.7
+====== ======================== ======================== =========================
 
 The corners ss_rc_high and ff_rc_low give the same figures as ss and ff, since wire resistance and
 capacitance do not move a DC current. The output current row (5 to 20 nA) and the supply current
