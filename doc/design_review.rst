@@ -132,7 +132,8 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
      - A clean clone's ``taskset -c 0,1 bash .ci/run`` took 87 s at the commit of step 1 that
        brought the regenerative start-up branch; later times are in the closing notes. With the sweep and the latch check in ``make test`` it took
        523 s at the commit that closed the second review's cases (8.7 minutes against the budget of
-       45), with other work on the remaining cores.
+       45), with other work on the remaining cores. With the extraction check, the prediction check
+       and its fault it took 1046 s (17.4 minutes) at the commit that built the prediction check.
    * - 12
      - The bias tree raises the load on vbp from 6 to 22 pfet units and may slow the start-up.
      - open
