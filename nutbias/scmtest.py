@@ -19,6 +19,7 @@ from pathlib import Path
 
 from nutbias import cellnet
 from nutbias.bench import BenchError, greatest, run_ngspice, write_table
+from nutbias.bench import parse_figures as bench_figures
 
 CONFIG = "signoff/nutbias.toml"
 BENCH = "scm_methods"
@@ -216,28 +217,7 @@ def predict(values, current_2, series_1, series_2, vx=None, temp_c=TEMP):
 
 def parse_figures(text):
     """The figures of the bench's output, which holds nothing else."""
-    figures = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if not match:
-            raise BenchError(f"line {number} is not a figure: {line.strip()!r}")
-        name, value = match.groups()
-        if name not in figure_names():
-            raise BenchError(f"line {number}: unknown figure {name}")
-        if name in figures:
-            raise BenchError(f"line {number}: {name} is printed twice")
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise BenchError(f"line {number}: {name} = {value} does not parse") from None
-        if not math.isfinite(figures[name]):
-            raise BenchError(f"line {number}: {name} = {value} is not finite")
-    missing = [name for name in figure_names() if name not in figures]
-    if missing:
-        raise BenchError(f"no figure {', '.join(missing)}")
-    return figures
+    return bench_figures(text, figure_names())
 
 
 def design_series():

@@ -292,3 +292,15 @@ def test_stack_takes_the_fewest_segments_within_tolerance():
     # S = 1/240 of 1 um segments: twelve 20 um segments, never hundreds of short ones
     best = topology.stack(1 / 240, EXTRACTED, NFET, 1.0)
     assert (best.row.l, best.series, best.units) == (20.0, 12, 1)
+
+
+def test_stack_tolerance_just_inside_and_just_past():
+    # Two rows of one width and sheet current, 1/20 and 1/1. Two 20 um segments give S = 0.025. Asked
+    # 4.9 % below that, they are close enough and win on count; asked 5.1 % below, the 1 um segments
+    # (42 of them, nearer) win.
+    rows = (Parameters("l20", NFET, 1.0, 20.0, 2.0, 0.9, 2e-7), Parameters("l1", NFET, 1.0, 1.0, 2.0, 0.9, 2e-7))
+    table = Table(Path("made-up"), rows)
+    inside = topology.stack(0.025 / 1.049, table, NFET, 1.0)
+    assert (inside.row.segment, inside.series) == ("l20", 2)
+    past = topology.stack(0.025 / 1.051, table, NFET, 1.0)
+    assert (past.row.segment, past.series) == ("l1", 42)
