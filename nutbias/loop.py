@@ -32,6 +32,19 @@ HIGHEST_LEVEL = 1e4
 # A segment that the table lacks takes the row of the nearest width within this share of its own
 FREE_WIDTH_SPREAD = 0.35
 
+# With a level table, every device is read at its own level and the loop solved again until no level
+# moves by more than LEVEL_SETTLE (relative) from one pass to the next, within LEVEL_PASSES passes.
+LEVEL_SETTLE = 1e-5
+LEVEL_PASSES = 40
+
+# A pass searches first within this factor of the last pass's root, on this many points
+NEAR_SPAN = 1.5
+NEAR_POINTS = 41
+
+# Rows that each device is read from at its level: the source rows serve every nfet of the core, whose
+# currents follow their sources, and the gate rows the mirrors
+LEVEL_METHODS = {"MP": "gate", "MN": "source"}
+
 
 class LoopError(ValueError):
     """A design that is not a cell of the two topologies, or a loop without exactly one running point."""
@@ -72,6 +85,8 @@ class Solution:
     voltages: dict
     cell: Cell = field(repr=False)
     offsets: dict = field(default_factory=dict)
+    levels: dict = field(default_factory=dict)     # nominal level each device was read at, with a level table
+    factors: dict = field(default_factory=dict)    # factor on phit of each device as solved
 
     def name(self, role):
         return self.cell.devices[role].name
@@ -179,16 +194,22 @@ class _Device:
 
 
 class _Loop:
-    def __init__(self, cell, table, phit, offsets):
+    def __init__(self, cell, table, phit, offsets, reads=None):
+        """reads maps roles to rows read at their levels; the other roles take the table's own rows."""
         self.cell = cell
         self.phit = phit
         self.mirrors = MIRRORS[cell.topology]
         self.nmos = NMOS[cell.topology]
+        reads = reads or {}
+        self.thresholds = bool(reads)
         diode = cell.devices["MP1"]
-        reference = self._row(table, diode)
+        reference = reads.get("MP1") or self._row(table, diode)
         self.parts = {}
         for role, device in cell.devices.items():
-            row = reference if role.startswith("MP") else self._row(table.for_role(role), device)
+            if role.startswith("MP"):
+                row = reference
+            else:
+                row = reads.get(role) or self._row(table.for_role(role), device)
             ratio = aspect(device)
             self.parts[role] = _Device(acm.specific_current(row.sheet, ratio, 1.0), ratio, row.n, row.vt0,
                                        offsets.get(role, 0.0), row.phit_factor)
@@ -241,6 +262,8 @@ class _Loop:
         """(7) to (9), with MN1's reverse level moved off i_f2 by the two devices' offsets."""
         one, two = self.parts[triode], self.parts[saturated]
         forward_2 = currents[saturated] / two.specific
+        if self.thresholds:
+            return self._scm_apart(currents[triode], one, two, forward_2)
         # Both devices follow their sources as (4) with the triode device's factor on phit,
         # VP - VS = factor phit F(i). The fitted factors of the segments differ by a few percent, about
         # the spread of the fits, and such a difference alone would move VY of SCM2 by millivolts, so
@@ -250,6 +273,22 @@ class _Loop:
         reverse_1 = forward_2 if shift == 0.0 else inversion_level(level_voltage(forward_2) + shift)
         forward_1 = reverse_1 + currents[triode] / one.specific
         voltage = self.phit * scm.voltage_from_levels(forward_1, reverse_1, factor)
+        return voltage, forward_1, reverse_1, forward_2
+
+    def _scm_apart(self, current_1, one, two, forward_2):
+        """(7) to (9) with each device at its own pinch-off voltage. At the shared gate VP1 - VP2 follows
+        the segments' VT0 and n (and the offsets), and each device follows its source with its own
+        factor on phit. VP1 - VP2 depends on VP2 = VX + f2 phit F(i_f2) only through n2/n1 - 1, a few
+        parts in a thousand, so three passes settle it."""
+        phit = self.phit
+        head_2 = two.factor * phit * level_voltage(forward_2)
+        base = (two.vt0 + two.offset - one.vt0 - one.offset) / one.n
+        voltage = 0.0
+        for _ in range(3):
+            apart = base + (voltage + head_2) * (two.n / one.n - 1.0)
+            reverse_1 = inversion_level((head_2 + apart) / (one.factor * phit))
+            forward_1 = reverse_1 + current_1 / one.specific
+            voltage = phit * scm.voltage_from_levels(forward_1, reverse_1, one.factor)
         return voltage, forward_1, reverse_1, forward_2
 
     def pair(self, currents):
@@ -311,7 +350,38 @@ def solve(design, table, temp_c=27.0, offsets=None):
             raise LoopError(f"offset of {name} must be a finite number of volts, not {value!r}")
         shifts[cell.role(name)] = float(value)
     loop = _Loop(cell, table, phit, shifts)
+    core = _root(design, cell, loop)
+    if table.levels is None:
+        return _solution(cell, loop, temp_c, core, shifts)
 
+    globals_ = _global_rows(cell, table)
+    levels = _levels(cell, loop, core, globals_)
+    history = []
+    for _ in range(LEVEL_PASSES):
+        reads = _read(design, table, globals_, levels)
+        loop = _Loop(cell, table, phit, shifts, reads)
+        core = _root(design, cell, loop, core)
+        moved = _levels(cell, loop, core, globals_)
+        change = max(abs(math.log(moved[role] / levels[role])) for role in levels)
+        history.append(change)
+        levels = moved
+        if change <= LEVEL_SETTLE:
+            # the passes searched near the last root, so the settled loop is searched whole once more
+            if abs(math.log(_root(design, cell, loop) / core)) > LEVEL_SETTLE:
+                raise LoopError(f"{design.path}: the settled loop has its running point away from the last pass")
+            return _solution(cell, loop, temp_c, core, shifts, levels)
+    trail = ", ".join(f"{value:.2g}" for value in history[-4:])
+    raise LoopError(f"{design.path}: the device levels did not settle within {LEVEL_PASSES} passes "
+                    f"(largest relative move of the last passes {trail}, against {LEVEL_SETTLE:g})")
+
+
+def _root(design, cell, loop, near=None):
+    """The one running point, searched over the whole bracket, or first near a previous one."""
+    if near is not None:
+        try:
+            return single_root(loop.residual, near / NEAR_SPAN, near * NEAR_SPAN, NEAR_POINTS)
+        except (LoopError, acm.ACMError):
+            pass
     try:
         low, high = BRACKET[0], loop.top()
         if not high > 10 * low:
@@ -319,10 +389,61 @@ def solve(design, table, temp_c=27.0, offsets=None):
         start = loop.sides(low)
         if start[0] - start[1] >= start[2]:
             raise LoopError(_no_start(design, cell, loop, low, start))
-        core = single_root(loop.residual, low, high)
+        return single_root(loop.residual, low, high)
     except acm.ACMError as error:
         raise LoopError(f"{design.path}: {error}") from error
-    return _solution(cell, loop, temp_c, core, shifts)
+
+
+def _method(role):
+    return LEVEL_METHODS[role[:2]]
+
+
+def _global_rows(cell, table):
+    """The main table's row of each device, whose specific current makes a level nominal."""
+    if table.scm is None or table.method != "gate" or table.scm.method != "source":
+        raise LoopError(f"{table.path}: reading devices at their levels needs both the gate and the source rows "
+                        "of the main table")
+    return {role: _Loop._row(table if _method(role) == "gate" else table.scm, device)
+            for role, device in cell.devices.items()}
+
+
+def _levels(cell, loop, core, globals_):
+    """Nominal level of each device's gate: the current its segment would carry at zero source voltage,
+    over the specific current of its main-table row. The source rows are read at zero source voltage, so
+    a device whose source sits at X or Y is read at the level that its gate gives there. The two
+    devices of an SCM share a gate, so both take the triode device's forward level."""
+    parts, phit = loop.parts, loop.phit
+    currents = loop.currents(core)
+    found = {}
+
+    def nominal(role, local):
+        return local * parts[role].specific / acm.specific_current(globals_[role].sheet, parts[role].aspect, 1.0)
+
+    found["MP1"] = nominal("MP1", core / parts["MP1"].specific)
+    vx, forward_1, _, _ = loop.scm(currents, "MN1", "MN2")
+    found["MN1"] = nominal("MN1", forward_1)
+    found["MN2"] = nominal("MN2", inversion_level(level_voltage(currents["MN2"] / parts["MN2"].specific)
+                                                   + vx / (parts["MN1"].factor * phit)))
+    vy = 0.0
+    if cell.topology == "symmetric":
+        vy, forward_7, _, _ = loop.scm(currents, "MN7", "MN8")
+        found["MN7"] = nominal("MN7", forward_7)
+        found["MN8"] = nominal("MN8", inversion_level(level_voltage(currents["MN8"] / parts["MN8"].specific)
+                                                       + vy / (parts["MN7"].factor * phit)))
+    for role, source in (("MN3", vx), ("MN4", vy)):
+        level = currents[role] / parts[role].specific
+        found[role] = nominal(role, inversion_level(level_voltage(level) + source / (parts[role].factor * phit)))
+    return found
+
+
+def _read(design, table, globals_, levels):
+    reads = {}
+    for role, level in levels.items():
+        try:
+            reads[role] = table.levels.at(_method(role), globals_[role].segment, level)
+        except ParameterError as error:
+            raise LoopError(f"{design.path}: {role}: {error}") from None
+    return reads
 
 
 def _no_start(design, cell, loop, low, sides):
@@ -340,7 +461,7 @@ def _no_start(design, cell, loop, low, sides):
     return text + f"which must stay below K = {ratio:.4g}"
 
 
-def _solution(cell, loop, temp_c, core, shifts):
+def _solution(cell, loop, temp_c, core, shifts, levels=None):
     phit, parts = loop.phit, loop.parts
     currents = loop.currents(core)
     vx, forward_1, reverse_1, forward_2 = loop.scm(currents, "MN1", "MN2")
@@ -367,5 +488,6 @@ def _solution(cell, loop, temp_c, core, shifts):
         reverse[role] = 0.0
     vsg = diode.vt0 + diode.offset + diode.n * phit * level_voltage(forward["MP1"])
     specific = {role: part.specific for role, part in parts.items()}
+    factors = {role: part.factor for role, part in parts.items()}
     return Solution(cell.topology, temp_c, phit, core, currents["MPO"], currents, forward, reverse, specific,
-                    vx, vy, vsg, voltages, cell, dict(shifts))
+                    vx, vy, vsg, voltages, cell, dict(shifts), dict(levels or {}), factors)

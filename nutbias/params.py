@@ -10,17 +10,22 @@ from __future__ import annotations
 
 import csv
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 COLUMNS = ("segment", "model", "w_um", "l_um", "n", "vt0_v", "is_a", "ish_a")
 EXTRACTED_COLUMNS = ("model", "corner", "temp_c", "method", "segment", "w_um", "l_um", "n", "vt0_v", "is_a",
                      "ish_a", "phit_factor", "peak_gms", "worst_error")
 METHODS = ("gate", "source")
+LEVEL_COLUMNS = ("model", "corner", "temp_c", "method", "segment", "w_um", "l_um", "level", "n", "vt0_v", "is_a",
+                 "ish_a", "phit_factor", "worst_error")
 
 # The source slope serves the SCMs, the gate slope the mirrors, the level-shift pair and the rest
 SCM_ROLES = ("MN1", "MN2", "MN7", "MN8")
 ROLE_METHODS = {"scm": "source", "other": "gate"}
+
+# A level this close outside the ladder's ends is read as the end level (rounding of the printed levels)
+LEVEL_EDGE = 1e-9
 
 # Slope factors that a MOSFET can have, and the rounding that the table's five digits allow
 SLOPE_RANGE = (1.0, 4.0)
@@ -42,6 +47,7 @@ class Parameters:
     sheet: float      # A, I_SH
     method: str = "gate"
     phit_factor: float = 1.0
+    level: float | None = None    # the inversion level a row of the level table was read at
 
 
 @dataclass(frozen=True)
@@ -53,6 +59,7 @@ class Table:
     method: str = "gate"
     scm: Table | None = None
     extracted: bool = False        # from the per-corner table of nutbias extract
+    levels: LevelTable | None = None
 
     def segment(self, name):
         """The row of the segment called name."""
@@ -86,8 +93,52 @@ class Table:
         if not self.extracted:
             return where
         if self.scm is not None:
-            return f"{where}, {self.scm.method} rows for the SCMs and {self.method} rows for the other devices"
-        return f"{where}, {self.method} rows"
+            where = f"{where}, {self.scm.method} rows for the SCMs and {self.method} rows for the other devices"
+        else:
+            where = f"{where}, {self.method} rows"
+        if self.levels is not None:
+            where += f", read at each device's level from {self.levels.path}"
+        return where
+
+
+@dataclass(frozen=True)
+class LevelTable:
+    """Rows of one corner and temperature read at a ladder of inversion levels (nutbias extract).
+
+    A level is nominal: a device's current over the specific current of its global row in the main table.
+    Between two tabulated levels ln I_SH, n, VT0 and the factor on phit are interpolated linearly in
+    ln(level). A level outside the ladder fails rather than taking the end row.
+    """
+    path: Path
+    corner: str
+    temp_c: float
+    ladders: dict            # (method, segment) -> tuple of Parameters, rising in level
+
+    def ladder(self, method, segment):
+        try:
+            return self.ladders[(method, segment)]
+        except KeyError:
+            raise ParameterError(f"{self.path}: no {method} rows of {segment} at {self.corner} and "
+                                 f"{self.temp_c:g} C") from None
+
+    def at(self, method, segment, level):
+        """The row of segment read at level by method, interpolated between the two rows around it."""
+        if isinstance(level, bool) or not isinstance(level, (int, float)) or not math.isfinite(level) or level <= 0:
+            raise ParameterError(f"level {level!r} of {segment} is not a positive number")
+        rows = self.ladder(method, segment)
+        low, high = rows[0].level, rows[-1].level
+        if not low * (1 - LEVEL_EDGE) <= level <= high * (1 + LEVEL_EDGE):
+            raise ParameterError(f"{self.path}: {segment} at level {level:.4g} is outside the {method} rows' "
+                                 f"levels {low:g} to {high:g} at {self.corner} and {self.temp_c:g} C")
+        for below, above in zip(rows, rows[1:]):
+            if level <= above.level * (1 + LEVEL_EDGE):
+                break
+        share = (math.log(level) - math.log(below.level)) / (math.log(above.level) - math.log(below.level))
+        between = lambda a, b: a + share * (b - a)  # noqa: E731
+        return Parameters(below.segment, below.model, below.w, below.l, between(below.n, above.n),
+                          between(below.vt0, above.vt0),
+                          math.exp(between(math.log(below.sheet), math.log(above.sheet))), method,
+                          between(below.phit_factor, above.phit_factor), float(level))
 
 
 def _lines(path):
@@ -127,19 +178,68 @@ def _check_device(path, number, w, l, n, specific, sheet):
                              f"{sheet * w / l:g} A")
 
 
-def read(path, corner=None, temp_c=None, method=None):
+def read(path, corner=None, temp_c=None, method=None, levels=None):
     """Reads a parameter table. The per-corner format takes the rows of corner and temp_c (tt and
     27 C unless given) and of method; with no method, the SCM devices take the source rows and the
-    others the gate rows (Table.for_role). The first sizing's format holds tt, 27 C and gate only."""
+    others the gate rows (Table.for_role). The first sizing's format holds tt, 27 C and gate only.
+    With levels, the level table of nutbias extract at the same corner and temperature goes with it."""
     path, body = _lines(path)
     reader = csv.reader(body)
     header = tuple(next(reader))
     if header == COLUMNS:
-        return _read_first(path, reader, corner, temp_c, method)
-    if header == EXTRACTED_COLUMNS:
-        return _read_extracted(path, reader, corner, temp_c, method)
-    raise ParameterError(f"{path}: columns {','.join(header)}, expected {','.join(COLUMNS)} "
-                         f"or {','.join(EXTRACTED_COLUMNS)}")
+        table = _read_first(path, reader, corner, temp_c, method)
+    elif header == EXTRACTED_COLUMNS:
+        table = _read_extracted(path, reader, corner, temp_c, method)
+    else:
+        raise ParameterError(f"{path}: columns {','.join(header)}, expected {','.join(COLUMNS)} "
+                             f"or {','.join(EXTRACTED_COLUMNS)}")
+    if levels is None:
+        return table
+    ladder = read_levels(levels, table.corner, table.temp_c)
+    if table.scm is not None:
+        table = replace(table, scm=replace(table.scm, levels=ladder))
+    return replace(table, levels=ladder)
+
+
+def read_levels(path, corner="tt", temp_c=27.0):
+    """The level table of one corner and temperature."""
+    path, body = _lines(path)
+    reader = csv.reader(body)
+    header = tuple(next(reader))
+    if header != LEVEL_COLUMNS:
+        raise ParameterError(f"{path}: columns {','.join(header)}, expected {','.join(LEVEL_COLUMNS)}")
+    temp_c = float(temp_c)
+    ladders, held = {}, set()
+    for number, fields in enumerate(reader, 2):
+        if len(fields) != len(LEVEL_COLUMNS):
+            raise ParameterError(f"{path}: row {number} has {len(fields)} fields, not {len(LEVEL_COLUMNS)}")
+        model, row_corner, _, method, segment = fields[:5]
+        if method not in METHODS:
+            raise ParameterError(f"{path}: row {number}: method {method!r} is not one of {', '.join(METHODS)}")
+        row_temp, w, l, level, n, vt0, specific, sheet, factor, worst = _numbers(
+            path, number, [fields[2]] + fields[5:], ("temp_c",) + LEVEL_COLUMNS[5:])
+        _check_device(path, number, w, l, n, specific, sheet)
+        if not (level > 0 and factor > 0 and 0 <= worst < 1):
+            raise ParameterError(f"{path}: row {number}: the level and the factor on phit must be positive and "
+                                 "the worst error within 0 to 1")
+        held.add((row_corner, row_temp))
+        if row_corner != corner or abs(row_temp - temp_c) > 1e-9:
+            continue
+        ladders.setdefault((method, segment), []).append(
+            Parameters(segment, model, w, l, n, vt0, sheet, method, factor, level))
+    if not ladders:
+        points = ", ".join(f"{where} {temp:g} C" for where, temp in sorted(held)) or "none"
+        raise ParameterError(f"{path}: no rows at {corner} and {temp_c:g} C (held: {points})")
+    for (method, segment), rows in ladders.items():
+        rows.sort(key=lambda row: row.level)
+        if len(rows) < 2:
+            raise ParameterError(f"{path}: {segment} has one {method} level at {corner} and {temp_c:g} C")
+        if any(a.level == b.level for a, b in zip(rows, rows[1:])):
+            raise ParameterError(f"{path}: a level of {segment} ({method}) stands twice at {corner} and "
+                                 f"{temp_c:g} C")
+        if len({(row.model, row.w, row.l) for row in rows}) != 1:
+            raise ParameterError(f"{path}: the {method} rows of {segment} differ in model or geometry")
+    return LevelTable(path, corner, temp_c, {key: tuple(rows) for key, rows in ladders.items()})
 
 
 def _read_first(path, reader, corner, temp_c, method):

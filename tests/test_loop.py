@@ -291,3 +291,115 @@ def test_tool_sizing_from_the_extracted_table_runs_at_its_target(tmp_path):
     assert solution.core == pytest.approx(5e-9, rel=0.01)
     assert table.for_role("MN1").segment("n1l20").phit_factor == pytest.approx(1.3875)
     assert solution.vx == pytest.approx(0.1031, abs=0.0005)
+
+
+# Devices read at their own levels
+
+DATA = ROOT / "data" / "g5v0d10v5.csv"
+LADDER = (0.001, 0.01, 0.1, 1.0, 10.0, 100.0)
+
+
+def ladder_file(tmp_path, sheet_slope=0.0, levels=LADDER, name="levels.csv", segments=None):
+    """Every tt 27 C row of the main table repeated at levels, its sheet current times
+    level**sheet_slope (for the segments named, or all), so that a slope of zero gives the main table's
+    rows at every level."""
+    lines = DATA.read_text().splitlines()
+    header = [line for line in lines if not line.startswith("#")][0].split(",")
+    rows = ["# flat ladder made by tests/test_loop.py",
+            "model,corner,temp_c,method,segment,w_um,l_um,level,n,vt0_v,is_a,ish_a,phit_factor,worst_error"]
+    for line in lines:
+        fields = line.split(",")
+        if len(fields) != len(header) or fields[1:3] != ["tt", "27"]:
+            continue
+        row = dict(zip(header, fields))
+        for level in levels:
+            scale = level ** sheet_slope if segments is None or row["segment"] in segments else 1.0
+            rows.append(",".join([row["model"], "tt", "27", row["method"], row["segment"], row["w_um"], row["l_um"],
+                                  f"{level:g}", row["n"], row["vt0_v"], f"{float(row['is_a']) * scale:.6e}",
+                                  f"{float(row['ish_a']) * scale:.6e}", row["phit_factor"], "0.01"]))
+    path = tmp_path / name
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def device(design, name):
+    return next(item for item in design.devices if item.name == name)
+
+
+def test_flat_ladder_reads_each_device_at_its_nominal_level(tmp_path, simple):
+    table = read(DATA, "tt", 27.0, levels=ladder_file(tmp_path))
+    solution = solve(simple, table, 27.0)
+    assert set(solution.levels) == {"MP1", "MN1", "MN2", "MN3", "MN4"}
+    # MN4 has its source at vss, so its level is its current over I_SH W/L of its source row
+    mn4 = device(simple, "MN4")
+    row = table.scm.segment(mn4.segment.name)
+    assert solution.levels["MN4"] == pytest.approx(solution.currents["MN4"] / (row.sheet * loop.aspect(mn4)),
+                                                   rel=1e-6)
+    # MN2 shares MN1's gate and segment, so both read at MN1's forward level
+    assert solution.levels["MN2"] == pytest.approx(solution.levels["MN1"], rel=1e-6)
+    assert solution.levels["MN1"] == pytest.approx(solution.forward["MN1"], rel=1e-6)
+
+
+def test_pair_of_the_simple_cell_takes_the_source_factor(tmp_path, simple):
+    # In weak inversion VX = k phit ln K with the source rows' factor of MN3 and MN4
+    table = read(DATA, "tt", 27.0, levels=ladder_file(tmp_path))
+    solution = solve(simple, table, 27.0)
+    factor = table.scm.segment("n8l20").phit_factor
+    ratio = (loop.aspect(device(simple, "MN3")) / loop.aspect(device(simple, "MN4"))
+             * solution.currents["MN4"] / solution.currents["MN3"])
+    assert factor > 1.2
+    assert solution.vx == pytest.approx(factor * solution.phit * math.log(ratio), rel=0.03)
+
+
+def test_sheet_current_read_at_the_level_moves_the_output(tmp_path, simple):
+    flat = solve(simple, read(DATA, "tt", 27.0, levels=ladder_file(tmp_path)), 27.0)
+    falling = solve(simple, read(DATA, "tt", 27.0, levels=ladder_file(tmp_path, -0.1, name="falling.csv",
+                                                                     segments=("n1l20",))), 27.0)
+    # VX of the simple cell is set by the pair, so SCM1 holds its levels and its current follows its
+    # sheet current, read at SCM1's level
+    scale = falling.levels["MN1"] ** -0.1
+    assert abs(scale - 1) > 0.05
+    assert falling.output / flat.output == pytest.approx(scale, rel=0.01)
+
+
+def test_levels_that_do_not_settle_fail(tmp_path, simple, monkeypatch):
+    table = read(DATA, "tt", 27.0, levels=ladder_file(tmp_path, -0.1, segments=("n1l20",)))
+    monkeypatch.setattr(loop, "LEVEL_PASSES", 2)
+    with pytest.raises(LoopError, match="did not settle within 2 passes"):
+        solve(simple, table, 27.0)
+
+
+def test_level_outside_the_ladder_fails(tmp_path, simple):
+    table = read(DATA, "tt", 27.0, levels=ladder_file(tmp_path, levels=(1.0, 10.0, 100.0)))
+    with pytest.raises(LoopError, match=r"M[NP]\d: .* is outside the (gate|source) rows. levels 1 to 100"):
+        solve(simple, table, 27.0)
+
+
+def test_level_table_needs_both_methods(tmp_path, simple):
+    table = read(DATA, "tt", 27.0, "source", levels=ladder_file(tmp_path))
+    with pytest.raises(LoopError, match="needs both the gate and the source rows"):
+        solve(simple, table, 27.0)
+
+
+def test_threshold_gap_between_scm_segments_moves_vy_by_hand(tmp_path, design):
+    # MN8 with a VT0 higher by 10 mV: at the shared gate MN7's pinch-off sits about 10 mV / n above MN8's
+    table = read(DATA, "tt", 27.0, levels=ladder_file(tmp_path))
+    solution = solve(design, table, 27.0)
+    cell = solution.cell
+    reads = loop._read(design, table, loop._global_rows(cell, table), solution.levels)
+    settled = loop._Loop(cell, table, solution.phit, {}, reads)
+    one, two = settled.parts["MN7"], settled.parts["MN8"]
+    currents, phit, gap = solution.currents, solution.phit, 0.01
+    raised = replace(two, vt0=two.vt0 + gap)
+    forward_8 = currents["MN8"] / two.specific
+    vy_low = settled._scm_apart(currents["MN7"], one, two, forward_8)[0]
+    vy_high = settled._scm_apart(currents["MN7"], one, raised, forward_8)[0]
+    # by hand: f7 phit F(i_r7) = f8 phit F(i_f8) + VP7 - VP8, i_f7 = i_r7 + I7/I_S7
+    head = two.factor * phit * level_voltage(forward_8)
+    apart = (two.vt0 + gap - one.vt0) / one.n + (vy_high + head) * (two.n / one.n - 1.0)
+    reverse_7 = loop.inversion_level((head + apart) / (one.factor * phit))
+    forward_7 = reverse_7 + currents["MN7"] / one.specific
+    by_hand = one.factor * phit * (level_voltage(forward_7) - level_voltage(reverse_7))
+    assert vy_high == pytest.approx(by_hand, rel=1e-6)
+    # a weaker MN8 carries its current at a lower VY: about 10 mV / n less in weak inversion
+    assert vy_low - vy_high == pytest.approx(gap / one.n, rel=0.25)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from nutbias.params import ParameterError, read
+from nutbias.params import ParameterError, read, read_levels
 
 CASES = Path(__file__).resolve().parent / "cases"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -131,3 +131,80 @@ def test_first_sizing_table_holds_only_tt_27_and_gate():
     for where in (("ss", None, None), (None, 85.0, None), (None, None, "source")):
         with pytest.raises(ParameterError, match="tt, 27 C and gate-sweep rows only"):
             read(CASES / "params_tt.csv", *where)
+
+
+# Level table
+
+LEVEL_HEADER = ("model,corner,temp_c,method,segment,w_um,l_um,level,n,vt0_v,is_a,ish_a,phit_factor,"
+                "worst_error")
+
+
+def ladder_row(level, sheet, factor=1.4, n=1.43, corner="tt", method="source", segment="n1l20"):
+    return (f"{NFET},{corner},27,{method},{segment},1,20,{level:g},{n},0.89,{sheet / 20:.6e},{sheet:.6e},"
+            f"{factor},0.01")
+
+
+def write_ladder(tmp_path, rows, header=LEVEL_HEADER):
+    path = tmp_path / "levels.csv"
+    path.write_text("\n".join(["# made up", header] + rows) + "\n")
+    return path
+
+
+def test_level_rows_read_at_and_between_levels(tmp_path):
+    path = write_ladder(tmp_path, [ladder_row(1, 2e-7, 1.40), ladder_row(10, 1.5e-7, 1.30),
+                                   ladder_row(100, 1e-7, 1.30)])
+    ladder = read_levels(path, "tt", 27)
+    assert ladder.at("source", "n1l20", 10).sheet == pytest.approx(1.5e-7)
+    middle = ladder.at("source", "n1l20", 10 ** 0.5)
+    # halfway in ln(level): the geometric mean of the sheet currents and the mean of the factors
+    assert middle.sheet == pytest.approx((2e-7 * 1.5e-7) ** 0.5, rel=1e-9)
+    assert middle.phit_factor == pytest.approx(1.35, rel=1e-9)
+    assert middle.level == pytest.approx(10 ** 0.5)
+    assert ladder.at("source", "n1l20", 1).sheet == pytest.approx(2e-7)
+    assert ladder.at("source", "n1l20", 100).sheet == pytest.approx(1e-7)
+
+
+@pytest.mark.parametrize("level", [0.99, 101.0])
+def test_level_just_outside_the_ladder_fails(tmp_path, level):
+    ladder = read_levels(write_ladder(tmp_path, [ladder_row(1, 2e-7), ladder_row(100, 1e-7)]))
+    with pytest.raises(ParameterError, match=r"n1l20 at level .* is outside the source rows' levels 1 to 100"):
+        ladder.at("source", "n1l20", level)
+
+
+def test_level_lookup_of_a_missing_segment_or_method_fails(tmp_path):
+    ladder = read_levels(write_ladder(tmp_path, [ladder_row(1, 2e-7), ladder_row(100, 1e-7)]))
+    with pytest.raises(ParameterError, match="no gate rows of n1l20"):
+        ladder.at("gate", "n1l20", 3.0)
+    with pytest.raises(ParameterError, match="no source rows of n8l20"):
+        ladder.at("source", "n8l20", 3.0)
+    with pytest.raises(ParameterError, match="not a positive number"):
+        ladder.at("source", "n1l20", float("nan"))
+
+
+@pytest.mark.parametrize("rows, header, message", [
+    ([ladder_row(1, 2e-7), ladder_row(100, 1e-7)], LEVEL_HEADER.replace(",phit_factor", ""), "expected model"),
+    ([ladder_row(1, 2e-7), ladder_row(100, 1e-7).replace(",100,", ",1oo,")], LEVEL_HEADER, "could not convert"),
+    ([ladder_row(1, 2e-7), ladder_row(100, 1e-7).rsplit(",", 1)[0]], LEVEL_HEADER, "has 13 fields"),
+    ([ladder_row(1, 2e-7)], LEVEL_HEADER, "has one source level"),
+    ([ladder_row(1, 2e-7), ladder_row(1, 1e-7)], LEVEL_HEADER, "stands twice"),
+    ([ladder_row(1, 2e-7, corner="ss"), ladder_row(100, 1e-7, corner="ss")], LEVEL_HEADER, "no rows at tt"),
+    ([ladder_row(1, 2e-7), ladder_row(100, 1e-7, method="drain")], LEVEL_HEADER, "method 'drain'"),
+    ([ladder_row(1, 2e-7), ladder_row(100, 1e-7, factor=0)], LEVEL_HEADER, "must be positive"),
+])
+def test_bad_level_tables_fail(tmp_path, rows, header, message):
+    with pytest.raises(ParameterError, match=message):
+        read_levels(write_ladder(tmp_path, rows, header), "tt", 27)
+
+
+def test_missing_level_table_fails(tmp_path):
+    with pytest.raises(ParameterError, match="No such file"):
+        read_levels(tmp_path / "none.csv")
+
+
+def test_level_table_goes_with_the_main_table(tmp_path):
+    path = write_ladder(tmp_path, [ladder_row(1, 2e-7), ladder_row(100, 1e-7)])
+    table = read(CASES / "params_extracted.csv", levels=path)
+    assert table.levels is table.scm.levels is not None
+    assert "read at each device's level" in table.describe()
+    with pytest.raises(ParameterError, match="no rows at ss"):
+        read(CASES / "params_extracted.csv", "ss", -40.0, levels=path)
