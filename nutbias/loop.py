@@ -40,6 +40,7 @@ LEVEL_PASSES = 40
 # A pass searches first within this factor of the last pass's root, on this many points
 NEAR_SPAN = 1.5
 NEAR_POINTS = 41
+SETTLED_SPAN = 1e3
 
 # Rows that each device is read from at its level: the source rows serve every nfet of the core, whose
 # currents follow their sources, and the gate rows the mirrors
@@ -366,9 +367,17 @@ def solve(design, table, temp_c=27.0, offsets=None):
         history.append(change)
         levels = moved
         if change <= LEVEL_SETTLE:
-            # the passes searched near the last root, so the settled loop is searched whole once more
-            if abs(math.log(_root(design, cell, loop) / core)) > LEVEL_SETTLE:
-                raise LoopError(f"{design.path}: the settled loop has its running point away from the last pass")
+            # The passes searched near the last root, so the settled loop is searched again over three
+            # decades either side. The zero-current end of the whole bracket is not: with every row held at
+            # its running level, the weak-inversion limits there say nothing about the cell.
+            low, high = max(BRACKET[0], core / SETTLED_SPAN), min(loop.top(), core * SETTLED_SPAN)
+            try:
+                again = single_root(loop.residual, low, high)
+            except acm.ACMError as error:
+                raise LoopError(f"{design.path}: {error}") from error
+            if abs(math.log(again / core)) > LEVEL_SETTLE:
+                raise LoopError(f"{design.path}: the settled loop has its running point at {again:.4g} A, away "
+                                f"from the last pass's {core:.4g} A")
             return _solution(cell, loop, temp_c, core, shifts, levels)
     trail = ", ".join(f"{value:.2g}" for value in history[-4:])
     raise LoopError(f"{design.path}: the device levels did not settle within {LEVEL_PASSES} passes "
@@ -382,6 +391,10 @@ def _root(design, cell, loop, near=None):
             return single_root(loop.residual, near / NEAR_SPAN, near * NEAR_SPAN, NEAR_POINTS)
         except (LoopError, acm.ACMError):
             pass
+        try:
+            return single_root(loop.residual, max(BRACKET[0], near / SETTLED_SPAN), min(loop.top(), near * SETTLED_SPAN))
+        except (LoopError, acm.ACMError) as error:
+            raise LoopError(f"{design.path}: with every device read at its level, {error}") from error
     try:
         low, high = BRACKET[0], loop.top()
         if not high > 10 * low:

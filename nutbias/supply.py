@@ -1,6 +1,6 @@
-"""Supply terms of the symmetric cell: d ln Iout / d vdd from the drain table, and the line regulation
-and slope at 2.2 V that it gives (Predictions of the tool against ngspice, section How each figure is
-found)."""
+"""Drain terms of a cell: the threshold offsets that the drain voltages give the loop at a supply, and
+the output current, line regulation and slope at 2.2 V that follow (Predictions of the tool against
+ngspice, section How each figure is found)."""
 
 from __future__ import annotations
 
@@ -8,10 +8,12 @@ import csv
 import math
 from pathlib import Path
 
-from nutbias import mismatch
+from nutbias import loop
 from nutbias.predictbench import LOAD
 
 DRAIN = Path("data/g5v0d10v5_drain.csv")
+STACK = Path("data/g5v0d10v5_stack.csv")
+STACK_COLUMNS = ("model", "corner", "temp_c", "segment", "w_um", "l_um", "series", "level", "vds_v", "share")
 
 LINE_POINTS = (2.2, 3.3, 3.6)    # as tb/line.spice
 SLOPE_POINTS = (2.15, 2.2, 2.25)  # as tb/lowvdd.spice at 2.2 V
@@ -46,19 +48,20 @@ def drain_rows(corner, temp, path=DRAIN):
     return rows
 
 
-def _between(points, x):
-    """Linear interpolation in a sorted list of (x, y), held flat past its ends."""
-    if x <= points[0][0]:
-        return points[0][1]
+def _between(points, x, what):
+    """Linear interpolation in a sorted list of (x, y); a point past the ends fails."""
+    if len(points) < 2 or not points[0][0] - 1e-9 <= x <= points[-1][0] + 1e-9:
+        span = f"{points[0][0]:.4g} to {points[-1][0]:.4g}" if points else "nothing"
+        raise SupplyError(f"{what} {x:.4g} is outside the table's {span}")
     for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        if x <= x1:
+        if x <= x1 + 1e-9:
             return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
     return points[-1][1]
 
 
 def drain_value(table, segment, level, vds, column):
     """DIBL (column 0, V/V) or gds/ID (column 1, 1/V) of segment at level and vds, linear in VDS and in
-    ln(level) between the tabulated levels, held at the table's ends."""
+    ln(level) between the tabulated levels. A level or VDS outside the table fails."""
     if segment not in table:
         raise SupplyError(f"no drain rows of {segment} in {DRAIN}")
     rows = table[segment]
@@ -67,51 +70,122 @@ def drain_value(table, segment, level, vds, column):
     for tabulated in levels:
         curve = sorted((vds_point, values[column]) for (row_level, vds_point), values in rows.items()
                        if row_level == tabulated)
-        by_level.append((math.log(tabulated), _between(curve, vds)))
-    value = _between(by_level, math.log(level))
+        by_level.append((math.log(tabulated), _between(curve, vds, f"{segment}: VDS of")))
+    value = _between(by_level, math.log(level), f"{segment}: ln of the level")
     return value * 1e-3 if column == 0 else value
 
 
-def supply_terms(solution, design, table, drains, temp):
-    """d ln Iout / d vdd at each supply, as a function, from the drain table.
+def stack_rows(corner, temp, path=STACK):
+    """{segment: {(series, level, vds): share}} at one corner and temperature."""
+    path = Path(path)
+    try:
+        lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    except OSError as error:
+        raise SupplyError(f"{path}: {error.strerror or error}") from None
+    reader = csv.reader(lines)
+    if tuple(next(reader, ())) != STACK_COLUMNS:
+        raise SupplyError(f"{path}: not a table of {', '.join(STACK_COLUMNS)}")
+    rows = {}
+    for number, fields in enumerate(reader, 2):
+        if len(fields) != len(STACK_COLUMNS):
+            raise SupplyError(f"{path}: row {number} has {len(fields)} fields, not {len(STACK_COLUMNS)}")
+        row = dict(zip(STACK_COLUMNS, fields))
+        try:
+            if row["corner"] != corner or abs(float(row["temp_c"]) - temp) > 1e-9:
+                continue
+            key = (int(row["series"]), float(row["level"]), float(row["vds_v"]))
+            share = float(row["share"])
+        except ValueError:
+            raise SupplyError(f"{path}: row {number} does not parse") from None
+        if not (math.isfinite(share) and share > 0 and key[0] > 1):
+            raise SupplyError(f"{path}: row {number}: the share must be positive and the series count above one")
+        rows.setdefault(row["segment"], {})[key] = share
+    if not rows:
+        raise SupplyError(f"{path}: no rows at {corner} and {temp:g} C")
+    return rows
 
-    A threshold shift of a device moves the output by the whole loop's d ln I/dVT (nutbias.mismatch),
-    and a drain voltage lowers the threshold by DIBL, so MN3, MP2, MP3 and MP4 each give -S DIBL. The
-    output mirror's gds/ID moves the output itself. A stack of N series segments in weak inversion
-    takes 1/N of one segment's value, with the top segment carrying nearly all of the drain voltage.
-    """
-    nodes = dict(solution.voltages, vbp=None, iout=LOAD)
-    terms = []
-    for role, node in DRAIN_NODES.items():
-        device = solution.cell.devices[role]
-        level = solution.forward[role]
-        if role == "MN3":
-            under = lambda vdd: vdd - solution.vsg - solution.vx  # noqa: E731
-        else:
-            fixed = nodes[node]
-            under = lambda vdd, fixed=fixed: vdd - fixed  # noqa: E731
-        if role == "MPO":
-            weight, column = 1.0 / device.series, 1
-        else:
-            weight = -mismatch.sensitivity(design, table, device.name, temp) / device.series
-            column = 0
-        terms.append((role, device.segment.name, level, under, weight, column))
 
-    def slope(vdd):
-        return sum(weight * drain_value(drains, segment, level, under(vdd), column)
-                   for _, segment, level, under, weight, column in terms)
-    return slope
+def stack_share(table, segment, series, level, vds):
+    """The share of one segment's drain sensitivity that a stack of series segments keeps, linear in
+    ln(series) (one segment keeps all of it), ln(level) and VDS between the tabulated points. With no
+    stack table (None) a stack keeps 1/series, which holds in weak inversion when the top segment
+    carries nearly all of the drain voltage."""
+    if series == 1:
+        return 1.0
+    if table is None:
+        return 1.0 / series
+    if segment not in table:
+        raise SupplyError(f"no stack rows of {segment} in {STACK}")
+    rows = table[segment]
+    counts = sorted({key[0] for key in rows})
+    levels = sorted({key[1] for key in rows})
+    by_series = [(0.0, 1.0)]
+    for count in counts:
+        by_level = []
+        for tabulated in levels:
+            curve = sorted((key[2], share) for key, share in rows.items() if key[:2] == (count, tabulated))
+            by_level.append((math.log(tabulated), _between(curve, vds, f"{segment}: VDS of")))
+        by_series.append((math.log(count), _between(by_level, math.log(level), f"{segment}: ln of the level")))
+    return _between(by_series, math.log(series), f"{segment}: ln of the series count")
 
 
-def integrate(slope, start, stop, step=0.01):
-    count = max(1, round(abs(stop - start) / step))
+# Drains that follow the supply, each against the device whose drain does not: the mirrors against the
+# diode MP1 and MN3 against the diode MN4. MN3's drain sits on vbp, the mirrors' on these nets.
+MIRROR_DRAINS = {"MP2": "vbn", "MP3": "g1", "MP4": "g2"}
+DRAIN_PASSES = 3
+STEP = 0.02                       # V, of the integrals along the drain voltage
+
+
+def along(drains, stacks, device, level, start, stop, column):
+    """The integral from start to stop of DIBL (column 0, V/V) or gds/ID (column 1, 1/V) over the drain
+    voltage of device, each point times the share of one segment's value that its stack keeps."""
+    count = max(1, math.ceil(abs(stop - start) / STEP))
     width = (stop - start) / count
-    return sum(0.5 * width * (slope(start + k * width) + slope(start + (k + 1) * width)) for k in range(count))
+    total = 0.0
+    for k in range(count + 1):
+        vds = start + k * width
+        value = drain_value(drains, device.segment.name, level, vds, column)
+        value *= stack_share(stacks, device.segment.name, device.series, level, vds)
+        total += value * width * (0.5 if k in (0, count) else 1.0)
+    return total
 
 
-def supply_figures(slope):
-    """Line regulation and slope at 2.2 V (%/V) from d ln I/d vdd, defined as the benches define them."""
-    level = {v: math.exp(integrate(slope, 2.2, v)) for v in LINE_POINTS + SLOPE_POINTS}
+def drain_offsets(solution, drains, stacks, vdd, load=LOAD):
+    """Threshold offsets (V, a rise of |VT|) that the drain voltages at vdd give the loop, and the output
+    mirror's own gain against MP1.
+
+    A mirror whose drain sits further from vdd than MP1's has its |VT| lowered by its DIBL along the way,
+    and so has MN3 against MN4. The output mirror adds its gds/ID from MP1's VSD to its own.
+    """
+    devices, nodes = solution.cell.devices, solution.voltages
+    offsets = {}
+    for role, net in MIRROR_DRAINS.items():
+        if role in devices:
+            offsets[devices[role].name] = -along(drains, stacks, devices[role], solution.forward[role],
+                                                 solution.vsg, vdd - nodes[net], 0)
+    mn4_drain = nodes["vbn"] - solution.vy
+    mn3_drain = vdd - solution.vsg - solution.vx
+    offsets[devices["MN3"].name] = -along(drains, stacks, devices["MN3"], solution.forward["MN3"], mn4_drain,
+                                          mn3_drain, 0)
+    gain = math.exp(along(drains, stacks, devices["MPO"], solution.forward["MPO"], solution.vsg, vdd - load, 1))
+    return offsets, gain
+
+
+def output_at(design, table, temp, drains, stacks, vdd, passes=DRAIN_PASSES):
+    """The output current at vdd with the drain offsets, which move the node voltages they are taken
+    at, so the loop is solved again with them a fixed number of times."""
+    solution = loop.solve(design, table, temp)
+    gain = 1.0
+    for _ in range(passes):
+        offsets, gain = drain_offsets(solution, drains, stacks, vdd)
+        solution = loop.solve(design, table, temp, offsets)
+    return solution.output * gain, solution
+
+
+def supply_figures(current):
+    """Line regulation and slope at 2.2 V (%/V) from the output current at each supply, defined as the
+    benches define them."""
+    level = {vdd: current(vdd) for vdd in LINE_POINTS + SLOPE_POINTS}
     line = 100 * abs(level[3.6] - level[2.2]) / (1.4 * level[3.3])
     steep = 100 * abs(level[2.25] - level[2.15]) / (0.1 * level[2.2])
     return line, steep
