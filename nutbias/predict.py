@@ -7,7 +7,6 @@
 from __future__ import annotations
 
 import argparse
-import csv
 import json
 import math
 import re
@@ -18,13 +17,13 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from nutbias import budget, design as designs, loop, mismatch, netlist, params, scm, schematic, size
+from nutbias import budget, design as designs, loop, mismatch, netlist, params, scm, schematic, size, supply
 from nutbias.bench import BenchError, parse_figures, write_table
-from nutbias.predictbench import CELLS, LOAD, OFFSET, SWEEP_FILE
+from nutbias.predictbench import CELLS, OFFSET, SWEEP_FILE
+from nutbias.supply import LINE_POINTS, SLOPE_POINTS
 
 BUILD = Path("build/predict")
 PARAMS = Path("data/g5v0d10v5.csv")
-DRAIN = Path("data/g5v0d10v5_drain.csv")
 TEMPLATE = Path("design/sbcs_symmetric.toml")
 PENDING = Path("signoff/pending")
 CORNER, TEMP = "tt", 27.0
@@ -47,14 +46,9 @@ SYMMETRIC_ALPHA = 3.0
 FORWARD_7 = 1.0
 MIRRORS = ("MP1", "MP2", "MP3", "MP4")
 
-# Knee and line definitions
+# Knee definition
 KNEE_BAND = 0.10
 FIT_RANGE = (2.2, 3.6)
-LINE_POINTS = (2.2, 3.3, 3.6)    # as tb/line.spice
-SLOPE_POINTS = (2.15, 2.2, 2.25)  # as tb/lowvdd.spice at 2.2 V
-
-# Devices whose drain voltage follows the supply in the symmetric cell, with the net on the drain
-DRAIN_NODES = {"MN3": "vbp", "MP2": "vbn", "MP3": "g1", "MP4": "g2", "MPO": "iout"}
 
 FIGURES = {"current": "nA", "vddmin": "V", "sens13": "%/mV", "sensloop": "%/mV", "line": "%/V", "slope": "%/V"}
 
@@ -230,11 +224,11 @@ def read_sweep(path):
     return [pair[0] for pair in pairs], [pair[1] for pair in pairs]
 
 
-def at(supplies, currents, supply):
+def at(supplies, currents, wanted):
     for volts, current in zip(supplies, currents):
-        if abs(volts - supply) < 1e-6:
+        if abs(volts - wanted) < 1e-6:
             return current
-    raise PredictError(f"the sweep holds no point at {supply:g} V")
+    raise PredictError(f"the sweep holds no point at {wanted:g} V")
 
 
 def line_fit(supplies, currents, span=FIT_RANGE):
@@ -295,99 +289,6 @@ def offset_sensitivity(current, current_offset, offset=OFFSET):
 
 # Predictions
 
-def drain_rows(path=DRAIN, corner=CORNER, temp=TEMP):
-    """{segment: {(level, vds): (dibl mV/V, gds/ID 1/V)}} at one corner and temperature."""
-    path = Path(path)
-    try:
-        lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    except OSError as error:
-        raise PredictError(f"{path}: {error.strerror or error}") from None
-    reader = csv.DictReader(lines)
-    rows = {}
-    for number, row in enumerate(reader, 2):
-        try:
-            if row["corner"] != corner or abs(float(row["temp_c"]) - temp) > 1e-9:
-                continue
-            key = (float(row["level"]), float(row["vds_v"]))
-            rows.setdefault(row["segment"], {})[key] = (float(row["dibl_mv_per_v"]), float(row["gds_per_id"]))
-        except (KeyError, TypeError, ValueError):
-            raise PredictError(f"{path}: row {number} does not parse") from None
-    if not rows:
-        raise PredictError(f"{path}: no rows at {corner} and {temp:g} C")
-    return rows
-
-
-def _between(points, x):
-    """Linear interpolation in a sorted list of (x, y), held flat past its ends."""
-    if x <= points[0][0]:
-        return points[0][1]
-    for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        if x <= x1:
-            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
-    return points[-1][1]
-
-
-def drain_value(table, segment, level, vds, column):
-    """DIBL (column 0, V/V) or gds/ID (column 1, 1/V) of segment at level and vds, linear in VDS and in
-    ln(level) between the tabulated levels, held at the table's ends."""
-    if segment not in table:
-        raise PredictError(f"no drain rows of {segment} in {DRAIN}")
-    rows = table[segment]
-    levels = sorted({key[0] for key in rows})
-    by_level = []
-    for tabulated in levels:
-        curve = sorted((vds_point, values[column]) for (row_level, vds_point), values in rows.items()
-                       if row_level == tabulated)
-        by_level.append((math.log(tabulated), _between(curve, vds)))
-    value = _between(by_level, math.log(level))
-    return value * 1e-3 if column == 0 else value
-
-
-def supply_terms(solution, design, table, drains):
-    """d ln Iout / d vdd at each supply, as a function, from the drain table.
-
-    A threshold shift of a device moves the output by the whole loop's d ln I/dVT (nutbias.mismatch),
-    and a drain voltage lowers the threshold by DIBL, so MN3, MP2, MP3 and MP4 each give -S DIBL. The
-    output mirror's gds/ID moves the output itself. A stack of N series segments in weak inversion
-    takes 1/N of one segment's value, with the top segment carrying nearly all of the drain voltage.
-    """
-    nodes = dict(solution.voltages, vbp=None, iout=LOAD)
-    terms = []
-    for role, node in DRAIN_NODES.items():
-        device = solution.cell.devices[role]
-        level = solution.forward[role]
-        if role == "MN3":
-            under = lambda vdd: vdd - solution.vsg - solution.vx  # noqa: E731
-        else:
-            fixed = nodes[node]
-            under = lambda vdd, fixed=fixed: vdd - fixed  # noqa: E731
-        if role == "MPO":
-            weight, column = 1.0 / device.series, 1
-        else:
-            weight = -mismatch.sensitivity(design, table, device.name, TEMP) / device.series
-            column = 0
-        terms.append((role, device.segment.name, level, under, weight, column))
-
-    def slope(vdd):
-        return sum(weight * drain_value(drains, segment, level, under(vdd), column)
-                   for _, segment, level, under, weight, column in terms)
-    return slope
-
-
-def integrate(slope, start, stop, step=0.01):
-    count = max(1, round(abs(stop - start) / step))
-    width = (stop - start) / count
-    return sum(0.5 * width * (slope(start + k * width) + slope(start + (k + 1) * width)) for k in range(count))
-
-
-def supply_figures(slope):
-    """Line regulation and slope at 2.2 V (%/V) from d ln I/d vdd, defined as the benches define them."""
-    level = {v: math.exp(integrate(slope, 2.2, v)) for v in LINE_POINTS + SLOPE_POINTS}
-    line = 100 * abs(level[3.6] - level[2.2]) / (1.4 * level[3.3])
-    steep = 100 * abs(level[2.25] - level[2.15]) / (0.1 * level[2.2])
-    return line, steep
-
-
 def predict(design_path, table, drains, full=True):
     """The predicted figures of one design file."""
     design = designs.load(design_path)
@@ -412,7 +313,7 @@ def predict(design_path, table, drains, full=True):
     figures["alpha"] = forward / reverse
     figures["k"] = factor
     if solution.topology == "symmetric":
-        figures["line"], figures["slope"] = supply_figures(supply_terms(solution, design, table, drains))
+        figures["line"], figures["slope"] = supply.supply_figures(supply.supply_terms(solution, design, table, drains, TEMP))
     return figures
 
 
@@ -468,7 +369,7 @@ def build(folder=BUILD):
         table = params.read(PARAMS, CORNER, TEMP)
     except params.ParameterError as error:
         raise PredictError(str(error)) from None
-    drains = drain_rows()
+    drains = supply.drain_rows(CORNER, TEMP)
     cells, predictions = [], {}
     for point in points():
         design_path = size_point(point, folder)
@@ -629,7 +530,7 @@ def main(argv=None):
             build()
             return 0
         return check(args.out)
-    except (PredictError, BenchError, OSError) as error:
+    except (PredictError, BenchError, supply.SupplyError, OSError) as error:
         print(f"predict-check: FAIL: {error}", file=sys.stderr)
         return 1
 
