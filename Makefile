@@ -8,7 +8,7 @@ PY = $(VENV)/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all setup schematic netlists layout guard-check startup-check startup-sweep startup-latch \
-	extract extract-check predict-check predict-figure bench-size figures scm-methods pelgrom signoff test clean
+	extract extract-check predict-check predict-check-tt predict-figure bench-size figures scm-methods pelgrom signoff test clean
 
 all: netlists layout
 
@@ -53,10 +53,15 @@ extract: netlists
 extract-check: netlists
 	$(PY) -m nutbias.cli extract --check
 
-# The tool's predictions of twelve sized cells and the mirror cases against ngspice at tt and 27 C,
-# through signoff sim; every miss must stand in signoff/pending
+# The tool's predictions against ngspice through signoff sim: twelve sized cells and the mirror cases
+# at tt and 27 C, six of the cells at ss -40 C, sf -40 C and ff 85 C; every miss must stand in
+# signoff/pending
 predict-check: netlists
 	$(PY) -m nutbias.predict check
+
+# The same at tt and 27 C alone
+predict-check-tt: netlists
+	$(PY) -m nutbias.predict check --places tt27
 
 # The picture of (13) against the simulated sensitivity, from the committed table that
 # python -m nutbias.predict check --out data/predict_tt.txt writes

@@ -1,7 +1,10 @@
-"""Prediction check: the tool's sized cells against ngspice at tt and 27 C (doc/predictions.rst).
+"""Prediction check: the tool's sized cells against ngspice at four places (doc/predictions.rst).
 
-    python -m nutbias.predict check [--out FILE]   builds, simulates through signoff sim and judges
-    python -m nutbias.predict build                 sizes, netlists and predicts only
+    python -m nutbias.predict check [--places P,...] [--out FILE]   builds, simulates through signoff sim
+                                                                    and judges
+    python -m nutbias.predict build [--places P,...]                sizes, netlists and predicts only
+
+The places are tt27, ss-40, sf-40 and ff85 (all unless --places names some).
 """
 
 from __future__ import annotations
@@ -19,20 +22,20 @@ from pathlib import Path
 
 from nutbias import budget, design as designs, loop, mismatch, netlist, params, scm, schematic, size, supply
 from nutbias.bench import BenchError, parse_figures, write_table
-from nutbias.predictbench import CELLS, OFFSET, SWEEP_FILE
+from nutbias.bench import read_logs
+from nutbias.predictbench import CELLS, OFFSET, PLACES, SWEEP_FILE, header_place, place_of
 from nutbias.supply import LINE_POINTS, SLOPE_POINTS
 
 BUILD = Path("build/predict")
 PARAMS = Path("data/g5v0d10v5.csv")
 TEMPLATE = Path("design/sbcs_symmetric.toml")
 PENDING = Path("signoff/pending")
-CORNER, TEMP = "tt", 27.0
+SIZED_AT = "tt27"                # every cell is sized once, at this place
 CURRENT = "5n"
 CONFIG = "signoff/nutbias.toml"
 BENCH = "predict"
-SIGNOFF_SIM = ["signoff", "sim", CONFIG, BENCH, "--schematic", "--corner", CORNER, "--at", f"temp={TEMP:g}",
-               "--at", "vdd=3.3"]
-RUN_FOLDER = Path("build/signoff/nutbias.sim.predict/spec") / BENCH
+VDD = 3.3
+RUNS = BUILD / "runs"             # one signoff sim folder for each temperature
 SIM_LIMIT = 3600
 
 LIMIT = 0.25                     # relative error past which a point is a miss
@@ -45,6 +48,10 @@ LEVELS = (3, 10, 30)
 SYMMETRIC_ALPHA = 3.0
 FORWARD_7 = 1.0
 MIRRORS = ("MP1", "MP2", "MP3", "MP4")
+
+# The cells that run at every place; the others, the drawn cell and the mirror cases run at tt27 only
+EVERY_PLACE = ("simple_k2_if10", "simple_k4_if30", "simple_k8_if3", "symmetric_if3", "symmetric_if10",
+               "symmetric_if30")
 
 # Knee definition
 KNEE_BAND = 0.10
@@ -62,19 +69,30 @@ class Point:
     name: str
     topology: str
     arguments: tuple[str, ...]
-    full: bool = True            # sweep and offset as well as the operating point
+    places: tuple[str, ...] = (SIZED_AT,)
+
+
+@dataclass(frozen=True)
+class Inputs:
+    """What the predictions at one place read."""
+    place: str
+    corner: str
+    temp: float
+    table: params.Table
+    drains: dict
 
 
 @dataclass(frozen=True)
 class Row:
     cell: str
+    place: str
     figure: str
     predicted: float | None      # None where the loop has no running point
     simulated: float
 
     @property
     def key(self):
-        return f"predict:{self.cell}:{self.figure}"
+        return f"predict:{self.cell}@{self.place}:{self.figure}"
 
     @property
     def error(self):
@@ -99,13 +117,25 @@ def points():
     found = []
     for k in SIMPLE_K:
         for level in LEVELS:
-            found.append(Point(f"simple_k{k}_if{level}", "simple",
-                               ("--topology", "simple", "--k", str(k), "--if1", str(level))))
+            found.append((f"simple_k{k}_if{level}", "simple",
+                          ("--topology", "simple", "--k", str(k), "--if1", str(level))))
     for level in LEVELS:
-        found.append(Point(f"symmetric_if{level}", "symmetric",
-                           ("--topology", "symmetric", "--alpha", f"{SYMMETRIC_ALPHA:g}", "--if1", str(level),
-                            "--if7", f"{FORWARD_7:g}")))
-    return found
+        found.append((f"symmetric_if{level}", "symmetric",
+                      ("--topology", "symmetric", "--alpha", f"{SYMMETRIC_ALPHA:g}", "--if1", str(level),
+                       "--if7", f"{FORWARD_7:g}")))
+    return [Point(name, topology, arguments, tuple(PLACES) if name in EVERY_PLACE else (SIZED_AT,))
+            for name, topology, arguments in found]
+
+
+def chosen_places(text=None):
+    """The places named in text (P,P,...), in the check's order; all of them for None."""
+    if text is None:
+        return tuple(PLACES)
+    names = [name.strip() for name in text.split(",")]
+    unknown = [name for name in names if name not in PLACES]
+    if unknown or not names or len(set(names)) != len(names):
+        raise PredictError(f"places {text!r} are not distinct names of {', '.join(PLACES)}")
+    return tuple(place for place in PLACES if place in names)
 
 
 # Errors and misses
@@ -141,26 +171,41 @@ def worst(rows):
     return best
 
 
+def parse_key(key):
+    """(cell, place, figure) of a key predict:CELL@PLACE:FIGURE."""
+    match = re.fullmatch(r"predict:(\w+)@([\w-]+):(\w+)", key)
+    if not match or match[2] not in PLACES or match[3] not in FIGURES:
+        raise PredictError(f"{key} is not predict:CELL@PLACE:FIGURE with a place of {', '.join(PLACES)} "
+                           f"and a figure of {', '.join(FIGURES)}")
+    return match[1], match[2], match[3]
+
+
 def listed_rows(path=PENDING):
-    """{key: reason} of the predict:CELL:FIGURE rows of the pending list."""
+    """{key: reason} of the predict:CELL@PLACE:FIGURE rows of the pending list."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise PredictError(f"{path}: {error.strerror or error}") from None
     rows = {}
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
         fields = line.split(None, 1)
         if fields and fields[0].startswith("predict:"):
-            if fields[0].count(":") != 2:
-                raise PredictError(f"{path}: {fields[0]} is not predict:CELL:FIGURE")
+            try:
+                parse_key(fields[0])
+            except PredictError as error:
+                raise PredictError(f"{path}: line {number}: {error}") from None
+            if fields[0] in rows:
+                raise PredictError(f"{path}: line {number}: {fields[0]} stands twice")
             rows[fields[0]] = fields[1].strip() if len(fields) > 1 else ""
     return rows
 
 
-def judge(rows, listed):
-    """The failures: an unlisted miss, and a listed row that does not miss or is not in the table."""
+def judge(rows, listed, places=tuple(PLACES)):
+    """The failures at the places that ran: an unlisted miss, and a listed row that does not miss or
+    is not in the table. Listed rows of other places are left for their run."""
     failures = []
     keys = {row.key for row in rows}
+    listed = {key: reason for key, reason in listed.items() if parse_key(key)[1] in places}
     for row in rows:
         if row.miss and row.key not in listed:
             failures.append(f"unlisted miss {row.key}: predicted {row.shown}, simulated "
@@ -173,27 +218,37 @@ def judge(rows, listed):
     return failures
 
 
-def table(rows, run):
-    """The whole table, misses first, and the median and worst error of each figure."""
-    ordered = sorted(rows, key=lambda row: (not row.miss, row.cell, list(FIGURES).index(row.figure)))
-    lines = [f"# Generated by python -m nutbias.predict check, which ran {run}; do not edit.",
-             f"# tt, 27 C, {PARAMS} (source rows for the SCMs, gate rows for the rest), core current 5 nA. "
-             f"A miss is more than {LIMIT:.0%} from simulation.",
-             f"{'status':6} {'cell':24} {'figure':9} {'predicted':>11} {'simulated':>11} {'unit':5} {'error':>8}"]
+def table(rows, places, runs):
+    """The rows of each place, misses first, and the count, misses, median and worst error of each
+    figure at each place."""
+    order = list(PLACES)
+    ordered = sorted(rows, key=lambda row: (order.index(row.place), not row.miss, row.cell,
+                                            list(FIGURES).index(row.figure)))
+    shown_places = "; ".join(f"{place} = {PLACES[place][0]}, {PLACES[place][1]:g} C" for place in places)
+    lines = [f"# Generated by python -m nutbias.predict check --places {','.join(places)}, which ran "
+             f"{'; '.join(runs)}; do not edit.",
+             f"# Places {shown_places}. Every cell is sized at {PLACES[SIZED_AT][0]}, {PLACES[SIZED_AT][1]:g} C "
+             f"for a core current of 5 nA, and predicted at each place from {PARAMS} (source rows for the SCMs, "
+             f"gate rows for the rest) and {supply.DRAIN} at that place. A miss is more than {LIMIT:.0%} "
+             "from simulation.",
+             f"{'status':6} {'place':6} {'cell':24} {'figure':9} {'predicted':>11} {'simulated':>11} {'unit':5} "
+             f"{'error':>8}"]
     for row in ordered:
         predicted = "none" if row.predicted is None else f"{row.predicted:.5g}"
-        lines.append(f"{'MISS' if row.miss else 'ok':6} {row.cell:24} {row.figure:9} {predicted:>11} "
-                     f"{row.simulated:11.5g} {FIGURES[row.figure]:5} {'none' if row.predicted is None else f'{100 * row.error:+.1f}%':>8}")
+        error = "none" if row.predicted is None else f"{100 * row.error:+.1f}%"
+        lines.append(f"{'MISS' if row.miss else 'ok':6} {row.place:6} {row.cell:24} {row.figure:9} {predicted:>11} "
+                     f"{row.simulated:11.5g} {FIGURES[row.figure]:5} {error:>8}")
     lines.append("")
-    lines.append(f"{'figure':9} {'points':>6} {'misses':>6} {'median |error|':>14} {'worst':>8}  worst at")
-    for figure in FIGURES:
-        chosen = [row for row in rows if row.figure == figure]
-        if not chosen:
-            continue
-        worst_row = worst(chosen)
-        lines.append(f"{figure:9} {len(chosen):6d} {sum(row.miss for row in chosen):6d} "
-                     f"{100 * median([abs(row.error) for row in chosen]):13.1f}% "
-                     f"{100 * worst_row.error:+7.1f}%  {worst_row.cell}")
+    lines.append(f"{'place':6} {'figure':9} {'points':>6} {'misses':>6} {'median |error|':>14} {'worst':>8}  worst at")
+    for place in places:
+        for figure in FIGURES:
+            chosen = [row for row in rows if row.place == place and row.figure == figure]
+            if not chosen:
+                continue
+            worst_row = worst(chosen)
+            lines.append(f"{place:6} {figure:9} {len(chosen):6d} {sum(row.miss for row in chosen):6d} "
+                         f"{100 * median([abs(row.error) for row in chosen]):13.1f}% "
+                         f"{100 * worst_row.error:+7.1f}%  {worst_row.cell}")
     return lines
 
 
@@ -289,11 +344,24 @@ def offset_sensitivity(current, current_offset, offset=OFFSET):
 
 # Predictions
 
-def predict(design_path, table, drains, full=True):
-    """The predicted figures of one design file."""
-    design = designs.load(design_path)
+def place_inputs(place):
+    """Everything that the predictions at place read: the parameter rows and the drain rows of its
+    corner and temperature."""
+    corner, temp = PLACES[place]
     try:
-        solution = loop.solve(design, table, TEMP)
+        table = params.read(PARAMS, corner, temp)
+        drains = supply.drain_rows(corner, temp)
+    except (params.ParameterError, supply.SupplyError) as error:
+        raise PredictError(f"{place}: {error}") from None
+    return Inputs(place, corner, temp, table, drains)
+
+
+def predict(design_path, inputs, full=True):
+    """The predicted figures of one design file at the place of inputs."""
+    design = designs.load(design_path)
+    table = inputs.table
+    try:
+        solution = loop.solve(design, table, inputs.temp)
     except loop.LoopError as error:
         return {"error": f"no prediction: {error}"}
     figures = {"current": solution.output * 1e9}
@@ -308,12 +376,16 @@ def predict(design_path, table, drains, full=True):
     # by dVT/n
     mn3 = solution.cell.devices["MN3"]
     n3 = table.segment(mn3.segment.name).n
-    figures["sensloop"] = -0.1 * n3 * mismatch.sensitivity(design, table, mn3.name, TEMP)
+    figures["sensloop"] = -0.1 * n3 * mismatch.sensitivity(design, table, mn3.name, inputs.temp)
     figures["if1"] = forward
     figures["alpha"] = forward / reverse
     figures["k"] = factor
     if solution.topology == "symmetric":
-        figures["line"], figures["slope"] = supply.supply_figures(supply.supply_terms(solution, design, table, drains, TEMP))
+        try:
+            figures["line"], figures["slope"] = supply.supply_figures(
+                supply.supply_terms(solution, design, table, inputs.drains, inputs.temp))
+        except supply.SupplyError as error:
+            raise PredictError(f"{design_path} at {inputs.place}: {error}") from None
     return figures
 
 
@@ -338,8 +410,9 @@ def mirror_copy(template_text, role):
 
 def size_point(point, folder):
     path = folder / f"{point.name}.toml"
-    argv = ["size", *point.arguments, "--current", CURRENT, "--params", str(PARAMS), "--name", point.name,
-            "--out", str(path), "--force"]
+    corner, temp = PLACES[SIZED_AT]
+    argv = ["size", *point.arguments, "--current", CURRENT, "--params", str(PARAMS), "--corner", corner,
+            "--temp", f"{temp:g}", "--name", point.name, "--out", str(path), "--force"]
     parser = argparse.ArgumentParser(prog="nutbias")
     size.add_arguments(parser)
     args = parser.parse_args(argv[1:])
@@ -361,59 +434,91 @@ def draw(design_path, folder):
     return out
 
 
-def build(folder=BUILD):
-    """Sizes and netlists every point and the mirror cases; writes the cells list and predictions."""
+def build(places=tuple(PLACES), folder=BUILD):
+    """Sizes and netlists the points of the places and, with tt27, the mirror cases; writes the cells
+    list and the predictions, which it returns by (cell, place)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    try:
-        table = params.read(PARAMS, CORNER, TEMP)
-    except params.ParameterError as error:
-        raise PredictError(str(error)) from None
-    drains = supply.drain_rows(CORNER, TEMP)
+    inputs = {place: place_inputs(place) for place in places}
     cells, predictions = [], {}
     for point in points():
+        at_places = [place for place in point.places if place in places]
+        if not at_places:
+            continue
         design_path = size_point(point, folder)
         spice = draw(design_path, folder)
-        predictions[point.name] = predict(design_path, table, drains)
-        cells.append(f"{point.name} full {spice}")
-        print(f"sized {point.name}: {_current(predictions[point.name])}", flush=True)
-    template = TEMPLATE.read_text()
-    predictions["sbcs_symmetric"] = predict(TEMPLATE, table, drains, full=False)
-    # The drawn cell is the netlist that signoff hands the bench
-    cells.append("sbcs_symmetric op $SIGNOFF_NETLIST")
-    for role in MIRRORS:
-        name, text = mirror_copy(template, role)
-        design_path = folder / f"{name}.toml"
-        design_path.write_text(text)
-        spice = draw(design_path, folder)
-        predictions[name] = predict(design_path, table, drains, full=False)
-        cells.append(f"{name} op {spice}")
-    write_table(CELLS, ["# Generated by python -m nutbias.predict build; cells of the predict bench"] + cells)
-    (folder / "predictions.json").write_text(json.dumps(predictions, indent=1, sort_keys=True) + "\n")
+        for place in at_places:
+            predictions[point.name, place] = predict(design_path, inputs[place])
+        cells.append(f"{point.name} full {spice} {','.join(at_places)}")
+        print(f"sized {point.name}: " + ", ".join(f"{place} {_current(predictions[point.name, place])}"
+                                                  for place in at_places), flush=True)
+    if SIZED_AT in places:
+        nominal = inputs[SIZED_AT]
+        template = TEMPLATE.read_text()
+        predictions["sbcs_symmetric", SIZED_AT] = predict(TEMPLATE, nominal, full=False)
+        # The drawn cell is the netlist that signoff hands the bench
+        cells.append(f"sbcs_symmetric op $SIGNOFF_NETLIST {SIZED_AT}")
+        for role in MIRRORS:
+            name, text = mirror_copy(template, role)
+            design_path = folder / f"{name}.toml"
+            design_path.write_text(text)
+            spice = draw(design_path, folder)
+            predictions[name, SIZED_AT] = predict(design_path, nominal, full=False)
+            cells.append(f"{name} op {spice} {SIZED_AT}")
+    write_table(CELLS, [f"# Generated by python -m nutbias.predict build --places {','.join(places)}; cells of "
+                        "the predict bench and the places at which they run"] + cells)
+    shown = {f"{cell}@{place}": values for (cell, place), values in predictions.items()}
+    (folder / "predictions.json").write_text(json.dumps(shown, indent=1, sort_keys=True) + "\n")
     return predictions
 
 
 # The run
 
-def simulate():
-    """Runs the bench through signoff sim; returns the command log's text and the run folder."""
-    command = " ".join(SIGNOFF_SIM)
-    print(f"$ {command}", flush=True)
-    started = time.time()
-    try:
-        done = subprocess.run(SIGNOFF_SIM, capture_output=True, text=True, timeout=SIM_LIMIT)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise PredictError(f"{command}: {error}") from None
-    sys.stdout.write(done.stdout)
-    sys.stderr.write(done.stderr)
-    if done.returncode != 0:
-        raise PredictError(f"signoff sim exited with {done.returncode}")
-    logs = sorted(RUN_FOLDER.glob("*/command.log"))
-    if len(logs) != 1:
-        raise PredictError(f"expected one run log under {RUN_FOLDER}, found {[str(log) for log in logs]}")
-    if logs[0].stat().st_mtime < started:
-        raise PredictError(f"{logs[0]} is older than this run")
-    return logs[0].read_text(), logs[0].parent, command
+def sim_calls(places):
+    """(command, run folder, {place: (corner, temp)}) of one signoff sim call for each temperature,
+    over the corners of the places at that temperature."""
+    by_temp = {}
+    for place in places:
+        corner, temp = PLACES[place]
+        by_temp.setdefault(temp, {})[place] = (corner, temp)
+    calls = []
+    for temp, chosen in by_temp.items():
+        out = RUNS / f"temp_{temp:g}"
+        corners = ",".join(corner for corner, _ in chosen.values())
+        command = ["signoff", "sim", "-j", "1", "--out", str(out), CONFIG, BENCH, "--schematic",
+                   "--corner", corners, "--at", f"temp={temp:g}", "--at", f"vdd={VDD:g}"]
+        calls.append((command, out / "spec" / BENCH, chosen))
+    return calls
+
+
+def run_folder(folder, corner, temp):
+    """signoff's folder of one run, as nutbias.bench.read_logs names it."""
+    return Path(folder) / f"{corner}_temp_{float(temp):.1f}_vdd_{VDD:g}"
+
+
+def simulate(places):
+    """Runs the bench through signoff sim at the places; returns {place: (command log text, run
+    folder)} and the commands."""
+    runs, shown = {}, []
+    for command, folder, chosen in sim_calls(places):
+        text = shlex.join(command)
+        print(f"$ {text}", flush=True)
+        started = time.time()
+        try:
+            done = subprocess.run(command, timeout=SIM_LIMIT)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise PredictError(f"{text}: {error}") from None
+        if done.returncode != 0:
+            raise PredictError(f"{text} exited with {done.returncode}")
+        wanted = [(corner, temp, VDD) for corner, temp in chosen.values()]
+        try:
+            logs = read_logs(folder, wanted, started)
+        except BenchError as error:
+            raise PredictError(str(error)) from None
+        for place, (corner, temp) in chosen.items():
+            runs[place] = logs[corner, temp, VDD], run_folder(folder, corner, temp)
+        shown.append(text)
+    return runs, shown
 
 
 def expected_figures(cells):
@@ -423,25 +528,43 @@ def expected_figures(cells):
     return names
 
 
-def simulated(log_text, run_folder, cells):
-    """{cell: {figure: value}} of the simulated figures."""
+def check_header(folder, place):
+    """Fails unless the header of the run folder sets the corner and temperature of place."""
+    path = Path(folder) / "header.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PredictError(f"{path}: {error.strerror or error}") from None
+    try:
+        corner, temp = header_place(text, path)
+        ran = place_of(corner, temp)
+    except BenchError as error:
+        raise PredictError(f"the run of {place}: {error}") from None
+    if ran != place:
+        raise PredictError(f"the run of {place} ran at {ran} ({corner}, {temp:g} C)")
+
+
+def simulated(log_text, folder, cells, place):
+    """{cell: {figure: value}} of the simulated figures of the cells [(name, kind)] in the run of place."""
+    check_header(folder, place)
     try:
         printed = parse_figures(log_text, expected_figures(cells))
     except BenchError as error:
-        raise PredictError(f"the predict bench's output: {error}") from None
+        raise PredictError(f"the predict bench's output at {place}: {error}") from None
     if abs(printed["offset_mv"] - OFFSET * 1e3) > 1e-9:
         raise PredictError(f"the bench ran with a {printed['offset_mv']:g} mV offset, not {OFFSET * 1e3:g} mV")
+    temp = PLACES[place][1]
     found = {}
     for name, kind in cells:
-        if abs(printed[f"{name}__temp"] - TEMP) > 1e-6:
-            raise PredictError(f"{name} ran at {printed[f'{name}__temp']:g} C, not {TEMP:g} C")
+        if abs(printed[f"{name}__temp"] - temp) > 1e-6:
+            raise PredictError(f"{name} at {place} ran at {printed[f'{name}__temp']:g} C, not {temp:g} C")
         figures = {"current": printed[f"{name}__iout"]}
         if kind == "full":
-            supplies, currents = read_sweep(Path(run_folder) / name / SWEEP_FILE)
+            supplies, currents = read_sweep(Path(folder) / name / SWEEP_FILE)
             try:
                 figures["vddmin"] = knee(supplies, currents)
             except PredictError as error:
-                raise PredictError(f"{name}: {error}") from None
+                raise PredictError(f"{name} at {place}: {error}") from None
             sensitivity = offset_sensitivity(printed[f"{name}__iout"], printed[f"{name}__iout_offset"])
             figures["sens13"] = figures["sensloop"] = sensitivity
             figures["line"] = line_regulation(supplies, currents)
@@ -451,21 +574,22 @@ def simulated(log_text, run_folder, cells):
 
 
 def rows_of(predictions, simulations):
-    """A row for every figure simulated of a cell; a figure that the loop could not predict is None."""
+    """A row for every figure simulated of a cell at a place, both keyed by (cell, place); a figure that
+    the loop could not predict is None."""
     rows = []
-    for cell, simulated_figures in simulations.items():
+    for (cell, place), simulated_figures in simulations.items():
         if cell == "sbcs_symmetric":
             continue
-        if cell not in predictions:
-            raise PredictError(f"{cell}: simulated but not predicted")
-        predicted = predictions[cell]
+        if (cell, place) not in predictions:
+            raise PredictError(f"{cell} at {place}: simulated but not predicted")
+        predicted = predictions[cell, place]
         for figure in FIGURES:
             wanted = figure in simulated_figures and (figure not in ("line", "slope") or cell.startswith("symmetric"))
             if not wanted:
                 continue
             if figure not in predicted and "error" not in predicted:
-                raise PredictError(f"{cell}: no predicted {figure}")
-            rows.append(Row(cell, figure, predicted.get(figure), simulated_figures[figure]))
+                raise PredictError(f"{cell} at {place}: no predicted {figure}")
+            rows.append(Row(cell, place, figure, predicted.get(figure), simulated_figures[figure]))
     return rows
 
 
@@ -481,36 +605,45 @@ def _current(figures, nominal=None):
 def cells_list(path=CELLS):
     from nutbias.predictbench import read_cells
     try:
-        return [(name, kind) for name, kind, _ in read_cells(path)]
+        return [(name, kind, places) for name, kind, _, places in read_cells(path)]
     except BenchError as error:
         raise PredictError(str(error)) from None
 
 
-def check(out=None):
-    predictions = build()
-    log_text, run_folder, command = simulate()
-    simulations = simulated(log_text, run_folder, cells_list())
-    rows = rows_of(predictions, simulations)
+def check(places=tuple(PLACES), out=None):
     listed = listed_rows()
-    lines = table(rows, command)
-    nominal_s = simulations["sbcs_symmetric"]["current"]
-    lines.append("")
-    lines.append(f"mirror cases against the present design/sbcs_symmetric.toml, as drawn "
-                 f"{_current(predictions['sbcs_symmetric'])}, simulated {nominal_s:.4g} nA (not judged):")
-    for role in MIRRORS:
-        name = f"sbcs_symmetric_{role.lower()}x2"
-        lines.append(f"  {role} doubled: {_current(predictions[name], predictions['sbcs_symmetric'])}, simulated "
-                     f"{simulations[name]['current']:.4g} nA ({simulations[name]['current'] / nominal_s:.3f} "
-                     "of nominal)")
-    lines += [f"  {cell}: {values['error']}" for cell, values in predictions.items() if "error" in values]
-    sensitivities = [f"  {cell}: i_f1 {values['if1']:.4g}, alpha {values['alpha']:.4g}, k {values['k']:.4g}"
-                     for cell, values in predictions.items() if "if1" in values]
+    predictions = build(places)
+    runs, commands = simulate(places)
+    cells = cells_list()
+    simulations = {}
+    for place in places:
+        log_text, folder = runs[place]
+        at_place = [(name, kind) for name, kind, cell_places in cells if place in cell_places]
+        for name, figures in simulated(log_text, folder, at_place, place).items():
+            simulations[name, place] = figures
+    rows = rows_of(predictions, simulations)
+    lines = table(rows, places, commands)
+    if SIZED_AT in places:
+        nominal = predictions["sbcs_symmetric", SIZED_AT]
+        nominal_s = simulations["sbcs_symmetric", SIZED_AT]["current"]
+        lines.append("")
+        lines.append(f"mirror cases at {SIZED_AT} against the present design/sbcs_symmetric.toml, as drawn "
+                     f"{_current(nominal)}, simulated {nominal_s:.4g} nA (not judged):")
+        for role in MIRRORS:
+            name = f"sbcs_symmetric_{role.lower()}x2"
+            current = simulations[name, SIZED_AT]["current"]
+            lines.append(f"  {role} doubled: {_current(predictions[name, SIZED_AT], nominal)}, simulated "
+                         f"{current:.4g} nA ({current / nominal_s:.3f} of nominal)")
+    lines += [f"  {cell}@{place}: {values['error']}" for (cell, place), values in predictions.items()
+              if "error" in values]
+    sensitivities = [f"  {cell}@{place}: i_f1 {values['if1']:.4g}, alpha {values['alpha']:.4g}, k {values['k']:.4g}"
+                     for (cell, place), values in predictions.items() if "if1" in values]
     lines += ["", "running points of the loop (for the picture of (13)):"] + sensitivities
-    failures = judge(rows, listed)
+    failures = judge(rows, listed, places)
     lines += [f"FAIL: {failure}" for failure in failures]
     misses = sum(row.miss for row in rows)
-    lines.append(f"predict-check: {'FAIL' if failures else 'PASS'} ({len(rows)} points, {misses} misses, "
-                 f"{misses - sum(1 for row in rows if row.miss and row.key not in listed)} of them listed)")
+    lines.append(f"predict-check: {'FAIL' if failures else 'PASS'} ({','.join(places)}: {len(rows)} points, "
+                 f"{misses} misses, {sum(1 for row in rows if row.miss and row.key in listed)} of them listed)")
     print("\n".join(lines))
     write_table(BUILD / "table.txt", lines)
     if out:
@@ -522,14 +655,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
     checking = commands.add_parser("check")
+    checking.add_argument("--places", help=f"places with commas between them (default {','.join(PLACES)})")
     checking.add_argument("--out")
-    commands.add_parser("build")
+    building = commands.add_parser("build")
+    building.add_argument("--places", help=f"places with commas between them (default {','.join(PLACES)})")
     args = parser.parse_args(argv)
     try:
+        places = chosen_places(args.places)
         if args.command == "build":
-            build()
+            build(places)
             return 0
-        return check(args.out)
+        return check(places, args.out)
     except (PredictError, BenchError, supply.SupplyError, OSError) as error:
         print(f"predict-check: FAIL: {error}", file=sys.stderr)
         return 1

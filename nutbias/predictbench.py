@@ -1,8 +1,10 @@
-"""The command bench of the prediction check: every cell that `python -m nutbias.predict` built, in
-ngspice under signoff's corner header. It runs on the system python3, so it imports no numpy."""
+"""The command bench of the prediction check: the cells that `python -m nutbias.predict` built for
+this run's place, in ngspice under signoff's corner header. It runs on the system python3, so it
+imports no numpy."""
 
 from __future__ import annotations
 
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -19,13 +21,17 @@ RUN_LIMIT = 900                  # s for one cell, against about 10 s
 JOBS = 3
 PORTS = ("vdd", "vss", "iout", "vbp", "vbn")
 
+# The places of the check: corner and temperature
+PLACES = {"tt27": ("tt", 27.0), "ss-40": ("ss", -40.0), "sf-40": ("sf", -40.0), "ff85": ("ff", 85.0)}
+
 # reltol and abstol tight enough that two operating points 1 mV apart differ by far more than the
 # solver's error
 OPTIONS = ".option reltol=1e-6 abstol=1e-16 vntol=1e-9"
 
 
 def read_cells(path=CELLS):
-    """[(name, kind, netlist)] of the cells list; kind is 'full' (op, offset and sweep) or 'op'."""
+    """[(name, kind, netlist, places)] of the cells list; kind is 'full' (op, offset and sweep) or 'op',
+    and places the places at which the cell runs."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -36,12 +42,54 @@ def read_cells(path=CELLS):
         fields = line.split()
         if not fields or fields[0].startswith("#"):
             continue
-        if len(fields) != 3 or fields[1] not in ("full", "op") or not re.fullmatch(r"\w+", fields[0]):
-            raise BenchError(f"{path}: line {number} is not 'NAME full|op NETLIST': {line!r}")
-        cells.append(tuple(fields))
+        if len(fields) != 4 or fields[1] not in ("full", "op") or not re.fullmatch(r"\w+", fields[0]):
+            raise BenchError(f"{path}: line {number} is not 'NAME full|op NETLIST PLACE,...': {line!r}")
+        places = tuple(fields[3].split(","))
+        unknown = [place for place in places if place not in PLACES]
+        if unknown or len(set(places)) != len(places):
+            raise BenchError(f"{path}: line {number}: places {fields[3]} are not distinct places of "
+                             f"{', '.join(PLACES)}")
+        cells.append((fields[0], fields[1], fields[2], places))
     if not cells:
         raise BenchError(f"{path}: no cells")
     return cells
+
+
+def place_of(corner, temp):
+    """The name of the place at corner and temp (C)."""
+    for name, (place_corner, place_temp) in PLACES.items():
+        if corner == place_corner and abs(temp - place_temp) < 1e-9:
+            return name
+    raise BenchError(f"{corner}, {temp:g} C is not a place of the prediction check ({', '.join(PLACES)})")
+
+
+def header_place(text, source="the header"):
+    """(corner, temperature) that a corner header sets: the corner of its one fet parameter file and its
+    one .temp line."""
+    temps = re.findall(r"(?mi)^\.temp\s+(\S+)\s*$", text)
+    corners = set(re.findall(r"(?mi)^\.include\s+[\"']?\S*parameters_fet_(\w+)\.spice[\"']?\s*$", text))
+    if len(temps) != 1 or len(corners) != 1:
+        raise BenchError(f"{source}: .temp lines {temps or 'none'} and fet parameter files of the corners "
+                         f"{sorted(corners) or 'none'}, where one of each is wanted")
+    try:
+        temp = float(temps[0])
+    except ValueError:
+        raise BenchError(f"{source}: .temp {temps[0]} does not parse") from None
+    return corners.pop(), temp
+
+
+def run_place():
+    """The place that signoff asked for, which the header must set too."""
+    asked = {}
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_TEMP"):
+        if not os.environ.get(name):
+            raise BenchError(f"{name} is not set; the bench runs under signoff")
+        asked[name] = os.environ[name]
+    try:
+        temp = float(asked["SIGNOFF_TEMP"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP={asked['SIGNOFF_TEMP']} does not parse") from None
+    return place_of(asked["SIGNOFF_CORNER"], temp)
 
 
 def subckt_name(netlist):
@@ -111,9 +159,18 @@ def simulate(header, name, kind, netlist_path, folder):
     return printed(out, names)
 
 
-def bench():
+def bench(cells_path=CELLS):
     header, netlist, folder = signoff_inputs()
-    cells = [(name, kind, netlist if path == "$SIGNOFF_NETLIST" else path) for name, kind, path in read_cells()]
+    place = run_place()
+    corner, temp = header_place(header.read_text(), header)
+    if place_of(corner, temp) != place:
+        raise BenchError(f"{header} sets {corner}, {temp:g} C, not the place {place}")
+    # signoff fails a command bench that never opens its netlist, and the drawn cell runs at tt27 only
+    subckt_name(netlist.read_text())
+    cells = [(name, kind, netlist if path == "$SIGNOFF_NETLIST" else path)
+             for name, kind, path, places in read_cells(cells_path) if place in places]
+    if not cells:
+        raise BenchError(f"{cells_path}: no cell runs at {place}")
     with ThreadPoolExecutor(JOBS) as pool:
         futures = [(name, kind, pool.submit(simulate, header, name, kind, path, folder / name))
                    for name, kind, path in cells]

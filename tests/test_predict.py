@@ -1,5 +1,6 @@
 """The prediction check's measures and judgement (nutbias/predict.py, nutbias/predictbench.py)."""
 
+import importlib.util
 import math
 import shutil
 from pathlib import Path
@@ -13,8 +14,8 @@ from nutbias.predict import PredictError, Point, Row
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def row(error, cell="c", figure="current"):
-    return Row(cell, figure, 100.0 * (1.0 + error), 100.0)
+def row(error, cell="c", figure="current", place="tt27"):
+    return Row(cell, place, figure, 100.0 * (1.0 + error), 100.0)
 
 
 # Limit
@@ -22,7 +23,7 @@ def row(error, cell="c", figure="current"):
 @pytest.mark.parametrize("predicted, miss", [(124.9, False), (125.1, True), (75.1, False), (74.9, True)])
 def test_limit_both_signs(predicted, miss):
     assert predict.is_miss(predicted, 100.0) is miss
-    assert Row("c", "current", predicted, 100.0).miss is miss
+    assert Row("c", "tt27", "current", predicted, 100.0).miss is miss
 
 
 def test_zero_or_nan_simulation_is_undecided():
@@ -33,7 +34,7 @@ def test_zero_or_nan_simulation_is_undecided():
 
 
 def test_missing_prediction_is_a_miss():
-    missing = Row("c", "current", None, 10.0)
+    missing = Row("c", "tt27", "current", None, 10.0)
     assert missing.miss and missing.error == math.inf
 
 
@@ -54,41 +55,134 @@ def test_median_in_both_orders():
         predict.median([])
 
 
-def test_table_puts_misses_first_and_summarises():
-    lines = predict.table([row(0.05, "a"), row(0.40, "b"), row(-0.10, "c", "vddmin")], "a test run")
-    body = [line for line in lines if line.startswith(("MISS", "ok"))]
-    assert body[0].startswith("MISS") and " b " in body[0]
-    summary = [line for line in lines if line.startswith("current ")][0].split()
-    assert summary[1:3] == ["2", "1"] and summary[3] == "22.5%" and summary[4] == "+40.0%"
+def test_table_puts_misses_first_within_each_place_and_summarises():
+    rows = [row(0.05, "a"), row(0.40, "b"), row(-0.10, "c", "vddmin"), row(0.01, "d", place="ff85"),
+            row(-0.50, "e", place="ff85")]
+    lines = predict.table(rows, ("tt27", "ff85"), ["a test run"])
+    body = [line.split() for line in lines if line.startswith(("MISS", "ok"))]
+    assert [(fields[0], fields[1], fields[2]) for fields in body] == [
+        ("MISS", "tt27", "b"), ("ok", "tt27", "a"), ("ok", "tt27", "c"), ("MISS", "ff85", "e"), ("ok", "ff85", "d")]
+    summary = {tuple(line.split()[:2]): line.split() for line in lines if line.split()[1:2] == ["current"]}
+    assert summary["tt27", "current"][2:7] == ["2", "1", "22.5%", "+40.0%", "b"]
+    assert summary["ff85", "current"][2:7] == ["2", "1", "25.5%", "-50.0%", "e"]
+    assert "--places tt27,ff85" in lines[0] and "a test run" in lines[0]
 
 
-# Listed and unlisted misses
+@pytest.mark.parametrize("reverse", [False, True])
+def test_median_and_worst_per_place_in_both_orders(reverse):
+    # tt27: 10 %, 30 %, -20 % (worst at b); ss-40: -60 %, 5 % (worst at d); the worst of all is at ss-40
+    rows = [row(0.10, "a"), row(0.30, "b"), row(-0.20, "c"), row(-0.60, "d", place="ss-40"),
+            row(0.05, "e", place="ss-40")]
+    if reverse:
+        rows.reverse()
+    lines = predict.table(rows, ("tt27", "ss-40"), ["a test run"])
+    summary = {line.split()[0]: line.split() for line in lines if line.split()[1:2] == ["current"]}
+    assert summary["tt27"][2:7] == ["3", "1", "20.0%", "+30.0%", "b"]
+    assert summary["ss-40"][2:7] == ["2", "1", "32.5%", "-60.0%", "d"]
+
+
+# Keys, listed and unlisted misses
+
+def test_keys_carry_the_place():
+    assert row(0.1, "symmetric_if10", "slope", "sf-40").key == "predict:symmetric_if10@sf-40:slope"
+    assert predict.parse_key("predict:symmetric_if10@sf-40:slope") == ("symmetric_if10", "sf-40", "slope")
+    assert predict.parse_key("predict:simple_k2_if3@tt27:current") == ("simple_k2_if3", "tt27", "current")
+
+
+@pytest.mark.parametrize("key", ["predict:symmetric_if10:slope", "predict:symmetric_if10@:slope",
+                                 "predict:symmetric_if10@ss27:slope", "predict:symmetric_if10@tt27:area",
+                                 "predict:symmetric_if10@tt27", "predict:@tt27:current"])
+def test_key_without_a_known_place_or_figure_fails(key):
+    with pytest.raises(PredictError, match="predict:CELL@PLACE:FIGURE"):
+        predict.parse_key(key)
+
 
 def test_unlisted_miss_fails_and_listed_miss_passes():
     miss = row(0.30, "a")
-    assert any("unlisted miss predict:a:current" in text for text in predict.judge([miss], {}))
-    assert predict.judge([miss], {"predict:a:current": "why"}) == []
+    assert any("unlisted miss predict:a@tt27:current" in text for text in predict.judge([miss], {}))
+    assert predict.judge([miss], {"predict:a@tt27:current": "why"}) == []
 
 
 def test_listed_row_that_no_longer_misses_fails():
-    failures = predict.judge([row(0.10, "a")], {"predict:a:current": "why"})
+    failures = predict.judge([row(0.10, "a")], {"predict:a@tt27:current": "why"})
     assert len(failures) == 1 and "no longer misses" in failures[0]
 
 
 def test_listed_row_outside_the_check_fails():
-    failures = predict.judge([row(0.10, "a")], {"predict:gone:current": "why"})
+    failures = predict.judge([row(0.10, "a")], {"predict:gone@tt27:current": "why"})
     assert len(failures) == 1 and "not a point of the check" in failures[0]
+
+
+def test_judge_per_place():
+    rows = [row(0.30, "a"), row(0.30, "a", place="ss-40"), row(0.10, "a", place="ff85")]
+    # the row of tt27 does not cover the same miss at ss-40
+    failures = predict.judge(rows, {"predict:a@tt27:current": "why"})
+    assert len(failures) == 1 and "unlisted miss predict:a@ss-40:current" in failures[0]
+    listed = {"predict:a@tt27:current": "why", "predict:a@ss-40:current": "why"}
+    assert predict.judge(rows, listed) == []
+    # a listed row at a place that ran but holds no such miss fails
+    failures = predict.judge(rows, dict(listed, **{"predict:a@ff85:current": "why"}))
+    assert len(failures) == 1 and "predict:a@ff85:current" in failures[0] and "no longer misses" in failures[0]
+    failures = predict.judge(rows, dict(listed, **{"predict:a@sf-40:current": "why"}))
+    assert len(failures) == 1 and "predict:a@sf-40:current" in failures[0] and "not a point" in failures[0]
+
+
+def test_judge_leaves_the_rows_of_places_that_did_not_run():
+    listed = {"predict:a@tt27:current": "why", "predict:a@ss-40:current": "why", "predict:b@ff85:line": "why"}
+    assert predict.judge([row(0.30, "a")], listed, ("tt27",)) == []
+    failures = predict.judge([row(0.30, "a")], listed, ("tt27", "ss-40"))
+    assert len(failures) == 1 and "predict:a@ss-40:current" in failures[0]
 
 
 def test_pending_rows(tmp_path):
     pending = tmp_path / "pending"
-    pending.write_text("predict:a:current   predicted 1 nA, simulated 2 nA\nmc500  later\n")
-    assert predict.listed_rows(pending) == {"predict:a:current": "predicted 1 nA, simulated 2 nA"}
-    pending.write_text("predict:a   no figure\n")
-    with pytest.raises(PredictError, match="predict:CELL:FIGURE"):
+    pending.write_text("predict:a@ss-40:current   predicted 1 nA, simulated 2 nA\nmc500  later\n")
+    assert predict.listed_rows(pending) == {"predict:a@ss-40:current": "predicted 1 nA, simulated 2 nA"}
+    pending.write_text("predict:a:current   predicted 1 nA, simulated 2 nA\n")
+    with pytest.raises(PredictError, match="line 1.*predict:CELL@PLACE:FIGURE"):
+        predict.listed_rows(pending)
+    pending.write_text("predict:a@tt27:current   one\npredict:a@tt27:current   two\n")
+    with pytest.raises(PredictError, match="line 2.*twice"):
         predict.listed_rows(pending)
     with pytest.raises(PredictError):
         predict.listed_rows(tmp_path / "none")
+
+
+# Places
+
+def test_places_option():
+    assert predict.chosen_places(None) == ("tt27", "ss-40", "sf-40", "ff85")
+    assert predict.chosen_places("tt27") == ("tt27",)
+    assert predict.chosen_places("ff85,tt27") == ("tt27", "ff85")
+    for text in ("tt", "tt27,tt27", "", "tt27,", "ss-40,ff-40"):
+        with pytest.raises(PredictError, match="places"):
+            predict.chosen_places(text)
+
+
+def test_bad_places_option_fails(capsys):
+    assert predict.main(["check", "--places", "tt"]) == 1
+    assert "predict-check: FAIL: places 'tt'" in capsys.readouterr().err
+
+
+def test_one_signoff_call_for_each_temperature():
+    calls = predict.sim_calls(("tt27",))
+    assert len(calls) == 1
+    command, folder, chosen = calls[0]
+    assert command[command.index("--corner") + 1] == "tt" and "temp=27" in command and "vdd=3.3" in command
+    assert chosen == {"tt27": ("tt", 27.0)}
+    calls = predict.sim_calls(("tt27", "ss-40", "sf-40", "ff85"))
+    corners = [(command[command.index("--corner") + 1], command[command.index("--at") + 1]) for command, _, _ in calls]
+    assert corners == [("tt", "temp=27"), ("ss,sf", "temp=-40"), ("ff", "temp=85")]
+    assert len({folder for _, folder, _ in calls}) == 3
+    assert predict.run_folder(calls[1][1], "sf", -40.0).name == "sf_temp_-40.0_vdd_3.3"
+
+
+def test_points_and_their_places():
+    chosen = {point.name: point.places for point in predict.points()}
+    assert set(predict.EVERY_PLACE) <= set(chosen)
+    assert sum("tt27" in places for places in chosen.values()) == 12
+    for place in ("ss-40", "sf-40", "ff85"):
+        assert sorted(name for name, places in chosen.items() if place in places) == sorted(predict.EVERY_PLACE)
 
 
 # Knee, line and slope
@@ -151,28 +245,82 @@ def test_sweep_file_missing_or_garbled(tmp_path):
         predict.read_sweep(path)
 
 
+def header(folder, corner="tt", temp="27"):
+    """A corner header as signoff writes it, with an empty fet parameter file of the corner."""
+    fets = Path(folder) / f"parameters_fet_{corner}.spice"
+    fets.write_text("* stand-in\n")
+    path = Path(folder) / "header.spice"
+    path.write_text(f"* a point\n.param mc_mm_switch=0\n.include {fets}\n.option seed=1\n.temp {temp}\n"
+                    ".param vdd=3.3\n")
+    return path
+
+
 def test_bench_output_missing_or_garbled(tmp_path):
+    header(tmp_path)
     cells = [("a", "op")]
     good = "a__iout = 10\na__temp = 27\noffset_mv = 1\n"
-    assert predict.simulated(good, tmp_path, cells)["a"]["current"] == 10
+    assert predict.simulated(good, tmp_path, cells, "tt27")["a"]["current"] == 10
     with pytest.raises(PredictError, match="no figure a__iout"):
-        predict.simulated("a__temp = 27\noffset_mv = 1\n", tmp_path, cells)
+        predict.simulated("a__temp = 27\noffset_mv = 1\n", tmp_path, cells, "tt27")
     with pytest.raises(PredictError, match="not a figure"):
-        predict.simulated(good + "Error: something\n", tmp_path, cells)
+        predict.simulated(good + "Error: something\n", tmp_path, cells, "tt27")
     with pytest.raises(PredictError, match="does not parse"):
-        predict.simulated(good.replace("= 10", "= 1o"), tmp_path, cells)
+        predict.simulated(good.replace("= 10", "= 1o"), tmp_path, cells, "tt27")
     with pytest.raises(PredictError, match="not 27 C"):
-        predict.simulated(good.replace("= 27", "= 85"), tmp_path, cells)
+        predict.simulated(good.replace("= 27", "= 85"), tmp_path, cells, "tt27")
     with pytest.raises(PredictError, match="sweep.txt"):
         predict.simulated("a__iout = 10\na__temp = 27\na__iout_offset = 9\noffset_mv = 1\n", tmp_path,
-                          [("a", "full")])
+                          [("a", "full")], "tt27")
+
+
+def test_run_at_another_temperature_or_corner_fails(tmp_path):
+    cells = [("a", "op")]
+    cold = "a__iout = 10\na__temp = -40\noffset_mv = 1\n"
+    header(tmp_path, "ss", "-40")
+    assert predict.simulated(cold, tmp_path, cells, "ss-40")["a"]["current"] == 10
+    # the cell reports 27 C in a run of ss-40
+    with pytest.raises(PredictError, match="a at ss-40 ran at 27 C, not -40 C"):
+        predict.simulated(cold.replace("-40", "27"), tmp_path, cells, "ss-40")
+    # the header of the run sets sf, or 27 C
+    header(tmp_path, "sf", "-40")
+    with pytest.raises(PredictError, match=r"the run of ss-40 ran at sf-40 \(sf, -40 C\)"):
+        predict.simulated(cold, tmp_path, cells, "ss-40")
+    header(tmp_path, "ss", "27")
+    with pytest.raises(PredictError, match="ss, 27 C is not a place"):
+        predict.simulated(cold, tmp_path, cells, "ss-40")
+
+
+def test_run_header_missing_or_garbled(tmp_path):
+    cells = [("a", "op")]
+    good = "a__iout = 10\na__temp = 27\noffset_mv = 1\n"
+    with pytest.raises(PredictError, match="header.spice"):
+        predict.simulated(good, tmp_path, cells, "tt27")
+    path = header(tmp_path)
+    path.write_text(path.read_text() + ".temp 85\n")
+    with pytest.raises(PredictError, match=r".temp lines \['27', '85'\]"):
+        predict.simulated(good, tmp_path, cells, "tt27")
+    header(tmp_path, "ff")
+    path.write_text(path.read_text() + f".include {tmp_path / 'parameters_fet_tt.spice'}\n")
+    with pytest.raises(PredictError, match=r"corners \['ff', 'tt'\]"):
+        predict.simulated(good, tmp_path, cells, "tt27")
+
+
+def test_cell_printed_at_a_place_it_is_not_listed_for_fails(tmp_path):
+    header(tmp_path, "ff", "85")
+    printed = "a__iout = 10\na__temp = 85\nb__iout = 9\nb__temp = 85\noffset_mv = 1\n"
+    with pytest.raises(PredictError, match="unknown figure b__iout"):
+        predict.simulated(printed, tmp_path, [("a", "op")], "ff85")
 
 
 def test_cells_list_garbled(tmp_path):
     path = tmp_path / "cells.txt"
-    path.write_text("a full\n")
-    with pytest.raises(BenchError, match="line 1"):
-        predictbench.read_cells(path)
+    path.write_text("a full x.spice tt27,ff85\n")
+    assert predictbench.read_cells(path) == [("a", "full", "x.spice", ("tt27", "ff85"))]
+    for line in ("a full\n", "a full x.spice\n", "a full x.spice tt27,ff-85\n", "a full x.spice tt27,tt27\n",
+                 "a full x.spice tt27,\n"):
+        path.write_text(line)
+        with pytest.raises(BenchError, match="line 1"):
+            predictbench.read_cells(path)
     with pytest.raises(BenchError):
         predictbench.read_cells(tmp_path / "none.txt")
 
@@ -204,6 +352,21 @@ def test_mirror_copy_doubles_one_device():
     assert copy.count("units = ") == text.count("units = ")
     with pytest.raises(PredictError):
         predict.mirror_copy(text, "MP9")
+
+
+def test_drain_rows_of_one_corner_and_temperature(tmp_path):
+    path = tmp_path / "drain.csv"
+    columns = "model,corner,temp_c,segment,w_um,l_um,level,vg_v,vds_v,dibl_mv_per_v,gds_per_id\n"
+    path.write_text("# generated\n" + columns + "m,tt,27,s,1,1,0.1,0.8,0.5,8.5,0.19\nm,ss,-40,s,1,1,0.1,0.9,0.5,7.5,0.17\n")
+    assert supply.drain_rows("ss", -40.0, path) == {"s": {(0.1, 0.5): (7.5, 0.17)}}
+    assert supply.drain_rows("tt", 27.0, path) == {"s": {(0.1, 0.5): (8.5, 0.19)}}
+    with pytest.raises(supply.SupplyError, match="no rows at ff and 85 C"):
+        supply.drain_rows("ff", 85.0, path)
+    path.write_text(columns + "m,tt,27,s,1,1,0.1,0.8,0.5,x,0.19\n")
+    with pytest.raises(supply.SupplyError, match="row 2 does not parse"):
+        supply.drain_rows("tt", 27.0, path)
+    with pytest.raises(supply.SupplyError):
+        supply.drain_rows("tt", 27.0, tmp_path / "none.csv")
 
 
 def test_drain_value_interpolates_and_holds():
@@ -259,3 +422,92 @@ def test_bench_sensitivity_on_a_stand_in(tmp_path):
 def test_offset_netlist_needs_mn3_on_x():
     with pytest.raises(BenchError, match="no MN3 segment"):
         predictbench.with_offset(STAND_IN.replace("x vss expfet", "y vss expfet"), "standin")
+
+
+def bench_environment(monkeypatch, run, netlist, corner, temp):
+    for name, value in {"SIGNOFF_HEADER": run / "header.spice", "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": run,
+                        "SIGNOFF_CORNER": corner, "SIGNOFF_TEMP": temp}.items():
+        monkeypatch.setenv(name, str(value))
+
+
+def test_bench_runs_the_cells_of_its_place_only(tmp_path, monkeypatch, capsys):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    netlist = tmp_path / "standin.spice"
+    netlist.write_text(STAND_IN)
+    cells = tmp_path / "cells.txt"
+    cells.write_text(f"cold op {netlist} tt27,ss-40\nwarm op {netlist} tt27,ff85\n"
+                     "drawn op $SIGNOFF_NETLIST tt27\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    header(run, "ss", "-40")
+    bench_environment(monkeypatch, run, netlist, "ss", "-40")
+    predictbench.bench(cells)
+    out = capsys.readouterr().out
+    assert [line.split(" = ")[0] for line in out.splitlines()] == ["cold__iout", "cold__temp", "offset_mv"]
+    assert sorted(path.name for path in run.iterdir() if path.is_dir()) == ["cold"]
+    figures = predict.simulated(out, run, [("cold", "op")], "ss-40")
+    assert figures["cold"]["current"] == pytest.approx(2 * math.exp(6.0), rel=1e-4)
+    # a cell of tt27 only, asked for at ss-40, finds no figures of its own
+    with pytest.raises(PredictError, match="no figure warm__iout"):
+        predict.simulated(out, run, [("cold", "op"), ("warm", "op")], "ss-40")
+
+
+def test_bench_refuses_a_place_that_its_header_does_not_set(tmp_path, monkeypatch):
+    netlist = tmp_path / "standin.spice"
+    netlist.write_text(STAND_IN)
+    cells = tmp_path / "cells.txt"
+    cells.write_text(f"cold full {netlist} tt27,ss-40\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    header(run, "ss", "-40")
+    bench_environment(monkeypatch, run, netlist, "sf", "-40")
+    with pytest.raises(BenchError, match="sets ss, -40 C, not the place sf-40"):
+        predictbench.bench(cells)
+    bench_environment(monkeypatch, run, netlist, "ss", "27")
+    with pytest.raises(BenchError, match="ss, 27 C is not a place"):
+        predictbench.bench(cells)
+    header(run, "ss", "27")
+    bench_environment(monkeypatch, run, netlist, "ss", "-40")
+    with pytest.raises(BenchError, match="ss, 27 C is not a place"):
+        predictbench.bench(cells)
+    header(run, "ff", "85")
+    bench_environment(monkeypatch, run, netlist, "ff", "85")
+    with pytest.raises(BenchError, match="no cell runs at ff85"):
+        predictbench.bench(cells)
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(BenchError, match="SIGNOFF_TEMP is not set"):
+        predictbench.bench(cells)
+    assert not [path for path in run.iterdir() if path.is_dir()]
+
+
+# The picture of (13)
+
+def figure_script():
+    spec = importlib.util.spec_from_file_location("predict_sensitivity", ROOT / "doc/figures/predict_sensitivity.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_figure_reads_the_table_without_places():
+    first, cells = figure_script().read(ROOT / "data/predict_tt.txt")
+    assert first.startswith("# Generated by python -m nutbias.predict check")
+    assert len(cells) == 12 and cells["symmetric_if10"]["simulated"] == pytest.approx(4.7257)
+
+
+def test_figure_reads_the_rows_of_tt27_from_a_table_with_places(tmp_path):
+    names = [point.name for point in predict.points()]
+    rows = [Row(name, place, "sens13", 5.0, 4.0) for name in names for place in ("tt27", "ss-40")]
+    lines = predict.table(rows, ("tt27", "ss-40"), ["a test run"])
+    lines += ["", "running points of the loop (for the picture of (13)):"]
+    lines += [f"  {name}@{place}: i_f1 {3 if place == 'tt27' else 7}, alpha 2, k 1.4" for name in names
+              for place in ("ss-40", "tt27")]
+    path = tmp_path / "table.txt"
+    path.write_text("\n".join(lines) + "\n")
+    _, cells = figure_script().read(path)
+    assert sorted(cells) == sorted(names)
+    assert {values["if1"] for values in cells.values()} == {3.0}
+    path.write_text("\n".join(line for line in lines if "simple_k2_if3 " not in line) + "\n")
+    with pytest.raises(SystemExit, match="11 cells with a sensitivity at tt27, not 12"):
+        figure_script().read(path)

@@ -4,7 +4,8 @@ Self-Biased Current Reference in CMOS Technology".
 
     python doc/figures/predict_sensitivity.py TABLE FIGURE
 
-TABLE is the prediction check's table (python -m nutbias.predict check --out data/predict_tt.txt).
+TABLE is the prediction check's table (python -m nutbias.predict check --out FILE). The figure takes
+its tt27 rows; a table without a place column, as data/predict_tt.txt, holds tt27 alone.
 """
 
 import re
@@ -18,11 +19,15 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from nutbias import acm, scm  # noqa: E402
+from nutbias.predictbench import PLACES  # noqa: E402
 
 ALPHAS = (1.2, 2.0, 3.0)
 FACTOR = 1.39                    # the source rows' k of n1l20 at tt and 27 C, 1.387 to 1.401
-ROW = re.compile(r"(MISS|ok)\s+(\S+)\s+(sens13)\s+(\S+)\s+(\S+)\s+%/mV")
-POINT = re.compile(r"\s+(\S+): i_f1 (\S+), alpha (\S+), k (\S+)$")
+PLACE = "tt27"
+CELLS = 12                       # cells of the check at tt27
+NAMES = "|".join(re.escape(name) for name in PLACES)
+ROW = re.compile(rf"(MISS|ok)\s+(?:({NAMES})\s+)?(\w+)\s+sens13\s+(\S+)\s+(\S+)\s+%/mV")
+POINT = re.compile(rf"\s+(\w+)(?:@({NAMES}))?: i_f1 (\S+), alpha (\S+), k (\S+)")
 
 
 def read(path):
@@ -31,17 +36,17 @@ def read(path):
     cells = {}
     for line in text.splitlines():
         match = POINT.fullmatch(line)
-        if match:
-            cells[match[1]] = {"if1": float(match[2]), "alpha": float(match[3])}
+        if match and (match[2] or PLACE) == PLACE:
+            cells[match[1]] = {"if1": float(match[3]), "alpha": float(match[4])}
     for line in text.splitlines():
         match = ROW.match(line)
-        if match:
-            if match[2] not in cells or match[4] == "none":
-                sys.exit(f"{path}: no running point or prediction for {match[2]}")
-            cells[match[2]].update(predicted=float(match[4]), simulated=float(match[5]))
+        if match and (match[2] or PLACE) == PLACE:
+            if match[3] not in cells or match[4] == "none":
+                sys.exit(f"{path}: no running point or prediction for {match[3]} at {PLACE}")
+            cells[match[3]].update(predicted=float(match[4]), simulated=float(match[5]))
     chosen = {cell: values for cell, values in cells.items() if "simulated" in values}
-    if len(chosen) != 12:
-        sys.exit(f"{path}: {len(chosen)} cells with a sensitivity, not 12")
+    if len(chosen) != CELLS:
+        sys.exit(f"{path}: {len(chosen)} cells with a sensitivity at {PLACE}, not {CELLS}")
     return first, chosen
 
 
@@ -66,7 +71,7 @@ def main(table, out):
     axis.set_ylabel("(1/I) dI/dVX (%/mV)")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=6.5)
-    axis.set_title("tt, 27 C, from data/predict_tt.txt", fontsize=8)
+    axis.set_title(f"tt, 27 C, from {table}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
     print(f"wrote {out} from {table} ({first.lstrip('# ')[:60]}...)")
