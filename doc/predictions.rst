@@ -15,12 +15,27 @@ every level.
 
 Each design file goes to build/predict/, and xschem writes its netlist with the project's generator
 (nutbias.schematic and nutbias.netlist). The command bench ``predict`` of signoff/nutbias.toml
-(nutbias/predictbench.py) simulates all of them under signoff's tt, 27 C header, three ngspice runs
-at a time. The check then compares, prints the whole table with the misses first, and writes it to
-build/predict/table.txt.
+(nutbias/predictbench.py) simulates them under signoff's corner header, three ngspice runs at a time,
+at the places of the next section. The check then compares, prints the whole table with the misses
+of each place first, and writes it to build/predict/table.txt.
 
 How each figure is found
 ------------------------
+
+The check runs at four places: tt27 (tt, 27 C) with all twelve cells, the drawn cell and the mirror
+cases, and ss-40, sf-40 (ss and sf at -40 C) and ff85 (ff at 85 C) with simple_k2_if10,
+simple_k4_if30, simple_k8_if3 and the three symmetric cells. The cells are sized once, at tt27. At
+each place the prediction takes that place's rows of data/g5v0d10v5.csv and
+data/g5v0d10v5_drain.csv and phit at its temperature, and the simulation runs under that place's
+corner header. build/predict/cells.txt gives each cell its places, and the bench runs the cells of
+the place that signoff names in SIGNOFF_CORNER and SIGNOFF_TEMP once it has found that corner and
+temperature in its header. One ``signoff sim`` call covers the places of each temperature. The check
+fails a run whose header sets another place and a cell whose ngspice temperature is not its
+place's. ``python -m nutbias.predict check --places tt27`` (``make predict-check-tt``) runs tt27
+alone and judges only its rows. The table gives the rows of each place, then the points, misses,
+median absolute error and worst error of each figure at each place. A miss stands in signoff/pending
+as ``predict:CELL@PLACE:FIGURE``, such as ``predict:symmetric_if10@sf-40:slope``, and a key without
+a place fails to parse.
 
 =========== ================================================= =================================================
 Figure      Predicted                                         Simulated
