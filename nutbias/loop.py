@@ -88,6 +88,7 @@ class Solution:
     offsets: dict = field(default_factory=dict)
     levels: dict = field(default_factory=dict)     # nominal level each device was read at, with a level table
     factors: dict = field(default_factory=dict)    # factor on phit of each device as solved
+    slopes: dict = field(default_factory=dict)     # slope factor n of each device as solved
 
     def name(self, role):
         return self.cell.devices[role].name
@@ -502,5 +503,6 @@ def _solution(cell, loop, temp_c, core, shifts, levels=None):
     vsg = diode.vt0 + diode.offset + diode.n * phit * level_voltage(forward["MP1"])
     specific = {role: part.specific for role, part in parts.items()}
     factors = {role: part.factor for role, part in parts.items()}
+    slopes = {role: part.n for role, part in parts.items()}
     return Solution(cell.topology, temp_c, phit, core, currents["MPO"], currents, forward, reverse, specific,
-                    vx, vy, vsg, voltages, cell, dict(shifts), dict(levels or {}), factors)
+                    vx, vy, vsg, voltages, cell, dict(shifts), dict(levels or {}), factors, slopes)
