@@ -40,42 +40,60 @@ a place fails to parse.
 =========== ================================================= =================================================
 Figure      Predicted                                         Simulated
 =========== ================================================= =================================================
-current     output of ``nutbias.loop.solve`` (nA)             operating point at 3.3 V, load at 1.0 V
+current     output of the loop at 3.3 V with the drain        operating point at 3.3 V, load at 1.0 V
+            offsets of that supply (nA), below
 vddmin      ``nutbias.budget.vdd_min`` of the loop's running  the knee: the lowest supply from which every
             point, the highest stack from vdd to vss          point up to 3.6 V lies within 10 % of the straight
                                                               line fitted between 2.2 and 3.6 V (DC sweep from
                                                               3.6 V down to 0.6 V in 10 mV steps)
 sens13      (13), ``scm.sensitivity`` at the loop's i_f1 and  -d ln I / dV of a 1 mV source in series with the
-            alpha, divided by MN1's k (%/mV)                  source of MN3, from two operating points
-sensloop    whole loop: -n3 times ``nutbias.mismatch``'s      as for sens13
-            d ln I / dVT of MN3
-line        drain table integrated along each device's        100 abs(I(3.6) - I(2.2)) / (1.4 I(3.3)) from the
-            VDS path, below                                   sweep, as tb/line.spice defines it
-slope       as line                                           100 abs(I(2.25) - I(2.15)) / (0.1 I(2.2)) from the
+            alpha, divided by MN1's factor on phit as read    source of MN3, from two operating points
+            at its level (%/mV)
+sensloop    whole loop: -n3 d ln I / dVT of MN3, from two     as for sens13
+            loop solutions 0.1 mV either side
+line        the loop solved at 2.2, 3.3 and 3.6 V             100 abs(I(3.6) - I(2.2)) / (1.4 I(3.3)) from the
+                                                              sweep, as tb/line.spice defines it
+slope       the loop solved at 2.15, 2.2 and 2.25 V           100 abs(I(2.25) - I(2.15)) / (0.1 I(2.2)) from the
                                                               sweep, as tb/lowvdd.spice defines it at 2.2 V
 =========== ================================================= =================================================
 
 The VDDmin prediction is the sum of the ACM voltages along each branch at the loop's running point,
 the branch form (12.a), as ``nutbias.budget.vdd_min`` takes it. The first-order (12.b) of
 ``nutbias.topology.vdd_min``, max(abs(VT0P), VT0N) plus 200 mV, gives 1.299 V for every cell and is
-not judged.
+not judged. The knee search fails when a point inside 2.2 to 3.6 V is itself more than 10 % off the
+line, or when the current stays within the band down to the sweep's lowest supply.
 
 The source of MN3 lifted by 1 mV lowers X, the SCM's voltage, by 1 mV, hence the minus sign. In the
 loop a threshold shift of MN3 moves its pinch-off voltage by dVT/n, so a 1 mV shift of the source is
-a threshold shift of n3 mV, with n3 from MN3's gate row. The knee search fails when a point inside 2.2
-to 3.6 V is itself more than 10 % off the line, or when the current stays within the band down to the
-sweep's lowest supply.
+a threshold shift of n3 mV, with n3 the slope factor of the row that MN3 is read at.
 
-Line regulation and the slope at 2.2 V are predicted for the symmetric cells only. The devices whose
-drain voltage follows the supply are MN3 (drain on vbp, VDS = vdd - VSG(MP1) - VX), MP2, MP3 and MP4
-(drains on vbn, g1 and g2) and the output mirror (drain at the 1.0 V load). The rest are diodes or have
-their drains on X and Y. A drain voltage lowers a device's threshold by its DIBL, so MN3, MP2, MP3 and
-MP4 each add -S DIBL to d ln I / dvdd, where S is the whole loop's d ln I / dVT of that device from
-``nutbias.mismatch``. The output mirror adds its own gds/ID. DIBL and gds/ID come from
-data/g5v0d10v5_drain.csv at each device's level and VDS, interpolated in VDS and in ln(level) between
-the tabulated levels of 0.1 and 10. A stack of N series segments takes 1/N of one segment's value,
-which holds in weak inversion when the top segment carries nearly all of the drain voltage. The sum
-is integrated from 2.2 V to each supply, and the two figures are then taken as the benches take them.
+The model
+---------
+
+The loop of ``nutbias.loop`` solves the cell with each device read at its own inversion level from
+data/g5v0d10v5_levels.csv (Device parameters from the kit's models, section Parameters against the
+inversion level). The mirrors take the gate rows, and every nfet of the core takes the source rows,
+because their currents follow their sources. A source row describes the device at zero source
+voltage, so a device is read at the level that its gate gives there: MN1 at its forward level, MN2 at
+MN1's (they share the gate), MN3 and MN4 at the level of their shared gate, and SCM2 likewise. A first
+solution with the main table's rows gives every level, each device is read again there, and the loop
+is solved again until no level moves by more than 1e-5 from one pass to the next. A loop that does
+not settle in 40 passes fails.
+
+The two devices of an SCM stand at their own pinch-off voltages. At the shared gate VP1 - VP2
+follows from the VT0 and n of their rows, and each follows its source with its own factor on phit.
+This matters where the two devices are of different segments. In symmetric_if10 MN7 is eight n1l2
+segments and MN8 one 3.61/20 segment, and their VT0 differ by 29 mV at sf and -40 C, where the tool
+took one pinch-off voltage for both and predicted 7.4 nA against 2.45 nA simulated.
+
+Drain voltages enter the loop as threshold offsets. A mirror whose drain sits further from vdd than
+the diode MP1's has its threshold lowered by its DIBL, integrated along its VSD from MP1's VSG to its
+own, and MN3 likewise against MN4 (from VGS4 to vdd - VSG1 - VX). The output mirror adds its gds/ID
+from VSG1 to its VSD at the 1.0 V load. DIBL and gds/ID come from data/g5v0d10v5_drain.csv at each
+device's level and VDS, interpolated in VDS and in ln(level), and a stack takes the share of one
+segment's value that data/g5v0d10v5_stack.csv gives for its series count, level and VDS. The offsets
+move the node voltages that they are taken at, so the loop is solved three times with them. Line
+regulation and the slope at 2.2 V come from the same loop solved at each supply of the benches.
 
 Results
 -------

@@ -5,9 +5,10 @@ from __future__ import annotations
 import argparse
 import sys
 
-from nutbias import schematic, size, sweep
+from nutbias import running, schematic, size, supply, sweep
 from nutbias.design import DesignError
 from nutbias.extract import ExtractError
+from nutbias.loop import LoopError
 from nutbias.params import ParameterError
 from nutbias.topology import SizingError
 
@@ -23,6 +24,10 @@ def main(argv: list[str] | None = None) -> int:
     sizing = commands.add_parser("size", help="size a cell and write its design file")
     size.add_arguments(sizing)
 
+    predicting = commands.add_parser("predict", help="the running point of a design file, each device read at "
+                                                     "its own level")
+    running.add_arguments(predicting)
+
     extraction = commands.add_parser("extract", help="fit the device parameters at every corner and temperature")
     sweep.add_arguments(extraction)
 
@@ -36,12 +41,15 @@ def main(argv: list[str] | None = None) -> int:
             result, path = size.run(args, argv)
             print(size.summary(result))
             print(f"wrote {path}")
+        elif args.command == "predict":
+            print("\n".join(running.report(args.design, args.corner, args.temp, args.vdd, args.params,
+                                            args.levels)))
         elif args.command == "extract":
             return sweep.run(args, argv)
     except ExtractError as error:
         print(f"nutbias: error: {error}", file=sys.stderr)
         return 1
-    except (SizingError, ParameterError) as error:
+    except (SizingError, ParameterError, LoopError, supply.SupplyError) as error:
         print(f"nutbias: error: {error}", file=sys.stderr)
         return 1
     except DesignError as error:

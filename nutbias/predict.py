@@ -20,7 +20,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from nutbias import budget, design as designs, loop, mismatch, netlist, params, scm, schematic, size, supply
+from nutbias import budget, design as designs, loop, netlist, params, scm, schematic, size, supply
 from nutbias.bench import BenchError, parse_figures, write_table
 from nutbias.bench import read_logs
 from nutbias.predictbench import CELLS, OFFSET, PLACES, SWEEP_FILE, header_place, place_of
@@ -28,6 +28,7 @@ from nutbias.supply import LINE_POINTS, SLOPE_POINTS
 
 BUILD = Path("build/predict")
 PARAMS = Path("data/g5v0d10v5.csv")
+LEVEL_TABLE = Path("data/g5v0d10v5_levels.csv")
 TEMPLATE = Path("design/sbcs_symmetric.toml")
 PENDING = Path("signoff/pending")
 SIZED_AT = "tt27"                # every cell is sized once, at this place
@@ -39,6 +40,7 @@ RUNS = BUILD / "runs"             # one signoff sim folder for each temperature
 SIM_LIMIT = 3600
 
 LIMIT = 0.25                     # relative error past which a point is a miss
+OFFSET_STEP = 1e-4               # V, threshold step of MN3 for the loop's sensitivity
 
 # The sized points. The symmetric cell takes alpha = 3 and i_f7 = 1 at every level. At i_f1 = 3 the
 # sizer refuses alpha = 4 with i_f7 = 1 or MN7 as one segment (MN8 between table rows), and alpha = 5
@@ -80,6 +82,7 @@ class Inputs:
     temp: float
     table: params.Table
     drains: dict
+    stacks: dict
 
 
 @dataclass(frozen=True)
@@ -349,43 +352,45 @@ def place_inputs(place):
     corner and temperature."""
     corner, temp = PLACES[place]
     try:
-        table = params.read(PARAMS, corner, temp)
+        table = params.read(PARAMS, corner, temp, levels=LEVEL_TABLE)
         drains = supply.drain_rows(corner, temp)
+        stacks = supply.stack_rows(corner, temp)
     except (params.ParameterError, supply.SupplyError) as error:
         raise PredictError(f"{place}: {error}") from None
-    return Inputs(place, corner, temp, table, drains)
+    return Inputs(place, corner, temp, table, drains, stacks)
 
 
 def predict(design_path, inputs, full=True):
     """The predicted figures of one design file at the place of inputs."""
     design = designs.load(design_path)
-    table = inputs.table
+    table, temp = inputs.table, inputs.temp
+
+    def output(vdd, offsets=None):
+        return supply.output_at(design, table, temp, inputs.drains, inputs.stacks, vdd, offsets=offsets)
+
     try:
-        solution = loop.solve(design, table, inputs.temp)
+        current, solution = output(VDD)
+        figures = {"current": current * 1e9}
+        if not full:
+            return figures
+        figures["vddmin"] = budget.vdd_min(solution)[0]
+        factor = solution.factors["MN1"]
+        forward, reverse = solution.forward["MN1"], solution.reverse["MN1"]
+        figures["sens13"] = 0.1 * scm.sensitivity(forward, forward / reverse, solution.phit) / factor
+        # A 1 mV source at MN3's source is a threshold shift of n3 mV in the loop, whose offsets move VP
+        # by dVT/n; the drain offsets at 3.3 V are held while MN3's own is stepped
+        mn3 = solution.cell.devices["MN3"].name
+        up, down = (output(VDD, {mn3: sign * OFFSET_STEP})[0] for sign in (1.0, -1.0))
+        figures["sensloop"] = -0.1 * solution.slopes["MN3"] * math.log(up / down) / (2 * OFFSET_STEP)
+        figures["if1"] = forward
+        figures["alpha"] = forward / reverse
+        figures["k"] = factor
+        if solution.topology == "symmetric":
+            figures["line"], figures["slope"] = supply.supply_figures(lambda vdd: output(vdd)[0])
     except loop.LoopError as error:
         return {"error": f"no prediction: {error}"}
-    figures = {"current": solution.output * 1e9}
-    if not full:
-        return figures
-    figures["vddmin"] = budget.vdd_min(solution)[0]
-    mn1 = solution.cell.devices["MN1"]
-    factor = table.for_role("MN1").segment(mn1.segment.name).phit_factor
-    forward, reverse = solution.forward["MN1"], solution.reverse["MN1"]
-    figures["sens13"] = 0.1 * scm.sensitivity(forward, forward / reverse, solution.phit) / factor
-    # A 1 mV source at MN3's source is a threshold shift of n3 mV in the loop, whose offsets move VP
-    # by dVT/n
-    mn3 = solution.cell.devices["MN3"]
-    n3 = table.segment(mn3.segment.name).n
-    figures["sensloop"] = -0.1 * n3 * mismatch.sensitivity(design, table, mn3.name, inputs.temp)
-    figures["if1"] = forward
-    figures["alpha"] = forward / reverse
-    figures["k"] = factor
-    if solution.topology == "symmetric":
-        try:
-            figures["line"], figures["slope"] = supply.supply_figures(
-                supply.supply_terms(solution, design, table, inputs.drains, inputs.temp))
-        except supply.SupplyError as error:
-            raise PredictError(f"{design_path} at {inputs.place}: {error}") from None
+    except supply.SupplyError as error:
+        raise PredictError(f"{design_path} at {inputs.place}: {error}") from None
     return figures
 
 

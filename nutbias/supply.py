@@ -171,14 +171,18 @@ def drain_offsets(solution, drains, stacks, vdd, load=LOAD):
     return offsets, gain
 
 
-def output_at(design, table, temp, drains, stacks, vdd, passes=DRAIN_PASSES):
+def output_at(design, table, temp, drains, stacks, vdd, passes=DRAIN_PASSES, offsets=None):
     """The output current at vdd with the drain offsets, which move the node voltages they are taken
-    at, so the loop is solved again with them a fixed number of times."""
-    solution = loop.solve(design, table, temp)
+    at, so the loop is solved again with them a fixed number of times. offsets (V by device name) add
+    to the drain offsets."""
+    offsets = offsets or {}
+    solution = loop.solve(design, table, temp, offsets)
     gain = 1.0
     for _ in range(passes):
-        offsets, gain = drain_offsets(solution, drains, stacks, vdd)
-        solution = loop.solve(design, table, temp, offsets)
+        drain, gain = drain_offsets(solution, drains, stacks, vdd)
+        for name, value in offsets.items():
+            drain[name] = drain.get(name, 0.0) + value
+        solution = loop.solve(design, table, temp, drain)
     return solution.output * gain, solution
 
 

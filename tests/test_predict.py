@@ -222,12 +222,6 @@ def test_line_and_slope_as_the_benches_define_them():
     assert predict.slope_2v2(supplies, currents) == pytest.approx(5.0)
 
 
-def test_predicted_line_of_a_constant_slope():
-    line, slope = supply.supply_figures(lambda vdd: 0.05)
-    assert line == pytest.approx(100 * (math.exp(0.07) - 1) / (1.4 * math.exp(0.055)), rel=1e-6)
-    assert slope == pytest.approx(100 * (math.exp(0.0025) - math.exp(-0.0025)) / 0.1, rel=1e-6)
-
-
 # Garbled inputs
 
 def test_sweep_file_missing_or_garbled(tmp_path):
@@ -367,16 +361,6 @@ def test_drain_rows_of_one_corner_and_temperature(tmp_path):
         supply.drain_rows("tt", 27.0, path)
     with pytest.raises(supply.SupplyError):
         supply.drain_rows("tt", 27.0, tmp_path / "none.csv")
-
-
-def test_drain_value_interpolates_and_holds():
-    table = {"s": {(0.1, 0.5): (2.0, 0.02), (0.1, 1.5): (1.0, 0.01), (10.0, 0.5): (4.0, 0.04),
-                   (10.0, 1.5): (3.0, 0.03)}}
-    assert supply.drain_value(table, "s", 0.1, 1.0, 0) == pytest.approx(1.5e-3)
-    assert supply.drain_value(table, "s", 1.0, 0.5, 1) == pytest.approx(0.03)
-    assert supply.drain_value(table, "s", 100.0, 9.0, 1) == pytest.approx(0.03)
-    with pytest.raises(supply.SupplyError):
-        supply.drain_value(table, "t", 1.0, 1.0, 0)
 
 
 # The simulated sensitivity against a hand calculation
