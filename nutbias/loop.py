@@ -422,10 +422,11 @@ def _global_rows(cell, table):
 
 
 def _levels(cell, loop, core, globals_):
-    """Nominal level of each device's gate: the current its segment would carry at zero source voltage,
-    over the specific current of its main-table row. The source rows are read at zero source voltage, so
-    a device whose source sits at X or Y is read at the level that its gate gives there. The two
-    devices of an SCM share a gate, so both take the triode device's forward level."""
+    """Nominal level each device is read at: a level over the specific current of the device's
+    main-table row. The mirrors sit at VS = 0 and take MP1's level. Each nfet of the core shares its gate
+    with a partner whose source sits elsewhere (MN1 and MN2, MN7 and MN8, MN3 and MN4), so the channel
+    under that gate spans the levels between the two sources, and each is read at the geometric middle of
+    that span, where the row's window covers both ends."""
     parts, phit = loop.parts, loop.phit
     currents = loop.currents(core)
     found = {}
@@ -433,20 +434,23 @@ def _levels(cell, loop, core, globals_):
     def nominal(role, local):
         return local * parts[role].specific / acm.specific_current(globals_[role].sheet, parts[role].aspect, 1.0)
 
+    def moved(role, level, rise):
+        """The level of role's channel with its source voltage risen by rise."""
+        return inversion_level(level_voltage(level) - rise / (parts[role].factor * phit))
+
     found["MP1"] = nominal("MP1", core / parts["MP1"].specific)
-    vx, forward_1, _, _ = loop.scm(currents, "MN1", "MN2")
-    found["MN1"] = nominal("MN1", forward_1)
-    found["MN2"] = nominal("MN2", inversion_level(level_voltage(currents["MN2"] / parts["MN2"].specific)
-                                                   + vx / (parts["MN1"].factor * phit)))
+    vx, forward_1, reverse_1, forward_2 = loop.scm(currents, "MN1", "MN2")
+    found["MN1"] = nominal("MN1", math.sqrt(forward_1 * reverse_1))
+    found["MN2"] = nominal("MN2", math.sqrt(forward_2 * moved("MN2", forward_2, -vx)))
     vy = 0.0
     if cell.topology == "symmetric":
-        vy, forward_7, _, _ = loop.scm(currents, "MN7", "MN8")
-        found["MN7"] = nominal("MN7", forward_7)
-        found["MN8"] = nominal("MN8", inversion_level(level_voltage(currents["MN8"] / parts["MN8"].specific)
-                                                       + vy / (parts["MN7"].factor * phit)))
-    for role, source in (("MN3", vx), ("MN4", vy)):
-        level = currents[role] / parts[role].specific
-        found[role] = nominal(role, inversion_level(level_voltage(level) + source / (parts[role].factor * phit)))
+        vy, forward_7, reverse_7, forward_8 = loop.scm(currents, "MN7", "MN8")
+        found["MN7"] = nominal("MN7", math.sqrt(forward_7 * reverse_7))
+        found["MN8"] = nominal("MN8", math.sqrt(forward_8 * moved("MN8", forward_8, -vy)))
+    level_3 = currents["MN3"] / parts["MN3"].specific
+    level_4 = currents["MN4"] / parts["MN4"].specific
+    found["MN3"] = nominal("MN3", math.sqrt(level_3 * moved("MN3", level_3, vy - vx)))
+    found["MN4"] = nominal("MN4", math.sqrt(level_4 * moved("MN4", level_4, vx - vy)))
     return found
 
 
