@@ -2,11 +2,14 @@
 
 The gate fit sweeps the gate with source and body at ground. The source fit holds the gate at a set
 of voltages and sweeps the source, fits relation (4) with a free factor on phit at each gate
-voltage, and takes n and VT0 from VP against VG. nutbias.sweep runs the decks for every corner.
-The older gate-sweep fit (fit_sweep) stays for data/acm_tt.csv, which it reproduces.
+voltage, and takes n and VT0 from VP against VG. Both also give local rows over one decade of
+current around an inversion level, with one parameter held at the global fit's value. nutbias.sweep
+runs the decks for every corner. The older gate-sweep fit (fit_sweep) stays for data/acm_tt.csv,
+which it reproduces.
 """
 
 import csv
+import math
 import os
 import re
 import subprocess
@@ -41,6 +44,11 @@ LINE_BOUND = 0.002
 
 MIN_POINTS = 10
 MIN_GATES = 6
+
+# A fit of (4) over one decade has only two defined parameters: in weak inversion the slope and
+# I_S exp(VP / (k phit)), in strong inversion VP and I_S / k^2. Below this level the threshold (VT0
+# or VP) is held at the global fit's value, from it on the slope (n or k).
+HOLD_SLOPE_FROM = 10.0
 
 # Two least-squares minima are two solutions when their costs are within a factor of two and
 # their parameters differ by more than the printed precision (1e-4 in n, VT0, VP, ln I_S, factor).
@@ -144,12 +152,12 @@ def window(w, l):
     return WINDOW[0] * scale, WINDOW[1] * scale
 
 
-def _columns(x, current, what):
+def _columns(x, current, what, least=MIN_POINTS):
     """Voltages and currents of one sweep in nfet polarity; the current must be positive."""
     x = np.asarray(x, dtype=float)
     current = np.asarray(current, dtype=float)
-    if x.ndim != 1 or x.shape != current.shape or len(x) < MIN_POINTS:
-        raise ExtractError(f"{what}: a sweep needs two equal columns of at least {MIN_POINTS} points")
+    if x.ndim != 1 or x.shape != current.shape or len(x) < least:
+        raise ExtractError(f"{what}: a sweep needs two equal columns of at least {least} points")
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(current))):
         raise ExtractError(f"{what}: the sweep holds a value that is not a number")
     if np.any(np.diff(x) <= 0):
@@ -157,6 +165,20 @@ def _columns(x, current, what):
     if np.any(current <= 0):
         raise ExtractError(f"{what}: a current that is not positive, so the sweep's sense is wrong")
     return x, current
+
+
+def _inside(x, current, span, rising, what):
+    """Voltages and ln currents of the points of a sweep inside span, which the sweep must run through
+    from end to end: upwards for a gate sweep, downwards for a source sweep."""
+    low, high = span
+    first, last = current[0], current[-1]
+    if not ((first < low and last > high) if rising else (first > high and last < low)):
+        raise ExtractError(f"{what}: the sweep runs from {first:.3g} to {last:.3g} A, "
+                           f"which does not cover the window {low:.3g} to {high:.3g} A")
+    inside = (current >= low) & (current <= high)
+    if inside.sum() < MIN_POINTS:
+        raise ExtractError(f"{what}: {inside.sum()} points inside the window, fewer than {MIN_POINTS}")
+    return x[inside], np.log(current[inside])
 
 
 def unique_minimum(residual, starts, what):
@@ -219,14 +241,7 @@ class SourceFit:
 def fit_gate(vg, current, span, temp_c=27.0, what="gate sweep"):
     """n, VT0 and I_S of relation (4) at VS = 0, fitted to ID(VG) over the currents in span."""
     vg, current = _columns(vg, current, what)
-    low, high = span
-    if not (current[0] < low and current[-1] > high):
-        raise ExtractError(f"{what}: the sweep runs from {current[0]:.3g} to {current[-1]:.3g} A, "
-                           f"which does not cover the window {low:.3g} to {high:.3g} A")
-    inside = (current >= low) & (current <= high)
-    if inside.sum() < MIN_POINTS:
-        raise ExtractError(f"{what}: {inside.sum()} points inside the window, fewer than {MIN_POINTS}")
-    x, y = vg[inside], np.log(current[inside])
+    x, y = _inside(vg, current, span, True, what)
     phit = acm.thermal_voltage(temp_c)
 
     def residual(values):
@@ -243,7 +258,7 @@ def fit_gate(vg, current, span, temp_c=27.0, what="gate sweep"):
     if not slope > 0:
         raise ExtractError(f"{what}: the fit gives a slope factor of {slope:.4g}")
     worst = float(np.max(np.abs(np.expm1(best.fun))))
-    return GateFit(float(slope), float(threshold), float(np.exp(log_specific)), worst, int(inside.sum()))
+    return GateFit(float(slope), float(threshold), float(np.exp(log_specific)), worst, len(x))
 
 
 def fit_source_curve(vs, current, span, temp_c=27.0, what="source sweep"):
@@ -251,14 +266,8 @@ def fit_source_curve(vs, current, span, temp_c=27.0, what="source sweep"):
     currents in span. The sweep must start above the window and end below it. The weak-inversion
     peak of gms phit / ID is taken where VS >= 0, as in the SCMs."""
     vs, current = _columns(vs, current, what)
+    x, y = _inside(vs, current, span, False, what)
     low, high = span
-    if not (current[0] > high and current[-1] < low):
-        raise ExtractError(f"{what}: the sweep runs from {current[0]:.3g} to {current[-1]:.3g} A, "
-                           f"which does not cover the window {low:.3g} to {high:.3g} A")
-    inside = (current >= low) & (current <= high)
-    if inside.sum() < MIN_POINTS:
-        raise ExtractError(f"{what}: {inside.sum()} points inside the window, fewer than {MIN_POINTS}")
-    x, y = vs[inside], np.log(current[inside])
     phit = acm.thermal_voltage(temp_c)
 
     def residual(values):
@@ -282,8 +291,7 @@ def fit_source_curve(vs, current, span, temp_c=27.0, what="source sweep"):
         raise ExtractError(f"{what}: no point at VS >= 0 inside the window")
     ratio = -np.gradient(np.log(current), vs) * phit
     peak = float(np.max(ratio[slope_range]))
-    return SourceCurve(0.0, float(pinch_off), float(np.exp(log_specific)), float(factor), worst,
-                       int(inside.sum()), peak)
+    return SourceCurve(0.0, float(pinch_off), float(np.exp(log_specific)), float(factor), worst, len(x), peak)
 
 
 def fit_source(gates, vs, currents, span, temp_c=27.0, what="source sweep"):
@@ -329,6 +337,160 @@ def fit_source(gates, vs, currents, span, temp_c=27.0, what="source sweep"):
     return SourceFit(n, vt0, float(np.exp(log_specific)), factor, peak, worst, line_error, curves)
 
 
+# Local rows at an inversion level
+
+def level_window(centre):
+    """One decade of current in A, centred on centre in ln."""
+    return centre / math.sqrt(10.0), centre * math.sqrt(10.0)
+
+
+def holds_slope(level):
+    return level >= HOLD_SLOPE_FROM
+
+
+@dataclass
+class LevelCurve:
+    vg: float
+    vp: float
+    i_s: float
+    factor: float
+    worst_error: float
+    points: int
+
+
+@dataclass
+class GateLevel:
+    n: float
+    vt0: float
+    i_s: float
+    worst_error: float
+    points: int
+
+
+@dataclass
+class SourceLevel:
+    vg: float           # where the window's centre sits at VS = 0
+    vp: float
+    i_s: float
+    factor: float
+    worst_error: float
+    curves: list = field(default_factory=list)
+
+
+def fit_gate_level(vg, current, level, fit, temp_c=27.0, what="gate sweep"):
+    """Relation (4) at VS = 0 over one decade of ID(VG) centred on level times the global fit's I_S.
+    Below HOLD_SLOPE_FROM VT0 is held at fit.vt0 and n and I_S are fitted, from it n is held at fit.n
+    and VT0 and I_S are fitted."""
+    vg, current = _columns(vg, current, what)
+    x, y = _inside(vg, current, level_window(level * fit.i_s), True, what)
+    phit = acm.thermal_voltage(temp_c)
+    middle = len(x) // 2
+    if holds_slope(level):
+        def residual(values):
+            threshold, log_specific = values
+            return log_specific + log_level((x - threshold) / (fit.n * phit)) - y
+        starts = [[threshold, y[middle] - log_level((x[middle] - threshold) / (fit.n * phit))]
+                  for threshold in (x[0], x[middle], x[-1])]
+    else:
+        def residual(values):
+            slope, log_specific = values
+            return log_specific + log_level((x - fit.vt0) / (slope * phit)) - y
+        starts = [[slope, y[middle] - log_level((x[middle] - fit.vt0) / (slope * phit))]
+                  for slope in (1.3, 1.8, 2.5)]
+    best = unique_minimum(residual, starts, what)
+    worst = float(np.max(np.abs(np.expm1(best.fun))))
+    if holds_slope(level):
+        threshold, log_specific = best.x
+        return GateLevel(float(fit.n), float(threshold), float(np.exp(log_specific)), worst, len(x))
+    slope, log_specific = best.x
+    if not slope > 0:
+        raise ExtractError(f"{what}: the fit gives a slope factor of {slope:.4g}")
+    return GateLevel(float(slope), float(fit.vt0), float(np.exp(log_specific)), worst, len(x))
+
+
+def fit_source_level_curve(vs, current, span, level, pinch_off, factor, temp_c=27.0, what="source sweep"):
+    """Relation (4) over the currents in span of ID(VS) at one gate voltage. Below HOLD_SLOPE_FROM VP
+    is held at pinch_off and I_S and the factor on phit are fitted, from it the factor is held at
+    factor and VP and I_S are fitted."""
+    vs, current = _columns(vs, current, what)
+    x, y = _inside(vs, current, span, False, what)
+    phit = acm.thermal_voltage(temp_c)
+    middle = len(x) // 2
+    if holds_slope(level):
+        def residual(values):
+            vp, log_specific = values
+            return log_specific + log_level((vp - x) / (factor * phit)) - y
+        starts = [[vp, y[middle] - log_level((vp - x[middle]) / (factor * phit))] for vp in (x[0], x[middle], x[-1])]
+    else:
+        def residual(values):
+            slope, log_specific = values
+            return log_specific + log_level((pinch_off - x) / (slope * phit)) - y
+        starts = [[slope, y[middle] - log_level((pinch_off - x[middle]) / (slope * phit))] for slope in (0.8, 1.2, 1.8)]
+    best = unique_minimum(residual, starts, what)
+    worst = float(np.max(np.abs(np.expm1(best.fun))))
+    if holds_slope(level):
+        vp, log_specific = best.x
+        return LevelCurve(0.0, float(vp), float(np.exp(log_specific)), float(factor), worst, len(x))
+    slope, log_specific = best.x
+    if not slope > 0:
+        raise ExtractError(f"{what}: the fit gives a factor on phit of {slope:.4g}")
+    return LevelCurve(0.0, float(pinch_off), float(np.exp(log_specific)), float(slope), worst, len(x))
+
+
+def read_source_level(gates, vs, currents, level, fit, temp_c=27.0, what="source sweep"):
+    """The source row at level, read at VS = 0.
+
+    The window is one decade centred on level times fit.i_s. On each gate curve it lies at some VS;
+    the two neighbouring curves whose window centre brackets VS = 0 are fitted with the held value of
+    fit (VP = (VG - VT0) / n, or the factor on phit), and their values are interpolated linearly in
+    ln of the current at VS = 0, I_S in ln.
+    """
+    gates = np.asarray(gates, dtype=float)
+    vs = np.asarray(vs, dtype=float)
+    if len(gates) != len(currents) or len(gates) < 2:
+        raise ExtractError(f"{what}: {len(gates)} gate voltages but {len(currents)} sweeps")
+    if np.any(np.diff(gates) <= 0):
+        raise ExtractError(f"{what}: the gate voltages do not rise")
+    if vs.ndim != 1 or not vs[0] < 0 < vs[-1] or np.any(np.diff(vs) <= 0):
+        raise ExtractError(f"{what}: the source voltage must rise through 0 V")
+    at_zero = []
+    for gate, current in zip(gates, currents):
+        current = np.asarray(current, dtype=float)
+        if current.shape != vs.shape or not np.all(np.isfinite(current)):
+            raise ExtractError(f"{what} at VG = {gate:g} V: the sweep holds a value that is not a number")
+        if np.any(current <= 0):
+            raise ExtractError(f"{what} at VG = {gate:g} V: a current that is not positive, so the sweep's "
+                               "sense is wrong")
+        at_zero.append(np.interp(0.0, vs, np.log(current)))
+    at_zero = np.array(at_zero)
+    if np.any(np.diff(at_zero) <= 0):
+        raise ExtractError(f"{what}: the current at VS = 0 does not rise with VG")
+
+    centre = level * fit.i_s
+    target = math.log(centre)
+    if not at_zero[0] <= target < at_zero[-1]:
+        raise ExtractError(f"{what}: the current at VS = 0 runs from {math.exp(at_zero[0]):.3g} to "
+                           f"{math.exp(at_zero[-1]):.3g} A over VG = {gates[0]:g} to {gates[-1]:g} V, so no two "
+                           f"gate voltages bracket the centre {centre:.3g} A of level {level:g}")
+    below = int(np.searchsorted(at_zero, target, side="right")) - 1
+    share = (target - at_zero[below]) / (at_zero[below + 1] - at_zero[below])
+    span = level_window(centre)
+    curves = []
+    for index in (below, below + 1):
+        curve = fit_source_level_curve(vs, currents[index], span, level, (gates[index] - fit.vt0) / fit.n,
+                                       fit.factor, temp_c, f"{what} at VG = {gates[index]:g} V, level {level:g}")
+        curve.vg = float(gates[index])
+        curves.append(curve)
+    low, high = curves
+
+    def between(value_low, value_high):
+        return float(value_low + share * (value_high - value_low))
+
+    return SourceLevel(between(low.vg, high.vg), between(low.vp, high.vp),
+                       math.exp(between(math.log(low.i_s), math.log(high.i_s))), between(low.factor, high.factor),
+                       max(low.worst_error, high.worst_error), curves)
+
+
 @dataclass
 class DrainPoint:
     vds: float
@@ -344,21 +506,38 @@ def drain_figures(vd, below, middle, above, step, points, what="drain sweep"):
     """
     sweeps = []
     for name, current in (("VG - step", below), ("VG", middle), ("VG + step", above)):
-        x, current = _columns(vd, current, f"{what} at {name}")
+        x, current = _columns(vd, current, f"{what} at {name}", 3)
         sweeps.append(np.log(current))
     low, centre, high = sweeps
     found = []
     for vds in points:
-        index = np.flatnonzero(np.abs(x - vds) < 1e-9)
-        if len(index) != 1 or index[0] in (0, len(x) - 1):
-            raise ExtractError(f"{what}: VDS = {vds:g} V is not inside the sweep")
-        k = index[0]
+        k = _drain_index(x, vds, what)
         gds_id = (centre[k + 1] - centre[k - 1]) / (x[k + 1] - x[k - 1])
         gm_id = (high[k] - low[k]) / (2.0 * step)
         if not gm_id > 0:
             raise ExtractError(f"{what}: gm/ID at VDS = {vds:g} V is {gm_id:.4g}, not positive")
         found.append(DrainPoint(float(vds), float(1e3 * gds_id / gm_id), float(gds_id)))
     return found
+
+
+def _drain_index(x, vds, what):
+    index = np.flatnonzero(np.abs(x - vds) < 1e-9)
+    if len(index) != 1 or index[0] in (0, len(x) - 1):
+        raise ExtractError(f"{what}: VDS = {vds:g} V is not inside the sweep")
+    return int(index[0])
+
+
+def stack_share(vd, single, stack, vds, what="stack sweep"):
+    """gds/ID of a series stack over gds/ID of one segment at vds, each from the neighbours in VD."""
+    shares = []
+    for name, current in (("one segment", single), ("the stack", stack)):
+        x, current = _columns(vd, current, f"{what}, {name}", 3)
+        k = _drain_index(x, vds, what)
+        shares.append((np.log(current[k + 1]) - np.log(current[k - 1])) / (x[k + 1] - x[k - 1]))
+    one, many = shares
+    if not one > 0:
+        raise ExtractError(f"{what}: gds/ID of one segment at VDS = {vds:g} V is {one:.4g}, not positive")
+    return float(many / one)
 
 
 def read_table(path):

@@ -2,8 +2,9 @@
 
 signoff runs the command bench `extract` once for each corner and temperature, so every deck
 includes signoff's own corner header. The bench simulates each geometry alone in its own folder,
-fits both methods there and leaves its rows in $SIGNOFF_DIR. `nutbias extract` starts signoff sim,
-shows how far it has got and merges the rows into data/g5v0d10v5.csv and data/g5v0d10v5_drain.csv.
+fits both methods there, globally and at each inversion level, and leaves its rows in $SIGNOFF_DIR.
+`nutbias extract` starts signoff sim, shows how far it has got and merges the rows into
+data/g5v0d10v5.csv, data/g5v0d10v5_levels.csv, data/g5v0d10v5_drain.csv and data/g5v0d10v5_stack.csv.
 """
 
 from __future__ import annotations
@@ -11,17 +12,19 @@ from __future__ import annotations
 import argparse
 import csv
 import io
+import math
 import os
+import re
 import shlex
 import subprocess
 import sys
 import time
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from nutbias import acm, extract
-from nutbias.bench import BenchError, run_ngspice, write_table
+from nutbias.bench import BenchError, greatest, run_ngspice, write_table
 from nutbias.extract import ExtractError
 from nutbias.params import EXTRACTED_COLUMNS, METHODS
 
@@ -42,31 +45,68 @@ SUBSET_TEMPERATURES = (-40.0, 85.0)
 CONFIG = "signoff/nutbias.toml"
 BENCHES = {False: "extract", True: "extract_subset"}
 TABLE = Path("data/g5v0d10v5.csv")
+LEVEL_TABLE = Path("data/g5v0d10v5_levels.csv")
 DRAIN_TABLE = Path("data/g5v0d10v5_drain.csv")
+STACK_TABLE = Path("data/g5v0d10v5_stack.csv")
 RUNS = Path("build/extract")
 
 # Sweeps in nfet polarity; a pfet deck takes every voltage negative. The drain sits 2 V above the
 # source in both fits, so the drain effect stays out of the source slope. The source sweep starts
-# 0.3 V below the body so that the gates near VT0 reach the window's top and VP = 0 lies among the
-# gates rather than past them.
+# 0.45 V below the body, because the tops of level 30's windows need up to 0.39 V of forward bias;
+# not much further down the model's current stops following the source. Its gates start 0.1 V
+# below the lowest gate that level 0.03 reads (0.40 V for the nfet, 0.50 V for the pfet).
 SATURATION = 2.0
-GATE_SWEEP = (0.0, 2.5, 0.005)
-SOURCE_SWEEP = (-0.3, 2.0, 0.002)
-SOURCE_GATES = {NFET: (0.5, 2.0, 0.1), PFET: (0.7, 2.2, 0.1)}
-DRAIN_SWEEP = (0.4, 2.6, 0.01)
+GATE_SWEEP = (0.0, 3.5, 0.005)
+SOURCE_SWEEP = (-0.45, 2.0, 0.002)
+SOURCE_GATES = {NFET: (0.3, 2.0, 0.05), PFET: (0.4, 2.2, 0.05)}
+
+# The global source fit keeps the span of its first version: these gates, with VS from -0.3 V
+GLOBAL_SOURCE_GATES = {NFET: (0.5, 2.0), PFET: (0.7, 2.2)}
+GLOBAL_SOURCE_START = -0.3
+
+# Levels of the local rows. Level 100 is left out, because the top of its source window lies past
+# the model's forward bias (doc/extraction.rst).
+LEVELS = (0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0)
+
+# Worst current error of a level fit, below level 10 and from it. With the slope held, (4) misses
+# the shape of the kit's curve over a decade by up to 11 % at level 30 on the 1 um segments.
+LEVEL_BOUNDS = (0.05, 0.12)
+
+# Segments shorter than the grid (n2l0p5) get no level rows, because level 30's source window
+# lies past the source sweep's start there.
+LEVEL_LEAST_L = 1.0
+
+# The foot of the lowest window must lie this far above the current at zero gate voltage
+FLOOR_MULTIPLE = 100.0
+
 DRAIN_POINTS = (0.5, 1.0, 1.5, 2.0, 2.5)
-DRAIN_LEVELS = (0.1, 10.0)
+DRAIN_LEVELS = (0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0)
+DRAIN_STEP = 0.01
 GATE_STEP = 0.002
+SERIES = (2, 3, 4, 5, 7, 10, 14, 20)
+
+# The subset's second simulation of the stacks, against the stack rows. At level 10 every stack of
+# the subset keeps at least 1.6 % more than 1/N, so the bound catches a share of 1/N there.
+STACK_CHECK = {"levels": (0.1, 10.0), "vds": 1.5, "series": (2, 7)}
+STACK_CHECK_BOUND = 0.01
 
 # The default reltol and abstol leave up to 0.8 % of error in currents below 1 nA, and gmin
-# across the drain junction adds 2 pA at 2 V, so both are tightened for the fits.
+# across the drain junction adds 2 pA at 2 V, so both are tightened for the fits. In the drain
+# deck gmin adds gmin/ID to gds/ID, a fifth of the share of twenty n1l20 at level 0.01 (7 pA)
+# at 1e-15 S, so it is taken lower there.
 OPTIONS = ".option reltol=1e-6 abstol=1e-16 vntol=1e-9 gmin=1e-15"
+DRAIN_OPTIONS = ".option reltol=1e-6 abstol=1e-16 vntol=1e-9 gmin=1e-18"
 RUN_LIMIT = 600
 PROGRESS_EVERY = 20.0          # s between progress lines, besides one for each corner point finished
 
 COLUMNS = EXTRACTED_COLUMNS
+LEVEL_COLUMNS = ("model", "corner", "temp_c", "method", "segment", "w_um", "l_um", "level", "n", "vt0_v", "is_a",
+                 "ish_a", "phit_factor", "worst_error")
 DRAIN_COLUMNS = ("model", "corner", "temp_c", "segment", "w_um", "l_um", "level", "vg_v", "vds_v",
                  "dibl_mv_per_v", "gds_per_id")
+STACK_COLUMNS = ("model", "corner", "temp_c", "segment", "w_um", "l_um", "series", "level", "vds_v", "share")
+STACK_CHECK_COLUMNS = ("model", "corner", "temp_c", "segment", "series", "level", "vds_v", "share",
+                       "second_share")
 
 
 @dataclass(frozen=True)
@@ -167,20 +207,79 @@ def sweep_deck(geometry, header):
     ]) + "\n"
 
 
+def _device(name, drain, source, geometry):
+    return f"x{name} {drain} g {source} 0 {geometry.model} w={_number(geometry.w)} l={_number(geometry.l)}"
+
+
 def drain_deck(geometry, header, gates):
-    """The drain swept at each of gates and GATE_STEP either side, source and body at ground."""
+    """One segment and a stack of each count of SERIES on one gate, source and body at ground, each
+    drain fed from vdrain through its own sense source. The drain is swept DRAIN_STEP either side of
+    each point of DRAIN_POINTS at each of gates and GATE_STEP either side."""
     _known(geometry.model)
     sign = MODELS[geometry.model][1]
-    lines = [f"{geometry.segment} drain sweeps", f".include {header}", OPTIONS,
+    lines = [f"{geometry.segment} drain and stack sweeps", f".include {header}", DRAIN_OPTIONS,
              "vgate g 0 0", f"vdrain d 0 {_number(sign * SATURATION)}",
-             f"xdut d g 0 0 {geometry.model} w={_number(geometry.w)} l={_number(geometry.l)}",
-             ".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, gate in enumerate(gates):
-        # the stop sits half a step past the third gate voltage so that rounding keeps exactly three
+             "vsense1 d one 0", _device("one", "one", "0", geometry)]
+    for series in SERIES:
+        nodes = [f"top{series}"] + [f"s{series}_{k}" for k in range(1, series)] + ["0"]
+        lines.append(f"vsense{series} d top{series} 0")
+        lines += [_device(f"s{series}_{k}", nodes[k], nodes[k + 1], geometry) for k in range(series)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    senses = " ".join(f"i(vsense{series})" for series in (1,) + SERIES)
+    for level_index, gate in enumerate(gates):
+        # each stop sits half a step past the third value so that rounding keeps exactly three
         span = (gate - GATE_STEP, gate + 1.5 * GATE_STEP, GATE_STEP)
-        lines += [f"dc vdrain {_range(DRAIN_SWEEP, sign)} vgate {_range(span, sign)}",
-                  f"wrdata drain{index}.txt i(vdrain) v(g)"]
+        for point_index, point in enumerate(DRAIN_POINTS):
+            drain = (point - DRAIN_STEP, point + 1.5 * DRAIN_STEP, DRAIN_STEP)
+            lines += [f"dc vdrain {_range(drain, sign)} vgate {_range(span, sign)}",
+                      f"wrdata drain{level_index}_{point_index}.txt {senses} v(g)"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def stack_check_deck(geometry, header, gate, vds, counts):
+    """A second simulation of the stacks of counts: one segment and each stack as a chain of one
+    subcircuit, at two operating points, VDS - DRAIN_STEP and VDS + DRAIN_STEP."""
+    _known(geometry.model)
+    sign = MODELS[geometry.model][1]
+    lines = [f"{geometry.segment} stack check", f".include {header}", DRAIN_OPTIONS,
+             ".subckt segment drain gate source",
+             f"xm drain gate source 0 {geometry.model} w={_number(geometry.w)} l={_number(geometry.l)}",
+             ".ends",
+             f"vgate g 0 {_number(sign * gate)}", f"vdrain d 0 {_number(sign * (vds - DRAIN_STEP))}",
+             "vchain1 d c1_0 0", "xc1_0 c1_0 g 0 segment"]
+    for count in counts:
+        lines.append(f"vchain{count} d c{count}_0 0")
+        for k in range(count):
+            below = "0" if k == count - 1 else f"c{count}_{k + 1}"
+            lines.append(f"xc{count}_{k} c{count}_{k} g {below} segment")
+    names = " ".join(f"i(vchain{count})" for count in (1,) + tuple(counts))
+    lines += [".control", "set numdgt=15", "op", f"print {names}",
+              f"alter vdrain dc = {_number(sign * (vds + DRAIN_STEP))}", "op", f"print {names}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+PRINTED = re.compile(r"^i\(vchain(\d+)\)\s*=\s*(\S+)\s*$", re.M)
+
+
+def read_stack_check(output, counts, sign, what="stack check"):
+    """The shares of counts from the printed currents of stack_check_deck, in order of counts."""
+    found = {}
+    for name, value in PRINTED.findall(output):
+        try:
+            found.setdefault(int(name), []).append(sign * float(value))
+        except ValueError:
+            raise ExtractError(f"{what}: i(vchain{name}) = {value} is not a number") from None
+    shares = []
+    for count in (1,) + tuple(counts):
+        values = found.get(count, [])
+        if len(values) != 2 or not all(math.isfinite(value) and value > 0 for value in values):
+            raise ExtractError(f"{what}: expected two positive currents of i(vchain{count}), found {values}")
+    one = math.log(found[1][1] / found[1][0])
+    if not one > 0:
+        raise ExtractError(f"{what}: the current of one segment does not rise with VDS")
+    for count in counts:
+        shares.append(math.log(found[count][1] / found[count][0]) / one)
+    return shares
 
 
 def _count(span):
@@ -219,6 +318,15 @@ def polarity(data, sign):
     return data
 
 
+def global_source_span(gates, vs, currents, model):
+    """The gates and source voltages of the source sweep that the global source fit takes."""
+    low, high = GLOBAL_SOURCE_GATES[model]
+    keep_gates = [index for index, gate in enumerate(gates) if low - 1e-6 <= gate <= high + 1e-6]
+    keep_source = vs >= GLOBAL_SOURCE_START - 1e-6
+    return ([gates[index] for index in keep_gates], vs[keep_source],
+            [currents[index][keep_source] for index in keep_gates])
+
+
 # One geometry at one corner
 
 @dataclass
@@ -240,8 +348,23 @@ def _run(deck, folder, geometry, point):
         raise ExtractError(f"{_where(geometry, point)}: {error}") from None
 
 
-def characterise(geometry, point, folder):
-    """Table rows (gate, source) and drain rows of one geometry; fails past any bound."""
+@dataclass
+class Tables:
+    """The rows of one or more geometries, as the bench writes them."""
+    rows: list = field(default_factory=list)
+    levels: list = field(default_factory=list)
+    drain: list = field(default_factory=list)
+    stack: list = field(default_factory=list)
+    checks: list = field(default_factory=list)
+
+    def extend(self, other):
+        for name in ("rows", "levels", "drain", "stack", "checks"):
+            getattr(self, name).extend(getattr(other, name))
+
+
+def characterise(geometry, point, folder, check=False):
+    """Every row of one geometry (Tables); fails past any bound. With check, also the second
+    simulation of the stacks of STACK_CHECK."""
     folder = Path(folder)
     where = _where(geometry, point)
     _known(geometry.model)
@@ -258,28 +381,70 @@ def characterise(geometry, point, folder):
                                sign)
         blocks = split_blocks(source_data, _count(SOURCE_SWEEP), _count(SOURCE_GATES[geometry.model]),
                               "source.txt")
-        source = extract.fit_source([block[0, 2] for block in blocks], blocks[0][:, 0],
-                                    [block[:, 1] for block in blocks], span, point.temp, "source sweep")
+        gates, vs, currents = [block[0, 2] for block in blocks], blocks[0][:, 0], [block[:, 1] for block in blocks]
+        source = extract.fit_source(*global_source_span(gates, vs, currents, geometry.model), span, point.temp,
+                                    "source sweep")
     except ExtractError as error:
         raise ExtractError(f"{where}: {error}") from None
 
     check_bounds(where, gate, source)
-
-    phit = acm.thermal_voltage(point.temp)
-    gates = [gate.vt0 + gate.n * phit * acm.level_voltage(level) for level in DRAIN_LEVELS]
-    _run(drain_deck(geometry, point.header, gates), folder / "drain", geometry, point)
-    drain = []
+    tables = Tables([table_row(geometry, point, "gate", gate), table_row(geometry, point, "source", source)])
+    if has_levels(geometry):
+        check_floor(where, gate_data[0, 1], {"gate": gate.i_s, "source": source.i_s})
     try:
-        for index, (level, vg) in enumerate(zip(DRAIN_LEVELS, gates)):
-            data = polarity(read_sweep(folder / "drain" / f"drain{index}.txt", ["v-sweep", "i(vdrain)", "v(g)"]),
-                            sign)
-            below, middle, above = split_blocks(data, _count(DRAIN_SWEEP), 3, f"drain{index}.txt")
-            figures = extract.drain_figures(middle[:, 0], below[:, 1], middle[:, 1], above[:, 1], GATE_STEP,
-                                            DRAIN_POINTS, f"drain sweep at i_f = {level:g}")
-            drain += [drain_row(geometry, point, level, vg, figure) for figure in figures]
+        for level in LEVELS if has_levels(geometry) else ():
+            fit = extract.fit_gate_level(gate_data[:, 0], gate_data[:, 1], level, gate, point.temp,
+                                         f"gate sweep at level {level:g}")
+            tables.levels.append(level_row(geometry, point, "gate", level, fit.n, fit.vt0, fit.i_s, 1.0,
+                                           fit.worst_error))
+        for level in LEVELS if has_levels(geometry) else ():
+            fit = extract.read_source_level(gates, vs, currents, level, source, point.temp, "source sweep")
+            tables.levels.append(level_row(geometry, point, "source", level, source.n, fit.vg - source.n * fit.vp,
+                                           fit.i_s, fit.factor, fit.worst_error))
     except ExtractError as error:
         raise ExtractError(f"{where}: {error}") from None
-    return [table_row(geometry, point, "gate", gate), table_row(geometry, point, "source", source)], drain
+    check_level_bound(where, tables.levels)
+
+    phit = acm.thermal_voltage(point.temp)
+    drain_gates = [gate.vt0 + gate.n * phit * acm.level_voltage(level) for level in DRAIN_LEVELS]
+    _run(drain_deck(geometry, point.header, drain_gates), folder / "drain", geometry, point)
+    names = ["v-sweep"] + [f"i(vsense{series})" for series in (1,) + SERIES] + ["v(g)"]
+    try:
+        for level_index, (level, vg) in enumerate(zip(DRAIN_LEVELS, drain_gates)):
+            for point_index, vds in enumerate(DRAIN_POINTS):
+                name = f"drain{level_index}_{point_index}.txt"
+                data = sign * read_sweep(folder / "drain" / name, names)
+                below, middle, above = split_blocks(data, 3, 3, name)
+                what = f"drain sweep at level {level:g}, VDS = {vds:g} V"
+                figure, = extract.drain_figures(middle[:, 0], below[:, 1], middle[:, 1], above[:, 1], GATE_STEP,
+                                                (vds,), what)
+                tables.drain.append(drain_row(geometry, point, level, vg, figure))
+                for column, series in enumerate(SERIES, start=2):
+                    share = extract.stack_share(middle[:, 0], middle[:, 1], middle[:, column], vds,
+                                                f"{what}, {series} in series")
+                    tables.stack.append(stack_row(geometry, point, series, level, vds, share))
+    except ExtractError as error:
+        raise ExtractError(f"{where}: {error}") from None
+
+    printed = {(row[6], row[7], row[8]): row[9] for row in tables.stack}
+    vds, counts = STACK_CHECK["vds"], STACK_CHECK["series"]
+    for index, level in enumerate(STACK_CHECK["levels"] if check else ()):
+        deck = stack_check_deck(geometry, point.header, drain_gates[DRAIN_LEVELS.index(level)], vds, counts)
+        folder_check = folder / f"stack_check{index}"
+        folder_check.mkdir(parents=True, exist_ok=True)
+        try:
+            shares = read_stack_check(run_ngspice(deck, folder_check, RUN_LIMIT), counts, sign)
+        except (BenchError, ExtractError) as error:
+            raise ExtractError(f"{where}: stack check at level {level:g}: {error}") from None
+        for count, share in zip(counts, shares):
+            tables.checks.append([geometry.model, point.corner, f"{point.temp:g}", geometry.segment, str(count),
+                                  f"{level:g}", f"{vds:g}", printed[(str(count), f"{level:g}", f"{vds:g}")],
+                                  f"{share:.4g}"])
+    return tables
+
+
+def has_levels(geometry):
+    return geometry.l >= LEVEL_LEAST_L - 1e-9
 
 
 def check_bounds(where, gate, source):
@@ -293,6 +458,32 @@ def check_bounds(where, gate, source):
                            f"over the bound of {1e3 * extract.LINE_BOUND:g} mV")
 
 
+def check_floor(where, floor, specific):
+    """Stops when the foot of the lowest level's window of a method (specific: I_S by method) lies
+    less than FLOOR_MULTIPLE above floor, the current at zero gate voltage."""
+    for method, value in specific.items():
+        foot = extract.level_window(LEVELS[0] * value)[0]
+        if not foot >= FLOOR_MULTIPLE * floor:
+            raise ExtractError(f"{where}: the {method} window of level {LEVELS[0]:g} starts at "
+                               f"{foot:.3g} A, less than {FLOOR_MULTIPLE:g} times the {floor:.3g} A at zero gate "
+                               "voltage")
+
+
+def level_bound(level):
+    return LEVEL_BOUNDS[extract.holds_slope(level)]
+
+
+def check_level_bound(where, rows):
+    """Stops on the level row whose worst current error is furthest past its bound, if any is."""
+    if not rows:
+        return
+    worst = greatest(rows, lambda row: float(row[-1]) - level_bound(float(row[7])))
+    if float(worst[-1]) > level_bound(float(worst[7])):
+        raise ExtractError(f"{where}: the {worst[3]} fit at level {worst[7]} is off by up to "
+                           f"{100 * float(worst[-1]):.2f} % of the current, over the bound of "
+                           f"{100 * level_bound(float(worst[7])):g} %")
+
+
 def table_row(geometry, point, method, fit):
     common = [geometry.model, point.corner, f"{point.temp:g}", method, geometry.segment, f"{geometry.w:g}",
               f"{geometry.l:g}", f"{fit.n:.4f}", f"{fit.vt0:.4f}", f"{fit.i_s:.4e}",
@@ -302,10 +493,21 @@ def table_row(geometry, point, method, fit):
     return common + [f"{fit.factor:.4f}", f"{fit.peak:.4f}", f"{fit.worst_error:.4f}"]
 
 
+def level_row(geometry, point, method, level, n, vt0, specific, factor, worst):
+    return [geometry.model, point.corner, f"{point.temp:g}", method, geometry.segment, f"{geometry.w:g}",
+            f"{geometry.l:g}", f"{level:g}", f"{n:.4f}", f"{vt0:.4f}", f"{specific:.4e}",
+            f"{specific * geometry.l / geometry.w:.4e}", f"{factor:.4f}", f"{worst:.4f}"]
+
+
 def drain_row(geometry, point, level, vg, figure):
     return [geometry.model, point.corner, f"{point.temp:g}", geometry.segment, f"{geometry.w:g}",
             f"{geometry.l:g}", f"{level:g}", f"{vg:.4f}", f"{figure.vds:g}", f"{figure.dibl:.4g}",
             f"{figure.gds_id:.4g}"]
+
+
+def stack_row(geometry, point, series, level, vds, share):
+    return [geometry.model, point.corner, f"{point.temp:g}", geometry.segment, f"{geometry.w:g}",
+            f"{geometry.l:g}", str(series), f"{level:g}", f"{vds:g}", f"{share:.4g}"]
 
 
 def _csv(rows, columns):
@@ -318,8 +520,14 @@ def _csv(rows, columns):
 
 # The command bench
 
+OUTPUTS = {"rows": ("rows.csv", COLUMNS), "levels": ("levels.csv", LEVEL_COLUMNS),
+           "drain": ("drain.csv", DRAIN_COLUMNS), "stack": ("stack.csv", STACK_COLUMNS),
+           "checks": ("stack_check.csv", STACK_CHECK_COLUMNS)}
+
+
 def bench(subset=False):
-    """One corner and temperature under signoff sim: every geometry, then rows.csv and drain.csv."""
+    """One corner and temperature under signoff sim: every geometry, then one file of rows for each
+    table, and in the subset the second simulation of the stacks."""
     values = {}
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP"):
         if not os.environ.get(name):
@@ -337,15 +545,15 @@ def bench(subset=False):
         raise ExtractError(f"{header} does not set .temp {point.temp:.1f}")
 
     folder = Path(values["SIGNOFF_DIR"])
-    rows, drain = [], []
+    tables = Tables()
     for geometry in grid(subset=subset):
-        table, sensitivity = characterise(geometry, point, folder / geometry.segment)
-        rows += table
-        drain += sensitivity
-    write_table(folder / "rows.csv", _csv(rows, COLUMNS).splitlines())
-    write_table(folder / "drain.csv", _csv(drain, DRAIN_COLUMNS).splitlines())
-    print(f"geometries = {len(rows) // 2}")
-    print(f"worst_error = {max(float(row[-1]) for row in rows):.4f}")
+        tables.extend(characterise(geometry, point, folder / geometry.segment, check=subset))
+    for name, (file_name, columns) in OUTPUTS.items():
+        if name != "checks" or subset:
+            write_table(folder / file_name, _csv(getattr(tables, name), columns).splitlines())
+    print(f"geometries = {len(tables.rows) // 2}")
+    print(f"worst_error = {max(float(row[-1]) for row in tables.rows):.4f}")
+    print(f"worst_level_error = {max(float(row[-1]) for row in tables.levels):.4f}")
 
 
 # Running all corners through signoff sim
@@ -405,26 +613,58 @@ def simulate(subset, jobs, out):
     return list(found), time.time() - started
 
 
-def collect(folders, subset):
-    """The rows of every run folder, checked against the expected corner points and geometries."""
-    rows, drain = [], []
-    for folder in folders:
-        rows += _read_rows(folder / "rows.csv", COLUMNS)
-        drain += _read_rows(folder / "drain.csv", DRAIN_COLUMNS)
+def expected_keys(subset):
+    """The key of every row that the bench must give, by table."""
     geometries = grid(subset=subset)
-    expected = {(geometry.model, corner, f"{temp:g}", method, geometry.segment)
-                for corner, temp in corner_points(subset) for geometry in geometries for method in METHODS}
-    keys = [tuple(row[:5]) for row in rows]
-    if len(set(keys)) != len(keys):
-        raise ExtractError("a row stands twice in the bench output")
-    if set(keys) != expected:
-        missing = sorted(expected - set(keys))[:5]
-        extra = sorted(set(keys) - expected)[:5]
-        raise ExtractError(f"the bench output lacks rows {missing} or holds unexpected rows {extra}")
-    if len(drain) != len(corner_points(subset)) * len(geometries) * len(DRAIN_LEVELS) * len(DRAIN_POINTS):
-        raise ExtractError(f"the bench output holds {len(drain)} drain rows, not one for each geometry, level "
-                           "and drain voltage")
-    return sort_rows(rows, geometries), sort_drain(drain, geometries)
+    points = [(corner, f"{temp:g}") for corner, temp in corner_points(subset)]
+    keys = {name: set() for name in OUTPUTS}
+    for corner, temp in points:
+        for geometry in geometries:
+            common = (geometry.model, corner, temp)
+            for method in METHODS:
+                keys["rows"].add(common + (method, geometry.segment))
+                if has_levels(geometry):
+                    keys["levels"] |= {common + (method, geometry.segment, f"{level:g}") for level in LEVELS}
+            for level in DRAIN_LEVELS:
+                for vds in DRAIN_POINTS:
+                    keys["drain"].add(common + (geometry.segment, f"{level:g}", f"{vds:g}"))
+                    keys["stack"] |= {common + (geometry.segment, str(series), f"{level:g}", f"{vds:g}")
+                                      for series in SERIES}
+            if subset:
+                keys["checks"] |= {common + (geometry.segment, str(count), f"{level:g}", f"{STACK_CHECK['vds']:g}")
+                                   for count in STACK_CHECK["series"] for level in STACK_CHECK["levels"]}
+    return keys
+
+
+# Positions of the key fields of each table's rows
+KEYS = {"rows": (0, 1, 2, 3, 4), "levels": (0, 1, 2, 3, 4, 7), "drain": (0, 1, 2, 3, 6, 8),
+        "stack": (0, 1, 2, 3, 6, 7, 8), "checks": (0, 1, 2, 3, 4, 5, 6)}
+
+# Columns that hold text; every other field must be a finite number, peak_gms may be empty
+TEXT_COLUMNS = ("model", "corner", "method", "segment")
+
+
+def collect(folders, subset):
+    """The rows of every run folder by table, checked against the expected corner points,
+    geometries, levels, drain voltages and series counts."""
+    names = [name for name in OUTPUTS if name != "checks" or subset]
+    tables = {name: [] for name in names}
+    for folder in folders:
+        for name in names:
+            file_name, columns = OUTPUTS[name]
+            tables[name] += _read_rows(folder / file_name, columns)
+    expected = expected_keys(subset)
+    for name in names:
+        keys = [tuple(row[index] for index in KEYS[name]) for row in tables[name]]
+        if len(set(keys)) != len(keys):
+            raise ExtractError(f"a row of {OUTPUTS[name][0]} stands twice in the bench output")
+        if set(keys) != expected[name]:
+            missing = sorted(expected[name] - set(keys))[:5]
+            extra = sorted(set(keys) - expected[name])[:5]
+            raise ExtractError(f"the bench output of {OUTPUTS[name][0]} lacks rows {missing} or holds unexpected "
+                               f"rows {extra}")
+    geometries = grid(subset=subset)
+    return {name: sort_table(name, rows, geometries) for name, rows in tables.items()}
 
 
 def _read_rows(path, columns):
@@ -435,28 +675,44 @@ def _read_rows(path, columns):
     if tuple(next(reader, ())) != columns:
         raise ExtractError(f"{path}: not a table of {', '.join(columns)}")
     rows = [row for row in reader]
-    if any(len(row) != len(columns) for row in rows):
-        raise ExtractError(f"{path}: a row of the wrong length")
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(columns):
+            raise ExtractError(f"{path}: a row of the wrong length")
+        for name, value in zip(columns, row):
+            if name in TEXT_COLUMNS or (name == "peak_gms" and value == ""):
+                continue
+            try:
+                number_value = float(value)
+            except ValueError:
+                number_value = math.nan
+            if not math.isfinite(number_value):
+                raise ExtractError(f"{path}: row {number}: {name} = {value!r} is not a number")
     return rows
 
 
-def _order(positions):
-    """Sort key of a table or drain row: model, corner, temperature, then the grid's order."""
+SEGMENT_COLUMN = {"rows": 4, "levels": 4, "drain": 3, "stack": 3, "checks": 3}
+
+
+def sort_table(name, rows, geometries=None):
+    """Rows sorted by model, corner, temperature, the grid's order and then the table's own keys."""
+    positions = {(g.model, g.segment): index for index, g in enumerate(geometries or grid())}
+    segment = SEGMENT_COLUMN[name]
+    rest = [index for index in KEYS[name] if index > 2 and index != segment]
+
     def key(row):
-        segment = row[4] if len(row) == len(COLUMNS) else row[3]
+        tail = tuple(METHODS.index(row[index]) if index == 3 and name in ("rows", "levels") else float(row[index])
+                     for index in rest)
         return (list(MODELS).index(row[0]), CORNERS.index(row[1]), float(row[2]),
-                positions.get((row[0], segment), len(positions)))
-    return key
+                positions.get((row[0], row[segment]), len(positions))) + tail
+    return sorted(rows, key=key)
 
 
 def sort_rows(rows, geometries=None):
-    key = _order({(g.model, g.segment): index for index, g in enumerate(geometries or grid())})
-    return sorted(rows, key=lambda row: key(row) + (METHODS.index(row[3]),))
+    return sort_table("rows", rows, geometries)
 
 
 def sort_drain(rows, geometries=None):
-    key = _order({(g.model, g.segment): index for index, g in enumerate(geometries or grid())})
-    return sorted(rows, key=lambda row: key(row) + (float(row[6]), float(row[8])))
+    return sort_table("drain", rows, geometries)
 
 
 def generated_line(command):
@@ -464,26 +720,50 @@ def generated_line(command):
             "do not edit")
 
 
-def write(rows, drain, command, table=TABLE, drain_table=DRAIN_TABLE):
-    write_table(table, [generated_line(command)] + _csv(rows, COLUMNS).splitlines())
-    write_table(drain_table, [generated_line(command)] + _csv(drain, DRAIN_COLUMNS).splitlines())
+def write(tables, command, paths):
+    """Writes the tables (rows, levels, drain, stack) to paths, a dict of the same keys."""
+    for name, path in paths.items():
+        write_table(path, [generated_line(command)] + _csv(tables[name], OUTPUTS[name][1]).splitlines())
 
 
-def compare(rows, drain, table=TABLE, drain_table=DRAIN_TABLE):
+def compare(tables, paths):
     """Differences between fresh rows and the committed tables, field by field as printed."""
     problems = []
-    for fresh, path, columns, keys in ((rows, table, COLUMNS, (0, 1, 2, 3, 4)),
-                                       (drain, drain_table, DRAIN_COLUMNS, (0, 1, 2, 3, 6, 8))):
-        committed = {tuple(row[index] for index in keys): row for row in _read_rows(Path(path), columns)}
-        for row in fresh:
-            key = tuple(row[index] for index in keys)
+    for name, path in paths.items():
+        columns = OUTPUTS[name][1]
+        committed = {tuple(row[index] for index in KEYS[name]): row for row in _read_rows(Path(path), columns)}
+        for row in tables[name]:
+            key = tuple(row[index] for index in KEYS[name])
             if key not in committed:
                 problems.append(f"{path}: no row {', '.join(key)}")
                 continue
-            for name, new, old in zip(columns, row, committed[key]):
+            for column, new, old in zip(columns, row, committed[key]):
                 if new != old:
-                    problems.append(f"{path}: {', '.join(key)}: {name} is {new}, the table has {old}")
+                    problems.append(f"{path}: {', '.join(key)}: {column} is {new}, the table has {old}")
     return problems
+
+
+def judge_stack_checks(rows):
+    """The stack shares of the second simulation that differ from the table's by more than
+    STACK_CHECK_BOUND, as problems."""
+    if not rows:
+        return ["the bench gave no second simulation of the stacks"]
+    problems = []
+    for row in rows:
+        share, second = float(row[7]), float(row[8])
+        if not (share > 0 and abs(second / share - 1.0) <= STACK_CHECK_BOUND):
+            problems.append(f"{' '.join(row[:4])} x {row[4]} at level {row[5]}, VDS = {row[6]} V: share {row[7]} "
+                            f"in the table, {row[8]} in a second simulation, more than "
+                            f"{100 * STACK_CHECK_BOUND:g} % apart")
+    return problems
+
+
+TABLE_NAMES = {"rows": "parameter", "levels": "level", "drain": "drain", "stack": "stack"}
+
+
+def table_paths(args):
+    return {"rows": Path(args.table), "levels": Path(args.levels), "drain": Path(args.drain),
+            "stack": Path(args.stack)}
 
 
 def run(args, argv):
@@ -492,23 +772,27 @@ def run(args, argv):
         raise ExtractError(f"--jobs {args.jobs} is outside 1 to {os.cpu_count()}")
     out = RUNS / ("check" if args.check else "full")
     folders, elapsed = simulate(args.check, args.jobs, out)
-    rows, drain = collect(folders, args.check)
+    tables = collect(folders, args.check)
+    paths = table_paths(args)
+    counts = ", ".join(f"{len(tables[name])} {TABLE_NAMES[name]} rows" for name in paths)
     if args.check:
-        problems = compare(rows, drain, args.table, args.drain)
+        problems = compare(tables, paths) + judge_stack_checks(tables["checks"])
         for problem in problems:
             print(f"extract-check: {problem}")
-        print(f"extract-check: {len(rows)} rows and {len(drain)} drain rows in {elapsed:.0f} s, "
+        print(f"extract-check: {counts} and {len(tables['checks'])} stack checks in {elapsed:.0f} s, "
               f"{'FAIL' if problems else 'PASS'}")
         return 1 if problems else 0
-    write(rows, drain, "nutbias " + shlex.join(argv), args.table, args.drain)
-    print(f"extract: wrote {args.table} ({len(rows)} rows) and {args.drain} ({len(drain)} rows) in {elapsed:.0f} s")
+    write(tables, "nutbias " + shlex.join(argv), paths)
+    print(f"extract: wrote {', '.join(str(path) for path in paths.values())} ({counts}) in {elapsed:.0f} s")
     return 0
 
 
 def add_arguments(parser):
     parser.add_argument("--jobs", "-j", type=int, default=3, help="corner points simulated at once (default 3)")
     parser.add_argument("--table", default=str(TABLE), help=f"parameter table (default {TABLE})")
+    parser.add_argument("--levels", default=str(LEVEL_TABLE), help=f"table by inversion level (default {LEVEL_TABLE})")
     parser.add_argument("--drain", default=str(DRAIN_TABLE), help=f"drain table (default {DRAIN_TABLE})")
+    parser.add_argument("--stack", default=str(STACK_TABLE), help=f"stack share table (default {STACK_TABLE})")
     parser.add_argument("--check", action="store_true",
                         help="run the CI subset and compare it with the tables instead of writing them")
 
