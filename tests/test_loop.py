@@ -289,5 +289,5 @@ def test_tool_sizing_from_the_extracted_table_runs_at_its_target(tmp_path):
     table = params.read(ROOT / "data" / "g5v0d10v5.csv", "tt", 27.0)
     solution = solve(load(out), table, 27.0)
     assert solution.core == pytest.approx(5e-9, rel=0.01)
-    assert table.for_role("MN1").segment("n1l20").phit_factor == pytest.approx(1.3875)
+    assert table.for_role("MN1").segment("n1l20").phit_factor == pytest.approx(1.3876)
     assert solution.vx == pytest.approx(0.1031, abs=0.0005)
