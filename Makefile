@@ -44,12 +44,13 @@ startup-sweep: netlists layout
 
 startup-latch: netlists layout
 	$(PY) tb/startup_latch.py run build/startup_latch_extracted.txt
-# Device parameters at every corner and temperature through signoff sim (about 5 minutes on
-# three cores), written to data/g5v0d10v5.csv and data/g5v0d10v5_drain.csv; not part of make test
+# Device parameters at every corner and temperature through signoff sim (17 minutes with -j 6),
+# written to data/g5v0d10v5.csv, _levels.csv, _drain.csv and _stack.csv; not part of make test
 extract: netlists
 	$(PY) -m nutbias.cli extract
 
-# A fixed subset of the extraction, compared with the committed tables at their printed precision
+# A fixed subset of the extraction, compared with the committed tables at their printed precision,
+# and its stacks simulated a second time
 extract-check: netlists
 	$(PY) -m nutbias.cli extract --check
 

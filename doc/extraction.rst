@@ -68,10 +68,79 @@ threshold. Higher up, VP grows more slowly than (VG - VT0)/n, and at VG = 2 V th
 the picture below sits 43 mV to the left of ngspice at 10 nA. VX does not depend on n or VT0, but a
 gate voltage computed from them reads low there.
 
-The whole extraction of both devices, five corners, three temperatures and the full grid took
-8 min 16 s pinned to two cores with ``-j 2``, and 5 min 34 s with ``-j 3`` on six cores, and the two
-runs wrote identical tables. It stays out of CI. ``make extract-check`` repeats 32 rows and 160 drain
-rows of it in 16 s pinned to two cores, and ``make test`` runs it.
+The whole extraction of both devices, five corners, three temperatures and the full grid, with
+the level, drain and stack tables below, took 17 min 24 s with ``nutbias extract -j 6`` on the
+eight-core machine while other jobs shared it. It stays out of CI. ``make extract-check`` repeats
+32 rows, 224 level rows, 640 drain rows and 5120 stack rows of it, and the 64 stack checks below,
+in 66 s pinned to two cores (``taskset -c 0,1 make extract-check`` on the idle machine), and
+``make test`` runs it.
+
+Parameters at each inversion level
+----------------------------------
+
+Relation (4) with one slope factor and one I_S does not span weak to strong inversion in this kit.
+For n1l20 at tt and 27 C the source sweep gives an I_S at level 30 of 0.62 times the global row's,
+and a factor k of 1.46 at levels 0.03 and 0.1 against the global 1.39. data/g5v0d10v5_levels.csv
+therefore holds both methods again, fitted over one decade of current around each of the levels
+0.03, 0.1, 0.3, 1, 3, 10 and 30, for every corner, temperature and geometry. The level is nominal.
+The window's centre current is the level times the global row's I_S of the same method and
+geometry, and the window runs from the centre divided by sqrt(10) to the centre times sqrt(10).
+
+Over one decade, (4) defines only two parameters: the slope and I_S exp(VP/(k phit)) in weak
+inversion, and VP and I_S/k^2 in strong inversion. One value is therefore held at the global row's:
+
+=========== ===================================== =============================================
+Levels      Gate rows, ID(VG) at VS = 0           Source rows, ID(VS)
+=========== ===================================== =============================================
+0.03 to 3   VT0 held, n and I_S fitted            VP = (VG - VT0)/n held, k and I_S fitted
+10 and 30   n held, VT0 and I_S fitted            k held, VP and I_S fitted
+=========== ===================================== =============================================
+
+A source row is read at zero source bias. On each gate curve of the source sweep the window lies at
+some VS, and the row is interpolated between the two neighbouring curves whose window centres
+bracket VS = 0, linearly in ln of each curve's current at VS = 0 (I_S in ln). The source sweep's
+gates are 0.05 V apart for this. The row stores the global n, k as phit_factor, and vt0_v = VG - n VP
+at the read point, so that VP(VG) can be computed from the row. Below level 10 this vt0_v is the
+global VT0. Gate rows store phit_factor = 1.
+
+The weak-inversion source factor, the k of the level-shift pair and of any device in deep weak
+inversion, is the source rows' phit_factor at levels 0.03 and 0.1. At level 0.03 it spans 1.32 to
+1.50 for n8l20 and 1.33 to 1.56 for n1l20 over the corners and temperatures. The source rows of
+n1l20, as I_S over the global row's I_S, and k:
+
+=========== ============== ===== ===== ===== ===== ===== ===== =====
+Point       Level          0.03  0.1   0.3   1     3     10    30
+=========== ============== ===== ===== ===== ===== ===== ===== =====
+tt, 27 C    I_S / I_S,g    0.927 0.903 0.989 1.023 1.003 0.768 0.622
+tt, 27 C    k              1.465 1.460 1.406 1.368 1.394 1.388 1.388
+sf, -40 C   I_S / I_S,g    0.739 0.837 0.964 1.019 1.003 0.795 0.649
+sf, -40 C   k              1.560 1.502 1.426 1.374 1.393 1.394 1.394
+=========== ============== ===== ===== ===== ===== ===== ===== =====
+
+A level fit worse than 5 % below level 10, or 12 % at levels 10 and 30, stops the run. In the run
+of the committed table the worst rows were 4.7 % below level 10 (gate, n1l1 at ff and 85 C, level
+3) and 10.6 % above (gate, p8l1 at ff and 85 C, level 30), with medians of 1.2 % and 4.0 %. The
+held slope sets the larger error at high levels. Over a decade of strong inversion the kit's
+current grows more slowly than (4) allows, most of all on the 1 um segments.
+
+The sweeps are set for the level windows. The gate sweep runs to 3.5 V, where every geometry
+carries at least 4.2 times the top of its level-30 window (n1l1 at fs and 85 C). The source sweep
+starts at VS = -0.45 V, and the tops of the level-30 windows need up to 0.39 V of forward bias
+(n1l1 at ff and 85 C). The source sweep's gates run from 0.3 to 2.0 V for the nfet and from 0.4 to
+2.2 V for the pfet, and the lowest gate that level 0.03 reads is 0.40 V (n1l1 at sf and 85 C). The
+foot of every level-0.03 window lies at least 157 times above the current at zero gate voltage (n1l1
+at sf and 85 C), and the run stops below 100 times. The global source fit keeps its first span
+(gates of 0.5 to 2.0 V for the nfet and 0.7 to 2.2 V for the pfet, VS from -0.3 V), so only the
+finer gate step moved the main table. The gate rows did not change, and the source rows moved by
+at most 0.0025 in n, 0.3 mV in VT0, 0.32 % in I_S and 0.0014 in k.
+
+Level 100 is not tabulated. The top of its source window needs about 0.45 V of forward source bias
+on the 20 um segments at 27 C, 0.55 V at 85 C and up to 1.2 V on the 1 um nfets, but below about
+-0.45 V (-40 C) to -0.55 V (85 C) the model's current stops following the source. n2l0p5, the only
+segment shorter than 1 um, gets no level rows, because its level-30 source window needs more
+forward bias than the sweep gives at 9 of the 15 corner points. Both findings come from plain
+ngspice sweeps of every geometry at every corner point with signoff's start-up file, run while the
+bench was written and not committed.
 
 Drain sensitivity
 -----------------
@@ -80,11 +149,12 @@ One value of DIBL per device does not serve the line budget. MN3 at L = 20 um mo
 at VDS = 0.85 V and by 0.30 mV/V at 2.35 V (Design review of the plan, second round, case S4).
 The extraction therefore tabulates, for every geometry, corner and temperature, the shift of the
 gate voltage per volt of drain voltage at constant current (DIBL, mV/V) and gds/ID (1/V), at
-VDS = 0.5, 1.0, 1.5, 2.0 and 2.5 V, at inversion levels of 0.1 and 10. The table is
-data/g5v0d10v5_drain.csv. At constant current dVG/dVD = -gds/gm, so DIBL is gds/gm, with gm/ID from
-two gate voltages a step either side and gds/ID from neighbouring drain voltages. The line budget
-integrates it along each device's drain voltage path. An excerpt for MN3's segment (n8l20) at tt and
-27 C, DIBL in mV/V and gds/ID in 1/V:
+VDS = 0.5, 1.0, 1.5, 2.0 and 2.5 V, at inversion levels of 0.01, 0.03, 0.1, 0.3, 1, 3, 10 and 30 of
+the gate row. The table is data/g5v0d10v5_drain.csv. At constant current dVG/dVD = -gds/gm, so DIBL
+is gds/gm, with gm/ID from two gate voltages 2 mV either side and gds/ID from drain voltages 10 mV
+either side. The deck sweeps only those three drain voltages around each point. The line budget
+integrates the table along each device's drain voltage path. An excerpt for MN3's segment (n8l20)
+at tt and 27 C, DIBL in mV/V and gds/ID in 1/V:
 
 ======= ======= ============ ============ ============ ============ ============
 Level   VG (V)  VDS 0.5 V    1.0 V        1.5 V        2.0 V        2.5 V
@@ -93,8 +163,47 @@ Level   VG (V)  VDS 0.5 V    1.0 V        1.5 V        2.0 V        2.5 V
 10      1.000   3.91, 0.033  0.63, 0.005  0.37, 0.003  0.30, 0.003  0.30, 0.002
 ======= ======= ============ ============ ============ ============ ============
 
+The drain deck runs with gmin = 1e-18 S, where the fits keep 1e-15 S. Across the drain junction gmin
+adds gmin/ID to gds/ID, and the stacks below carry down to a few pA. In a plain ngspice run at tt
+and 27 C with signoff's start-up file, twenty n1l20 at level 0.01 (7 pA) kept a share of 0.0608 at
+1e-15 S and 0.0503 at 1e-16 and 1e-18 S. Against the earlier table, 271 of the 7800 rows at levels
+0.1 and 10 changed by one unit of the fourth digit (0.09 % at most), and the others are as printed
+before. On n1l20 at fs and 27 C the present deck gave the earlier table's values at all ten points
+of those levels with gmin = 1e-15 S, and moved six of them by one unit of the fourth digit with
+1e-18 S (plain ngspice runs with signoff's start-up file), so the change is gmin's and not the short
+sweeps'.
+
 The DIBL at level 10 falls from 0.63 mV/V at 1 V to 0.30 mV/V at 2 V, the trend that case S4 found
 for MN3, and at 0.5 V it is two (level 0.1) to six (level 10) times its value at 1 V.
+
+Series stacks
+-------------
+
+A series stack does not keep 1/N of one segment's drain sensitivity. data/g5v0d10v5_stack.csv gives,
+for stacks of 2, 3, 4, 5, 7, 10, 14 and 20 segments of every geometry, corner and temperature, the
+share, gds/ID of the stack over gds/ID of one segment, at each level and VDS of the drain table.
+Both are taken at the drain table's gate voltage of that level and at the same VDS across the whole
+stack, with source and body at ground. The stacks sit in the drain deck, one segment and eight
+stacks on one gate with each drain fed through its own sense source, so one run per geometry gives
+both tables. At tt and 27 C and VDS = 1.5 V:
+
+====== ===== ====== ====== ====== ====== ====== ====== ======= =======
+Stack  Level 2      3      4      5      7      10     14      20
+====== ===== ====== ====== ====== ====== ====== ====== ======= =======
+p8l5   0.1   0.5448 0.3799 0.2925 0.238  0.1735 0.1234 0.08903 0.06275
+p8l5   10    0.6212 0.4781 0.3985 0.3461 0.2793 0.2212 0.1761  0.1367
+n8l20  0.1   0.5455 0.3803 0.2931 0.2384 0.1738 0.1232 0.08886 0.06165
+n8l20  10    0.5717 0.4211 0.3419 0.292  0.2313 0.1812 0.1439  0.1122
+====== ===== ====== ====== ====== ====== ====== ====== ======= =======
+
+The share rises with the level. Seven p8l5 keep 0.1735 at level 0.1 and 0.1928 at level 0.3, where
+1/7 is 0.1429, and two n8l20 keep 0.5455 and 0.5721. The subset of ``make extract-check`` simulates stacks of 2 and 7 of each of its
+geometries a second time, at levels 0.1 and 10 and VDS = 1.5 V, as two operating points 10 mV
+either side with the stack written as a chain of one subcircuit. The check fails when a share
+differs from the table's by more than 1 %. In the timed run the 64 pairs agreed to 0.17 %. At
+level 10 every share of the subset lies at least 1.6 % from 1/N, so a table of 1/N fails the
+check there. At level 0.1 the short segments come close to 1/N (p2l2 in pairs at -40 C keeps
+0.4956 at ss and 0.5055 at tt).
 
 Pictures of the fits
 --------------------
