@@ -339,9 +339,21 @@ def fit_source(gates, vs, currents, span, temp_c=27.0, what="source sweep"):
 
 # Local rows at an inversion level
 
-def level_window(centre):
-    """One decade of current in A, centred on centre in ln."""
-    return centre / math.sqrt(10.0), centre * math.sqrt(10.0)
+def level_window(centre, served=(0.0, math.inf), what="level window"):
+    """One decade of current in A, centred on centre in ln, cut to the currents that the sweep serves.
+    The sweep stops short of the top of level 100's window, where the source would be forward biased
+    past the model's reach, and the leakage floor cuts the foot of level 0.01's; a cut window must still
+    hold its centre and half a decade."""
+    low, high = max(centre / math.sqrt(10.0), served[0]), min(centre * math.sqrt(10.0), served[1])
+    if not (low <= centre <= high and high >= low * LEAST_WINDOW):
+        raise ExtractError(f"{what}: the sweep serves {served[0]:.3g} to {served[1]:.3g} A, which leaves "
+                           f"{low:.3g} to {high:.3g} A of the window around {centre:.3g} A, less than its centre "
+                           "and half a decade")
+    return low, high
+
+
+# The least span of a window cut by the sweep's ends: half a decade
+LEAST_WINDOW = math.sqrt(10.0)
 
 
 def holds_slope(level):
@@ -377,12 +389,13 @@ class SourceLevel:
     curves: list = field(default_factory=list)
 
 
-def fit_gate_level(vg, current, level, fit, temp_c=27.0, what="gate sweep"):
+def fit_gate_level(vg, current, level, fit, temp_c=27.0, what="gate sweep", least=0.0):
     """Relation (4) at VS = 0 over one decade of ID(VG) centred on level times the global fit's I_S.
     Below HOLD_SLOPE_FROM VT0 is held at fit.vt0 and n and I_S are fitted, from it n is held at fit.n
     and VT0 and I_S are fitted."""
     vg, current = _columns(vg, current, what)
-    x, y = _inside(vg, current, level_window(level * fit.i_s), True, what)
+    served = (least, float(np.nextafter(current[-1], 0.0)))
+    x, y = _inside(vg, current, level_window(level * fit.i_s, served, what), True, what)
     phit = acm.thermal_voltage(temp_c)
     middle = len(x) // 2
     if holds_slope(level):
@@ -437,7 +450,7 @@ def fit_source_level_curve(vs, current, span, level, pinch_off, factor, temp_c=2
     return LevelCurve(0.0, float(pinch_off), float(np.exp(log_specific)), float(slope), worst, len(x))
 
 
-def read_source_level(gates, vs, currents, level, fit, temp_c=27.0, what="source sweep"):
+def read_source_level(gates, vs, currents, level, fit, temp_c=27.0, what="source sweep", least=0.0):
     """The source row at level, read at VS = 0.
 
     The window is one decade centred on level times fit.i_s. On each gate curve it lies at some VS;
@@ -474,11 +487,12 @@ def read_source_level(gates, vs, currents, level, fit, temp_c=27.0, what="source
                            f"gate voltages bracket the centre {centre:.3g} A of level {level:g}")
     below = int(np.searchsorted(at_zero, target, side="right")) - 1
     share = (target - at_zero[below]) / (at_zero[below + 1] - at_zero[below])
-    span = level_window(centre)
     curves = []
     for index in (below, below + 1):
-        curve = fit_source_level_curve(vs, currents[index], span, level, (gates[index] - fit.vt0) / fit.n,
-                                       fit.factor, temp_c, f"{what} at VG = {gates[index]:g} V, level {level:g}")
+        where = f"{what} at VG = {gates[index]:g} V, level {level:g}"
+        served = (least, float(np.nextafter(np.asarray(currents[index], dtype=float)[0], 0.0)))
+        curve = fit_source_level_curve(vs, currents[index], level_window(centre, served, where), level,
+                                       (gates[index] - fit.vt0) / fit.n, fit.factor, temp_c, where)
         curve.vg = float(gates[index])
         curves.append(curve)
     low, high = curves

@@ -64,9 +64,9 @@ SOURCE_GATES = {NFET: (0.3, 2.0, 0.05), PFET: (0.4, 2.2, 0.05)}
 GLOBAL_SOURCE_GATES = {NFET: (0.5, 2.0), PFET: (0.7, 2.2)}
 GLOBAL_SOURCE_START = -0.3
 
-# Levels of the local rows. Level 100 is left out, because the top of its source window lies past
-# the model's forward bias (doc/extraction.rst).
-LEVELS = (0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0)
+# Levels of the local rows. The windows of the end levels are cut where the sweeps stop serving them
+# (extract.level_window): the top of level 100's lies past the model's forward bias (doc/extraction.rst).
+LEVELS = (0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0, 100.0)
 
 # Worst current error of a level fit, below level 10 and from it. With the slope held, (4) misses
 # the shape of the kit's curve over a decade by up to 11 % at level 30 on the 1 um segments.
@@ -76,14 +76,20 @@ LEVEL_BOUNDS = (0.05, 0.12)
 # lies past the source sweep's start there.
 LEVEL_LEAST_L = 1.0
 
-# The foot of the lowest window must lie this far above the current at zero gate voltage
+# A window is cut where the current falls below this multiple of the current at zero gate voltage
 FLOOR_MULTIPLE = 100.0
 
-DRAIN_POINTS = (0.5, 1.0, 1.5, 2.0, 2.5)
+# The drain points reach 3.5 V, because MP2 of a cell at 3.6 V sees up to 2.9 V
+DRAIN_POINTS = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5)
 DRAIN_LEVELS = (0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0)
 DRAIN_STEP = 0.01
 GATE_STEP = 0.002
-SERIES = (2, 3, 4, 5, 7, 10, 14, 20)
+SERIES = (2, 3, 5, 7, 10, 20)
+
+# The stack table holds a coarser grid than the drain deck simulates, to keep its size down; the
+# share moves by a few percent between these points
+STACK_LEVELS = (0.01, 0.1, 1.0, 10.0)
+STACK_POINTS = (0.5, 1.5, 2.5, 3.5)
 
 # The subset's second simulation of the stacks, against the stack rows. At level 10 every stack of
 # the subset keeps at least 1.6 % more than 1/N, so the bound catches a share of 1/N there.
@@ -389,16 +395,15 @@ def characterise(geometry, point, folder, check=False):
 
     check_bounds(where, gate, source)
     tables = Tables([table_row(geometry, point, "gate", gate), table_row(geometry, point, "source", source)])
-    if has_levels(geometry):
-        check_floor(where, gate_data[0, 1], {"gate": gate.i_s, "source": source.i_s})
+    least = FLOOR_MULTIPLE * gate_data[0, 1]
     try:
         for level in LEVELS if has_levels(geometry) else ():
             fit = extract.fit_gate_level(gate_data[:, 0], gate_data[:, 1], level, gate, point.temp,
-                                         f"gate sweep at level {level:g}")
+                                         f"gate sweep at level {level:g}", least)
             tables.levels.append(level_row(geometry, point, "gate", level, fit.n, fit.vt0, fit.i_s, 1.0,
                                            fit.worst_error))
         for level in LEVELS if has_levels(geometry) else ():
-            fit = extract.read_source_level(gates, vs, currents, level, source, point.temp, "source sweep")
+            fit = extract.read_source_level(gates, vs, currents, level, source, point.temp, "source sweep", least)
             tables.levels.append(level_row(geometry, point, "source", level, source.n, fit.vg - source.n * fit.vp,
                                            fit.i_s, fit.factor, fit.worst_error))
     except ExtractError as error:
@@ -422,7 +427,8 @@ def characterise(geometry, point, folder, check=False):
                 for column, series in enumerate(SERIES, start=2):
                     share = extract.stack_share(middle[:, 0], middle[:, 1], middle[:, column], vds,
                                                 f"{what}, {series} in series")
-                    tables.stack.append(stack_row(geometry, point, series, level, vds, share))
+                    if level in STACK_LEVELS and vds in STACK_POINTS or level in STACK_CHECK["levels"]:
+                        tables.stack.append(stack_row(geometry, point, series, level, vds, share))
     except ExtractError as error:
         raise ExtractError(f"{where}: {error}") from None
 
@@ -456,17 +462,6 @@ def check_bounds(where, gate, source):
     if source.line_error > extract.LINE_BOUND:
         raise ExtractError(f"{where}: VG against VP departs from its cubic by {1e3 * source.line_error:.2f} mV, "
                            f"over the bound of {1e3 * extract.LINE_BOUND:g} mV")
-
-
-def check_floor(where, floor, specific):
-    """Stops when the foot of the lowest level's window of a method (specific: I_S by method) lies
-    less than FLOOR_MULTIPLE above floor, the current at zero gate voltage."""
-    for method, value in specific.items():
-        foot = extract.level_window(LEVELS[0] * value)[0]
-        if not foot >= FLOOR_MULTIPLE * floor:
-            raise ExtractError(f"{where}: the {method} window of level {LEVELS[0]:g} starts at "
-                               f"{foot:.3g} A, less than {FLOOR_MULTIPLE:g} times the {floor:.3g} A at zero gate "
-                               "voltage")
 
 
 def level_bound(level):
@@ -628,8 +623,9 @@ def expected_keys(subset):
             for level in DRAIN_LEVELS:
                 for vds in DRAIN_POINTS:
                     keys["drain"].add(common + (geometry.segment, f"{level:g}", f"{vds:g}"))
-                    keys["stack"] |= {common + (geometry.segment, str(series), f"{level:g}", f"{vds:g}")
-                                      for series in SERIES}
+                    if level in STACK_LEVELS and vds in STACK_POINTS or level in STACK_CHECK["levels"]:
+                        keys["stack"] |= {common + (geometry.segment, str(series), f"{level:g}", f"{vds:g}")
+                                          for series in SERIES}
             if subset:
                 keys["checks"] |= {common + (geometry.segment, str(count), f"{level:g}", f"{STACK_CHECK['vds']:g}")
                                    for count in STACK_CHECK["series"] for level in STACK_CHECK["levels"]}

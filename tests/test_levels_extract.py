@@ -107,11 +107,15 @@ def test_source_level_takes_the_worse_curve_in_either_order(monkeypatch, errors)
 
 # Windows past the sweeps' ends
 
-def test_gate_window_past_the_sweep_top_fails():
+def test_gate_window_cut_at_the_sweep_top():
     vg, current = gate_sweep()
+    # a sweep that stops between the centre and the top of level 100's window serves it cut there
     keep = current < 250 * SPECIFIC
-    with pytest.raises(ExtractError, match=r"level 100: the sweep runs from .* which does not cover the window "
-                                           r"3\.16e-07 to 3\.16e-06 A"):
+    fit = extract.fit_gate_level(vg[keep], current[keep], 100.0, gate_fit(), what="gate sweep at level 100")
+    assert abs(fit.points - int(np.sum(current[keep] >= 100 * SPECIFIC / math.sqrt(10.0)))) <= 1
+    # one that stops short of the centre fails
+    keep = current < 99 * SPECIFIC
+    with pytest.raises(ExtractError, match=r"level 100: the sweep serves .* less than its centre"):
         extract.fit_gate_level(vg[keep], current[keep], 100.0, gate_fit(), what="gate sweep at level 100")
 
 
@@ -122,11 +126,16 @@ def test_gate_window_below_the_sweep_start_fails():
         extract.fit_gate_level(vg[keep], current[keep], 0.03, gate_fit())
 
 
-def test_source_window_past_the_start_of_the_source_sweep_fails():
+def test_source_window_cut_at_the_start_of_the_source_sweep():
     gates, vs, currents = source_sweeps()
+    whole = extract.read_source_level(gates, vs, currents, 30.0, source_fit())
     keep = vs >= -0.05
-    with pytest.raises(ExtractError, match=r"at VG = 1\.\d+ V, level 30: the sweep runs from .* does not cover"):
-        extract.read_source_level(gates, vs[keep], [current[keep] for current in currents], 30.0, source_fit())
+    cut = extract.read_source_level(gates, vs[keep], [current[keep] for current in currents], 30.0, source_fit())
+    assert sum(curve.points for curve in cut.curves) < sum(curve.points for curve in whole.curves)
+    # a curve whose sweep starts short of the centre fails (the cut itself: test above)
+    with pytest.raises(ExtractError, match=r"level 30: the sweep serves .* less than its centre"):
+        extract.read_source_level(gates, vs, [current * (1 - 0.999 * (vs < 0)) for current in currents], 30.0,
+                                  source_fit())
 
 
 def test_source_level_past_the_gates_fails():
@@ -162,12 +171,21 @@ def test_bad_source_sweeps_fail(change, message):
 
 # Bounds of the bench
 
-def test_floor_just_inside_and_just_past():
-    foot = extract.level_window(0.03 * SPECIFIC)[0]
-    sweep.check_floor("n1l20", foot / 100.0, {"gate": SPECIFIC, "source": SPECIFIC})
-    with pytest.raises(ExtractError, match=r"n1l20: the source window of level 0.03 starts at .* less than 100 "
-                                           r"times"):
-        sweep.check_floor("n1l20", foot / 100.0, {"gate": SPECIFIC, "source": 0.999 * SPECIFIC})
+def test_window_cut_by_the_sweep_just_inside_and_just_past():
+    centre = 0.01 * SPECIFIC
+    # the floor cuts the foot: at the centre itself the window keeps its upper half decade
+    low, high = extract.level_window(centre, (centre, math.inf))
+    assert (low, high) == pytest.approx((centre, centre * math.sqrt(10.0)))
+    with pytest.raises(ExtractError, match="less than its centre and half a decade"):
+        extract.level_window(centre, (1.001 * centre, math.inf))
+    # the sweep's end cuts the top of level 100's window just above the centre
+    top = 100 * SPECIFIC
+    assert extract.level_window(top, (0.0, top))[1] == pytest.approx(top)
+    with pytest.raises(ExtractError, match="less than its centre and half a decade"):
+        extract.level_window(top, (0.0, 0.999 * top))
+    # both ends at once leave less than half a decade
+    with pytest.raises(ExtractError, match="less than its centre and half a decade"):
+        extract.level_window(top, (top / 3.0, top * 1.0001))
 
 
 def level_rows(worst, levels=(0.03, 0.1)):
@@ -433,7 +451,9 @@ def test_collect_takes_a_complete_subset_output(tmp_path):
     folders = fake_outputs(tmp_path)
     tables = sweep.collect(folders, subset=True)
     assert len(tables["levels"]) == 4 * 4 * 2 * len(sweep.LEVELS)
-    assert len(tables["stack"]) == 4 * 4 * len(sweep.DRAIN_LEVELS) * len(sweep.DRAIN_POINTS) * len(sweep.SERIES)
+    kept = [(level, vds) for level in sweep.DRAIN_LEVELS for vds in sweep.DRAIN_POINTS
+            if level in sweep.STACK_LEVELS and vds in sweep.STACK_POINTS or level in sweep.STACK_CHECK["levels"]]
+    assert len(tables["stack"]) == 4 * 4 * len(kept) * len(sweep.SERIES)
     assert len(tables["checks"]) == 4 * 4 * 2 * 2
 
 
