@@ -82,9 +82,13 @@ Relation (4) with one slope factor and one I_S does not span weak to strong inve
 For n1l20 at tt and 27 C the source sweep gives an I_S at level 30 of 0.62 times the global row's,
 and a factor k of 1.46 at levels 0.03 and 0.1 against the global 1.39. data/g5v0d10v5_levels.csv
 therefore holds both methods again, fitted over one decade of current around each of the levels
-0.03, 0.1, 0.3, 1, 3, 10 and 30, for every corner, temperature and geometry. The level is nominal.
-The window's centre current is the level times the global row's I_S of the same method and
+0.01, 0.03, 0.1, 0.3, 1, 3, 10, 30 and 100, for every corner, temperature and geometry. The level is
+nominal. The window's centre current is the level times the global row's I_S of the same method and
 geometry, and the window runs from the centre divided by sqrt(10) to the centre times sqrt(10).
+Where a sweep stops serving the window, the window is cut there: at the foot, where the current
+falls below 100 times the current at zero gate voltage, and at the top, where the source sweep
+starts (VS = -0.45 V) or the gate sweep ends (3.5 V). A cut window must still hold its centre and
+half a decade, or the run stops. The cuts fall on the windows of levels 0.01 and 100.
 
 Over one decade, (4) defines only two parameters: the slope and I_S exp(VP/(k phit)) in weak
 inversion, and VP and I_S/k^2 in strong inversion. One value is therefore held at the global row's:
@@ -92,8 +96,8 @@ inversion, and VP and I_S/k^2 in strong inversion. One value is therefore held a
 =========== ===================================== =============================================
 Levels      Gate rows, ID(VG) at VS = 0           Source rows, ID(VS)
 =========== ===================================== =============================================
-0.03 to 3   VT0 held, n and I_S fitted            VP = (VG - VT0)/n held, k and I_S fitted
-10 and 30   n held, VT0 and I_S fitted            k held, VP and I_S fitted
+0.01 to 3   VT0 held, n and I_S fitted            VP = (VG - VT0)/n held, k and I_S fitted
+10 to 100   n held, VT0 and I_S fitted            k held, VP and I_S fitted
 =========== ===================================== =============================================
 
 A source row is read at zero source bias. On each gate curve of the source sweep the window lies at
@@ -117,9 +121,10 @@ sf, -40 C   I_S / I_S,g    0.739 0.837 0.964 1.019 1.003 0.795 0.649
 sf, -40 C   k              1.560 1.502 1.426 1.374 1.393 1.394 1.394
 =========== ============== ===== ===== ===== ===== ===== ===== =====
 
-A level fit worse than 5 % below level 10, or 12 % at levels 10 and 30, stops the run. In the run
-of the committed table the worst rows were 4.7 % below level 10 (gate, n1l1 at ff and 85 C, level
-3) and 10.6 % above (gate, p8l1 at ff and 85 C, level 30), with medians of 1.2 % and 4.0 %. The
+A level fit worse than 5 % below level 10, or 12 % from level 10 up, stops the run. In the run of
+the committed table (``nutbias extract -j 7``, 973 s on the eight-core machine) the worst rows were
+4.8 % below level 10 (gate, n2l20 at tt and 85 C, level 0.01) and 11.6 % above (gate, n16l1 at tt and
+-40 C, level 100), with medians of 1.2 % and 4.1 % over 9180 and 4590 rows. The
 held slope sets the larger error at high levels. Over a decade of strong inversion the kit's
 current grows more slowly than (4) allows, most of all on the 1 um segments.
 
@@ -129,14 +134,18 @@ starts at VS = -0.45 V, and the tops of the level-30 windows need up to 0.39 V o
 (n1l1 at ff and 85 C). The source sweep's gates run from 0.3 to 2.0 V for the nfet and from 0.4 to
 2.2 V for the pfet, and the lowest gate that level 0.03 reads is 0.40 V (n1l1 at sf and 85 C). The
 foot of every level-0.03 window lies at least 157 times above the current at zero gate voltage (n1l1
-at sf and 85 C), and the run stops below 100 times. The global source fit keeps its first span
+at sf and 85 C). These figures come from the run with levels 0.03 to 30, before levels 0.01 and 100
+were added with their cut windows. The global source fit keeps its first span
 (gates of 0.5 to 2.0 V for the nfet and 0.7 to 2.2 V for the pfet, VS from -0.3 V), so only the
 finer gate step moved the main table. The gate rows did not change, and the source rows moved by
 at most 0.0025 in n, 0.3 mV in VT0, 0.32 % in I_S and 0.0014 in k.
 
-Level 100 is not tabulated. The top of its source window needs about 0.45 V of forward source bias
+The whole window of level 100 is out of reach. Its top needs about 0.45 V of forward source bias
 on the 20 um segments at 27 C, 0.55 V at 85 C and up to 1.2 V on the 1 um nfets, but below about
--0.45 V (-40 C) to -0.55 V (85 C) the model's current stops following the source. n2l0p5, the only
+-0.45 V (-40 C) to -0.55 V (85 C) the model's current stops following the source. Its row is
+therefore fitted over the window cut at the sweep's start, which still holds the level itself and
+half a decade below it. The SCMs of the cells with i_f1 near 30 are read at levels of 30 to 50, so
+they need this row. n2l0p5, the only
 segment shorter than 1 um, gets no level rows, because its level-30 source window needs more
 forward bias than the sweep gives at 9 of the 15 corner points. Both findings come from plain
 ngspice sweeps of every geometry at every corner point with signoff's start-up file, run while the
@@ -149,8 +158,9 @@ One value of DIBL per device does not serve the line budget. MN3 at L = 20 um mo
 at VDS = 0.85 V and by 0.30 mV/V at 2.35 V (Design review of the plan, second round, case S4).
 The extraction therefore tabulates, for every geometry, corner and temperature, the shift of the
 gate voltage per volt of drain voltage at constant current (DIBL, mV/V) and gds/ID (1/V), at
-VDS = 0.5, 1.0, 1.5, 2.0 and 2.5 V, at inversion levels of 0.01, 0.03, 0.1, 0.3, 1, 3, 10 and 30 of
-the gate row. The table is data/g5v0d10v5_drain.csv. At constant current dVG/dVD = -gds/gm, so DIBL
+VDS = 0.5, 1.0, 1.5, 2.0, 2.5, 3.0 and 3.5 V, at inversion levels of 0.01, 0.03, 0.1, 0.3, 1, 3, 10
+and 30 of the gate row. The points reach 3.5 V because MP2 of a symmetric cell at 3.6 V sees up to
+2.9 V. The table is data/g5v0d10v5_drain.csv. At constant current dVG/dVD = -gds/gm, so DIBL
 is gds/gm, with gm/ID from two gate voltages 2 mV either side and gds/ID from drain voltages 10 mV
 either side. The deck sweeps only those three drain voltages around each point. The line budget
 integrates the table along each device's drain voltage path. An excerpt for MN3's segment (n8l20)
@@ -180,8 +190,12 @@ Series stacks
 -------------
 
 A series stack does not keep 1/N of one segment's drain sensitivity. data/g5v0d10v5_stack.csv gives,
-for stacks of 2, 3, 4, 5, 7, 10, 14 and 20 segments of every geometry, corner and temperature, the
-share, gds/ID of the stack over gds/ID of one segment, at each level and VDS of the drain table.
+for stacks of 2, 3, 5, 7, 10 and 20 segments of every geometry, corner and temperature, the share,
+gds/ID of the stack over gds/ID of one segment, at levels 0.01, 0.1, 1 and 10 and VDS of 0.5, 1.5,
+2.5 and 3.5 V, and at every VDS of the drain table for levels 0.1 and 10, which the stack check
+below uses. The deck simulates every level and drain voltage of the drain table, and the stack
+table keeps this coarser grid so that it stays near 6 MB. The excerpt below comes from the first run,
+which kept stacks of 4 and 14 as well.
 Both are taken at the drain table's gate voltage of that level and at the same VDS across the whole
 stack, with source and body at ground. The stacks sit in the drain deck, one segment and eight
 stacks on one gate with each drain fed through its own sense source, so one run per geometry gives

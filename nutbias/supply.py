@@ -64,15 +64,29 @@ def drain_value(table, segment, level, vds, column):
     ln(level) between the tabulated levels. A level or VDS outside the table fails."""
     if segment not in table:
         raise SupplyError(f"no drain rows of {segment} in {DRAIN}")
-    rows = table[segment]
-    levels = sorted({key[0] for key in rows})
-    by_level = []
-    for tabulated in levels:
-        curve = sorted((vds_point, values[column]) for (row_level, vds_point), values in rows.items()
-                       if row_level == tabulated)
-        by_level.append((math.log(tabulated), _between(curve, vds, f"{segment}: VDS of")))
+    curves = _grouped(table[segment], lambda key, values: (key[0], key[1], values[column]), column)
+    by_level = [(math.log(tabulated), _between(curve, vds, f"{segment}: VDS of")) for tabulated, curve in curves]
     value = _between(by_level, math.log(level), f"{segment}: ln of the level")
     return value * 1e-3 if column == 0 else value
+
+
+_GROUPS = {}
+
+
+def _grouped(rows, split, kind):
+    """[(group, [(x, y) rising in x])] of one segment's rows, rising in group, where split(key, value)
+    gives (group, x, y). Lookups repeat thousands of times over the same rows, so each rows dict is
+    grouped once."""
+    cached = _GROUPS.get((id(rows), kind))
+    if cached is not None and cached[0] is rows:
+        return cached[1]
+    groups = {}
+    for key, value in rows.items():
+        group, x, y = split(key, value)
+        groups.setdefault(group, []).append((x, y))
+    found = [(group, sorted(points)) for group, points in sorted(groups.items())]
+    _GROUPS[(id(rows), kind)] = (rows, found)
+    return found
 
 
 def stack_rows(corner, temp, path=STACK):
@@ -116,15 +130,11 @@ def stack_share(table, segment, series, level, vds):
         return 1.0 / series
     if segment not in table:
         raise SupplyError(f"no stack rows of {segment} in {STACK}")
-    rows = table[segment]
-    counts = sorted({key[0] for key in rows})
-    levels = sorted({key[1] for key in rows})
+    curves = _grouped(table[segment], lambda key, share: (key[:2], key[2], share), "stack")
     by_series = [(0.0, 1.0)]
-    for count in counts:
-        by_level = []
-        for tabulated in levels:
-            curve = sorted((key[2], share) for key, share in rows.items() if key[:2] == (count, tabulated))
-            by_level.append((math.log(tabulated), _between(curve, vds, f"{segment}: VDS of")))
+    for count in sorted({group[0] for group, _ in curves}):
+        by_level = [(math.log(group[1]), _between(curve, vds, f"{segment}: VDS of"))
+                    for group, curve in curves if group[0] == count]
         by_series.append((math.log(count), _between(by_level, math.log(level), f"{segment}: ln of the level")))
     return _between(by_series, math.log(series), f"{segment}: ln of the series count")
 

@@ -296,7 +296,7 @@ def test_tool_sizing_from_the_extracted_table_runs_at_its_target(tmp_path):
 # Devices read at their own levels
 
 DATA = ROOT / "data" / "g5v0d10v5.csv"
-LADDER = (0.001, 0.01, 0.1, 1.0, 10.0, 100.0)
+LADDER = (0.0001, 0.001, 0.01, 0.1, 1.0, 10.0, 100.0)
 
 
 def ladder_file(tmp_path, sheet_slope=0.0, levels=LADDER, name="levels.csv", segments=None):
@@ -326,18 +326,19 @@ def device(design, name):
     return next(item for item in design.devices if item.name == name)
 
 
-def test_flat_ladder_reads_each_device_at_its_nominal_level(tmp_path, simple):
+def test_flat_ladder_reads_each_device_at_the_middle_of_its_span(tmp_path, simple):
     table = read(DATA, "tt", 27.0, levels=ladder_file(tmp_path))
     solution = solve(simple, table, 27.0)
     assert set(solution.levels) == {"MP1", "MN1", "MN2", "MN3", "MN4"}
-    # MN4 has its source at vss, so its level is its current over I_SH W/L of its source row
-    mn4 = device(simple, "MN4")
-    row = table.scm.segment(mn4.segment.name)
-    assert solution.levels["MN4"] == pytest.approx(solution.currents["MN4"] / (row.sheet * loop.aspect(mn4)),
-                                                   rel=1e-6)
-    # MN2 shares MN1's gate and segment, so both read at MN1's forward level
-    assert solution.levels["MN2"] == pytest.approx(solution.levels["MN1"], rel=1e-6)
-    assert solution.levels["MN1"] == pytest.approx(solution.forward["MN1"], rel=1e-6)
+    # SCM1 spans i_f1 at vss to i_r1 at X, so both of its devices read at sqrt(i_f1 i_r1); the flat
+    # ladder keeps every local level nominal
+    middle = math.sqrt(solution.forward["MN1"] * solution.reverse["MN1"])
+    assert solution.levels["MN1"] == pytest.approx(middle, rel=1e-6)
+    assert solution.levels["MN2"] == pytest.approx(middle, rel=1e-6)
+    # MN3 and MN4 share their gate: one level between MN3's at X and MN4's at vss
+    assert solution.levels["MN3"] == pytest.approx(solution.levels["MN4"], rel=1e-6)
+    assert solution.forward["MN3"] < solution.levels["MN3"] < solution.forward["MN4"]
+    assert solution.levels["MP1"] == pytest.approx(solution.forward["MP1"], rel=1e-6)
 
 
 def test_pair_of_the_simple_cell_takes_the_source_factor(tmp_path, simple):
