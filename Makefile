@@ -65,9 +65,9 @@ predict-check-tt: netlists
 	$(PY) -m nutbias.predict check --places tt27
 
 # The picture of (13) against the simulated sensitivity, from the committed table that
-# python -m nutbias.predict check --out data/predict_tt.txt writes
+# python -m nutbias.predict check --out data/predict_places.txt writes
 predict-figure: setup
-	$(PY) doc/figures/predict_sensitivity.py data/predict_tt.txt doc/figures/predict_sensitivity_tt27.png
+	$(PY) doc/figures/predict_sensitivity.py data/predict_places.txt doc/figures/predict_sensitivity_tt27.png
 
 # Wall time of nutbias size against its one-second goal, not part of make test
 bench-size: setup

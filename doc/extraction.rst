@@ -69,11 +69,11 @@ the picture below sits 43 mV to the left of ngspice at 10 nA. VX does not depend
 gate voltage computed from them reads low there.
 
 The whole extraction of both devices, five corners, three temperatures and the full grid, with
-the level, drain and stack tables below, took 17 min 24 s with ``nutbias extract -j 6`` on the
-eight-core machine while other jobs shared it. It stays out of CI. ``make extract-check`` repeats
-32 rows, 224 level rows, 640 drain rows and 5120 stack rows of it, and the 64 stack checks below,
-in 66 s pinned to two cores (``taskset -c 0,1 make extract-check`` on the idle machine), and
-``make test`` runs it.
+the level, drain and stack tables below, took 973 s with ``nutbias extract -j 7`` on the eight-core
+machine, which wrote the committed tables. It stays out of CI. ``make extract-check`` repeats 32
+parameter rows, 288 level rows, 896 drain rows and 2112 stack rows of it, and the 64 stack checks
+below, in 66 s pinned to two cores (``taskset -c 0,1 make extract-check``, with other work on the
+other cores), and ``make test`` runs it.
 
 Parameters at each inversion level
 ----------------------------------

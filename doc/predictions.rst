@@ -98,87 +98,99 @@ regulation and the slope at 2.2 V come from the same loop solved at each supply 
 Results
 -------
 
-A point more than 25 % from simulation is a miss. The table below is data/predict_tt.txt, which is
-build/predict/table.txt of the ``make predict-check`` run timed at the end of this note, copied
-unchanged (``python -m nutbias.predict check --out data/predict_tt.txt`` writes the same file).
-Each entry is predicted / simulated, and a star marks a miss. Sensitivities are in %/mV, line and
-slope in %/V.
+A point more than 25 % from simulation is a miss. data/predict_places.txt is build/predict/table.txt
+of the ``make predict-check`` run of the CI run named under Run time, copied unchanged
+(``python -m nutbias.predict check --out data/predict_places.txt`` writes the same file). It lists
+every point with both values. The median of the absolute relative error and the worst relative
+error of each figure at each place, with the four mirror cases counted under current at tt27:
 
-================ ============= ============= ============== ============== ============== ==============
-Cell             current (nA)  vddmin (V)    sens13         sensloop       line           slope
-================ ============= ============= ============== ============== ============== ==============
-simple_k2_if3    28.0 / 36.4   1.15 / 1.21   16.3 / 9.72 *  18.8 / 9.72 *
-simple_k2_if10   21.7 / 24.6   1.21 / 1.19   13.9 / 8.24 *  15.2 / 8.24 *
-simple_k2_if30   11.5 / 16.6 * 1.29 / 1.22   13.3 / 7.68 *  13.9 / 7.68 *
-simple_k4_if3    12.4 / 29.8 * 1.12 / 1.19   11.0 / 5.05 *  11.8 / 5.05 *
-simple_k4_if10   10.5 / 19.9 * 1.12 / 1.16   8.13 / 4.32 *  8.47 / 4.32 *
-simple_k4_if30   10.3 / 15.7 * 1.27 / 1.21   6.78 / 3.97 *  7.01 / 3.97 *
-simple_k8_if3    10.7 / 35.3 * 1.13 / 1.21   9.97 / 3.68 *  10.6 / 3.68 *
-simple_k8_if10   11.3 / 20.7 * 1.14 / 1.17   5.70 / 3.05 *  5.91 / 3.05 *
-simple_k8_if30   10.1 / 15.2 * 1.27 / 1.20   4.59 / 2.75 *  4.71 / 2.75 *
-symmetric_if3    10.3 / 12.4   1.13 / 1.21   9.19 / 14.3 *  17.5 / 14.3    8.07 / 10.8 *  9.06 / 13.1 *
-symmetric_if10   10.4 / 9.74   1.15 / 1.15   4.49 / 4.73    5.77 / 4.73    3.04 / 4.27 *  3.35 / 4.88 *
-symmetric_if30   10.3 / 8.60   1.27 / 1.15   2.41 / 2.21    2.79 / 2.21 *  1.76 / 2.45 *  1.94 / 2.76 *
-================ ============= ============= ============== ============== ============== ==============
+======= ========= ====== ====== ======= =================================
+Place   Figure    Points Misses Median  Worst
+======= ========= ====== ====== ======= =================================
+tt27    current   16     2      11.3 %  +47.5 % (sbcs_symmetric_mp1x2)
+tt27    vddmin    12     0      5.1 %   +15.4 % (simple_k8_if30)
+tt27    sens13    12     1      7.4 %   -48.9 % (symmetric_if3)
+tt27    sensloop  12     1      13.1 %  -27.4 % (symmetric_if3)
+tt27    line      3      2      26.8 %  -26.9 % (symmetric_if10)
+tt27    slope     3      2      29.0 %  -29.3 % (symmetric_if10)
+ss-40   current   6      0      5.6 %   +19.9 % (simple_k8_if3)
+ss-40   vddmin    6      0      2.2 %   +6.8 % (simple_k4_if30)
+ss-40   sens13    6      1      9.3 %   -43.9 % (symmetric_if3)
+ss-40   sensloop  6      0      13.3 %  -16.3 % (simple_k2_if10)
+ss-40   line      3      0      17.0 %  -21.3 % (symmetric_if3)
+ss-40   slope     3      1      17.2 %  -28.8 % (symmetric_if3)
+sf-40   current   6      1      14.5 %  none (symmetric_if3)
+sf-40   vddmin    6      1      1.8 %   none (symmetric_if3)
+sf-40   sens13    6      1      12.3 %  none (symmetric_if3)
+sf-40   sensloop  6      2      13.9 %  none (symmetric_if3)
+sf-40   line      3      2      31.8 %  none (symmetric_if3)
+sf-40   slope     3      2      35.1 %  none (symmetric_if3)
+ff85    current   6      2      16.3 %  +55.9 % (symmetric_if3)
+ff85    vddmin    6      0      10.6 %  +18.0 % (simple_k4_if30)
+ff85    sens13    6      2      8.1 %   -63.6 % (symmetric_if3)
+ff85    sensloop  6      3      20.8 %  -49.1 % (symmetric_if3)
+ff85    line      3      3      37.8 %  -45.5 % (symmetric_if3)
+ff85    slope     3      3      38.5 %  -51.4 % (symmetric_if3)
+======= ========= ====== ====== ======= =================================
 
-The median of the absolute relative error and the worst relative error of each figure, with the four
-mirror cases counted under current:
+At sf-40 the loop of symmetric_if3 reads MN3 and MN4 at level 0.009, below the level table's 0.01,
+so the cell has no prediction there, which counts as a miss of every figure (none in the table). Of
+the 148 points, 32 miss, against 88 with the model of the first check on the same points (37 of
+58 at tt27, where that check ran alone). Each miss stands in signoff/pending as a row
+``predict:CELL@PLACE:FIGURE`` with both values.
 
-========= ====== ====== ============== ================================
-Figure    Points Misses Median         Worst
-========= ====== ====== ============== ================================
-current   16     11     34.0 %         -69.7 % (simple_k8_if3)
-vddmin    12     0      5.2 %          +10.3 % (symmetric_if30)
-sens13    12     10     69.3 %         +170.7 % (simple_k8_if3)
-sensloop  12     10     83.1 %         +187.8 % (simple_k8_if3)
-line      3      3      28.0 %         -28.9 % (symmetric_if10)
-slope     3      3      31.0 %         -31.4 % (symmetric_if10)
-========= ====== ====== ============== ================================
+Against the budget's median of 10 % at tt27 and 15 % at the other places, sens13 holds at every
+place and current at ss-40 and sf-40. Current misses at tt27 (11.3 %) and ff85 (16.3 %), and line
+and slope miss at every place. The largest single errors are the symmetric cell at i_f1 = 3, whose
+loop runs close to the weak-inversion limit alpha1 < alpha2 and whose sensitivity to MN3 is 14 to
+42 %/mV in simulation.
 
-Only vddmin meets the budget's 10 % median. The 37 misses each stand in signoff/pending as a row
-``predict:CELL:FIGURE`` with both values, and the check fails on a miss that is not listed and on a
-listed row that no longer misses.
+Line regulation and the slope read 17 to 38 % low (median) at every place, and the whole-loop
+sensitivity sensloop reads 13 to 21 % low. A split of symmetric_if10 at tt27 shows where. In a plain
+ngspice run of the cell with signoff's start-up file, holding the output at vbp (so that MPO's VSD
+follows MP1's) takes the line regulation from 4.28 to 3.24 %/V, so the output mirror's own term is
+1.04 %/V, and the tool gives it 1.07 %/V. The core's term is 3.24 %/V in the kit and about 2.1 %/V in
+the tool, so the miss lies in the loop rather than in the drain table or the stack shares. The loop
+of the tool is stiffer than the kit's: in the simple cell k4_if10, SCM1 and the pair simulated alone
+give d(VX)/d ln I of 24.2 mV for SCM1 and +0.9 mV for the pair, and the tool 25.8 mV and -2.2 mV.
+The pair's factor on phit falls with the level in the source rows (1.41 at level 0.1 to 1.36 at
+0.3 for n8l20), which the pair does not show in the kit. The source rows are read at zero source
+bias, while MN3 sits at X, and the factor of the kit rises with the source voltage, so a row read
+at the source voltage of each device is the next candidate. Those runs are exploratory decks, not
+committed.
 
-The symmetric cells come out within 20 % in current at all three levels. The simple cells run 1.13
-to 3.30 times the predicted current, and their sensitivity misses follow from that, because a higher
-current puts SCM1 at a higher level, where (13) is lower. A likely cause is the level-shift pair. In
-the simple cell VX is set by MN3 and MN4 alone, and the tool takes them from the gate rows, so VX =
-phit ln K. Their sources follow the kit's models with the factor k near 1.39, as the SCM's do, so
-the simulated VX is nearer k phit ln K. Solving SCM1 at that VX with ``scm.solve_voltage`` at each
-cell's realised alpha raises i_f1 by 2.2 to 3.9 times (a one-off calculation for four of the cells,
-not committed), against 1.3 to 3.3 times for the same four cells in simulation. That is the sense of
-the miss and its order, though not its size. In the symmetric cell the same
-shift appears on both sides of MN3 and MN4 and cancels.
-
-Line regulation and the slope read 25 to 31 % low in all three symmetric cells. A likely cause is the
-stack rule. A one-off ngspice deck (tt, 27 C, not committed) of one p8l5 segment and of a stack of
-seven, at the same gate voltage near the mirror's running point and VSD near 1.3 V, gave gds/ID of
-0.0584 /V and 0.0117 /V, a ratio of 1/5.0 rather than the 1/7 that the rule assumes. The mirrors of
-these cells are such stacks, and they carry most of the predicted sum.
+Before the check ran, four ways of reading the rows were compared with the review's simulations of
+these twelve cells at the four places (prototype tables of a few geometries made outside the
+project, not committed): each gate read at its zero-source level with a window of one decade around
+the level, the same with a third of a decade, with a decade below the level, and with the factor
+taken from the local slope. They gave sensloop 5 to 29 % low and line and slope 17 to 53 % low. The
+middle-of-span reading of The model was chosen after that comparison, because it brought the drawn
+cell from +32 % to +4 % in a loop without drain terms. The reading rule was therefore chosen on
+these cells, and they are not an independent test of it. The tables themselves come from the kit
+sweeps alone, and no parameter was fitted to a cell.
 
 The mirror case
 ---------------
 
 For the present design/sbcs_symmetric.toml the check doubles MP1, MP2, MP3 or MP4 (twice its
-parallel units) in a copy of the design file, predicts the output with ``nutbias.loop``, and simulates
-the copy. The drawn cell itself is simulated from the netlist that signoff hands the bench, and
-predicted at 12.46 nA against 9.448 nA simulated (+32 %, as in First sizing of the symmetric
-reference, section Sizing by the tool). It is printed beside the pairs and is not judged.
+parallel units) in a copy of the design file, predicts the output with the loop of the model above,
+and simulates the copy. The drawn cell itself is simulated from the netlist that signoff hands the
+bench, and predicted at 11.01 nA against 9.448 nA simulated (+16.5 %). It is printed beside the
+pairs and is not judged.
 
 ============== ============== ============== ================= ================= =========
 Case           Predicted (nA) Simulated (nA) Predicted ratio   Simulated ratio   Error
 ============== ============== ============== ================= ================= =========
-MP1 doubled    1.906          1.418          0.153             0.150             +34.4 % *
-MP2 doubled    38.81          25.11          3.115             2.658             +54.5 % *
-MP3 doubled    10.52          7.665          0.845             0.811             +37.3 % *
-MP4 doubled    10.05          7.705          0.807             0.816             +30.4 % *
+MP1 doubled    2.092          1.418          0.190             0.150             +47.5 % *
+MP2 doubled    25.84          25.11          2.346             2.658             +2.9 %
+MP3 doubled    8.626          7.665          0.783             0.811             +12.5 %
+MP4 doubled    9.306          7.705          0.845             0.816             +20.8 %
 ============== ============== ============== ================= ================= =========
 
-The ratio columns are against the drawn cell. All four pairs miss in absolute terms, by about the
-32 % of the drawn cell itself, while the ratios agree to within about 4 % for MP1, MP3 and MP4. MP2 doubled is
-overstated, as the hand relations overstated it before (First sizing of the symmetric reference,
-section Design faults). The tool thus sees that MP3 and MP4 doubled move the output by only 15 to
-20 %, the reason the output current row cannot catch them.
+The ratio columns are against the drawn cell. MP1 doubled runs at 1.4 nA, where its SCMs sit in weak
+inversion and the loop depends on VX - VY in the millivolts that the level rows carry least well.
+The tool sees that MP3 and MP4 doubled move the output by only 15 to 22 %, the reason the output
+current row cannot catch them.
 
 Sensitivity against i_f1
 ------------------------
@@ -188,34 +200,32 @@ Sensitivity against i_f1
    (13) over k against i_f1 for alpha = 1.2, 2 and 3 (lines, k = 1.39), in the manner of Fig. 4 of
    "A 2-nW 1.1-V Self-Biased Current Reference in CMOS Technology", with each cell's (13) over its own
    k at its own alpha (open) and the ngspice sensitivity (filled), both at the i_f1 of the loop's
-   running point. Drawn by ``make predict-figure`` (doc/figures/predict_sensitivity.py) from
-   data/predict_tt.txt.
+   running point at tt27. Drawn by ``make predict-figure`` (doc/figures/predict_sensitivity.py) from
+   data/predict_places.txt.
 
-The simulated points of the simple cells lie well under their predictions, because the simulated
-cells run at higher levels than the loop's i_f1 at which they are drawn. The symmetric cells follow
-the alpha = 3 curve at i_f1 = 10 and 30. At i_f1 = 3 (13) alone reads 36 % low, and the whole loop,
-which adds the movement of VY through SCM2, comes within 23 %.
+With every device read at its level the simple cells run at the i_f1 that simulation finds, and
+their (13) lies on the simulated points. The symmetric cells follow the alpha = 3 curve at i_f1 of
+12 and 39, and at i_f1 = 4.6 (13) alone reads 49 % low, where the whole loop, which adds the
+movement of VY through SCM2, comes within 27 %.
 
 The fault
 ---------
 
 The fault swap_inversion_levels (tests/faults/swap_inversion_levels.patch) swaps the forward and
 reverse levels in ``scm.voltage_from_levels``, which ``nutbias.loop`` uses for both SCMs, so VX and VY
-change sign. Applied by hand to a copy of the project, ``make predict-check`` left every one of the
-17 designs without a running point and failed on 21 unlisted misses, among them
-``unlisted miss predict:symmetric_if10:current``, the line that the [[fault]] entry expects. In
-``signoff run signoff/nutbias.toml --only faults -j 3`` the clean copy passed ``make predict-check``
-and the fault's copy exited with 2 and printed that line, so the entry passed, as did the six other
-faults.
+change sign. The [[fault]] entry reruns only ``make predict-check-tt``, so that CI does not simulate
+the other places once more for the fault. Applied to a copy of the project, ``make predict-check-tt``
+left every one of the seventeen designs without a running point and failed with
+``unlisted miss predict:symmetric_if10@tt27:current``, the line that the entry expects.
 
 Run time
 --------
 
-``taskset -c 0,1 make predict-check`` took 1 min 50 s of wall time, of which sizing and netlisting
-take a few seconds and the seventeen ngspice runs the rest. A whole ``make test`` with the check in it, pinned to cores
-2 to 7 rather than two, took 10 min 38 s and ended SIGNOFF OPEN on the two spec rows already in
-signoff/pending, with all seven faults caught. The tests of the check (tests/test_predict.py)
-hold the 25 % limit just inside and outside in both signs, the worst and median picks in both orders,
-missing and garbled bench output and sweep files, a failed knee search, a point that the tool refuses
-to size, the listed and unlisted miss rules, and the bench's sensitivity on a stand-in cell whose
-current is 1 nA exp((VG - VS)/50 mV), which must read 2 %/mV.
+The four places take one ``signoff sim`` call per temperature. ``taskset -c 0,1 make test`` on a clean
+clone is timed in doc/design_review.rst, row 11, with the whole CI run. The tests of the check
+(tests/test_predict.py, tests/test_supply.py, tests/test_loop.py and tests/test_params.py) hold the
+25 % limit just inside and outside in both signs, the worst and median picks in both orders, keys
+with and without places, missing and garbled bench output, sweep files and tables, a level just
+outside the ladder, a loop whose levels do not settle, the drain offsets and the stack share by
+hand, and the bench's sensitivity on a stand-in cell whose current is 1 nA exp((VG - VS)/50 mV), which
+must read 2 %/mV.

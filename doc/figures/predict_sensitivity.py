@@ -5,7 +5,8 @@ Self-Biased Current Reference in CMOS Technology".
     python doc/figures/predict_sensitivity.py TABLE FIGURE
 
 TABLE is the prediction check's table (python -m nutbias.predict check --out FILE). The figure takes
-its tt27 rows; a table without a place column, as data/predict_tt.txt, holds tt27 alone.
+its tt27 rows; a table without a place column, as the check wrote before it had places, holds tt27
+alone.
 """
 
 import re

@@ -21,7 +21,7 @@ make test   # builds every netlist and layout from source, runs the unit tests a
 
 `nutbias size` writes a design file from a core current, an output gain, a topology (`symmetric` or `simple`), the chosen levels and alpha (or K), and a parameter table (`--params`, tests/cases/params_tt.csv by default). With data/g5v0d10v5.csv, `--corner` and `--temp` pick the rows (tt and 27 C by default), and the SCM devices take the source-sweep rows and the other devices the gate-sweep rows unless `--method` names one for all. For example, `nutbias size --topology symmetric --current 5n --gain 2 --alpha 4 --if1 17.6 --mn7-series 1 --out design/NAME.toml` repeats the first sizing, and `--k 4` with `--topology simple` sizes the simple cell. It prints each device's aspect ratio against the one asked for, the levels, VX and VY and the supply estimate, and it refuses to overwrite a file without `--force`. The start-up branch is copied from design/sbcs_symmetric.toml (`--template`), not sized. doc/sizing.rst (section Sizing by the tool) compares the result with the hand calculation.
 
-`make predict-check`, which `make test` also runs, has `nutbias size` size nine simple and three symmetric cells at tt and 27 C, predicts their output current, VDDmin, sensitivity to VX and (symmetric cells) line regulation and slope at 2.2 V, and simulates them through the `predict` command bench of `signoff sim`. It does so at four places: tt27 (tt, 27 C) for all twelve cells and the mirror cases, and ss-40, sf-40 and ff85 (ss and sf at -40 C, ff at 85 C) for simple_k2_if10, simple_k4_if30, simple_k8_if3 and the three symmetric cells, each predicted from its place's parameter, level, drain and stack rows with every device read at its own level (doc/predictions.rst, section The model). `make predict-check-tt` runs tt27 alone (`python -m nutbias.predict check --places tt27`). A point more than 25 % from simulation is a miss, and the check fails on a miss that signoff/pending does not list as `predict:CELL@PLACE:FIGURE` and on a listed row of a place that ran that no longer misses (doc/predictions.rst). The table goes to build/predict/table.txt. `.venv/bin/nutbias predict design/CELL.toml --corner sf --temp -40` prints the running point of one design file the same way: each core device's current, level and the row it was read at, VX and VY, the output at `--vdd` with the drain terms, and for the symmetric cell line regulation and the slope at 2.2 V. `make predict-figure` draws the picture of (13) from the committed table data/predict_tt.txt.
+`make predict-check`, which `make test` also runs, has `nutbias size` size nine simple and three symmetric cells at tt and 27 C, predicts their output current, VDDmin, sensitivity to VX and (symmetric cells) line regulation and slope at 2.2 V, and simulates them through the `predict` command bench of `signoff sim`. It does so at four places: tt27 (tt, 27 C) for all twelve cells and the mirror cases, and ss-40, sf-40 and ff85 (ss and sf at -40 C, ff at 85 C) for simple_k2_if10, simple_k4_if30, simple_k8_if3 and the three symmetric cells, each predicted from its place's parameter, level, drain and stack rows with every device read at its own level (doc/predictions.rst, section The model). `make predict-check-tt` runs tt27 alone (`python -m nutbias.predict check --places tt27`). A point more than 25 % from simulation is a miss, and the check fails on a miss that signoff/pending does not list as `predict:CELL@PLACE:FIGURE` and on a listed row of a place that ran that no longer misses (doc/predictions.rst). The table goes to build/predict/table.txt. `.venv/bin/nutbias predict design/CELL.toml --corner sf --temp -40` prints the running point of one design file the same way: each core device's current, level and the row it was read at, VX and VY, the output at `--vdd` with the drain terms, and for the symmetric cell line regulation and the slope at 2.2 V. `make predict-figure` draws the picture of (13) from the committed table data/predict_places.txt.
 
 The schematic can be rewritten on its own with `python -m nutbias.cli schematic design/sbcs_symmetric.toml --out xschem`. The files in xschem/ are generated, so edit the design file and regenerate rather than editing them. The testbenches in tb/ (dc, line, lowvdd, startup and tempco, described in doc/testbenches.rst) run by hand from the project's root with `ngspice -b tb/NAME.spice` once the netlist is built, on the schematic at tt and 27 C; `signoff run` runs them on the extracted cell at every corner.
 
