@@ -251,8 +251,27 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
      - medium
      - The drain sensitivity is tabulated against VDS from 0.5 to 2.5 V and integrated along each
        device's path.
-     - Per-corner extraction, step 4 (the table), and ``make predict-check`` (line regulation and
-       slope at 2.2 V of the three symmetric cells against simulation). The first-order sum reads 25
-       to 31 % low at every point, and the six misses are listed in signoff/pending. A likely cause
-       is the rule that a stack of N segments has 1/N of one segment's gds/ID (Predictions of the
-       tool against ngspice).
+     - Per-corner extraction, step 4 (the table, now at VDS up to 3.5 V and with the share that a
+       stack keeps), and ``make predict-check`` (line regulation and slope at 2.2 V of the three
+       symmetric cells against simulation at four places). With the stack shares and the loop solved
+       at each supply they still read 17 to 38 % low (median) at every place, and the misses are
+       listed in signoff/pending. The output mirror's own term agrees to 3 %, and the core's term
+       reads low because the loop is stiffer than the kit's (Predictions of the tool against
+       ngspice, section Results).
+   * - R1
+     - A 200-sample Monte Carlo inside the prediction check, and a swap fault that reruns the whole
+       check, would take CI past its 60 min limit.
+     - high
+     - The swap fault reruns only the tt 27 C part (``make predict-check-tt``). The Monte Carlo
+       figure gets its own target, step 5 continued.
+     - The [[fault]] entry swap_inversion_levels runs ``make predict-check-tt``; on a patched copy it
+       failed with the expected line (Predictions of the tool against ngspice, section The fault).
+       CI time is row 11.
+   * - R2
+     - Predictions held only at tt 27 C let a slope predicted 70 % low at a cold corner through, and
+       one key per cell and figure cannot hold a miss at two places.
+     - high
+     - The check covers ss -40 C, sf -40 C and ff 85 C as well, keyed ``predict:CELL@PLACE:FIGURE``,
+       and the worst error of each figure at each place is recorded for the sizing margin.
+     - ``make predict-check`` at four places; the medians and worst errors are in Predictions of the
+       tool against ngspice, section Results.

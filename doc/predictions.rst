@@ -154,10 +154,13 @@ the tool, so the miss lies in the loop rather than in the drain table or the sta
 of the tool is stiffer than the kit's: in the simple cell k4_if10, SCM1 and the pair simulated alone
 give d(VX)/d ln I of 24.2 mV for SCM1 and +0.9 mV for the pair, and the tool 25.8 mV and -2.2 mV.
 The pair's factor on phit falls with the level in the source rows (1.41 at level 0.1 to 1.36 at
-0.3 for n8l20), which the pair does not show in the kit. The source rows are read at zero source
-bias, while MN3 sits at X, and the factor of the kit rises with the source voltage, so a row read
-at the source voltage of each device is the next candidate. Those runs are exploratory decks, not
-committed.
+0.3 for n8l20). At a fixed level the local factor does not move with the source voltage (1.443 at
+VS = 0 and 1.444 at 50 mV for n8l20 at level 0.03), so it is a function of the level alone, and along
+one channel VP - VS is phit times the integral of f(i) dF(i) over the channel's levels. The loop
+takes f at the middle of the span times F(i4) - F(i3), which gives the right VX but the wrong
+derivative: for the pair of k4_if10, by hand from the source rows, the integral gives +0.1 mV of VX
+per e-fold of current and the middle-of-span value -0.9 mV. Reading the factor as that integral is
+the next candidate for the loop. Those runs and the hand sum are exploratory, not committed.
 
 Before the check ran, four ways of reading the rows were compared with the review's simulations of
 these twelve cells at the four places (prototype tables of a few geometries made outside the
