@@ -134,6 +134,9 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        523 s at the commit that closed the second review's cases (8.7 minutes against the budget of
        45), with other work on the remaining cores. With the extraction check, the prediction check
        and its fault it took 1046 s (17.4 minutes) at the commit that built the prediction check.
+       With the prediction check at four places, the level tables and the larger extraction check
+       it took 1827 s (30.5 minutes) at the commit that read every device at its level (ccac448), on
+       a clean clone with an empty HOME, ending SIGNOFF OPEN with 7 of 7 faults caught.
    * - 12
      - The bias tree raises the load on vbp from 6 to 22 pfet units and may slow the start-up.
      - open

@@ -99,7 +99,7 @@ Results
 -------
 
 A point more than 25 % from simulation is a miss. data/predict_places.txt is build/predict/table.txt
-of the ``make predict-check`` run of the CI run named under Run time, copied unchanged
+of the ``make predict-check`` run inside the CI run named under Run time, copied unchanged
 (``python -m nutbias.predict check --out data/predict_places.txt`` writes the same file). It lists
 every point with both values. The median of the absolute relative error and the worst relative
 error of each figure at each place, with the four mirror cases counted under current at tt27:
@@ -224,8 +224,10 @@ left every one of the seventeen designs without a running point and failed with
 Run time
 --------
 
-The four places take one ``signoff sim`` call per temperature. ``taskset -c 0,1 make test`` on a clean
-clone is timed in doc/design_review.rst, row 11, with the whole CI run. The tests of the check
+The four places take one ``signoff sim`` call per temperature. The CI run of commit ccac448
+(``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME) took 1827 s in all and passed
+the check with its 32 listed misses. Its build/predict/table.txt is data/predict_places.txt, and
+Design review, row 11, keeps the CI times. The tests of the check
 (tests/test_predict.py, tests/test_supply.py, tests/test_loop.py and tests/test_params.py) hold the
 25 % limit just inside and outside in both signs, the worst and median picks in both orders, keys
 with and without places, missing and garbled bench output, sweep files and tables, a level just
