@@ -404,3 +404,19 @@ def test_threshold_gap_between_scm_segments_moves_vy_by_hand(tmp_path, design):
     assert vy_high == pytest.approx(by_hand, rel=1e-6)
     # a weaker MN8 carries its current at a lower VY: about 10 mV / n less in weak inversion
     assert vy_low - vy_high == pytest.approx(gap / one.n, rel=0.25)
+
+
+def test_settled_loop_whose_wide_search_moves_the_root_fails(tmp_path, simple, monkeypatch):
+    table = read(DATA, "tt", 27.0, levels=ladder_file(tmp_path))
+    original, calls = loop.single_root, []
+
+    def moved(function, low, high, points=loop.GRID_POINTS):
+        root = original(function, low, high, points)
+        calls.append(points)
+        # only the wide search that follows a settled pass's near search is moved
+        settled = len(calls) > 1 and calls[-2] == loop.NEAR_POINTS and points == loop.GRID_POINTS
+        return 2.0 * root if settled else root
+
+    monkeypatch.setattr(loop, "single_root", moved)
+    with pytest.raises(LoopError, match="the settled loop has its running point at .* away from the last pass"):
+        solve(simple, table, 27.0)
