@@ -25,9 +25,9 @@ How each figure is found
 The check runs at four places: tt27 (tt, 27 C) with all twelve cells, the drawn cell and the mirror
 cases, and ss-40, sf-40 (ss and sf at -40 C) and ff85 (ff at 85 C) with simple_k2_if10,
 simple_k4_if30, simple_k8_if3 and the three symmetric cells. The cells are sized once, at tt27. At
-each place the prediction takes that place's rows of data/g5v0d10v5.csv and
-data/g5v0d10v5_drain.csv and phit at its temperature, and the simulation runs under that place's
-corner header. build/predict/cells.txt gives each cell its places, and the bench runs the cells of
+each place the prediction takes that place's rows of data/g5v0d10v5.csv, data/g5v0d10v5_levels.csv,
+data/g5v0d10v5_drain.csv and data/g5v0d10v5_stack.csv and phit at its temperature, and the
+simulation runs under that place's corner header. build/predict/cells.txt gives each cell its places, and the bench runs the cells of
 the place that signoff names in SIGNOFF_CORNER and SIGNOFF_TEMP once it has found that corner and
 temperature in its header. One ``signoff sim`` call covers the places of each temperature. The check
 fails a run whose header sets another place and a cell whose ngspice temperature is not its
