@@ -40,7 +40,7 @@ LEVEL_PASSES = 40
 # A pass searches first within this factor of the last pass's root, on this many points
 NEAR_SPAN = 1.5
 NEAR_POINTS = 41
-SETTLED_SPAN = 1e3
+SETTLED_SPAN = 10.0
 
 # Rows that each device is read from at its level: the source rows serve every nfet of the core, whose
 # currents follow their sources, and the gate rows the mirrors
@@ -193,11 +193,57 @@ class _Device:
     vt0: float
     offset: float
     factor: float = 1.0      # the source sweep's factor on phit; 1 for gate-sweep rows
+    channel: object = None   # _Channel of a device read at its level, else (VP - VS)/phit = factor F(i)
+
+    def head(self, level):
+        """(VP - VS)/phit at level."""
+        if self.channel is None:
+            return self.factor * level_voltage(level)
+        return self.channel.head(level)
+
+    def level(self, head):
+        """The level at (VP - VS)/phit = head, the inverse of head()."""
+        if self.channel is None:
+            return inversion_level(head / self.factor)
+        return self.channel.level(head)
+
+
+class _Channel:
+    """(VP - VS)/phit of a channel whose factor on phit follows its level: the integral of f(i) dF(i)
+    from i = 3, where VP = VS, with f read from the source rows at each level. With one f this is
+    f F(i). A factor taken at one level for a whole span gives the right voltage across it but not its
+    change with the current, which the sensitivities need."""
+
+    GRID = np.linspace(math.log(1e-8), math.log(1e5), 1400)
+
+    def __init__(self, rows, ratio):
+        """rows: the source rows of the segment, rising in level; ratio: the device's specific current
+        over its main-table row's, which turns its levels into the rows' nominal ones. Past the rows'
+        ends the end factor is kept, which only the tails of the integral from i = 3 reach."""
+        nominal = np.log([row.level for row in rows])
+        factors = np.interp(self.GRID + math.log(ratio), nominal, [row.phit_factor for row in rows])
+        levels = np.exp(self.GRID)
+        slope = 0.5 * (1.0 + np.sqrt(1.0 + levels))          # i dF/di
+        steps = 0.5 * (factors[1:] * slope[1:] + factors[:-1] * slope[:-1]) * np.diff(self.GRID)
+        heads = np.concatenate(([0.0], np.cumsum(steps)))
+        self.heads = heads - np.interp(math.log(3.0), self.GRID, heads)
+
+    def head(self, level):
+        x = math.log(level)
+        if not self.GRID[0] <= x <= self.GRID[-1]:
+            raise LoopError(f"level {level:.4g} is outside the channel's grid")
+        return float(np.interp(x, self.GRID, self.heads))
+
+    def level(self, head):
+        if not self.heads[0] <= head <= self.heads[-1]:
+            raise LoopError(f"(VP - VS)/phit = {head:.4g} is outside the channel's grid")
+        return math.exp(float(np.interp(head, self.heads, self.GRID)))
 
 
 class _Loop:
-    def __init__(self, cell, table, phit, offsets, reads=None):
-        """reads maps roles to rows read at their levels; the other roles take the table's own rows."""
+    def __init__(self, cell, table, phit, offsets, reads=None, channels=None):
+        """reads maps roles to rows read at their levels; the other roles take the table's own rows.
+        channels maps roles to their _Channel."""
         self.cell = cell
         self.phit = phit
         self.mirrors = MIRRORS[cell.topology]
@@ -214,7 +260,7 @@ class _Loop:
                 row = reads.get(role) or self._row(table.for_role(role), device)
             ratio = aspect(device)
             self.parts[role] = _Device(acm.specific_current(row.sheet, ratio, 1.0), ratio, row.n, row.vt0,
-                                       offsets.get(role, 0.0), row.phit_factor)
+                                       offsets.get(role, 0.0), row.phit_factor, (channels or {}).get(role))
 
     @staticmethod
     def _row(table, device):
@@ -283,14 +329,17 @@ class _Loop:
         factor on phit. VP1 - VP2 depends on VP2 = VX + f2 phit F(i_f2) only through n2/n1 - 1, a few
         parts in a thousand, so three passes settle it."""
         phit = self.phit
-        head_2 = two.factor * phit * level_voltage(forward_2)
+        head_2 = phit * two.head(forward_2)
         base = (two.vt0 + two.offset - one.vt0 - one.offset) / one.n
         voltage = 0.0
         for _ in range(3):
             apart = base + (voltage + head_2) * (two.n / one.n - 1.0)
-            reverse_1 = inversion_level((head_2 + apart) / (one.factor * phit))
+            reverse_1 = one.level((head_2 + apart) / phit)
             forward_1 = reverse_1 + current_1 / one.specific
-            voltage = phit * scm.voltage_from_levels(forward_1, reverse_1, one.factor)
+            if one.channel is None:
+                voltage = phit * scm.voltage_from_levels(forward_1, reverse_1, one.factor)
+            else:
+                voltage = phit * (one.head(forward_1) - one.head(reverse_1))
         return voltage, forward_1, reverse_1, forward_2
 
     def pair(self, currents):
@@ -299,7 +348,7 @@ class _Loop:
         level_3 = currents["MN3"] / three.specific
         level_4 = currents["MN4"] / four.specific
         offset = four.offset / four.n - three.offset / three.n
-        drop = four.factor * level_voltage(level_4) - three.factor * level_voltage(level_3)
+        drop = four.head(level_4) - three.head(level_3)
         return self.phit * drop + offset, level_3, level_4
 
     def sides(self, core):
@@ -361,7 +410,7 @@ def solve(design, table, temp_c=27.0, offsets=None):
     history = []
     for _ in range(LEVEL_PASSES):
         reads = _read(design, table, globals_, levels)
-        loop = _Loop(cell, table, phit, shifts, reads)
+        loop = _Loop(cell, table, phit, shifts, reads, _channels(table, globals_, reads))
         core = _root(design, cell, loop, core)
         moved = _levels(cell, loop, core, globals_)
         change = max(abs(math.log(moved[role] / levels[role])) for role in levels)
@@ -436,7 +485,7 @@ def _levels(cell, loop, core, globals_):
 
     def moved(role, level, rise):
         """The level of role's channel with its source voltage risen by rise."""
-        return inversion_level(level_voltage(level) - rise / (parts[role].factor * phit))
+        return parts[role].level(parts[role].head(level) - rise / phit)
 
     found["MP1"] = nominal("MP1", core / parts["MP1"].specific)
     vx, forward_1, reverse_1, forward_2 = loop.scm(currents, "MN1", "MN2")
@@ -451,6 +500,16 @@ def _levels(cell, loop, core, globals_):
     level_4 = currents["MN4"] / parts["MN4"].specific
     found["MN3"] = nominal("MN3", math.sqrt(level_3 * moved("MN3", level_3, vy - vx)))
     found["MN4"] = nominal("MN4", math.sqrt(level_4 * moved("MN4", level_4, vx - vy)))
+    return found
+
+
+def _channels(table, globals_, reads):
+    """A _Channel for each nfet of the core from its segment's source rows."""
+    found = {}
+    for role, row in reads.items():
+        if _method(role) == "source":
+            ladder = table.levels.ladder("source", globals_[role].segment)
+            found[role] = _Channel(ladder, row.sheet / globals_[role].sheet)
     return found
 
 
@@ -489,7 +548,7 @@ def _solution(cell, loop, temp_c, core, shifts, levels=None):
 
     def gate(role, source, level):
         part = parts[role]
-        return part.vt0 + part.offset + part.n * (source + part.factor * phit * level_voltage(level))
+        return part.vt0 + part.offset + part.n * (source + phit * part.head(level))
 
     vy = 0.0
     voltages = {"x": vx, "g1": gate("MN1", 0.0, forward_1)}

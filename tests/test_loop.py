@@ -420,3 +420,47 @@ def test_settled_loop_whose_wide_search_moves_the_root_fails(tmp_path, simple, m
     monkeypatch.setattr(loop, "single_root", moved)
     with pytest.raises(LoopError, match="the settled loop has its running point at .* away from the last pass"):
         solve(simple, table, 27.0)
+
+
+# The factor on phit integrated along the channel
+
+def channel_rows(factors, levels=(0.01, 0.1, 1.0, 10.0, 100.0)):
+    from nutbias.params import Parameters
+    return [Parameters("n1l20", loop.NFET, 1.0, 20.0, 1.43, 0.89, 2e-7, "source", factor, level)
+            for level, factor in zip(levels, factors)]
+
+
+def test_channel_of_one_factor_is_f_times_relation_4():
+    channel = loop._Channel(channel_rows([1.4] * 5), 1.0)
+    for level in (0.02, 0.3, 3.0, 40.0):
+        assert channel.head(level) == pytest.approx(1.4 * level_voltage(level), rel=5e-5, abs=1e-4)
+        assert channel.level(channel.head(level)) == pytest.approx(level, rel=1e-6)
+    assert channel.head(3.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_channel_integrates_a_factor_that_moves_with_the_level():
+    # f falls linearly in ln(level) from 1.5 at 0.01 to 1.3 at 100; by quadrature, integral of f dF from 3
+    from scipy.integrate import quad
+    levels = (0.01, 0.1, 1.0, 10.0, 100.0)
+    factor = lambda i: 1.5 - 0.2 * (math.log(i) - math.log(0.01)) / (math.log(100.0) - math.log(0.01))  # noqa: E731
+    channel = loop._Channel(channel_rows([factor(level) for level in levels], levels), 1.0)
+    for level in (0.05, 0.5, 20.0):
+        by_hand = quad(lambda x: factor(math.exp(x)) * 0.5 * (1 + math.sqrt(1 + math.exp(x))), math.log(3.0),
+                       math.log(level))[0]
+        assert channel.head(level) == pytest.approx(by_hand, abs=2e-4)
+    # As the current of a span of levels (0.05 s, 0.2 s) grows, its voltage moves with the factors at the
+    # ends, f(i) i dF/di, by hand
+    step = 1e-3
+    span = lambda scale: channel.head(0.2 * scale) - channel.head(0.05 * scale)  # noqa: E731
+    moved = (span(math.exp(step)) - span(math.exp(-step))) / (2 * step)
+    ends = sum(sign * factor(i) * 0.5 * (1 + math.sqrt(1 + i)) for sign, i in ((1, 0.2), (-1, 0.05)))
+    assert moved == pytest.approx(ends, abs=5e-4)
+    assert moved == pytest.approx(0.0203, abs=1e-3)
+
+
+def test_channel_off_its_grid_fails():
+    channel = loop._Channel(channel_rows([1.4] * 5), 1.0)
+    with pytest.raises(LoopError, match="outside the channel's grid"):
+        channel.head(1e-9)
+    with pytest.raises(LoopError, match="outside the channel's grid"):
+        channel.level(1e6)
