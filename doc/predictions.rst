@@ -80,6 +80,17 @@ solution with the main table's rows gives every level, each device is read again
 is solved again until no level moves by more than 1e-5 from one pass to the next. A loop that does
 not settle in 40 passes fails.
 
+The factor on phit of a source row changes with the level (for n8l20 at tt and 27 C, 1.43 at level
+0.03 and 1.33 at level 1), and at a fixed level it does not move with the source voltage (1.443 at
+VS = 0 and 1.444 at 50 mV for n8l20 at level 0.03, an exploratory sweep). Along one channel VP - VS
+is therefore phit times the integral of f(i) dF(i) over the channel's levels, taken from i = 3, where
+VP = VS, with f from the segment's source rows at each level. The loop uses that integral for every
+nfet of the core (``nutbias.loop._Channel``), in the pair, in both SCMs and in the gate voltages. A
+factor read at the middle of a span gives nearly the same voltage across it, but not its change with
+the current, which sets the sensitivities. With the middle factor the median |error| of sensloop
+was 13 to 21 % (the CI run of ccac448), and with the integral it is 4 to 9 % at tt27, ss-40 and
+sf-40 and 26 % at ff85 (Results).
+
 The two devices of an SCM stand at their own pinch-off voltages. At the shared gate VP1 - VP2
 follows from the VT0 and n of their rows, and each follows its source with its own factor on phit.
 This matters where the two devices are of different segments. In symmetric_if10 MN7 is eight n1l2
@@ -107,70 +118,64 @@ error of each figure at each place, with the four mirror cases counted under cur
 ======= ========= ====== ====== ======= =================================
 Place   Figure    Points Misses Median  Worst
 ======= ========= ====== ====== ======= =================================
-tt27    current   16     2      11.3 %  +47.5 % (sbcs_symmetric_mp1x2)
-tt27    vddmin    12     0      5.1 %   +15.4 % (simple_k8_if30)
-tt27    sens13    12     1      7.4 %   -48.9 % (symmetric_if3)
-tt27    sensloop  12     1      13.1 %  -27.4 % (symmetric_if3)
-tt27    line      3      2      26.8 %  -26.9 % (symmetric_if10)
-tt27    slope     3      2      29.0 %  -29.3 % (symmetric_if10)
-ss-40   current   6      0      5.6 %   +19.9 % (simple_k8_if3)
-ss-40   vddmin    6      0      2.2 %   +6.8 % (simple_k4_if30)
-ss-40   sens13    6      1      9.3 %   -43.9 % (symmetric_if3)
-ss-40   sensloop  6      0      13.3 %  -16.3 % (simple_k2_if10)
-ss-40   line      3      0      17.0 %  -21.3 % (symmetric_if3)
-ss-40   slope     3      1      17.2 %  -28.8 % (symmetric_if3)
-sf-40   current   6      1      14.5 %  none (symmetric_if3)
-sf-40   vddmin    6      1      1.8 %   none (symmetric_if3)
-sf-40   sens13    6      1      12.3 %  none (symmetric_if3)
-sf-40   sensloop  6      2      13.9 %  none (symmetric_if3)
-sf-40   line      3      2      31.8 %  none (symmetric_if3)
-sf-40   slope     3      2      35.1 %  none (symmetric_if3)
-ff85    current   6      2      16.3 %  +55.9 % (symmetric_if3)
-ff85    vddmin    6      0      10.6 %  +18.0 % (simple_k4_if30)
-ff85    sens13    6      2      8.1 %   -63.6 % (symmetric_if3)
-ff85    sensloop  6      3      20.8 %  -49.1 % (symmetric_if3)
-ff85    line      3      3      37.8 %  -45.5 % (symmetric_if3)
-ff85    slope     3      3      38.5 %  -51.4 % (symmetric_if3)
+tt27    current   16     1      11.6 %  +42.9 % (sbcs_symmetric_mp1x2)
+tt27    vddmin    12     0      4.9 %   +15.3 % (simple_k8_if30)
+tt27    sens13    12     1      7.6 %   -50.0 % (symmetric_if3)
+tt27    sensloop  12     0      5.3 %   -15.2 % (symmetric_if10)
+tt27    line      3      1      18.9 %  -26.7 % (symmetric_if10)
+tt27    slope     3      1      22.0 %  -32.4 % (symmetric_if10)
+ss-40   current   6      0      3.4 %   +19.7 % (simple_k8_if3)
+ss-40   vddmin    6      0      2.4 %   +6.8 % (simple_k4_if30)
+ss-40   sens13    6      1      10.0 %  -45.0 % (symmetric_if3)
+ss-40   sensloop  6      0      3.7 %   -10.1 % (symmetric_if3)
+ss-40   line      3      0      17.3 %  -23.1 % (symmetric_if3)
+ss-40   slope     3      1      17.1 %  -34.1 % (symmetric_if3)
+sf-40   current   6      0      4.4 %   +20.4 % (simple_k8_if3)
+sf-40   vddmin    6      0      1.6 %   -23.8 % (symmetric_if3)
+sf-40   sens13    6      1      11.0 %  -46.0 % (symmetric_if3)
+sf-40   sensloop  6      0      8.6 %   -16.8 % (symmetric_if3)
+sf-40   line      3      0      19.3 %  -23.7 % (symmetric_if10)
+sf-40   slope     3      2      25.7 %  -28.5 % (symmetric_if3)
+ff85    current   6      2      15.8 %  +54.1 % (symmetric_if3)
+ff85    vddmin    6      0      10.6 %  +17.8 % (simple_k4_if30)
+ff85    sens13    6      2      8.2 %   -63.3 % (symmetric_if3)
+ff85    sensloop  6      3      25.7 %  -46.6 % (symmetric_if10)
+ff85    line      3      3      43.1 %  -45.3 % (symmetric_if3)
+ff85    slope     3      3      44.8 %  -51.1 % (symmetric_if3)
 ======= ========= ====== ====== ======= =================================
 
-At sf-40 the loop of symmetric_if3 reads MN3 and MN4 at level 0.009, below the level table's 0.01,
-so the cell has no prediction there, which counts as a miss of every figure (none in the table). Of
-the 148 points, 32 miss, against 88 with the model of the first check on the same points (37 of
-58 at tt27, where that check ran alone). Each miss stands in signoff/pending as a row
-``predict:CELL@PLACE:FIGURE`` with both values.
+Of the 148 points, 22 miss, against 88 with the model of the first check on the same points (37 of
+58 at tt27, where that check ran alone) and 32 with the factor read at the middle of each span (the
+CI run of ccac448). Each miss stands in signoff/pending as a row ``predict:CELL@PLACE:FIGURE`` with
+both values.
 
 Against the budget's median of 10 % at tt27 and 15 % at the other places, sens13 holds at every
-place and current at ss-40 and sf-40. Current misses at tt27 (11.3 %) and ff85 (16.3 %), and line
-and slope miss at every place. The largest single errors are the symmetric cell at i_f1 = 3, whose
-loop runs close to the weak-inversion limit alpha1 < alpha2 and whose sensitivity to MN3 is 14 to
-42 %/mV in simulation.
+place, and current at ss-40 and sf-40. Current misses at tt27 (11.6 %, with the four mirror cases
+counted) and ff85 (15.8 %), and line and slope miss at every place. The largest single errors are
+the symmetric cell at i_f1 = 3, whose loop runs close to the weak-inversion limit alpha1 < alpha2 and
+whose sensitivity to MN3 is 12 to 42 %/mV in simulation, and the symmetric cells at ff85.
 
-Line regulation and the slope read 17 to 38 % low (median) at every place, and the whole-loop
-sensitivity sensloop reads 13 to 21 % low. A split of symmetric_if10 at tt27 shows where. In a plain
-ngspice run of the cell with signoff's start-up file, holding the output at vbp (so that MPO's VSD
-follows MP1's) takes the line regulation from 4.28 to 3.24 %/V, so the output mirror's own term is
-1.04 %/V, and the tool gives it 1.07 %/V. The core's term is 3.24 %/V in the kit and about 2.1 %/V in
-the tool, so the miss lies in the loop rather than in the drain table or the stack shares. The loop
-of the tool is stiffer than the kit's: in the simple cell k4_if10, SCM1 and the pair simulated alone
-give d(VX)/d ln I of 24.2 mV for SCM1 and +0.9 mV for the pair, and the tool 25.8 mV and -2.2 mV.
-The pair's factor on phit falls with the level in the source rows (1.41 at level 0.1 to 1.36 at
-0.3 for n8l20). At a fixed level the local factor does not move with the source voltage (1.443 at
-VS = 0 and 1.444 at 50 mV for n8l20 at level 0.03), so it is a function of the level alone, and along
-one channel VP - VS is phit times the integral of f(i) dF(i) over the channel's levels. The loop
-takes f at the middle of the span times F(i4) - F(i3), which gives the right VX but the wrong
-derivative: for the pair of k4_if10, by hand from the source rows, the integral gives +0.1 mV of VX
-per e-fold of current and the middle-of-span value -0.9 mV. Reading the factor as that integral is
-the next candidate for the loop. Those runs and the hand sum are exploratory, not committed.
+Line regulation and the slope read 17 to 45 % low (median) at every place. A split of symmetric_if10
+at tt27 shows where. In a plain ngspice run of the cell with signoff's start-up file (exploratory,
+not committed), holding the output at vbp (so that MPO's VSD follows MP1's) takes the line
+regulation from 4.28 to 3.24 %/V, so the output mirror's own term is 1.04 %/V, and the tool gives it
+1.07 %/V. The core's term is 3.24 %/V in the kit and about 2.1 %/V in the tool, so the rest of the
+miss lies in the core. With the factor integrated along each channel the loop's sensitivity holds
+within 9 % (median) at three places, so the core's drain terms, DIBL times the stack share at each
+device's level and VDS, are the next place to look. At ff85 the symmetric cells also run 15 to 54 %
+high in current and their sensitivity reads low, which points at the hot corner's weak-inversion
+rows.
 
 Before the check ran, four ways of reading the rows were compared with the review's simulations of
 these twelve cells at the four places (prototype tables of a few geometries made outside the
 project, not committed): each gate read at its zero-source level with a window of one decade around
 the level, the same with a third of a decade, with a decade below the level, and with the factor
 taken from the local slope. They gave sensloop 5 to 29 % low and line and slope 17 to 53 % low. The
-middle-of-span reading of The model was chosen after that comparison, because it brought the drawn
-cell from +32 % to +4 % in a loop without drain terms. The reading rule was therefore chosen on
-these cells, and they are not an independent test of it. The tables themselves come from the kit
-sweeps alone, and no parameter was fitted to a cell.
+middle-of-span reading was chosen after that comparison, because it brought the drawn cell from
++32 % to +4 % in a loop without drain terms, and the factor integrated along the channel after the
+CI run of ccac448 showed sensloop 13 to 21 % low with the middle factor. Both choices were therefore
+made on these cells, and they are not an independent test of them. The tables themselves come from
+the kit sweeps alone, and no parameter was fitted to a cell.
 
 The mirror case
 ---------------
@@ -178,21 +183,21 @@ The mirror case
 For the present design/sbcs_symmetric.toml the check doubles MP1, MP2, MP3 or MP4 (twice its
 parallel units) in a copy of the design file, predicts the output with the loop of the model above,
 and simulates the copy. The drawn cell itself is simulated from the netlist that signoff hands the
-bench, and predicted at 11.01 nA against 9.448 nA simulated (+16.5 %). It is printed beside the
+bench, and predicted at 11.28 nA against 9.448 nA simulated (+19.4 %). It is printed beside the
 pairs and is not judged.
 
 ============== ============== ============== ================= ================= =========
 Case           Predicted (nA) Simulated (nA) Predicted ratio   Simulated ratio   Error
 ============== ============== ============== ================= ================= =========
-MP1 doubled    2.092          1.418          0.190             0.150             +47.5 % *
-MP2 doubled    25.84          25.11          2.346             2.658             +2.9 %
-MP3 doubled    8.626          7.665          0.783             0.811             +12.5 %
-MP4 doubled    9.306          7.705          0.845             0.816             +20.8 %
+MP1 doubled    2.026          1.418          0.180             0.150             +42.9 % *
+MP2 doubled    26.63          25.11          2.361             2.658             +6.0 %
+MP3 doubled    8.792          7.665          0.780             0.811             +14.7 %
+MP4 doubled    9.490          7.705          0.841             0.816             +23.2 %
 ============== ============== ============== ================= ================= =========
 
 The ratio columns are against the drawn cell. MP1 doubled runs at 1.4 nA, where its SCMs sit in weak
 inversion and the loop depends on VX - VY in the millivolts that the level rows carry least well.
-The tool sees that MP3 and MP4 doubled move the output by only 15 to 22 %, the reason the output
+The tool sees that MP3 and MP4 doubled move the output by only 16 to 22 %, the reason the output
 current row cannot catch them.
 
 Sensitivity against i_f1
@@ -208,8 +213,8 @@ Sensitivity against i_f1
 
 With every device read at its level the simple cells run at the i_f1 that simulation finds, and
 their (13) lies on the simulated points. The symmetric cells follow the alpha = 3 curve at i_f1 of
-12 and 39, and at i_f1 = 4.6 (13) alone reads 49 % low, where the whole loop, which adds the
-movement of VY through SCM2, comes within 27 %.
+12 and 39, and at i_f1 = 4.8 (13) alone reads 50 % low, where the whole loop, which adds the
+movement of VY through SCM2, comes within 9 %.
 
 The fault
 ---------
