@@ -257,10 +257,9 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
      - Per-corner extraction, step 4 (the table, now at VDS up to 3.5 V and with the share that a
        stack keeps), and ``make predict-check`` (line regulation and slope at 2.2 V of the three
        symmetric cells against simulation at four places). With the stack shares and the loop solved
-       at each supply they still read 17 to 38 % low (median) at every place, and the misses are
+       at each supply they still read 17 to 45 % low (median) at every place, and the misses are
        listed in signoff/pending. The output mirror's own term agrees to 3 %, and the core's term
-       reads low because the loop is stiffer than the kit's (Predictions of the tool against
-       ngspice, section Results).
+       reads low (Predictions of the tool against ngspice, section Results).
    * - R1
      - A 200-sample Monte Carlo inside the prediction check, and a swap fault that reruns the whole
        check, would take CI past its 60 min limit.

@@ -73,10 +73,11 @@ The model
 The loop of ``nutbias.loop`` solves the cell with each device read at its own inversion level from
 data/g5v0d10v5_levels.csv (Device parameters from the kit's models, section Parameters against the
 inversion level). The mirrors take the gate rows, and every nfet of the core takes the source rows,
-because their currents follow their sources. A source row describes the device at zero source
-voltage, so a device is read at the level that its gate gives there: MN1 at its forward level, MN2 at
-MN1's (they share the gate), MN3 and MN4 at the level of their shared gate, and SCM2 likewise. A first
-solution with the main table's rows gives every level, each device is read again there, and the loop
+because their currents follow their sources. Each nfet of the core shares its gate with a partner
+whose source sits elsewhere (MN1 and MN2, MN7 and MN8, MN3 and MN4), so the channel under that gate
+spans the levels between the two sources, and each is read at the geometric middle of that span:
+SCM1 at sqrt(i_f1 i_r1), and the pair between MN3's level at X and MN4's at Y. The mirrors take MP1's
+level. A first solution with the main table's rows gives every level, each device is read again there, and the loop
 is solved again until no level moves by more than 1e-5 from one pass to the next. A loop that does
 not settle in 40 passes fails.
 
