@@ -136,7 +136,8 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        and its fault it took 1046 s (17.4 minutes) at the commit that built the prediction check.
        With the prediction check at four places, the level tables and the larger extraction check
        it took 1827 s (30.5 minutes) at the commit that read every device at its level (ccac448), on
-       a clean clone with an empty HOME, ending SIGNOFF OPEN with 7 of 7 faults caught.
+       a clean clone with an empty HOME, ending SIGNOFF OPEN with 7 of 7 faults caught, and 1731 s
+       (28.9 minutes) at d192cc4, with the factor on phit integrated along each channel.
    * - 12
      - The bias tree raises the load on vbp from 6 to 22 pfet units and may slow the start-up.
      - open

@@ -230,10 +230,10 @@ left every one of the seventeen designs without a running point and failed with
 Run time
 --------
 
-The four places take one ``signoff sim`` call per temperature. The CI run of commit ccac448
-(``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME) took 1827 s in all and passed
-the check with its 32 listed misses. Its build/predict/table.txt is data/predict_places.txt, and
-Design review, row 11, keeps the CI times. The tests of the check
+The four places take one ``signoff sim`` call per temperature. The CI run of commit d192cc4
+(``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME) took 1731 s in all and passed
+the check with its 22 listed misses. Its build/predict/table.txt is data/predict_places.txt to the
+byte, and Design review, row 11, keeps the CI times. The tests of the check
 (tests/test_predict.py, tests/test_supply.py, tests/test_loop.py and tests/test_params.py) hold the
 25 % limit just inside and outside in both signs, the worst and median picks in both orders, keys
 with and without places, missing and garbled bench output, sweep files and tables, a level just
