@@ -43,7 +43,7 @@ def main(argv: list[str] | None = None) -> int:
             print(f"wrote {path}")
         elif args.command == "predict":
             print("\n".join(running.report(args.design, args.corner, args.temp, args.vdd, args.params,
-                                            args.levels)))
+                                            args.levels, shares=args.shares)))
         elif args.command == "extract":
             return sweep.run(args, argv)
     except ExtractError as error:

@@ -554,6 +554,15 @@ def stack_share(vd, single, stack, vds, what="stack sweep"):
     return float(many / one)
 
 
+def current_share(vd, single, stack, vds, series, what="stack sweep"):
+    """(one segment's current, series times the stack's current over it) at vds: the share of the current
+    that a series-consistent stack would carry that the stack carries at the same gate voltage."""
+    x, single = _columns(vd, single, f"{what}, one segment", 3)
+    _, stack = _columns(vd, stack, f"{what}, the stack", 3)
+    k = _drain_index(x, vds, what)
+    return float(single[k]), float(series * stack[k] / single[k])
+
+
 def read_table(path):
     path = Path(path)
     if not path.is_file():

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
-from nutbias.params import ParameterError
+from nutbias.params import ParameterError, ShareCurve
 from nutbias import acm, scm
 from nutbias.acm import level_voltage, inversion_level
 
@@ -216,28 +216,65 @@ class _Channel:
 
     GRID = np.linspace(math.log(1e-8), math.log(1e5), 1400)
 
-    def __init__(self, rows, ratio):
+    def __init__(self, rows, ratio, share=None, one_segment=None, anchor=None):
         """rows: the source rows of the segment, rising in level; ratio: the device's specific current
         over its main-table row's, which turns its levels into the rows' nominal ones. Past the rows'
-        ends the end factor is kept, which only the tails of the integral from i = 3 reach."""
+        ends the end factor is kept, which only the tails of the integral reach. anchor, (local level,
+        factor on phit) of the row that the device was read at, ties the integral to that row's
+        (VP - VS)/phit = factor F(level) there; without it the integral is tied at i = 3, where VP = VS.
+
+        A stack takes share, the nutbias.params.ShareCurve of its segment and series count (or its
+        points, (ln of one segment's current, share)), with one_segment the current of one segment at a
+        local level of one. Its levels are then effective ones, the share times the level, so that its
+        current is its specific current times the difference of its forward and reverse levels, as for
+        one segment. Past the table's ends the end share is kept, which only the tails reach;
+        nutbias.loop checks that each running point lies inside."""
         nominal = np.log([row.level for row in rows])
         factors = np.interp(self.GRID + math.log(ratio), nominal, [row.phit_factor for row in rows])
         levels = np.exp(self.GRID)
         slope = 0.5 * (1.0 + np.sqrt(1.0 + levels))          # i dF/di
         steps = 0.5 * (factors[1:] * slope[1:] + factors[:-1] * slope[:-1]) * np.diff(self.GRID)
         heads = np.concatenate(([0.0], np.cumsum(steps)))
-        self.heads = heads - np.interp(math.log(3.0), self.GRID, heads)
+        if anchor is None:
+            heads = heads - np.interp(math.log(3.0), self.GRID, heads)
+        else:
+            local, factor = anchor
+            heads = heads - np.interp(math.log(local), self.GRID, heads) + factor * level_voltage(local)
+        self.heads, self.effective = heads, self.GRID
+        self.share, self.one_segment = None, one_segment
+        if share is None:
+            return
+
+        # ln e = ln i + ln share(one segment's current at i)
+        self.share = share if isinstance(share, ShareCurve) else ShareCurve(*share)
+        effective = self.GRID + np.log(self.share(self.GRID + math.log(one_segment)))
+        if np.any(np.diff(effective) <= 0):
+            raise LoopError("a stack's current share falls faster than its level rises, so its effective level "
+                            "does not rise with the current")
+        self.effective = effective
+
+    def plain(self, level):
+        """The level of one segment's rows under an effective level."""
+        if self.share is None:
+            return level
+        return math.exp(float(np.interp(math.log(level), self.effective, self.GRID)))
+
+    def inside(self, level):
+        """True where one segment's current at the effective level lies inside the stack current table."""
+        if self.share is None:
+            return True
+        return self.share.covers(math.log(self.plain(level) * self.one_segment))
 
     def head(self, level):
         x = math.log(level)
-        if not self.GRID[0] <= x <= self.GRID[-1]:
+        if not self.effective[0] <= x <= self.effective[-1]:
             raise LoopError(f"level {level:.4g} is outside the channel's grid")
-        return float(np.interp(x, self.GRID, self.heads))
+        return float(np.interp(x, self.effective, self.heads))
 
     def level(self, head):
         if not self.heads[0] <= head <= self.heads[-1]:
             raise LoopError(f"(VP - VS)/phit = {head:.4g} is outside the channel's grid")
-        return math.exp(float(np.interp(head, self.heads, self.GRID)))
+        return math.exp(float(np.interp(head, self.heads, self.effective)))
 
 
 class _Loop:
@@ -407,15 +444,17 @@ def solve(design, table, temp_c=27.0, offsets=None):
 
     globals_ = _global_rows(cell, table)
     levels = _levels(cell, loop, core, globals_)
-    history = []
+    history, halved = [], False
     for _ in range(LEVEL_PASSES):
         reads = _read(design, table, globals_, levels)
-        loop = _Loop(cell, table, phit, shifts, reads, _channels(table, globals_, reads))
+        loop = _Loop(cell, table, phit, shifts, reads, _channels(cell, table, globals_, reads))
         core = _root(design, cell, loop, core)
         moved = _levels(cell, loop, core, globals_)
         change = max(abs(math.log(moved[role] / levels[role])) for role in levels)
+        # A stack's current share can turn full steps into a cycle; once a pass fails to halve the move,
+        # the rest take half steps in ln(level)
+        halved = halved or (bool(history) and change > 0.5 * history[-1])
         history.append(change)
-        levels = moved
         if change <= LEVEL_SETTLE:
             # The passes searched near the last root, so the settled loop is searched again over three
             # decades either side. The zero-current end of the whole bracket is not: with every row held at
@@ -429,6 +468,7 @@ def solve(design, table, temp_c=27.0, offsets=None):
                 raise LoopError(f"{design.path}: the settled loop has its running point at {again:.4g} A, away "
                                 f"from the last pass's {core:.4g} A")
             return _solution(cell, loop, temp_c, core, shifts, levels)
+        levels = {role: math.sqrt(levels[role] * moved[role]) for role in levels} if halved else moved
     trail = ", ".join(f"{value:.2g}" for value in history[-4:])
     raise LoopError(f"{design.path}: the device levels did not settle within {LEVEL_PASSES} passes "
                     f"(largest relative move of the last passes {trail}, against {LEVEL_SETTLE:g})")
@@ -481,6 +521,11 @@ def _levels(cell, loop, core, globals_):
     found = {}
 
     def nominal(role, local):
+        if parts[role].channel is not None:
+            if not parts[role].channel.inside(local):
+                raise LoopError(f"{cell.devices[role].name}: its level {local:.4g} lies outside the stack current "
+                                "table")
+            local = parts[role].channel.plain(local)
         return local * parts[role].specific / acm.specific_current(globals_[role].sheet, parts[role].aspect, 1.0)
 
     def moved(role, level, rise):
@@ -503,13 +548,24 @@ def _levels(cell, loop, core, globals_):
     return found
 
 
-def _channels(table, globals_, reads):
-    """A _Channel for each nfet of the core from its segment's source rows."""
+def _channels(cell, table, globals_, reads):
+    """A _Channel for each nfet of the core from its segment's source rows, and for a stack its current
+    share, where the level table has a stack current table."""
     found = {}
+    shares = table.levels.shares
     for role, row in reads.items():
         if _method(role) == "source":
             ladder = table.levels.ladder("source", globals_[role].segment)
-            found[role] = _Channel(ladder, row.sheet / globals_[role].sheet)
+            device = cell.devices[role]
+            share = None
+            if shares is not None:
+                try:
+                    share = shares.function(globals_[role].segment, device.series)
+                except ParameterError as error:
+                    raise LoopError(f"{device.name}: {error}") from None
+            one = row.sheet * device.segment.w / device.segment.l
+            ratio = row.sheet / globals_[role].sheet
+            found[role] = _Channel(ladder, ratio, share, one, (row.level / ratio, row.phit_factor))
     return found
 
 

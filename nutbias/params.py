@@ -19,6 +19,7 @@ EXTRACTED_COLUMNS = ("model", "corner", "temp_c", "method", "segment", "w_um", "
 METHODS = ("gate", "source")
 LEVEL_COLUMNS = ("model", "corner", "temp_c", "method", "segment", "w_um", "l_um", "level", "n", "vt0_v", "is_a",
                  "ish_a", "phit_factor", "worst_error")
+CURRENT_COLUMNS = ("model", "corner", "temp_c", "segment", "w_um", "l_um", "series", "level", "id_a", "share")
 
 # The source slope serves the SCMs, the gate slope the mirrors, the level-shift pair and the rest
 SCM_ROLES = ("MN1", "MN2", "MN7", "MN8")
@@ -113,6 +114,7 @@ class LevelTable:
     corner: str
     temp_c: float
     ladders: dict            # (method, segment) -> tuple of Parameters, rising in level
+    shares: StackCurrents | None = None
 
     def ladder(self, method, segment):
         try:
@@ -139,6 +141,115 @@ class LevelTable:
                           between(below.vt0, above.vt0),
                           math.exp(between(math.log(below.sheet), math.log(above.sheet))), method,
                           between(below.phit_factor, above.phit_factor), float(level))
+
+
+class ShareCurve:
+    """A stack's current share against ln of one segment's current: a natural cubic spline through the
+    tabulated points, with the end values held past them. Against gate sweeps of 10 mV steps the spline
+    through the half-decade points kept the share within 0.2 % and its slope within 0.005, where
+    straight lines between them left up to 1.1 % and 0.03 (doc/extraction.rst, Series stacks)."""
+
+    def __init__(self, currents, shares):
+        from scipy.interpolate import CubicSpline
+
+        self.currents, self.shares = tuple(currents), tuple(shares)
+        if len(self.currents) < 2 or len(self.currents) != len(self.shares):
+            raise ParameterError("a share curve needs two or more points of current and share")
+        if any(a >= b for a, b in zip(self.currents, self.currents[1:])):
+            raise ParameterError("the currents of a share curve must rise")
+        self.spline = CubicSpline(self.currents, self.shares, bc_type="natural")
+
+    def __call__(self, log_current):
+        import numpy as np
+
+        return self.spline(np.clip(log_current, self.currents[0], self.currents[-1]))
+
+    def covers(self, log_current):
+        return self.currents[0] - 1e-9 <= log_current <= self.currents[-1] + 1e-9
+
+
+@dataclass(frozen=True)
+class StackCurrents:
+    """The current share of series stacks at one corner and temperature (nutbias extract): the current of a
+    stack of N segments over 1/N of one segment's current at the same gate voltage, at VS = 0 and the
+    level rows' drain voltage, against one segment's current."""
+    path: Path
+    corner: str
+    temp_c: float
+    curves: dict             # segment -> {series: ((ln of one segment's current), (share)), rising in current}
+
+    def function(self, segment, series):
+        """The ShareCurve of a stack of series segments; None for one segment."""
+        points = self.curve(segment, series)
+        return None if points is None else ShareCurve(*points)
+
+    def curve(self, segment, series):
+        """(ln of one segment's current, share) of a stack of series segments, linear in ln(series)
+        between the tabulated counts. One segment keeps all of its current; a count past the
+        table's fails."""
+        if series == 1:
+            return None
+        if segment not in self.curves:
+            raise ParameterError(f"{self.path}: no stack current rows of {segment} at {self.corner} and "
+                                 f"{self.temp_c:g} C")
+        counts = sorted(self.curves[segment])
+        if not isinstance(series, int) or series < 1 or series > counts[-1]:
+            raise ParameterError(f"{self.path}: a stack of {series!r} segments of {segment} is outside the "
+                                 f"table's counts 1 to {counts[-1]}")
+        if series in self.curves[segment]:
+            return self.curves[segment][series]
+        below = max([1] + [count for count in counts if count < series])
+        above = min(count for count in counts if count > series)
+        share = (math.log(series) - math.log(below)) / (math.log(above) - math.log(below))
+        x_above, y_above = self.curves[segment][above]
+        if below == 1:
+            return x_above, tuple(1.0 + share * (y - 1.0) for y in y_above)
+        x_below, y_below = self.curves[segment][below]
+        if x_below != x_above:
+            raise ParameterError(f"{self.path}: the stacks of {below} and {above} segments of {segment} are "
+                                 "tabulated at different currents")
+        return x_above, tuple(a + share * (b - a) for a, b in zip(y_below, y_above))
+
+
+def read_stack_currents(path, corner="tt", temp_c=27.0):
+    """The stack current table of one corner and temperature."""
+    path, body = _lines(path)
+    reader = csv.reader(body)
+    header = tuple(next(reader))
+    if header != CURRENT_COLUMNS:
+        raise ParameterError(f"{path}: columns {','.join(header)}, expected {','.join(CURRENT_COLUMNS)}")
+    temp_c = float(temp_c)
+    points, held, geometries = {}, set(), {}
+    for number, fields in enumerate(reader, 2):
+        if len(fields) != len(CURRENT_COLUMNS):
+            raise ParameterError(f"{path}: row {number} has {len(fields)} fields, not {len(CURRENT_COLUMNS)}")
+        row_corner, segment = fields[1], fields[3]
+        row_temp, w, l, series, level, current, share = _numbers(path, number, [fields[2]] + fields[4:],
+                                                                 ("temp_c",) + CURRENT_COLUMNS[4:])
+        if not (w > 0 and l > 0 and level > 0 and current > 0 and share > 0 and series == int(series) and series > 1):
+            raise ParameterError(f"{path}: row {number}: W, L, the level, the current and the share must be "
+                                 "positive and the series count a whole number above one")
+        held.add((row_corner, row_temp))
+        if geometries.setdefault(segment, (fields[0], w, l)) != (fields[0], w, l):
+            raise ParameterError(f"{path}: row {number}: {segment} is {fields[0]} {w:g}/{l:g} here and "
+                                 f"{geometries[segment][0]} {geometries[segment][1]:g}/{geometries[segment][2]:g} "
+                                 "in an earlier row")
+        if row_corner != corner or abs(row_temp - temp_c) > 1e-9:
+            continue
+        points.setdefault(segment, {}).setdefault(int(series), []).append((math.log(current), share))
+    if not points:
+        found = ", ".join(f"{where} {temp:g} C" for where, temp in sorted(held)) or "none"
+        raise ParameterError(f"{path}: no rows at {corner} and {temp_c:g} C (held: {found})")
+    curves = {}
+    for segment, by_series in points.items():
+        curves[segment] = {}
+        for series, rows in by_series.items():
+            rows.sort()
+            if len(rows) < 2 or any(a[0] >= b[0] for a, b in zip(rows, rows[1:])):
+                raise ParameterError(f"{path}: the stack of {series} segments of {segment} needs two or more "
+                                     f"rows of rising current at {corner} and {temp_c:g} C")
+            curves[segment][series] = (tuple(x for x, _ in rows), tuple(y for _, y in rows))
+    return StackCurrents(path, corner, temp_c, curves)
 
 
 def _lines(path):
@@ -178,11 +289,12 @@ def _check_device(path, number, w, l, n, specific, sheet):
                              f"{sheet * w / l:g} A")
 
 
-def read(path, corner=None, temp_c=None, method=None, levels=None):
+def read(path, corner=None, temp_c=None, method=None, levels=None, shares=None):
     """Reads a parameter table. The per-corner format takes the rows of corner and temp_c (tt and
     27 C unless given) and of method; with no method, the SCM devices take the source rows and the
     others the gate rows (Table.for_role). The first sizing's format holds tt, 27 C and gate only.
-    With levels, the level table of nutbias extract at the same corner and temperature goes with it."""
+    With levels, the level table of nutbias extract at the same corner and temperature goes with it, and
+    with shares too the stack current table."""
     path, body = _lines(path)
     reader = csv.reader(body)
     header = tuple(next(reader))
@@ -194,8 +306,12 @@ def read(path, corner=None, temp_c=None, method=None, levels=None):
         raise ParameterError(f"{path}: columns {','.join(header)}, expected {','.join(COLUMNS)} "
                              f"or {','.join(EXTRACTED_COLUMNS)}")
     if levels is None:
+        if shares is not None:
+            raise ParameterError(f"{shares}: a stack current table goes with a level table, and none was given")
         return table
     ladder = read_levels(levels, table.corner, table.temp_c)
+    if shares is not None:
+        ladder = replace(ladder, shares=read_stack_currents(shares, table.corner, table.temp_c))
     if table.scm is not None:
         table = replace(table, scm=replace(table.scm, levels=ladder))
     return replace(table, levels=ladder)

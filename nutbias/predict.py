@@ -29,6 +29,7 @@ from nutbias.supply import LINE_POINTS, SLOPE_POINTS
 BUILD = Path("build/predict")
 PARAMS = Path("data/g5v0d10v5.csv")
 LEVEL_TABLE = Path("data/g5v0d10v5_levels.csv")
+SHARE_TABLE = Path("data/g5v0d10v5_stack_current.csv")
 TEMPLATE = Path("design/sbcs_symmetric.toml")
 PENDING = Path("signoff/pending")
 SIZED_AT = "tt27"                # every cell is sized once, at this place
@@ -232,8 +233,9 @@ def table(rows, places, runs):
              f"{'; '.join(runs)}; do not edit.",
              f"# Places {shown_places}. Every cell is sized at {PLACES[SIZED_AT][0]}, {PLACES[SIZED_AT][1]:g} C "
              f"for a core current of 5 nA, and predicted at each place with every device read at its level from "
-             f"{LEVEL_TABLE} (source rows for the core's nfets, gate rows for the mirrors) and the drain terms of "
-             f"{supply.DRAIN} and {supply.STACK}. A miss is more than {LIMIT:.0%} from simulation.",
+             f"{LEVEL_TABLE} (source rows for the core's nfets, gate rows for the mirrors), the stack current shares "
+             f"of {SHARE_TABLE} and the drain terms of {supply.DRAIN} and {supply.STACK}. A miss is more than "
+             f"{LIMIT:.0%} from simulation.",
              f"{'status':6} {'place':6} {'cell':24} {'figure':9} {'predicted':>11} {'simulated':>11} {'unit':5} "
              f"{'error':>8}"]
     for row in ordered:
@@ -352,7 +354,7 @@ def place_inputs(place):
     corner and temperature."""
     corner, temp = PLACES[place]
     try:
-        table = params.read(PARAMS, corner, temp, levels=LEVEL_TABLE)
+        table = params.read(PARAMS, corner, temp, levels=LEVEL_TABLE, shares=SHARE_TABLE)
         drains = supply.drain_rows(corner, temp)
         stacks = supply.stack_rows(corner, temp)
     except (params.ParameterError, supply.SupplyError) as error:

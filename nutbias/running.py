@@ -10,14 +10,15 @@ from nutbias.loop import MIRRORS, NMOS
 
 PARAMS = Path("data/g5v0d10v5.csv")
 LEVEL_TABLE = Path("data/g5v0d10v5_levels.csv")
+SHARE_TABLE = Path("data/g5v0d10v5_stack_current.csv")
 
 
 def report(design_path, corner="tt", temp=27.0, vdd=3.3, table_path=PARAMS, levels=LEVEL_TABLE,
-           drain=supply.DRAIN, stack=supply.STACK):
+           drain=supply.DRAIN, stack=supply.STACK, shares=SHARE_TABLE):
     """Lines that give each core device's level and the row it was read at, the SCM voltages, and the
     output at vdd with the drain offsets; the symmetric cell adds line regulation and the slope at 2.2 V."""
     design = designs.load(design_path)
-    table = params.read(table_path, corner, temp, levels=levels)
+    table = params.read(table_path, corner, temp, levels=levels, shares=shares)
     drains = supply.drain_rows(corner, temp, drain)
     stacks = supply.stack_rows(corner, temp, stack)
     output, solution = supply.output_at(design, table, temp, drains, stacks, vdd)
@@ -47,3 +48,4 @@ def add_arguments(parser):
     parser.add_argument("--vdd", type=float, default=3.3, help="supply in V (default 3.3)")
     parser.add_argument("--params", default=str(PARAMS), help=f"parameter table (default {PARAMS})")
     parser.add_argument("--levels", default=str(LEVEL_TABLE), help=f"level table (default {LEVEL_TABLE})")
+    parser.add_argument("--shares", default=str(SHARE_TABLE), help=f"stack current table (default {SHARE_TABLE})")

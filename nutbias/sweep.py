@@ -26,7 +26,7 @@ from pathlib import Path
 from nutbias import acm, extract
 from nutbias.bench import BenchError, greatest, run_ngspice, write_table
 from nutbias.extract import ExtractError
-from nutbias.params import EXTRACTED_COLUMNS, METHODS
+from nutbias.params import EXTRACTED_COLUMNS, METHODS, ParameterError, ShareCurve
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -48,6 +48,7 @@ TABLE = Path("data/g5v0d10v5.csv")
 LEVEL_TABLE = Path("data/g5v0d10v5_levels.csv")
 DRAIN_TABLE = Path("data/g5v0d10v5_drain.csv")
 STACK_TABLE = Path("data/g5v0d10v5_stack.csv")
+CURRENT_TABLE = Path("data/g5v0d10v5_stack_current.csv")
 RUNS = Path("build/extract")
 
 # Sweeps in nfet polarity; a pfet deck takes every voltage negative. The drain sits 2 V above the
@@ -81,10 +82,12 @@ FLOOR_MULTIPLE = 100.0
 
 # The drain points reach 3.5 V, because MP2 of a cell at 3.6 V sees up to 2.9 V
 DRAIN_POINTS = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5)
-DRAIN_LEVELS = (0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0)
+# The current share of a stack reaches level 100, because MN1 runs at levels up to about 40
+DRAIN_LEVELS = (0.003, 0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0, 100.0)
 DRAIN_STEP = 0.01
 GATE_STEP = 0.002
-SERIES = (2, 3, 5, 7, 10, 20)
+# The sizer stacks up to 50 segments (MN2 of simple_k2_if30)
+SERIES = (2, 3, 5, 7, 10, 20, 50)
 
 # The stack table holds a coarser grid than the drain deck simulates, to keep its size down; the
 # share moves by a few percent between these points
@@ -94,6 +97,11 @@ STACK_POINTS = (0.5, 1.5, 2.5, 3.5)
 # The subset's second simulation of the stacks, against the stack rows. At level 10 every stack of
 # the subset keeps at least 1.6 % more than 1/N, so the bound catches a share of 1/N there.
 STACK_CHECK = {"levels": (0.1, 10.0), "vds": 1.5, "series": (2, 7)}
+# The current share of a stack is tabulated at the drain voltage of the level rows, SATURATION, and the
+# second simulation of the stacks checks it there too, at two of the table's levels and at two levels
+# between them, where the tool reads the table's spline
+CURRENT_BETWEEN = (0.5, 5.0)
+CHECK_FIGURES = ("drain", "current", "between")
 STACK_CHECK_BOUND = 0.01
 
 # The default reltol and abstol leave up to 0.8 % of error in currents below 1 nA, and gmin
@@ -111,7 +119,8 @@ LEVEL_COLUMNS = ("model", "corner", "temp_c", "method", "segment", "w_um", "l_um
 DRAIN_COLUMNS = ("model", "corner", "temp_c", "segment", "w_um", "l_um", "level", "vg_v", "vds_v",
                  "dibl_mv_per_v", "gds_per_id")
 STACK_COLUMNS = ("model", "corner", "temp_c", "segment", "w_um", "l_um", "series", "level", "vds_v", "share")
-STACK_CHECK_COLUMNS = ("model", "corner", "temp_c", "segment", "series", "level", "vds_v", "share",
+CURRENT_COLUMNS = ("model", "corner", "temp_c", "segment", "w_um", "l_um", "series", "level", "id_a", "share")
+STACK_CHECK_COLUMNS = ("model", "corner", "temp_c", "segment", "series", "level", "vds_v", "figure", "share",
                        "second_share")
 
 
@@ -288,6 +297,24 @@ def read_stack_check(output, counts, sign, what="stack check"):
     return shares
 
 
+def read_current_check(output, counts, sign, what="stack check", with_current=False):
+    """The current shares of counts (count times the stack's current over one segment's) from the printed
+    currents of stack_check_deck, each at the middle of its two operating points (the geometric mean)."""
+    found = {}
+    for name, value in PRINTED.findall(output):
+        try:
+            found.setdefault(int(name), []).append(sign * float(value))
+        except ValueError:
+            raise ExtractError(f"{what}: i(vchain{name}) = {value} is not a number") from None
+    for count in (1,) + tuple(counts):
+        values = found.get(count, [])
+        if len(values) != 2 or not all(math.isfinite(value) and value > 0 for value in values):
+            raise ExtractError(f"{what}: expected two positive currents of i(vchain{count}), found {values}")
+    one = math.sqrt(found[1][0] * found[1][1])
+    shares = [count * math.sqrt(found[count][0] * found[count][1]) / one for count in counts]
+    return (one, shares) if with_current else shares
+
+
 def _count(span):
     return int(round((span[1] - span[0]) / span[2])) + 1
 
@@ -361,10 +388,11 @@ class Tables:
     levels: list = field(default_factory=list)
     drain: list = field(default_factory=list)
     stack: list = field(default_factory=list)
+    current: list = field(default_factory=list)
     checks: list = field(default_factory=list)
 
     def extend(self, other):
-        for name in ("rows", "levels", "drain", "stack", "checks"):
+        for name in ("rows", "levels", "drain", "stack", "current", "checks"):
             getattr(self, name).extend(getattr(other, name))
 
 
@@ -429,24 +457,68 @@ def characterise(geometry, point, folder, check=False):
                                                 f"{what}, {series} in series")
                     if level in STACK_LEVELS and vds in STACK_POINTS or level in STACK_CHECK["levels"]:
                         tables.stack.append(stack_row(geometry, point, series, level, vds, share))
+                    if abs(vds - SATURATION) < 1e-9:
+                        one, current = extract.current_share(middle[:, 0], middle[:, 1], middle[:, column], vds,
+                                                             series, f"{what}, {series} in series")
+                        tables.current.append(current_row(geometry, point, series, level, one, current))
     except ExtractError as error:
         raise ExtractError(f"{where}: {error}") from None
 
+    if check:
+        tables.checks += stack_checks(geometry, point, folder, gate, tables)
+    return tables
+
+
+def check_points():
+    """(figure, level, VDS) of the second simulation of the stacks."""
+    return ([("drain", level, STACK_CHECK["vds"]) for level in STACK_CHECK["levels"]]
+            + [("current", level, SATURATION) for level in STACK_CHECK["levels"]]
+            + [("between", level, SATURATION) for level in CURRENT_BETWEEN])
+
+
+def stack_checks(geometry, point, folder, gate, tables):
+    """Rows of the second simulation of the stacks of STACK_CHECK["series"], each against the table: the
+    drain share at a tabulated point, the current share at a tabulated level, and the current share
+    between the table's levels against its spline at the simulated current of one segment."""
+    where = _where(geometry, point)
+    sign = MODELS[geometry.model][1]
+    phit = acm.thermal_voltage(point.temp)
     printed = {(row[6], row[7], row[8]): row[9] for row in tables.stack}
-    vds, counts = STACK_CHECK["vds"], STACK_CHECK["series"]
-    for index, level in enumerate(STACK_CHECK["levels"] if check else ()):
-        deck = stack_check_deck(geometry, point.header, drain_gates[DRAIN_LEVELS.index(level)], vds, counts)
+    printed_current = {(row[6], row[7]): row[9] for row in tables.current}
+    counts = STACK_CHECK["series"]
+    rows = []
+    for index, (figure, level, vds) in enumerate(check_points()):
+        voltage = gate.vt0 + gate.n * phit * acm.level_voltage(level)
+        deck = stack_check_deck(geometry, point.header, voltage, vds, counts)
         folder_check = folder / f"stack_check{index}"
         folder_check.mkdir(parents=True, exist_ok=True)
         try:
-            shares = read_stack_check(run_ngspice(deck, folder_check, RUN_LIMIT), counts, sign)
+            output = run_ngspice(deck, folder_check, RUN_LIMIT)
+            if figure == "drain":
+                shares = read_stack_check(output, counts, sign)
+            else:
+                one, shares = read_current_check(output, counts, sign, with_current=True)
         except (BenchError, ExtractError) as error:
-            raise ExtractError(f"{where}: stack check at level {level:g}: {error}") from None
+            raise ExtractError(f"{where}: stack check of the {figure} share at level {level:g}: {error}") from None
         for count, share in zip(counts, shares):
-            tables.checks.append([geometry.model, point.corner, f"{point.temp:g}", geometry.segment, str(count),
-                                  f"{level:g}", f"{vds:g}", printed[(str(count), f"{level:g}", f"{vds:g}")],
-                                  f"{share:.4g}"])
-    return tables
+            if figure == "drain":
+                table_value = printed[(str(count), f"{level:g}", f"{vds:g}")]
+            elif figure == "current":
+                table_value = printed_current[(str(count), f"{level:g}")]
+            else:
+                points = sorted((math.log(float(row[8])), float(row[9])) for row in tables.current
+                                if row[6] == str(count))
+                try:
+                    curve = ShareCurve([x for x, _ in points], [y for _, y in points])
+                except ParameterError as error:
+                    raise ExtractError(f"{where}: the stack current rows of {count} in series: {error}") from None
+                if not curve.covers(math.log(one)):
+                    raise ExtractError(f"{where}: the stack check's one segment carries {one:.4g} A at level "
+                                       f"{level:g}, outside the stack current rows")
+                table_value = f"{float(curve(math.log(one))):.4g}"
+            rows.append([geometry.model, point.corner, f"{point.temp:g}", geometry.segment, str(count),
+                         f"{level:g}", f"{vds:g}", figure, table_value, f"{share:.4g}"])
+    return rows
 
 
 def has_levels(geometry):
@@ -505,6 +577,11 @@ def stack_row(geometry, point, series, level, vds, share):
             f"{geometry.l:g}", str(series), f"{level:g}", f"{vds:g}", f"{share:.4g}"]
 
 
+def current_row(geometry, point, series, level, one, share):
+    return [geometry.model, point.corner, f"{point.temp:g}", geometry.segment, f"{geometry.w:g}",
+            f"{geometry.l:g}", str(series), f"{level:g}", f"{one:.4e}", f"{share:.4g}"]
+
+
 def _csv(rows, columns):
     handle = io.StringIO()
     writer = csv.writer(handle, lineterminator="\n")
@@ -517,7 +594,7 @@ def _csv(rows, columns):
 
 OUTPUTS = {"rows": ("rows.csv", COLUMNS), "levels": ("levels.csv", LEVEL_COLUMNS),
            "drain": ("drain.csv", DRAIN_COLUMNS), "stack": ("stack.csv", STACK_COLUMNS),
-           "checks": ("stack_check.csv", STACK_CHECK_COLUMNS)}
+           "current": ("current.csv", CURRENT_COLUMNS), "checks": ("stack_check.csv", STACK_CHECK_COLUMNS)}
 
 
 def bench(subset=False):
@@ -621,23 +698,24 @@ def expected_keys(subset):
                 if has_levels(geometry):
                     keys["levels"] |= {common + (method, geometry.segment, f"{level:g}") for level in LEVELS}
             for level in DRAIN_LEVELS:
+                keys["current"] |= {common + (geometry.segment, str(series), f"{level:g}") for series in SERIES}
                 for vds in DRAIN_POINTS:
                     keys["drain"].add(common + (geometry.segment, f"{level:g}", f"{vds:g}"))
                     if level in STACK_LEVELS and vds in STACK_POINTS or level in STACK_CHECK["levels"]:
                         keys["stack"] |= {common + (geometry.segment, str(series), f"{level:g}", f"{vds:g}")
                                           for series in SERIES}
             if subset:
-                keys["checks"] |= {common + (geometry.segment, str(count), f"{level:g}", f"{STACK_CHECK['vds']:g}")
-                                   for count in STACK_CHECK["series"] for level in STACK_CHECK["levels"]}
+                keys["checks"] |= {common + (geometry.segment, str(count), f"{level:g}", f"{vds:g}", figure)
+                                   for count in STACK_CHECK["series"] for figure, level, vds in check_points()}
     return keys
 
 
 # Positions of the key fields of each table's rows
 KEYS = {"rows": (0, 1, 2, 3, 4), "levels": (0, 1, 2, 3, 4, 7), "drain": (0, 1, 2, 3, 6, 8),
-        "stack": (0, 1, 2, 3, 6, 7, 8), "checks": (0, 1, 2, 3, 4, 5, 6)}
+        "stack": (0, 1, 2, 3, 6, 7, 8), "current": (0, 1, 2, 3, 6, 7), "checks": (0, 1, 2, 3, 4, 5, 6, 7)}
 
 # Columns that hold text; every other field must be a finite number, peak_gms may be empty
-TEXT_COLUMNS = ("model", "corner", "method", "segment")
+TEXT_COLUMNS = ("model", "corner", "method", "segment", "figure")
 
 
 def collect(folders, subset):
@@ -686,7 +764,7 @@ def _read_rows(path, columns):
     return rows
 
 
-SEGMENT_COLUMN = {"rows": 4, "levels": 4, "drain": 3, "stack": 3, "checks": 3}
+SEGMENT_COLUMN = {"rows": 4, "levels": 4, "drain": 3, "stack": 3, "current": 3, "checks": 3}
 
 
 def sort_table(name, rows, geometries=None):
@@ -696,8 +774,9 @@ def sort_table(name, rows, geometries=None):
     rest = [index for index in KEYS[name] if index > 2 and index != segment]
 
     def key(row):
-        tail = tuple(METHODS.index(row[index]) if index == 3 and name in ("rows", "levels") else float(row[index])
-                     for index in rest)
+        tail = tuple(METHODS.index(row[index]) if index == 3 and name in ("rows", "levels")
+                     else CHECK_FIGURES.index(row[index]) if name == "checks" and index == 7
+                     else float(row[index]) for index in rest)
         return (list(MODELS).index(row[0]), CORNERS.index(row[1]), float(row[2]),
                 positions.get((row[0], row[segment]), len(positions))) + tail
     return sorted(rows, key=key)
@@ -746,20 +825,20 @@ def judge_stack_checks(rows):
         return ["the bench gave no second simulation of the stacks"]
     problems = []
     for row in rows:
-        share, second = float(row[7]), float(row[8])
+        share, second = float(row[8]), float(row[9])
         if not (share > 0 and abs(second / share - 1.0) <= STACK_CHECK_BOUND):
-            problems.append(f"{' '.join(row[:4])} x {row[4]} at level {row[5]}, VDS = {row[6]} V: share {row[7]} "
-                            f"in the table, {row[8]} in a second simulation, more than "
+            problems.append(f"{' '.join(row[:4])} x {row[4]} at level {row[5]}, VDS = {row[6]} V: {row[7]} share "
+                            f"{row[8]} in the table, {row[9]} in a second simulation, more than "
                             f"{100 * STACK_CHECK_BOUND:g} % apart")
     return problems
 
 
-TABLE_NAMES = {"rows": "parameter", "levels": "level", "drain": "drain", "stack": "stack"}
+TABLE_NAMES = {"rows": "parameter", "levels": "level", "drain": "drain", "stack": "stack", "current": "stack current"}
 
 
 def table_paths(args):
     return {"rows": Path(args.table), "levels": Path(args.levels), "drain": Path(args.drain),
-            "stack": Path(args.stack)}
+            "stack": Path(args.stack), "current": Path(args.current)}
 
 
 def run(args, argv):
@@ -789,6 +868,8 @@ def add_arguments(parser):
     parser.add_argument("--levels", default=str(LEVEL_TABLE), help=f"table by inversion level (default {LEVEL_TABLE})")
     parser.add_argument("--drain", default=str(DRAIN_TABLE), help=f"drain table (default {DRAIN_TABLE})")
     parser.add_argument("--stack", default=str(STACK_TABLE), help=f"stack share table (default {STACK_TABLE})")
+    parser.add_argument("--current", default=str(CURRENT_TABLE),
+                        help=f"stack current share table (default {CURRENT_TABLE})")
     parser.add_argument("--check", action="store_true",
                         help="run the CI subset and compare it with the tables instead of writing them")
 

@@ -388,8 +388,8 @@ def test_bad_stack_check_output_fails(output, message):
         sweep.read_stack_check(output, (2, 7), 1.0)
 
 
-def check_row(share, second):
-    return [NFET, "ss", "-40", "n8l20", "2", "0.1", "1.5", share, second]
+def check_row(share, second, figure="drain"):
+    return [NFET, "ss", "-40", "n8l20", "2", "0.1", "1.5" if figure == "drain" else "2", figure, share, second]
 
 
 @pytest.mark.parametrize("second", ["0.5504", "0.5396"])
@@ -407,6 +407,48 @@ def test_stack_check_just_past_fails_in_either_order(rows):
 def test_stack_check_catches_one_over_n():
     assert sweep.judge_stack_checks([check_row("0.5000", "0.5450")])
     assert sweep.judge_stack_checks([]) == ["the bench gave no second simulation of the stacks"]
+
+
+@pytest.mark.parametrize("rows", [[check_row("1.057", "1.0677", "current"), check_row("1.057", "1.057", "current")],
+                                  [check_row("1.057", "1.057", "current"), check_row("1.057", "1.0463", "current")]])
+def test_current_check_just_past_fails_in_either_order(rows):
+    problems = sweep.judge_stack_checks(rows)
+    assert len(problems) == 1 and "current share 1.057" in problems[0]
+
+
+@pytest.mark.parametrize("second", ["1.0675", "1.0465"])
+def test_current_check_just_inside_passes(second):
+    assert sweep.judge_stack_checks([check_row("1.057", second, "current")]) == []
+
+
+def test_current_check_output_gives_the_shares_at_the_middle():
+    # one segment 10 and 10.02 nA, two in series 5.2 and 5.21 nA, seven 1.6 and 1.601 nA
+    shares = sweep.read_current_check(printed_stack_check((1.0e-8, 1.002e-8), (5.2e-9, 5.21e-9), (1.6e-9, 1.601e-9)),
+                                      (2, 7), 1.0)
+    one = math.sqrt(1.0e-8 * 1.002e-8)
+    assert shares == pytest.approx([2 * math.sqrt(5.2e-9 * 5.21e-9) / one, 7 * math.sqrt(1.6e-9 * 1.601e-9) / one])
+    assert shares[0] == pytest.approx(1.04, abs=2e-3) and shares[1] == pytest.approx(1.12, abs=2e-3)
+
+
+@pytest.mark.parametrize("output, message", [
+    (printed_stack_check().replace("i(vchain7) = 1.4", "i(vchain7) = x1.4"), "x1.4.* is not a number"),
+    ("\n".join(printed_stack_check().splitlines()[:-1]), r"expected two positive currents of i\(vchain7\)"),
+    (printed_stack_check().replace("i(vchain2) = 5", "i(vchain2) = -5"), r"expected two positive currents of i\(vchain2\)"),
+    ("", r"expected two positive currents of i\(vchain1\)"),
+])
+def test_bad_current_check_output_fails(output, message):
+    with pytest.raises(ExtractError, match=message):
+        sweep.read_current_check(output, (2, 7), 1.0)
+
+
+def test_current_share_is_read_at_the_drain_point_by_hand():
+    vd = np.array([1.99, 2.0, 2.01])
+    one, share = extract.current_share(vd, np.array([1e-8, 1.1e-8, 1.2e-8]), np.array([1e-9, 1.43e-9, 2e-9]), 2.0, 7)
+    assert one == pytest.approx(1.1e-8) and share == pytest.approx(7 * 1.43 / 11)
+    with pytest.raises(ExtractError, match="not inside the sweep"):
+        extract.current_share(vd, np.array([1e-8, 1.1e-8, 1.2e-8]), np.array([1e-9, 1.43e-9, 2e-9]), 1.5, 7)
+    with pytest.raises(ExtractError, match="not positive"):
+        extract.current_share(vd, np.array([1e-8, 1.1e-8, 1.2e-8]), np.array([1e-9, -1.43e-9, 2e-9]), 2.0, 7)
 
 
 def test_global_source_fit_keeps_its_first_span():
@@ -428,6 +470,7 @@ def fake_outputs(folder_root):
                "levels": ["1", "20", "1.4", "0.9", "1e-8", "2e-7", "1.3", "0.03"],
                "drain": ["1", "20", "0.7", "0.5", "0.01"],
                "stack": ["1", "20", "0.5"],
+               "current": ["1", "20", "1e-9", "0.9"],
                "checks": ["0.5", "0.5"]}
     folders = {}
     for name, (file_name, columns) in sweep.OUTPUTS.items():
@@ -454,10 +497,11 @@ def test_collect_takes_a_complete_subset_output(tmp_path):
     kept = [(level, vds) for level in sweep.DRAIN_LEVELS for vds in sweep.DRAIN_POINTS
             if level in sweep.STACK_LEVELS and vds in sweep.STACK_POINTS or level in sweep.STACK_CHECK["levels"]]
     assert len(tables["stack"]) == 4 * 4 * len(kept) * len(sweep.SERIES)
-    assert len(tables["checks"]) == 4 * 4 * 2 * 2
+    assert len(tables["current"]) == 4 * 4 * len(sweep.DRAIN_LEVELS) * len(sweep.SERIES)
+    assert len(tables["checks"]) == 4 * 4 * 2 * len(sweep.check_points())
 
 
-@pytest.mark.parametrize("file_name", ["levels.csv", "drain.csv", "stack.csv", "stack_check.csv"])
+@pytest.mark.parametrize("file_name", ["levels.csv", "drain.csv", "stack.csv", "current.csv", "stack_check.csv"])
 @pytest.mark.parametrize("change, message", [
     ("missing file", "missing"),
     ("missing column", "not a table of"),
@@ -511,7 +555,7 @@ def test_stack_check_would_catch_one_over_n_at_every_subset_point_of_level_10():
     rows = sweep._read_rows(ROOT / "data" / "g5v0d10v5_stack.csv", sweep.STACK_COLUMNS)
     subset = {geometry.segment for geometry in sweep.grid(subset=True)}
     points = {(corner, f"{temp:g}") for corner, temp in sweep.corner_points(subset=True)}
-    checks = [[row[0], row[1], row[2], row[3], row[6], row[7], row[8], row[9], f"{1 / int(row[6]):.4g}"]
+    checks = [[row[0], row[1], row[2], row[3], row[6], row[7], row[8], "drain", row[9], f"{1 / int(row[6]):.4g}"]
               for row in rows if row[3] in subset and (row[1], row[2]) in points and row[7] == "10"
               and row[8] == "1.5" and row[6] in ("2", "7")]
     assert len(checks) == 4 * 4 * 2

@@ -464,3 +464,128 @@ def test_channel_off_its_grid_fails():
         channel.head(1e-9)
     with pytest.raises(LoopError, match="outside the channel's grid"):
         channel.level(1e6)
+
+
+def test_anchored_channel_holds_the_row_at_its_level():
+    levels = (0.01, 0.1, 1.0, 10.0, 100.0)
+    rows = channel_rows([1.5, 1.45, 1.4, 1.35, 1.3], levels)
+    for local in (0.037, 0.5, 7.3):
+        channel = loop._Channel(rows, 1.3, anchor=(local, 1.37))
+        assert channel.head(local) == pytest.approx(1.37 * level_voltage(local), rel=1e-12, abs=1e-12)
+
+
+def test_anchored_channel_of_one_factor_is_f_times_relation_4():
+    channel = loop._Channel(channel_rows([1.4] * 5), 1.0, anchor=(0.5, 1.4))
+    assert channel.head(0.5) == pytest.approx(1.4 * level_voltage(0.5), rel=1e-12)
+    for level in (0.02, 0.3, 3.0, 40.0):
+        assert channel.head(level) == pytest.approx(1.4 * level_voltage(level), rel=5e-5, abs=1e-4)
+        assert channel.level(channel.head(level)) == pytest.approx(level, rel=1e-6)
+
+
+# Stacks read with their current share
+
+def flat_share(share, currents=(1e-12, 1e-4)):
+    """A share curve as StackCurrents.curve gives it, one share at every current."""
+    return tuple(math.log(current) for current in currents), tuple(share for _ in currents)
+
+
+@pytest.mark.parametrize("share", [0.9, 1.2])
+def test_constant_share_scales_the_levels(share):
+    rows = channel_rows([1.5, 1.45, 1.4, 1.35, 1.3])
+    plain = loop._Channel(rows, 1.0)
+    stack = loop._Channel(rows, 1.0, flat_share(share), 1e-8)
+    for level in (0.02, 0.3, 3.0, 40.0):
+        assert stack.plain(share * level) == pytest.approx(level, rel=1e-9)
+    # on the points of the channel's grid the heads are the plain channel's own
+    for point in (300, 700, 1000):
+        effective = math.exp(loop._Channel.GRID[point])
+        assert stack.head(effective) == pytest.approx(plain.head(effective / share), rel=1e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("level", [0.02, 0.3, 3.0, 40.0])
+def test_constant_share_scales_the_levels_between_grid_points(level):
+    rows = channel_rows([1.5, 1.45, 1.4, 1.35, 1.3])
+    plain = loop._Channel(rows, 1.0)
+    stack = loop._Channel(rows, 1.0, flat_share(0.9), 1e-8)
+    assert stack.head(0.9 * level) == pytest.approx(plain.head(level), rel=1e-9, abs=1e-12)
+
+
+def test_share_that_falls_faster_than_the_level_rises_fails():
+    # From 1 to 0.5 across a span of ln(current): over 0.5 the share falls at up to twice the rate of
+    # the level, over 1.25 at no more than 0.8 of it
+    rows = channel_rows([1.4] * 5)
+    start = math.log(1e-8)
+    loop._Channel(rows, 1.0, ((start, start + 1.25), (1.0, 0.5)), 1e-8)
+    with pytest.raises(LoopError, match="falls faster than its level rises"):
+        loop._Channel(rows, 1.0, ((start, start + 0.5), (1.0, 0.5)), 1e-8)
+
+
+def test_inside_the_stack_current_table():
+    # one segment carries 10 nA at level 1, so the table spans the levels 0.1 to 10
+    channel = loop._Channel(channel_rows([1.4] * 5), 1.0, flat_share(0.9, (1e-9, 1e-7)), 1e-8)
+    for level in (0.1, 1.0, 10.0):
+        assert channel.inside(0.9 * level)
+    for level in (0.1 * (1 - 1e-6), 10.0 * (1 + 1e-6), 0.05, 20.0):
+        assert not channel.inside(0.9 * level)
+    assert loop._Channel(channel_rows([1.4] * 5), 1.0).inside(1e4)
+
+
+CURRENT_HEADER = "model,corner,temp_c,segment,w_um,l_um,series,level,id_a,share"
+
+
+def share_file(tmp_path, segments, currents=(1e-12, 1e-4), counts=(2, 16), share=1.0, name="shares.csv"):
+    """A stack current table at tt and 27 C: for each segment (name, W) and count, one share at every
+    current. The level column is the current over 10 nA and is not read by the loop."""
+    rows = ["# made up by tests/test_loop.py", CURRENT_HEADER]
+    for segment, width in segments:
+        for count in counts:
+            rows += [f"{loop.NFET},tt,27,{segment},{width:g},20,{count},{current / 1e-8:.6g},{current:.6e},{share:g}"
+                     for current in currents]
+    path = tmp_path / name
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+SEGMENTS = (("n1l20", 1.0), ("n8l20", 8.0), ("n6p3l20", 6.3))
+
+
+# The main table and the ladders below are the committed per-corner table's tt 27 C rows (ladder_file)
+
+@pytest.mark.parametrize("name", ["simple", "design"])
+def test_stack_shares_of_one_leave_the_loop_alone(tmp_path, request, name):
+    cell = request.getfixturevalue(name)
+    ladder = ladder_file(tmp_path)
+    alone = solve(cell, read(DATA, "tt", 27.0, levels=ladder), 27.0)
+    shared = solve(cell, read(DATA, "tt", 27.0, levels=ladder, shares=share_file(tmp_path, SEGMENTS)), 27.0)
+    assert shared.output == pytest.approx(alone.output, rel=1e-9)
+    assert shared.vx == pytest.approx(alone.vx, rel=1e-9)
+    for role, level in alone.levels.items():
+        assert shared.levels[role] == pytest.approx(level, rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high, outside", [(0.1, 1.01, False), (0.1, 0.99, True), (1.01, 10.0, True)])
+def test_stack_that_runs_outside_the_share_table_fails(tmp_path, simple, low, high, outside):
+    # MN1 and MN2 of the simple cell are stacks of n1l20 read at one level; their segment's current there
+    # sets the table's ends
+    ladder = ladder_file(tmp_path)
+    table = read(DATA, "tt", 27.0, levels=ladder)
+    running = solve(simple, table, 27.0).levels["MN1"] * table.scm.segment("n1l20").sheet / 20.0
+    shares = share_file(tmp_path, SEGMENTS[:1], (low * running, high * running))
+    table = read(DATA, "tt", 27.0, levels=ladder, shares=shares)
+    if outside:
+        with pytest.raises(LoopError, match="MN[12]: its level .* lies outside the stack current table"):
+            solve(simple, table, 27.0)
+    else:
+        assert solve(simple, table, 27.0).output > 0
+
+
+@pytest.mark.parametrize("counts, segments, message", [
+    ((2, 8), SEGMENTS, "MN1: .* a stack of 12 segments of n1l20 is outside the table's counts 1 to 8"),
+    ((2, 16), SEGMENTS[1:], "MN[12]: .* no stack current rows of n1l20 at tt and 27 C"),
+])
+def test_stack_past_the_share_table_counts_fails(tmp_path, simple, counts, segments, message):
+    # MN3 and MN4 of the simple cell are single segments and need no rows
+    shares = share_file(tmp_path, segments, counts=counts)
+    table = read(DATA, "tt", 27.0, levels=ladder_file(tmp_path), shares=shares)
+    with pytest.raises(LoopError, match=message):
+        solve(simple, table, 27.0)

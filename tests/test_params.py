@@ -1,8 +1,9 @@
+import math
 from pathlib import Path
 
 import pytest
 
-from nutbias.params import ParameterError, read, read_levels
+from nutbias.params import ParameterError, StackCurrents, read, read_levels, read_stack_currents
 
 CASES = Path(__file__).resolve().parent / "cases"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -208,3 +209,138 @@ def test_level_table_goes_with_the_main_table(tmp_path):
     assert "read at each device's level" in table.describe()
     with pytest.raises(ParameterError, match="no rows at ss"):
         read(CASES / "params_extracted.csv", "ss", -40.0, levels=path)
+
+
+# Stack current table
+
+CURRENT_HEADER = "model,corner,temp_c,segment,w_um,l_um,series,level,id_a,share"
+
+
+def stack_row(series, level, current, share, segment="n1l20", w=1, corner="tt"):
+    return f"{NFET},{corner},27,{segment},{w:g},20,{series},{level:g},{current:g},{share:g}"
+
+
+# n1l20 at 2 and 8 in series, n8l20 at 4 only; the rows of two in series stand in falling order
+STACK_ROWS = [stack_row(2, 1, 1e-8, 1.05), stack_row(2, 0.1, 1e-9, 1.1),
+              stack_row(8, 0.1, 1e-9, 1.3), stack_row(8, 1, 1e-8, 1.25),
+              stack_row(4, 0.1, 8e-9, 1.2, "n8l20", 8), stack_row(4, 1, 8e-8, 1.4, "n8l20", 8)]
+
+
+def write_stack(tmp_path, rows=STACK_ROWS, header=CURRENT_HEADER):
+    path = tmp_path / "stack_current.csv"
+    path.write_text("\n".join(["# made up", header] + rows) + "\n")
+    return path
+
+
+def test_stack_current_table_reads(tmp_path):
+    shares = read_stack_currents(write_stack(tmp_path), "tt", 27)
+    assert isinstance(shares, StackCurrents)
+    assert (shares.corner, shares.temp_c) == ("tt", 27.0)
+    assert set(shares.curves) == {"n1l20", "n8l20"}
+    assert set(shares.curves["n1l20"]) == {2, 8}
+
+
+def test_stack_curve_at_a_tabulated_count_gives_its_rows(tmp_path):
+    shares = read_stack_currents(write_stack(tmp_path))
+    currents, values = shares.curve("n1l20", 2)
+    assert currents == pytest.approx((math.log(1e-9), math.log(1e-8)), rel=1e-12)
+    assert values == (1.1, 1.05)
+    assert shares.curve("n1l20", 8)[1] == (1.3, 1.25)
+
+
+def test_stack_curve_between_two_counts_is_linear_in_ln_series(tmp_path):
+    shares = read_stack_currents(write_stack(tmp_path))
+    # 4 lies halfway from 2 to 8 in ln(series); 3 lies ln(1.5)/ln(4) = 0.2925 of the way
+    currents, values = shares.curve("n1l20", 4)
+    assert currents == shares.curve("n1l20", 8)[0]
+    assert values == pytest.approx((1.2, 1.15), rel=1e-12)
+    assert shares.curve("n1l20", 3)[1] == pytest.approx((1.158496, 1.108496), rel=1e-6)
+
+
+def test_stack_curve_below_the_first_count_starts_from_one_segment(tmp_path):
+    shares = read_stack_currents(write_stack(tmp_path))
+    assert shares.curve("n1l20", 1) is None
+    assert shares.curve("n8l20", 1) is None
+    # 2 lies halfway from 1 to 4 in ln(series), and one segment keeps a share of 1
+    currents, values = shares.curve("n8l20", 2)
+    assert currents == shares.curve("n8l20", 4)[0]
+    assert values == pytest.approx((1.1, 1.2), rel=1e-12)
+
+
+@pytest.mark.parametrize("segment, series, message", [
+    ("n1l20", 9, "a stack of 9 segments of n1l20 is outside the table's counts 1 to 8"),
+    ("n8l20", 5, "a stack of 5 segments of n8l20 is outside the table's counts 1 to 4"),
+    ("n1l20", 0, "a stack of 0 segments"),
+    ("n1l20", 4.0, "a stack of 4.0 segments"),
+    ("n6p3l20", 2, "no stack current rows of n6p3l20 at tt and 27 C"),
+])
+def test_stack_curve_past_the_table_fails(tmp_path, segment, series, message):
+    shares = read_stack_currents(write_stack(tmp_path))
+    with pytest.raises(ParameterError, match=message):
+        shares.curve(segment, series)
+
+
+def test_stack_curve_between_counts_at_different_currents_fails(tmp_path):
+    rows = [stack_row(2, 0.1, 1e-9, 1.1), stack_row(2, 1, 1e-8, 1.05),
+            stack_row(8, 0.1, 1e-9, 1.3), stack_row(8, 2, 2e-8, 1.25)]
+    shares = read_stack_currents(write_stack(tmp_path, rows))
+    assert shares.curve("n1l20", 8)[1] == (1.3, 1.25)
+    with pytest.raises(ParameterError, match="stacks of 2 and 8 segments of n1l20 are tabulated at different"):
+        shares.curve("n1l20", 4)
+
+
+GOOD_PAIR = [stack_row(2, 0.1, 1e-9, 1.1), stack_row(2, 1, 1e-8, 1.05)]
+
+
+@pytest.mark.parametrize("rows, header, message", [
+    (GOOD_PAIR, CURRENT_HEADER.replace(",share", ""), "expected model,corner,temp_c,segment"),
+    ([GOOD_PAIR[0], GOOD_PAIR[1].rsplit(",", 1)[0]], CURRENT_HEADER, "row 3 has 9 fields, not 10"),
+    ([GOOD_PAIR[0], GOOD_PAIR[1] + ",1"], CURRENT_HEADER, "row 3 has 11 fields, not 10"),
+    ([GOOD_PAIR[0], GOOD_PAIR[1].replace(",1.05", ",1.o5")], CURRENT_HEADER, "row 3: could not convert"),
+    ([GOOD_PAIR[0], GOOD_PAIR[1].replace(",1.05", ",nan")], CURRENT_HEADER, "row 3 holds a value that is not finite"),
+    ([GOOD_PAIR[0], stack_row(2, 1, 1e-8, 1.05, w=0)], CURRENT_HEADER, "row 3: W, L, the level"),
+    ([GOOD_PAIR[0], GOOD_PAIR[1].replace(",20,", ",-20,")], CURRENT_HEADER, "row 3: W, L, the level"),
+    ([GOOD_PAIR[0], stack_row(2, 0, 1e-8, 1.05)], CURRENT_HEADER, "row 3: W, L, the level"),
+    ([GOOD_PAIR[0], stack_row(2, 1, 0, 1.05)], CURRENT_HEADER, "row 3: W, L, the level"),
+    ([GOOD_PAIR[0], stack_row(2, 1, -1e-8, 1.05)], CURRENT_HEADER, "row 3: W, L, the level"),
+    ([GOOD_PAIR[0], stack_row(2, 1, 1e-8, 0)], CURRENT_HEADER, "row 3: W, L, the level"),
+    ([GOOD_PAIR[0], stack_row(2.5, 1, 1e-8, 1.05)], CURRENT_HEADER, "whole number above one"),
+    ([stack_row(1, 0.1, 1e-9, 1.0), stack_row(1, 1, 1e-8, 1.0)], CURRENT_HEADER, "whole number above one"),
+    ([stack_row(2, 0.1, 1e-9, 1.1, corner="ss"), stack_row(2, 1, 1e-8, 1.05, corner="ss")], CURRENT_HEADER,
+     r"no rows at tt and 27 C \(held: ss 27 C\)"),
+    ([], CURRENT_HEADER, r"no rows at tt and 27 C \(held: none\)"),
+    ([GOOD_PAIR[0]], CURRENT_HEADER, "the stack of 2 segments of n1l20 needs two or more rows of rising current"),
+    ([GOOD_PAIR[0], stack_row(2, 0.2, 1e-9, 1.0)], CURRENT_HEADER, "needs two or more rows of rising current"),
+    ([GOOD_PAIR[1], stack_row(4, 0.1, 1e-9, 1.1), stack_row(4, 1, 1e-8, 1.05)], CURRENT_HEADER,
+     "the stack of 2 segments of n1l20 needs two or more"),
+], ids=["header", "short row", "long row", "not a number", "not finite", "zero w", "negative l", "zero level",
+        "zero current", "negative current", "zero share", "half series", "one in series", "other corner",
+        "no rows", "one row", "equal currents", "one row of one count"])
+def test_bad_stack_current_tables_fail(tmp_path, rows, header, message):
+    with pytest.raises(ParameterError, match=message):
+        read_stack_currents(write_stack(tmp_path, rows, header), "tt", 27)
+
+
+def test_missing_or_empty_stack_current_table_fails(tmp_path):
+    with pytest.raises(ParameterError, match="No such file"):
+        read_stack_currents(tmp_path / "none.csv")
+    (tmp_path / "empty.csv").write_text("# made up\n")
+    with pytest.raises(ParameterError, match="the table is empty"):
+        read_stack_currents(tmp_path / "empty.csv")
+
+
+def test_stack_current_table_goes_with_the_level_table(tmp_path):
+    levels = write_ladder(tmp_path, [ladder_row(1, 2e-7), ladder_row(100, 1e-7)])
+    table = read(CASES / "params_extracted.csv", levels=levels, shares=write_stack(tmp_path))
+    assert isinstance(table.levels.shares, StackCurrents)
+    assert table.scm.levels.shares is table.levels.shares
+    assert table.levels.shares.curve("n1l20", 8)[1] == (1.3, 1.25)
+    assert read(CASES / "params_extracted.csv", levels=levels).levels.shares is None
+
+
+def test_stack_current_table_without_the_corner_fails_with_the_main_table(tmp_path):
+    levels = write_ladder(tmp_path, [ladder_row(1, 2e-7), ladder_row(100, 1e-7)])
+    shares = write_stack(tmp_path, [stack_row(2, 0.1, 1e-9, 1.1, corner="ss"),
+                                    stack_row(2, 1, 1e-8, 1.05, corner="ss")])
+    with pytest.raises(ParameterError, match="no rows at tt and 27 C"):
+        read(CASES / "params_extracted.csv", levels=levels, shares=shares)
