@@ -372,27 +372,45 @@ def predict(design_path, inputs, full=True):
 
     try:
         current, solution = output(VDD)
-        figures = {"current": current * 1e9}
-        if not full:
-            return figures
-        figures["vddmin"] = budget.vdd_min(solution)[0]
-        factor = solution.factors["MN1"]
-        forward, reverse = solution.forward["MN1"], solution.reverse["MN1"]
-        figures["sens13"] = 0.1 * scm.sensitivity(forward, forward / reverse, solution.phit) / factor
-        # A 1 mV source at MN3's source is a threshold shift of n3 mV in the loop, whose offsets move VP
-        # by dVT/n; the drain offsets at 3.3 V are held while MN3's own is stepped
-        mn3 = solution.cell.devices["MN3"].name
-        up, down = (output(VDD, {mn3: sign * OFFSET_STEP})[0] for sign in (1.0, -1.0))
-        figures["sensloop"] = -0.1 * solution.slopes["MN3"] * math.log(up / down) / (2 * OFFSET_STEP)
-        figures["if1"] = forward
-        figures["alpha"] = forward / reverse
-        figures["k"] = factor
-        if solution.topology == "symmetric":
-            figures["line"], figures["slope"] = supply.supply_figures(lambda vdd: output(vdd)[0])
     except loop.LoopError as error:
         return {"error": f"no prediction: {error}"}
     except supply.SupplyError as error:
         raise PredictError(f"{design_path} at {inputs.place}: {error}") from None
+    figures = {"current": current * 1e9}
+    if not full:
+        return figures
+    figures["vddmin"] = budget.vdd_min(solution)[0]
+    factor = solution.factors["MN1"]
+    forward, reverse = solution.forward["MN1"], solution.reverse["MN1"]
+    figures["sens13"] = 0.1 * scm.sensitivity(forward, forward / reverse, solution.phit) / factor
+    figures["if1"] = forward
+    figures["alpha"] = forward / reverse
+    figures["k"] = factor
+
+    # A loop that has its running point at 3.3 V can still lose it at another supply or with MN3 stepped,
+    # so those figures fail alone
+    def step():
+        # A 1 mV source at MN3's source is a threshold shift of n3 mV in the loop, whose offsets move VP
+        # by dVT/n; the drain offsets at 3.3 V are held while MN3's own is stepped
+        mn3 = solution.cell.devices["MN3"].name
+        up, down = (output(VDD, {mn3: sign * OFFSET_STEP})[0] for sign in (1.0, -1.0))
+        return {"sensloop": -0.1 * solution.slopes["MN3"] * math.log(up / down) / (2 * OFFSET_STEP)}
+
+    def supplies():
+        line, slope = supply.supply_figures(lambda vdd: output(vdd)[0])
+        return {"line": line, "slope": slope}
+
+    parts = [(("sensloop",), step)]
+    if solution.topology == "symmetric":
+        parts.append((("line", "slope"), supplies))
+    for names, part in parts:
+        try:
+            figures.update(part())
+        except loop.LoopError as error:
+            for name in names:
+                figures.setdefault("errors", {})[name] = f"no prediction: {error}"
+        except supply.SupplyError as error:
+            raise PredictError(f"{design_path} at {inputs.place}: {error}") from None
     return figures
 
 
@@ -594,7 +612,7 @@ def rows_of(predictions, simulations):
             wanted = figure in simulated_figures and (figure not in ("line", "slope") or cell.startswith("symmetric"))
             if not wanted:
                 continue
-            if figure not in predicted and "error" not in predicted:
+            if figure not in predicted and "error" not in predicted and figure not in predicted.get("errors", {}):
                 raise PredictError(f"{cell} at {place}: no predicted {figure}")
             rows.append(Row(cell, place, figure, predicted.get(figure), simulated_figures[figure]))
     return rows
@@ -643,6 +661,8 @@ def check(places=tuple(PLACES), out=None):
                          f"{current:.4g} nA ({current / nominal_s:.3f} of nominal)")
     lines += [f"  {cell}@{place}: {values['error']}" for (cell, place), values in predictions.items()
               if "error" in values]
+    lines += [f"  {cell}@{place} {figure}: {text}" for (cell, place), values in predictions.items()
+              for figure, text in values.get("errors", {}).items()]
     sensitivities = [f"  {cell}@{place}: i_f1 {values['if1']:.4g}, alpha {values['alpha']:.4g}, k {values['k']:.4g}"
                      for (cell, place), values in predictions.items() if "if1" in values]
     lines += ["", "running points of the loop (for the picture of (13)):"] + sensitivities

@@ -495,3 +495,16 @@ def test_figure_reads_the_rows_of_tt27_from_a_table_with_places(tmp_path):
     path.write_text("\n".join(line for line in lines if "simple_k2_if3 " not in line) + "\n")
     with pytest.raises(SystemExit, match="11 cells with a sensitivity at tt27, not 12"):
         figure_script().read(path)
+
+
+def test_a_figure_that_fails_alone_is_a_miss_of_its_own():
+    simulations = {("symmetric_if3", "ff85"): {"current": 7.2, "sens13": 22.4, "sensloop": 22.4, "line": 16.4,
+                                               "slope": 21.4, "vddmin": 1.19}}
+    predictions = {("symmetric_if3", "ff85"): {"current": 7.4, "sens13": 20.0, "vddmin": 1.2, "line": 16.0,
+                                               "slope": 21.0, "errors": {"sensloop": "no prediction: two roots"}}}
+    rows = {row.figure: row for row in predict.rows_of(predictions, simulations)}
+    assert rows["sensloop"].predicted is None and rows["sensloop"].miss
+    assert not rows["current"].miss and rows["current"].predicted == 7.4
+    del predictions[("symmetric_if3", "ff85")]["errors"]
+    with pytest.raises(PredictError, match="no predicted sensloop"):
+        predict.rows_of(predictions, simulations)
