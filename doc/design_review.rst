@@ -257,10 +257,13 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        device's path.
      - Per-corner extraction, step 4 (the table, now at VDS up to 3.5 V and with the share that a
        stack keeps), and ``make predict-check`` (line regulation and slope at 2.2 V of the three
-       symmetric cells against simulation at four places). With the stack shares and the loop solved
-       at each supply they still read 17 to 45 % low (median) at every place, and the misses are
-       listed in signoff/pending. The output mirror's own term agrees to 3 %, and the core's term
-       reads low (Predictions of the tool against ngspice, section Results).
+       symmetric cells against simulation at four places). With the stack shares of drain sensitivity
+       and of current, each channel tied to the row it was read at and the loop solved at each supply,
+       the median error is 2 to 8 % at every place, and the worst, symmetric_if3 at tt27, reads 21
+       and 24 % low. Held one drain at a time in ngspice, each of the five drain terms that the tool
+       models for symmetric_if10 agrees with the kit within 0.15 %/V at tt27 and ff85, MN3's being the
+       largest gap, and the start-up device MS1, which the loop leaves out, adds 0.07 and 0.15 %/V (Predictions of the
+       tool against ngspice, sections The model and Results).
    * - R1
      - A 200-sample Monte Carlo inside the prediction check, and a swap fault that reruns the whole
        check, would take CI past its 60 min limit.

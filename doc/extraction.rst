@@ -69,11 +69,12 @@ the picture below sits 43 mV to the left of ngspice at 10 nA. VX does not depend
 gate voltage computed from them reads low there.
 
 The whole extraction of both devices, five corners, three temperatures and the full grid, with
-the level, drain and stack tables below, took 973 s with ``nutbias extract -j 7`` on the eight-core
-machine, which wrote the committed tables. It stays out of CI. ``make extract-check`` repeats 32
-parameter rows, 288 level rows, 896 drain rows and 2112 stack rows of it, and the 64 stack checks
-below, in 66 s pinned to two cores (``taskset -c 0,1 make extract-check``, with other work on the
-other cores), and ``make test`` runs it.
+the level, drain, stack and stack current tables below, took 838 s with ``nutbias extract -j 6`` on
+the eight-core machine, which wrote the committed tables. It stays out of CI. ``make extract-check``
+repeats 32 parameter rows, 288 level rows, 1120 drain rows, 2464 stack rows and 1120 stack current
+rows of it, and the 192 stack checks below, in 63 s pinned to two cores (``taskset -c 0,1 python -m
+nutbias.cli extract --check``, with the prediction check running on other cores), and ``make test``
+runs it.
 
 Parameters at each inversion level
 ----------------------------------
@@ -158,8 +159,9 @@ One value of DIBL per device does not serve the line budget. MN3 at L = 20 um mo
 at VDS = 0.85 V and by 0.30 mV/V at 2.35 V (Design review of the plan, second round, case S4).
 The extraction therefore tabulates, for every geometry, corner and temperature, the shift of the
 gate voltage per volt of drain voltage at constant current (DIBL, mV/V) and gds/ID (1/V), at
-VDS = 0.5, 1.0, 1.5, 2.0, 2.5, 3.0 and 3.5 V, at inversion levels of 0.01, 0.03, 0.1, 0.3, 1, 3, 10
-and 30 of the gate row. The points reach 3.5 V because MP2 of a symmetric cell at 3.6 V sees up to
+VDS = 0.5, 1.0, 1.5, 2.0, 2.5, 3.0 and 3.5 V, at inversion levels of 0.003, 0.01, 0.03, 0.1, 0.3,
+1, 3, 10, 30 and 100 of the gate row. The levels below 0.01 and above 30 serve the stack current
+share below. The points reach 3.5 V because MP2 of a symmetric cell at 3.6 V sees up to
 2.9 V. The table is data/g5v0d10v5_drain.csv. At constant current dVG/dVD = -gds/gm, so DIBL
 is gds/gm, with gm/ID from two gate voltages 2 mV either side and gds/ID from drain voltages 10 mV
 either side. The deck sweeps only those three drain voltages around each point. The line budget
@@ -190,14 +192,14 @@ Series stacks
 -------------
 
 A series stack does not keep 1/N of one segment's drain sensitivity. data/g5v0d10v5_stack.csv gives,
-for stacks of 2, 3, 5, 7, 10 and 20 segments of every geometry, corner and temperature, the share,
+for stacks of 2, 3, 5, 7, 10, 20 and 50 segments of every geometry, corner and temperature, the share,
 gds/ID of the stack over gds/ID of one segment, at levels 0.01, 0.1, 1 and 10 and VDS of 0.5, 1.5,
 2.5 and 3.5 V, and at every VDS of the drain table for levels 0.1 and 10, which the stack check
 below uses. The deck simulates every level and drain voltage of the drain table, and the stack
-table keeps this coarser grid so that it stays near 6 MB. The excerpt below comes from the first run,
+table keeps this coarser grid so that it stays near 7 MB. The excerpt below comes from the first run,
 which kept stacks of 4 and 14 as well.
 Both are taken at the drain table's gate voltage of that level and at the same VDS across the whole
-stack, with source and body at ground. The stacks sit in the drain deck, one segment and eight
+stack, with source and body at ground. The stacks sit in the drain deck, one segment and seven
 stacks on one gate with each drain fed through its own sense source, so one run per geometry gives
 both tables. At tt and 27 C and VDS = 1.5 V:
 
@@ -214,10 +216,50 @@ The share rises with the level. Seven p8l5 keep 0.1735 at level 0.1 and 0.1928 a
 1/7 is 0.1429, and two n8l20 keep 0.5455 and 0.5721. The subset of ``make extract-check`` simulates stacks of 2 and 7 of each of its
 geometries a second time, at levels 0.1 and 10 and VDS = 1.5 V, as two operating points 10 mV
 either side with the stack written as a chain of one subcircuit. The check fails when a share
-differs from the table's by more than 1 %. In the timed run the 64 pairs agreed to 0.17 %. At
+differs from the table's by more than 1 %. In the timed run the 64 pairs agreed to 0.06 %. At
 level 10 every share of the subset lies at least 1.6 % from 1/N, so a table of 1/N fails the
 check there. At level 0.1 the short segments come close to 1/N (p2l2 in pairs at -40 C keeps
 0.4956 at ss and 0.5055 at tt).
+
+Current of a stack
+------------------
+
+A series stack does not carry 1/N of one segment's current at the same gate voltage either. The
+drain deck's currents give data/g5v0d10v5_stack_current.csv: for every geometry, corner,
+temperature, series count of the stack table and level of the drain table, one segment's current
+and the share, N times the stack's current over it, at VDS = 2 V (the drain voltage of the level
+rows) with source and body at ground. At tt and 27 C, against the level:
+
+====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+Stack  Count  0.01   0.03   0.1    0.3    1      3      10     100
+====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+n1l20  2      1.050  1.068  1.057  1.019  0.962  0.925  0.921  0.973
+n1l20  20     1.122  1.180  1.177  1.102  0.975  0.880  0.845  0.914
+n1l2   7      1.104  1.090  1.047  0.971  0.868  0.802  0.791  0.891
+n8l20  2      1.040  1.053  1.038  0.998  0.940  0.903  0.900  0.952
+p8l5   7      1.140  1.157  1.160  1.128  1.040  0.933  0.846  0.883
+====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+
+A stack carries more than 1/N in weak inversion and less in moderate inversion. In 5253 of the 5460
+curves of the table (one a segment, count, corner and temperature) the share peaks at or below level
+0.3 and dips between levels 1 and 30. The other 207 are the short segments (n2l0p5 and the nfets of
+L = 1 um, with seven pfets of L = 2 um), whose share rises again to its largest value at level 100. A loop in which the two devices of
+an SCM are different stacks, or the same stack at different levels, therefore sees a current ratio
+that moves with the current (Predictions of the tool against ngspice, section The model). At level
+0.003 the share also carries the leakage of the stack's junctions, as fifty n1l20 at tt and 27 C
+(1.39, against 1.23 at level 0.01) show.
+
+The tool reads the share on a natural cubic spline in ln of one segment's current through the
+half-decade levels (``nutbias.params.ShareCurve``). Against gate sweeps of 10 mV steps of six stacks
+at tt27, ss-40 and ff85 the spline kept the share within 0.2 % and its slope against ln of the
+current within 0.005, where straight lines between the levels left up to 1.1 % and 0.03 (plain
+ngspice runs with signoff's start-up file, not committed). The subset of ``make extract-check``
+simulates stacks of 2 and 7 of each of its geometries a second time as chains of one subcircuit, at
+levels 0.1 and 10, where the share must agree with the table's, and at levels 0.5 and 5, where it
+must agree with the spline at the simulated current of one segment, each within 1 %. In the timed
+run the 64 pairs at the table's levels agreed to the printed digits and the 64 between them to 0.10
+%. At level 10 every share of the subset lies at least 8 % from 1, so a table of series-consistent
+stacks fails the check there.
 
 Pictures of the fits
 --------------------

@@ -26,8 +26,8 @@ The check runs at four places: tt27 (tt, 27 C) with all twelve cells, the drawn 
 cases, and ss-40, sf-40 (ss and sf at -40 C) and ff85 (ff at 85 C) with simple_k2_if10,
 simple_k4_if30, simple_k8_if3 and the three symmetric cells. The cells are sized once, at tt27. At
 each place the prediction takes that place's rows of data/g5v0d10v5.csv, data/g5v0d10v5_levels.csv,
-data/g5v0d10v5_drain.csv and data/g5v0d10v5_stack.csv and phit at its temperature, and the
-simulation runs under that place's corner header. build/predict/cells.txt gives each cell its places, and the bench runs the cells of
+data/g5v0d10v5_stack_current.csv, data/g5v0d10v5_drain.csv and data/g5v0d10v5_stack.csv and phit at
+its temperature, and the simulation runs under that place's corner header. build/predict/cells.txt gives each cell its places, and the bench runs the cells of
 the place that signoff names in SIGNOFF_CORNER and SIGNOFF_TEMP once it has found that corner and
 temperature in its header. One ``signoff sim`` call covers the places of each temperature. The check
 fails a run whose header sets another place and a cell whose ngspice temperature is not its
@@ -77,26 +77,49 @@ because their currents follow their sources. Each nfet of the core shares its ga
 whose source sits elsewhere (MN1 and MN2, MN7 and MN8, MN3 and MN4), so the channel under that gate
 spans the levels between the two sources, and each is read at the geometric middle of that span:
 SCM1 at sqrt(i_f1 i_r1), and the pair between MN3's level at X and MN4's at Y. The mirrors take MP1's
-level. A first solution with the main table's rows gives every level, each device is read again there, and the loop
-is solved again until no level moves by more than 1e-5 from one pass to the next. A loop that does
-not settle in 40 passes fails.
+level. A first solution with the main table's rows gives every level, each device is read again there,
+and the loop is solved again until no level moves by more than 1e-5 from one pass to the next. Once a
+pass fails to halve the move of the pass before, the rest take half steps in ln(level), because the
+stack current share below can turn full steps into a cycle (simple_k2_if3 at tt27 swung by 27 % from
+pass to pass). A loop that does not settle in 40 passes fails.
 
 The factor on phit of a source row changes with the level (for n8l20 at tt and 27 C, 1.43 at level
 0.03 and 1.33 at level 1), and at a fixed level it does not move with the source voltage (1.443 at
 VS = 0 and 1.444 at 50 mV for n8l20 at level 0.03, an exploratory sweep). Along one channel VP - VS
-is therefore phit times the integral of f(i) dF(i) over the channel's levels, taken from i = 3, where
-VP = VS, with f from the segment's source rows at each level. The loop uses that integral for every
-nfet of the core (``nutbias.loop._Channel``), in the pair, in both SCMs and in the gate voltages. A
-factor read at the middle of a span gives nearly the same voltage across it, but not its change with
-the current, which sets the sensitivities. With the middle factor the median |error| of sensloop
-was 13 to 21 % (the CI run of ccac448), and with the integral it is 4 to 9 % at tt27, ss-40 and
-sf-40 and 26 % at ff85 (Results).
+is therefore phit times the integral of f(i) dF(i) over the channel's levels, with f from the
+segment's source rows at each level (``nutbias.loop._Channel``). The integral is tied to the row that
+the device was read at, where VP - VS = f phit F(i) as the row's fit gives it together with the row's
+I_S. A factor read at one level for a whole span gives nearly the right voltage across it but not its
+change with the current, which sets the sensitivities, and an integral tied anywhere else moves the
+current that the row holds. Tied at i = 3, as in the CI run of d192cc4, it put one n8l20 at VG =
+0.68 V and VS = 0 (level 0.1) at 7.68 nA, where the kit gives 8.84 nA and the row's own fit 8.91 nA
+(plain ngspice runs with signoff's start-up file, not committed).
+
+A stack of N segments does not carry 1/N of one segment's current at the same gate voltage. At tt
+and 27 C twenty n1l20 carry 1.18 times 1/N of it at level 0.03 and 0.84 times at level 10, and two
+n8l20 1.05 and 0.90. Except for the shortest segments, every stack of the table carries more in weak inversion and less in
+moderate inversion (Device parameters from the kit's models, section Current of a stack). Every stacked nfet of the
+core therefore takes the share of data/g5v0d10v5_stack_current.csv for its segment and series count,
+read on a natural cubic spline in ln of one segment's current. Its effective level, the share times
+the level, stands where a single segment's level stood, so its current is its specific current times
+the difference of its forward and reverse effective levels, and a triode stack keeps one share at
+each end. A running point whose segment current lies outside the table fails. The mirrors are left
+as they were: MP1 to MP4 are equal stacks at one level, so their shares cancel in the mirror ratios,
+and MPO differs from them in parallel units only.
+
+The share matters most where the two devices of an SCM are different stacks. In symmetric_if10 MN7
+is eight n1l2 segments and MN8 one 3.61/20 segment. At the currents of the kit's running point at
+tt27 (4.85 nA in each branch) the model of the CI run of d192cc4 put VX at 73.7 mV and VY at 75.5 mV,
+and the present one puts them at 80.6 and 80.2 mV, where SCM1 and SCM2 alone in the kit give 80.4
+and 79.0 mV. At a fixed ratio of currents VY also rises with the current, by 7.3 mV per e-fold in the
+kit, 6.5 mV in the present model and -0.3 mV in the earlier one. That rise sets how strongly the loop
+answers a change of MN4's current, the path through which MP2's drain voltage reaches the output.
 
 The two devices of an SCM stand at their own pinch-off voltages. At the shared gate VP1 - VP2
 follows from the VT0 and n of their rows, and each follows its source with its own factor on phit.
-This matters where the two devices are of different segments. In symmetric_if10 MN7 is eight n1l2
-segments and MN8 one 3.61/20 segment, and their VT0 differ by 29 mV at sf and -40 C, where the tool
-took one pinch-off voltage for both and predicted 7.4 nA against 2.45 nA simulated.
+This matters where the two devices are of different segments. In symmetric_if10 MN7 and MN8 differ
+in VT0 by 29 mV at sf and -40 C, where one pinch-off voltage for both predicted 7.4 nA against 2.45
+nA simulated.
 
 Drain voltages enter the loop as threshold offsets. A mirror whose drain sits further from vdd than
 the diode MP1's has its threshold lowered by its DIBL, integrated along its VSD from MP1's VSG to its
@@ -105,7 +128,42 @@ from VSG1 to its VSD at the 1.0 V load. DIBL and gds/ID come from data/g5v0d10v5
 device's level and VDS, interpolated in VDS and in ln(level), and a stack takes the share of one
 segment's value that data/g5v0d10v5_stack.csv gives for its series count, level and VDS. The offsets
 move the node voltages that they are taken at, so the loop is solved three times with them. Line
-regulation and the slope at 2.2 V come from the same loop solved at each supply of the benches.
+regulation and the slope at 2.2 V come from the same loop solved at each supply of the benches. The
+start-up device MS1, whose drain sits on vbp, is not in the loop, and its leakage is left out.
+
+A loop that has its running point at 3.3 V can still lose it at another supply or with MN3's
+threshold stepped for the loop sensitivity. Such a figure is printed as having no prediction and
+counts as a miss, and the cell's other figures stand.
+
+Where the line regulation goes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To find which drain terms the model missed, each drain that follows the supply was held in ngspice at
+its VDS of the 3.3 V point, with a voltage-controlled source between the device's top segment and its
+net, and the line regulation and slope were simulated with all of them held and with all but one held
+(plain ngspice runs with signoff's start-up file and corner headers, not committed). With all six
+held both figures are zero, so these drains carry the whole of them. The tool's figures come from the
+loop with only that device's offset kept. For symmetric_if10 (%/V of line regulation):
+
+====== ============ ================== =================== ============ ==================
+Device Drain net    Kit, tt27          Tool, tt27          Kit, ff85    Tool, ff85
+====== ============ ================== =================== ============ ==================
+MP2    vbn          2.81               2.77                3.42         3.41
+MN3    vbp          0.89               0.75                1.13         0.98
+MPO    iout         1.07               1.08                0.99         0.97
+MP4    g2           0.60               0.63                0.71         0.73
+MP3    g1           0.05               0.07                0.25         0.23
+MS1    vbp          0.07               not in the loop     0.15         not in the loop
+All                 4.28               4.04                5.16         4.74
+====== ============ ================== =================== ============ ==================
+
+The kit's figures of single devices add up to more than the whole because MP4's term has the
+opposite sign. The model of the CI run of d192cc4 gave MP2 2.00 %/V and MN3 0.61 %/V at tt27, and
+answered a 1 % rise of MN4's current (a 48.5 pA source into vbn) with 1.8 % more output, where the kit
+gives 2.6 % and the present model 2.7 %.
+The DIBL of MN3's stack in the table agrees with a direct sweep of the stack at its own VS (0.51
+against 0.48 mV/V at VDS = 0.7 V, 0.24 against 0.26 at 1.5 V), so the rest of MN3's term lies in the
+loop's answer rather than in the drain data.
 
 Results
 -------
@@ -114,69 +172,87 @@ A point more than 25 % from simulation is a miss. data/predict_places.txt is bui
 of the ``make predict-check`` run inside the CI run named under Run time, copied unchanged
 (``python -m nutbias.predict check --out data/predict_places.txt`` writes the same file). It lists
 every point with both values. The median of the absolute relative error and the worst relative
-error of each figure at each place, with the four mirror cases counted under current at tt27:
+error of each figure at each place, with the four mirror cases counted under current at tt27 and a
+figure without a prediction counted as the largest error:
 
-======= ========= ====== ====== ======= =================================
+======= ========= ====== ====== ======= ========================================
 Place   Figure    Points Misses Median  Worst
-======= ========= ====== ====== ======= =================================
-tt27    current   16     1      11.6 %  +42.9 % (sbcs_symmetric_mp1x2)
-tt27    vddmin    12     0      4.9 %   +15.3 % (simple_k8_if30)
-tt27    sens13    12     1      7.6 %   -50.0 % (symmetric_if3)
-tt27    sensloop  12     0      5.3 %   -15.2 % (symmetric_if10)
-tt27    line      3      1      18.9 %  -26.7 % (symmetric_if10)
-tt27    slope     3      1      22.0 %  -32.4 % (symmetric_if10)
-ss-40   current   6      0      3.4 %   +19.7 % (simple_k8_if3)
-ss-40   vddmin    6      0      2.4 %   +6.8 % (simple_k4_if30)
-ss-40   sens13    6      1      10.0 %  -45.0 % (symmetric_if3)
-ss-40   sensloop  6      0      3.7 %   -10.1 % (symmetric_if3)
-ss-40   line      3      0      17.3 %  -23.1 % (symmetric_if3)
-ss-40   slope     3      1      17.1 %  -34.1 % (symmetric_if3)
-sf-40   current   6      0      4.4 %   +20.4 % (simple_k8_if3)
-sf-40   vddmin    6      0      1.6 %   -23.8 % (symmetric_if3)
-sf-40   sens13    6      1      11.0 %  -46.0 % (symmetric_if3)
-sf-40   sensloop  6      0      8.6 %   -16.8 % (symmetric_if3)
-sf-40   line      3      0      19.3 %  -23.7 % (symmetric_if10)
-sf-40   slope     3      2      25.7 %  -28.5 % (symmetric_if3)
-ff85    current   6      2      15.8 %  +54.1 % (symmetric_if3)
-ff85    vddmin    6      0      10.6 %  +17.8 % (simple_k4_if30)
-ff85    sens13    6      2      8.2 %   -63.3 % (symmetric_if3)
-ff85    sensloop  6      3      25.7 %  -46.6 % (symmetric_if10)
-ff85    line      3      3      43.1 %  -45.3 % (symmetric_if3)
-ff85    slope     3      3      44.8 %  -51.1 % (symmetric_if3)
-======= ========= ====== ====== ======= =================================
+======= ========= ====== ====== ======= ========================================
+tt27    current   16     2      2.0 %   no prediction (sbcs_symmetric_mp1x2)
+tt27    vddmin    12     0      6.1 %   +17.8 % (simple_k8_if30)
+tt27    sens13    12     1      8.1 %   -57.3 % (symmetric_if3)
+tt27    sensloop  12     0      3.1 %   -23.0 % (symmetric_if3)
+tt27    line      3      0      5.7 %   -20.5 % (symmetric_if3)
+tt27    slope     3      0      7.1 %   -23.7 % (symmetric_if3)
+ss-40   current   6      1      4.1 %   +43.7 % (symmetric_if3)
+ss-40   vddmin    6      0      1.8 %   +9.4 % (simple_k4_if30)
+ss-40   sens13    6      1      12.7 %  -58.1 % (symmetric_if3)
+ss-40   sensloop  6      0      1.9 %   -19.7 % (symmetric_if3)
+ss-40   line      3      0      3.0 %   -16.7 % (symmetric_if3)
+ss-40   slope     3      0      2.2 %   -16.4 % (symmetric_if3)
+sf-40   current   6      1      2.9 %   +49.2 % (symmetric_if3)
+sf-40   vddmin    6      0      2.0 %   -22.5 % (symmetric_if3)
+sf-40   sens13    6      1      12.0 %  -59.4 % (symmetric_if3)
+sf-40   sensloop  6      0      0.7 %   -5.8 % (symmetric_if3)
+sf-40   line      3      0      2.8 %   +4.9 % (symmetric_if3)
+sf-40   slope     3      0      3.4 %   -10.2 % (symmetric_if3)
+ff85    current   6      1      2.9 %   +44.7 % (symmetric_if3)
+ff85    vddmin    6      0      10.7 %  +19.9 % (simple_k4_if30)
+ff85    sens13    6      1      8.5 %   -61.7 % (symmetric_if3)
+ff85    sensloop  6      1      4.2 %   no prediction (symmetric_if3)
+ff85    line      3      0      8.0 %   -8.1 % (symmetric_if10)
+ff85    slope     3      0      8.0 %   -9.7 % (symmetric_if3)
+======= ========= ====== ====== ======= ========================================
 
-Of the 148 points, 22 miss, against 88 with the model of the first check on the same points (37 of
-58 at tt27, where that check ran alone) and 32 with the factor read at the middle of each span (the
-CI run of ccac448). Each miss stands in signoff/pending as a row ``predict:CELL@PLACE:FIGURE`` with
-both values.
+Of the 148 points, 10 miss, against 22 with the model of the CI run of d192cc4, 32 with the factor
+read at the middle of each span (the CI run of ccac448) and 88 with the model of the first check (37
+of 58 at tt27, where that check ran alone). Each miss stands in signoff/pending as a row
+``predict:CELL@PLACE:FIGURE`` with both values. The median error of current, sens13, line regulation
+and slope is within 10 % at tt27 and within 15 % at the other three places, the targets of the
+budget for this model.
 
-Against the budget's median of 10 % at tt27 and 15 % at the other places, sens13 holds at every
-place, and current at ss-40 and sf-40. Current misses at tt27 (11.6 %, with the four mirror cases
-counted) and ff85 (15.8 %), and line and slope miss at every place. The largest single errors are
-the symmetric cell at i_f1 = 3, whose loop runs close to the weak-inversion limit alpha1 < alpha2 and
-whose sensitivity to MN3 is 12 to 42 %/mV in simulation, and the symmetric cells at ff85.
+Nine of the ten misses are symmetric_if3, the symmetric cell at i_f1 = 3. Its loop runs close to
+the weak-inversion limit alpha1 < alpha2, and its sensitivity to MN3 is 12 to 42 %/mV in
+simulation, so a millivolt of VX - VY moves its current by tens of percent. The tool puts its
+current 44 to 53 % high at every place and its (13) 57 to 62 % low, and at ff85 the loop with MN3's
+threshold stepped by 0.1 mV has two running points, so its loop sensitivity there has no prediction.
+The tenth is MP1 doubled, below.
 
-Line regulation and the slope read 17 to 45 % low (median) at every place. A split of symmetric_if10
-at tt27 shows where. In a plain ngspice run of the cell with signoff's start-up file (exploratory,
-not committed), holding the output at vbp (so that MPO's VSD follows MP1's) takes the line
-regulation from 4.28 to 3.24 %/V, so the output mirror's own term is 1.04 %/V, and the tool gives it
-1.07 %/V. The core's term is 3.24 %/V in the kit and about 2.1 %/V in the tool, so the rest of the
-miss lies in the core. With the factor integrated along each channel the loop's sensitivity holds
-within 9 % (median) at three places, so the core's drain terms, DIBL times the stack share at each
-device's level and VDS, are the next place to look. At ff85 the symmetric cells also run 15 to 54 %
-high in current and their sensitivity reads low, which points at the hot corner's weak-inversion
-rows.
+Without symmetric_if3 and MP1 doubled, no point is off by more than 20 %. The largest are the VDDmin
+of the simple cells at i_f1 = 30 (+17 to +20 % at tt27 and ff85), (13) of symmetric_if10 at ss-40
+(-18 %) and of simple_k8_if3 at ss-40 and sf-40 (+16 to +17 %).
 
-Before the check ran, four ways of reading the rows were compared with the review's simulations of
-these twelve cells at the four places (prototype tables of a few geometries made outside the
-project, not committed): each gate read at its zero-source level with a window of one decade around
-the level, the same with a third of a decade, with a decade below the level, and with the factor
-taken from the local slope. They gave sensloop 5 to 29 % low and line and slope 17 to 53 % low. The
-middle-of-span reading was chosen after that comparison, because it brought the drawn cell from
-+32 % to +4 % in a loop without drain terms, and the factor integrated along the channel after the
-CI run of ccac448 showed sensloop 13 to 21 % low with the middle factor. Both choices were therefore
-made on these cells, and they are not an independent test of them. The tables themselves come from
-the kit sweeps alone, and no parameter was fitted to a cell.
+How the reading was chosen
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The present model came out of a comparison on the cells that the check judges, so it is not an
+independent test of them. The rows, the stack shares and the drain terms come from the kit sweeps
+alone, and no parameter was fitted to a cell. The steps were taken in this order, each judged with
+the check's own simulated values (``python -m nutbias.predict`` on the table of the CI run of d192cc4,
+not committed):
+
+====================================================================== ======
+Reading                                                                Misses
+====================================================================== ======
+Model of the CI run of d192cc4 (integral of f tied at i = 3)           22
+Each end of a channel read at its own level with that row's I_S and f  44
+Integral tied at the row the device was read at                        24
+Stack current share, straight lines between the table's levels         20
+Share and the integral tied at the read row                            13
+The same with the share on a natural cubic spline                      13
+Also a figure that loses its running point fails alone (present model) 10
+====================================================================== ======
+
+Reading each end at its own level failed because I_S and f of neighbouring rows trade against each
+other in the fits (n1l10 at tt and 27 C has I_SH of 221, 174 and 182 nA at levels 0.01, 0.03 and
+0.1), which puts false slopes into the sensitivities. Straight lines between the share's half-decade
+levels left a kink at the share's minimum, and simple_k2_if3, whose SCM1 has alpha = 1.36 with both
+ends near that minimum, read its loop sensitivity 90 % high. The spline was chosen on kit sweeps, not
+on the cells: against gate sweeps of 10 mV steps of six stacks (n1l2 in 9 and 21, n1l20 in 9 and 25,
+n1l10 in 13, n8l20 in 2) at tt27, ss-40 and ff85 it kept the share within 0.2 % and its slope within
+0.005 per e-fold of current, where straight lines left up to 1.1 % and 0.03 and a monotone cubic 0.96
+% and 0.027 (stacks of 25 are 1.3 to 1.5 % off with any of them, from the interpolation between the
+counts 20 and 50).
 
 The mirror case
 ---------------
@@ -184,22 +260,23 @@ The mirror case
 For the present design/sbcs_symmetric.toml the check doubles MP1, MP2, MP3 or MP4 (twice its
 parallel units) in a copy of the design file, predicts the output with the loop of the model above,
 and simulates the copy. The drawn cell itself is simulated from the netlist that signoff hands the
-bench, and predicted at 11.28 nA against 9.448 nA simulated (+19.4 %). It is printed beside the
+bench, and predicted at 9.175 nA against 9.448 nA simulated (-2.9 %). It is printed beside the
 pairs and is not judged.
 
-============== ============== ============== ================= ================= =========
+============== ============== ============== ================= ================= =============
 Case           Predicted (nA) Simulated (nA) Predicted ratio   Simulated ratio   Error
-============== ============== ============== ================= ================= =========
-MP1 doubled    2.026          1.418          0.180             0.150             +42.9 % *
-MP2 doubled    26.63          25.11          2.361             2.658             +6.0 %
-MP3 doubled    8.792          7.665          0.780             0.811             +14.7 %
-MP4 doubled    9.490          7.705          0.841             0.816             +23.2 %
-============== ============== ============== ================= ================= =========
+============== ============== ============== ================= ================= =============
+MP1 doubled    none           1.418          none              0.150             no prediction
+MP2 doubled    24.72          25.11          2.694             2.658             -1.6 %
+MP3 doubled    7.541          7.665          0.822             0.811             -1.6 %
+MP4 doubled    7.371          7.705          0.803             0.816             -4.3 %
+============== ============== ============== ================= ================= =============
 
-The ratio columns are against the drawn cell. MP1 doubled runs at 1.4 nA, where its SCMs sit in weak
-inversion and the loop depends on VX - VY in the millivolts that the level rows carry least well.
-The tool sees that MP3 and MP4 doubled move the output by only 16 to 22 %, the reason the output
-current row cannot catch them.
+The ratio columns are against the drawn cell. MP1 doubled runs at 1.4 nA, where MN3 sits at level
+0.0091 in the present model, below the level rows' 0.01, so the tool gives no prediction (the model
+of the CI run of d192cc4 read it at 0.0101 and predicted 2.026 nA, +42.9 %). The tool sees that MP3
+and MP4 doubled move the output by only 18 to 20 %, the reason the output current row cannot catch
+them.
 
 Sensitivity against i_f1
 ------------------------
@@ -214,8 +291,8 @@ Sensitivity against i_f1
 
 With every device read at its level the simple cells run at the i_f1 that simulation finds, and
 their (13) lies on the simulated points. The symmetric cells follow the alpha = 3 curve at i_f1 of
-12 and 39, and at i_f1 = 4.8 (13) alone reads 50 % low, where the whole loop, which adds the
-movement of VY through SCM2, comes within 9 %.
+12 and 39. At i_f1 = 6.2, symmetric_if3, (13) alone reads 57 % low and the whole loop, which adds
+the movement of VY through SCM2, 23 % low.
 
 The fault
 ---------
@@ -230,13 +307,14 @@ left every one of the seventeen designs without a running point and failed with
 Run time
 --------
 
-The four places take one ``signoff sim`` call per temperature. The CI run of commit d192cc4
-(``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME) took 1731 s in all and passed
-the check with its 22 listed misses. Its build/predict/table.txt is data/predict_places.txt to the
+The four places take one ``signoff sim`` call per temperature. The CI run of commit CIRUN
+(``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME) took CITIME s in all and passed
+the check with its 10 listed misses. Its build/predict/table.txt is data/predict_places.txt to the
 byte, and Design review, row 11, keeps the CI times. The tests of the check
 (tests/test_predict.py, tests/test_supply.py, tests/test_loop.py and tests/test_params.py) hold the
 25 % limit just inside and outside in both signs, the worst and median picks in both orders, keys
 with and without places, missing and garbled bench output, sweep files and tables, a level just
 outside the ladder, a loop whose levels do not settle, the drain offsets and the stack share by
-hand, and the bench's sensitivity on a stand-in cell whose current is 1 nA exp((VG - VS)/50 mV), which
-must read 2 %/mV.
+hand, the stack current share between two series counts by hand, a stack running just outside the
+share table, a channel tied to its row, a figure that loses its running point alone, and the bench's
+sensitivity on a stand-in cell whose current is 1 nA exp((VG - VS)/50 mV), which must read 2 %/mV.

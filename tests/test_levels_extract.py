@@ -560,3 +560,14 @@ def test_stack_check_would_catch_one_over_n_at_every_subset_point_of_level_10():
               and row[8] == "1.5" and row[6] in ("2", "7")]
     assert len(checks) == 4 * 4 * 2
     assert len(sweep.judge_stack_checks(checks)) == len(checks)
+
+
+def test_current_check_would_catch_a_series_consistent_stack_at_every_subset_point_of_level_10():
+    rows = sweep._read_rows(ROOT / "data" / "g5v0d10v5_stack_current.csv", sweep.CURRENT_COLUMNS)
+    subset = {geometry.segment for geometry in sweep.grid(subset=True)}
+    points = {(corner, f"{temp:g}") for corner, temp in sweep.corner_points(subset=True)}
+    checks = [[row[0], row[1], row[2], row[3], row[6], row[7], "2", "current", "1", row[9]]
+              for row in rows if row[3] in subset and (row[1], row[2]) in points and row[7] == "10"
+              and row[6] in ("2", "7")]
+    assert len(checks) == 4 * 4 * 2
+    assert len(sweep.judge_stack_checks(checks)) == len(checks)
