@@ -69,10 +69,10 @@ the picture below sits 43 mV to the left of ngspice at 10 nA. VX does not depend
 gate voltage computed from them reads low there.
 
 The whole extraction of both devices, five corners, three temperatures and the full grid, with
-the level, drain, stack and stack current tables below, took 838 s with ``nutbias extract -j 6`` on
+the level, drain, stack and stack current tables below, took 743 s with ``nutbias extract -j 6`` on
 the eight-core machine, which wrote the committed tables. It stays out of CI. ``make extract-check``
 repeats 32 parameter rows, 288 level rows, 1120 drain rows, 2464 stack rows and 1120 stack current
-rows of it, and the 192 stack checks below, in 63 s pinned to two cores (``taskset -c 0,1 python -m
+rows of it, and the 192 stack checks below, in 51 s pinned to two cores (``taskset -c 0,1 python -m
 nutbias.cli extract --check``, with the prediction check running on other cores), and ``make test``
 runs it.
 
@@ -164,7 +164,12 @@ VDS = 0.5, 1.0, 1.5, 2.0, 2.5, 3.0 and 3.5 V, at inversion levels of 0.003, 0.01
 share below. The points reach 3.5 V because MP2 of a symmetric cell at 3.6 V sees up to
 2.9 V. The table is data/g5v0d10v5_drain.csv. At constant current dVG/dVD = -gds/gm, so DIBL
 is gds/gm, with gm/ID from two gate voltages 2 mV either side and gds/ID from drain voltages 10 mV
-either side. The deck sweeps only those three drain voltages around each point. The line budget
+either side. The deck sweeps only those three drain voltages around each point. Each level's gate
+voltage comes from the gate fit and is rounded to 1 uV. The fits repeat only to about 1e-11 V from
+one process to another: in the first CI run of the stack current table the gate of level 3 of n2l2
+at tt and -40 C printed 0.957548074 V where the committed run had printed 0.957548073 V, and that
+nanovolt moved the drain share of twenty and fifty n2l2 at level 0.1 in the fourth digit, which the
+check compares. The line budget
 integrates the table along each device's drain voltage path. An excerpt for MN3's segment (n8l20)
 at tt and 27 C, DIBL in mV/V and gds/ID in 1/V:
 
@@ -216,7 +221,7 @@ The share rises with the level. Seven p8l5 keep 0.1735 at level 0.1 and 0.1928 a
 1/7 is 0.1429, and two n8l20 keep 0.5455 and 0.5721. The subset of ``make extract-check`` simulates stacks of 2 and 7 of each of its
 geometries a second time, at levels 0.1 and 10 and VDS = 1.5 V, as two operating points 10 mV
 either side with the stack written as a chain of one subcircuit. The check fails when a share
-differs from the table's by more than 1 %. In the timed run the 64 pairs agreed to 0.06 %. At
+differs from the table's by more than 1 %. In the timed run the 64 pairs agreed to 0.12 %. At
 level 10 every share of the subset lies at least 1.6 % from 1/N, so a table of 1/N fails the
 check there. At level 0.1 the short segments come close to 1/N (p2l2 in pairs at -40 C keeps
 0.4956 at ss and 0.5055 at tt).

@@ -183,7 +183,7 @@ tt27    vddmin    12     0      6.1 %   +17.8 % (simple_k8_if30)
 tt27    sens13    12     1      8.1 %   -57.3 % (symmetric_if3)
 tt27    sensloop  12     0      3.1 %   -23.0 % (symmetric_if3)
 tt27    line      3      0      5.7 %   -20.5 % (symmetric_if3)
-tt27    slope     3      0      7.1 %   -23.7 % (symmetric_if3)
+tt27    slope     3      0      7.1 %   -23.6 % (symmetric_if3)
 ss-40   current   6      1      4.1 %   +43.7 % (symmetric_if3)
 ss-40   vddmin    6      0      1.8 %   +9.4 % (simple_k4_if30)
 ss-40   sens13    6      1      12.7 %  -58.1 % (symmetric_if3)

@@ -86,6 +86,7 @@ DRAIN_POINTS = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5)
 DRAIN_LEVELS = (0.003, 0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0, 100.0)
 DRAIN_STEP = 0.01
 GATE_STEP = 0.002
+GATE_DIGITS = 6
 # The sizer stacks up to 50 segments (MN2 of simple_k2_if30)
 SERIES = (2, 3, 5, 7, 10, 20, 50)
 
@@ -439,7 +440,7 @@ def characterise(geometry, point, folder, check=False):
     check_level_bound(where, tables.levels)
 
     phit = acm.thermal_voltage(point.temp)
-    drain_gates = [gate.vt0 + gate.n * phit * acm.level_voltage(level) for level in DRAIN_LEVELS]
+    drain_gates = [level_gate(gate, phit, level) for level in DRAIN_LEVELS]
     _run(drain_deck(geometry, point.header, drain_gates), folder / "drain", geometry, point)
     names = ["v-sweep"] + [f"i(vsense{series})" for series in (1,) + SERIES] + ["v(g)"]
     try:
@@ -469,6 +470,14 @@ def characterise(geometry, point, folder, check=False):
     return tables
 
 
+def level_gate(gate, phit, level):
+    """The gate voltage of level by the gate fit, to GATE_DIGITS decimals. The fits repeat only to about
+    1e-11 V from one process to another, so a gate printed to nine digits can move by 1 nV between the
+    full run and the CI subset, which moves the drain share of long stacks at low levels in its fourth
+    digit."""
+    return round(gate.vt0 + gate.n * phit * acm.level_voltage(level), GATE_DIGITS)
+
+
 def check_points():
     """(figure, level, VDS) of the second simulation of the stacks."""
     return ([("drain", level, STACK_CHECK["vds"]) for level in STACK_CHECK["levels"]]
@@ -488,7 +497,7 @@ def stack_checks(geometry, point, folder, gate, tables):
     counts = STACK_CHECK["series"]
     rows = []
     for index, (figure, level, vds) in enumerate(check_points()):
-        voltage = gate.vt0 + gate.n * phit * acm.level_voltage(level)
+        voltage = level_gate(gate, phit, level)
         deck = stack_check_deck(geometry, point.header, voltage, vds, counts)
         folder_check = folder / f"stack_check{index}"
         folder_check.mkdir(parents=True, exist_ok=True)

@@ -571,3 +571,15 @@ def test_current_check_would_catch_a_series_consistent_stack_at_every_subset_poi
               and row[6] in ("2", "7")]
     assert len(checks) == 4 * 4 * 2
     assert len(sweep.judge_stack_checks(checks)) == len(checks)
+
+
+def test_level_gate_is_rounded_to_a_microvolt():
+    fit = extract.GateFit(1.5, 0.9000004, 1e-7, 0.01, 100)
+    phit = acm.thermal_voltage(27.0)
+    assert sweep.level_gate(fit, phit, 3.0) == 0.9
+    exact = 0.9000004 + 1.5 * phit * acm.level_voltage(0.1)
+    assert sweep.level_gate(fit, phit, 0.1) == pytest.approx(exact, abs=5e-7)
+    assert sweep.level_gate(fit, phit, 0.1) == round(sweep.level_gate(fit, phit, 0.1), 6)
+    # a fit that moves by 1e-11 V from one process to another leaves the gate as it was
+    moved = extract.GateFit(1.5, 0.9000004 + 1e-11, 1e-7, 0.01, 100)
+    assert sweep.level_gate(moved, phit, 0.1) == sweep.level_gate(fit, phit, 0.1)
