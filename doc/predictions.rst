@@ -97,9 +97,9 @@ current that the row holds. Tied at i = 3, as in the CI run of d192cc4, it put o
 
 A stack of N segments does not carry 1/N of one segment's current at the same gate voltage. At tt
 and 27 C twenty n1l20 carry 1.18 times 1/N of it at level 0.03 and 0.84 times at level 10, and two
-n8l20 1.05 and 0.90. Except for the shortest segments, every stack of the table carries more in weak inversion and less in
-moderate inversion (Device parameters from the kit's models, section Current of a stack). Every stacked nfet of the
-core therefore takes the share of data/g5v0d10v5_stack_current.csv for its segment and series count,
+n8l20 1.05 and 0.90. Except for the shortest segments, every stack of the table carries more in
+weak inversion and less in moderate inversion (Device parameters from the kit's models, section
+Current of a stack). Every stacked nfet of the core therefore takes the share of data/g5v0d10v5_stack_current.csv for its segment and series count,
 read on a natural cubic spline in ln of one segment's current. Its effective level, the share times
 the level, stands where a single segment's level stood, so its current is its specific current times
 the difference of its forward and reverse effective levels, and a triode stack keeps one share at
@@ -160,8 +160,7 @@ All                 4.28               4.04                5.16         4.74
 The kit's figures of single devices add up to more than the whole because MP4's term has the
 opposite sign. The model of the CI run of d192cc4 gave MP2 2.00 %/V and MN3 0.61 %/V at tt27, and
 answered a 1 % rise of MN4's current (a 48.5 pA source into vbn) with 1.8 % more output, where the kit
-gives 2.6 % and the present model 2.7 %.
-The DIBL of MN3's stack in the table agrees with a direct sweep of the stack at its own VS (0.51
+gives 2.6 % and the present model 2.7 %. The DIBL of MN3's stack in the table agrees with a direct sweep of the stack at its own VS (0.51
 against 0.48 mV/V at VDS = 0.7 V, 0.24 against 0.26 at 1.5 V), so the rest of MN3's term lies in the
 loop's answer rather than in the drain data.
 
