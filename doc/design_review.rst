@@ -137,7 +137,10 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        With the prediction check at four places, the level tables and the larger extraction check
        it took 1827 s (30.5 minutes) at the commit that read every device at its level (ccac448), on
        a clean clone with an empty HOME, ending SIGNOFF OPEN with 7 of 7 faults caught, and 1731 s
-       (28.9 minutes) at d192cc4, with the factor on phit integrated along each channel.
+       (28.9 minutes) at d192cc4, with the factor on phit integrated along each channel. With the stack
+       current table, its checks and the larger drain deck it took 963 s (16.1 minutes) at 8e7f7e9,
+       passing every check of ``make test`` and ending SIGNOFF OPEN with 7 of 7 faults caught, with
+       no other work on the machine for most of the run.
    * - 12
      - The bias tree raises the load on vbp from 6 to 22 pfet units and may slow the start-up.
      - open
