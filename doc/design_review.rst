@@ -263,7 +263,7 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        symmetric cells against simulation at four places). With the stack shares of drain sensitivity
        and of current, each channel tied to the row it was read at and the loop solved at each supply,
        the median error is 2 to 8 % at every place, and the worst, symmetric_if3 at tt27, reads 21
-       and 24 % low. Held one drain at a time in ngspice, each of the five drain terms that the tool
+       and 24 % low. Held one drain at a time in ngspice (exploratory runs, not committed), each of the five drain terms that the tool
        models for symmetric_if10 agrees with the kit within 0.15 %/V at tt27 and ff85, MN3's being the
        largest gap, and the start-up device MS1, which the loop leaves out, adds 0.07 and 0.15 %/V (Predictions of the
        tool against ngspice, sections The model and Results).

@@ -73,8 +73,8 @@ the level, drain, stack and stack current tables below, took 743 s with ``nutbia
 the eight-core machine, which wrote the committed tables. It stays out of CI. ``make extract-check``
 repeats 32 parameter rows, 288 level rows, 1120 drain rows, 2464 stack rows and 1120 stack current
 rows of it, and the 192 stack checks below, in 51 s pinned to two cores (``taskset -c 0,1 python -m
-nutbias.cli extract --check``, with the prediction check running on other cores), and ``make test``
-runs it.
+nutbias.cli extract --check`` on the tables of commit 8e7f7e9, with the prediction check running on
+other cores) and in 56 s in the CI run of f1d54c8, and ``make test`` runs it.
 
 Parameters at each inversion level
 ----------------------------------
@@ -221,7 +221,7 @@ The share rises with the level. Seven p8l5 keep 0.1735 at level 0.1 and 0.1928 a
 1/7 is 0.1429, and two n8l20 keep 0.5455 and 0.5721. The subset of ``make extract-check`` simulates stacks of 2 and 7 of each of its
 geometries a second time, at levels 0.1 and 10 and VDS = 1.5 V, as two operating points 10 mV
 either side with the stack written as a chain of one subcircuit. The check fails when a share
-differs from the table's by more than 1 %. In the timed run the 64 pairs agreed to 0.12 %. At
+differs from the table's by more than 1 %. In the CI run of f1d54c8 the 64 pairs agreed to 0.12 %. At
 level 10 every share of the subset lies at least 1.6 % from 1/N, so a table of 1/N fails the
 check there. At level 0.1 the short segments come close to 1/N (p2l2 in pairs at -40 C keeps
 0.4956 at ss and 0.5055 at tt).
@@ -261,9 +261,9 @@ current within 0.005, where straight lines between the levels left up to 1.1 % a
 ngspice runs with signoff's start-up file, not committed). The subset of ``make extract-check``
 simulates stacks of 2 and 7 of each of its geometries a second time as chains of one subcircuit, at
 levels 0.1 and 10, where the share must agree with the table's, and at levels 0.5 and 5, where it
-must agree with the spline at the simulated current of one segment, each within 1 %. In the timed
-run the 64 pairs at the table's levels agreed to the printed digits and the 64 between them to 0.10
-%. At level 10 every share of the subset lies at least 8 % from 1, so a table of series-consistent
+must agree with the spline at the simulated current of one segment, each within 1 %. In the CI run
+of f1d54c8 the 64 pairs at the table's levels agreed to the printed digits and the 64 between them to
+0.10 %. At level 10 every share of the subset lies at least 8 % from 1, so a table of series-consistent
 stacks fails the check there.
 
 Pictures of the fits

@@ -81,7 +81,8 @@ level. A first solution with the main table's rows gives every level, each devic
 and the loop is solved again until no level moves by more than 1e-5 from one pass to the next. Once a
 pass fails to halve the move of the pass before, the rest take half steps in ln(level), because the
 stack current share below can turn full steps into a cycle (simple_k2_if3 at tt27 swung by 27 % from
-pass to pass). A loop that does not settle in 40 passes fails.
+pass to pass with the share read on straight lines, in a run of the predictions against the table of
+the CI run of d192cc4, not committed). A loop that does not settle in 40 passes fails.
 
 The factor on phit of a source row changes with the level (for n8l20 at tt and 27 C, 1.43 at level
 0.03 and 1.33 at level 1), and at a fixed level it does not move with the source voltage (1.443 at
@@ -111,8 +112,9 @@ The share matters most where the two devices of an SCM are different stacks. In 
 is eight n1l2 segments and MN8 one 3.61/20 segment. At the currents of the kit's running point at
 tt27 (4.85 nA in each branch) the model of the CI run of d192cc4 put VX at 73.7 mV and VY at 75.5 mV,
 and the present one puts them at 80.6 and 80.2 mV, where SCM1 and SCM2 alone in the kit give 80.4
-and 79.0 mV. At a fixed ratio of currents VY also rises with the current, by 7.3 mV per e-fold in the
-kit, 6.5 mV in the present model and -0.3 mV in the earlier one. That rise sets how strongly the loop
+and 79.0 mV (plain ngspice runs of each SCM fed by ideal current sources, with signoff's start-up file
+and tt27 header, not committed). At a fixed ratio of currents VY also rises with the current, by 7.3
+mV per e-fold in those runs, 6.5 mV in the present model and -0.3 mV in the earlier one. That rise sets how strongly the loop
 answers a change of MN4's current, the path through which MP2's drain voltage reaches the output.
 
 The two devices of an SCM stand at their own pinch-off voltages. At the shared gate VP1 - VP2
@@ -143,7 +145,7 @@ its VDS of the 3.3 V point, with a voltage-controlled source between the device'
 net, and the line regulation and slope were simulated with all of them held and with all but one held
 (plain ngspice runs with signoff's start-up file and corner headers, not committed). With all six
 held both figures are zero, so these drains carry the whole of them. The tool's figures come from the
-loop with only that device's offset kept. For symmetric_if10 (%/V of line regulation):
+loop with only that device's offset kept, with the tables of commit 8e7f7e9. For symmetric_if10 (%/V of line regulation):
 
 ====== ============ ================== =================== ============ ==================
 Device Drain net    Kit, tt27          Tool, tt27          Kit, ff85    Tool, ff85
@@ -160,9 +162,10 @@ All                 4.28               4.04                5.16         4.74
 The kit's figures of single devices add up to more than the whole because MP4's term has the
 opposite sign. The model of the CI run of d192cc4 gave MP2 2.00 %/V and MN3 0.61 %/V at tt27, and
 answered a 1 % rise of MN4's current (a 48.5 pA source into vbn) with 1.8 % more output, where the kit
-gives 2.6 % and the present model 2.7 %. The DIBL of MN3's stack in the table agrees with a direct sweep of the stack at its own VS (0.51
-against 0.48 mV/V at VDS = 0.7 V, 0.24 against 0.26 at 1.5 V), so the rest of MN3's term lies in the
-loop's answer rather than in the drain data.
+gives 2.6 % (a plain ngspice run of the cell, not committed) and the present model 2.7 %. The DIBL of
+MN3's stack in the table agrees with a direct sweep of the stack at its own VS (0.51 against 0.48
+mV/V at VDS = 0.7 V, 0.24 against 0.26 at 1.5 V, a plain ngspice sweep, not committed), so the rest
+of MN3's term lies in the loop's answer rather than in the drain data.
 
 Results
 -------

@@ -443,13 +443,13 @@ def solve(design, table, temp_c=27.0, offsets=None):
         return _solution(cell, loop, temp_c, core, shifts)
 
     globals_ = _global_rows(cell, table)
-    levels = _levels(cell, loop, core, globals_)
+    levels = _design_levels(design, cell, loop, core, globals_)
     history, halved = [], False
     for _ in range(LEVEL_PASSES):
         reads = _read(design, table, globals_, levels)
         loop = _Loop(cell, table, phit, shifts, reads, _channels(cell, table, globals_, reads))
         core = _root(design, cell, loop, core)
-        moved = _levels(cell, loop, core, globals_)
+        moved = _design_levels(design, cell, loop, core, globals_)
         change = max(abs(math.log(moved[role] / levels[role])) for role in levels)
         # A stack's current share can turn full steps into a cycle; once a pass fails to halve the move,
         # the rest take half steps in ln(level)
@@ -497,6 +497,13 @@ def _root(design, cell, loop, near=None):
         raise LoopError(f"{design.path}: {error}") from error
 
 
+def _design_levels(design, cell, loop, core, globals_):
+    try:
+        return _levels(cell, loop, core, globals_)
+    except LoopError as error:
+        raise LoopError(f"{design.path}: {error}") from None
+
+
 def _method(role):
     return LEVEL_METHODS[role[:2]]
 
@@ -520,12 +527,16 @@ def _levels(cell, loop, core, globals_):
     currents = loop.currents(core)
     found = {}
 
-    def nominal(role, local):
-        if parts[role].channel is not None:
-            if not parts[role].channel.inside(local):
-                raise LoopError(f"{cell.devices[role].name}: its level {local:.4g} lies outside the stack current "
-                                "table")
-            local = parts[role].channel.plain(local)
+    def nominal(role, local, *running):
+        """local as a nominal level; a stack's running levels (the ends that carry its current) must lie
+        inside the stack current table, whose end shares are held only for the tails of the grid."""
+        channel = parts[role].channel
+        if channel is not None:
+            for level in running:
+                if not channel.inside(level):
+                    raise LoopError(f"{cell.devices[role].name}: its level {level:.4g} lies outside the stack "
+                                    "current table")
+            local = channel.plain(local)
         return local * parts[role].specific / acm.specific_current(globals_[role].sheet, parts[role].aspect, 1.0)
 
     def moved(role, level, rise):
@@ -534,17 +545,17 @@ def _levels(cell, loop, core, globals_):
 
     found["MP1"] = nominal("MP1", core / parts["MP1"].specific)
     vx, forward_1, reverse_1, forward_2 = loop.scm(currents, "MN1", "MN2")
-    found["MN1"] = nominal("MN1", math.sqrt(forward_1 * reverse_1))
-    found["MN2"] = nominal("MN2", math.sqrt(forward_2 * moved("MN2", forward_2, -vx)))
+    found["MN1"] = nominal("MN1", math.sqrt(forward_1 * reverse_1), forward_1, reverse_1)
+    found["MN2"] = nominal("MN2", math.sqrt(forward_2 * moved("MN2", forward_2, -vx)), forward_2)
     vy = 0.0
     if cell.topology == "symmetric":
         vy, forward_7, reverse_7, forward_8 = loop.scm(currents, "MN7", "MN8")
-        found["MN7"] = nominal("MN7", math.sqrt(forward_7 * reverse_7))
-        found["MN8"] = nominal("MN8", math.sqrt(forward_8 * moved("MN8", forward_8, -vy)))
+        found["MN7"] = nominal("MN7", math.sqrt(forward_7 * reverse_7), forward_7, reverse_7)
+        found["MN8"] = nominal("MN8", math.sqrt(forward_8 * moved("MN8", forward_8, -vy)), forward_8)
     level_3 = currents["MN3"] / parts["MN3"].specific
     level_4 = currents["MN4"] / parts["MN4"].specific
-    found["MN3"] = nominal("MN3", math.sqrt(level_3 * moved("MN3", level_3, vy - vx)))
-    found["MN4"] = nominal("MN4", math.sqrt(level_4 * moved("MN4", level_4, vx - vy)))
+    found["MN3"] = nominal("MN3", math.sqrt(level_3 * moved("MN3", level_3, vy - vx)), level_3)
+    found["MN4"] = nominal("MN4", math.sqrt(level_4 * moved("MN4", level_4, vx - vy)), level_4)
     return found
 
 

@@ -145,9 +145,10 @@ class LevelTable:
 
 class ShareCurve:
     """A stack's current share against ln of one segment's current: a natural cubic spline through the
-    tabulated points, with the end values held past them. Against gate sweeps of 10 mV steps the spline
-    through the half-decade points kept the share within 0.2 % and its slope within 0.005, where
-    straight lines between them left up to 1.1 % and 0.03 (doc/extraction.rst, Series stacks)."""
+    tabulated points, with the end values held past them. Against gate sweeps of 10 mV steps of six stacks
+    (exploratory ngspice runs, not committed) the spline through the half-decade points kept the share
+    within 0.2 % and its slope within 0.005, where straight lines between them left up to 1.1 % and 0.03
+    (Device parameters from the kit's models, section Current of a stack)."""
 
     def __init__(self, currents, shares):
         from scipy.interpolate import CubicSpline
@@ -213,11 +214,7 @@ class StackCurrents:
 
 def read_stack_currents(path, corner="tt", temp_c=27.0):
     """The stack current table of one corner and temperature."""
-    path, body = _lines(path)
-    reader = csv.reader(body)
-    header = tuple(next(reader))
-    if header != CURRENT_COLUMNS:
-        raise ParameterError(f"{path}: columns {','.join(header)}, expected {','.join(CURRENT_COLUMNS)}")
+    path, reader = _table(path, CURRENT_COLUMNS)
     temp_c = float(temp_c)
     points, held, geometries = {}, set(), {}
     for number, fields in enumerate(reader, 2):
@@ -264,6 +261,16 @@ def _lines(path):
     if not body:
         raise ParameterError(f"{path}: the table is empty")
     return path, body
+
+
+def _table(path, columns):
+    """(path, csv reader past the header) of a table whose header must be columns."""
+    path, body = _lines(path)
+    reader = csv.reader(body)
+    header = tuple(next(reader))
+    if header != columns:
+        raise ParameterError(f"{path}: columns {','.join(header)}, expected {','.join(columns)}")
+    return path, reader
 
 
 def _numbers(path, number, fields, names):
@@ -319,11 +326,7 @@ def read(path, corner=None, temp_c=None, method=None, levels=None, shares=None):
 
 def read_levels(path, corner="tt", temp_c=27.0):
     """The level table of one corner and temperature."""
-    path, body = _lines(path)
-    reader = csv.reader(body)
-    header = tuple(next(reader))
-    if header != LEVEL_COLUMNS:
-        raise ParameterError(f"{path}: columns {','.join(header)}, expected {','.join(LEVEL_COLUMNS)}")
+    path, reader = _table(path, LEVEL_COLUMNS)
     temp_c = float(temp_c)
     ladders, held = {}, set()
     for number, fields in enumerate(reader, 2):

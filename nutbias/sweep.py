@@ -26,7 +26,7 @@ from pathlib import Path
 from nutbias import acm, extract
 from nutbias.bench import BenchError, greatest, run_ngspice, write_table
 from nutbias.extract import ExtractError
-from nutbias.params import EXTRACTED_COLUMNS, METHODS, ParameterError, ShareCurve
+from nutbias.params import CURRENT_COLUMNS, EXTRACTED_COLUMNS, METHODS, ParameterError, ShareCurve
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -120,7 +120,6 @@ LEVEL_COLUMNS = ("model", "corner", "temp_c", "method", "segment", "w_um", "l_um
 DRAIN_COLUMNS = ("model", "corner", "temp_c", "segment", "w_um", "l_um", "level", "vg_v", "vds_v",
                  "dibl_mv_per_v", "gds_per_id")
 STACK_COLUMNS = ("model", "corner", "temp_c", "segment", "w_um", "l_um", "series", "level", "vds_v", "share")
-CURRENT_COLUMNS = ("model", "corner", "temp_c", "segment", "w_um", "l_um", "series", "level", "id_a", "share")
 STACK_CHECK_COLUMNS = ("model", "corner", "temp_c", "segment", "series", "level", "vds_v", "figure", "share",
                        "second_share")
 
@@ -277,19 +276,26 @@ def stack_check_deck(geometry, header, gate, vds, counts):
 PRINTED = re.compile(r"^i\(vchain(\d+)\)\s*=\s*(\S+)\s*$", re.M)
 
 
-def read_stack_check(output, counts, sign, what="stack check"):
-    """The shares of counts from the printed currents of stack_check_deck, in order of counts."""
+def chain_currents(output, counts, sign, what="stack check"):
+    """{count: [current at VDS - DRAIN_STEP, current at VDS + DRAIN_STEP]} of one segment and of counts from
+    the printed currents of stack_check_deck; each must be two positive numbers."""
     found = {}
     for name, value in PRINTED.findall(output):
         try:
             found.setdefault(int(name), []).append(sign * float(value))
         except ValueError:
             raise ExtractError(f"{what}: i(vchain{name}) = {value} is not a number") from None
-    shares = []
     for count in (1,) + tuple(counts):
         values = found.get(count, [])
         if len(values) != 2 or not all(math.isfinite(value) and value > 0 for value in values):
             raise ExtractError(f"{what}: expected two positive currents of i(vchain{count}), found {values}")
+    return found
+
+
+def read_stack_check(output, counts, sign, what="stack check"):
+    """The shares of counts from the printed currents of stack_check_deck, in order of counts."""
+    found = chain_currents(output, counts, sign, what)
+    shares = []
     one = math.log(found[1][1] / found[1][0])
     if not one > 0:
         raise ExtractError(f"{what}: the current of one segment does not rise with VDS")
@@ -301,16 +307,7 @@ def read_stack_check(output, counts, sign, what="stack check"):
 def read_current_check(output, counts, sign, what="stack check", with_current=False):
     """The current shares of counts (count times the stack's current over one segment's) from the printed
     currents of stack_check_deck, each at the middle of its two operating points (the geometric mean)."""
-    found = {}
-    for name, value in PRINTED.findall(output):
-        try:
-            found.setdefault(int(name), []).append(sign * float(value))
-        except ValueError:
-            raise ExtractError(f"{what}: i(vchain{name}) = {value} is not a number") from None
-    for count in (1,) + tuple(counts):
-        values = found.get(count, [])
-        if len(values) != 2 or not all(math.isfinite(value) and value > 0 for value in values):
-            raise ExtractError(f"{what}: expected two positive currents of i(vchain{count}), found {values}")
+    found = chain_currents(output, counts, sign, what)
     one = math.sqrt(found[1][0] * found[1][1])
     shares = [count * math.sqrt(found[count][0] * found[count][1]) / one for count in counts]
     return (one, shares) if with_current else shares
@@ -470,6 +467,20 @@ def characterise(geometry, point, folder, check=False):
     return tables
 
 
+def table_share(rows, count, one, what="stack check"):
+    """The current share of count segments in series that the stack current rows of one geometry give, on
+    the spline that the tool reads, at one segment's current one (A). A current outside the rows fails."""
+    points = sorted((math.log(float(row[8])), float(row[9])) for row in rows if row[6] == str(count))
+    try:
+        curve = ShareCurve([x for x, _ in points], [y for _, y in points])
+    except ParameterError as error:
+        raise ExtractError(f"{what}: the stack current rows of {count} in series: {error}") from None
+    if not curve.covers(math.log(one)):
+        raise ExtractError(f"{what}: one segment carries {one:.4g} A, outside the stack current rows of {count} "
+                           "in series")
+    return float(curve(math.log(one)))
+
+
 def level_gate(gate, phit, level):
     """The gate voltage of level by the gate fit, to GATE_DIGITS decimals. The fits repeat only to about
     1e-11 V from one process to another, so a gate printed to nine digits can move by 1 nV between the
@@ -515,16 +526,7 @@ def stack_checks(geometry, point, folder, gate, tables):
             elif figure == "current":
                 table_value = printed_current[(str(count), f"{level:g}")]
             else:
-                points = sorted((math.log(float(row[8])), float(row[9])) for row in tables.current
-                                if row[6] == str(count))
-                try:
-                    curve = ShareCurve([x for x, _ in points], [y for _, y in points])
-                except ParameterError as error:
-                    raise ExtractError(f"{where}: the stack current rows of {count} in series: {error}") from None
-                if not curve.covers(math.log(one)):
-                    raise ExtractError(f"{where}: the stack check's one segment carries {one:.4g} A at level "
-                                       f"{level:g}, outside the stack current rows")
-                table_value = f"{float(curve(math.log(one))):.4g}"
+                table_value = f"{table_share(tables.current, count, one, f'{where}, level {level:g}'):.4g}"
             rows.append([geometry.model, point.corner, f"{point.temp:g}", geometry.segment, str(count),
                          f"{level:g}", f"{vds:g}", figure, table_value, f"{share:.4g}"])
     return rows

@@ -583,3 +583,32 @@ def test_level_gate_is_rounded_to_a_microvolt():
     # a fit that moves by 1e-11 V from one process to another leaves the gate as it was
     moved = extract.GateFit(1.5, 0.9000004 + 1e-11, 1e-7, 0.01, 100)
     assert sweep.level_gate(moved, phit, 0.1) == sweep.level_gate(fit, phit, 0.1)
+
+
+def current_rows(count="7"):
+    # a share that falls as 1.2 - 0.1 ln(I / 1 nA) against one segment's current, on five currents
+    return [[NFET, "tt", "27", "n8l20", "8", "20", count, f"{level:g}", f"{1e-9 * level:.4e}",
+             f"{1.2 - 0.1 * math.log(level):.4g}"] for level in (0.01, 0.1, 1.0, 10.0, 100.0)]
+
+
+def test_table_share_reads_the_spline_between_the_rows():
+    # a straight line in ln(current) is its own natural spline
+    assert sweep.table_share(current_rows(), 7, 3e-9) == pytest.approx(1.2 - 0.1 * math.log(3.0), abs=1e-4)
+    assert sweep.table_share(current_rows(), 7, 1e-9) == pytest.approx(1.2, abs=1e-4)
+
+
+@pytest.mark.parametrize("rows, count, one, message", [
+    (current_rows(), 7, 1e-7 * (1 + 1e-6), "outside the stack current rows of 7"),
+    (current_rows(), 7, 1e-11 * (1 - 1e-6), "outside the stack current rows of 7"),
+    (current_rows(), 2, 1e-9, "stack current rows of 2 in series: a share curve needs two or more points"),
+    (current_rows()[:1], 7, 1e-11, "a share curve needs two or more points"),
+])
+def test_table_share_outside_or_without_rows_fails(rows, count, one, message):
+    with pytest.raises(ExtractError, match=message):
+        sweep.table_share(rows, count, one)
+
+
+def test_current_check_gives_one_segment_current_at_the_middle():
+    one, shares = sweep.read_current_check(printed_stack_check((1.0e-8, 1.002e-8), (5.2e-9, 5.21e-9),
+                                                               (1.6e-9, 1.601e-9)), (2, 7), 1.0, with_current=True)
+    assert one == pytest.approx(math.sqrt(1.0e-8 * 1.002e-8)) and len(shares) == 2

@@ -370,6 +370,38 @@ def test_levels_that_do_not_settle_fail(tmp_path, simple, monkeypatch):
         solve(simple, table, 27.0)
 
 
+@pytest.mark.parametrize("ratio, halved", [(0.49, False), (0.51, True)])
+def test_passes_that_stop_halving_their_move_take_half_steps(tmp_path, simple, monkeypatch, ratio, halved):
+    # On a flat ladder every read gives the same rows, so the passes follow a made-up map of the levels:
+    # each pass asks for the target times (read / target) ** -ratio, which flips the error and shrinks it
+    # by ratio. Full steps then move by ratio times the move before, and past one half the rest take half
+    # steps, which land on the target at once for a ratio near one half.
+    table = read(DATA, "tt", 27.0, levels=ladder_file(tmp_path))
+    target = solve(simple, table, 27.0).levels
+    reads = []
+    read_rows = loop._read
+
+    def recorded(design, table, globals_, levels):
+        reads.append(dict(levels))
+        return read_rows(design, table, globals_, levels)
+
+    def asked(cell, loop_, core, globals_):
+        if not reads:
+            return {role: 1.5 * level for role, level in target.items()}
+        return {role: level * (reads[-1][role] / level) ** -ratio for role, level in target.items()}
+
+    monkeypatch.setattr(loop, "_read", recorded)
+    monkeypatch.setattr(loop, "_levels", asked)
+    solution = solve(simple, table, 27.0)
+    assert solution.levels["MN1"] == pytest.approx(target["MN1"], rel=1e-5)
+    first, second, third = (reads[k]["MN1"] / target["MN1"] for k in range(3))
+    assert first == pytest.approx(1.5) and second == pytest.approx(1.5 ** -ratio)
+    if halved:
+        assert third == pytest.approx(math.sqrt(second * second ** -ratio))
+    else:
+        assert third == pytest.approx(second ** -ratio)
+
+
 def test_level_outside_the_ladder_fails(tmp_path, simple):
     table = read(DATA, "tt", 27.0, levels=ladder_file(tmp_path, levels=(1.0, 10.0, 100.0)))
     with pytest.raises(LoopError, match=r"M[NP]\d: .* is outside the (gate|source) rows. levels 1 to 100"):
@@ -563,20 +595,29 @@ def test_stack_shares_of_one_leave_the_loop_alone(tmp_path, request, name):
         assert shared.levels[role] == pytest.approx(level, rel=1e-9)
 
 
-@pytest.mark.parametrize("low, high, outside", [(0.1, 1.01, False), (0.1, 0.99, True), (1.01, 10.0, True)])
+@pytest.mark.parametrize("low, high, outside", [(0.99, 1.01, False), (0.99, 0.99, True), (1.01, 1.01, True)])
 def test_stack_that_runs_outside_the_share_table_fails(tmp_path, simple, low, high, outside):
-    # MN1 and MN2 of the simple cell are stacks of n1l20 read at one level; their segment's current there
-    # sets the table's ends
+    # MN1 and MN2 of the simple cell are stacks of n1l20. The table's ends are set from the lowest and the
+    # highest current of one segment at their running levels (MN1's forward and reverse ends, MN2's own),
+    # which a share of one leaves where they are without the table.
     ladder = ladder_file(tmp_path)
-    table = read(DATA, "tt", 27.0, levels=ladder)
-    running = solve(simple, table, 27.0).levels["MN1"] * table.scm.segment("n1l20").sheet / 20.0
-    shares = share_file(tmp_path, SEGMENTS[:1], (low * running, high * running))
+    solution = solve(simple, read(DATA, "tt", 27.0, levels=ladder), 27.0)
+    ends = []
+    for role, levels in (("MN1", (solution.forward["MN1"], solution.reverse["MN1"])),
+                         ("MN2", (solution.forward["MN2"],))):
+        device = device_of(simple, role)
+        ends += [level * solution.specific[role] * device.series / device.units for level in levels]
+    shares = share_file(tmp_path, SEGMENTS[:1], (low * min(ends), high * max(ends)))
     table = read(DATA, "tt", 27.0, levels=ladder, shares=shares)
     if outside:
-        with pytest.raises(LoopError, match="MN[12]: its level .* lies outside the stack current table"):
+        with pytest.raises(LoopError, match=r"simple.*: MN[12]: its level .* lies outside the stack current table"):
             solve(simple, table, 27.0)
     else:
-        assert solve(simple, table, 27.0).output > 0
+        assert solve(simple, table, 27.0).output == pytest.approx(solution.output, rel=1e-9)
+
+
+def device_of(design, role):
+    return next(item for item in design.devices if item.name == role)
 
 
 @pytest.mark.parametrize("counts, segments, message", [

@@ -344,3 +344,30 @@ def test_stack_current_table_without_the_corner_fails_with_the_main_table(tmp_pa
                                     stack_row(2, 1, 1e-8, 1.05, corner="ss")])
     with pytest.raises(ParameterError, match="no rows at tt and 27 C"):
         read(CASES / "params_extracted.csv", levels=levels, shares=shares)
+
+
+
+def test_share_curve_is_a_natural_spline_that_holds_its_ends():
+    from nutbias.params import ShareCurve
+    import numpy as np
+    # through points of a straight line the natural spline is that line
+    curve = ShareCurve((0.0, 1.0, 2.0, 3.0), (1.0, 0.9, 0.8, 0.7))
+    assert float(curve(1.5)) == pytest.approx(0.85, abs=1e-12)
+    # past the ends the end shares are held, and covers() says where the points end
+    assert list(curve(np.array([-1.0, 4.0]))) == pytest.approx([1.0, 0.7])
+    assert curve.covers(3.0) and not curve.covers(3.0 + 1e-6) and not curve.covers(-1e-6)
+    # a bend: the spline takes the middle point and stays between its neighbours' values
+    bent = ShareCurve((0.0, 1.0, 2.0), (1.0, 0.8, 1.0))
+    assert float(bent(1.0)) == pytest.approx(0.8) and 0.8 < float(bent(0.5)) < 1.0
+
+
+@pytest.mark.parametrize("currents, shares, message", [
+    ((0.0,), (1.0,), "two or more points"),
+    ((0.0, 1.0), (1.0,), "two or more points"),
+    ((0.0, 0.0), (1.0, 0.9), "must rise"),
+    ((1.0, 0.0), (1.0, 0.9), "must rise"),
+])
+def test_bad_share_curve_fails(currents, shares, message):
+    from nutbias.params import ShareCurve
+    with pytest.raises(ParameterError, match=message):
+        ShareCurve(currents, shares)
