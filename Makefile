@@ -8,7 +8,8 @@ PY = $(VENV)/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all setup schematic netlists layout guard-check startup-check startup-sweep startup-latch \
-	extract extract-check predict-check predict-check-tt predict-figure bench-size figures scm-methods pelgrom signoff test clean
+	extract extract-check predict-check predict-check-tt predict-sigma predict-figure bench-size figures scm-methods \
+	pelgrom signoff test clean
 
 all: netlists layout
 
@@ -64,6 +65,11 @@ predict-check: netlists
 predict-check-tt: netlists
 	$(PY) -m nutbias.predict check --places tt27
 
+# Mismatch of the three symmetric cells, nutbias.mismatch against 200 fixed-seed samples at tt and -40 C.
+# It stays out of predict-check-tt, which the fault swap_inversion_levels reruns.
+predict-sigma: netlists
+	$(PY) -m nutbias.montecarlo check
+
 # The picture of (13) against the simulated sensitivity, from the committed table that
 # python -m nutbias.predict check --out data/predict_places.txt writes
 predict-figure: setup
@@ -99,6 +105,7 @@ test: netlists layout
 	$(MAKE) startup-latch
 	$(MAKE) extract-check
 	$(MAKE) predict-check
+	$(MAKE) predict-sigma
 	signoff run signoff/nutbias.toml
 
 clean:

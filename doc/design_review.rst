@@ -37,7 +37,10 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        tool against ngspice, section The mirror case) gives the tool's prediction of MP1 to MP4
        doubled against ngspice at tt and 27 C: 1.906, 38.81, 10.52 and 10.05 nA against 1.418,
        25.11, 7.665 and 7.705 nA. All four miss by 30 to 55 % and are listed in signoff/pending, while
-       the ratios to the drawn cell agree to about 4 % for MP1, MP3 and MP4.
+       the ratios to the drawn cell agree to about 4 % for MP1, MP3 and MP4. Survivors of a random fault
+       draw (widths halved or doubled, operating point at tt 27 C, sf -40 C and fs 85 C), each left
+       inside every row: MP3 doubled (7.75 nA) and MP4 doubled (7.74 nA), and MS2 at half width
+       (row 25).
    * - 2
      - With the start-up removed, the current 4 ms after the event is near zero, so 90 % of it is
        reached at once or the measure fails and voids the run.
@@ -284,3 +287,95 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        and the worst error of each figure at each place is recorded for the sizing margin.
      - ``make predict-check`` at four places; the medians and worst errors are in Predictions of the
        tool against ngspice, section Results.
+   * - R3
+     - Every matched group shares one gate net and only the ports are labelled, so a centroid check
+       that groups by gate net finds one device per group and passes, and one that reads membership
+       from the placement script passes two identical segments that swap wiring.
+     - high
+     - The centroid check takes membership from the layout's connectivity, following each series
+       chain to the net that only its device has, and x, y, g1 and g2 are labelled. A test swaps the
+       wiring of two identical segments and must fail.
+     - The common-centroid layout, step 6. Not built yet.
+   * - R4
+     - SCM2 is one n1l20 segment for MN7 beside one free-width segment for MN8, which no layout can
+       give a common centroid, and rounding S8/S7 afterwards moves VY by about 1.2 mV, 5 to 6 % of
+       the output.
+     - high
+     - Every matched group is sized in whole units of one shared segment from the start. The tool
+       solves its loop with the rounded units and prints the move from the unrounded point. For SCM2
+       it tries MN7 in up to four parallel units and keeps the pair that lands within 2 % with the
+       shortest stack, and it warns where none does. A width between table rows serves a whole group.
+     - ``nutbias size`` refuses to write a design file with a group drawn from unlike segments
+       (tests/test_size.py, with a patched rounding). The same tests size the prediction check's
+       twelve points at all 15 corner and temperature points and find every group whole, and
+       tests/test_topology.py holds the rounding at 6.49 and 6.51 units, the sign of the move and a
+       hand calculation of it (+6.2 % for 6.657 to 7 units). tests/test_loop.py finds the rounded
+       cell's current again with ``nutbias.loop`` to 0.02 % (First sizing of the symmetric
+       reference, section Matched groups in whole units). The drawn cell keeps its hand-sized SCM2
+       until the tool sizes it, step 6.
+   * - R5
+     - signoff drops a pending row as soon as nothing fails under it, so one lucky 40-sample draw
+       closes mismatch (the hand-sized cell at 5.84 % passed 0.06 on three of five seeds), and a
+       redraw that renumbers the extracted devices can fail CI with the circuit unchanged.
+     - high
+     - 500 samples at tt -40 C on the extracted cell run beside signoff's row, and above 5.0 % the
+       own row ``mc500`` stays pending with that figure. The layout step reports the 40-sample figure
+       before and after, and a 200-sample figure after.
+     - ``make mc500``, step 8, with the own row ``mc500`` in signoff/pending until then. Not built
+       yet.
+   * - 21
+     - The mismatch budget decides the size of the cell but was never held against Monte Carlo. The
+       first sizing's budget predicted 0.0736 at tt and -40 C where 200 samples of the extracted cell
+       gave 0.0584 (review of the level-read prediction model).
+     - high
+     - The tool's sigma/mean of the prediction check's three symmetric cells is compared with a
+       fixed-seed 200-sample run of their operating point through ``signoff sim`` at tt and -40 C,
+       with the check's 25 % limit and misses listed as ``predict:CELL@tt-40:sigma``, in a target of
+       its own that ``make test`` runs once and the swap fault never reruns (R1).
+     - ``make predict-sigma`` (tests/test_montecarlo.py for the statistic, a hand sum of the Pelgrom
+       terms and failed or missing samples); results in Predictions of the tool against ngspice,
+       section Mismatch of the output current.
+   * - 22
+     - The tool draws matched devices from unlike segments (SCM2 as one n1l20 segment beside one
+       free-width segment), which no layout can give a common centroid (same review).
+     - high
+     - Matched groups in whole units of one shared segment, as R4.
+     - As R4.
+   * - 23
+     - The tool refuses ordinary widths at some corners: at ff and 85 C it refused MN8 at W = 2.83 um
+       with "the table needs a row near this width" (same review).
+     - medium
+     - A width between two rows of one length is read in 1/W between them and refused only where a
+       reading linear in W differs from it by more than 2 % of I_SH, or outside the rows held. Every
+       core device now belongs to a matched group, so such a width is the group's shared segment.
+     - tests/test_params.py (a width by hand, the 2 % spread just inside and just past in both row
+       orders, widths outside the rows, and the 6.3 um row of the kit read from the 4 and 8 um rows at
+       all 15 corner and temperature points within 1.92 % in I_SH) and tests/test_topology.py (SCM1
+       at 2.83 um at ff and 85 C).
+   * - 24
+     - The README's ``python -m nutbias.cli`` and ``nutbias size`` fail after ``make`` (scipy missing,
+       no ``nutbias`` on the PATH), and its example said that it repeats the first sizing, which it
+       did not for MN8 (4.75 um against the drawn 6.3 um) (same review).
+     - low
+     - The README calls ``.venv/bin/nutbias`` and ``.venv/bin/python``, or the activated environment,
+       and says how the tool's SCM2 differs from the drawn one.
+     - No test. After ``make`` in this step's checkout, ``.venv/bin/nutbias size`` with the README's
+       example and ``.venv/bin/python -m nutbias.cli schematic design/sbcs_symmetric.toml`` ran.
+   * - 25
+     - The random fault draw ran no start-up bench, so MS2, the start-up sense device on vbn, at half
+       width was never tested (same review).
+     - medium
+     - None in the circuit. MS2 at 1 um was run through the start-up sweep and the latch check on the
+       extracted cell and the schematic, and through the dc and startup benches. It survives: every
+       start-up limit and specification row holds at every corner, temperature and supply, and the
+       least latch ratio of MS2's current to MS4's falls from 5.35 to 2.60 against the margin of 2
+       (fs, 85 C, 3.6 V, su at 0.3 V), with the final current still 6.078 to 11.272 nA. It is listed
+       with row 1 as a fault that no check catches. The same run found that a cell sized by the
+       tool, which copies the drawn start-up branch unchanged, can sit under the margin:
+       simple_k8_if3 of the prediction check has a least ratio of 1.44 at ff, 85 C, 3.6 V with MS2
+       at 2 um, and the latch check runs on the drawn cell only.
+     - ``make startup-sweep`` and ``make startup-latch`` (``tb/startup_sweep.py run``,
+       ``tb/startup_latch.py run``, and both with ``--schematic``) on a copy of the project with MS2
+       at 1 um, and ``signoff sim signoff/nutbias.toml dc`` at every corner and temperature and
+       ``startup`` at ss, sf and fs at -40 C and 2.2 V. Not in CI. The latch check of tool-sized cells
+       is not built.

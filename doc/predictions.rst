@@ -171,58 +171,64 @@ Results
 -------
 
 A point more than 25 % from simulation is a miss. data/predict_places.txt is build/predict/table.txt
-of the ``make predict-check`` run inside the CI run named under Run time, copied unchanged
-(``python -m nutbias.predict check --out data/predict_places.txt`` writes the same file). It lists
-every point with both values. The median of the absolute relative error and the worst relative
-error of each figure at each place, with the four mirror cases counted under current at tt27 and a
-figure without a prediction counted as the largest error:
+of ``python -m nutbias.predict check --out data/predict_places.txt`` run on three cores with the sizer
+that draws matched groups in whole units (5 min 59 s, PASS); the CI run named under Run time repeats
+it. It lists every point with both values. The median of the absolute relative error and the worst
+relative error of each figure at each place, with the four mirror cases counted under current at
+tt27 and a figure without a prediction counted as the largest error:
 
 ======= ========= ====== ====== ======= ========================================
 Place   Figure    Points Misses Median  Worst
 ======= ========= ====== ====== ======= ========================================
-tt27    current   16     2      2.0 %   no prediction (sbcs_symmetric_mp1x2)
-tt27    vddmin    12     0      6.1 %   +17.8 % (simple_k8_if30)
-tt27    sens13    12     1      8.1 %   -57.3 % (symmetric_if3)
-tt27    sensloop  12     0      3.1 %   -23.0 % (symmetric_if3)
-tt27    line      3      0      5.7 %   -20.5 % (symmetric_if3)
-tt27    slope     3      0      7.1 %   -23.6 % (symmetric_if3)
-ss-40   current   6      1      4.1 %   +43.7 % (symmetric_if3)
-ss-40   vddmin    6      0      1.8 %   +9.4 % (simple_k4_if30)
-ss-40   sens13    6      1      12.7 %  -58.1 % (symmetric_if3)
-ss-40   sensloop  6      0      1.9 %   -19.7 % (symmetric_if3)
-ss-40   line      3      0      3.0 %   -16.7 % (symmetric_if3)
-ss-40   slope     3      0      2.2 %   -16.4 % (symmetric_if3)
-sf-40   current   6      1      2.9 %   +49.2 % (symmetric_if3)
-sf-40   vddmin    6      0      2.0 %   -22.5 % (symmetric_if3)
-sf-40   sens13    6      1      12.0 %  -59.4 % (symmetric_if3)
-sf-40   sensloop  6      0      0.7 %   -5.8 % (symmetric_if3)
-sf-40   line      3      0      2.8 %   +4.9 % (symmetric_if3)
-sf-40   slope     3      0      3.4 %   -10.2 % (symmetric_if3)
-ff85    current   6      1      2.9 %   +44.7 % (symmetric_if3)
-ff85    vddmin    6      0      10.7 %  +19.9 % (simple_k4_if30)
-ff85    sens13    6      1      8.5 %   -61.7 % (symmetric_if3)
-ff85    sensloop  6      1      4.2 %   no prediction (symmetric_if3)
-ff85    line      3      0      8.0 %   -8.1 % (symmetric_if10)
-ff85    slope     3      0      8.0 %   -9.7 % (symmetric_if3)
+tt27    current   16     2      3.0 %   no prediction (sbcs_symmetric_mp1x2)
+tt27    vddmin    12     0      5.6 %   +17.1 % (simple_k8_if30)
+tt27    sens13    12     1      8.7 %   -40.1 % (symmetric_if3)
+tt27    sensloop  12     0      2.6 %   -14.5 % (symmetric_if3)
+tt27    line      3      0      4.3 %   -12.3 % (symmetric_if3)
+tt27    slope     3      0      4.4 %   -14.7 % (symmetric_if3)
+ss-40   current   6      1      3.7 %   +55.7 % (symmetric_if3)
+ss-40   vddmin    6      0      2.1 %   +9.8 % (simple_k4_if30)
+ss-40   sens13    6      1      10.7 %  -42.9 % (symmetric_if3)
+ss-40   sensloop  6      0      1.2 %   -12.0 % (symmetric_if3)
+ss-40   line      3      0      2.6 %   -11.9 % (symmetric_if3)
+ss-40   slope     3      0      3.1 %   -15.6 % (symmetric_if3)
+sf-40   current   6      1      3.7 %   +57.8 % (symmetric_if3)
+sf-40   vddmin    6      0      1.2 %   -2.6 % (symmetric_if3)
+sf-40   sens13    6      1      10.7 %  -42.7 % (symmetric_if3)
+sf-40   sensloop  6      0      1.9 %   -12.4 % (symmetric_if3)
+sf-40   line      3      0      2.2 %   -12.8 % (symmetric_if3)
+sf-40   slope     3      0      1.9 %   -16.0 % (symmetric_if3)
+ff85    current   6      1      5.1 %   +43.9 % (symmetric_if3)
+ff85    vddmin    6      0      5.6 %   +19.3 % (simple_k4_if30)
+ff85    sens13    6      1      7.4 %   -39.4 % (symmetric_if3)
+ff85    sensloop  6      0      4.6 %   -12.8 % (symmetric_if3)
+ff85    line      3      0      3.6 %   -10.3 % (symmetric_if3)
+ff85    slope     3      0      3.4 %   -10.9 % (symmetric_if3)
 ======= ========= ====== ====== ======= ========================================
 
-Of the 148 points, 10 miss, against 22 with the model of the CI run of d192cc4, 32 with the factor
-read at the middle of each span (the CI run of ccac448) and 88 with the model of the first check (37
-of 58 at tt27, where that check ran alone). Each miss stands in signoff/pending as a row
+Of the 148 points, 9 miss. With the sizer before whole units the same model missed 10 (the CI run of
+8e6d50a), against 22 with the model of the CI run of d192cc4, 32 with the factor read at the middle
+of each span (the CI run of ccac448) and 88 with the model of the first check (37 of 58 at tt27,
+where that check ran alone). Each miss stands in signoff/pending as a row
 ``predict:CELL@PLACE:FIGURE`` with both values. The median error of current, sens13, line regulation
 and slope is within 10 % at tt27 and within 15 % at the other three places, the targets of the
 budget for this model.
 
-Nine of the ten misses are symmetric_if3, the symmetric cell at i_f1 = 3. Its loop runs close to
-the weak-inversion limit alpha1 < alpha2, and its sensitivity to MN3 is 12 to 42 %/mV in
+Eight of the nine misses are symmetric_if3, the symmetric cell at i_f1 = 3. Its loop runs close to
+the weak-inversion limit alpha1 < alpha2, and its sensitivity to MN3 is 9 to 15 %/mV in
 simulation, so a millivolt of VX - VY moves its current by tens of percent. The tool puts its
-current 44 to 53 % high at every place and its (13) 57 to 62 % low, and at ff85 the loop with MN3's
-threshold stepped by 0.1 mV has two running points, so its loop sensitivity there has no prediction.
-The tenth is MP1 doubled, below.
+current 44 to 58 % high at every place and its (13) 39 to 43 % low. Its loop sensitivity, which at
+ff85 had two running points with the cell of the earlier sizer, now holds within 15 % at every place.
+The ninth is MP1 doubled, below.
 
 Without symmetric_if3 and MP1 doubled, no point is off by more than 20 %. The largest are the VDDmin
-of the simple cells at i_f1 = 30 (+17 to +20 % at tt27 and ff85), (13) of symmetric_if10 at ss-40
-(-18 %) and of simple_k8_if3 at ss-40 and sf-40 (+16 to +17 %).
+of the simple cells at i_f1 = 30 (+17 to +19 % at tt27 and ff85).
+
+Matched groups in whole units changed every cell of the check (First sizing of the symmetric
+reference, section Matched groups in whole units). The symmetric cells now build SCM2 from MN7's own
+segment, symmetric_if10 as two and five stacks of seven n1l5 segments where it had eight n1l2
+segments beside one 3.61/20 segment, and the simple cells draw MN1 and MN2 from one segment length.
+The descriptions of symmetric_if10 in The model above are of the earlier cell.
 
 How the reading was chosen
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -293,8 +299,62 @@ Sensitivity against i_f1
 
 With every device read at its level the simple cells run at the i_f1 that simulation finds, and
 their (13) lies on the simulated points. The symmetric cells follow the alpha = 3 curve at i_f1 of
-12 and 39. At i_f1 = 6.2, symmetric_if3, (13) alone reads 57 % low and the whole loop, which adds
-the movement of VY through SCM2, 23 % low.
+10 and 28. At i_f1 = 5.4, symmetric_if3, (13) alone reads 40 % low and the whole loop, which adds
+the movement of VY through SCM2, 15 % low.
+
+Mismatch of the output current
+------------------------------
+
+``make predict-sigma`` (``python -m nutbias.montecarlo check``) holds the tool's mismatch figure
+against Monte Carlo for the three symmetric cells. They are sized as above, into build/predict/sigma/.
+``nutbias.mismatch`` predicts sigma/mean of the output current at tt and -40 C with the loop of the
+model above, read from the tt, -40 C rows of the level and share tables (without the drain offsets).
+Each core device's sigma_VT is A_VT / sqrt(W L) with the kit's threshold coefficients, 8.2 mV um for
+the nfet and 12 mV um for the pfet, and its sensitivity d ln I / dVT comes from loop solutions 0.1 mV
+either side. The root sum of squares of the products is the prediction, which is the sigma of ln I to
+first order.
+
+The command bench ``predict_sigma`` (nutbias/montecarlobench.py) puts the three cells in one ngspice
+deck, each with its own load at 1.0 V on one 3.3 V supply, so that a sample reads the kit once.
+``signoff sim --samples 200`` runs it on the schematics at tt and -40 C for signoff's fixed seeds 1 to
+200, with the kit's mismatch switch set in each sample's header. The simulated figure is the sample
+sigma (with n - 1) over the mean of the 200 currents, as signoff prints it. Every sample folder from
+1 to 200 must exist, be newer than the run, set tt, -40 C, the mismatch switch and its own seed, and
+print each cell's current, or the target fails. A shorter run never stands in. A miss is more than
+25 % off and stands in signoff/pending as ``predict:CELL@tt-40:sigma``. The target fails on an
+unlisted miss and on a listed row that no longer misses, and ``make predict-check`` leaves these rows
+alone. ``make test`` runs the target once, and it stays out of ``make predict-check-tt``, which the
+fault below reruns.
+
+============== ========= =========== ====== ========= ======================
+Cell           Predicted 200 samples Error  Mean (nA) Largest terms
+============== ========= =========== ====== ========= ======================
+symmetric_if3  0.2348    0.2017      +16.4% 9.471     MP1, MP2, MN1
+symmetric_if10 0.0903    0.0846      +6.7 % 7.835     MP1, MP2, MN7
+symmetric_if30 0.0587    0.0560      +4.8 % 6.418     MN7, MP1, MP2
+============== ========= =========== ====== ========= ======================
+
+The table is data/predict_sigma.txt, from ``python -m nutbias.montecarlo check --out
+data/predict_sigma.txt`` (two jobs, pinned to two cores, 133 s with the sizing and the predictions).
+The cells are those of the sizer with matched groups in whole units. The extracted cells and the
+other corners were not run.
+
+No cell misses. The mirrors MP1 and MP2 and the triode device of SCM2, MN7, give the largest terms.
+With 200 samples the sample sigma has a standard error of about 5 % (1/sqrt(2 x 199)), so the limit
+is some five standard errors wide. The prediction is a sigma of ln I and the figure a sigma/mean,
+and the two drift apart as the spread widens. symmetric_if3 also carries the current miss of the
+check (its loop gives 13.3 nA at tt and -40 C against a sample mean of 9.47 nA), and its
+sensitivities with it, which is where its +16 % comes from.
+
+An earlier run of the same target on the sizer before whole units (commit 8e6d50a, three jobs,
+64 s) gave 0.2653 against 0.2727 (-2.7 %), 0.1134 against 0.1094 (+3.6 %) and 0.0563 against
+0.0525 (+7.3 %) for the same three points. That table is not kept.
+
+The tests (tests/test_montecarlo.py) hold the prediction against a hand sum of typed A_VT / sqrt(W L)
+terms, the statistic of 9, 10 and 11 nA (0.1), the limit just inside and outside in both signs, an
+unlisted miss and a listed row that no longer misses, the new key and garbled ones, and a run with
+a sample missing, stale, run at another place or seed, or printing a garbled or missing figure, and
+runs of 199 and 201 samples.
 
 The fault
 ---------

@@ -100,21 +100,65 @@ Sizing by the tool
 
 ``nutbias size --topology symmetric --current 5n --gain 2 --alpha 4 --if1 17.6 --mn7-series 1``
 repeats this calculation from ``tests/cases/params_tt.csv``, which holds the sweep values above, and
-its output is committed as ``tests/cases/size_symmetric_first.toml``. Every device except MN8 comes
-out as in the design file. With MN1 and MN2 at twelve and eight segments the levels are i_f2 = 4.388
-and i_f1 = 17.55, and VX = 75.10 mV. SCM2, solved with the full relations for VY = VX with one 1 um by
-20 um MN7, gives i_f7 = 1.179, i_f8 = 0.0824 and W8 = 4.75 um.
+its output is committed as ``tests/cases/size_symmetric_first.toml``. The mirrors, the level-shift
+pair and SCM1 come out as in the design file. With MN1 and MN2 at twelve and eight segments the
+levels are i_f2 = 4.388 and i_f1 = 17.55, and VX = 75.10 mV. SCM2, solved with the full relations for
+VY = VX with one 1 um by 20 um MN7, asks for i_f7 = 1.179 and i_f8 = 0.0824.
 
 The hand calculation's i_f7 = 1.16 was a slip. MN7 carries 2I, so i_f7 - i_f8 = 10 nA / 9.12 nA =
-1.097, whereas 1.16 - 0.08 would give only 9.85 nA. Its W8 = 4.75 um was right. Note that i_f7 / i_f8
-= 14.3 is not 1 + 2 S8/S7 = 10.5, because the sheet current of MN8's wide segment is 1.40 times that
-of MN7's 1 um segment. VY lies 6.3 mV above phit ln(14.3), the weak-inversion value of (11).
+1.097, whereas 1.16 - 0.08 would give only 9.85 nA.
 
-The table has no 4.75 um row, so the tool gives MN8 the I_SH, n and VT0 of the nearest row (6.3 um,
-I_SH = 255.5 nA). It accepts such a width only while I_SH, interpolated linearly in 1/W between the
-two rows around it, stays within 2 % of the nearest row (251.0 nA at 4.75 um, 1.8 % below). The design
-file keeps the 6.3 um that the simulation below asked for. The tool will move towards it only once
-the source-referred extraction replaces the gate-sweep values.
+Matched groups in whole units
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hand calculation drew MN8 as one 4.75 um segment beside the 1 um MN7, and the design file keeps
+the 6.3 um that the simulation below asked for. Two unlike single segments cannot share a centroid,
+and rounding the ratio afterwards moves the current, so the tool sizes every matched group in whole
+units of one shared segment from the start: the mirrors (MP1 to MP4 and the output units), MN3 and
+MN4, MN1 and MN2, and MN7 and MN8. A unit is one parallel copy of the group's series stack, so MN8 is
+a count of MN7's stacks in parallel, rounded to the nearest whole count (6.49 gives 6 and 6.51 gives
+7). SCM1's two devices take the segment length that serves both within 5 % with the fewest segments.
+``nutbias size`` refuses to write a design file where a group is not drawn from one segment, and
+tests/test_size.py sizes the prediction check's twelve points at all 15 corner and temperature
+points of the per-corner table and finds every group whole.
+
+The rounding is part of the solution. With the rounded units the tool solves its own loop again
+(SCM1's VX against SCM2's VY, MN3 and MN4 equal and the mirrors ideal) and prints how far the
+running current moves from the unrounded point. Here S8/S7 = 6.657 is asked for. Seven 1/20 segments
+lift VY by 1.215 mV and put the loop at 5.308 nA, +6.2 %. A hand calculation agrees: SCM1 lifts VX
+by 1/(13) = 25.7 mV and SCM2 lifts VY by 5.6 mV per unit of ln I, so the move is exp(1.215/20.1) - 1
+= +6.2 % (tests/test_topology.py). A finer unit of MN8 needs more units of MN7, so the tool tries
+MN7 in up to four parallel units, each with MN8 rounded to whole units against it, and keeps the pair
+whose loop lands within 2 % with the shortest series stack and then the fewest segments, or else the
+pair that lands closest. Where MN7 was given as a stack (``--mn7-series``), only k parallel copies of
+k times that stack are tried, which keep its aspect ratio. Here k = 3 lands: MN7 is three stacks of
+three 1/20 segments and MN8 twenty such stacks (S8/S7 = 6.667), and the loop runs at 5.009 nA,
++0.17 %. Where MN7 is sized from i_f7, every segment length of its width is tried with the series
+count that comes within 10 % of the aspect ratio asked for, and no MN7 stack is longer than ten
+segments. A long stack of short segments costs headroom when cold: in a trial run of the prediction
+check, MN7 of symmetric_if10 as three stacks of 24 n1l2 segments put the simulated knee at 1.77 V at
+ss and -40 C, where the earlier eight segments gave 1.30 V. A cell that lands no closer than 2 % is
+written with a warning and its move (at alpha 3 and i_f1 = 3 on this table, 1.469 rounds to 1.5
+with every split and the loop runs 8 % high). The sheet current is now the same in
+both SCM2 devices, so i_f7/i_f8 = 1 + 2 S8/S7 = 14.3, where the 4.75 um segment of the wider row gave
+14.3 against 10.5.
+
+Widths between the rows of the table
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A segment width that the table does not hold, such as ``--width-scm 2.83``, is read between the two
+rows of the same length that bracket it. I_SH, n, VT0 and the factor on phit are taken linear in
+1/W, which holds a fixed narrow-width offset, and the whole group shares the segment. The reading is
+refused where one linear in W differs from it by more than 2 % of I_SH, which flags a span where the
+width dependence is strongly curved (3 um between the 1 and 6.3 um rows of the first table differs
+by 12.6 %), and a width outside the rows held is refused too. The only width that the per-corner
+table holds between grid rows, 6.3 um at L = 20 um, checks the reading against the kit: read from the
+4 and 8 um rows it comes within 1.92 % in I_SH (fs, -40 C, gate rows), 0.3 % in n, 1.1 mV in VT0
+and 0.2 % in the factor on phit at all 15 corner and temperature points and by both methods
+(tests/test_params.py). The bins of the kit's models leave I_SH of the wide rows up and down by
+about 2 % from one width to the next, which the spread of the two readings does not see, so that is
+the error to expect between rows. The running-point model (``nutbias.loop``, ``nutbias predict``)
+still reads such a segment at the nearest row of its length, within 35 % of its width.
 
 The supply estimate of Section V of "A 2-nW 1.1-V Self-Biased Current Reference in CMOS Technology"
 takes the two leftmost branches. The diode MP1 over MN3 needs VSG + VDSsat + VX = 0.979 + 0.105 +
@@ -140,10 +184,11 @@ The same command with ``--params data/g5v0d10v5.csv`` sizes from the extracted r
 the SCM devices take the source-sweep rows with their factor k on phit (1.3875 for n1l20) and the
 other devices the gate-sweep rows (Device parameters from the kit's models). It gives
 MN1 and MN2 of 13 and 9 n1l20 segments (alpha = 3.89), MN3 and MN4 of two n8l20 segments, mirrors of
-seven 8 um by 5 um segments, one n1l20 segment for MN7 and MN8 at 5.47 um. VX comes out at 103.1 mV,
-because k lifts the SCM voltage, against 74.3 mV for the same levels without k. The loop of the
-written design (``nutbias.loop`` with the same rows) finds 5.002 nA, the target, which
-tests/test_loop.py holds.
+seven 8 um by 5 um segments, and SCM2 from n1l20 stacks of two, two of them for MN7 and thirteen for
+MN8 (S8/S7 = 6.5 against 6.548 asked). VX comes out at 103.1 mV, because k lifts the SCM voltage,
+against 74.3 mV for the same levels without k. The tool's own loop puts the rounded cell at
+4.956 nA, -0.88 % from the target, and the loop of the written design (``nutbias.loop`` with the same
+rows) finds the same current to within 0.02 %, which tests/test_loop.py holds.
 
 The present design file, solved by ``nutbias.loop`` with these rows, gives 12.46 nA of output current
 at tt and 27 C against 9.45 nA on the schematic, 32 % high, where the first table read 46 % high.
@@ -190,7 +235,7 @@ it is 49 mV above the 1.181 V of the sizing step, which takes the target levels.
 Simulation against the hand calculation
 ---------------------------------------
 
-The hand-sized cell (W8 = 4.75 um, the tool's tests/cases/size_symmetric_first.toml) gives 6.84 nA
+The hand-sized cell (W8 = 4.75 um, which the tool also gave before it drew SCM2 in whole units) gives 6.84 nA
 of output current at tt, 27 C and 3.3 V on the schematic, 32 % below the 10 nA target
 (``data/dc_hand_sizing_schematic.csv``, which names its run). The kit's thick-oxide models move the
 current less with the source voltage than the ACM's factor 1/phit, the same effect as the varying

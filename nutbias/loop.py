@@ -47,6 +47,11 @@ SETTLED_SPAN = 10.0
 LEVEL_METHODS = {"MP": "gate", "MN": "source"}
 
 
+# Matched groups of the core: each is drawn about one centroid, so its devices share one segment
+GROUPS = {"mirror": ("MP1", "MP2", "MP3", "MP4", "MPO"), "level-shift pair": ("MN3", "MN4"),
+          "SCM1": ("MN1", "MN2"), "SCM2": ("MN7", "MN8")}
+
+
 class LoopError(ValueError):
     """A design that is not a cell of the two topologies, or a loop without exactly one running point."""
 
@@ -97,6 +102,17 @@ class Solution:
 def aspect(device):
     """W/L of a whole device: a stack of series segments in parallel units."""
     return device.segment.w * device.units / (device.segment.l * device.series)
+
+
+def unlike_groups(cell):
+    """The matched groups of cell whose devices are not all built from one segment, as
+    {group: {device name: segment name}}."""
+    found = {}
+    for group, roles in GROUPS.items():
+        members = {cell.devices[role].name: cell.devices[role].segment.name for role in roles if role in cell.devices}
+        if len(set(members.values())) > 1:
+            found[group] = members
+    return found
 
 
 def identify(design):

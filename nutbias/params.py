@@ -28,6 +28,11 @@ ROLE_METHODS = {"scm": "source", "other": "gate"}
 # A level this close outside the ladder's ends is read as the end level (rounding of the printed levels)
 LEVEL_EDGE = 1e-9
 
+# A width between two rows of one model and length is read in 1/W between them. Where a reading linear
+# in W differs from that by more than this share of I_SH, the width dependence is too curved there to
+# read between the rows.
+WIDTH_TOLERANCE = 0.02
+
 # Slope factors that a MOSFET can have, and the rounding that the table's five digits allow
 SLOPE_RANGE = (1.0, 4.0)
 SPECIFIC_TOLERANCE = 1e-3
@@ -49,6 +54,7 @@ class Parameters:
     method: str = "gate"
     phit_factor: float = 1.0
     level: float | None = None    # the inversion level a row of the level table was read at
+    between: tuple[str, ...] = ()  # the two rows that a width between them was read from
 
 
 @dataclass(frozen=True)
@@ -75,6 +81,39 @@ class Table:
             if row.model == model and abs(row.w - w) < 1e-3 and abs(row.l - l) < 1e-3:
                 return row
         raise ParameterError(f"{self.path}: no {model} of W = {w:g} um and L = {l:g} um")
+
+    def at_width(self, model, w, l, tolerance=WIDTH_TOLERANCE):
+        """The row of model at W = w and L = l (um): the table's own, or one read between the two rows of
+        that length whose widths bracket w. I_SH, n, VT0 and the factor on phit are taken linear in 1/W,
+        which holds a fixed narrow-width offset. A width outside the rows held fails, and so does one
+        where a reading linear in W differs from the 1/W reading by more than tolerance of I_SH."""
+        try:
+            return self.geometry(model, w, l)
+        except ParameterError:
+            pass
+        rows = sorted((row for row in self.rows if row.model == model and abs(row.l - l) < 1e-3),
+                      key=lambda row: row.w)
+        below = [row for row in rows if row.w < w]
+        above = [row for row in rows if row.w > w]
+        if not below or not above:
+            held = f"{rows[0].w:g} to {rows[-1].w:g} um" if rows else "none"
+            raise ParameterError(f"{self.path}: W = {w:g} um lies outside the {model} widths of L = {l:g} um "
+                                 f"(held: {held})")
+        low, high = below[-1], above[0]
+        share = (1 / w - 1 / high.w) / (1 / low.w - 1 / high.w)
+        between = lambda a, b: b + share * (a - b)  # noqa: E731
+        sheet = between(low.sheet, high.sheet)
+        linear = low.sheet + (w - low.w) / (high.w - low.w) * (high.sheet - low.sheet)
+        spread = abs(linear / sheet - 1)
+        if spread > tolerance:
+            raise ParameterError(f"{self.path}: W = {w:g} um between {low.segment} and {high.segment}: I_SH read "
+                                 f"linear in 1/W and in W differs by {100 * spread:.2f} %, over "
+                                 f"{100 * tolerance:g} %")
+        prefix = "p" if "pfet" in model else "n"
+        name = f"{prefix}{w:g}l{l:g}".replace(".", "p")
+        return Parameters(name, model, float(w), low.l, between(low.n, high.n), between(low.vt0, high.vt0), sheet,
+                          low.method, between(low.phit_factor, high.phit_factor), None,
+                          (low.segment, high.segment))
 
     def models(self, model):
         """Every row of one model."""

@@ -62,6 +62,9 @@ FIT_RANGE = (2.2, 3.6)
 
 FIGURES = {"current": "nA", "vddmin": "V", "sens13": "%/mV", "sensloop": "%/mV", "line": "%/V", "slope": "%/V"}
 
+# The mismatch figure of python -m nutbias.montecarlo, at its own place, which this check never runs
+SIGMA_PLACE, SIGMA_FIGURE = "tt-40", "sigma"
+
 
 class PredictError(RuntimeError):
     """A check that can't run or can't decide; never a pass."""
@@ -178,9 +181,10 @@ def worst(rows):
 def parse_key(key):
     """(cell, place, figure) of a key predict:CELL@PLACE:FIGURE."""
     match = re.fullmatch(r"predict:(\w+)@([\w-]+):(\w+)", key)
-    if not match or match[2] not in PLACES or match[3] not in FIGURES:
+    if not match or not (match[2] in PLACES and match[3] in FIGURES
+                         or (match[2], match[3]) == (SIGMA_PLACE, SIGMA_FIGURE)):
         raise PredictError(f"{key} is not predict:CELL@PLACE:FIGURE with a place of {', '.join(PLACES)} "
-                           f"and a figure of {', '.join(FIGURES)}")
+                           f"and a figure of {', '.join(FIGURES)}, or {SIGMA_PLACE} and {SIGMA_FIGURE}")
     return match[1], match[2], match[3]
 
 

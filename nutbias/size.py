@@ -9,7 +9,7 @@ import shlex
 import tomllib
 from pathlib import Path
 
-from nutbias import params, topology
+from nutbias import loop, params, topology
 from nutbias.design import load
 from nutbias.topology import PFET, SizingError, Widths
 
@@ -113,7 +113,7 @@ def design_text(sizing, name, command, template=DEFAULT_TEMPLATE, table_path=DEF
         if segments.setdefault(segment, shape) != shape:
             raise SizingError(f"segment name {segment} stands for two geometries")
         if stack.free:
-            free[segment] = stack.row.segment
+            free[segment] = list(stack.row.between)
     for segment, shape in startup_segments.items():
         if segment in segments and segments[segment] != shape:
             raise SizingError(f"start-up segment {segment} of {template} clashes with a core segment")
@@ -148,7 +148,8 @@ def design_text(sizing, name, command, template=DEFAULT_TEMPLATE, table_path=DEF
     if sizing.topology == "symmetric":
         figures.update(vy_mv=round(1e3 * sizing.voltage_y, 3), if7=round(levels["if7"], 4),
                        if8=round(levels["if8"], 4), alpha7=round(levels["alpha7"], 4),
-                       alpha7_aspect=round(levels["alpha7_aspect"], 4))
+                       alpha7_aspect=round(levels["alpha7_aspect"], 4),
+                       predicted_current=float(f"{levels['current']:.4g}"))
     else:
         figures.update(k=round(levels["k"], 4), predicted_current=float(f"{levels['current']:.4g}"))
     figures.update(mirror_level=round(levels["mirror"], 4), mn3_level=round(levels["MN3"], 4),
@@ -156,7 +157,7 @@ def design_text(sizing, name, command, template=DEFAULT_TEMPLATE, table_path=DEF
                    vdd_min_branch=sizing.supply.binding, vdd_min_first_order=round(sizing.supply.first_order, 4))
     lines += ["", "[sizing]"] + [f"{key} = {_value(value)}" for key, value in figures.items()]
     if free:
-        lines += ["", "# Table rows whose I_SH, n and VT0 a segment of another width takes", "[sizing.rows]"]
+        lines += ["", "# Segments read in 1/W between these two rows of the table", "[sizing.rows]"]
         lines += [f"{segment} = {_value(row)}" for segment, row in free.items()]
 
     lines += ["", "# Distinct device segments. Every device is a series stack of equal segments (series)",
@@ -203,7 +204,7 @@ def size(args):
     """Runs one sizing from parsed arguments."""
     table = params.read(args.params, args.corner, args.temp, args.method)
     widths = Widths(mirror=args.width_mirror, shift=args.width_shift, scm1=args.width_scm,
-                    triode_7=args.width_mn7, length_8=args.length_mn8)
+                    triode_7=args.width_mn7)
     current = quantity(args.current)
     if args.topology == "symmetric":
         if args.alpha is None:
@@ -236,8 +237,8 @@ def add_arguments(parser):
     parser.add_argument("--width-mirror", type=float, default=8.0, help="PMOS segment width, um (default 8)")
     parser.add_argument("--width-shift", type=float, default=8.0, help="MN3 and MN4 segment width, um (default 8)")
     parser.add_argument("--width-scm", type=float, default=1.0, help="MN1 and MN2 segment width, um (default 1)")
-    parser.add_argument("--width-mn7", type=float, default=1.0, help="MN7 segment width, um (default 1)")
-    parser.add_argument("--length-mn8", type=float, default=20.0, help="MN8 segment length, um (default 20)")
+    parser.add_argument("--width-mn7", type=float, default=1.0,
+                        help="segment width of MN7 and MN8, um (default 1)")
     parser.add_argument("--params", default=str(DEFAULT_PARAMS), help=f"parameter table (default {DEFAULT_PARAMS})")
     parser.add_argument("--corner", help="corner of a per-corner table such as data/g5v0d10v5.csv (default tt)")
     parser.add_argument("--temp", type=float, help="temperature in C of a per-corner table (default 27)")
@@ -283,7 +284,11 @@ def run(args, argv):
     partial = out.with_name(out.name + ".part")
     partial.write_text(text, encoding="utf-8")
     try:
-        load(partial)
+        unlike = loop.unlike_groups(loop.identify(load(partial)))
+        if unlike:
+            shown = "; ".join(f"{group}: " + ", ".join(f"{name} {segment}" for name, segment in members.items())
+                              for group, members in unlike.items())
+            raise SizingError(f"matched groups drawn from unlike segments ({shown})")
     except Exception:
         partial.unlink()
         raise

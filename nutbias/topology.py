@@ -12,7 +12,7 @@ from scipy.optimize import brentq
 from nutbias import acm, scm
 from nutbias.acm import LEVEL_RANGE, ACMError
 from nutbias.design import MAX_SEGMENT_L
-from nutbias.params import Parameters, Table
+from nutbias.params import ParameterError, Parameters, Table
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -26,12 +26,23 @@ FORWARD_7_RANGE = (1e-3, 2.0)       # MN7, weak up to the edge of moderate
 SHIFT_RANGE = (1e-3, 1.0)           # MN3 and MN4, weak
 MIRROR_RANGE = (1e-3, 3.0)          # PMOS mirrors, weak or low moderate
 
-# A free width takes the parameters of the nearest table row only while I_SH, interpolated in 1/W
-# between the rows that bracket it, stays this close to that row.
-WIDTH_TOLERANCE = 0.02
-WIDTH_GRID = 0.01                   # um
 CURRENT_TOLERANCE = 0.02            # simple cell, current of the realised SCM1 against the target
 MAX_SEGMENTS = 400
+
+# A rounded cell whose loop runs further than this from the request is flagged
+LANDING_TOLERANCE = 0.02
+
+# MN7 may take up to this many parallel units, so that MN8's unit is finer, within this share of the
+# aspect ratio asked for it. Long stacks of short segments cost headroom when cold: a 24-segment n1l2
+# MN7 put the knee of symmetric_if10 at 1.77 V at ss and -40 C, where 8 segments gave 1.30 V, so MN7
+# stays within MAX_TRIODE_SERIES segments in series.
+MAX_SPLIT = 4
+TRIODE_TOLERANCE = 0.10
+MAX_TRIODE_SERIES = 10
+
+# The rounded cell's running point is searched this factor either side of the request
+LOOP_SPAN = 30.0
+LOOP_POINTS = 241
 
 # (12.b): about 100 mV of saturation voltage and 100 mV of VX above a threshold
 FIRST_ORDER_HEADROOM = 0.2
@@ -43,7 +54,7 @@ class SizingError(ValueError):
 
 @dataclass(frozen=True)
 class Stack:
-    """A device built from units x series segments of one table row (or a free width of one)."""
+    """A device built from units x series segments of one table row (or of one read between two widths)."""
     row: Parameters
     series: int
     units: int
@@ -65,7 +76,8 @@ class Stack:
 
     @property
     def free(self):
-        return abs(self.width - self.row.w) > 1e-6
+        """True for a segment read between two width rows of the table."""
+        return bool(self.row.between)
 
 
 def _positive(name, value):
@@ -91,8 +103,20 @@ def _alpha(value):
 # Segment stacks
 
 def _rows(table, model, width=None, length=None):
+    """The rows of model, of one width and of one length where given. A width that the table lacks is
+    read between the rows that bracket it (nutbias.params.Table.at_width), at every length held there."""
     rows = [row for row in table.models(model)
             if (width is None or abs(row.w - width) < 1e-3) and (length is None or abs(row.l - length) < 1e-3)]
+    if not rows and width is not None:
+        lengths = sorted({row.l for row in table.models(model)} if length is None else {length})
+        refused = []
+        for each in lengths:
+            try:
+                rows.append(table.at_width(model, width, each))
+            except ParameterError as error:
+                refused.append((each, str(error)))
+        if not rows and refused:
+            raise SizingError(max(refused)[1])
     if not rows:
         widths = ", ".join(sorted({f"{row.w:g}" for row in table.models(model)}, key=float))
         asked = " and ".join(text for text in (width is not None and f"W = {width:g} um",
@@ -153,42 +177,51 @@ def stack(aspect, table, model, width, length=None):
     return best
 
 
-def sheet_at_width(table, model, width, length):
-    """I_SH at a width between two table rows of one length, linear in 1/W (a fixed narrow-width
-    offset), and the nearest row. A width outside the rows held fails."""
-    rows = sorted(_rows(table, model, length=length), key=lambda row: row.w)
-    nearest = min(rows, key=lambda row: abs(row.w - width))
-    if abs(nearest.w - width) < 1e-6:
-        return nearest.sheet, nearest
-    below = [row for row in rows if row.w < width]
-    above = [row for row in rows if row.w > width]
-    if not below or not above:
-        raise SizingError(f"W = {width:g} um lies outside the {model} widths of L = {length:g} um in "
-                          f"{table.path} ({rows[0].w:g} to {rows[-1].w:g} um)")
-    low, high = below[-1], above[0]
-    share = (1 / width - 1 / high.w) / (1 / low.w - 1 / high.w)
-    return high.sheet + share * (low.sheet - high.sheet), nearest
+def group(aspects, table, model, width):
+    """Stacks of one shared segment for the aspect ratios of a matched group, so that the layout can
+    give the group a common centroid. Every row of that width at most 20 um long is tried, and the
+    one whose stacks all lie within STACK_TOLERANCE with the fewest segments wins, the longer segment
+    on a tie. Where no row serves every aspect that closely, the one of smallest worst error wins."""
+    aspects = [_positive("aspect ratio", aspect) for aspect in aspects]
+    rows = _rows(table, model, width)
+    short = [row for row in rows if row.l <= MAX_SEGMENT_L + 1e-9]
+    if not short:
+        _check_length(min(row.l for row in rows))
+    best, best_key = None, None
+    for row in sorted(short, key=lambda row: -row.l):
+        stacks = []
+        for aspect in aspects:
+            units, series = _counts(aspect, row.w / row.l)
+            stacks.append(Stack(row, series, units, row.w, row.l, aspect))
+        worst = max(abs(math.log1p(stack.error)) for stack in stacks)
+        close = all(abs(stack.error) <= STACK_TOLERANCE for stack in stacks)
+        count = sum(stack.series * stack.units for stack in stacks)
+        key = (0, count, -row.l) if close else (1, worst, count)
+        if best_key is None or key < best_key:
+            best, best_key = stacks, key
+    for one in best:
+        if one.series * one.units > MAX_SEGMENTS:
+            raise SizingError(f"S = {one.ideal:.4g} needs {one.series * one.units} segments of {model} "
+                              f"{one.width:g}/{one.length:g} um, more than {MAX_SEGMENTS}")
+    return best
 
 
-def free_width(aspect, table, model, length, grid=WIDTH_GRID):
-    """One segment of length length (units of them where the widest row is exceeded) whose width
-    gives aspect ratio S, rounded to grid. It takes the parameters of the nearest row of that length,
-    and fails where that row's I_SH is more than WIDTH_TOLERANCE from the value interpolated at the
-    width."""
-    aspect = _positive("aspect ratio", aspect)
-    _check_length(length)
-    rows = _rows(table, model, length=length)
-    widest = max(row.w for row in rows)
-    units = max(1, math.ceil(aspect * length / widest - 1e-9))
-    width = round(aspect * length / units / grid) * grid
-    if width <= 0:
-        raise SizingError(f"S = {aspect:.4g} gives a width below the {grid:g} um grid")
-    interpolated, nearest = sheet_at_width(table, model, width, length)
-    if abs(nearest.sheet / interpolated - 1) > WIDTH_TOLERANCE:
-        raise SizingError(f"W = {width:g} um: I_SH of the nearest row {nearest.segment} ({nearest.sheet:.4g} A) "
-                          f"is {100 * (nearest.sheet / interpolated - 1):+.1f} % from the value interpolated "
-                          f"in 1/W, over {100 * WIDTH_TOLERANCE:g} %; the table needs a row near this width")
-    return Stack(nearest, 1, units, width, length, aspect)
+def whole_units(base, ratio):
+    """A stack of base's segment with ratio times base's aspect ratio, rounded to whole copies of one
+    unit of base: base.series segments in series, repeated in parallel, where the ratio is at least one,
+    and base.units in parallel with the series count a multiple of base.series below one. The nearest
+    count wins in the count itself, so 6.49 units round to 6 and 6.51 to 7."""
+    ratio = _positive("ratio", ratio)
+    if ratio >= 1.0:
+        units = max(1, math.floor(ratio * base.units + 0.5))
+        series = base.series
+    else:
+        units = base.units
+        series = base.series * max(1, math.floor(1.0 / ratio + 0.5))
+    if units * series > MAX_SEGMENTS:
+        raise SizingError(f"{ratio:.4g} times {base.row.segment} x {base.series} x {base.units} needs "
+                          f"{units * series} segments, more than {MAX_SEGMENTS}")
+    return Stack(base.row, series, units, base.width, base.length, base.aspect * ratio)
 
 
 # (14.a) to (14.c)
@@ -305,7 +338,6 @@ class Widths:
     shift: float = 8.0
     scm1: float = 1.0
     triode_7: float = 1.0
-    length_8: float = 20.0
 
 
 @dataclass
@@ -347,10 +379,8 @@ def _multiple(base, factor):
     return best
 
 
-def _near_stacks(aspect, table, width, spread=0.3, most=4):
-    """Stacks of the segment that stack() picks, with up to most units or series, within spread of
-    aspect."""
-    row = stack(aspect, table, NFET, width).row
+def _near_stacks(aspect, row, spread=0.3, most=4):
+    """Stacks of the segment of row, with up to most units or series, within spread of aspect."""
     ratio = row.w / row.l
     found = {}
     for count in range(1, most + 1):
@@ -373,6 +403,14 @@ def _row(table, model, width):
     return max(rows, key=lambda row: row.l)
 
 
+def _name(stack):
+    return stack.row.segment
+
+
+def _warning(running, current):
+    return "warning: " if abs(running / current - 1) > LANDING_TOLERANCE else ""
+
+
 def _common(current, gain):
     current = _positive("current", current)
     if isinstance(gain, bool) or not isinstance(gain, int) or gain < 1:
@@ -383,8 +421,88 @@ def _common(current, gain):
 def _scm1(sizing, table, width, forward_1, alpha):
     sheet = _row(table, NFET, width).sheet
     ideal_1, ideal_2 = scm_aspects(sizing.current, sheet, forward_1, alpha)
-    sizing.devices["MN1"] = stack(ideal_1, table, NFET, width)
-    sizing.devices["MN2"] = stack(ideal_2, table, NFET, width)
+    sizing.devices["MN1"], sizing.devices["MN2"] = group((ideal_1, ideal_2), table, NFET, width)
+
+
+def triode_candidates(base, table, free):
+    """MN7 stacks to try beside base. With free, every segment length of base's width, with up to
+    MAX_SPLIT units in parallel and the series count that comes closest to base's aspect ratio, within
+    TRIODE_TOLERANCE of it. Without, MN7 was given as a stack, and only k parallel copies of k times
+    that stack are tried, which keep its aspect ratio."""
+    found = [Stack(base.row, base.series * k, base.units * k, base.width, base.length, base.ideal)
+             for k in range(1, MAX_SPLIT + 1)]
+    if free:
+        for row in _rows(table, NFET, base.width):
+            if row.l > MAX_SEGMENT_L + 1e-9:
+                continue
+            for units in range(1, MAX_SPLIT + 1):
+                series = max(1, round(units * row.w / (row.l * base.ideal)))
+                candidate = Stack(row, series, units, row.w, row.l, base.ideal)
+                if abs(candidate.error) <= TRIODE_TOLERANCE:
+                    found.append(candidate)
+    return [stack for stack in found if stack.series <= MAX_TRIODE_SERIES]
+
+
+def _scm2_units(candidates, normalised_y, current, devices, phit):
+    """MN8 in whole units of MN7's segment, so that SCM2 can be drawn about one centroid. The rounding
+    moves VY, and the loop then settles at another current. Each MN7 candidate gets the MN8 of whole
+    units nearest to its own ideal, and the pair whose loop lands within LANDING_TOLERANCE with the
+    shortest series stack wins, then the fewest segments; where none lands, the closest.
+    Returns (MN8, MN7, running current, ideal S8, the last refusal)."""
+    best, refused = None, ""
+    for triode in candidates:
+        drive = RATIO * current / triode.specific
+        try:
+            forward_8 = scm2_saturated_level(normalised_y, drive)
+            _level("i_f7", forward_8 + drive, FORWARD_7_RANGE)
+            ideal_8 = current / (triode.row.sheet * forward_8)
+            saturated = whole_units(triode, ideal_8 / triode.aspect)
+            trial = dict(devices, MN7=triode, MN8=saturated)
+            running = loop_current(trial, current, phit)
+        except SizingError as error:
+            refused = str(error)
+            continue
+        move = max(abs(math.log(running / current)), math.log1p(LANDING_TOLERANCE))
+        segments = triode.series * triode.units + saturated.series * saturated.units
+        key = (move, max(triode.series, saturated.series), segments, abs(math.log1p(triode.error)))
+        if best is None or key < best[0]:
+            best = (key, saturated, triode, running, ideal_8)
+    if best is None:
+        return None, None, None, None, refused
+    return best[1], best[2], best[3], best[4], refused
+
+
+def scm2_voltage(current, triode, saturated, phit):
+    """VY of SCM2 at core current I: MN7 carries 2I and MN8 I, both of one segment."""
+    drive = RATIO * current / triode.specific
+    forward_8 = current / saturated.specific
+    return phit * triode.row.phit_factor * (acm.level_voltage(forward_8 + drive) - acm.level_voltage(forward_8))
+
+
+def loop_current(devices, near, phit, span=LOOP_SPAN, points=LOOP_POINTS):
+    """The core current at which SCM1 gives the VX that SCM2 gives as VY, with MN3 and MN4 equal and
+    the mirrors ideal, searched on a log grid within span of near. One crossing is wanted."""
+    one, two = devices["MN1"], devices["MN2"]
+    alpha_1 = scm.alpha(one.aspect, two.aspect, RATIO)
+
+    def gap(log_current):
+        current = math.exp(log_current)
+        voltage_x = phit * one.row.phit_factor * scm.solve_current(current, two.specific, alpha_1).voltage
+        return voltage_x - scm2_voltage(current, devices["MN7"], devices["MN8"], phit)
+
+    grid = [math.log(near / span) + 2 * math.log(span) * k / (points - 1) for k in range(points)]
+    try:
+        values = [gap(x) for x in grid]
+    except ACMError as error:
+        raise SizingError(f"the loop of the sized cell can't be solved near {near:.4g} A: {error}") from None
+    crossings = [k for k in range(points - 1) if values[k] == 0 or values[k] * values[k + 1] < 0]
+    if len(crossings) != 1:
+        raise SizingError(f"the loop of the sized cell has {len(crossings)} running points between "
+                          f"{near / span:.3g} and {near * span:.3g} A, not one")
+    k = crossings[0]
+    if values[k] == 0:
+        return math.exp(grid[k])
+    return math.exp(brentq(gap, grid[k], grid[k + 1], xtol=1e-14, rtol=1e-13))
 
 
 def symmetric(table, current, gain, alpha, forward_1, *, forward_7=None, triode_7_series=None,
@@ -431,39 +549,35 @@ def symmetric(table, current, gain, alpha, forward_1, *, forward_7=None, triode_
         _check_length(triode_row.l)
         aspect = triode_row.w / (triode_row.l * triode_7_series)
         triode = Stack(triode_row, triode_7_series, 1, triode_row.w, triode_row.l, aspect)
-    sizing.devices["MN7"] = triode
+    candidates = triode_candidates(triode, scm_table, forward_7 is not None)
+    saturated, triode, running, ideal_8, refused = _scm2_units(candidates, normalised_y, current, sizing.devices,
+                                                               phit)
+    if saturated is None:
+        raise SizingError(f"SCM2 in whole units gives no loop near {1e9 * current:.4g} nA: {refused}")
+    sizing.devices["MN7"], sizing.devices["MN8"] = triode, saturated
     drive = RATIO * current / triode.specific
-    forward_8 = scm2_saturated_level(normalised_y, drive)
-    _level("i_f7", forward_8 + drive, FORWARD_7_RANGE)
-    saturated = _saturated(scm_table, current, forward_8, widths.length_8)
-    sizing.devices["MN8"] = saturated
     forward_8 = current / saturated.specific
     forward_7 = forward_8 + drive
     sizing.levels.update(if7=forward_7, if8=forward_8, alpha7=forward_7 / forward_8,
                          alpha7_aspect=1 + RATIO * saturated.aspect / triode.aspect)
-    sizing.voltage_y = phit * triode.row.phit_factor * (acm.level_voltage(forward_7) - acm.level_voltage(forward_8))
-    interpolated, nearest = sheet_at_width(scm_table, NFET, saturated.width, saturated.length)
-    if saturated.free:
-        sizing.notes.append(f"MN8 at W = {saturated.width:g} um takes I_SH, n and VT0 of {nearest.segment}; "
-                            f"I_SH interpolated in 1/W is {interpolated * 1e9:.1f} nA against "
-                            f"{nearest.sheet * 1e9:.1f} nA")
+    sizing.voltage_y = scm2_voltage(current, triode, saturated, phit)
+    sizing.levels["current"] = running
+    sizing.notes.append(f"{_warning(running, current)}SCM2 in whole units: S8/S7 = {ideal_8 / triode.aspect:.4g} asked, "
+                        f"{saturated.aspect / triode.aspect:.4g} drawn (MN7 {triode.units} and MN8 {saturated.units} in "
+                        f"parallel of {triode.series} {_name(triode)} in series), which moves VY by "
+                        f"{1e3 * (sizing.voltage_y - sizing.voltage_x):+.3f} mV at {1e9 * current:.4g} nA; the loop "
+                        f"then runs at {1e9 * running:.4g} nA, {100 * (running / current - 1):+.2f} % from the "
+                        f"unrounded point")
+    for name in ("MN1", "MN7"):
+        if sizing.devices[name].free:
+            row = sizing.devices[name].row
+            sizing.notes.append(f"{name} and its partner use {row.segment}, read in 1/W between "
+                                f"{' and '.join(row.between)}")
 
     sizing.supply = vdd_min(phit, sizing.devices["MP1"].row, sizing.levels["mirror"],
                             sizing.devices["MN1"].row, sizing.levels["if1"], sizing.levels["MN3"],
                             sizing.voltage_x)
     return sizing
-
-
-def _saturated(table, current, forward_8, length):
-    """MN8 at a free width. The width picks the nearest row and the row's I_SH the width, so the
-    pair is iterated from the widest row until the row stays."""
-    row = max(_rows(table, NFET, length=length), key=lambda row: row.w)
-    for _ in range(5):
-        device = free_width(current / (row.sheet * forward_8), table, NFET, length)
-        if device.row == row:
-            return device
-        row = device.row
-    raise SizingError(f"MN8 at i_f8 = {forward_8:.4g} moves between table rows; choose another i_f7")
 
 
 def simple(table, current, gain, k, forward_1, *, mirror_level=0.33, shift_level=0.10, widths=Widths(),
@@ -496,24 +610,34 @@ def simple(table, current, gain, k, forward_1, *, mirror_level=0.33, shift_level
     forward_2, alpha = simple_levels(forward_1, realised_k, factor)
     ideal_1, ideal_2 = scm_aspects(current, _row(scm_table, NFET, widths.scm1).sheet, forward_1, alpha)
     best = None
-    for triode in _near_stacks(ideal_1, scm_table, widths.scm1):
-        for saturated in _near_stacks(ideal_2, scm_table, widths.scm1):
-            realised_alpha = scm.alpha(triode.aspect, saturated.aspect, RATIO)
-            try:
-                solved = scm.solve_voltage(math.log(realised_k) / triode.row.phit_factor, realised_alpha)
-            except ACMError:
-                continue
-            predicted = solved.forward_2 * saturated.specific
-            key = (max(abs(math.log(predicted / current)), CURRENT_TOLERANCE),
-                   triode.series * triode.units + saturated.series * saturated.units)
-            if best is None or key < best[0]:
-                best = (key, triode, saturated, solved, predicted)
+    for shared in _rows(scm_table, NFET, widths.scm1):
+        if shared.l > MAX_SEGMENT_L + 1e-9:
+            continue
+        for triode in _near_stacks(ideal_1, shared):
+            for saturated in _near_stacks(ideal_2, shared):
+                realised_alpha = scm.alpha(triode.aspect, saturated.aspect, RATIO)
+                try:
+                    solved = scm.solve_voltage(math.log(realised_k) / triode.row.phit_factor, realised_alpha)
+                except ACMError:
+                    continue
+                predicted = solved.forward_2 * saturated.specific
+                key = (max(abs(math.log(predicted / current)), CURRENT_TOLERANCE),
+                       max(triode.series, saturated.series),
+                       triode.series * triode.units + saturated.series * saturated.units)
+                if best is None or key < best[0]:
+                    best = (key, triode, saturated, solved, predicted)
     if best is None:
         raise SizingError(f"no stacks of SCM1 near S1 = {ideal_1:.4g} and S2 = {ideal_2:.4g} solve at "
                           f"K = {realised_k:.4g}")
     _, triode, saturated, solved, predicted = best
     sizing.devices["MN1"], sizing.devices["MN2"] = triode, saturated
     sizing.levels.update(if1=solved.forward_1, if2=solved.forward_2, alpha=solved.alpha, current=predicted)
+    sizing.notes.append(f"{_warning(predicted, current)}SCM1 in whole units of {_name(triode)}: S2/S1 = {ideal_2 / ideal_1:.4g} asked, "
+                        f"{saturated.aspect / triode.aspect:.4g} drawn; the loop then runs at {1e9 * predicted:.4g} nA, "
+                        f"{100 * (predicted / current - 1):+.2f} % from the unrounded point")
+    if triode.free:
+        sizing.notes.append(f"MN1 and MN2 use {triode.row.segment}, read in 1/W between "
+                            f"{' and '.join(triode.row.between)}")
     full = phit * level_shift_voltage(sizing.levels["MN4"], realised_k)
     sizing.notes.append(f"MN3 and MN4 at i = {sizing.levels['MN3']:.3g} and {sizing.levels['MN4']:.3g} give "
                         f"VX = {1e3 * full:.2f} mV with the full relation (4), against phit ln K = "

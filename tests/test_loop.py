@@ -2,6 +2,7 @@
 offsets, and inputs that must fail."""
 
 import math
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
@@ -278,8 +279,9 @@ def test_scm_devices_take_the_source_rows_of_a_per_corner_table(design):
 
 def test_tool_sizing_from_the_extracted_table_runs_at_its_target(tmp_path):
     # A second computation of the same cell: nutbias size puts SCM1 and SCM2 at VX = VY for 5 nA
-    # with the source rows and their factor on phit, and the loop of the written design must find
-    # that current again. Leaving the factor out of either side moves it by tens of percent.
+    # with the source rows and their factor on phit, rounds SCM2 to whole units (S8/S7 = 6.548 to 6.5,
+    # -0.88 %) and solves its own loop again, and the loop of the written design must find that
+    # current. Leaving the factor out of either side moves it by tens of percent.
     from nutbias import cli, params
     from nutbias.design import load
     out = tmp_path / "sized.toml"
@@ -288,7 +290,9 @@ def test_tool_sizing_from_the_extracted_table_runs_at_its_target(tmp_path):
                      "--out", str(out)]) == 0
     table = params.read(ROOT / "data" / "g5v0d10v5.csv", "tt", 27.0)
     solution = solve(load(out), table, 27.0)
-    assert solution.core == pytest.approx(5e-9, rel=0.01)
+    predicted = tomllib.loads(out.read_text())["sizing"]["predicted_current"]
+    assert predicted == pytest.approx(4.956e-9, rel=1e-12)
+    assert solution.core == pytest.approx(predicted, rel=2e-4)
     assert table.for_role("MN1").segment("n1l20").phit_factor == pytest.approx(1.3876)
     assert solution.vx == pytest.approx(0.1031, abs=0.0005)
 

@@ -371,3 +371,74 @@ def test_bad_share_curve_fails(currents, shares, message):
     from nutbias.params import ShareCurve
     with pytest.raises(ParameterError, match=message):
         ShareCurve(currents, shares)
+
+
+# Widths between the rows of the table
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+DATA = Path(__file__).resolve().parents[1] / "data" / "g5v0d10v5.csv"
+
+
+def width_table(high_sheet, reverse=False):
+    """Rows of W = 1 and 4 um at L = 20 um, I_SH 100 nA and high_sheet, in either order."""
+    from nutbias.params import Parameters, Table
+    rows = [Parameters("n1l20", NFET, 1.0, 20.0, 2.0, 0.90, 100e-9, "source", 1.40),
+            Parameters("n4l20", NFET, 4.0, 20.0, 2.2, 0.94, high_sheet, "source", 1.50)]
+    return Table(Path("made-up"), tuple(reversed(rows) if reverse else rows))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_width_between_rows_by_hand(reverse):
+    # At 2 um, 1/W lies a third of the way from 1/4 to 1/1: I_SH = 106 - 6/3 = 104 nA, n = 2.2 - 0.2/3
+    row = width_table(106e-9, reverse).at_width(NFET, 2.0, 20.0)
+    assert (row.segment, row.w, row.l, row.between) == ("n2l20", 2.0, 20.0, ("n1l20", "n4l20"))
+    assert row.sheet == pytest.approx(104e-9, rel=1e-12)
+    assert row.n == pytest.approx(2.2 - 0.2 / 3, rel=1e-12)
+    assert row.vt0 == pytest.approx(0.94 - 0.04 / 3, rel=1e-12)
+    assert row.phit_factor == pytest.approx(1.5 - 0.1 / 3, rel=1e-12)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_width_spread_just_inside_and_just_past(reverse):
+    # At 2 um the reading linear in W sits (1/3) d/(1 + 2 d/3) above the 1/W reading for a step d from
+    # the 1 um row to the 4 um row: 2 % at d = 0.0625
+    inside = width_table(100e-9 * (1 + 0.0625 * 0.99), reverse)
+    assert inside.at_width(NFET, 2.0, 20.0).between == ("n1l20", "n4l20")
+    past = width_table(100e-9 * (1 + 0.0625 * 1.01), reverse)
+    with pytest.raises(ParameterError, match=r"W = 2 um between n1l20 and n4l20: I_SH read linear in 1/W and in W "
+                                             r"differs by 2.02 %, over 2 %"):
+        past.at_width(NFET, 2.0, 20.0)
+
+
+@pytest.mark.parametrize("width, length", [(0.5, 20.0), (4.5, 20.0), (2.0, 10.0)])
+def test_width_outside_the_rows_fails(width, length):
+    with pytest.raises(ParameterError, match=f"W = {width:g} um lies outside"):
+        width_table(104e-9).at_width(NFET, width, length)
+
+
+def test_width_on_a_row_is_that_row():
+    table = width_table(104e-9)
+    assert table.at_width(NFET, 4.0, 20.0) is table.rows[1]
+
+
+def test_width_between_rows_against_the_kit():
+    # The table holds one width between grid rows, 6.3 um at L = 20 um, simulated like every row. Read
+    # from the 4 and 8 um rows it is within 2 % in I_SH, 0.3 % in n, 1.1 mV in VT0 and 0.2 % in the
+    # factor on phit at every corner and temperature and by both methods (worst -1.92 % in I_SH, fs,
+    # -40 C, gate rows)
+    from dataclasses import replace
+    worst = 0.0
+    for corner in ("tt", "ss", "ff", "sf", "fs"):
+        for temp in (-40.0, 27.0, 85.0):
+            table = read(DATA, corner, temp)
+            for rows in (table, table.scm):
+                kit = rows.geometry(NFET, 6.3, 20.0)
+                without = replace(rows, rows=tuple(row for row in rows.rows if row is not kit))
+                read_between = without.at_width(NFET, 6.3, 20.0)
+                assert read_between.between == ("n4l20", "n8l20")
+                assert read_between.sheet == pytest.approx(kit.sheet, rel=0.02)
+                assert read_between.n == pytest.approx(kit.n, rel=0.003)
+                assert read_between.vt0 == pytest.approx(kit.vt0, abs=1.1e-3)
+                assert read_between.phit_factor == pytest.approx(kit.phit_factor, rel=0.002)
+                worst = max(worst, abs(read_between.sheet / kit.sheet - 1))
+    assert worst == pytest.approx(0.0192, abs=0.0002)

@@ -323,9 +323,10 @@ def test_cells_list_garbled(tmp_path):
 
 def test_a_point_the_tool_cannot_size_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
+    # Two 1/20 segments in series for MN7 put i_f7 past its design range of 2
     point = Point("refused", "symmetric", ("--topology", "symmetric", "--alpha", "4", "--if1", "3",
-                                           "--mn7-series", "1"))
-    with pytest.raises(PredictError, match="the tool can't size this point"):
+                                           "--mn7-series", "2"))
+    with pytest.raises(PredictError, match="the tool can't size this point .*i_f7 = .* is outside its design range"):
         predict.size_point(point, tmp_path)
 
 

@@ -51,14 +51,19 @@ def test_first_sizing_file(tmp_path, capsys):
         mine = written[name]
         assert (mine.drain, mine.gate, mine.source, mine.body) == \
                (device.drain, device.gate, device.source, device.body), name
-        if name == "MN8":
+        if name in ("MN7", "MN8"):
             continue
         assert (mine.segment.model, mine.segment.w, mine.segment.l, mine.series, mine.units) == \
                (device.segment.model, device.segment.w, device.segment.l, device.series, device.units), name
-    # MN8's 6.3 um came from simulation, the relations give 4.75 um
-    assert written["MN8"].segment.w == pytest.approx(4.75, abs=0.01)
-    assert (written["MN8"].series, written["MN8"].units) == (1, 1)
-    assert "VX = 75.100 mV" in capsys.readouterr().out
+    # The drawn cell's MN8 is one 6.3 um segment that came from simulation beside one 1/20 MN7. The
+    # tool draws SCM2 from one segment so that it can share a centroid: MN7 as three stacks of three
+    # 1/20 segments and MN8 as twenty, and it says how far the rounding moves the loop
+    assert written["MN8"].segment == written["MN7"].segment
+    assert (written["MN7"].series, written["MN7"].units) == (3, 3)
+    assert (written["MN8"].series, written["MN8"].units) == (3, 20)
+    out = capsys.readouterr().out
+    assert "VX = 75.100 mV" in out
+    assert "the loop then runs at 5.009 nA, +0.17 % from the unrounded point" in out
 
 
 def test_startup_copied_unchanged(tmp_path):
@@ -108,7 +113,7 @@ def test_committed_examples_draw(case, tmp_path):
     ("tests/cases/no_such_table.csv", "No such file"),
     ("tests/cases/acm_garbled.csv", "row 3: could not convert"),
     ("tests/cases/acm_short_row.csv", "has 7 fields, not 8"),
-    ("tests/cases/acm_no_n1l20.csv", "no sky130_fd_pr__nfet_g5v0d10v5 segment of W = 1 um"),
+    ("tests/cases/acm_no_n1l20.csv", "W = 1 um lies outside the sky130_fd_pr__nfet_g5v0d10v5 widths of L = 20 um"),
 ])
 def test_bad_table(table, words, tmp_path, capsys):
     out = tmp_path / "never.toml"
@@ -179,3 +184,49 @@ def test_sizing_at_a_corner_the_table_lacks_fails(tmp_path, capsys):
     assert main(FIRST + ["--params", "data/g5v0d10v5.csv", "--corner", "nokit", "--out",
                          str(tmp_path / "never.toml")]) == 1
     assert "no gate rows at nokit and 27 C" in capsys.readouterr().err
+
+
+# Matched groups in whole units of one segment
+
+def test_drawn_cell_has_one_unlike_group():
+    # The hand-sized cell pairs one 1/20 MN7 segment with one 6.3/20 MN8 segment
+    from nutbias import loop
+    cell = loop.identify(load(ROOT / "design" / "sbcs_symmetric.toml"))
+    assert loop.unlike_groups(cell) == {"SCM2": {"MN7": "n1l20", "MN8": "n6p3l20"}}
+    assert loop.unlike_groups(loop.identify(load(CASES / "size_symmetric_first.toml"))) == {}
+
+
+def test_unlike_group_is_not_written(tmp_path, capsys, monkeypatch):
+    from nutbias import topology
+    from nutbias.params import read
+    rounding = topology.whole_units
+
+    def other_row(base, ratio):
+        stack = rounding(base, ratio)
+        row = read(CASES / "params_tt.csv").segment("n6p3l20")
+        return topology.Stack(row, stack.series, stack.units, row.w, row.l, stack.ideal)
+
+    monkeypatch.setattr(topology, "whole_units", other_row)
+    out = tmp_path / "unlike.toml"
+    assert main(FIRST + ["--out", str(out)]) == 1
+    assert "matched groups drawn from unlike segments (SCM2: MN7 n1l20, MN8 n6p3l20)" in capsys.readouterr().err
+    assert not out.exists() and not list(tmp_path.iterdir())
+
+
+def test_every_check_cell_is_written_in_whole_units(tmp_path):
+    # The prediction check's twelve points, sized at every corner and temperature of the extracted table
+    import argparse
+    from nutbias import loop, predict, size
+    written = 0
+    for corner in ("tt", "ss", "ff", "sf", "fs"):
+        for temp in ("-40", "27", "85"):
+            for point in predict.points():
+                out = tmp_path / f"{point.name}_{corner}{temp}.toml"
+                argv = ["size", *point.arguments, "--current", "5n", "--params", "data/g5v0d10v5.csv",
+                        "--corner", corner, "--temp", temp, "--name", point.name, "--out", str(out)]
+                parser = argparse.ArgumentParser()
+                size.add_arguments(parser)
+                size.run(parser.parse_args(argv[1:]), argv)
+                assert loop.unlike_groups(loop.identify(load(out))) == {}, out.name
+                written += 1
+    assert written == 180

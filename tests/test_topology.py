@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from nutbias import params, topology
+from nutbias import params, scm, topology
 from nutbias.params import Parameters, Table
 from nutbias.topology import NFET, PFET, SizingError, Widths
 
@@ -91,13 +91,126 @@ def test_scm2_round_trip():
     assert topology.scm2_saturated_level(2.5, 0.8 - forward_8) == pytest.approx(forward_8, rel=1e-9)
 
 
-def test_stack_exact_and_free_width_round_trip():
+def test_stack_exact():
     exact = topology.stack(1 / 240, TABLE, NFET, 1.0)
     assert (exact.series, exact.units, exact.error) == (12, 1, pytest.approx(0.0, abs=1e-12))
     wide = topology.stack(0.8, TABLE, NFET, 8.0)
     assert (wide.series, wide.units) == (1, 2)
-    free = topology.free_width(0.2375, TABLE, NFET, 20.0)
-    assert (free.width, free.units, free.row.segment) == (pytest.approx(4.75), 1, "n6p3l20")
+
+
+# Matched groups in whole units of one segment
+
+def test_group_shares_the_segment_that_single_stacks_would_split():
+    # Alone, S = 1 takes one 1/1 segment and S = 1/240 twelve 1/20 ones. As a group both take the
+    # 1/20 segment (12 + 20 segments) rather than 240 + 1 of the 1/1 one.
+    rows = (Parameters("l20", NFET, 1.0, 20.0, 2.0, 0.9, 2e-7), Parameters("l1", NFET, 1.0, 1.0, 2.0, 0.9, 2e-7))
+    table = Table(Path("made-up"), rows)
+    assert topology.stack(1.0, table, NFET, 1.0).row.segment == "l1"
+    assert topology.stack(1 / 240, table, NFET, 1.0).row.segment == "l20"
+    for order in ((1 / 240, 1.0), (1.0, 1 / 240)):
+        stacks = topology.group(order, table, NFET, 1.0)
+        assert {stack.row.segment for stack in stacks} == {"l20"}
+        assert sorted((stack.series, stack.units) for stack in stacks) == [(1, 20), (12, 1)]
+
+
+@pytest.mark.parametrize("ratio, units, series", [(6.49, 6, 1), (6.51, 7, 1), (1 / 2.49, 1, 2), (1 / 2.51, 1, 3),
+                                                  (1.0, 1, 1)])
+def test_whole_units_round_at_the_half_unit(ratio, units, series):
+    base = topology.stack(1 / 20, TABLE, NFET, 1.0)
+    rounded = topology.whole_units(base, ratio)
+    assert (rounded.row, rounded.units, rounded.series) == (base.row, units, series)
+    assert rounded.ideal == pytest.approx(ratio / 20)
+
+
+def test_whole_units_of_a_stacked_base():
+    # One unit of the base is its series stack, so units are added in parallel stacks of three
+    base = topology.Stack(TABLE.segment("n1l20"), 3, 2, 1.0, 20.0, 2 / 60)
+    rounded = topology.whole_units(base, 2.2)
+    assert (rounded.units, rounded.series) == (4, 3)
+
+
+def scm2_rounded(units):
+    """The first sizing's devices with MN7 one 1/20 segment and MN8 units of them; S8/S7 = 6.657 asked."""
+    sizing = first_sizing()
+    devices = dict(sizing.devices)
+    devices["MN7"] = topology.Stack(TABLE.segment("n1l20"), 1, 1, 1.0, 20.0, 1 / 20)
+    devices["MN8"] = topology.Stack(TABLE.segment("n1l20"), 1, units, 1.0, 20.0, sizing.devices["MN8"].ideal)
+    return sizing, devices
+
+
+def test_unrounded_scm2_runs_at_the_request():
+    # The loop of the sized cell with MN8 at its ideal, fractional unit count settles on the request
+    sizing, devices = scm2_rounded(6.657)
+    ideal = sizing.devices["MN8"].ideal / sizing.devices["MN7"].aspect
+    assert ideal == pytest.approx(6.657, abs=5e-4)
+    devices["MN8"] = topology.Stack(TABLE.segment("n1l20"), 1, ideal, 1.0, 20.0, sizing.devices["MN8"].ideal)
+    assert topology.loop_current(devices, 5e-9, PHIT) == pytest.approx(5e-9, rel=1e-9)
+
+
+def test_rounding_move_has_the_sign_of_the_rounding():
+    # Rounding S8/S7 = 6.657 up to 7 lifts VY, so SCM1 must give more VX and the current rises; down
+    # to 6 it falls
+    _, up = scm2_rounded(7)
+    _, down = scm2_rounded(6)
+    assert topology.loop_current(up, 5e-9, PHIT) > 5e-9 > topology.loop_current(down, 5e-9, PHIT)
+
+
+def test_rounding_move_by_hand():
+    # In weak inversion VY moves by phit ln((1 + 2 r)/(1 + 2 r0)), 1.21 mV for 6.657 -> 7, and the
+    # full relations give 1.215 mV with MN7 near i_f7 = 1.2. Per unit of ln I, SCM1 lifts VX by
+    # 1/(13) = 25.7 mV and SCM2 lifts VY by phit (sqrt(1 + i_f7) - sqrt(1 + i_f8))/2 = 5.6 mV, so the
+    # loop moves by about exp(1.215/(25.7 - 5.6)) - 1 = +6.2 %.
+    sizing, devices = scm2_rounded(7)
+    weak = PHIT * math.log((1 + 2 * 7) / (1 + 2 * 6.657))
+    assert 1e3 * weak == pytest.approx(1.21, abs=0.01)
+    rise = topology.scm2_voltage(5e-9, devices["MN7"], devices["MN8"], PHIT) - sizing.voltage_x
+    assert rise == pytest.approx(1.215e-3, abs=0.002e-3)
+    forward_8 = 5e-9 / devices["MN8"].specific
+    forward_7 = forward_8 + 2 * 5e-9 / devices["MN7"].specific
+    scm1 = 1.0 / scm.sensitivity(sizing.levels["if1"], sizing.levels["alpha"], PHIT)
+    scm2 = PHIT * (math.sqrt(1 + forward_7) - math.sqrt(1 + forward_8)) / 2
+    assert (1e3 * scm1, 1e3 * scm2) == (pytest.approx(25.7, abs=0.1), pytest.approx(5.64, abs=0.01))
+    hand = math.exp(rise / (scm1 - scm2)) - 1
+    running = topology.loop_current(devices, 5e-9, PHIT)
+    assert running / 5e-9 - 1 == pytest.approx(hand, abs=0.002)
+    assert running / 5e-9 - 1 == pytest.approx(0.0616, abs=0.0005)
+
+
+def test_scm2_split_lands_within_the_tolerance():
+    # One MN7 segment leaves MN8 at 7 units and the loop 6.2 % high, two copies of two in series leave
+    # 13 units (6.5) and still miss 2 %, three copies of three in series give 20 units (6.667), +0.17 %
+    sizing = first_sizing()
+    assert (sizing.devices["MN7"].units, sizing.devices["MN7"].series) == (3, 3)
+    assert (sizing.devices["MN8"].units, sizing.devices["MN8"].series) == (20, 3)
+    assert sizing.devices["MN7"].aspect == pytest.approx(1 / 20)
+    assert sizing.levels["current"] / 5e-9 - 1 == pytest.approx(0.0017, abs=0.0002)
+    assert not sizing.notes[0].startswith("warning")
+    # at alpha 6 the first rounding lands within 2 % (13.17 to 13, -1.37 %) and MN7 stays one segment
+    near = topology.symmetric(TABLE, 5e-9, 2, 6.0, 17.6, triode_7_series=1)
+    assert (near.devices["MN7"].units, near.devices["MN8"].units) == (1, 13)
+    assert "-1.37 % from the unrounded point" in near.notes[0]
+
+
+def test_triode_candidates_stay_short_and_near_the_aspect():
+    # MN7 asked at 1/16: eight 1/2 segments, k copies of k times them up to 10 in series, and with a
+    # free MN7 every length of the 1 um rows with up to four units within 10 % of 1/16
+    base = topology.stack(1 / 16, EXTRACTED.for_role("MN7"), NFET, 1.0)
+    assert (base.row.segment, base.series, base.units) == ("n1l2", 8, 1)
+    given = topology.triode_candidates(base, EXTRACTED.for_role("MN7"), free=False)
+    assert [(stack.series, stack.units) for stack in given] == [(8, 1)]
+    free = topology.triode_candidates(base, EXTRACTED.for_role("MN7"), free=True)
+    assert all(stack.series <= topology.MAX_TRIODE_SERIES for stack in free)
+    assert all(abs(stack.aspect * 16 - 1) <= topology.TRIODE_TOLERANCE for stack in free)
+    shapes = {(stack.row.segment, stack.series, stack.units) for stack in free}
+    assert {("n1l20", 3, 4), ("n1l5", 3, 1), ("n1l10", 5, 3)} <= shapes
+    assert ("n1l2", 16, 2) not in shapes and ("n1l5", 4, 1) not in shapes
+
+
+def test_scm2_rounding_past_the_tolerance_is_flagged():
+    # At alpha 3 and i_f1 = 3, 1.469 rounds to 1.5 at every split and the loop runs 8 % high
+    sizing = topology.symmetric(TABLE, 5e-9, 2, 3.0, 3.0, forward_7=1.0)
+    assert sizing.notes[0].startswith("warning: SCM2 in whole units: S8/S7 = 1.469 asked, 1.5 drawn")
+    assert sizing.levels["current"] / 5e-9 - 1 == pytest.approx(0.0805, abs=0.001)
 
 
 # First sizing of doc/sizing.rst
@@ -111,22 +224,22 @@ def test_first_sizing_reproduced():
     for mirror in ("MP1", "MP2", "MP3", "MP4"):
         assert shapes[mirror] == ("p8l20", 2, 1)
     assert shapes["MPO"] == ("p8l20", 2, 2)
-    assert shapes["MN7"] == ("n1l20", 1, 1)
-    assert sizing.devices["MN8"].width == pytest.approx(4.75, abs=0.01)
+    # MN8 is no longer a 4.75 um segment of the 6.3 um row but twenty stacks of three of MN7's 1/20
+    # segments, and MN7 three such stacks
+    assert shapes["MN7"] == ("n1l20", 3, 3)
+    assert shapes["MN8"] == ("n1l20", 3, 20)
     assert sizing.voltage_x == pytest.approx(75.10e-3, abs=0.01e-3)
-    assert sizing.voltage_y == pytest.approx(sizing.voltage_x, abs=0.01e-3)
-    assert sizing.levels["if7"] == pytest.approx(1.1794, abs=1e-3)
-    assert sizing.levels["if8"] == pytest.approx(0.0824, abs=1e-3)
     # i_f7 - i_f8 is 2I/I_S7, not the hand calculation's 1.16 - 0.08
     assert sizing.levels["if7"] - sizing.levels["if8"] == pytest.approx(1.09697, rel=1e-4)
-    # the two SCM2 devices have different sheet currents, so 1 + 2 S8/S7 is not i_f7/i_f8
-    assert sizing.levels["alpha7_aspect"] == pytest.approx(10.5)
-    assert sizing.levels["alpha7"] == pytest.approx(14.31, abs=0.01)
+    assert sizing.levels["if8"] == pytest.approx(5e-9 * 3 / (1.8232e-7 * 20 / 20), rel=1e-4)
+    # one sheet current in SCM2, so 1 + 2 S8/S7 is i_f7/i_f8
+    assert sizing.levels["alpha7_aspect"] == pytest.approx(1 + 2 * 20 / 3)
+    assert sizing.levels["alpha7"] == pytest.approx(1 + 2 * 20 / 3)
 
 
 def test_first_sizing_with_chosen_if7():
     sizing = first_sizing(triode_7_series=None, forward_7=1.0)
-    assert sizing.devices["MN7"].series == 1
+    assert sizing.devices["MN7"].aspect == pytest.approx(1 / 20)
     assert sizing.levels["if7"] == pytest.approx(1.1794, abs=1e-3)
 
 
@@ -246,37 +359,35 @@ def test_gain_limit(gain):
 def test_segment_longer_than_20um():
     with pytest.raises(SizingError, match="L = 20.01 um is longer than 20 um"):
         topology.stack(0.01, TABLE, NFET, 1.0, length=20.01)
-    with pytest.raises(SizingError, match="L = 20.01 um is longer than 20 um"):
-        topology.free_width(0.1, TABLE, NFET, 20.01)
     table = params.read(CASES / "params_long_segment.csv")
     with pytest.raises(SizingError, match="L = 20.2 um is longer than 20 um"):
         topology.stack(0.01, table, NFET, 1.0)
     assert topology.stack(0.05, TABLE, NFET, 1.0, length=20.0).series == 1
 
 
-def test_width_not_in_table():
-    with pytest.raises(SizingError, match="no sky130_fd_pr__nfet_g5v0d10v5 segment of W = 3 um"):
+def test_width_between_rows_too_curved_to_read():
+    # 3 um lies between the 1 and 6.3 um rows of L = 20 um, whose I_SH differ by 40 %
+    with pytest.raises(SizingError, match="W = 3 um between n1l20 and n6p3l20: I_SH read linear in 1/W and in W "
+                                          "differs by 12.64 %, over 2 %"):
         first_sizing(widths=Widths(scm1=3.0))
 
 
-def test_free_width_tolerance():
-    # I_SH linear in 1/W between n1l20 and n6p3l20 is 1.95 % under the 6.3 um row at 4.65 um
-    # and 2.04 % under it at 4.60 um
-    assert topology.free_width(4.65 / 20, TABLE, NFET, 20.0).row.segment == "n6p3l20"
-    with pytest.raises(SizingError, match="W = 4.6 um: I_SH of the nearest row n6p3l20"):
-        topology.free_width(4.60 / 20, TABLE, NFET, 20.0)
-    with pytest.raises(SizingError, match="nearest row n1l20"):
-        topology.free_width(2.0 / 20, TABLE, NFET, 20.0)
+def test_width_outside_rows():
+    with pytest.raises(SizingError, match="W = 0.5 um lies outside the sky130_fd_pr__nfet_g5v0d10v5 widths of "
+                                          "L = 20 um"):
+        first_sizing(widths=Widths(scm1=0.5))
 
 
-def test_free_width_outside_rows():
-    with pytest.raises(SizingError, match="W = 0.5 um lies outside"):
-        topology.free_width(0.5 / 20, TABLE, NFET, 20.0)
-
-
-def test_free_width_above_widest_row_splits_into_units():
-    free = topology.free_width(15.0 / 20, TABLE, NFET, 20.0)
-    assert (free.units, free.width, free.row.segment) == (2, pytest.approx(7.5), "n8l20")
+def test_width_between_rows_is_shared_by_its_group():
+    # At ff and 85 C the sizer once refused MN8 at 2.83 um; a shared SCM1 segment of that width is now
+    # read between the 2 and 4 um rows and taken by both MN1 and MN2
+    table = params.read(ROOT / "data" / "g5v0d10v5.csv", "ff", 85.0)
+    sizing = topology.symmetric(table, 5e-9, 2, 3.0, 10.0, forward_7=1.0, widths=Widths(scm1=2.83))
+    one, two = sizing.devices["MN1"], sizing.devices["MN2"]
+    assert one.row is two.row and one.row.segment == "n2p83l20" and one.free
+    assert one.row.between == ("n2l20", "n4l20")
+    assert any("MN1 and its partner use n2p83l20, read in 1/W between n2l20 and n4l20" in note
+               for note in sizing.notes)
 
 
 def test_too_many_segments():
