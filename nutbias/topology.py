@@ -428,7 +428,8 @@ def triode_candidates(base, table, free):
     """MN7 stacks to try beside base. With free, every segment length of base's width, with up to
     MAX_SPLIT units in parallel and the series count that comes closest to base's aspect ratio, within
     TRIODE_TOLERANCE of it. Without, MN7 was given as a stack, and only k parallel copies of k times
-    that stack are tried, which keep its aspect ratio."""
+    that stack are tried, which keep its aspect ratio. Beside base, no stack is longer than
+    MAX_TRIODE_SERIES."""
     found = [Stack(base.row, base.series * k, base.units * k, base.width, base.length, base.ideal)
              for k in range(1, MAX_SPLIT + 1)]
     if free:
@@ -440,7 +441,8 @@ def triode_candidates(base, table, free):
                 candidate = Stack(row, series, units, row.w, row.l, base.ideal)
                 if abs(candidate.error) <= TRIODE_TOLERANCE:
                     found.append(candidate)
-    return [stack for stack in found if stack.series <= MAX_TRIODE_SERIES]
+    # MN7 as asked always stays a candidate, however long its stack
+    return found[:1] + [stack for stack in found[1:] if stack.series <= MAX_TRIODE_SERIES]
 
 
 def _scm2_units(candidates, normalised_y, current, devices, phit):

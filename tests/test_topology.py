@@ -204,6 +204,10 @@ def test_triode_candidates_stay_short_and_near_the_aspect():
     shapes = {(stack.row.segment, stack.series, stack.units) for stack in free}
     assert {("n1l20", 3, 4), ("n1l5", 3, 1), ("n1l10", 5, 3)} <= shapes
     assert ("n1l2", 16, 2) not in shapes and ("n1l5", 4, 1) not in shapes
+    # a given MN7 longer than the cap stays a candidate on its own
+    long = topology.Stack(base.row, 12, 1, 1.0, 2.0, 1 / 24)
+    assert [(stack.series, stack.units) for stack in
+            topology.triode_candidates(long, EXTRACTED.for_role("MN7"), free=False)] == [(12, 1)]
 
 
 def test_scm2_rounding_past_the_tolerance_is_flagged():
