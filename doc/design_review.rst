@@ -143,7 +143,10 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        (28.9 minutes) at d192cc4, with the factor on phit integrated along each channel. With the stack
        current table, its checks and the larger drain deck it took 963 s (16.1 minutes) at 8e7f7e9,
        passing every check of ``make test`` and ending SIGNOFF OPEN with 7 of 7 faults caught, with
-       no other work on the machine for most of the run.
+       no other work on the machine for most of the run. With matched groups in whole units and ``make predict-sigma`` it
+       took 1477 s (24.6 minutes) at cbbab29, a clean clone with an empty HOME pinned to two cores,
+       passing every check of ``make test`` (1203 tests) and ending SIGNOFF OPEN with 7 of 7 faults
+       caught, with other work on the remaining cores.
    * - 12
      - The bias tree raises the load on vbp from 6 to 22 pfet units and may slow the start-up.
      - open

@@ -369,10 +369,11 @@ left every one of the seventeen designs without a running point and failed with
 Run time
 --------
 
-The four places take one ``signoff sim`` call per temperature. The CI run of commit 8e7f7e9
-(``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME) took 963 s in all and passed
-the check with its 10 listed misses. Its build/predict/table.txt is data/predict_places.txt to the
-byte, and Design review, row 11, keeps the CI times. The tests of the check
+The four places take one ``signoff sim`` call per temperature. The CI run of commit cbbab29
+(``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME) took 1477 s in all and passed
+the check with its 9 listed misses and ``make predict-sigma`` with none. Its build/predict/table.txt
+is data/predict_places.txt to the byte, its build/predict/sigma/table.txt repeats
+data/predict_sigma.txt below the first line, and Design review, row 11, keeps the CI times. The tests of the check
 (tests/test_predict.py, tests/test_supply.py, tests/test_loop.py and tests/test_params.py) hold the
 25 % limit just inside and outside in both signs, the worst and median picks in both orders, keys
 with and without places, missing and garbled bench output, sweep files and tables, a level just
