@@ -136,7 +136,7 @@ three 1/20 segments and MN8 twenty such stacks (S8/S7 = 6.667), and the loop run
 +0.17 %. Where MN7 is sized from i_f7, every segment length of its width is tried with the series
 count that comes within 10 % of the aspect ratio asked for, and no MN7 stack is longer than ten
 segments. A long stack of short segments costs headroom when cold: in a trial run of the prediction
-check, MN7 of symmetric_if10 as three stacks of 24 n1l2 segments put the simulated knee at 1.77 V at
+check (``python -m nutbias.predict check`` on an interim sizer, not committed), MN7 of symmetric_if10 as three stacks of 24 n1l2 segments put the simulated knee at 1.77 V at
 ss and -40 C, where the earlier eight segments gave 1.30 V. A cell that lands no closer than 2 % is
 written with a warning and its move (at alpha 3 and i_f1 = 3 on this table, 1.469 rounds to 1.5
 with every split and the loop runs 8 % high). The sheet current is now the same in

@@ -11,13 +11,11 @@ import argparse
 import math
 import re
 import shlex
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 from nutbias import design as designs, loop, mismatch, params, predict
-from nutbias.bench import BenchError, parse_figures, write_table
+from nutbias.bench import BenchError, call, parse_figures, write_table
 from nutbias.montecarlobench import CELLS, CORNER, SUPPLY, TEMP, figure_names
 from nutbias.predict import PredictError, Row
 from nutbias.predictbench import LOAD, header_place
@@ -30,7 +28,6 @@ PLACE = predict.SIGMA_PLACE
 FIGURE = predict.SIGMA_FIGURE
 SAMPLES = 200
 JOBS = 2
-SIM_LIMIT = 3600
 GENERATOR = "python -m nutbias.montecarlo check"
 
 
@@ -161,16 +158,10 @@ def sim_command(jobs=JOBS, samples=SAMPLES):
 
 def simulate(command):
     """Runs signoff sim; returns its start time."""
-    text = shlex.join(command)
-    print(f"$ {text}", flush=True)
-    started = time.time()
     try:
-        done = subprocess.run(command, timeout=SIM_LIMIT)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise PredictError(f"{text}: {error}") from None
-    if done.returncode != 0:
-        raise PredictError(f"{text} exited with {done.returncode}")
-    return started
+        return call(command)
+    except BenchError as error:
+        raise PredictError(str(error)) from None
 
 
 def rows_of(predictions, simulated):
@@ -227,15 +218,10 @@ def check(jobs=JOBS, out=None, generator=GENERATOR):
     rows = rows_of(predictions, simulated)
     lines = table(rows, predictions, simulated, shlex.join(command), generator)
     failures = predict.judge(rows, listed, (PLACE,))
-    lines += [f"FAIL: {failure}" for failure in failures]
     misses = [row for row in rows if row.miss]
-    lines.append(f"predict-sigma: {'FAIL' if failures else 'PASS'} ({len(rows)} cells, {len(misses)} misses, "
-                 f"{sum(row.key in listed for row in misses)} of them listed)")
-    print("\n".join(lines))
-    write_table(BUILD / "table.txt", lines)
-    if out:
-        write_table(out, lines)
-    return 1 if failures else 0
+    summary = (f"predict-sigma: {'FAIL' if failures else 'PASS'} ({len(rows)} cells, {len(misses)} misses, "
+               f"{sum(row.key in listed for row in misses)} of them listed)")
+    return predict.close(lines, failures, summary, BUILD / "table.txt", out)
 
 
 def main(argv=None):

@@ -671,12 +671,18 @@ def check(places=tuple(PLACES), out=None):
                      for (cell, place), values in predictions.items() if "if1" in values]
     lines += ["", "running points of the loop (for the picture of (13)):"] + sensitivities
     failures = judge(rows, listed, places)
-    lines += [f"FAIL: {failure}" for failure in failures]
     misses = sum(row.miss for row in rows)
-    lines.append(f"predict-check: {'FAIL' if failures else 'PASS'} ({','.join(places)}: {len(rows)} points, "
-                 f"{misses} misses, {sum(1 for row in rows if row.miss and row.key in listed)} of them listed)")
+    summary = (f"predict-check: {'FAIL' if failures else 'PASS'} ({','.join(places)}: {len(rows)} points, "
+               f"{misses} misses, {sum(1 for row in rows if row.miss and row.key in listed)} of them listed)")
+    return close(lines, failures, summary, BUILD / "table.txt", out)
+
+
+def close(lines, failures, summary, table_path, out=None):
+    """Prints the table with its failures and summary line, writes it to table_path and out, and gives
+    the exit status."""
+    lines = lines + [f"FAIL: {failure}" for failure in failures] + [summary]
     print("\n".join(lines))
-    write_table(BUILD / "table.txt", lines)
+    write_table(table_path, lines)
     if out:
         write_table(out, lines)
     return 1 if failures else 0

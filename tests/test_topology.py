@@ -210,6 +210,25 @@ def test_triode_candidates_stay_short_and_near_the_aspect():
             topology.triode_candidates(long, EXTRACTED.for_role("MN7"), free=False)] == [(12, 1)]
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_scm2_pick_does_not_follow_the_candidate_order(reverse):
+    # Of MN7 as one, two and three copies of one 1/20 segment, only three copies land within 2 %
+    # (+6.2, more than 2 and +0.17 %); the pick is the same whichever comes first
+    sizing = first_sizing()
+    base = topology.Stack(TABLE.segment("n1l20"), 1, 1, 1.0, 20.0, 1 / 20)
+    candidates = topology.triode_candidates(base, TABLE, free=False)[:3]
+    if reverse:
+        candidates.reverse()
+    normalised = sizing.voltage_x / (PHIT * base.row.phit_factor)
+    saturated, triode, running, _, _ = topology._scm2_units(candidates, normalised, 5e-9, sizing.devices, PHIT)
+    assert (triode.units, triode.series, saturated.units) == (3, 3, 20)
+    assert running / 5e-9 - 1 == pytest.approx(0.0017, abs=0.0002)
+    # with only the first two, neither lands and the closer one, two copies, wins in either order
+    two = [candidate for candidate in candidates if candidate.units < 3]
+    _, triode, running, _, _ = topology._scm2_units(two, normalised, 5e-9, sizing.devices, PHIT)
+    assert triode.units == 2 and abs(running / 5e-9 - 1) < 0.0616
+
+
 def test_scm2_rounding_past_the_tolerance_is_flagged():
     # At alpha 3 and i_f1 = 3, 1.469 rounds to 1.5 at every split and the loop runs 8 % high
     sizing = topology.symmetric(TABLE, 5e-9, 2, 3.0, 3.0, forward_7=1.0)
