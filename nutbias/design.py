@@ -116,6 +116,12 @@ def load(path: str | Path) -> Design:
         raise DesignError(f"{path}: cannot read the design file ({error.strerror})") from None
     except UnicodeDecodeError as error:
         raise DesignError(f"{path}: not UTF-8 text ({error.reason} at byte {error.start})") from None
+    return loads(text, path)
+
+
+def loads(text: str, path: str | Path) -> Design:
+    """A design from its text; path names it in errors."""
+    path = Path(path)
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
-from nutbias.params import ParameterError, ShareCurve
+from nutbias.params import ParameterError, Parameters, ShareCurve
 from nutbias import acm, scm
 from nutbias.acm import level_voltage, inversion_level
 
@@ -28,9 +28,6 @@ GRID_POINTS = 701
 # because (4) is not used up there and the level range of nutbias.acm ends at 1e5.
 HIGHEST_LEVEL = 1e4
 
-
-# A segment that the table lacks takes the row of the nearest width within this share of its own
-FREE_WIDTH_SPREAD = 0.35
 
 # With a level table, every device is read at its own level and the loop solved again until no level
 # moves by more than LEVEL_SETTLE (relative) from one pass to the next, within LEVEL_PASSES passes.
@@ -321,17 +318,13 @@ class _Loop:
         try:
             row = table.segment(segment.name)
         except ParameterError:
-            # A free width that nutbias size chose (MN8) takes the nearest row of its model and length,
-            # as the sizing did
-            same = [row for row in table.models(segment.model) if abs(row.l - segment.l) < 1e-6]
-            if not same:
-                raise LoopError(f"{device.name}: no {segment.model} row of L = {segment.l:g} um in "
-                                f"{table.path} for segment {segment.name}") from None
-            nearest = min(same, key=lambda row: abs(row.w - segment.w))
-            if abs(nearest.w - segment.w) > FREE_WIDTH_SPREAD * segment.w:
-                raise LoopError(f"{device.name}: segment {segment.name} of W = {segment.w:g} um has no row "
-                                f"within {FREE_WIDTH_SPREAD:.0%} of its width in {table.path}") from None
-            return nearest
+            # A width that nutbias size chose between two rows of the table is read in 1/W between them.
+            # The sizer refuses a width where that reading and one linear in W differ by more than
+            # params.WIDTH_TOLERANCE at its own place; every other place takes the 1/W reading.
+            try:
+                return table.at_width(segment.model, segment.w, segment.l, tolerance=math.inf)
+            except ParameterError as error:
+                raise LoopError(f"{device.name}: segment {segment.name}: {error}") from None
         if row.model != segment.model or abs(row.w - segment.w) > 1e-6 or abs(row.l - segment.l) > 1e-6:
             raise LoopError(f"{device.name}: segment {segment.name} is {segment.model} {segment.w:g}/{segment.l:g} "
                             f"in the design but {row.model} {row.w:g}/{row.l:g} in {table.path}")
@@ -582,25 +575,81 @@ def _channels(cell, table, globals_, reads):
     shares = table.levels.shares
     for role, row in reads.items():
         if _method(role) == "source":
-            ladder = table.levels.ladder("source", globals_[role].segment)
             device = cell.devices[role]
             share = None
-            if shares is not None:
-                try:
-                    share = shares.function(globals_[role].segment, device.series)
-                except ParameterError as error:
-                    raise LoopError(f"{device.name}: {error}") from None
+            try:
+                ladder = _ladder(table, "source", globals_[role])
+                if shares is not None:
+                    share = _share(table, globals_[role], device.series)
+            except ParameterError as error:
+                raise LoopError(f"{device.name}: {error}") from None
             one = row.sheet * device.segment.w / device.segment.l
             ratio = row.sheet / globals_[role].sheet
             found[role] = _Channel(ladder, ratio, share, one, (row.level / ratio, row.phit_factor))
     return found
 
 
+# A segment between two width rows of the table. Each side is read at the same inversion level, which
+# is the same state of the channel, and I_SH, n, VT0, the factor on phit and the stack current share are
+# taken linear in 1/W between the two, as nutbias.params.Table.at_width takes the main rows.
+
+def _sides(table, method, row):
+    main = table if method == "gate" else table.scm
+    low, high = (main.segment(name) for name in row.between)
+    return low, high, (1 / row.w - 1 / high.w) / (1 / low.w - 1 / high.w)
+
+
+def _level_row(table, method, row, level):
+    """The row of segment row (of the main table) read at level by method."""
+    if not row.between:
+        return table.levels.at(method, row.segment, level)
+    low, high, weight = _sides(table, method, row)
+    below, above = (table.levels.at(method, side.segment, level) for side in (low, high))
+    between = lambda a, b: b + weight * (a - b)  # noqa: E731
+    return Parameters(row.segment, row.model, row.w, row.l, between(below.n, above.n),
+                      between(below.vt0, above.vt0), between(below.sheet, above.sheet), method,
+                      between(below.phit_factor, above.phit_factor), float(level), row.between)
+
+
+def _ladder(table, method, row):
+    """The rows of segment row at the levels of the level table, rising."""
+    if not row.between:
+        return table.levels.ladder(method, row.segment)
+    found = []
+    for rung in table.levels.ladder(method, row.between[0]):
+        try:
+            found.append(_level_row(table, method, row, rung.level))
+        except ParameterError:
+            continue
+    if len(found) < 2:
+        raise ParameterError(f"{row.segment}: the level rows of {' and '.join(row.between)} share fewer than two "
+                             "levels")
+    return tuple(found)
+
+
+def _share(table, row, series):
+    """The ShareCurve of a stack of series segments of row, None for one segment."""
+    shares = table.levels.shares
+    if not row.between:
+        return shares.function(row.segment, series)
+    low, high, weight = _sides(table, "source", row)
+    curves = [shares.function(side.segment, series) for side in (low, high)]
+    if curves[0] is None:
+        return None
+
+    # one segment's current at one level on each side, against this width's
+    shift = [math.log(side.sheet * side.w / (row.sheet * row.w)) for side in (low, high)]
+    currents = [x - shift[0] for x in curves[0].currents]
+    values = [high_share + weight * (low_share - high_share) for low_share, high_share in
+              zip(curves[0].shares, curves[1](np.array(currents) + shift[1]))]
+    return ShareCurve(currents, [float(value) for value in values])
+
+
 def _read(design, table, globals_, levels):
     reads = {}
     for role, level in levels.items():
         try:
-            reads[role] = table.levels.at(_method(role), globals_[role].segment, level)
+            reads[role] = _level_row(table, _method(role), globals_[role], level)
         except ParameterError as error:
             raise LoopError(f"{design.path}: {role}: {error}") from None
     return reads

@@ -12,11 +12,13 @@ from __future__ import annotations
 import argparse
 import json
 import math
+import os
 import re
 import shlex
 import subprocess
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -60,7 +62,11 @@ EVERY_PLACE = ("simple_k2_if10", "simple_k4_if30", "simple_k8_if3", "symmetric_i
 KNEE_BAND = 0.10
 FIT_RANGE = (2.2, 3.6)
 
-FIGURES = {"current": "nA", "vddmin": "V", "sens13": "%/mV", "sensloop": "%/mV", "line": "%/V", "slope": "%/V"}
+FIGURES = {"current": "nA", "vddmin": "V", "sens13": "%/mV", "sensloop": "%/mV", "line": "%/V", "slope": "%/V",
+           "landing": "nA"}
+GAIN = 2
+# The landing is the predicted output at the sizing place against the request, not against simulation
+LIMITS = {"landing": 0.02}
 
 # The mismatch figure of python -m nutbias.montecarlo, at its own place, which this check never runs
 SIGMA_PLACE, SIGMA_FIGURE = "tt-40", "sigma"
@@ -109,7 +115,7 @@ class Row:
 
     @property
     def miss(self):
-        return abs(self.error) > LIMIT
+        return abs(self.error) > LIMITS.get(self.figure, LIMIT)
 
     @property
     def shown(self):
@@ -440,7 +446,8 @@ def mirror_copy(template_text, role):
 def size_point(point, folder):
     path = folder / f"{point.name}.toml"
     corner, temp = PLACES[SIZED_AT]
-    argv = ["size", *point.arguments, "--current", CURRENT, "--params", str(PARAMS), "--corner", corner,
+    argv = ["size", *point.arguments, "--current", CURRENT, "--gain", str(GAIN), "--params", str(PARAMS),
+            "--levels", str(LEVEL_TABLE), "--shares", str(SHARE_TABLE), "--corner", corner,
             "--temp", f"{temp:g}", "--name", point.name, "--out", str(path), "--force"]
     parser = argparse.ArgumentParser(prog="nutbias")
     size.add_arguments(parser)
@@ -463,6 +470,29 @@ def draw(design_path, folder):
     return out
 
 
+def workers():
+    """The cores that this process may run on."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
+
+
+def _sized(point, folder, places):
+    """A point sized and predicted at places, in a worker process of its own."""
+    design_path = size_point(point, folder)
+    return design_path, {place: predict(design_path, place_inputs(place)) for place in places}
+
+
+def size_points(points, folder, places_of=lambda point: ()):
+    """(design file, predictions by place) of each point, sized in parallel worker processes."""
+    if not points:
+        return []
+    with ProcessPoolExecutor(max_workers=min(len(points), workers())) as pool:
+        jobs = [pool.submit(_sized, point, folder, tuple(places_of(point))) for point in points]
+        return [job.result() for job in jobs]
+
+
 def build(places=tuple(PLACES), folder=BUILD):
     """Sizes and netlists the points of the places and, with tt27, the mirror cases; writes the cells
     list and the predictions, which it returns by (cell, place)."""
@@ -470,17 +500,15 @@ def build(places=tuple(PLACES), folder=BUILD):
     folder.mkdir(parents=True, exist_ok=True)
     inputs = {place: place_inputs(place) for place in places}
     cells, predictions = [], {}
-    for point in points():
-        at_places = [place for place in point.places if place in places]
-        if not at_places:
-            continue
-        design_path = size_point(point, folder)
+    chosen = [point for point in points() if any(place in places for place in point.places)]
+    at = lambda point: [place for place in point.places if place in places]  # noqa: E731
+    for point, (design_path, predicted) in zip(chosen, size_points(chosen, folder, at)):
         spice = draw(design_path, folder)
-        for place in at_places:
-            predictions[point.name, place] = predict(design_path, inputs[place])
-        cells.append(f"{point.name} full {spice} {','.join(at_places)}")
+        for place in at(point):
+            predictions[point.name, place] = predicted[place]
+        cells.append(f"{point.name} full {spice} {','.join(at(point))}")
         print(f"sized {point.name}: " + ", ".join(f"{place} {_current(predictions[point.name, place])}"
-                                                  for place in at_places), flush=True)
+                                                  for place in at(point)), flush=True)
     if SIZED_AT in places:
         nominal = inputs[SIZED_AT]
         template = TEMPLATE.read_text()
@@ -622,6 +650,30 @@ def rows_of(predictions, simulations):
     return rows
 
 
+def request():
+    """The output that every sized cell asks for, nA."""
+    return GAIN * size.quantity(CURRENT) * 1e9
+
+
+def landing_rows(predictions):
+    """The predicted output of each sized cell at the sizing place against its request."""
+    return [Row(point.name, SIZED_AT, "landing", predictions[point.name, SIZED_AT].get("current"), request())
+            for point in points()]
+
+
+def landing_lines(predictions, simulations):
+    lines = ["", f"landing at {SIZED_AT}: output asked, predicted by the model and simulated, nA",
+             f"{'cell':24} {'asked':>8} {'predicted':>10} {'simulated':>10} {'landing':>8} {'simulated':>10}"]
+    for point in points():
+        predicted = predictions[point.name, SIZED_AT].get("current")
+        simulated_value = simulations[point.name, SIZED_AT]["current"]
+        shown = "none" if predicted is None else f"{predicted:10.4g}"
+        landed = "none" if predicted is None else f"{100 * (predicted / request() - 1):+7.2f}%"
+        lines.append(f"{point.name:24} {request():8.4g} {shown:>10} {simulated_value:10.4g} {landed:>8} "
+                     f"{100 * (simulated_value / request() - 1):+9.2f}%")
+    return lines
+
+
 def _current(figures, nominal=None):
     if "current" not in figures:
         return "no prediction"
@@ -651,7 +703,11 @@ def check(places=tuple(PLACES), out=None):
         for name, figures in simulated(log_text, folder, at_place, place).items():
             simulations[name, place] = figures
     rows = rows_of(predictions, simulations)
+    if SIZED_AT in places:
+        rows += landing_rows(predictions)
     lines = table(rows, places, commands)
+    if SIZED_AT in places:
+        lines += landing_lines(predictions, simulations)
     if SIZED_AT in places:
         nominal = predictions["sbcs_symmetric", SIZED_AT]
         nominal_s = simulations["sbcs_symmetric", SIZED_AT]["current"]

@@ -9,11 +9,13 @@ import shlex
 import tomllib
 from pathlib import Path
 
-from nutbias import loop, params, topology
+from nutbias import landing, loop, params, supply, topology
 from nutbias.design import load
 from nutbias.topology import PFET, SizingError, Widths
 
-DEFAULT_PARAMS = Path("tests/cases/params_tt.csv")
+DEFAULT_PARAMS = Path("data/g5v0d10v5.csv")
+DEFAULT_LEVELS = Path("data/g5v0d10v5_levels.csv")
+DEFAULT_SHARES = Path("data/g5v0d10v5_stack_current.csv")
 DEFAULT_TEMPLATE = Path("design/sbcs_symmetric.toml")
 STARTUP = re.compile(r"MS\d+")
 PORTS = ["vdd", "vss", "iout", "vbp", "vbn"]
@@ -100,8 +102,9 @@ def _startup(template):
     return devices, segments
 
 
-def design_text(sizing, name, command, template=DEFAULT_TEMPLATE, table_path=DEFAULT_PARAMS):
-    """The design file of a sizing, with the start-up branch of template."""
+def design_text(sizing, name, command, template=DEFAULT_TEMPLATE, table_path=DEFAULT_PARAMS, result=None):
+    """The design file of a sizing, with the start-up branch of template and, for a landed cell, the
+    running point that the model gives it."""
     rows = SYMMETRIC if sizing.topology == "symmetric" else SIMPLE
     startup, startup_segments = _startup(template)
 
@@ -141,23 +144,13 @@ def design_text(sizing, name, command, template=DEFAULT_TEMPLATE, table_path=DEF
     else:
         lines += [f"k = {_value(float(sizing.choices['k']))}", f"if1 = {_value(float(sizing.choices['if1']))}"]
 
-    # What the relations give for the realised sizes
-    figures = {"parameters": str(table_path), "phit": round(sizing.phit, 6),
-               "vx_mv": round(1e3 * sizing.voltage_x, 3), "if1": round(levels["if1"], 4),
-               "if2": round(levels["if2"], 4), "alpha": round(levels["alpha"], 4)}
-    if sizing.topology == "symmetric":
-        figures.update(vy_mv=round(1e3 * sizing.voltage_y, 3), if7=round(levels["if7"], 4),
-                       if8=round(levels["if8"], 4), alpha7=round(levels["alpha7"], 4),
-                       alpha7_aspect=round(levels["alpha7_aspect"], 4),
-                       predicted_current=float(f"{levels['current']:.4g}"))
-    else:
-        figures.update(k=round(levels["k"], 4), predicted_current=float(f"{levels['current']:.4g}"))
-    figures.update(mirror_level=round(levels["mirror"], 4), mn3_level=round(levels["MN3"], 4),
-                   mn4_level=round(levels["MN4"], 4), vdd_min=round(sizing.supply.value, 4),
-                   vdd_min_branch=sizing.supply.binding, vdd_min_first_order=round(sizing.supply.first_order, 4))
-    lines += ["", "[sizing]"] + [f"{key} = {_value(value)}" for key, value in figures.items()]
+    lines += [f"mirror_level = {_value(float(sizing.choices['mirror_level']))}",
+              f"shift_level = {_value(float(sizing.choices['shift_level']))}"]
+    if result is not None:
+        lines += ["", "# The running point of the drawn sizes in the model of nutbias predict", "[landing]"]
+        lines += [f"{key} = {_value(value)}" for key, value in landing_figures(result, table_path).items()]
     if free:
-        lines += ["", "# Segments read in 1/W between these two rows of the table", "[sizing.rows]"]
+        lines += ["", "# Segments read in 1/W between these two rows of the table", "[landing.rows]"]
         lines += [f"{segment} = {_value(row)}" for segment, row in free.items()]
 
     lines += ["", "# Distinct device segments. Every device is a series stack of equal segments (series)",
@@ -200,8 +193,24 @@ def _source(sizing, table_path):
     return sizing.table.describe().replace(str(sizing.table.path), str(table_path), 1)
 
 
-def size(args):
-    """Runs one sizing from parsed arguments."""
+def landing_figures(result, table_path):
+    solution = result.landing.solution
+    running = result.running
+    figures = {"place": f"{result.place[0]}, {result.place[1]:g} C, {result.place[2]:g} V",
+               "parameters": str(table_path), "request": float(f"{result.request:.6g}"),
+               "predicted_output": float(f"{result.landing.output:.6g}"),
+               "first_plan_output": float(f"{result.first:.6g}"), "passes": result.passes,
+               "scm1_width": result.landing.width, "phit": round(solution.phit, 6),
+               "vx_mv": round(1e3 * solution.vx, 3)}
+    if solution.topology == "symmetric":
+        figures["vy_mv"] = round(1e3 * solution.vy, 3)
+    figures.update({("mn3_level" if key == "MN3" else "mn4_level" if key == "MN4" else
+                     "mirror_level" if key == "mirror" else key): round(value, 4) for key, value in running.items()})
+    return figures
+
+
+def plan(args):
+    """The first plan of a cell, from one parameter row per geometry."""
     table = params.read(args.params, args.corner, args.temp, args.method)
     widths = Widths(mirror=args.width_mirror, shift=args.width_shift, scm1=args.width_scm,
                     triode_7=args.width_mn7)
@@ -222,9 +231,37 @@ def size(args):
                            shift_level=args.shift_level, widths=widths)
 
 
+def size(args, name="trial", command="nutbias size"):
+    """The plan landed on its request with the running-point model at the sizing place."""
+    first = plan(args)
+    render = lambda sizing: design_text(sizing, name, command, args.template, args.params)  # noqa: E731
+    corner = first.table.corner
+    temp = first.table.temp_c
+    model = landing.Model.read(render, args.params, corner, temp, args.levels, args.shares, args.drain,
+                               args.stack, args.vdd)
+    result = landing.land(first, model, args.if1)
+    result.place = (corner, temp, args.vdd)
+    result.asked = {"if1": args.if1, "alpha": first.choices.get("alpha", first.levels["alpha"]),
+                    "mirror": args.mirror_level}
+    if args.topology == "symmetric":
+        result.asked.update(if7=args.if7, MN3=args.shift_level, MN4=args.shift_level)
+    else:
+        result.asked.update(MN3=args.shift_level / args.k, MN4=args.shift_level)
+    error = result.landing.output / result.request - 1
+    if abs(error) > landing.TOLERANCE:
+        raise SizingError(f"the landing missed: the model gives {1e9 * result.landing.output:.4g} nA against "
+                          f"{1e9 * result.request:.4g} nA ({100 * error:+.2f} %)")
+    held = landing.HELD_LEVELS[args.topology]
+    if result.running["if1"] < held:
+        result.notes.append(f"warning: the landing puts MN1 at i_f1 = {result.running['if1']:.3g}, below {held:g}, "
+                            f"outside the range where the prediction check holds the model's current to ngspice "
+                            f"(symmetric_if3 misses it by over 25 %)")
+    return result
+
+
 def add_arguments(parser):
     parser.add_argument("--topology", required=True, choices=("symmetric", "simple"))
-    parser.add_argument("--current", required=True, help="core current I, such as 5n")
+    parser.add_argument("--current", required=True, help="core current I, such as 5n; the output is gain x I")
     parser.add_argument("--gain", type=int, default=2, help="output mirror gain in mirror units (default 2)")
     parser.add_argument("--alpha", type=float, help="symmetric: alpha = i_f1/i_f2 of SCM1")
     parser.add_argument("--k", type=float, help="simple: K = S3/S4")
@@ -236,15 +273,22 @@ def add_arguments(parser):
                         help="level of MN3 and MN4 (symmetric) or MN4 (simple) (default 0.1)")
     parser.add_argument("--width-mirror", type=float, default=8.0, help="PMOS segment width, um (default 8)")
     parser.add_argument("--width-shift", type=float, default=8.0, help="MN3 and MN4 segment width, um (default 8)")
-    parser.add_argument("--width-scm", type=float, default=1.0, help="MN1 and MN2 segment width, um (default 1)")
+    parser.add_argument("--width-scm", type=float, default=1.0,
+                        help="MN1 and MN2 segment width of the first plan, um (default 1)")
     parser.add_argument("--width-mn7", type=float, default=1.0,
                         help="segment width of MN7 and MN8, um (default 1)")
     parser.add_argument("--params", default=str(DEFAULT_PARAMS), help=f"parameter table (default {DEFAULT_PARAMS})")
-    parser.add_argument("--corner", help="corner of a per-corner table such as data/g5v0d10v5.csv (default tt)")
-    parser.add_argument("--temp", type=float, help="temperature in C of a per-corner table (default 27)")
+    parser.add_argument("--corner", help="sizing corner (default tt)")
+    parser.add_argument("--temp", type=float, help="sizing temperature in C (default 27)")
+    parser.add_argument("--vdd", type=float, default=landing.VDD, help=f"sizing supply in V (default {landing.VDD:g})")
     parser.add_argument("--method", choices=params.METHODS,
-                        help="take every device from these rows of a per-corner table (default: the SCMs "
-                             "from the source rows, the other devices from the gate rows)")
+                        help="plan every device from these rows of the table (default: the SCMs from the "
+                             "source rows, the other devices from the gate rows)")
+    parser.add_argument("--levels", default=str(DEFAULT_LEVELS), help=f"level table (default {DEFAULT_LEVELS})")
+    parser.add_argument("--shares", default=str(DEFAULT_SHARES),
+                        help=f"stack current table (default {DEFAULT_SHARES})")
+    parser.add_argument("--drain", default=str(supply.DRAIN), help=f"drain table (default {supply.DRAIN})")
+    parser.add_argument("--stack", default=str(supply.STACK), help=f"stack share table (default {supply.STACK})")
     parser.add_argument("--template", default=str(DEFAULT_TEMPLATE),
                         help=f"design file whose start-up devices are copied (default {DEFAULT_TEMPLATE})")
     parser.add_argument("--name", help="cell name (default sbcs_TOPOLOGY)")
@@ -252,34 +296,41 @@ def add_arguments(parser):
     parser.add_argument("--force", action="store_true", help="overwrite an existing design file")
 
 
-def summary(sizing):
-    lines = [f"{'device':7s} {'segment':10s} {'series':>6s} {'units':>5s} {'S':>10s} {'ideal':>10s} {'error':>8s}"]
+LEVEL_NAMES = {"if1": "i_f1", "alpha": "alpha of SCM1", "if7": "i_f7", "if8": "i_f8", "mirror": "MP1 to MP4",
+               "MN3": "MN3", "MN4": "MN4"}
+
+
+def summary(result):
+    sizing = result.landing.sizing
+    lines = [f"{'device':7s} {'segment':10s} {'series':>6s} {'units':>5s} {'S':>10s}"]
     for device, stack in sizing.devices.items():
-        lines.append(f"{device:7s} {_segment_name(stack):10s} {stack.series:6d} {stack.units:5d} "
-                     f"{stack.aspect:10.5g} {stack.ideal:10.5g} {100 * stack.error:+7.2f}%")
-    levels = ", ".join(f"{key} = {value:.4g}" for key, value in sizing.levels.items() if key != "current")
-    lines.append(f"levels: {levels}")
-    lines.append(f"VX = {1e3 * sizing.voltage_x:.3f} mV" +
-                 (f", VY = {1e3 * sizing.voltage_y:.3f} mV" if sizing.topology == "symmetric" else ""))
-    if "current" in sizing.levels:
-        lines.append(f"predicted core current {1e9 * sizing.levels['current']:.3f} nA "
-                     f"against {1e9 * sizing.current:.3f} nA")
-    branches = ", ".join(f"{key} {value:.3f} V" for key, value in sizing.supply.branches.items())
-    lines.append(f"VDDmin (12.a): {branches}; binding {sizing.supply.binding}; "
-                 f"first order (12.b): {sizing.supply.first_order:.3f} V")
-    lines += sizing.notes
+        lines.append(f"{device:7s} {_segment_name(stack):10s} {stack.series:6d} {stack.units:5d} {stack.aspect:10.5g}")
+    lines.append(f"{'level':14s} {'asked':>9s} {'running':>9s}")
+    for key, value in result.running.items():
+        asked = result.asked.get(key)
+        shown = "" if asked is None else f"{asked:9.4g}"
+        lines.append(f"{LEVEL_NAMES[key]:14s} {shown:>9s} {value:9.4g}")
+    solution = result.landing.solution
+    lines.append(f"VX = {1e3 * solution.vx:.3f} mV" +
+                 (f", VY = {1e3 * solution.vy:.3f} mV" if sizing.topology == "symmetric" else ""))
+    corner, temp, vdd = result.place
+    lines.append(f"predicted output {1e9 * result.landing.output:.4g} nA against {1e9 * result.request:.4g} nA asked "
+                 f"({100 * (result.landing.output / result.request - 1):+.2f} %) at {corner}, {temp:g} C, {vdd:g} V, "
+                 f"with SCM1's segment at W = {result.landing.width:g} um; the first plan gave "
+                 f"{1e9 * result.first:.4g} nA; {result.passes} passes of the model in {result.seconds:.1f} s")
+    lines += result.notes
     return "\n".join(lines)
 
 
 def run(args, argv):
-    """`nutbias size`: sizes, writes the design file and checks that it loads."""
-    sizing = size(args)
+    """`nutbias size`: plans, lands, writes the design file and checks that it loads."""
     name = args.name or f"sbcs_{args.topology}"
     out = Path(args.out or f"design/{name}.toml")
     if out.exists() and not args.force:
         raise SizingError(f"{out} exists; give --force to overwrite it")
     command = "nutbias " + shlex.join(argv)
-    text = design_text(sizing, name, command, args.template, args.params)
+    result = size(args, name, command)
+    text = design_text(result.landing.sizing, name, command, args.template, args.params, result)
     out.parent.mkdir(parents=True, exist_ok=True)
     partial = out.with_name(out.name + ".part")
     partial.write_text(text, encoding="utf-8")
@@ -293,4 +344,4 @@ def run(args, argv):
         partial.unlink()
         raise
     partial.replace(out)
-    return sizing, out
+    return result, out

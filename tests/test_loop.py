@@ -225,7 +225,7 @@ def test_wrong_topology_fails(design, table, topology):
 
 
 def test_missing_table_row_fails(design):
-    with pytest.raises(LoopError, match="segment n1l20 of W = 1 um has no row"):
+    with pytest.raises(LoopError, match="MN1: segment n1l20: .*W = 1 um lies outside .* widths of L = 20 um"):
         solve(design, read(CASES / "acm_no_n1l20.csv"))
 
 
@@ -277,22 +277,20 @@ def test_scm_devices_take_the_source_rows_of_a_per_corner_table(design):
         assert mixed.specific[role] == all_gate.specific[role] != all_source.specific[role]
 
 
-def test_tool_sizing_from_the_extracted_table_runs_at_its_target(tmp_path):
-    # A second computation of the same cell: nutbias size puts SCM1 and SCM2 at VX = VY for 5 nA
-    # with the source rows and their factor on phit, rounds SCM2 to whole units (S8/S7 = 6.548 to 6.5,
-    # -0.88 %) and solves its own loop again, and the loop of the written design must find that
-    # current. Leaving the factor out of either side moves it by tens of percent.
-    from nutbias import cli, params
+def test_tool_plan_from_the_extracted_table_runs_at_its_target(tmp_path):
+    # A second computation of the same cell: the first plan of nutbias size puts SCM1 and SCM2 at VX = VY
+    # for 5 nA with the source rows and their factor on phit, rounds SCM2 to whole units (S8/S7 = 6.548
+    # to 6.5, -0.88 %) and solves its own loop again, and the loop of that design must find that current.
+    # Leaving the factor out of either side moves it by tens of percent.
+    from nutbias import params, size, topology
     from nutbias.design import load
-    out = tmp_path / "sized.toml"
-    assert cli.main(["size", "--topology", "symmetric", "--current", "5n", "--gain", "2", "--alpha", "4",
-                     "--if1", "17.6", "--mn7-series", "1", "--params", str(ROOT / "data" / "g5v0d10v5.csv"),
-                     "--out", str(out)]) == 0
     table = params.read(ROOT / "data" / "g5v0d10v5.csv", "tt", 27.0)
+    plan = topology.symmetric(table, 5e-9, 2, 4.0, 17.6, triode_7_series=1)
+    out = tmp_path / "plan.toml"
+    out.write_text(size.design_text(plan, "plan", "test"))
     solution = solve(load(out), table, 27.0)
-    predicted = tomllib.loads(out.read_text())["sizing"]["predicted_current"]
-    assert predicted == pytest.approx(4.956e-9, rel=1e-12)
-    assert solution.core == pytest.approx(predicted, rel=2e-4)
+    assert plan.levels["current"] == pytest.approx(4.956e-9, rel=1e-3)
+    assert solution.core == pytest.approx(plan.levels["current"], rel=2e-4)
     assert table.for_role("MN1").segment("n1l20").phit_factor == pytest.approx(1.3876)
     assert solution.vx == pytest.approx(0.1031, abs=0.0005)
 

@@ -330,10 +330,14 @@ def test_a_point_the_tool_cannot_size_fails(tmp_path, monkeypatch):
         predict.size_point(point, tmp_path)
 
 
-def test_every_point_of_the_check_sizes(tmp_path, monkeypatch):
+def test_points_size_in_parallel(tmp_path, monkeypatch):
+    # Two of the twelve points, one of each topology; the prediction check sizes all twelve
     monkeypatch.chdir(ROOT)
-    names = [predict.size_point(point, tmp_path).stem for point in predict.points()]
-    assert len(names) == 12 and len(set(names)) == 12
+    chosen = [point for point in predict.points() if point.name in ("simple_k4_if10", "symmetric_if30")]
+    found = predict.size_points(chosen, tmp_path, lambda point: ("tt27",))
+    assert [path.stem for path, _ in found] == ["simple_k4_if10", "symmetric_if30"]
+    for _, predicted in found:
+        assert abs(predicted["tt27"]["current"] / predict.request() - 1) <= predict.LIMITS["landing"]
 
 
 def test_mirror_copy_doubles_one_device():
