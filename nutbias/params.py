@@ -10,7 +10,7 @@ from __future__ import annotations
 
 import csv
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 COLUMNS = ("segment", "model", "w_um", "l_um", "n", "vt0_v", "is_a", "ish_a")
@@ -154,8 +154,11 @@ class LevelTable:
     temp_c: float
     ladders: dict            # (method, segment) -> tuple of Parameters, rising in level
     shares: StackCurrents | None = None
+    refused: dict = field(default_factory=dict)  # segment -> why its rows are refused
 
     def ladder(self, method, segment):
+        if segment in self.refused:
+            raise ParameterError(self.refused[segment])
         try:
             return self.ladders[(method, segment)]
         except KeyError:
@@ -217,6 +220,7 @@ class StackCurrents:
     corner: str
     temp_c: float
     curves: dict             # segment -> {series: ((ln of one segment's current), (share)), rising in current}
+    refused: dict = field(default_factory=dict)  # segment -> why its rows are refused
 
     def function(self, segment, series):
         """The ShareCurve of a stack of series segments; None for one segment."""
@@ -229,6 +233,8 @@ class StackCurrents:
         table's fails."""
         if series == 1:
             return None
+        if segment in self.refused:
+            raise ParameterError(self.refused[segment])
         if segment not in self.curves:
             raise ParameterError(f"{self.path}: no stack current rows of {segment} at {self.corner} and "
                                  f"{self.temp_c:g} C")
@@ -251,20 +257,30 @@ class StackCurrents:
         return x_above, tuple(a + share * (b - a) for a, b in zip(y_below, y_above))
 
 
+def current_refusal(w, l, series, level, current, share):
+    """Why the reader refuses a stack current row, or None."""
+    if not all(math.isfinite(value) for value in (w, l, level, current, share)):
+        return "a value that is not finite"
+    if not (w > 0 and l > 0 and level > 0 and current > 0 and share > 0 and series == int(series) and series > 1):
+        return ("W, L, the level, the current and the share must be positive and the series count a whole number "
+                "above one")
+    return None
+
+
 def read_stack_currents(path, corner="tt", temp_c=27.0):
-    """The stack current table of one corner and temperature."""
+    """The stack current table of one corner and temperature. A row that does not parse fails the table; a
+    row of this corner and temperature with a refused value, or a stack without a curve, refuses its
+    segment, which fails only when it is read."""
     path, reader = _table(path, CURRENT_COLUMNS)
     temp_c = float(temp_c)
-    points, held, geometries = {}, set(), {}
+    points, held, geometries, refused = {}, set(), {}, {}
     for number, fields in enumerate(reader, 2):
         if len(fields) != len(CURRENT_COLUMNS):
             raise ParameterError(f"{path}: row {number} has {len(fields)} fields, not {len(CURRENT_COLUMNS)}")
         row_corner, segment = fields[1], fields[3]
-        row_temp, w, l, series, level, current, share = _numbers(path, number, [fields[2]] + fields[4:],
-                                                                 ("temp_c",) + CURRENT_COLUMNS[4:])
-        if not (w > 0 and l > 0 and level > 0 and current > 0 and share > 0 and series == int(series) and series > 1):
-            raise ParameterError(f"{path}: row {number}: W, L, the level, the current and the share must be "
-                                 "positive and the series count a whole number above one")
+        row_temp, w, l, series, level, current, share = _floats(path, number, [fields[2]] + fields[4:],
+                                                                ("temp_c",) + CURRENT_COLUMNS[4:])
+        _known_temperature(path, number, row_temp)
         held.add((row_corner, row_temp))
         if geometries.setdefault(segment, (fields[0], w, l)) != (fields[0], w, l):
             raise ParameterError(f"{path}: row {number}: {segment} is {fields[0]} {w:g}/{l:g} here and "
@@ -272,20 +288,25 @@ def read_stack_currents(path, corner="tt", temp_c=27.0):
                                  "in an earlier row")
         if row_corner != corner or abs(row_temp - temp_c) > 1e-9:
             continue
+        reason = current_refusal(w, l, series, level, current, share)
+        if reason:
+            refused.setdefault(segment, f"{path}: row {number} ({segment} at {corner} and {temp_c:g} C): {reason}")
+            continue
         points.setdefault(segment, {}).setdefault(int(series), []).append((math.log(current), share))
-    if not points:
+    if not points and not refused:
         found = ", ".join(f"{where} {temp:g} C" for where, temp in sorted(held)) or "none"
         raise ParameterError(f"{path}: no rows at {corner} and {temp_c:g} C (held: {found})")
     curves = {}
     for segment, by_series in points.items():
         curves[segment] = {}
-        for series, rows in by_series.items():
+        for series, rows in sorted(by_series.items()):
             rows.sort()
             if len(rows) < 2 or any(a[0] >= b[0] for a, b in zip(rows, rows[1:])):
-                raise ParameterError(f"{path}: the stack of {series} segments of {segment} needs two or more "
-                                     f"rows of rising current at {corner} and {temp_c:g} C")
+                refused.setdefault(segment, f"{path}: the stack of {series} segments of {segment} needs two or more "
+                                            f"rows of rising current at {corner} and {temp_c:g} C")
             curves[segment][series] = (tuple(x for x, _ in rows), tuple(y for _, y in rows))
-    return StackCurrents(path, corner, temp_c, curves)
+    curves = {segment: curve for segment, curve in curves.items() if segment not in refused}
+    return StackCurrents(path, corner, temp_c, curves, refused)
 
 
 def _lines(path):
@@ -312,27 +333,55 @@ def _table(path, columns):
     return path, reader
 
 
-def _numbers(path, number, fields, names):
+def _floats(path, number, fields, names):
+    """The fields as numbers; one that does not parse fails the table."""
     values = []
     for name, field in zip(names, fields):
         try:
             values.append(float(field))
         except ValueError as error:
             raise ParameterError(f"{path}: row {number}: {error}") from error
+    return values
+
+
+def _numbers(path, number, fields, names):
+    values = _floats(path, number, fields, names)
     if not all(math.isfinite(value) for value in values):
         raise ParameterError(f"{path}: row {number} holds a value that is not finite")
     return values
 
 
-def _check_device(path, number, w, l, n, specific, sheet):
+def _known_temperature(path, number, temp):
+    if not math.isfinite(temp):
+        raise ParameterError(f"{path}: row {number}: the temperature is not a number")
+
+
+def _device_refusal(w, l, n, specific, sheet):
     if w <= 0 or l <= 0 or n <= 0 or sheet <= 0:
-        raise ParameterError(f"{path}: row {number}: W, L, n and I_SH must be positive")
+        return "W, L, n and I_SH must be positive"
     if not SLOPE_RANGE[0] <= n <= SLOPE_RANGE[1]:
-        raise ParameterError(f"{path}: row {number}: n = {n:g} is outside {SLOPE_RANGE[0]:g} to "
-                             f"{SLOPE_RANGE[1]:g}")
+        return f"n = {n:g} is outside {SLOPE_RANGE[0]:g} to {SLOPE_RANGE[1]:g}"
     if abs(specific - sheet * w / l) > SPECIFIC_TOLERANCE * sheet * w / l:
-        raise ParameterError(f"{path}: row {number}: I_S = {specific:g} A is not I_SH W/L = "
-                             f"{sheet * w / l:g} A")
+        return f"I_S = {specific:g} A is not I_SH W/L = {sheet * w / l:g} A"
+    return None
+
+
+def _check_device(path, number, w, l, n, specific, sheet):
+    reason = _device_refusal(w, l, n, specific, sheet)
+    if reason:
+        raise ParameterError(f"{path}: row {number}: {reason}")
+
+
+def level_refusal(w, l, level, n, vt0, specific, sheet, factor, worst):
+    """Why the reader refuses a row of the level table, or None."""
+    if not all(math.isfinite(value) for value in (w, l, level, n, vt0, specific, sheet, factor, worst)):
+        return "a value that is not finite"
+    reason = _device_refusal(w, l, n, specific, sheet)
+    if reason:
+        return reason
+    if not (level > 0 and factor > 0 and 0 <= worst < 1):
+        return "the level and the factor on phit must be positive and the worst error within 0 to 1"
+    return None
 
 
 def read(path, corner=None, temp_c=None, method=None, levels=None, shares=None):
@@ -364,40 +413,46 @@ def read(path, corner=None, temp_c=None, method=None, levels=None, shares=None):
 
 
 def read_levels(path, corner="tt", temp_c=27.0):
-    """The level table of one corner and temperature."""
+    """The level table of one corner and temperature. A row that does not parse fails the table; a row of
+    this corner and temperature with a refused value, or a ladder that is not a ladder, refuses its
+    segment, which fails only when it is read."""
     path, reader = _table(path, LEVEL_COLUMNS)
     temp_c = float(temp_c)
-    ladders, held = {}, set()
+    ladders, held, refused = {}, set(), {}
     for number, fields in enumerate(reader, 2):
         if len(fields) != len(LEVEL_COLUMNS):
             raise ParameterError(f"{path}: row {number} has {len(fields)} fields, not {len(LEVEL_COLUMNS)}")
         model, row_corner, _, method, segment = fields[:5]
         if method not in METHODS:
             raise ParameterError(f"{path}: row {number}: method {method!r} is not one of {', '.join(METHODS)}")
-        row_temp, w, l, level, n, vt0, specific, sheet, factor, worst = _numbers(
+        row_temp, w, l, level, n, vt0, specific, sheet, factor, worst = _floats(
             path, number, [fields[2]] + fields[5:], ("temp_c",) + LEVEL_COLUMNS[5:])
-        _check_device(path, number, w, l, n, specific, sheet)
-        if not (level > 0 and factor > 0 and 0 <= worst < 1):
-            raise ParameterError(f"{path}: row {number}: the level and the factor on phit must be positive and "
-                                 "the worst error within 0 to 1")
+        _known_temperature(path, number, row_temp)
         held.add((row_corner, row_temp))
         if row_corner != corner or abs(row_temp - temp_c) > 1e-9:
             continue
+        reason = level_refusal(w, l, level, n, vt0, specific, sheet, factor, worst)
+        if reason:
+            refused.setdefault(segment, f"{path}: row {number} ({segment} at {corner} and {temp_c:g} C): {reason}")
+            continue
         ladders.setdefault((method, segment), []).append(
             Parameters(segment, model, w, l, n, vt0, sheet, method, factor, level))
-    if not ladders:
+    if not ladders and not refused:
         points = ", ".join(f"{where} {temp:g} C" for where, temp in sorted(held)) or "none"
         raise ParameterError(f"{path}: no rows at {corner} and {temp_c:g} C (held: {points})")
     for (method, segment), rows in ladders.items():
         rows.sort(key=lambda row: row.level)
         if len(rows) < 2:
-            raise ParameterError(f"{path}: {segment} has one {method} level at {corner} and {temp_c:g} C")
-        if any(a.level == b.level for a, b in zip(rows, rows[1:])):
-            raise ParameterError(f"{path}: a level of {segment} ({method}) stands twice at {corner} and "
-                                 f"{temp_c:g} C")
-        if len({(row.model, row.w, row.l) for row in rows}) != 1:
-            raise ParameterError(f"{path}: the {method} rows of {segment} differ in model or geometry")
-    return LevelTable(path, corner, temp_c, {key: tuple(rows) for key, rows in ladders.items()})
+            reason = f"{segment} has one {method} level"
+        elif any(a.level == b.level for a, b in zip(rows, rows[1:])):
+            reason = f"a level of {segment} ({method}) stands twice"
+        elif len({(row.model, row.w, row.l) for row in rows}) != 1:
+            reason = f"the {method} rows of {segment} differ in model or geometry"
+        else:
+            continue
+        refused.setdefault(segment, f"{path}: {reason} at {corner} and {temp_c:g} C")
+    kept = {key: tuple(rows) for key, rows in ladders.items() if key[1] not in refused}
+    return LevelTable(path, corner, temp_c, kept, refused=refused)
 
 
 def _read_first(path, reader, corner, temp_c, method):

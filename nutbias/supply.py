@@ -13,6 +13,8 @@ from nutbias.predictbench import LOAD
 
 DRAIN = Path("data/g5v0d10v5_drain.csv")
 STACK = Path("data/g5v0d10v5_stack.csv")
+DRAIN_COLUMNS = ("model", "corner", "temp_c", "segment", "w_um", "l_um", "level", "vg_v", "vds_v",
+                 "dibl_mv_per_v", "gds_per_id")
 STACK_COLUMNS = ("model", "corner", "temp_c", "segment", "w_um", "l_um", "series", "level", "vds_v", "share")
 
 LINE_POINTS = (2.2, 3.3, 3.6)    # as tb/line.spice
@@ -26,26 +28,80 @@ class SupplyError(RuntimeError):
     """A drain table or a lookup that can't give a supply term."""
 
 
-def drain_rows(corner, temp, path=DRAIN):
-    """{segment: {(level, vds): (dibl mV/V, gds/ID 1/V)}} at one corner and temperature."""
+class Rows(dict):
+    """Rows of one corner and temperature by segment, with what a lookup must refuse and why in refused."""
+
+    def __init__(self, path, rows, refused, counts=()):
+        super().__init__(rows)
+        self.path = Path(path)
+        self.refused = dict(refused)
+        self.counts = tuple(counts)
+
+
+def segment_rows(table, segment, what):
+    """The rows of segment in table; a refused or missing segment fails."""
+    refused = getattr(table, "refused", {})
+    if segment in refused:
+        raise SupplyError(refused[segment])
+    if segment not in table:
+        raise SupplyError(f"no {what} rows of {segment} in {getattr(table, 'path', what + ' table')}")
+    return table[segment]
+
+
+def _body(path, columns):
+    """(path, csv reader past the header) of a table whose header must be columns."""
     path = Path(path)
     try:
         lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
     except OSError as error:
         raise SupplyError(f"{path}: {error.strerror or error}") from None
-    reader = csv.DictReader(lines)
-    rows = {}
-    for number, row in enumerate(reader, 2):
-        try:
-            if row["corner"] != corner or abs(float(row["temp_c"]) - temp) > 1e-9:
-                continue
-            key = (float(row["level"]), float(row["vds_v"]))
-            rows.setdefault(row["segment"], {})[key] = (float(row["dibl_mv_per_v"]), float(row["gds_per_id"]))
-        except (KeyError, TypeError, ValueError):
-            raise SupplyError(f"{path}: row {number} does not parse") from None
-    if not rows:
+    reader = csv.reader(lines)
+    if tuple(next(reader, ())) != columns:
+        raise SupplyError(f"{path}: not a table of {', '.join(columns)}")
+    return path, reader
+
+
+def _parsed(path, number, fields, columns, text):
+    """The row's fields with every column but text as a float; a short or long row, a field that does not
+    parse or a temperature that is not finite fails the whole table."""
+    if len(fields) != len(columns):
+        raise SupplyError(f"{path}: row {number} has {len(fields)} fields, not {len(columns)}")
+    try:
+        row = {name: field if name in text else float(field) for name, field in zip(columns, fields)}
+    except ValueError:
+        raise SupplyError(f"{path}: row {number} does not parse") from None
+    if not math.isfinite(row["temp_c"]):
+        raise SupplyError(f"{path}: row {number}: the temperature is not a number")
+    return row
+
+
+def drain_refusal(level, vds, dibl, gds_id):
+    """Why the reader refuses a drain row, or None."""
+    if not (math.isfinite(level) and level > 0):
+        return "the level must be positive"
+    if not all(math.isfinite(value) for value in (vds, dibl, gds_id)):
+        return "VDS, DIBL and gds/ID must be numbers"
+    return None
+
+
+def drain_rows(corner, temp, path=DRAIN):
+    """{segment: {(level, vds): (dibl mV/V, gds/ID 1/V)}} at one corner and temperature (Rows). A refused row
+    refuses its segment."""
+    path, reader = _body(path, DRAIN_COLUMNS)
+    rows, refused = {}, {}
+    for number, fields in enumerate(reader, 2):
+        row = _parsed(path, number, fields, DRAIN_COLUMNS, ("model", "corner", "segment"))
+        if row["corner"] != corner or abs(row["temp_c"] - temp) > 1e-9:
+            continue
+        segment = row["segment"]
+        reason = drain_refusal(row["level"], row["vds_v"], row["dibl_mv_per_v"], row["gds_per_id"])
+        if reason:
+            refused.setdefault(segment, f"{path}: row {number} ({segment} at {corner} and {temp:g} C): {reason}")
+            continue
+        rows.setdefault(segment, {})[(row["level"], row["vds_v"])] = (row["dibl_mv_per_v"], row["gds_per_id"])
+    if not rows and not refused:
         raise SupplyError(f"{path}: no rows at {corner} and {temp:g} C")
-    return rows
+    return Rows(path, {segment: points for segment, points in rows.items() if segment not in refused}, refused)
 
 
 def _between(points, x, what):
@@ -62,9 +118,8 @@ def _between(points, x, what):
 def drain_value(table, segment, level, vds, column):
     """DIBL (column 0, V/V) or gds/ID (column 1, 1/V) of segment at level and vds, linear in VDS and in
     ln(level) between the tabulated levels. A level or VDS outside the table fails."""
-    if segment not in table:
-        raise SupplyError(f"no drain rows of {segment} in {DRAIN}")
-    curves = _grouped(table[segment], lambda key, values: (key[0], key[1], values[column]), column)
+    curves = _grouped(segment_rows(table, segment, "drain"), lambda key, values: (key[0], key[1], values[column]),
+                      column)
     by_level = [(math.log(tabulated), _between(curve, vds, f"{segment}: VDS of")) for tabulated, curve in curves]
     value = _between(by_level, math.log(level), f"{segment}: ln of the level")
     return value * 1e-3 if column == 0 else value
@@ -89,53 +144,93 @@ def _grouped(rows, split, kind):
     return found
 
 
+def stack_refusal(series, level, vds, share):
+    """Why the reader refuses a stack row, or None."""
+    if not (series == int(series) and series > 1):
+        return "the series count must be a whole number above one"
+    if not (math.isfinite(level) and level > 0):
+        return "the level must be positive"
+    if not math.isfinite(vds):
+        return "VDS must be a number"
+    if not (math.isfinite(share) and share > 0):
+        return "the share must be positive"
+    return None
+
+
 def stack_rows(corner, temp, path=STACK):
-    """{segment: {(series, level, vds): share}} at one corner and temperature."""
-    path = Path(path)
-    try:
-        lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    except OSError as error:
-        raise SupplyError(f"{path}: {error.strerror or error}") from None
-    reader = csv.reader(lines)
-    if tuple(next(reader, ())) != STACK_COLUMNS:
-        raise SupplyError(f"{path}: not a table of {', '.join(STACK_COLUMNS)}")
-    rows = {}
+    """{segment: {(series, level, vds): share}} at one corner and temperature (Rows, with the series counts
+    of the corner and temperature in counts). A refused row refuses the stack of its segment and series
+    count, and so does a stack that lacks a point that the other segments hold at that count, because a
+    lookup would read across the hole. A row whose count is not a whole number above one refuses its
+    segment."""
+    path, reader = _body(path, STACK_COLUMNS)
+    rows, refused = {}, {}
     for number, fields in enumerate(reader, 2):
-        if len(fields) != len(STACK_COLUMNS):
-            raise SupplyError(f"{path}: row {number} has {len(fields)} fields, not {len(STACK_COLUMNS)}")
-        row = dict(zip(STACK_COLUMNS, fields))
-        try:
-            if row["corner"] != corner or abs(float(row["temp_c"]) - temp) > 1e-9:
-                continue
-            key = (int(row["series"]), float(row["level"]), float(row["vds_v"]))
-            share = float(row["share"])
-        except ValueError:
-            raise SupplyError(f"{path}: row {number} does not parse") from None
-        if not (math.isfinite(share) and share > 0 and key[0] > 1):
-            raise SupplyError(f"{path}: row {number}: the share must be positive and the series count above one")
-        rows.setdefault(row["segment"], {})[key] = share
-    if not rows:
+        row = _parsed(path, number, fields, STACK_COLUMNS, ("model", "corner", "segment"))
+        if row["corner"] != corner or abs(row["temp_c"] - temp) > 1e-9:
+            continue
+        segment, series = row["segment"], row["series"]
+        reason = stack_refusal(series, row["level"], row["vds_v"], row["share"])
+        if reason:
+            key = (segment, int(series) if series == int(series) and series > 1 else None)
+            refused.setdefault(key, f"{path}: row {number} ({segment} at {corner} and {temp:g} C): {reason}")
+            continue
+        rows.setdefault(segment, {})[(int(series), row["level"], row["vds_v"])] = row["share"]
+
+    # holes in the grid
+    grid = {}
+    for points in rows.values():
+        for series, level, vds in points:
+            grid.setdefault(series, set()).add((level, vds))
+    for segment, points in rows.items():
+        for series, wanted in grid.items():
+            missing = wanted - {(level, vds) for count, level, vds in points if count == series}
+            if missing and (segment, series) not in refused:
+                level, vds = min(missing)
+                refused[(segment, series)] = (f"{path}: {segment} has no row of {series} in series at level {level:g} "
+                                              f"and VDS {vds:g} V at {corner} and {temp:g} C, which other segments "
+                                              "hold")
+    if not rows and not refused:
         raise SupplyError(f"{path}: no rows at {corner} and {temp:g} C")
-    return rows
+    return Rows(path, rows, refused, sorted(grid))
 
 
 def stack_share(table, segment, series, level, vds):
     """The share of one segment's drain sensitivity that a stack of series segments keeps, linear in
     ln(series) (one segment keeps all of it), ln(level) and VDS between the tabulated points. With no
     stack table (None) a stack keeps 1/series, which holds in weak inversion when the top segment
-    carries nearly all of the drain voltage."""
+    carries nearly all of the drain voltage. Only the counts that bracket series are read."""
     if series == 1:
         return 1.0
     if table is None:
         return 1.0 / series
+    refused = getattr(table, "refused", {})
+    if (segment, None) in refused:
+        raise SupplyError(refused[(segment, None)])
     if segment not in table:
-        raise SupplyError(f"no stack rows of {segment} in {STACK}")
+        raise SupplyError(f"no stack rows of {segment} in {getattr(table, 'path', STACK)}")
     curves = _grouped(table[segment], lambda key, share: (key[:2], key[2], share), "stack")
-    by_series = [(0.0, 1.0)]
-    for count in sorted({group[0] for group, _ in curves}):
+    counts = getattr(table, "counts", ()) or sorted({group[0] for group, _ in curves})
+    if series > counts[-1]:
+        raise SupplyError(f"a stack of {series} {segment} is outside the table's counts 1 to {counts[-1]} in "
+                          f"{getattr(table, 'path', STACK)}")
+    if series in counts:
+        needed = [series]
+    else:
+        needed = [max([1] + [count for count in counts if count < series]),
+                  min(count for count in counts if count > series)]
+    by_series = []
+    for count in needed:
+        if count == 1:
+            by_series.append((0.0, 1.0))
+            continue
+        if (segment, count) in refused:
+            raise SupplyError(refused[(segment, count)])
         by_level = [(math.log(group[1]), _between(curve, vds, f"{segment}: VDS of"))
                     for group, curve in curves if group[0] == count]
         by_series.append((math.log(count), _between(by_level, math.log(level), f"{segment}: ln of the level")))
+    if len(by_series) == 1:
+        return by_series[0][1]
     return _between(by_series, math.log(series), f"{segment}: ln of the series count")
 
 

@@ -186,15 +186,41 @@ def test_level_lookup_of_a_missing_segment_or_method_fails(tmp_path):
     ([ladder_row(1, 2e-7), ladder_row(100, 1e-7)], LEVEL_HEADER.replace(",phit_factor", ""), "expected model"),
     ([ladder_row(1, 2e-7), ladder_row(100, 1e-7).replace(",100,", ",1oo,")], LEVEL_HEADER, "could not convert"),
     ([ladder_row(1, 2e-7), ladder_row(100, 1e-7).rsplit(",", 1)[0]], LEVEL_HEADER, "has 13 fields"),
-    ([ladder_row(1, 2e-7)], LEVEL_HEADER, "has one source level"),
-    ([ladder_row(1, 2e-7), ladder_row(1, 1e-7)], LEVEL_HEADER, "stands twice"),
+    ([ladder_row(1, 2e-7), ladder_row(100, 1e-7, corner="ss").replace(",27,", ",nan,", 1)], LEVEL_HEADER,
+     "row 3: the temperature is not a number"),
     ([ladder_row(1, 2e-7, corner="ss"), ladder_row(100, 1e-7, corner="ss")], LEVEL_HEADER, "no rows at tt"),
     ([ladder_row(1, 2e-7), ladder_row(100, 1e-7, method="drain")], LEVEL_HEADER, "method 'drain'"),
-    ([ladder_row(1, 2e-7), ladder_row(100, 1e-7, factor=0)], LEVEL_HEADER, "must be positive"),
 ])
 def test_bad_level_tables_fail(tmp_path, rows, header, message):
     with pytest.raises(ParameterError, match=message):
         read_levels(write_ladder(tmp_path, rows, header), "tt", 27)
+
+
+# n8l20 reads well; the rows of n1l20 follow it from row 4 on
+@pytest.mark.parametrize("rows, message", [
+    ([ladder_row(1, 2e-7)], "n1l20 has one source level at tt and 27 C"),
+    ([ladder_row(1, 2e-7), ladder_row(1, 1e-7)], r"a level of n1l20 \(source\) stands twice"),
+    ([ladder_row(1, 2e-7), ladder_row(100, 1e-7, factor=0)],
+     r"row 5 \(n1l20 at tt and 27 C\): the level and the factor on phit must be positive"),
+    ([ladder_row(1, 2e-7, n=4.01), ladder_row(100, 1e-7)], r"row 4 \(n1l20 at tt and 27 C\): n = 4.01 is outside"),
+    ([ladder_row(1, 2e-7), ladder_row(100, 1e-7).replace(",0.89,", ",nan,")], "row 5 .*not finite"),
+], ids=["one level", "level twice", "zero factor", "n past four", "not finite"])
+def test_refused_level_rows_refuse_their_segment_when_it_is_read(tmp_path, rows, message):
+    good = [ladder_row(1, 2e-7, segment="n8l20"), ladder_row(100, 1e-7, segment="n8l20")]
+    ladder = read_levels(write_ladder(tmp_path, good + rows), "tt", 27)
+    assert ladder.at("source", "n8l20", 10).sheet == pytest.approx((2e-7 * 1e-7) ** 0.5)
+    for method in ("source", "gate"):
+        with pytest.raises(ParameterError, match="levels.csv: " + message):
+            ladder.at(method, "n1l20", 10)
+
+
+def test_refused_level_row_at_another_corner_leaves_this_one_alone(tmp_path):
+    rows = [ladder_row(1, 2e-7), ladder_row(100, 1e-7), ladder_row(1, 2e-7, corner="ss"),
+            ladder_row(100, 1e-7, factor=0, corner="ss")]
+    path = write_ladder(tmp_path, rows)
+    assert read_levels(path, "tt", 27).at("source", "n1l20", 10).level == 10
+    with pytest.raises(ParameterError, match=r"row 5 \(n1l20 at ss and 27 C\)"):
+        read_levels(path, "ss", 27).at("source", "n1l20", 10)
 
 
 def test_missing_level_table_fails(tmp_path):
@@ -297,28 +323,40 @@ GOOD_PAIR = [stack_row(2, 0.1, 1e-9, 1.1), stack_row(2, 1, 1e-8, 1.05)]
     ([GOOD_PAIR[0], GOOD_PAIR[1].rsplit(",", 1)[0]], CURRENT_HEADER, "row 3 has 9 fields, not 10"),
     ([GOOD_PAIR[0], GOOD_PAIR[1] + ",1"], CURRENT_HEADER, "row 3 has 11 fields, not 10"),
     ([GOOD_PAIR[0], GOOD_PAIR[1].replace(",1.05", ",1.o5")], CURRENT_HEADER, "row 3: could not convert"),
-    ([GOOD_PAIR[0], GOOD_PAIR[1].replace(",1.05", ",nan")], CURRENT_HEADER, "row 3 holds a value that is not finite"),
-    ([GOOD_PAIR[0], stack_row(2, 1, 1e-8, 1.05, w=0)], CURRENT_HEADER, "row 3: W, L, the level"),
-    ([GOOD_PAIR[0], GOOD_PAIR[1].replace(",20,", ",-20,")], CURRENT_HEADER, "row 3: W, L, the level"),
-    ([GOOD_PAIR[0], stack_row(2, 0, 1e-8, 1.05)], CURRENT_HEADER, "row 3: W, L, the level"),
-    ([GOOD_PAIR[0], stack_row(2, 1, 0, 1.05)], CURRENT_HEADER, "row 3: W, L, the level"),
-    ([GOOD_PAIR[0], stack_row(2, 1, -1e-8, 1.05)], CURRENT_HEADER, "row 3: W, L, the level"),
-    ([GOOD_PAIR[0], stack_row(2, 1, 1e-8, 0)], CURRENT_HEADER, "row 3: W, L, the level"),
-    ([GOOD_PAIR[0], stack_row(2.5, 1, 1e-8, 1.05)], CURRENT_HEADER, "whole number above one"),
-    ([stack_row(1, 0.1, 1e-9, 1.0), stack_row(1, 1, 1e-8, 1.0)], CURRENT_HEADER, "whole number above one"),
+    ([GOOD_PAIR[0], GOOD_PAIR[1].replace(",27,", ",inf,")], CURRENT_HEADER, "row 3: the temperature is not a number"),
+    ([GOOD_PAIR[0], stack_row(2, 1, 1e-8, 1.05, w=2)], CURRENT_HEADER, "row 3: n1l20 is .* 2/20 here"),
     ([stack_row(2, 0.1, 1e-9, 1.1, corner="ss"), stack_row(2, 1, 1e-8, 1.05, corner="ss")], CURRENT_HEADER,
      r"no rows at tt and 27 C \(held: ss 27 C\)"),
     ([], CURRENT_HEADER, r"no rows at tt and 27 C \(held: none\)"),
-    ([GOOD_PAIR[0]], CURRENT_HEADER, "the stack of 2 segments of n1l20 needs two or more rows of rising current"),
-    ([GOOD_PAIR[0], stack_row(2, 0.2, 1e-9, 1.0)], CURRENT_HEADER, "needs two or more rows of rising current"),
-    ([GOOD_PAIR[1], stack_row(4, 0.1, 1e-9, 1.1), stack_row(4, 1, 1e-8, 1.05)], CURRENT_HEADER,
-     "the stack of 2 segments of n1l20 needs two or more"),
-], ids=["header", "short row", "long row", "not a number", "not finite", "zero w", "negative l", "zero level",
-        "zero current", "negative current", "zero share", "half series", "one in series", "other corner",
-        "no rows", "one row", "equal currents", "one row of one count"])
+], ids=["header", "short row", "long row", "not a number", "temperature", "geometry", "other corner", "no rows"])
 def test_bad_stack_current_tables_fail(tmp_path, rows, header, message):
     with pytest.raises(ParameterError, match=message):
         read_stack_currents(write_stack(tmp_path, rows, header), "tt", 27)
+
+
+# n8l20 reads well; the rows of n1l20 are rows 4 and 5
+@pytest.mark.parametrize("rows, message", [
+    ([GOOD_PAIR[0], GOOD_PAIR[1].replace(",1.05", ",nan")], r"row 5 \(n1l20 at tt and 27 C\): a value that is not "
+                                                             "finite"),
+    ([stack_row(2, 0.1, 1e-9, 1.1, w=0), stack_row(2, 1, 1e-8, 1.05, w=0)], "row 4 .*: W, L, the level"),
+    ([GOOD_PAIR[0], stack_row(2, 0, 1e-8, 1.05)], "row 5 .*: W, L, the level"),
+    ([GOOD_PAIR[0], stack_row(2, 1, 0, 1.05)], "row 5 .*: W, L, the level"),
+    ([GOOD_PAIR[0], stack_row(2, 1, -1e-8, 1.05)], "row 5 .*: W, L, the level"),
+    ([GOOD_PAIR[0], stack_row(2, 1, 1e-8, 0)], "row 5 .*: W, L, the level"),
+    ([GOOD_PAIR[0], stack_row(2.5, 1, 1e-8, 1.05)], "row 5 .*whole number above one"),
+    ([stack_row(1, 0.1, 1e-9, 1.0), stack_row(1, 1, 1e-8, 1.0)], "row 4 .*whole number above one"),
+    ([GOOD_PAIR[0]], "the stack of 2 segments of n1l20 needs two or more rows of rising current"),
+    ([GOOD_PAIR[0], stack_row(2, 0.2, 1e-9, 1.0)], "needs two or more rows of rising current"),
+    ([GOOD_PAIR[1], stack_row(4, 0.1, 1e-9, 1.1), stack_row(4, 1, 1e-8, 1.05)],
+     "the stack of 2 segments of n1l20 needs two or more"),
+], ids=["not finite", "zero w", "zero level", "zero current", "negative current", "zero share",
+        "half series", "one in series", "one row", "equal currents", "one row of one count"])
+def test_refused_stack_current_rows_refuse_their_segment_when_it_is_read(tmp_path, rows, message):
+    good = [stack_row(2, 0.1, 1e-9, 1.1, "n8l20", 8), stack_row(2, 1, 1e-8, 1.05, "n8l20", 8)]
+    shares = read_stack_currents(write_stack(tmp_path, good + rows), "tt", 27)
+    assert shares.curve("n8l20", 2)[1] == (1.1, 1.05)
+    with pytest.raises(ParameterError, match="stack_current.csv: .*" + message):
+        shares.curve("n1l20", 2)
 
 
 def test_missing_or_empty_stack_current_table_fails(tmp_path):
