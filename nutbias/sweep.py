@@ -23,7 +23,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from nutbias import acm, extract
+import numpy as np
+
+from nutbias import acm, extract, params, supply
 from nutbias.bench import BenchError, greatest, run_ngspice, write_table
 from nutbias.extract import ExtractError
 from nutbias.params import CURRENT_COLUMNS, EXTRACTED_COLUMNS, METHODS, ParameterError, ShareCurve
@@ -54,12 +56,13 @@ RUNS = Path("build/extract")
 # Sweeps in nfet polarity; a pfet deck takes every voltage negative. The drain sits 2 V above the
 # source in both fits, so the drain effect stays out of the source slope. The source sweep starts
 # 0.45 V below the body, because the tops of level 30's windows need up to 0.39 V of forward bias;
-# not much further down the model's current stops following the source. Its gates start 0.1 V
-# below the lowest gate that level 0.03 reads (0.40 V for the nfet, 0.50 V for the pfet).
+# not much further down the model's current stops following the source. Its gates start 0.2 V
+# below the lowest gate that level 0.03 reads (0.40 V for the nfet, 0.50 V for the pfet), because
+# level 0.003 sits one decade, about 0.1 V of gate, below it.
 SATURATION = 2.0
 GATE_SWEEP = (0.0, 3.5, 0.005)
 SOURCE_SWEEP = (-0.45, 2.0, 0.002)
-SOURCE_GATES = {NFET: (0.3, 2.0, 0.05), PFET: (0.4, 2.2, 0.05)}
+SOURCE_GATES = {NFET: (0.2, 2.0, 0.05), PFET: (0.3, 2.2, 0.05)}
 
 # The global source fit keeps the span of its first version: these gates, with VS from -0.3 V
 GLOBAL_SOURCE_GATES = {NFET: (0.5, 2.0), PFET: (0.7, 2.2)}
@@ -67,7 +70,8 @@ GLOBAL_SOURCE_START = -0.3
 
 # Levels of the local rows. The windows of the end levels are cut where the sweeps stop serving them
 # (extract.level_window): the top of level 100's lies past the model's forward bias (doc/extraction.rst).
-LEVELS = (0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0, 100.0)
+# Level 0.003 serves MN3 of a cell with MP1 doubled (0.0091 at tt and 27 C).
+LEVELS = (0.003, 0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0, 100.0)
 
 # Worst current error of a level fit, below level 10 and from it. With the slope held, (4) misses
 # the shape of the kit's curve over a decade by up to 11 % at level 30 on the 1 um segments.
@@ -80,8 +84,12 @@ LEVEL_LEAST_L = 1.0
 # A window is cut where the current falls below this multiple of the current at zero gate voltage
 FLOOR_MULTIPLE = 100.0
 
-# The drain points reach 3.5 V, because MP2 of a cell at 3.6 V sees up to 2.9 V
-DRAIN_POINTS = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5)
+# The drain points reach 3.5 V, because MP2 of a cell at 3.6 V sees up to 2.9 V, and down to 0.3 V,
+# because MN3's drain path starts at MN4's drain, which comes down to about 0.5 V at the hot corners.
+# Saturation sets in near phit (sqrt(1 + i_f) + 3), about 0.1 V for the weak-inversion pair but 0.34 V
+# (27 C) to 0.40 V (85 C) at level 100, so the highest levels' rows at 0.3 V are triode figures that
+# no cell reads.
+DRAIN_POINTS = (0.3, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5)
 # The current share of a stack reaches level 100, because MN1 runs at levels up to about 40
 DRAIN_LEVELS = (0.003, 0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0, 100.0)
 DRAIN_STEP = 0.01
@@ -91,9 +99,9 @@ GATE_DIGITS = 6
 SERIES = (2, 3, 5, 7, 10, 20, 50)
 
 # The stack table holds a coarser grid than the drain deck simulates, to keep its size down; the
-# share moves by a few percent between these points
-STACK_LEVELS = (0.01, 0.1, 1.0, 10.0)
-STACK_POINTS = (0.5, 1.5, 2.5, 3.5)
+# share moves by a few percent between these points. MN3 of a cell with MP1 doubled reads level 0.003.
+STACK_LEVELS = (0.003, 0.01, 0.1, 1.0, 10.0)
+STACK_POINTS = (0.3, 0.5, 1.5, 2.5, 3.5)
 
 # The subset's second simulation of the stacks, against the stack rows. At level 10 every stack of
 # the subset keeps at least 1.6 % more than 1/N, so the bound catches a share of 1/N there.
@@ -388,9 +396,10 @@ class Tables:
     stack: list = field(default_factory=list)
     current: list = field(default_factory=list)
     checks: list = field(default_factory=list)
+    left: list = field(default_factory=list)
 
     def extend(self, other):
-        for name in ("rows", "levels", "drain", "stack", "current", "checks"):
+        for name in ("rows", "levels", "drain", "stack", "current", "checks", "left"):
             getattr(self, name).extend(getattr(other, name))
 
 
@@ -424,17 +433,23 @@ def characterise(geometry, point, folder, check=False):
     least = FLOOR_MULTIPLE * gate_data[0, 1]
     try:
         for level in LEVELS if has_levels(geometry) else ():
-            fit = extract.fit_gate_level(gate_data[:, 0], gate_data[:, 1], level, gate, point.temp,
-                                         f"gate sweep at level {level:g}", least)
-            tables.levels.append(level_row(geometry, point, "gate", level, fit.n, fit.vt0, fit.i_s, 1.0,
-                                           fit.worst_error))
+            fit = edge_fit(tables, geometry, point, "gate", level, gate.i_s, least, lambda: extract.fit_gate_level(
+                gate_data[:, 0], gate_data[:, 1], level, gate, point.temp, f"gate sweep at level {level:g}", least))
+            if fit:
+                tables.levels.append(level_row(geometry, point, "gate", level, fit.n, fit.vt0, fit.i_s, 1.0,
+                                               fit.worst_error))
+        rising = rising_gates(gates, vs, currents)
         for level in LEVELS if has_levels(geometry) else ():
-            fit = extract.read_source_level(gates, vs, currents, level, source, point.temp, "source sweep", least)
-            tables.levels.append(level_row(geometry, point, "source", level, source.n, fit.vg - source.n * fit.vp,
-                                           fit.i_s, fit.factor, fit.worst_error))
+            fit = edge_fit(tables, geometry, point, "source", level, source.i_s, least,
+                           lambda: extract.read_source_level(rising[0], vs, rising[1], level, source, point.temp,
+                                                             "source sweep", least))
+            if fit:
+                tables.levels.append(level_row(geometry, point, "source", level, source.n,
+                                               fit.vg - source.n * fit.vp, fit.i_s, fit.factor, fit.worst_error))
     except ExtractError as error:
         raise ExtractError(f"{where}: {error}") from None
-    check_level_bound(where, tables.levels)
+    tables.levels, left = judge_levels(where, tables.levels)
+    tables.left += left
 
     phit = acm.thermal_voltage(point.temp)
     drain_gates = [level_gate(gate, phit, level) for level in DRAIN_LEVELS]
@@ -449,16 +464,26 @@ def characterise(geometry, point, folder, check=False):
                 what = f"drain sweep at level {level:g}, VDS = {vds:g} V"
                 figure, = extract.drain_figures(middle[:, 0], below[:, 1], middle[:, 1], above[:, 1], GATE_STEP,
                                                 (vds,), what)
-                tables.drain.append(drain_row(geometry, point, level, vg, figure))
+                row = drain_row(geometry, point, level, vg, figure)
+                refuse(supply.drain_refusal(*map(float, (row[6], row[8], row[9], row[10]))), what)
+                tables.drain.append(row)
                 for column, series in enumerate(SERIES, start=2):
                     share = extract.stack_share(middle[:, 0], middle[:, 1], middle[:, column], vds,
                                                 f"{what}, {series} in series")
                     if level in STACK_LEVELS and vds in STACK_POINTS or level in STACK_CHECK["levels"]:
-                        tables.stack.append(stack_row(geometry, point, series, level, vds, share))
+                        row = stack_row(geometry, point, series, level, vds, share)
+                        reason = supply.stack_refusal(series, level, vds, float(row[9]))
+                        if reason:
+                            tables.left.append(left_row("stack", row, f"{reason} (printed {row[9]})"))
+                        else:
+                            tables.stack.append(row)
                     if abs(vds - SATURATION) < 1e-9:
                         one, current = extract.current_share(middle[:, 0], middle[:, 1], middle[:, column], vds,
                                                              series, f"{what}, {series} in series")
-                        tables.current.append(current_row(geometry, point, series, level, one, current))
+                        row = current_row(geometry, point, series, level, one, current)
+                        refuse(params.current_refusal(geometry.w, geometry.l, series, level, float(row[8]),
+                                                      float(row[9])), f"{what}, {series} in series")
+                        tables.current.append(row)
     except ExtractError as error:
         raise ExtractError(f"{where}: {error}") from None
 
@@ -522,7 +547,10 @@ def stack_checks(geometry, point, folder, gate, tables):
             raise ExtractError(f"{where}: stack check of the {figure} share at level {level:g}: {error}") from None
         for count, share in zip(counts, shares):
             if figure == "drain":
-                table_value = printed[(str(count), f"{level:g}", f"{vds:g}")]
+                table_value = printed.get((str(count), f"{level:g}", f"{vds:g}"))
+                if table_value is None:
+                    raise ExtractError(f"{where}: the stack row of {count} at level {level:g} was left out, so the "
+                                       "stack check has nothing to compare")
             elif figure == "current":
                 table_value = printed_current[(str(count), f"{level:g}")]
             else:
@@ -534,6 +562,93 @@ def stack_checks(geometry, point, folder, gate, tables):
 
 def has_levels(geometry):
     return geometry.l >= LEVEL_LEAST_L - 1e-9
+
+
+# Rows that the readers would refuse. A stack share of zero or below is left out. It comes from
+# fifty segments at levels 0.003 and 0.01, whose current moves by a few parts per million over the
+# 20 mV of drain, near the simulator's reltol. The stack reader refuses a stack that lacks a point of
+# the grid, so the hole is never read across. A level row is left out only at the lowest level, where
+# it shortens the ladder instead of leaving a hole in it. A drain or stack current row that the reader
+# would refuse stops the run.
+
+LEFT_COLUMNS = ("table", "model", "corner", "temp_c", "method", "segment", "series", "level", "vds_v", "reason")
+LEFT_FILE = "left_out.csv"
+
+
+def left_row(name, row, reason):
+    """The LEFT_COLUMNS row of a levels or stack row that is left out."""
+    if name == "levels":
+        return [name, row[0], row[1], row[2], row[3], row[4], "", row[7], "", reason]
+    return [name, row[0], row[1], row[2], "", row[3], row[6], row[7], row[8], reason]
+
+
+def left_key(row):
+    """The key (as KEYS gives it) of the row that a LEFT_COLUMNS row stands for."""
+    if row[0] == "levels":
+        return tuple(row[1:6]) + (row[7],)
+    return tuple(row[1:4]) + tuple(row[5:9])
+
+
+def describe_left(row):
+    table, _, corner, temp, method, segment, series, level, vds, reason = row
+    if table == "levels":
+        what = f"the {method} row of {segment} at level {level}"
+    else:
+        what = f"the stack row of {series} {segment} at level {level} and VDS = {vds} V"
+    return f"{what} at {corner}, {temp} C: {reason}"
+
+
+def refuse(reason, what):
+    if reason:
+        raise ExtractError(f"{what}: the reader would refuse the row: {reason}")
+
+
+def rising_gates(gates, vs, currents):
+    """The gates and currents of the source sweep from the last gate at which the current at VS = 0 does not
+    rise. At -40 C the pfet's lowest gates leave that current on the leakage floor, where it wanders."""
+    if any(np.any(np.asarray(current) <= 0) for current in currents):
+        return gates, currents
+    at_zero = [np.interp(0.0, vs, np.log(current)) for current in currents]
+    start = max([0] + [index for index in range(1, len(at_zero)) if at_zero[index] <= at_zero[index - 1]])
+    return gates[start:], currents[start:]
+
+
+def edge_fit(tables, geometry, point, method, level, specific, least, fit):
+    """fit() at level; None, with the row left out, where level is the lowest and the leakage floor lies
+    above its window's centre or the fit fails."""
+    if level == LEVELS[0] and level * specific < least:
+        reason = (f"the window's centre, {level * specific:.3g} A, lies below {FLOOR_MULTIPLE:g} times the current "
+                  f"at zero gate voltage, {least:.3g} A")
+    else:
+        try:
+            return fit()
+        except ExtractError as error:
+            if level != LEVELS[0]:
+                raise
+            reason = str(error)
+    tables.left.append(["levels", geometry.model, point.corner, f"{point.temp:g}", method, geometry.segment, "",
+                        f"{level:g}", "", reason])
+    return None
+
+
+def judge_levels(where, rows):
+    """(kept rows, left rows) of one geometry's level rows. A row of the lowest level that misses its bound
+    or that the reader refuses is left out; at any other level either stops the run."""
+    check_level_bound(where, [row for row in rows if float(row[7]) != LEVELS[0]])
+    kept, left = [], []
+    for row in rows:
+        level = float(row[7])
+        reason = params.level_refusal(*map(float, row[5:]))
+        if not reason and level == LEVELS[0] and float(row[-1]) > level_bound(level):
+            reason = (f"off by up to {100 * float(row[-1]):.2f} % of the current, over the bound of "
+                      f"{100 * level_bound(level):g} %")
+        if reason and level == LEVELS[0]:
+            left.append(left_row("levels", row, reason))
+        elif reason:
+            raise ExtractError(f"{where}: the {row[3]} row at level {row[7]}: the reader would refuse it: {reason}")
+        else:
+            kept.append(row)
+    return kept, left
 
 
 def check_bounds(where, gate, source):
@@ -634,9 +749,11 @@ def bench(subset=False):
     for name, (file_name, columns) in OUTPUTS.items():
         if name != "checks" or subset:
             write_table(folder / file_name, _csv(getattr(tables, name), columns).splitlines())
+    write_table(folder / LEFT_FILE, _csv(tables.left, LEFT_COLUMNS).splitlines())
     print(f"geometries = {len(tables.rows) // 2}")
     print(f"worst_error = {max(float(row[-1]) for row in tables.rows):.4f}")
     print(f"worst_level_error = {max(float(row[-1]) for row in tables.levels):.4f}")
+    print(f"left_out = {len(tables.left)}")
 
 
 # Running all corners through signoff sim
@@ -731,16 +848,20 @@ TEXT_COLUMNS = ("model", "corner", "method", "segment", "figure")
 
 def collect(folders, subset):
     """The rows of every run folder by table, checked against the expected corner points,
-    geometries, levels, drain voltages and series counts."""
+    geometries, levels, drain voltages and series counts, where a row left out counts as given; the
+    rows left out are under "left"."""
     names = [name for name in OUTPUTS if name != "checks" or subset]
     tables = {name: [] for name in names}
+    left = []
     for folder in folders:
         for name in names:
             file_name, columns = OUTPUTS[name]
             tables[name] += _read_rows(folder / file_name, columns)
+        left += read_left(folder / LEFT_FILE)
     expected = expected_keys(subset)
     for name in names:
         keys = [tuple(row[index] for index in KEYS[name]) for row in tables[name]]
+        keys += [left_key(row) for row in left if row[0] == name]
         if len(set(keys)) != len(keys):
             raise ExtractError(f"a row of {OUTPUTS[name][0]} stands twice in the bench output")
         if set(keys) != expected[name]:
@@ -749,7 +870,31 @@ def collect(folders, subset):
             raise ExtractError(f"the bench output of {OUTPUTS[name][0]} lacks rows {missing} or holds unexpected "
                                f"rows {extra}")
     geometries = grid(subset=subset)
-    return {name: sort_table(name, rows, geometries) for name, rows in tables.items()}
+    found = {name: sort_table(name, rows, geometries) for name, rows in tables.items()}
+    orders = {name: row_order(name, geometries) for name in ("levels", "stack")}
+    found["left"] = sorted(left, key=lambda row: (row[0], orders[row[0]](stand_in(row))))
+    return found
+
+
+def read_left(path):
+    """The LEFT_COLUMNS rows of a bench's file of rows left out."""
+    if not path.is_file():
+        raise ExtractError(f"{path}: missing")
+    rows = list(csv.reader(line for line in path.read_text().splitlines() if line and not line.startswith("#")))
+    if not rows or tuple(rows[0]) != LEFT_COLUMNS:
+        raise ExtractError(f"{path}: not a table of {', '.join(LEFT_COLUMNS)}")
+    for row in rows[1:]:
+        if len(row) != len(LEFT_COLUMNS) or row[0] not in ("levels", "stack") or not row[-1]:
+            raise ExtractError(f"{path}: a row that is not a levels or stack row left out with its reason")
+    return rows[1:]
+
+
+def stand_in(row):
+    """A row of the table that a LEFT_COLUMNS row stands for, with its key fields alone filled in."""
+    fields = [""] * len(OUTPUTS[row[0]][1])
+    for index, value in zip(KEYS[row[0]], left_key(row)):
+        fields[index] = value
+    return fields
 
 
 def _read_rows(path, columns):
@@ -778,8 +923,9 @@ def _read_rows(path, columns):
 SEGMENT_COLUMN = {"rows": 4, "levels": 4, "drain": 3, "stack": 3, "current": 3, "checks": 3}
 
 
-def sort_table(name, rows, geometries=None):
-    """Rows sorted by model, corner, temperature, the grid's order and then the table's own keys."""
+def row_order(name, geometries=None):
+    """The sort key of a table's rows: model, corner, temperature, the grid's order and then the table's
+    own keys."""
     positions = {(g.model, g.segment): index for index, g in enumerate(geometries or grid())}
     segment = SEGMENT_COLUMN[name]
     rest = [index for index in KEYS[name] if index > 2 and index != segment]
@@ -790,7 +936,11 @@ def sort_table(name, rows, geometries=None):
                      else float(row[index]) for index in rest)
         return (list(MODELS).index(row[0]), CORNERS.index(row[1]), float(row[2]),
                 positions.get((row[0], row[segment]), len(positions))) + tail
-    return sorted(rows, key=key)
+    return key
+
+
+def sort_table(name, rows, geometries=None):
+    return sorted(rows, key=row_order(name, geometries))
 
 
 def sort_rows(rows, geometries=None):
@@ -807,17 +957,23 @@ def generated_line(command):
 
 
 def write(tables, command, paths):
-    """Writes the tables (rows, levels, drain, stack) to paths, a dict of the same keys."""
+    """Writes the tables (rows, levels, drain, stack, current) to paths, a dict of the same keys, each with a
+    comment line for every row left out of it."""
     for name, path in paths.items():
-        write_table(path, [generated_line(command)] + _csv(tables[name], OUTPUTS[name][1]).splitlines())
+        left = [f"# left out: {describe_left(row)}" for row in tables.get("left", []) if row[0] == name]
+        write_table(path, [generated_line(command)] + left + _csv(tables[name], OUTPUTS[name][1]).splitlines())
 
 
 def compare(tables, paths):
-    """Differences between fresh rows and the committed tables, field by field as printed."""
+    """Differences between fresh rows and the committed tables, field by field as printed, and the rows
+    left out here that the tables hold."""
     problems = []
     for name, path in paths.items():
         columns = OUTPUTS[name][1]
         committed = {tuple(row[index] for index in KEYS[name]): row for row in _read_rows(Path(path), columns)}
+        for row in tables.get("left", []):
+            if row[0] == name and left_key(row) in committed:
+                problems.append(f"{path}: {describe_left(row)}; left out here, the table holds it")
         for row in tables[name]:
             key = tuple(row[index] for index in KEYS[name])
             if key not in committed:
@@ -861,6 +1017,9 @@ def run(args, argv):
     tables = collect(folders, args.check)
     paths = table_paths(args)
     counts = ", ".join(f"{len(tables[name])} {TABLE_NAMES[name]} rows" for name in paths)
+    for row in tables["left"]:
+        print(f"extract: left out {describe_left(row)}")
+    counts += f", {len(tables['left'])} left out"
     if args.check:
         problems = compare(tables, paths) + judge_stack_checks(tables["checks"])
         for problem in problems:

@@ -315,7 +315,7 @@ def test_nokit_model_fails(tmp_path):
 def test_decks_take_pfet_voltages_negative():
     pfet = sweep.sweep_deck(sweep.Geometry("p8l20", PFET, 8.0, 20.0), "header.spice")
     assert "vdrain d s -2" in pfet
-    assert "dc vsource 0.45 -2 -0.002 vgate -0.4 -2.2 -0.05" in pfet
+    assert "dc vsource 0.45 -2 -0.002 vgate -0.3 -2.2 -0.05" in pfet
     nfet = sweep.drain_deck(sweep.Geometry("n8l20", NFET, 8.0, 20.0), "header.spice", [0.7])
     assert "dc vdrain 0.49 0.515 0.01 vgate 0.698 0.703 0.002" in nfet
     assert "dc vdrain 2.49 2.515 0.01 vgate 0.698 0.703 0.002" in nfet

@@ -219,6 +219,73 @@ def test_level_bound_just_inside():
     sweep.check_level_bound("n1l20", level_rows((0.0499, 0.12), (3.0, 30.0)))
 
 
+# Rows left out at the lowest level
+
+def test_lowest_level_row_past_its_bound_is_left_out():
+    rows = level_rows((0.0501, 0.0499, 0.0499), (0.003, 0.01, 0.03))
+    kept, left = sweep.judge_levels("n1l20", rows)
+    assert kept == rows[1:]
+    assert len(left) == 1 and sweep.left_key(left[0]) == (NFET, "tt", "27", "gate", "n1l20", "0.003")
+    assert "off by up to 5.01 % of the current, over the bound of 5 %" in left[0][-1]
+    assert sweep.judge_levels("n1l20", level_rows((0.0499, 0.0499), (0.003, 0.01))) == (
+        level_rows((0.0499, 0.0499), (0.003, 0.01)), [])
+
+
+def test_row_past_its_bound_above_the_lowest_level_stops_the_run():
+    with pytest.raises(ExtractError, match="level 0.01 is off by up to 5.01 %"):
+        sweep.judge_levels("n1l20", level_rows((0.01, 0.0501), (0.003, 0.01)))
+
+
+@pytest.mark.parametrize("level", [0.003, 0.01])
+def test_row_that_the_reader_refuses_is_left_out_at_the_lowest_level_alone(level):
+    rows = level_rows((0.01, 0.01), (0.003, 0.01))
+    index = 0 if level == 0.003 else 1
+    rows[index][8] = "4.0100"
+    if level == 0.003:
+        kept, left = sweep.judge_levels("n1l20", rows)
+        assert kept == rows[1:] and "n = 4.01 is outside 1 to 4" in left[0][-1]
+    else:
+        with pytest.raises(ExtractError, match="level 0.01: the reader would refuse it: n = 4.01 is outside"):
+            sweep.judge_levels("n1l20", rows)
+
+
+GEOMETRY = sweep.Geometry("n1l20", NFET, 1.0, 20.0)
+POINT = sweep.Point("tt", 27.0, Path("header.spice"))
+
+
+def test_lowest_level_under_the_leakage_floor_is_left_out():
+    tables = sweep.Tables()
+    never = lambda: pytest.fail("the fit ran")  # noqa: E731
+    # the centre, 0.003 times 10 nA or 30 pA, lies just under a floor of 30.03 pA
+    assert sweep.edge_fit(tables, GEOMETRY, POINT, "gate", 0.003, 1e-8, 3.003e-11, never) is None
+    assert sweep.left_key(tables.left[0]) == (NFET, "tt", "27", "gate", "n1l20", "0.003")
+    assert "lies below 100 times the current at zero gate voltage" in tables.left[0][-1]
+    # just above the floor the fit runs, and above the lowest level the floor is the fit's own to judge
+    assert sweep.edge_fit(tables, GEOMETRY, POINT, "gate", 0.003, 1e-8, 2.997e-11, lambda: "fit") == "fit"
+    assert sweep.edge_fit(tables, GEOMETRY, POINT, "gate", 0.01, 1e-8, 1e-9, lambda: "fit") == "fit"
+    assert len(tables.left) == 1
+
+
+def test_failed_fit_is_left_out_at_the_lowest_level_alone():
+    def failing():
+        raise ExtractError("source sweep: no two gate voltages bracket the centre")
+    tables = sweep.Tables()
+    assert sweep.edge_fit(tables, GEOMETRY, POINT, "source", 0.003, 1e-8, 0.0, failing) is None
+    assert tables.left[0][-1] == "source sweep: no two gate voltages bracket the centre"
+    with pytest.raises(ExtractError, match="bracket"):
+        sweep.edge_fit(tables, GEOMETRY, POINT, "source", 0.01, 1e-8, 0.0, failing)
+
+
+def test_source_gates_on_the_leakage_floor_are_dropped():
+    gates, vs, currents = source_sweeps()
+    kept_gates, kept = sweep.rising_gates(gates, vs, currents)
+    assert list(kept_gates) == list(gates) and kept == currents
+    # the first three gates read the same floor at VS = 0, so the third is the last that does not rise
+    floor = [np.full_like(vs, 1e-15) for _ in range(3)]
+    kept_gates, kept = sweep.rising_gates(np.concatenate([[0.15, 0.2, 0.25], gates]), vs, floor + currents)
+    assert list(kept_gates) == [0.25] + list(gates) and kept[0] is floor[2] and kept[1:] == currents
+
+
 def test_segments_shorter_than_the_grid_get_no_level_rows():
     keys = sweep.expected_keys(subset=False)["levels"]
     segments = {key[4] for key in keys}
@@ -487,6 +554,7 @@ def fake_outputs(folder_root):
         for name, rows in tables.items():
             file_name, columns = sweep.OUTPUTS[name]
             (folder / file_name).write_text(sweep._csv(rows, columns))
+        (folder / sweep.LEFT_FILE).write_text(sweep._csv([], sweep.LEFT_COLUMNS))
     return sorted(folders)
 
 
@@ -540,6 +608,70 @@ def test_collect_fails_a_bad_bench_output(tmp_path, file_name, change, message):
         path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ExtractError, match=message):
         sweep.collect(folders, subset=True)
+
+
+def left_out(folder, name, index):
+    """Moves row index of a bench output table to the folder's rows left out."""
+    file_name, columns = sweep.OUTPUTS[name]
+    lines = (folder / file_name).read_text().splitlines()
+    row = lines.pop(index).split(",")
+    (folder / file_name).write_text("\n".join(lines) + "\n")
+    left = sweep.left_row(name, row, "the share must be positive (printed 0)")
+    (folder / sweep.LEFT_FILE).write_text(sweep._csv([left], sweep.LEFT_COLUMNS))
+    return row, left
+
+
+@pytest.mark.parametrize("name", ["stack", "levels"])
+def test_collect_takes_a_row_left_out_as_given(tmp_path, name):
+    folders = fake_outputs(tmp_path)
+    row, left = left_out(folders[0], name, 5)
+    tables = sweep.collect(folders, subset=True)
+    assert tables["left"] == [left]
+    assert sweep.left_key(left) == tuple(row[index] for index in sweep.KEYS[name])
+    assert sweep.stand_in(left)[sweep.SEGMENT_COLUMN[name]] == row[sweep.SEGMENT_COLUMN[name]]
+
+
+def test_collect_fails_a_row_both_given_and_left_out(tmp_path):
+    folders = fake_outputs(tmp_path)
+    row, left = left_out(folders[0], "stack", 5)
+    with open(folders[0] / "stack.csv", "a") as handle:
+        handle.write(",".join(row) + "\n")
+    with pytest.raises(ExtractError, match="stands twice"):
+        sweep.collect(folders, subset=True)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ("table,model\n", "not a table of"),
+    (",".join(sweep.LEFT_COLUMNS) + "\nstack,m,tt,27,,s,2,0.01,1.5\n", "not a levels or stack row"),
+    (",".join(sweep.LEFT_COLUMNS) + "\ndrain,m,tt,27,,s,,0.01,1.5,why\n", "not a levels or stack row"),
+    (",".join(sweep.LEFT_COLUMNS) + "\nstack,m,tt,27,,s,2,0.01,1.5,\n", "not a levels or stack row"),
+], ids=["missing", "header", "short row", "other table", "no reason"])
+def test_collect_fails_a_bad_file_of_rows_left_out(tmp_path, text, message):
+    folders = fake_outputs(tmp_path)
+    path = folders[0] / sweep.LEFT_FILE
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    with pytest.raises(ExtractError, match=message):
+        sweep.collect(folders, subset=True)
+
+
+def test_written_table_names_its_rows_left_out_and_the_check_compares_them(tmp_path):
+    folders = fake_outputs(tmp_path)
+    row, left = left_out(folders[0], "stack", 5)
+    tables = sweep.collect(folders, subset=True)
+    paths = {"stack": tmp_path / "stack.csv"}
+    sweep.write(tables, "nutbias extract", paths)
+    lines = paths["stack"].read_text().splitlines()
+    assert lines[1] == f"# left out: {sweep.describe_left(left)}"
+    assert "the stack row of" in lines[1] and "the share must be positive (printed 0)" in lines[1]
+    assert sweep.compare(tables, paths) == []
+    # a table that still holds the row differs from a run that leaves it out
+    paths["stack"].write_text("\n".join(lines + [",".join(row)]) + "\n")
+    problems = sweep.compare(tables, paths)
+    assert len(problems) == 1 and "left out here, the table holds it" in problems[0]
 
 
 def test_collect_of_the_full_run_needs_no_stack_check(tmp_path):
