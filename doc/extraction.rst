@@ -69,12 +69,13 @@ the picture below sits 43 mV to the left of ngspice at 10 nA. VX does not depend
 gate voltage computed from them reads low there.
 
 The whole extraction of both devices, five corners, three temperatures and the full grid, with
-the level, drain, stack and stack current tables below, took 743 s with ``nutbias extract -j 6`` on
-the eight-core machine, which wrote the committed tables. It stays out of CI. ``make extract-check``
-repeats 32 parameter rows, 288 level rows, 1120 drain rows, 2464 stack rows and 1120 stack current
-rows of it, and the 192 stack checks below, in 51 s pinned to two cores (``taskset -c 0,1 python -m
-nutbias.cli extract --check`` on the tables of commit 8e7f7e9, with the prediction check running on
-other cores) and in 56 s in the CI run of f1d54c8, and ``make test`` runs it.
+the level, drain, stack and stack current tables below, took 1638 s with ``nutbias extract -j 4`` on
+the eight-core machine, with other work on the other four cores. That run wrote the committed
+tables, and an earlier run of the same grid but for the stack rows of level 0.003 took 1662 s (743 s
+with ``-j 6`` before levels 0.003 and VDS = 0.3 V were added). It stays out of CI. ``make
+extract-check`` repeats 32 parameter rows, 320 level rows, 1280 drain rows, 3469 stack rows and 1120
+stack current rows of it, leaves out the same 3 stack rows, and runs the 192 stack checks below, in
+66 s (``make extract-check`` by hand on the committed tables), and ``make test`` runs it.
 
 Parameters at each inversion level
 ----------------------------------
@@ -83,13 +84,14 @@ Relation (4) with one slope factor and one I_S does not span weak to strong inve
 For n1l20 at tt and 27 C the source sweep gives an I_S at level 30 of 0.62 times the global row's,
 and a factor k of 1.46 at levels 0.03 and 0.1 against the global 1.39. data/g5v0d10v5_levels.csv
 therefore holds both methods again, fitted over one decade of current around each of the levels
-0.01, 0.03, 0.1, 0.3, 1, 3, 10, 30 and 100, for every corner, temperature and geometry. The level is
-nominal. The window's centre current is the level times the global row's I_S of the same method and
-geometry, and the window runs from the centre divided by sqrt(10) to the centre times sqrt(10).
+0.003, 0.01, 0.03, 0.1, 0.3, 1, 3, 10, 30 and 100, for every corner, temperature and geometry. The
+level is nominal. The window's centre current is the level times the global row's I_S of the same
+method and geometry, and the window runs from the centre divided by sqrt(10) to the centre times
+sqrt(10).
 Where a sweep stops serving the window, the window is cut there: at the foot, where the current
 falls below 100 times the current at zero gate voltage, and at the top, where the source sweep
 starts (VS = -0.45 V) or the gate sweep ends (3.5 V). A cut window must still hold its centre and
-half a decade, or the run stops. The cuts fall on the windows of levels 0.01 and 100.
+half a decade, or the run stops. The cuts fall on the windows of levels 0.003, 0.01 and 100.
 
 Over one decade, (4) defines only two parameters: the slope and I_S exp(VP/(k phit)) in weak
 inversion, and VP and I_S/k^2 in strong inversion. One value is therefore held at the global row's:
@@ -97,7 +99,7 @@ inversion, and VP and I_S/k^2 in strong inversion. One value is therefore held a
 =========== ===================================== =============================================
 Levels      Gate rows, ID(VG) at VS = 0           Source rows, ID(VS)
 =========== ===================================== =============================================
-0.01 to 3   VT0 held, n and I_S fitted            VP = (VG - VT0)/n held, k and I_S fitted
+0.003 to 3  VT0 held, n and I_S fitted            VP = (VG - VT0)/n held, k and I_S fitted
 10 to 100   n held, VT0 and I_S fitted            k held, VP and I_S fitted
 =========== ===================================== =============================================
 
@@ -123,23 +125,42 @@ sf, -40 C   k              1.560 1.502 1.426 1.374 1.393 1.394 1.394
 =========== ============== ===== ===== ===== ===== ===== ===== =====
 
 A level fit worse than 5 % below level 10, or 12 % from level 10 up, stops the run. In the run of
-the committed table (``nutbias extract -j 7``, 973 s on the eight-core machine) the worst rows were
-4.8 % below level 10 (gate, n2l20 at tt and 85 C, level 0.01) and 11.6 % above (gate, n16l1 at tt and
--40 C, level 100), with medians of 1.2 % and 4.1 % over 9180 and 4590 rows. The
-held slope sets the larger error at high levels. Over a decade of strong inversion the kit's
-current grows more slowly than (4) allows, most of all on the 1 um segments.
+the committed tables (``nutbias extract -j 4``) the worst rows kept were 5.00 % below level 10
+(source, n1l20 at tt and 27 C, level 0.003, and 4.8 % above level 0.003, gate, n2l20 at tt and 85 C,
+level 0.01) and 11.6 % above (gate, n16l1 at tt and -40 C, level 100), with medians of 1.2 % and 4.1 %
+over 10692 and 4590 rows. The held slope sets the larger error at high levels. Over a decade of
+strong inversion the kit's current grows more slowly than (4) allows, most of all on the 1 um
+segments.
+
+Level 0.003 serves MN3 of the cell with MP1 doubled, which runs at level 0.0091 at tt and 27 C
+(Predictions of the tool against ngspice, section The mirror case). It lies at the foot of what the
+sweeps serve, so a row of level 0.003 is left out where the leakage floor lies above its window's
+centre, where its fit misses the 5 % bound or fails, or where the reader would refuse it. At every
+other level each of these stops the run, because a row missing from the middle of a ladder would be
+read across, while one missing at its foot only shortens it. In the run of the committed tables 18
+of the 1530 rows of level 0.003 were left out (section Rows left out and rows refused below). In 11
+of them the floor lies above the centre: both rows of n1l1, n1l2, n2l1, n2l2 and n4l1 and the source
+row of n8l1, all at sf and 85 C. The other 7 miss the bound by up to 0.24 points: the source row of
+n2l20 at tt, ff, sf and fs and 27 C, and the gate rows of n8l10 at ff and sf and of n16l10 at tt, all
+at 85 C. A device of those segments read below level 0.01 there fails, naming the ladder's levels.
 
 The sweeps are set for the level windows. The gate sweep runs to 3.5 V, where every geometry
 carries at least 4.2 times the top of its level-30 window (n1l1 at fs and 85 C). The source sweep
 starts at VS = -0.45 V, and the tops of the level-30 windows need up to 0.39 V of forward bias
-(n1l1 at ff and 85 C). The source sweep's gates run from 0.3 to 2.0 V for the nfet and from 0.4 to
+(n1l1 at ff and 85 C). The source sweep's gates ran from 0.3 to 2.0 V for the nfet and from 0.4 to
 2.2 V for the pfet, and the lowest gate that level 0.03 reads is 0.40 V (n1l1 at sf and 85 C). The
 foot of every level-0.03 window lies at least 157 times above the current at zero gate voltage (n1l1
-at sf and 85 C). These figures come from the run with levels 0.03 to 30, before levels 0.01 and 100
-were added with their cut windows. The global source fit keeps its first span
+at sf and 85 C). These figures come from the run with levels 0.03 to 30, before levels 0.003, 0.01
+and 100 were added with their cut windows. The global source fit keeps its first span
 (gates of 0.5 to 2.0 V for the nfet and 0.7 to 2.2 V for the pfet, VS from -0.3 V), so only the
 finer gate step moved the main table. The gate rows did not change, and the source rows moved by
 at most 0.0025 in n, 0.3 mV in VT0, 0.32 % in I_S and 0.0014 in k.
+
+Level 0.003 lies a decade, about 0.1 V of gate, below level 0.03, so the source sweep's gates now
+start at 0.2 V for the nfet and 0.3 V for the pfet. At -40 C the lowest pfet gates leave the current
+at VS = 0 on the leakage floor, where it no longer rises with VG, and the level rows take the gates
+from the last one at which it does not rise. The first subset run with the lower gates stopped
+there, on p8l20 at tt and ss and -40 C.
 
 The whole window of level 100 is out of reach. Its top needs about 0.45 V of forward source bias
 on the 20 um segments at 27 C, 0.55 V at 85 C and up to 1.2 V on the 1 um nfets, but below about
@@ -158,27 +179,33 @@ Drain sensitivity
 One value of DIBL per device does not serve the line budget. MN3 at L = 20 um moves X by 0.52 mV/V
 at VDS = 0.85 V and by 0.30 mV/V at 2.35 V (Design review of the plan, second round, case S4).
 The extraction therefore tabulates, for every geometry, corner and temperature, the shift of the
-gate voltage per volt of drain voltage at constant current (DIBL, mV/V) and gds/ID (1/V), at
-VDS = 0.5, 1.0, 1.5, 2.0, 2.5, 3.0 and 3.5 V, at inversion levels of 0.003, 0.01, 0.03, 0.1, 0.3,
-1, 3, 10, 30 and 100 of the gate row. The levels below 0.01 and above 30 serve the stack current
-share below. The points reach 3.5 V because MP2 of a symmetric cell at 3.6 V sees up to
-2.9 V. The table is data/g5v0d10v5_drain.csv. At constant current dVG/dVD = -gds/gm, so DIBL
-is gds/gm, with gm/ID from two gate voltages 2 mV either side and gds/ID from drain voltages 10 mV
-either side. The deck sweeps only those three drain voltages around each point. Each level's gate
-voltage comes from the gate fit and is rounded to 1 uV. The fits repeat only to about 1e-11 V from
-one process to another: in the first CI run of the stack current table the gate of level 3 of n2l2
-at tt and -40 C printed 0.957548074 V where the committed run had printed 0.957548073 V, and that
-nanovolt moved the drain share of twenty and fifty n2l2 at level 0.1 in the fourth digit, which the
-check compares. The line budget
-integrates the table along each device's drain voltage path. An excerpt for MN3's segment (n8l20)
-at tt and 27 C, DIBL in mV/V and gds/ID in 1/V:
+gate voltage per volt of drain voltage at constant current (DIBL, mV/V) and gds/ID (1/V), at VDS =
+0.3, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0 and 3.5 V, at inversion levels of 0.003, 0.01, 0.03, 0.1, 0.3, 1,
+3, 10, 30 and 100 of the gate row. Level 0.003 serves the stack current share below and MN3 of the
+cell with MP1 doubled, and the levels above 30 serve the stack current share. The points reach 3.5 V
+because MP2 of a symmetric cell at 3.6 V sees up to 2.9 V, and down to 0.3 V because MN3's drain
+path starts at MN4's drain, vbn - VY, which comes near 0.5 V at the hot corners (0.577 V for the
+drawn cell at sf and 85 C, 0.525 V for the cell with MP1 doubled at ss and 85 C). A device saturates
+near phit (sqrt(1 + i_f) + 3), about 0.1 V in weak inversion but 0.34 V (27 C) to 0.40 V (85 C) at
+level 100. The rows of the highest levels at 0.3 V are therefore triode figures, which no cell
+reads: n8l20 at level 100 at tt and 27 C has gds/ID of 1.83 /V there, against 0.34 /V at 0.5 V and
+0.0099 /V at 1 V. Between 0.3 and 0.5 V the table is read linearly, as between its other points. The
+table is data/g5v0d10v5_drain.csv. At constant current dVG/dVD = -gds/gm, so DIBL is gds/gm, with
+gm/ID from two gate voltages 2 mV either side and gds/ID from drain voltages 10 mV either side. The
+deck sweeps only those three drain voltages around each point. Each level's gate voltage comes from
+the gate fit and is rounded to 1 uV. The fits repeat only to about 1e-11 V from one process to
+another: in the first CI run of the stack current table the gate of level 3 of n2l2 at tt and -40 C
+printed 0.957548074 V where the committed run had printed 0.957548073 V, and that nanovolt moved the
+drain share of twenty and fifty n2l2 at level 0.1 in the fourth digit, which the check compares. The
+line budget integrates the table along each device's drain voltage path. An excerpt for MN3's
+segment (n8l20) at tt and 27 C, DIBL in mV/V and gds/ID in 1/V:
 
-======= ======= ============ ============ ============ ============ ============
-Level   VG (V)  VDS 0.5 V    1.0 V        1.5 V        2.0 V        2.5 V
-======= ======= ============ ============ ============ ============ ============
-0.1     0.687   1.16, 0.021  0.54, 0.010  0.45, 0.008  0.43, 0.008  0.43, 0.008
-10      1.000   3.91, 0.033  0.63, 0.005  0.37, 0.003  0.30, 0.003  0.30, 0.002
-======= ======= ============ ============ ============ ============ ============
+======= ======= ============ ============ ============ ============ ============ ============
+Level   VG (V)  VDS 0.3 V    0.5 V        1.0 V        1.5 V        2.0 V        2.5 V
+======= ======= ============ ============ ============ ============ ============ ============
+0.1     0.687   3.57, 0.065  1.16, 0.021  0.54, 0.010  0.45, 0.008  0.43, 0.008  0.43, 0.008
+10      1.000   29.4, 0.241  3.91, 0.033  0.63, 0.005  0.37, 0.003  0.30, 0.003  0.30, 0.002
+======= ======= ============ ============ ============ ============ ============ ============
 
 The drain deck runs with gmin = 1e-18 S, where the fits keep 1e-15 S. Across the drain junction gmin
 adds gmin/ID to gds/ID, and the stacks below carry down to a few pA. In a plain ngspice run at tt
@@ -191,17 +218,18 @@ of those levels with gmin = 1e-15 S, and moved six of them by one unit of the fo
 sweeps'.
 
 The DIBL at level 10 falls from 0.63 mV/V at 1 V to 0.30 mV/V at 2 V, the trend that case S4 found
-for MN3, and at 0.5 V it is two (level 0.1) to six (level 10) times its value at 1 V.
+for MN3, and at 0.5 V it is two (level 0.1) to six (level 10) times its value at 1 V. At 0.3 V it
+triples again at level 0.1 and grows sevenfold at level 10.
 
 Series stacks
 -------------
 
 A series stack does not keep 1/N of one segment's drain sensitivity. data/g5v0d10v5_stack.csv gives,
 for stacks of 2, 3, 5, 7, 10, 20 and 50 segments of every geometry, corner and temperature, the share,
-gds/ID of the stack over gds/ID of one segment, at levels 0.01, 0.1, 1 and 10 and VDS of 0.5, 1.5,
-2.5 and 3.5 V, and at every VDS of the drain table for levels 0.1 and 10, which the stack check
-below uses. The deck simulates every level and drain voltage of the drain table, and the stack
-table keeps this coarser grid so that it stays near 7 MB. The excerpt below comes from the first run,
+gds/ID of the stack over gds/ID of one segment, at levels 0.003, 0.01, 0.1, 1 and 10 and VDS of 0.3,
+0.5, 1.5, 2.5 and 3.5 V, and at every VDS of the drain table for levels 0.1 and 10, which the stack
+check below uses. The deck simulates every level and drain voltage of the drain table, and the stack
+table keeps this coarser grid so that it stays near 11 MB. The excerpt below comes from the first run,
 which kept stacks of 4 and 14 as well.
 Both are taken at the drain table's gate voltage of that level and at the same VDS across the whole
 stack, with source and body at ground. The stacks sit in the drain deck, one segment and seven
@@ -265,6 +293,44 @@ must agree with the spline at the simulated current of one segment, each within 
 of f1d54c8 the 64 pairs at the table's levels agreed to the printed digits and the 64 between them to
 0.10 %. At level 10 every share of the subset lies at least 8 % from 1, so a table of series-consistent
 stacks fails the check there.
+
+Rows left out and rows refused
+------------------------------
+
+The tool reads the tables one corner and temperature at a time (nutbias.params and nutbias.supply).
+A table that is missing or garbled fails at once: a wrong header, a row of the wrong length, or a
+field that does not parse as a number, at any corner. A row of the corner and temperature read whose
+values the reader refuses does not fail the table. Such a row is a share, level or current that is
+not positive, a value that is not finite, n outside 1 to 4, or a ladder of one level. It refuses its
+segment at that corner and temperature, and in the stack table only its segment's stack of that
+series count. A lookup of a device from a refused segment or stack fails, naming the file and the
+row, and a cell that reads none is served. The stack table also refuses a stack that lacks a point
+that other segments hold at its count, so that no lookup reads across a hole. The earlier readers
+refused the whole corner point for one such row, which took every cell's prediction at fs and 85 C.
+
+The extraction writes no row that its reader refuses. A stack share of zero or below is left out,
+and the level rows of level 0.003 as above. A drain or stack current row that the reader would refuse
+stops the run. The extraction prints every row that it leaves out, the table lists it in a comment
+line under its first line, and ``make extract-check`` fails where its subset leaves out a row that
+the committed table holds. The run of the committed tables left out the 18 level rows above and 58
+stack rows, all of fifty segments: 57 at level 0.003 (VDS = 1.5 or 2.5 V, nfets of L = 10 and 20 um,
+42 of them printed as 0 and 15 below it, down to -0.081), and fifty n16l20 at level 0.01 and VDS =
+1.5 V at fs and 85 C, printed as 0. The longest stacks at the lowest levels are past what the drain
+deck resolves. Over the 20 mV between the two drain points the current of fifty n16l20 at level 0.01
+moves by a few parts per million, near the reltol of 1e-6, and its share at 1.5 V scatters from
+0.0059 (tt, 27 C) to 0.042 (ff, 85 C) over the corner points. The shares of fifty segments at levels
+0.003 and 0.01 that the table keeps carry the same scatter. A stack is refused by its count, so the
+left-out rows refuse stacks of 21 to 50 segments of their segment and corner point and nothing else.
+None of the 16 cells of the prediction check reads such a stack at any of the 15 corner points (a
+scan of their design files with nutbias.supply.output_at at 3.3 V, not committed). Were the refusal
+by segment, fifty n8l20 at tt and 85 C would refuse MN3 of the drawn cell there.
+
+Against the tables of 9b37724 the new tables agree byte for byte at every row that both hold, but
+one: the source row of p2l5 at ss and 27 C and level 0.03 has I_SH of 7.2337e-08 A where it had
+7.2336e-08 A, with I_S unchanged as printed. The likely cause is the lower start of the source sweep's
+gates, from which ngspice reaches the later gate voltages along another path. The new tables hold
+1512 rows of level 0.003, 7800 drain rows at 0.3 V, and 49083 stack rows at level 0.003 or at 0.3 V
+besides. The two runs of the new grid agree byte for byte at every row that both hold.
 
 Pictures of the fits
 --------------------
