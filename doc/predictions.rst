@@ -219,7 +219,8 @@ the weak-inversion limit alpha1 < alpha2, and its sensitivity to MN3 is 9 to 15 
 simulation, so a millivolt of VX - VY moves its current by tens of percent. The tool puts its
 current 44 to 58 % high at every place and its (13) 39 to 43 % low. Its loop sensitivity, which at
 ff85 had two running points with the cell of the earlier sizer, now holds within 15 % at every place.
-The ninth is MP1 doubled, below.
+The ninth is MP1 doubled, which the level table down to 0.003 has since turned into a prediction
+(section The mirror case). The table above and data/predict_places.txt predate that table.
 
 Without symmetric_if3 and MP1 doubled, no point is off by more than 20 %. The largest are the VDDmin
 of the simple cells at i_f1 = 30 (+17 to +19 % at tt27 and ff85).
@@ -274,15 +275,18 @@ pairs and is not judged.
 ============== ============== ============== ================= ================= =============
 Case           Predicted (nA) Simulated (nA) Predicted ratio   Simulated ratio   Error
 ============== ============== ============== ================= ================= =============
-MP1 doubled    none           1.418          none              0.150             no prediction
+MP1 doubled    1.130          1.418          0.123             0.150             -20.3 %
 MP2 doubled    24.72          25.11          2.694             2.658             -1.6 %
 MP3 doubled    7.541          7.665          0.822             0.811             -1.6 %
 MP4 doubled    7.371          7.705          0.803             0.816             -4.3 %
 ============== ============== ============== ================= ================= =============
 
-The ratio columns are against the drawn cell. MP1 doubled runs at 1.4 nA, where MN3 sits at level
-0.0091 in the present model, below the level rows' 0.01, so the tool gives no prediction (the model
-of the CI run of d192cc4 read it at 0.0101 and predicted 2.026 nA, +42.9 %). The tool sees that MP3
+The ratio columns are against the drawn cell. MP1 doubled runs at 1.4 nA. On its way to the running
+point the loop reads MN3 at level 0.0091, below the level rows' former foot of 0.01, so the tool gave
+no prediction until the level and stack tables reached down to level 0.003 (Device parameters
+from the kit's models). Its row comes from ``make predict-check-tt`` on those tables, which gave the
+other three rows as before (the model of the CI run of d192cc4 read MN3 at 0.0101 and predicted 2.026
+nA, +42.9 %). The tool sees that MP3
 and MP4 doubled move the output by only 18 to 20 %, the reason the output current row cannot catch
 them.
 
