@@ -99,11 +99,14 @@ Sizing by the tool
 ------------------
 
 ``nutbias size --topology symmetric --current 5n --gain 2 --alpha 4 --if1 17.6 --mn7-series 1``
-repeats this calculation from ``tests/cases/params_tt.csv``, which holds the sweep values above, and
-its output is committed as ``tests/cases/size_symmetric_first.toml``. The mirrors, the level-shift
-pair and SCM1 come out as in the design file. With MN1 and MN2 at twelve and eight segments the
-levels are i_f2 = 4.388 and i_f1 = 17.55, and VX = 75.10 mV. SCM2, solved with the full relations for
-VY = VX with one 1 um by 20 um MN7, asks for i_f7 = 1.179 and i_f8 = 0.0824.
+first plans the cell with the relations of this page, one parameter row per geometry. Planned from
+``tests/cases/params_tt.csv``, which holds the sweep values above (``nutbias.size.plan`` with
+``--params tests/cases/params_tt.csv``), the mirrors, the level-shift pair and SCM1 come out as in the
+design file. With MN1 and MN2 at twelve and eight segments the levels are i_f2 = 4.388 and
+i_f1 = 17.55, and VX = 75.10 mV. SCM2, solved with the full relations for VY = VX with one 1 um by
+20 um MN7, asks for i_f7 = 1.179 and i_f8 = 0.0824. The command then lands the plan on its request
+with the running-point model (section Landing on the request below), which needs the per-corner
+tables, and its landed output is committed as ``tests/cases/size_symmetric_first.toml``.
 
 The hand calculation's i_f7 = 1.16 was a slip. MN7 carries 2I, so i_f7 - i_f8 = 10 nA / 9.12 nA =
 1.097, whereas 1.16 - 0.08 would give only 9.85 nA.
@@ -118,9 +121,10 @@ units of one shared segment from the start: the mirrors (MP1 to MP4 and the outp
 MN4, MN1 and MN2, and MN7 and MN8. A unit is one parallel copy of the group's series stack, so MN8 is
 a count of MN7's stacks in parallel, rounded to the nearest whole count (6.49 gives 6 and 6.51 gives
 7). SCM1's two devices take the segment length that serves both within 5 % with the fewest segments.
-``nutbias size`` refuses to write a design file where a group is not drawn from one segment, and
-tests/test_size.py sizes the prediction check's twelve points at all 15 corner and temperature
-points of the per-corner table and finds every group whole.
+``nutbias size`` refuses to write a design file where a group is not drawn from one segment.
+tests/test_size.py plans the prediction check's twelve points at all 15 corner and temperature
+points of the per-corner table and finds every group whole, and the prediction check lands the
+twelve at tt and 27 C through the same refusal.
 
 The rounding is part of the solution. With the rounded units the tool solves its own loop again
 (SCM1's VX against SCM2's VY, MN3 and MN4 equal and the mirrors ideal) and prints how far the
@@ -158,7 +162,11 @@ and 0.2 % in the factor on phit at all 15 corner and temperature points and by b
 (tests/test_params.py). The bins of the kit's models leave I_SH of the wide rows up and down by
 about 2 % from one width to the next, which the spread of the two readings does not see, so that is
 the error to expect between rows. The running-point model (``nutbias.loop``, ``nutbias predict``)
-still reads such a segment at the nearest row of its length, within 35 % of its width.
+reads such a segment the same way: its main row, its rows of the level table and its stack current
+share are each read at the same inversion level in the two rows around it and taken in 1/W between
+them. The model applies no 2 % test at the other places, so a width that the sizer took at its own
+place is predicted at all 15 points. At ss and -40 C the 1 and 2 um rows of L = 20 um differ by
+18.6 % in I_SH, where the two readings part by up to 3.2 % near 1.4 um.
 
 The supply estimate of Section V of "A 2-nW 1.1-V Self-Biased Current Reference in CMOS Technology"
 takes the two leftmost branches. The diode MP1 over MN3 needs VSG + VDSsat + VX = 0.979 + 0.105 +
@@ -197,6 +205,52 @@ section The SCM test of the two methods). We keep the design file as it is until
 check of the next step has measured the tool against ngspice at more points.
 That check (Predictions of the tool against ngspice) now puts three tool-sized symmetric cells
 within 20 % of ngspice in current, and the simple cells 12 to 70 % below it.
+
+Landing on the request
+~~~~~~~~~~~~~~~~~~~~~~
+
+The plan from one parameter row per geometry put the prediction check's twelve cells, each asking for
+10 nA of output, at 8.69 to 37.91 nA in the running-point model, and ngspice agreed with the model
+within a few percent (the check's run at 8e6d50a). In this kit VX of the simple cell is about
+1.46 phit ln K rather than phit ln K, and every level moves with it, so no rescale of the plan lands.
+``nutbias size`` therefore lands each plan with the model of ``nutbias predict`` at its sizing place
+(``--corner``, ``--temp`` and ``--vdd``, tt, 27 C and 3.3 V unless given), each device read at its own
+level from the five per-corner tables. The convergence test is the predicted output, gain times the
+core current, within 2 % of the request. Where no candidate lands, the command says why and writes
+nothing.
+
+Two choices move the output. SCM1's aspect ratio scales it, and the free ratio sets the levels at
+which it runs: S2/S1 of SCM1 in the simple cell, where K is given, and S8/S7 of SCM2 in the symmetric
+cell, where alpha and i_f7 are given.
+
+SCM1 is drawn as a small pair of whole counts, MN1 of u1 parallel stacks of s1 segments and MN2 of u2
+stacks of s2, with at most four units and twelve segments in series before the scale, and the fewest
+segments for each ratio. Alpha = 3 gives one segment each, and alpha = 4 gives two and three single
+segments in parallel. The segment is 20 um long. The coarse scale multiplies the series count (or the
+units) of both devices by one whole number, so alpha holds. The fine step is the width of the shared
+segment between the 1 and 2 um rows of the table, rounded to the 5 nm grid. In the fourth review round
+the model agreed with ngspice within 2 % at 1.11 to 1.4 um and missed by 6 to 9 % at 0.76 to 0.80 um,
+where the kit changes bin, so the width stays in that band. The output goes as W to a power of 1.1 to
+3, so a pass that scales the width by the error diverges for the steeper cells, and the width is a
+bracketed root in ln W instead. Each pass steps the width by the power that its last two points show,
+2 % past the estimate, until the request is bracketed, and brentq finishes inside the bracket. Where
+the step would leave the band, the coarse scale that brings the width back into it with the fewest
+segments is taken. A request that needs SCM1 narrower than 1 um at the longest stack that the stack
+current table holds, or wider than 2 um at 400 segments, fails and names the width it needed.
+
+The search runs on the loop alone, times the gain of the drain terms from the last full evaluation,
+and each landing is then checked with the drain terms at the sizing supply. It searches again while
+that full output is more than 0.5 % off, at most three times.
+
+The free ratio is searched among whole-unit candidates near the plan's: for SCM2 the MN7 stacks of
+the plan's segment described above, each with MN8 from a quarter to four times the plan's count of
+units, and for the simple cell every small SCM1 pair. The plan's relations give each candidate the
+i_f1 at which it would run, its key. The first candidate landed is the one whose key lies nearest the
+asked i_f1. The next is found by a secant of ln(key) against ln(running i_f1) through the two
+landings nearest the asked level, or between the two that bracket it once there are such, with at
+most six landings. The landed candidate whose running i_f1 lies nearest the asked one is written. The
+command prints the asked and running levels side by side, the first plan's output in the model, the
+passes of the model and the time, and the design file holds the same in its ``[landing]`` table.
 
 Budget of the first sizing
 --------------------------

@@ -24,7 +24,7 @@ ROOT_TOLERANCE = 1e-3        # of ln W
 OVERSHOOT = 1.02             # a width step goes this far past its estimate, to bracket the target
 MOST_PASSES = 40             # evaluations of one scale search
 FULL_ROUNDS = 3              # scale searches on the loop alone, each checked with the drain terms
-MOST_LANDINGS = 6            # free ratios landed at most
+MOST_LANDINGS = 8            # free ratios landed at most
 SHAPE_UNITS = 4              # SCM1 pairs are built from at most this many units
 SHAPE_SERIES = 12            # and segments in series, before the scale
 KEY_SPREAD = 0.002           # free ratios whose plan levels lie this close are one candidate
@@ -103,7 +103,7 @@ class Result:
     """The landed cell beside its request and first plan."""
     landing: Landing
     request: float
-    first: float                     # the first plan's output in the model
+    first: float | None              # the first plan's output in the model, None where it has no running point
     passes: int
     seconds: float
     asked: dict = field(default_factory=dict)
@@ -405,7 +405,10 @@ def land(plan, model, asked_level):
     asked_level, with SCM1 scaled onto the request."""
     started, first_calls = time.perf_counter(), model.calls
     target = plan.gain * plan.current
-    first = model(plan).output
+    try:
+        first = model(plan).output
+    except SizingError:
+        first = None
     candidates = symmetric_candidates(plan) if plan.topology == "symmetric" else simple_candidates(plan)
     index = min(range(len(candidates)), key=lambda k: abs(math.log(candidates[k].key / asked_level)))
     tried, refused = {}, []
@@ -430,31 +433,45 @@ def land(plan, model, asked_level):
 def following(candidates, tried, asked_level):
     """The next candidate to land: the untried one whose plan level lies nearest to where the landed ones
     put the asked i_f1, in ln(plan level) against ln(running level) through the two landed nearest to
-    it, and between the two that bracket it where there are such. None once nothing is left there."""
+    it, and between the two that bracket it where there are such. A refused candidate beyond the landed
+    ones bounds the search, and a wish past that bound goes half way to it on a log scale. None once
+    nothing is left there."""
     done = {index: value for index, value in tried.items() if value is not None}
     untried = [index for index in range(len(candidates)) if index not in tried]
     if not untried:
         return None
     if not done:
         return min(untried, key=lambda k: abs(math.log(candidates[k].key / asked_level)))
+    key = lambda k: math.log(candidates[k].key)  # noqa: E731
     below = [k for k in done if done[k].forward <= asked_level]
     above = [k for k in done if done[k].forward > asked_level]
     if below and above:
         low = max(below, key=lambda k: done[k].forward)
         high = min(above, key=lambda k: done[k].forward)
         points = [low, high]
-        keys = sorted((candidates[low].key, candidates[high].key))
-        untried = [k for k in untried if keys[0] < candidates[k].key < keys[1]]
+        bounds = sorted((key(low), key(high)))
     else:
         points = sorted(done, key=lambda k: abs(math.log(done[k].forward / asked_level)))[:2]
+        bounds = [-math.inf, math.inf]
+    landed = [key(k) for k in done]
+    for k, value in tried.items():
+        if value is None and key(k) < min(landed):
+            bounds[0] = max(bounds[0], key(k))
+        elif value is None and key(k) > max(landed):
+            bounds[1] = min(bounds[1], key(k))
+    untried = [k for k in untried if bounds[0] < key(k) < bounds[1]]
+    if not untried:
+        return None
     if len(points) == 2 and abs(math.log(done[points[0]].forward / done[points[1]].forward)) > 1e-9:
-        (x0, y0), (x1, y1) = ((math.log(candidates[k].key), math.log(done[k].forward)) for k in points)
+        (x0, y0), (x1, y1) = ((key(k), math.log(done[k].forward)) for k in points)
         wanted = x0 + (math.log(asked_level) - y0) * (x1 - x0) / (y1 - y0)
     else:
         wanted = math.log(asked_level * candidates[points[0]].key / done[points[0]].forward)
-    if not untried:
-        return None
-    return min(untried, key=lambda k: abs(math.log(candidates[k].key) - wanted))
+    if wanted <= bounds[0]:
+        wanted = 0.5 * (bounds[0] + min(landed))
+    elif wanted >= bounds[1]:
+        wanted = 0.5 * (bounds[1] + max(landed))
+    return min(untried, key=lambda k: abs(key(k) - wanted))
 
 
 def _last(landed):

@@ -199,7 +199,8 @@ def landing_figures(result, table_path):
     figures = {"place": f"{result.place[0]}, {result.place[1]:g} C, {result.place[2]:g} V",
                "parameters": str(table_path), "request": float(f"{result.request:.6g}"),
                "predicted_output": float(f"{result.landing.output:.6g}"),
-               "first_plan_output": float(f"{result.first:.6g}"), "passes": result.passes,
+               "first_plan_output": "none" if result.first is None else float(f"{result.first:.6g}"),
+               "passes": result.passes,
                "scm1_width": result.landing.width, "phit": round(solution.phit, 6),
                "vx_mv": round(1e3 * solution.vx, 3)}
     if solution.topology == "symmetric":
@@ -317,7 +318,8 @@ def summary(result):
     lines.append(f"predicted output {1e9 * result.landing.output:.4g} nA against {1e9 * result.request:.4g} nA asked "
                  f"({100 * (result.landing.output / result.request - 1):+.2f} %) at {corner}, {temp:g} C, {vdd:g} V, "
                  f"with SCM1's segment at W = {result.landing.width:g} um; the first plan gave "
-                 f"{1e9 * result.first:.4g} nA; {result.passes} passes of the model in {result.seconds:.1f} s")
+                 f"{'no running point' if result.first is None else f'{1e9 * result.first:.4g} nA'}; "
+                 f"{result.passes} passes of the model in {result.seconds:.1f} s")
     lines += result.notes
     return "\n".join(lines)
 

@@ -95,8 +95,11 @@ DRAIN_LEVELS = (0.003, 0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0, 100.0)
 DRAIN_STEP = 0.01
 GATE_STEP = 0.002
 GATE_DIGITS = 6
-# The sizer stacks up to 50 segments (MN2 of simple_k2_if30)
 SERIES = (2, 3, 5, 7, 10, 20, 50)
+# SCM1 is drawn from the 1 and 2 um nfet rows of 20 um, and the simple cells at i_f1 = 30 need its
+# stacks past 50 segments (MN2 of simple_k2_if30 about 85), so those two geometries take longer stacks
+LONG_SERIES = (100, 200)
+LONG_GEOMETRIES = {(NFET, 1.0, 20.0), (NFET, 2.0, 20.0)}
 
 # The stack table holds a coarser grid than the drain deck simulates, to keep its size down; the
 # share moves by a few percent between these points. MN3 of a cell with MP1 doubled reads level 0.003.
@@ -234,8 +237,15 @@ def _device(name, drain, source, geometry):
     return f"x{name} {drain} g {source} 0 {geometry.model} w={_number(geometry.w)} l={_number(geometry.l)}"
 
 
+def series_of(geometry):
+    """The stack counts that the drain deck of geometry simulates."""
+    if (geometry.model, float(geometry.w), float(geometry.l)) in LONG_GEOMETRIES:
+        return SERIES + LONG_SERIES
+    return SERIES
+
+
 def drain_deck(geometry, header, gates):
-    """One segment and a stack of each count of SERIES on one gate, source and body at ground, each
+    """One segment and a stack of each count of series_of(geometry) on one gate, source and body at ground, each
     drain fed from vdrain through its own sense source. The drain is swept DRAIN_STEP either side of
     each point of DRAIN_POINTS at each of gates and GATE_STEP either side."""
     _known(geometry.model)
@@ -243,12 +253,12 @@ def drain_deck(geometry, header, gates):
     lines = [f"{geometry.segment} drain and stack sweeps", f".include {header}", DRAIN_OPTIONS,
              "vgate g 0 0", f"vdrain d 0 {_number(sign * SATURATION)}",
              "vsense1 d one 0", _device("one", "one", "0", geometry)]
-    for series in SERIES:
+    for series in series_of(geometry):
         nodes = [f"top{series}"] + [f"s{series}_{k}" for k in range(1, series)] + ["0"]
         lines.append(f"vsense{series} d top{series} 0")
         lines += [_device(f"s{series}_{k}", nodes[k], nodes[k + 1], geometry) for k in range(series)]
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    senses = " ".join(f"i(vsense{series})" for series in (1,) + SERIES)
+    senses = " ".join(f"i(vsense{series})" for series in (1,) + series_of(geometry))
     for level_index, gate in enumerate(gates):
         # each stop sits half a step past the third value so that rounding keeps exactly three
         span = (gate - GATE_STEP, gate + 1.5 * GATE_STEP, GATE_STEP)
@@ -454,7 +464,7 @@ def characterise(geometry, point, folder, check=False):
     phit = acm.thermal_voltage(point.temp)
     drain_gates = [level_gate(gate, phit, level) for level in DRAIN_LEVELS]
     _run(drain_deck(geometry, point.header, drain_gates), folder / "drain", geometry, point)
-    names = ["v-sweep"] + [f"i(vsense{series})" for series in (1,) + SERIES] + ["v(g)"]
+    names = ["v-sweep"] + [f"i(vsense{series})" for series in (1,) + series_of(geometry)] + ["v(g)"]
     try:
         for level_index, (level, vg) in enumerate(zip(DRAIN_LEVELS, drain_gates)):
             for point_index, vds in enumerate(DRAIN_POINTS):
@@ -467,7 +477,7 @@ def characterise(geometry, point, folder, check=False):
                 row = drain_row(geometry, point, level, vg, figure)
                 refuse(supply.drain_refusal(*map(float, (row[6], row[8], row[9], row[10]))), what)
                 tables.drain.append(row)
-                for column, series in enumerate(SERIES, start=2):
+                for column, series in enumerate(series_of(geometry), start=2):
                     share = extract.stack_share(middle[:, 0], middle[:, 1], middle[:, column], vds,
                                                 f"{what}, {series} in series")
                     if level in STACK_LEVELS and vds in STACK_POINTS or level in STACK_CHECK["levels"]:
@@ -565,8 +575,8 @@ def has_levels(geometry):
 
 
 # Rows that the readers would refuse. A stack share of zero or below is left out. It comes from
-# fifty segments at levels 0.003 and 0.01, whose current moves by a few parts per million over the
-# 20 mV of drain, near the simulator's reltol. The stack reader refuses a stack that lacks a point of
+# fifty to two hundred segments at levels 0.003 and 0.01, whose current moves by a few parts per
+# million over the 20 mV of drain, near the simulator's reltol. The stack reader refuses a stack that lacks a point of
 # the grid, so the hole is never read across. A level row is left out only at the lowest level, where
 # it shortens the ladder instead of leaving a hole in it. A drain or stack current row that the reader
 # would refuse stops the run.
@@ -826,12 +836,13 @@ def expected_keys(subset):
                 if has_levels(geometry):
                     keys["levels"] |= {common + (method, geometry.segment, f"{level:g}") for level in LEVELS}
             for level in DRAIN_LEVELS:
-                keys["current"] |= {common + (geometry.segment, str(series), f"{level:g}") for series in SERIES}
+                keys["current"] |= {common + (geometry.segment, str(series), f"{level:g}")
+                                    for series in series_of(geometry)}
                 for vds in DRAIN_POINTS:
                     keys["drain"].add(common + (geometry.segment, f"{level:g}", f"{vds:g}"))
                     if level in STACK_LEVELS and vds in STACK_POINTS or level in STACK_CHECK["levels"]:
                         keys["stack"] |= {common + (geometry.segment, str(series), f"{level:g}", f"{vds:g}")
-                                          for series in SERIES}
+                                          for series in series_of(geometry)}
             if subset:
                 keys["checks"] |= {common + (geometry.segment, str(count), f"{level:g}", f"{vds:g}", figure)
                                    for count in STACK_CHECK["series"] for figure, level, vds in check_points()}

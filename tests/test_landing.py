@@ -179,3 +179,35 @@ def test_garbled_level_table_fails(tmp_path):
         landing.Model.read(str, ROOT / "data/g5v0d10v5.csv", "tt", 27.0, garbled,
                            ROOT / "data/g5v0d10v5_stack_current.csv", ROOT / "data/g5v0d10v5_drain.csv",
                            ROOT / "data/g5v0d10v5_stack.csv")
+
+
+# The landed running point by hand
+
+def test_landed_running_point_by_hand():
+    # The committed simple cell, landed at tt and 27 C: MN2 carries the core current I = I_S2 i_f2 with
+    # I_S2 = I_SH W/L of its read row times its units over its series, MN1 carries 2I = I_S1 (i_f1 - i_r1),
+    # and the output is two mirror units of I times the drain terms, a few percent
+    import tomllib
+    from nutbias import design, params, supply
+    path = ROOT / "tests/cases/size_simple_k4.toml"
+    landed = tomllib.loads(path.read_text())["landing"]
+    cell = design.load(path)
+    table = params.read(ROOT / "data/g5v0d10v5.csv", "tt", 27.0, levels=ROOT / "data/g5v0d10v5_levels.csv",
+                        shares=ROOT / "data/g5v0d10v5_stack_current.csv")
+    output, solution = supply.output_at(cell, table, 27.0, supply.drain_rows("tt", 27.0), supply.stack_rows("tt", 27.0),
+                                        3.3)
+    assert output == pytest.approx(landed["predicted_output"], rel=1e-5)
+    assert abs(output / 10e-9 - 1) <= landing.TOLERANCE
+    devices = {device.name: device for device in cell.devices}
+    one, two = devices["MN1"], devices["MN2"]
+    assert one.segment.w == landed["scm1_width"]
+    # MN2 takes MP3's copy of the core current, which the drain terms move by a few percent
+    core = solution.forward["MN2"] * solution.specific["MN2"]
+    assert core == pytest.approx(solution.currents["MN2"], rel=1e-6)
+    assert core == pytest.approx(solution.core, rel=0.03)
+    assert 4.5e-9 < core < 5.5e-9
+    drive = solution.specific["MN1"] * (solution.forward["MN1"] - solution.reverse["MN1"])
+    assert drive == pytest.approx(solution.core + core, rel=1e-4)
+    ratio = (one.units / one.series) / (two.units / two.series)
+    assert solution.specific["MN1"] / solution.specific["MN2"] == pytest.approx(ratio, rel=0.05)
+    assert 1.0 < output / (2 * solution.core) < 1.1
