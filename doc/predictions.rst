@@ -366,9 +366,10 @@ The fault
 The fault swap_inversion_levels (tests/faults/swap_inversion_levels.patch) swaps the forward and
 reverse levels in ``scm.voltage_from_levels``, which ``nutbias.loop`` uses for both SCMs, so VX and VY
 change sign. The [[fault]] entry reruns only ``make predict-check-tt``, so that CI does not simulate
-the other places once more for the fault. Applied to a copy of the project, ``make predict-check-tt``
-left every one of the seventeen designs without a running point and failed with
-``unlisted miss predict:symmetric_if10@tt27:current``, the line that the entry expects.
+the other places once more for the fault. Since the sizer lands every cell with the model, the fault
+stops the check before any simulation. Applied to a copy of the project at 4b75958, ``make
+predict-check-tt`` failed with ``simple_k2_if3: the tool can't size this point`` (the loop of every
+trial cell has no running point), the line that the entry expects.
 
 Run time
 --------

@@ -29,6 +29,10 @@ GRID_POINTS = 701
 HIGHEST_LEVEL = 1e4
 
 
+# A width between two rows is read only where they lie within this factor of each other, as the table's
+# grid rows do
+WIDTH_SPAN = 2.0
+
 # With a level table, every device is read at its own level and the loop solved again until no level
 # moves by more than LEVEL_SETTLE (relative) from one pass to the next, within LEVEL_PASSES passes.
 LEVEL_SETTLE = 1e-5
@@ -322,9 +326,17 @@ class _Loop:
             # The sizer refuses a width where that reading and one linear in W differ by more than
             # params.WIDTH_TOLERANCE at its own place; every other place takes the 1/W reading.
             try:
-                return table.at_width(segment.model, segment.w, segment.l, tolerance=math.inf)
+                row = table.at_width(segment.model, segment.w, segment.l, tolerance=math.inf)
             except ParameterError as error:
                 raise LoopError(f"{device.name}: segment {segment.name}: {error}") from None
+            if not row.between:
+                return row
+            low, high = (table.segment(name) for name in row.between)
+            if high.w > WIDTH_SPAN * low.w * (1 + 1e-9):
+                raise LoopError(f"{device.name}: segment {segment.name} of W = {segment.w:g} um lies between rows "
+                                f"{low.segment} and {high.segment} of {table.path}, more than {WIDTH_SPAN:g} times "
+                                "apart in width")
+            return row
         if row.model != segment.model or abs(row.w - segment.w) > 1e-6 or abs(row.l - segment.l) > 1e-6:
             raise LoopError(f"{device.name}: segment {segment.name} is {segment.model} {segment.w:g}/{segment.l:g} "
                             f"in the design but {row.model} {row.w:g}/{row.l:g} in {table.path}")

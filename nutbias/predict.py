@@ -101,7 +101,7 @@ class Row:
     place: str
     figure: str
     predicted: float | None      # None where the loop has no running point
-    simulated: float
+    simulated: float | None      # None where the simulation leaves the figure undecided
 
     @property
     def key(self):
@@ -109,7 +109,7 @@ class Row:
 
     @property
     def error(self):
-        if self.predicted is None:
+        if self.predicted is None or self.simulated is None:
             return math.inf
         return relative_error(self.predicted, self.simulated)
 
@@ -122,7 +122,13 @@ class Row:
         return "none" if self.predicted is None else f"{self.predicted:.4g}"
 
     @property
+    def measured(self):
+        return "none" if self.simulated is None else f"{self.simulated:.4g}"
+
+    @property
     def percent(self):
+        if self.simulated is None:
+            return "no simulated figure"
         return "no prediction" if self.predicted is None else f"{100 * self.error:+.1f} %"
 
 
@@ -223,7 +229,7 @@ def judge(rows, listed, places=tuple(PLACES)):
     for row in rows:
         if row.miss and row.key not in listed:
             failures.append(f"unlisted miss {row.key}: predicted {row.shown}, simulated "
-                            f"{row.simulated:.4g} ({row.percent})")
+                            f"{row.measured} ({row.percent})")
         if not row.miss and row.key in listed:
             failures.append(f"{row.key} is listed in {PENDING} but no longer misses "
                             f"({100 * row.error:+.1f} %); remove the row")
@@ -250,9 +256,10 @@ def table(rows, places, runs):
              f"{'error':>8}"]
     for row in ordered:
         predicted = "none" if row.predicted is None else f"{row.predicted:.5g}"
-        error = "none" if row.predicted is None else f"{100 * row.error:+.1f}%"
+        error = "none" if math.isinf(row.error) else f"{100 * row.error:+.1f}%"
+        measured = "none" if row.simulated is None else f"{row.simulated:.5g}"
         lines.append(f"{'MISS' if row.miss else 'ok':6} {row.place:6} {row.cell:24} {row.figure:9} {predicted:>11} "
-                     f"{row.simulated:11.5g} {FIGURES[row.figure]:5} {error:>8}")
+                     f"{measured:>11} {FIGURES[row.figure]:5} {error:>8}")
     lines.append("")
     lines.append(f"{'place':6} {'figure':9} {'points':>6} {'misses':>6} {'median |error|':>14} {'worst':>8}  worst at")
     for place in places:
@@ -618,10 +625,12 @@ def simulated(log_text, folder, cells, place):
         figures = {"current": printed[f"{name}__iout"]}
         if kind == "full":
             supplies, currents = read_sweep(Path(folder) / name / SWEEP_FILE)
+            # A sweep that leaves its own line has no knee, and the figure counts as a miss with its reason
             try:
                 figures["vddmin"] = knee(supplies, currents)
             except PredictError as error:
-                raise PredictError(f"{name} at {place}: {error}") from None
+                figures["vddmin"] = None
+                figures["undecided"] = {"vddmin": str(error)}
             sensitivity = offset_sensitivity(printed[f"{name}__iout"], printed[f"{name}__iout_offset"])
             figures["sens13"] = figures["sensloop"] = sensitivity
             figures["line"] = line_regulation(supplies, currents)
@@ -723,6 +732,8 @@ def check(places=tuple(PLACES), out=None):
               if "error" in values]
     lines += [f"  {cell}@{place} {figure}: {text}" for (cell, place), values in predictions.items()
               for figure, text in values.get("errors", {}).items()]
+    lines += [f"  {cell}@{place} {figure}: no simulated figure: {text}" for (cell, place), values in
+              simulations.items() for figure, text in values.get("undecided", {}).items()]
     sensitivities = [f"  {cell}@{place}: i_f1 {values['if1']:.4g}, alpha {values['alpha']:.4g}, k {values['k']:.4g}"
                      for (cell, place), values in predictions.items() if "if1" in values]
     lines += ["", "running points of the loop (for the picture of (13)):"] + sensitivities

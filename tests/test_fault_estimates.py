@@ -78,7 +78,7 @@ def test_bad_table_fails(table, message):
 def test_missing_segment_row_fails(monkeypatch, capsys):
     monkeypatch.setattr(estimates, "TABLES", (CASES / "acm_no_n1l20.csv", FAULT_TABLE))
     assert estimates.main([]) == 1
-    assert "segment n1l20 of W = 1 um has no row" in capsys.readouterr().err
+    assert "segment n1l20 of W = 1 um lies between rows n0p5l20 and n6p3l20" in capsys.readouterr().err
 
 
 def test_duplicate_segment_fails():

@@ -632,3 +632,38 @@ def test_stack_past_the_share_table_counts_fails(tmp_path, simple, counts, segme
     table = read(DATA, "tt", 27.0, levels=ladder_file(tmp_path), shares=shares)
     with pytest.raises(LoopError, match=message):
         solve(simple, table, 27.0)
+
+
+def test_width_between_rows_reads_in_one_over_w(design, tmp_path):
+    # MN1 and MN2 of the drawn cell on a 1.5 um segment: the model takes the 1 and 2 um rows in 1/W
+    # (a third of the way from the 2 um row), and a segment renamed at a row's own width takes that row
+    from nutbias import params
+    table = params.read(ROOT / "data" / "g5v0d10v5.csv", "tt", 27.0)
+    text = design.path.read_text()
+    wide = text.replace('[segment.n1l20]\nmodel = "sky130_fd_pr__nfet_g5v0d10v5"\nw = 1.0',
+                        '[segment.n1l20]\nmodel = "sky130_fd_pr__nfet_g5v0d10v5"\nw = 1.5').replace("n1l20", "n1p5l20")
+    assert wide != text
+    path = tmp_path / "wide.toml"
+    path.write_text(wide)
+    solution = solve(load(path), table, 27.0)
+    low, high = (table.for_role("MN1").segment(name) for name in ("n1l20", "n2l20"))
+    sheet = high.sheet + (1 / 1.5 - 1 / 2) / (1 - 1 / 2) * (low.sheet - high.sheet)
+    one = next(device for device in load(path).devices if device.name == "MN2")
+    assert solution.specific["MN2"] == pytest.approx(sheet * 1.5 * one.units / (20 * one.series), rel=1e-9)
+
+
+def test_width_between_rows_too_far_apart_fails(design, tmp_path):
+    from nutbias import params
+    table = params.read(ROOT / "data" / "g5v0d10v5.csv", "tt", 27.0)
+    text = design.path.read_text().replace('[segment.n8l20]\nmodel = "sky130_fd_pr__nfet_g5v0d10v5"\nw = 8.0',
+                                           '[segment.n8l20]\nmodel = "sky130_fd_pr__nfet_g5v0d10v5"\nw = 5.0')
+    text = text.replace("n8l20", "n5l20")
+    path = tmp_path / "far.toml"
+    path.write_text(text)
+    # 5 um lies between the 4 um row and the 6.3 um row, 1.58 times apart, and reads
+    solve(load(path), table, 27.0)
+    cut = tmp_path / "cut.csv"
+    cut.write_text("\n".join(line for line in (ROOT / "data" / "g5v0d10v5.csv").read_text().splitlines()
+                             if ",n4l20," not in line and ",n6p3l20," not in line) + "\n")
+    with pytest.raises(LoopError, match=r"segment n5l20 of W = 5 um lies between rows n2l20 and n8l20 .* more than 2 times apart"):
+        solve(load(path), params.read(cut, "tt", 27.0), 27.0)

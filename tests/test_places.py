@@ -1,5 +1,6 @@
 """The running-point model at every corner and temperature of the committed tables."""
 
+import functools
 import math
 from pathlib import Path
 
@@ -12,13 +13,17 @@ ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "sbcs_symmetric.toml"
 
 
+@functools.lru_cache(maxsize=None)
+def tables(corner, temp, levels):
+    table = params.read(ROOT / running.PARAMS, corner, temp, levels=levels, shares=ROOT / running.SHARE_TABLE)
+    return table, supply.drain_rows(corner, temp, ROOT / supply.DRAIN), supply.stack_rows(corner, temp,
+                                                                                         ROOT / supply.STACK)
+
+
 def output(design_path, corner, temp, vdd=3.3, levels=ROOT / running.LEVEL_TABLE):
     """The output current and solution at vdd as nutbias predict finds them."""
-    design = designs.load(design_path)
-    table = params.read(ROOT / running.PARAMS, corner, temp, levels=levels, shares=ROOT / running.SHARE_TABLE)
-    drains = supply.drain_rows(corner, temp, ROOT / supply.DRAIN)
-    stacks = supply.stack_rows(corner, temp, ROOT / supply.STACK)
-    return supply.output_at(design, table, temp, drains, stacks, vdd)
+    table, drains, stacks = tables(corner, temp, levels)
+    return supply.output_at(designs.load(design_path), table, temp, drains, stacks, vdd)
 
 
 @pytest.mark.parametrize("temp", sweep.TEMPERATURES)
@@ -41,3 +46,26 @@ def test_cell_with_mp1_doubled_needs_the_levels_below_0p01(tmp_path):
     cut.write_text("\n".join(line for line in lines if ",0.003," not in line) + "\n")
     with pytest.raises(LoopError, match=r"MN3: .*n8l20 at level 0.009.* is outside the source rows' levels 0.01 to 100"):
         output(path, "tt", 27.0, levels=cut)
+
+
+@pytest.fixture(scope="module")
+def landed(tmp_path_factory):
+    """The prediction check's three symmetric cells, landed as the check lands them."""
+    import os
+    folder = tmp_path_factory.mktemp("landed")
+    chosen = [point for point in predict.points() if point.topology == "symmetric"]
+    here = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        return [path for path, _ in predict.size_points(chosen, folder)]
+    finally:
+        os.chdir(here)
+
+
+@pytest.mark.parametrize("temp", sweep.TEMPERATURES)
+@pytest.mark.parametrize("corner", sweep.CORNERS)
+def test_landed_symmetric_cells_have_a_current_at_every_place(landed, corner, temp):
+    assert [path.stem for path in landed] == ["symmetric_if3", "symmetric_if10", "symmetric_if30"]
+    for path in landed:
+        current, _ = output(path, corner, temp)
+        assert math.isfinite(current) and current > 0, path.stem

@@ -513,3 +513,28 @@ def test_a_figure_that_fails_alone_is_a_miss_of_its_own():
     del predictions[("symmetric_if3", "ff85")]["errors"]
     with pytest.raises(PredictError, match="no predicted sensloop"):
         predict.rows_of(predictions, simulations)
+
+
+def test_undecided_simulated_figure_is_a_miss_that_must_be_listed():
+    # A sweep that leaves its own line (a second operating point at one supply) has no knee
+    undecided = Row("a", "ff85", "vddmin", 1.2, None)
+    assert undecided.miss and undecided.percent == "no simulated figure" and undecided.measured == "none"
+    assert any("unlisted miss predict:a@ff85:vddmin: predicted 1.2, simulated none" in text
+               for text in predict.judge([undecided], {}))
+    assert predict.judge([undecided], {"predict:a@ff85:vddmin": "why"}) == []
+    lines = predict.table([undecided, row(0.1, "b", place="ff85")], ("ff85",), ["run"])
+    assert any(line.startswith("MISS   ff85   a") and " none " in line for line in lines)
+
+
+@pytest.mark.parametrize("predicted, miss", [(10.19, False), (10.21, True), (9.81, False), (9.79, True)])
+def test_landing_limit(predicted, miss):
+    assert Row("a", "tt27", "landing", predicted, predict.request()).miss is miss
+    assert predict.request() == pytest.approx(10.0)
+
+
+def test_landing_rows_take_the_sizing_place():
+    predictions = {(point.name, "tt27"): {"current": 10.1} for point in predict.points()}
+    predictions["symmetric_if3", "tt27"] = {"error": "no prediction: none"}
+    rows = predict.landing_rows(predictions)
+    assert len(rows) == 12 and all(row.key.endswith("@tt27:landing") for row in rows)
+    assert [row.miss for row in rows].count(True) == 1
