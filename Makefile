@@ -8,7 +8,7 @@ PY = $(VENV)/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all setup schematic netlists layout guard-check startup-check startup-sweep startup-latch \
-	extract extract-check predict-check predict-check-tt predict-sigma predict-figure bench-size figures scm-methods \
+	extract extract-check predict-check predict-check-tt predict-sigma predict-spread predict-figure bench-size figures scm-methods \
 	pelgrom signoff test clean
 
 all: netlists layout
@@ -69,6 +69,11 @@ predict-check-tt: netlists
 # It stays out of predict-check-tt, which the fault swap_inversion_levels reruns.
 predict-sigma: netlists
 	$(PY) -m nutbias.montecarlo check
+
+# Output of the three symmetric cells at every corner and temperature from the model, with
+# symmetric_if30 simulated at sf and fs, -40 C; not part of make test
+predict-spread: netlists
+	$(PY) -m nutbias.spread
 
 # The picture of (13) against the simulated sensitivity, from the committed table that
 # python -m nutbias.predict check --out data/predict_places.txt writes

@@ -1,6 +1,7 @@
 """The command bench of the prediction check: the cells that `python -m nutbias.predict` built for
-this run's place, in ngspice under signoff's corner header. It runs on the system python3, so it
-imports no numpy."""
+this run's place, in ngspice under signoff's corner header; with --spread, the cell that
+`python -m nutbias.spread` built, at its places. It runs on the system python3, so it imports no
+numpy."""
 
 from __future__ import annotations
 
@@ -24,19 +25,24 @@ PORTS = ("vdd", "vss", "iout", "vbp", "vbn")
 # The places of the check: corner and temperature
 PLACES = {"tt27": ("tt", 27.0), "ss-40": ("ss", -40.0), "sf-40": ("sf", -40.0), "ff85": ("ff", 85.0)}
 
+# The simulated cell of the spread over corners and its places
+SPREAD_CELLS = Path("build/spread/cells.txt")
+SPREAD_PLACES = {"sf-40": ("sf", -40.0), "fs-40": ("fs", -40.0)}
+
 # reltol and abstol tight enough that two operating points 1 mV apart differ by far more than the
 # solver's error
 OPTIONS = ".option reltol=1e-6 abstol=1e-16 vntol=1e-9"
 
 
-def read_cells(path=CELLS):
+def read_cells(path=CELLS, places=PLACES):
     """[(name, kind, netlist, places)] of the cells list; kind is 'full' (op, offset and sweep) or 'op',
     and places the places at which the cell runs."""
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
-        raise BenchError(f"{path}: {error.strerror or error}; run python -m nutbias.predict build") from None
+        raise BenchError(f"{path}: {error.strerror or error}; run python -m nutbias.predict build "
+                         "or python -m nutbias.spread") from None
     cells = []
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
@@ -44,23 +50,23 @@ def read_cells(path=CELLS):
             continue
         if len(fields) != 4 or fields[1] not in ("full", "op") or not re.fullmatch(r"\w+", fields[0]):
             raise BenchError(f"{path}: line {number} is not 'NAME full|op NETLIST PLACE,...': {line!r}")
-        places = tuple(fields[3].split(","))
-        unknown = [place for place in places if place not in PLACES]
-        if unknown or len(set(places)) != len(places):
+        chosen = tuple(fields[3].split(","))
+        unknown = [place for place in chosen if place not in places]
+        if unknown or len(set(chosen)) != len(chosen):
             raise BenchError(f"{path}: line {number}: places {fields[3]} are not distinct places of "
-                             f"{', '.join(PLACES)}")
-        cells.append((fields[0], fields[1], fields[2], places))
+                             f"{', '.join(places)}")
+        cells.append((fields[0], fields[1], fields[2], chosen))
     if not cells:
         raise BenchError(f"{path}: no cells")
     return cells
 
 
-def place_of(corner, temp):
+def place_of(corner, temp, places=PLACES):
     """The name of the place at corner and temp (C)."""
-    for name, (place_corner, place_temp) in PLACES.items():
+    for name, (place_corner, place_temp) in places.items():
         if corner == place_corner and abs(temp - place_temp) < 1e-9:
             return name
-    raise BenchError(f"{corner}, {temp:g} C is not a place of the prediction check ({', '.join(PLACES)})")
+    raise BenchError(f"{corner}, {temp:g} C is not a place of this bench ({', '.join(places)})")
 
 
 def header_place(text, source="the header"):
@@ -78,7 +84,7 @@ def header_place(text, source="the header"):
     return corners.pop(), temp
 
 
-def run_place():
+def run_place(places=PLACES):
     """The place that signoff asked for, which the header must set too."""
     asked = {}
     for name in ("SIGNOFF_CORNER", "SIGNOFF_TEMP"):
@@ -89,7 +95,7 @@ def run_place():
         temp = float(asked["SIGNOFF_TEMP"])
     except ValueError:
         raise BenchError(f"SIGNOFF_TEMP={asked['SIGNOFF_TEMP']} does not parse") from None
-    return place_of(asked["SIGNOFF_CORNER"], temp)
+    return place_of(asked["SIGNOFF_CORNER"], temp, places)
 
 
 def subckt_name(netlist):
@@ -159,16 +165,16 @@ def simulate(header, name, kind, netlist_path, folder):
     return printed(out, names)
 
 
-def bench(cells_path=CELLS):
+def bench(cells_path=CELLS, places=PLACES):
     header, netlist, folder = signoff_inputs()
-    place = run_place()
+    place = run_place(places)
     corner, temp = header_place(header.read_text(), header)
-    if place_of(corner, temp) != place:
+    if place_of(corner, temp, places) != place:
         raise BenchError(f"{header} sets {corner}, {temp:g} C, not the place {place}")
     # signoff fails a command bench that never opens its netlist, and the drawn cell runs at tt27 only
     subckt_name(netlist.read_text())
     cells = [(name, kind, netlist if path == "$SIGNOFF_NETLIST" else path)
-             for name, kind, path, places in read_cells(cells_path) if place in places]
+             for name, kind, path, cell_places in read_cells(cells_path, places) if place in cell_places]
     if not cells:
         raise BenchError(f"{cells_path}: no cell runs at {place}")
     with ThreadPoolExecutor(JOBS) as pool:
@@ -184,8 +190,12 @@ def bench(cells_path=CELLS):
 
 
 def main(argv=None):
+    words = sys.argv[1:] if argv is None else argv
+    if words not in ([], ["--spread"]):
+        print(f"predict bench: error: arguments {' '.join(words)}, where only --spread is known", file=sys.stderr)
+        return 1
     try:
-        bench()
+        bench(*((SPREAD_CELLS, SPREAD_PLACES) if words else (CELLS, PLACES)))
     except (OSError, BenchError) as error:
         print(f"predict bench: error: {error}", file=sys.stderr)
         return 1
