@@ -198,7 +198,7 @@ def table(predictions, simulations, command, generator=GENERATOR, names=NAMES, p
              f"running-point model from the rows of {predict.PARAMS}, {predict.LEVEL_TABLE}, {predict.SHARE_TABLE}, "
              f"{supply.DRAIN} and {supply.STACK} at each place; lowest and highest against {NOMINAL}.",
              f"{'cell':16} {'landing':>8}" + "".join(f" {place:>7}" for place in places)
-             + f" {'lowest':>7} {'at':6} {'highest':>7} {'at':6}"]
+             + f" {'low/' + NOMINAL:>9} {'at':6} {'high/' + NOMINAL:>9} {'at':6}"]
     failures = []
     for name in names:
         outputs = {place: predictions[name, place, VDD] for place in places}
@@ -207,9 +207,9 @@ def table(predictions, simulations, command, generator=GENERATOR, names=NAMES, p
         landed = "none" if isinstance(nominal, str) else f"{100 * (nominal / request - 1):+.2f}%"
         try:
             low, low_at, high, high_at = extremes(outputs)
-            ratios = f" {low:7.3f} {low_at:6} {high:7.3f} {high_at:6}"
+            ratios = f" {low:9.3f} {low_at:6} {high:9.3f} {high_at:6}"
         except SpreadError:
-            ratios = f" {'none':>7} {'':6} {'none':>7} {'':6}"
+            ratios = f" {'none':>9} {'':6} {'none':>9} {'':6}"
         lines.append(f"{name:16} {landed:>8}" + "".join(f" {shown(value, 7)}" for value in outputs.values()) + ratios)
 
     lines += ["", f"{SIMULATED} through signoff sim, nA: {VDD:g} V from the op, {LOW_VDD:g} V from the supply sweep",

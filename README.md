@@ -27,6 +27,8 @@ The tool and its modules run from that environment, which holds numpy and scipy:
 
 `make predict-sigma`, which `make test` also runs once, holds the tool's mismatch figure against Monte Carlo. It sizes the check's three symmetric cells as `make predict-check` does, predicts sigma/mean of the output current at tt and -40 C with `nutbias.mismatch` (the kit's Pelgrom coefficients and the whole loop's sensitivity to each device's threshold), and runs the `predict_sigma` command bench through `signoff sim --samples 200` at tt, -40 C and 3.3 V on the schematics, all three cells in one deck. The figure is the sample sigma (with n - 1) over the mean of exactly 200 samples, and a missing or failed sample fails the target. A prediction more than 25 % off is a miss that signoff/pending must list as `predict:CELL@tt-40:sigma`. The swap fault reruns only `make predict-check-tt`, never this target. The committed table is data/predict_sigma.txt (`python -m nutbias.montecarlo check --out data/predict_sigma.txt`).
 
+`make predict-spread` (`python -m nutbias.spread`), which `make test` does not run, sizes the same three symmetric cells and prints the output that the model predicts for each at 3.3 V at all fifteen corner and temperature points (tt, ss, ff, sf and fs at -40, 27 and 85 C), with the ratio of the lowest and of the highest to tt27 and where each lies. It also simulates symmetric_if30 at sf and fs, -40 C through the `predict_spread` command bench (the `predict` bench with `--spread`) and prints its output at 3.3 and 2.2 V beside the prediction. A point without a prediction or a simulated figure that can't be read fails the target. The table goes to build/spread/table.txt, and the committed copy is data/predict_spread.txt (`python -m nutbias.spread --out data/predict_spread.txt`).
+
 The schematic can be rewritten on its own with `.venv/bin/python -m nutbias.cli schematic design/sbcs_symmetric.toml --out xschem`. The files in xschem/ are generated, so edit the design file and regenerate rather than editing them. The testbenches in tb/ (dc, line, lowvdd, startup and tempco, described in doc/testbenches.rst) run by hand from the project's root with `ngspice -b tb/NAME.spice` once the netlist is built, on the schematic at tt and 27 C; `signoff run` runs them on the extracted cell at every corner.
 
 Three studies of the device parameters run through `signoff sim` at tt and 27 C and are described in doc/extraction.rst: `make scm-methods` compares SCM1 alone in ngspice with the ACM relations under each parameter set (data/scm_methods.txt), `make pelgrom` runs 100 fixed-seed mismatch samples of matched pairs against the Pelgrom coefficients of nutbias.mismatch (data/pelgrom_tt.txt), and `make figures` draws the gate and source sweeps of one nfet and one pfet segment against their fits (doc/figures).
