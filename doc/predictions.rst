@@ -360,6 +360,101 @@ unlisted miss and a listed row that no longer misses, the new key and garbled on
 a sample missing, stale, run at another place or seed, or printing a garbled or missing figure, and
 runs of 199 and 201 samples.
 
+Spread over corners
+-------------------
+
+Once a cell lands on its request at tt27, what is left is how far the corners and temperatures move
+it, and that spread is what a later corner search has to centre. ``make predict-spread`` (``python
+-m nutbias.spread``) sizes the check's three symmetric cells as above, into build/spread/, and
+predicts each one's output at 3.3 V at all fifteen points (tt, ss, ff, sf and fs at -40, 27 and 85
+C) with the model above, each from its own point's rows of the five tables. It prints one row per
+cell with the output at each point, the landing at tt27 against the 10 nA request, and the ratio of
+the lowest and of the highest output to tt27 with where each lies. The target is not part of ``make
+test``.
+
+One landed cell is also simulated. The command bench ``predict_spread`` is the ``predict`` bench run
+with ``--spread``, so it reads build/spread/cells.txt and knows only the places sf-40 and fs-40.
+``signoff sim`` runs it once on the schematic at sf and fs, -40 C, and each run gives the operating
+point at 3.3 V and the DC sweep of the supply from 3.6 V down in 10 mV steps. The output at 3.3 V
+comes from the operating point and the output at 2.2 V from the sweep. The sweep's own point at 3.3
+V must agree with the operating point within 0.1 %. The model predicts the same two supplies with
+its drain terms. We simulate symmetric_if30 because in the check's committed table (section Results,
+cells before landing) its current held within 5 % at all four places, while symmetric_if3 missed by
+44 to 58 % at every place, so a simulation of it would measure the model's error more than the
+spread. No limit is judged here and no row goes into signoff/pending, but a point without a
+prediction, a missing or garbled bench output or sweep file, or a run at another corner or
+temperature fails the target.
+
+Predicted output at 3.3 V in nA, from data/predict_spread.txt:
+
+======= ============== ============== ==============
+Point   symmetric_if3  symmetric_if10 symmetric_if30
+======= ============== ============== ==============
+tt-40   9.402          9.096          9.051
+tt27    9.990          9.987          9.960
+tt85    9.752          10.01          10.35
+ss-40   9.357          8.720          8.761
+ss27    9.899          9.578          9.616
+ss85    9.690          9.587          9.996
+ff-40   9.471          9.464          9.370
+ff27    10.08          10.40          10.30
+ff85    9.850          10.42          10.71
+sf-40   9.343          9.085          9.061
+sf27    9.956          10.01          9.984
+sf85    9.771          10.05          10.40
+fs-40   9.458          9.128          9.075
+fs27    10.04          9.974          9.937
+fs85    9.755          9.967          10.31
+======= ============== ============== ==============
+
+============== ======== =============== ================
+Cell           Landing  Lowest / tt27   Highest / tt27
+============== ======== =============== ================
+symmetric_if3  -0.10 %  0.935 (sf-40)   1.009 (ff27)
+symmetric_if10 -0.13 %  0.873 (ss-40)   1.043 (ff85)
+symmetric_if30 -0.40 %  0.880 (ss-40)   1.075 (ff85)
+============== ======== =============== ================
+
+symmetric_if30 through ``signoff sim`` against the model:
+
+====== ====== ============== ============== ======
+Point  Supply Predicted (nA) Simulated (nA) Error
+====== ====== ============== ============== ======
+sf-40  3.3 V  9.061          8.847          +2.4 %
+sf-40  2.2 V  8.757          8.546          +2.5 %
+fs-40  3.3 V  9.075          8.873          +2.3 %
+fs-40  2.2 V  8.770          8.572          +2.3 %
+====== ====== ============== ============== ======
+
+The temperature moves the output more than the process does. Every corner loses about 9 % from 27 C
+to -40 C in symmetric_if10 and symmetric_if30, and at 27 C ss and ff sit either side of tt (3.4 to
+4.1 %) while sf and fs stay within 0.5 % of it. The extremes are therefore ss-40 and ff85, a span of
+0.87 to 1.08 of tt27 for symmetric_if30. symmetric_if3 spreads least, but the check found the model
+44 to 58 % off its current (in the cell before landing), so its row says little. At sf-40 and fs-40
+the model puts symmetric_if30 2.3 to 2.5 % high at both supplies (the check's committed table, of
+the cell before landing, has it 2.7 % low at sf-40), and it gets the 3.4 % fall from 3.3 to 2.2 V
+right to 0.1 %.
+
+The table is data/predict_spread.txt, from ``python -m nutbias.spread --out
+data/predict_spread.txt`` on commit 8a17060 (on main at 4b75958, with the tables of the l4-tables
+merge and the longer SCM1 stacks), pinned to three cores with ``taskset -c 5,6,7``. It took 66 s in
+all: 7.9 s to size the three cells, 11.8 s for the 47 predicted outputs (45 at 3.3 V and two at 2.2
+V) in three worker processes and 45.8 s for the ``signoff sim`` call (``signoff sim -j 2 --out
+build/spread/runs signoff/nutbias.toml predict_spread --schematic --corner sf,fs --at temp=-40 --at
+vdd=3.3``). The same command on the l4-tables merge alone (37e14f0) wrote the same table. Before
+that merge (on e88c9b7) it gave the same outputs at the fourteen points that it could read, and the
+same simulated figures, and failed at fs85, where the old reader refused a stack row
+(data/g5v0d10v5_stack.csv, row 62043). Only symmetric_if30 at sf-40 and fs-40 was simulated. The
+extreme points ss-40 and ff85, tt27 of this run, the other two cells, the extracted cells and
+mismatch at the corners were not simulated, and the model gives 2.2 V only for the simulated cell.
+
+The tests (tests/test_spread.py) hold the lowest and highest picks with unequal values in both
+orders and with tt27 itself at either end, the first of equals, a point without a prediction or
+without tables, the table on a two-cell case at three places, a simulated point without a
+prediction, a missing, garbled or short sweep file, a sweep that disagrees with the operating point,
+missing or garbled bench output, a run at another place, and the bench's ``--spread`` cells list and
+places.
+
 The fault
 ---------
 
