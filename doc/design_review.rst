@@ -40,7 +40,12 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        the ratios to the drawn cell agree to about 4 % for MP1, MP3 and MP4. Survivors of a random fault
        draw (widths halved or doubled, operating point at tt 27 C, sf -40 C and fs 85 C), each left
        inside every row: MP3 doubled (7.75 nA) and MP4 doubled (7.74 nA), and MS2 at half width
-       (row 25).
+       (row 25). The draw of the fourth review round (seed 122526, widths halved or doubled on the
+       schematic, tt, sf and fs at -40, 27 and 85 C, the dc and lowvdd benches, and the start-up
+       benches for start-up devices) left one output unit at half width (MPO_U1, output 5.93 to
+       9.24 nA) inside every row. MP3 at half width was caught only by the slope at 2.2 V, which
+       signoff/pending already lists, so CI would not catch it. MS1 doubled, MS3 at half width and
+       MS6 doubled moved no figure. These are that review's figures and were not run again here.
    * - 2
      - With the start-up removed, the current 4 ms after the event is near zero, so 90 % of it is
        reached at once or the measure fails and voids the run.
@@ -382,3 +387,54 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        at 1 um, and ``signoff sim signoff/nutbias.toml dc`` at every corner and temperature and
        ``startup`` at ss, sf and fs at -40 C and 2.2 V. Not in CI. The latch check of tool-sized cells
        is not built.
+   * - L1
+     - Scaling only the width of SCM1's shared segment cannot land nine of the prediction check's
+       twelve cells: they would need 0.32 to 0.71 um, below the tables' 1 um and the kit's bin
+       change, where the model misses by 6 to 9 % (fourth review round).
+     - high
+     - ``nutbias size`` lands its plan with the running-point model. SCM1 is a small pair of whole
+       counts, scaled in whole series segments equal on MN1 and MN2, and the last fine step moves the
+       width of the shared segment between 1 and 2 um. The free ratio (S2/S1 of the simple cell,
+       S8/S7 of the symmetric cell) is searched for the asked i_f1 (First sizing of the symmetric
+       reference, section Landing on the request). The 1 and 2 um nfet rows of 20 um are tabulated
+       to 200 segments in series, which the simple cells at i_f1 = 30 need.
+     - tests/test_landing.py (a first plan three times off lands within 2 %, the scale moves the
+       right way in both directions, a request below the band and one above it fail, the landed
+       running point by hand). ``make predict-check`` lands all twelve cells within 0.4 % of 10 nA
+       at tt27 (the figure ``landing``), and ngspice puts them at -19.1 to +8.1 % of it
+       (Predictions of the tool against ngspice, section Landing).
+   * - L2
+     - The output goes as W to a power of 1.1 to 3, so a pass that scales the width by the error
+       diverges for the steeper cells (fourth review round).
+     - high
+     - A bracketed root in ln W, its steps set by the power that the last two points show, and the
+       passes counted and printed.
+     - tests/test_landing.py (a stub output in W to the power 2.4, on which a proportional pass
+       diverges and the root lands at 1.5 um).
+   * - L3
+     - A cell landed on 10 nA at tt 27 C sits near the 5 nA floor of the output row at sf -40 C
+       (fourth review round).
+     - high
+     - The corner search of the next step chooses the request. This step measures the spread.
+     - ``make predict-spread`` (data/predict_spread.txt): the three landed symmetric cells run at
+       0.873 to 1.075 of their tt 27 C output over the 15 points, lowest at ss -40 C and highest at
+       ff 85 C, and symmetric_if30 simulated at sf and fs, -40 C comes within 2.5 % of the model at
+       3.3 and 2.2 V (Predictions of the tool against ngspice, section Spread over corners). The
+       choice of the request is not built.
+   * - L4
+     - Two of the 15 points could not be read: one zero stack share in a geometry that no cell
+       uses refused fs 85 C, and MN4 sat below the drain table's 0.5 V (fourth review round).
+     - high
+     - The extraction leaves out a row that its reader refuses and lists it, a refused row stops
+       only a device read from it, the drain table starts at 0.3 V and the level table at 0.003, and
+       the sizer stays inside the stack tables (Device parameters from the kit's models).
+     - tests/test_places.py (the drawn cell and the check's three landed symmetric cells predicted
+       at all 15 points, MP1 doubled below level 0.01), tests/test_params.py and
+       tests/test_supply.py (a bad row in an unused geometry, one in a used geometry, a stack past
+       the table), and ``make extract-check``.
+   * - L5
+     - The speed budgets leave no room for a corner search (fourth review round).
+     - medium
+     - The step "A running point fast enough for a corner search".
+     - Not built in this step. A landing takes 4 to 12 s and 20 to 64 passes of the model (the
+       twelve cells of the check at tt 27 C), against the one-second goal of ``make bench-size``.

@@ -177,13 +177,13 @@ the PMOS branch. For our devices that form misplaces both branches. MP1 at i = 0
 |VT0P|, and i_f1 = 17.6 with n = 2.04 lifts G1 186 mV above VT0N. The budget's VDDmin is taken at sf
 and fs at -40 C, which needs the per-corner table.
 
-The simple cell is sized the same way. ``nutbias size --topology simple --current 5n --gain 2 --k 4
---if1 10`` (``tests/cases/size_simple_k4.toml``) gives MN3 as four stacks of MN4, VX = phit ln 4 =
-35.86 mV, and MN1 and MN2 as 5 and 10 segments. At alpha near 2 the current moves strongly with the
-ratio S2/S1, so the tool picks the pair of stacks near the ideal sizes with the fewest segments that
-keeps the current of (14.a) within 2 % (5.10 nA, with i_f1 = 11.2 in place of 10). ``make
-bench-size`` times the command. Each run takes 0.6 to 0.7 s (``data/bench_size.txt``), of which the
-sizing itself is under 20 ms and most of the rest is the import of scipy.optimize.
+The simple cell is planned the same way. ``nutbias size --topology simple --current 5n --gain 2 --k 4
+--if1 10`` plans MN3 as four stacks of MN4, VX = phit ln 4 = 35.86 mV, and picks the pair of SCM1
+stacks near the ideal sizes with the fewest segments that keeps the current of (14.a) within 2 %.
+The landed file is ``tests/cases/size_simple_k4.toml``. ``make bench-size`` times the command: a run
+now takes 7.6 s (symmetric) and 11.4 s (simple) at the median, nearly all of it the landing
+(``data/bench_size.txt``, on two cores beside a prediction check), against its goal of 1 s, which
+signoff/pending lists as unmet until the running point is made faster.
 
 With the per-corner table
 ~~~~~~~~~~~~~~~~~~~~~~~~~

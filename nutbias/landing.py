@@ -31,8 +31,9 @@ KEY_SPREAD = 0.002           # free ratios whose plan levels lie this close are 
 LEVEL_SPAN = 4.0             # free ratios are tried within this factor of the plan's level
 VDD = 3.3
 
-# Below these i_f1 the prediction check does not hold the model's current to ngspice: symmetric_if3
-# misses it by over 25 %, where the symmetric cells near 10 and 30 and the simple cells down to 3 hold.
+# Below these i_f1 the prediction check does not hold the model's current to ngspice: symmetric_if3,
+# landed near 3, misses it by 27 to 28 % at ss and sf, -40 C, where the symmetric cells near 10 and 30
+# and the simple cells hold.
 # The symmetric bound lies half way between 3 and 10 on a log scale.
 HELD_LEVELS = {"symmetric": 5.5, "simple": 3.0}
 

@@ -256,7 +256,7 @@ def size(args, name="trial", command="nutbias size"):
     if result.running["if1"] < held:
         result.notes.append(f"warning: the landing puts MN1 at i_f1 = {result.running['if1']:.3g}, below {held:g}, "
                             f"outside the range where the prediction check holds the model's current to ngspice "
-                            f"(symmetric_if3 misses it by over 25 %)")
+                            f"(symmetric_if3, landed near i_f1 = 3, misses it by 27 to 28 % at ss and sf, -40 C)")
     return result
 
 

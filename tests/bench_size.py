@@ -35,7 +35,7 @@ def time_command(name, arguments, folder):
 
 
 def time_in_process(arguments):
-    """Seconds of the sizing and the file text alone, once the modules are loaded."""
+    """Seconds of the plan, its landing and the file text alone, once the modules are loaded."""
     sys.path.insert(0, str(ROOT))
     from nutbias import size
 
@@ -45,7 +45,8 @@ def time_in_process(arguments):
     times = []
     for _ in range(RUNS):
         start = time.perf_counter()
-        size.design_text(size.size(options), "bench", "bench", options.template, options.params)
+        result = size.size(options)
+        size.design_text(result.landing.sizing, "bench", "bench", options.template, options.params, result)
         times.append(time.perf_counter() - start)
     return times
 
@@ -66,7 +67,7 @@ def main():
             worst = max(worst, max(times))
             sizing = statistics.median(time_in_process(arguments))
             lines.append(f"{name:10s} {statistics.median(times):9.3f} {max(times):7.3f} {sizing:9.4f}")
-    lines.append("# sizing_s: the sizing and file text in one process, without the start-up and imports")
+    lines.append("# sizing_s: the plan, its landing and the file text in one process, without the start-up and imports")
     verdict = "within" if worst <= GOAL else "over"
     lines.append(f"slowest run {worst:.3f} s, {verdict} the goal of {GOAL:g} s")
     args.out.parent.mkdir(parents=True, exist_ok=True)

@@ -252,3 +252,16 @@ def test_every_check_plan_is_in_whole_units():
                         assert sizing.devices[one].row.segment == sizing.devices[two].row.segment, point.name
                 planned += 1
     assert planned == 180
+
+
+def test_landing_below_the_held_levels_warns(tmp_path, capsys):
+    # symmetric_if3 of the prediction check lands near i_f1 = 3, where the check finds the model's
+    # current 27 to 28 % high at ss and sf, -40 C; symmetric_if30 lands inside the held range
+    from nutbias import landing
+    assert 3.0 < landing.HELD_LEVELS["symmetric"] < 10.0
+    low = ["size", "--topology", "symmetric", "--current", "5n", "--alpha", "3", "--if7", "1", "--if1", "3"]
+    assert main(low + ["--out", str(tmp_path / "low.toml")]) == 0
+    assert "warning: the landing puts MN1 at i_f1 = 3." in capsys.readouterr().out
+    high = low[:-1] + ["30"]
+    assert main(high + ["--out", str(tmp_path / "high.toml")]) == 0
+    assert "warning" not in capsys.readouterr().out
