@@ -69,9 +69,10 @@ the picture below sits 43 mV to the left of ngspice at 10 nA. VX does not depend
 gate voltage computed from them reads low there.
 
 The whole extraction of both devices, five corners, three temperatures and the full grid, with
-the level, drain, stack and stack current tables below, took 1638 s with ``nutbias extract -j 4`` on
-the eight-core machine, with other work on the other four cores. That run wrote the committed
-tables, and an earlier run of the same grid but for the stack rows of level 0.003 took 1662 s (743 s
+the level, drain, stack and stack current tables below, took 1734 s with ``nutbias extract -j 4`` on
+the eight-core machine, with a second extraction on the other four cores. That run wrote the
+committed tables. A run without the stacks of 100 and 200 segments took 1638 s, and one without
+those and the stack rows of level 0.003 took 1662 s (743 s
 with ``-j 6`` before levels 0.003 and VDS = 0.3 V were added). It stays out of CI. ``make
 extract-check`` repeats 32 parameter rows, 320 level rows, 1280 drain rows, 3469 stack rows and 1120
 stack current rows of it, leaves out the same 3 stack rows, and runs the 192 stack checks below, in
@@ -225,7 +226,8 @@ Series stacks
 -------------
 
 A series stack does not keep 1/N of one segment's drain sensitivity. data/g5v0d10v5_stack.csv gives,
-for stacks of 2, 3, 5, 7, 10, 20 and 50 segments of every geometry, corner and temperature, the share,
+for stacks of 2, 3, 5, 7, 10, 20 and 50 segments of every geometry, corner and temperature (and 100
+and 200 segments of n1l20 and n2l20, the rows that SCM1 of a landed cell is drawn from), the share,
 gds/ID of the stack over gds/ID of one segment, at levels 0.003, 0.01, 0.1, 1 and 10 and VDS of 0.3,
 0.5, 1.5, 2.5 and 3.5 V, and at every VDS of the drain table for levels 0.1 and 10, which the stack
 check below uses. The deck simulates every level and drain voltage of the drain table, and the stack
@@ -312,8 +314,10 @@ The extraction writes no row that its reader refuses. A stack share of zero or b
 and the level rows of level 0.003 as above. A drain or stack current row that the reader would refuse
 stops the run. The extraction prints every row that it leaves out, the table lists it in a comment
 line under its first line, and ``make extract-check`` fails where its subset leaves out a row that
-the committed table holds. The run of the committed tables left out the 18 level rows above and 58
-stack rows, all of fifty segments: 57 at level 0.003 (VDS = 1.5 or 2.5 V, nfets of L = 10 and 20 um,
+the committed table holds. The run of the committed tables left out the 18 level rows above and 126
+stack rows. 82 of them are stacks of n1l20 and n2l20 (32 each of 100 and 200 segments and 18 of
+fifty) at levels 0.003 and 0.01. The run before the longer stacks left out 58, all of fifty segments:
+57 at level 0.003 (VDS = 1.5 or 2.5 V, nfets of L = 10 and 20 um,
 42 of them printed as 0 and 15 below it, down to -0.081), and fifty n16l20 at level 0.01 and VDS =
 1.5 V at fs and 85 C, printed as 0. The longest stacks at the lowest levels are past what the drain
 deck resolves. Over the 20 mV between the two drain points the current of fifty n16l20 at level 0.01
@@ -330,7 +334,12 @@ one: the source row of p2l5 at ss and 27 C and level 0.03 has I_SH of 7.2337e-08
 7.2336e-08 A, with I_S unchanged as printed. The likely cause is the lower start of the source sweep's
 gates, from which ngspice reaches the later gate voltages along another path. The new tables hold
 1512 rows of level 0.003, 7800 drain rows at 0.3 V, and 49083 stack rows at level 0.003 or at 0.3 V
-besides. The two runs of the new grid agree byte for byte at every row that both hold.
+besides. The two runs of the new grid agree byte for byte at every row that both hold. The run with
+the longer stacks changes only rows of n1l20 and n2l20, whose drain deck now holds 397 segments in
+place of 98: 21 drain rows move in the fourth printed digit, one stack current share by 1e-4, and
+1384 drain shares of their stacks, the largest those of twenty and fifty segments at level 0.003,
+which scatter by up to a factor of three as described above. No cell of the check reads a drain
+share of n1l20 or n2l20, because only SCM1 and SCM2 are built from them.
 
 Pictures of the fits
 --------------------
