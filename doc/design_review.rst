@@ -151,7 +151,10 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        no other work on the machine for most of the run. With matched groups in whole units and ``make predict-sigma`` it
        took 1477 s (24.6 minutes) at cbbab29, a clean clone with an empty HOME pinned to two cores,
        passing every check of ``make test`` (1203 tests) and ending SIGNOFF OPEN with 7 of 7 faults
-       caught, with other work on the remaining cores.
+       caught, with other work on the remaining cores. With the landing sizer, the larger tables and
+       the fifteen-point tests it took 1819 s (30.3 minutes) at adde815 the same way (1325 tests),
+       ending SIGNOFF OPEN with 7 of 7 faults caught, with the rest of the machine idle for most of
+       the run.
    * - 12
      - The bias tree raises the load on vbp from 6 to 22 pfet units and may slow the start-up.
      - open

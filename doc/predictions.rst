@@ -503,13 +503,14 @@ trial cell has no running point), the line that the entry expects.
 Run time
 --------
 
-The four places take one ``signoff sim`` call per temperature. The CI run of commit cbbab29
-(``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME) took 1477 s in all and passed
-the check with its 9 listed misses and ``make predict-sigma`` with none. Its build/predict/table.txt
-is data/predict_places.txt to the byte, its build/predict/sigma/table.txt repeats
-data/predict_sigma.txt below the first line, and Design review, row 11, keeps the CI times. The tests of the check
+The four places take one ``signoff sim`` call per temperature. The CI run of commit adde815
+(``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME) took 1819 s in all and passed
+the check with its 11 listed misses and ``make predict-sigma`` with none. Its build/predict/table.txt
+is data/predict_places.txt below the first line, as its build/predict/sigma/table.txt is
+data/predict_sigma.txt, and Design review, row 11, keeps the CI times. The tests of the check
 (tests/test_predict.py, tests/test_supply.py, tests/test_loop.py and tests/test_params.py) hold the
-25 % limit just inside and outside in both signs, the worst and median picks in both orders, keys
+25 % limit and the landing's 2 % just inside and outside in both signs, a sweep without a knee as a
+miss that must be listed, the worst and median picks in both orders, keys
 with and without places, missing and garbled bench output, sweep files and tables, a level just
 outside the ladder, a loop whose levels do not settle, the drain offsets and the stack share by
 hand, the stack current share between two series counts by hand, a stack running just outside the
