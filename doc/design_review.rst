@@ -439,5 +439,8 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
      - The speed budgets leave no room for a corner search (fourth review round).
      - medium
      - The step "A running point fast enough for a corner search".
-     - Not built in this step. A landing takes 4 to 12 s and 20 to 64 passes of the model (the
-       twelve cells of the check at tt 27 C), against the one-second goal of ``make bench-size``.
+     - Not built in this step. A landing took 4 to 12 s and 20 to 64 passes of the model for the
+       twelve cells of the check at tt 27 C (one ``nutbias size`` run each on the working tree
+       just before 4b75958, whose search of the free ratio was changed in that commit, not
+       committed), and 7.6 to 13.1 s in ``make bench-size`` (data/bench_size.txt), against that
+       target's goal of one second.

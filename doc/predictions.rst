@@ -238,7 +238,8 @@ symmetric_if10   10        9.987     9.012     -0.13 %   -9.88 %
 symmetric_if30   10        9.960     9.680     -0.40 %   -3.20 %
 ================ ========= ========= ========= ========= =========
 
-The simple cells at i_f1 = 3 land at a running i_f1 of 5.3 to 5.9. Nearer to 3 the model puts MN3
+In the running points of data/predict_places.txt the simple cells at i_f1 = 3 land at a running
+i_f1 of 5.3 to 5.9. Nearer to 3 the model puts MN3
 under the level table's 0.003 for the candidate ratios it tries, so the tool takes the nearest that
 it can solve and prints both levels. The symmetric cells run at i_f1 = 3.17, 9.85 and 30.7, and the
 simple cells asked for 10 and 30 at 10.2 to 12.3 and 30.6 to 30.8.
@@ -258,7 +259,8 @@ SCM1 as seven 1.21 um by 20 um segments, and a trial with an earlier sizer alrea
 stacks cost headroom when cold, which the model's one saturation voltage per device does not see.
 
 Two simple cells have no simulated knee at ff85. simple_k2_if10 runs at 9.7 nA along its sweep but
-at 16.62 nA at 3.07 V, and an operating point from zero at 3.07 V finds the same 16.62 nA with the
+at 16.62 nA at 3.07 V. The bench's deck rerun as an operating point at 3.07 V with signoff's ngspice
+start-up file (``ngspice -b`` outside signoff sim, not committed) finds the same 16.62 nA with the
 start-up node su at 0.33 V, so the copied start-up branch holds a second operating point there.
 simple_k8_if3 jumps to 11.35 nA at 2.24 V. The sweep then leaves its own line and the knee is
 undecided, which the check counts as a miss with its reason. The start-up branch of a tool-sized

@@ -165,8 +165,9 @@ the error to expect between rows. The running-point model (``nutbias.loop``, ``n
 reads such a segment the same way: its main row, its rows of the level table and its stack current
 share are each read at the same inversion level in the two rows around it and taken in 1/W between
 them. The model applies no 2 % test at the other places, so a width that the sizer took at its own
-place is predicted at all 15 points. At ss and -40 C the 1 and 2 um rows of L = 20 um differ by
-18.6 % in I_SH, where the two readings part by up to 3.2 % near 1.4 um.
+place is predicted at all 15 points. At ss and -40 C the 1 and 2 um source rows of L = 20 um in
+data/g5v0d10v5.csv differ by 18.6 % in I_SH, where the two readings part by up to 3.2 % near 1.4 um
+(0.17 times that difference). Only two rows within a factor of two in width are read between.
 
 The supply estimate of Section V of "A 2-nW 1.1-V Self-Biased Current Reference in CMOS Technology"
 takes the two leftmost branches. The diode MP1 over MN3 needs VSG + VDSsat + VX = 0.979 + 0.105 +

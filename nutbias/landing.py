@@ -5,7 +5,6 @@ from __future__ import annotations
 import math
 import time
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from scipy.optimize import brentq
 
@@ -59,9 +58,7 @@ class Model:
     @classmethod
     def read(cls, render, table_path, corner, temp, levels, shares, drain, stack, vdd=VDD):
         try:
-            table = params.read(table_path, corner, temp, levels=levels, shares=shares)
-            drains = supply.drain_rows(corner, temp, drain)
-            stacks = supply.stack_rows(corner, temp, stack)
+            table, drains, stacks = supply.place_tables(corner, temp, table_path, levels, shares, drain, stack)
         except (params.ParameterError, supply.SupplyError) as error:
             raise SizingError(f"the running-point model can't read its tables: {error}") from None
         return cls(table, drains, stacks, float(temp), float(vdd), render)
@@ -76,7 +73,8 @@ class Model:
             plain = loop.solve(design, self.table, self.temp)
             if not full:
                 return Running(plain.output * self.gain, plain)
-            output, solution = supply.output_at(design, self.table, self.temp, self.drains, self.stacks, self.vdd)
+            output, solution = supply.output_at(design, self.table, self.temp, self.drains, self.stacks, self.vdd,
+                                                first=plain)
         except (designs.DesignError, loop.LoopError, supply.SupplyError, params.ParameterError) as error:
             raise SizingError(f"the running-point model can't solve a trial cell: {error}") from None
         self.gain = output / plain.output
@@ -473,6 +471,24 @@ def following(candidates, tried, asked_level):
     elif wanted >= bounds[1]:
         wanted = 0.5 * (bounds[1] + max(landed))
     return min(untried, key=lambda k: abs(key(k) - wanted))
+
+
+def check(result):
+    """Fails a landing whose predicted output lies more than TOLERANCE from the request."""
+    error = result.landing.output / result.request - 1
+    if not abs(error) <= TOLERANCE:
+        raise SizingError(f"the landing missed: the model gives {1e9 * result.landing.output:.4g} nA against "
+                          f"{1e9 * result.request:.4g} nA ({100 * error:+.2f} %)")
+
+
+def held_warning(topology, level):
+    """The warning for a landing at a running i_f1 below the range that the prediction check holds."""
+    held = HELD_LEVELS[topology]
+    if level < held:
+        return (f"warning: the landing puts MN1 at i_f1 = {level:.3g}, below {held:g}, outside the range where "
+                "the prediction check holds the model's current to ngspice (symmetric_if3, landed near "
+                "i_f1 = 3, misses it by 27 to 28 % at ss and sf, -40 C)")
+    return None
 
 
 def _last(landed):

@@ -371,9 +371,7 @@ def place_inputs(place):
     corner and temperature."""
     corner, temp = PLACES[place]
     try:
-        table = params.read(PARAMS, corner, temp, levels=LEVEL_TABLE, shares=SHARE_TABLE)
-        drains = supply.drain_rows(corner, temp)
-        stacks = supply.stack_rows(corner, temp)
+        table, drains, stacks = supply.place_tables(corner, temp, PARAMS, LEVEL_TABLE, SHARE_TABLE)
     except (params.ParameterError, supply.SupplyError) as error:
         raise PredictError(f"{place}: {error}") from None
     return Inputs(place, corner, temp, table, drains, stacks)
@@ -592,8 +590,9 @@ def expected_figures(cells):
     return names
 
 
-def check_header(folder, place):
-    """Fails unless the header of the run folder sets the corner and temperature of place."""
+def check_header(folder, place, places=PLACES):
+    """Fails unless the header of the run folder sets the corner and temperature of place, one of places;
+    returns (corner, temperature)."""
     path = Path(folder) / "header.spice"
     try:
         text = path.read_text()
@@ -601,11 +600,12 @@ def check_header(folder, place):
         raise PredictError(f"{path}: {error.strerror or error}") from None
     try:
         corner, temp = header_place(text, path)
-        ran = place_of(corner, temp)
+        ran = place_of(corner, temp, places)
     except BenchError as error:
         raise PredictError(f"the run of {place}: {error}") from None
     if ran != place:
         raise PredictError(f"the run of {place} ran at {ran} ({corner}, {temp:g} C)")
+    return corner, temp
 
 
 def simulated(log_text, folder, cells, place):

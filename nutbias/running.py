@@ -5,7 +5,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from nutbias import design as designs, params, supply
+from nutbias import design as designs, supply
 from nutbias.loop import MIRRORS, NMOS
 
 PARAMS = Path("data/g5v0d10v5.csv")
@@ -18,9 +18,7 @@ def report(design_path, corner="tt", temp=27.0, vdd=3.3, table_path=PARAMS, leve
     """Lines that give each core device's level and the row it was read at, the SCM voltages, and the
     output at vdd with the drain offsets; the symmetric cell adds line regulation and the slope at 2.2 V."""
     design = designs.load(design_path)
-    table = params.read(table_path, corner, temp, levels=levels, shares=shares)
-    drains = supply.drain_rows(corner, temp, drain)
-    stacks = supply.stack_rows(corner, temp, stack)
+    table, drains, stacks = supply.place_tables(corner, temp, table_path, levels, shares, drain, stack)
     output, solution = supply.output_at(design, table, temp, drains, stacks, vdd)
     lines = [f"{design.name} at {corner}, {temp:g} C, {vdd:g} V, rows of {table.describe()}",
              f"{'device':8} {'role':5} {'current_nA':>10} {'level':>8} {'read_at':>8} {'n':>7} {'factor':>7} "

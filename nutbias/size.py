@@ -248,15 +248,10 @@ def size(args, name="trial", command="nutbias size"):
         result.asked.update(if7=args.if7, MN3=args.shift_level, MN4=args.shift_level)
     else:
         result.asked.update(MN3=args.shift_level / args.k, MN4=args.shift_level)
-    error = result.landing.output / result.request - 1
-    if abs(error) > landing.TOLERANCE:
-        raise SizingError(f"the landing missed: the model gives {1e9 * result.landing.output:.4g} nA against "
-                          f"{1e9 * result.request:.4g} nA ({100 * error:+.2f} %)")
-    held = landing.HELD_LEVELS[args.topology]
-    if result.running["if1"] < held:
-        result.notes.append(f"warning: the landing puts MN1 at i_f1 = {result.running['if1']:.3g}, below {held:g}, "
-                            f"outside the range where the prediction check holds the model's current to ngspice "
-                            f"(symmetric_if3, landed near i_f1 = 3, misses it by 27 to 28 % at ss and sf, -40 C)")
+    landing.check(result)
+    warning = landing.held_warning(args.topology, result.running["if1"])
+    if warning:
+        result.notes.append(warning)
     return result
 
 

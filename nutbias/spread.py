@@ -17,7 +17,7 @@ from pathlib import Path
 from nutbias import design as designs, loop, params, predict, supply
 from nutbias.bench import PROCESSES, TEMPS, BenchError, call, greatest, least, parse_figures, read_logs, write_table
 from nutbias.predict import PredictError
-from nutbias.predictbench import LOAD, SPREAD_CELLS, SPREAD_PLACES, SWEEP_FILE, header_place, place_of
+from nutbias.predictbench import LOAD, SPREAD_CELLS, SPREAD_PLACES, SWEEP_FILE
 
 BUILD = Path("build/spread")
 RUNS = BUILD / "runs"
@@ -59,9 +59,8 @@ def chosen_points(names=NAMES):
 def inputs_at(place):
     corner, temp = PLACES[place]
     try:
-        table = params.read(predict.PARAMS, corner, temp, levels=predict.LEVEL_TABLE, shares=predict.SHARE_TABLE)
-        drains = supply.drain_rows(corner, temp)
-        stacks = supply.stack_rows(corner, temp)
+        table, drains, stacks = supply.place_tables(corner, temp, predict.PARAMS, predict.LEVEL_TABLE,
+                                                    predict.SHARE_TABLE)
     except (params.ParameterError, supply.SupplyError) as error:
         raise SpreadError(f"{place}: {error}") from None
     return predict.Inputs(place, corner, temp, table, drains, stacks)
@@ -136,16 +135,10 @@ def sim_command(jobs=JOBS):
 def simulated(log_text, folder, place, name=SIMULATED):
     """{vdd: output in nA} of the run of place: 3.3 V from the op, 2.2 V from the sweep file."""
     folder = Path(folder)
-    path = folder / "header.spice"
     try:
-        corner, temp = header_place(path.read_text(), path)
-        ran = place_of(corner, temp, SPREAD_PLACES)
-    except OSError as error:
-        raise SpreadError(f"{path}: {error.strerror or error}") from None
-    except BenchError as error:
-        raise SpreadError(f"the run of {place}: {error}") from None
-    if ran != place:
-        raise SpreadError(f"the run of {place} ran at {ran} ({corner}, {temp:g} C)")
+        corner, temp = predict.check_header(folder, place, SPREAD_PLACES)
+    except PredictError as error:
+        raise SpreadError(str(error)) from None
     try:
         printed = parse_figures(log_text, predict.expected_figures([(name, "full")]))
     except BenchError as error:

@@ -8,7 +8,7 @@ import csv
 import math
 from pathlib import Path
 
-from nutbias import loop
+from nutbias import loop, params
 from nutbias.predictbench import LOAD
 
 DRAIN = Path("data/g5v0d10v5_drain.csv")
@@ -75,6 +75,16 @@ def _parsed(path, number, fields, columns, text):
     return row
 
 
+def _at_place(path, columns, corner, temp):
+    """(path, row number, parsed row) of each row of one corner and temperature of a table; every row of
+    the table must parse."""
+    path, reader = _body(path, columns)
+    for number, fields in enumerate(reader, 2):
+        row = _parsed(path, number, fields, columns, ("model", "corner", "segment"))
+        if row["corner"] == corner and abs(row["temp_c"] - temp) <= 1e-9:
+            yield path, number, row
+
+
 def drain_refusal(level, vds, dibl, gds_id):
     """Why the reader refuses a drain row, or None."""
     if not (math.isfinite(level) and level > 0):
@@ -87,12 +97,8 @@ def drain_refusal(level, vds, dibl, gds_id):
 def drain_rows(corner, temp, path=DRAIN):
     """{segment: {(level, vds): (dibl mV/V, gds/ID 1/V)}} at one corner and temperature (Rows). A refused row
     refuses its segment."""
-    path, reader = _body(path, DRAIN_COLUMNS)
     rows, refused = {}, {}
-    for number, fields in enumerate(reader, 2):
-        row = _parsed(path, number, fields, DRAIN_COLUMNS, ("model", "corner", "segment"))
-        if row["corner"] != corner or abs(row["temp_c"] - temp) > 1e-9:
-            continue
+    for path, number, row in _at_place(path, DRAIN_COLUMNS, corner, temp):
         segment = row["segment"]
         reason = drain_refusal(row["level"], row["vds_v"], row["dibl_mv_per_v"], row["gds_per_id"])
         if reason:
@@ -163,12 +169,8 @@ def stack_rows(corner, temp, path=STACK):
     count, and so does a stack that lacks a point that the other segments hold at that count, because a
     lookup would read across the hole. A row whose count is not a whole number above one refuses its
     segment."""
-    path, reader = _body(path, STACK_COLUMNS)
     rows, refused = {}, {}
-    for number, fields in enumerate(reader, 2):
-        row = _parsed(path, number, fields, STACK_COLUMNS, ("model", "corner", "segment"))
-        if row["corner"] != corner or abs(row["temp_c"] - temp) > 1e-9:
-            continue
+    for path, number, row in _at_place(path, STACK_COLUMNS, corner, temp):
         segment, series = row["segment"], row["series"]
         reason = stack_refusal(series, row["level"], row["vds_v"], row["share"])
         if reason:
@@ -276,12 +278,19 @@ def drain_offsets(solution, drains, stacks, vdd, load=LOAD):
     return offsets, gain
 
 
-def output_at(design, table, temp, drains, stacks, vdd, passes=DRAIN_PASSES, offsets=None):
+def place_tables(corner, temp, table_path, levels, shares, drain=DRAIN, stack=STACK):
+    """(parameter table with its level and stack current tables, drain rows, stack rows) at one corner and
+    temperature: every table that the running-point model reads at one place."""
+    table = params.read(table_path, corner, temp, levels=levels, shares=shares)
+    return table, drain_rows(corner, temp, drain), stack_rows(corner, temp, stack)
+
+
+def output_at(design, table, temp, drains, stacks, vdd, passes=DRAIN_PASSES, offsets=None, first=None):
     """The output current at vdd with the drain offsets, which move the node voltages they are taken
     at, so the loop is solved again with them a fixed number of times. offsets (V by device name) add
-    to the drain offsets."""
+    to the drain offsets. first, the loop already solved without offsets, saves solving it again."""
     offsets = offsets or {}
-    solution = loop.solve(design, table, temp, offsets)
+    solution = first if first is not None and not offsets else loop.solve(design, table, temp, offsets)
     gain = 1.0
     for _ in range(passes):
         drain, gain = drain_offsets(solution, drains, stacks, vdd)

@@ -211,3 +211,35 @@ def test_landed_running_point_by_hand():
     ratio = (one.units / one.series) / (two.units / two.series)
     assert solution.specific["MN1"] / solution.specific["MN2"] == pytest.approx(ratio, rel=0.05)
     assert 1.0 < output / (2 * solution.core) < 1.1
+
+
+# The convergence test and the held range
+
+def result_at(output):
+    return landing.Result(Landing(None, output, None, 1.0), 10e-9, None, 0, 0.0)
+
+
+@pytest.mark.parametrize("output, passes", [(10.19e-9, True), (10.21e-9, False), (9.81e-9, True),
+                                            (9.79e-9, False), (math.nan, False)])
+def test_landing_check_at_two_percent(output, passes):
+    if passes:
+        landing.check(result_at(output))
+    else:
+        with pytest.raises(SizingError, match="the landing missed"):
+            landing.check(result_at(output))
+
+
+@pytest.mark.parametrize("topology, level, warns", [("symmetric", 5.49, True), ("symmetric", 5.51, False),
+                                                    ("simple", 2.99, True), ("simple", 3.01, False)])
+def test_held_warning_just_either_side(topology, level, warns):
+    text = landing.held_warning(topology, level)
+    assert (text is not None) is warns
+    if warns:
+        assert text.startswith(f"warning: the landing puts MN1 at i_f1 = {level:.3g}")
+
+
+def test_scale_stops_after_its_passes(monkeypatch):
+    monkeypatch.setattr(landing, "MOST_PASSES", 2)
+    output, _ = stub(1.2)
+    with pytest.raises(SizingError, match="did not bracket .* within 2 passes"):
+        scale(output, 1e-8 * 1.9 ** 1.2, STEPS, START)
