@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import math
 
+import numpy as np
 from scipy.special import wrightomega
 
 BOLTZMANN = 1.380649e-23
@@ -79,6 +80,30 @@ def inversion_level(normalised):
     root = float(wrightomega(normalised + 1.0).real)
     level = root * (root + 2.0)
     return min(max(level, LEVEL_RANGE[0]), LEVEL_RANGE[1])
+
+
+def level_voltages(levels):
+    """level_voltage of every element of an array, which must all lie inside LEVEL_RANGE."""
+    levels = np.asarray(levels, dtype=float)
+    inside = (levels >= LEVEL_RANGE[0]) & (levels <= LEVEL_RANGE[1])
+    if not inside.all():
+        raise ACMError(f"inversion level {float(levels[~inside].flat[0])!r} is outside {LEVEL_RANGE[0]:g} to "
+                       f"{LEVEL_RANGE[1]:g}")
+    roots = np.sqrt(1.0 + levels)
+    return roots - 2.0 + np.log(levels / (roots + 1.0))
+
+
+def inversion_levels(normalised):
+    """inversion_level of every element of an array."""
+    normalised = np.asarray(normalised, dtype=float)
+    if not np.isfinite(normalised).all():
+        raise ACMError(f"(VP - VS)/phit must be a finite number, not {float(normalised[~np.isfinite(normalised)].flat[0])!r}")
+    inside = (normalised >= _LIMITS[0]) & (normalised <= _LIMITS[1])
+    if not inside.all():
+        raise ACMError(f"(VP - VS)/phit = {float(normalised[~inside].flat[0]):g} gives a level outside "
+                       f"{LEVEL_RANGE[0]:g} to {LEVEL_RANGE[1]:g}")
+    roots = wrightomega(normalised + 1.0).real
+    return np.clip(roots * (roots + 2.0), LEVEL_RANGE[0], LEVEL_RANGE[1])
 
 
 def pinch_off_voltage(vg, vt0, n):

@@ -10,6 +10,13 @@ import numpy as np
 from scipy.optimize import brentq
 
 from nutbias.params import ParameterError, Parameters, ShareCurve
+
+try:
+    # np.interp checks its arguments on every call, which costs twice the lookup itself; the loop's
+    # lookups run thousands of times on arrays that it built, so they call the compiled routine
+    from numpy._core.multiarray import interp as _interp
+except ImportError:
+    _interp = np.interp
 from nutbias import acm, scm
 from nutbias.acm import level_voltage, inversion_level
 
@@ -213,25 +220,72 @@ class _Device:
     channel: object = None   # _Channel of a device read at its level, else (VP - VS)/phit = factor F(i)
 
     def head(self, level):
-        """(VP - VS)/phit at level."""
+        """(VP - VS)/phit at level (a float or an array)."""
         if self.channel is None:
-            return self.factor * level_voltage(level)
+            return self.factor * _voltage(level)
         return self.channel.head(level)
 
     def level(self, head):
         """The level at (VP - VS)/phit = head, the inverse of head()."""
         if self.channel is None:
-            return inversion_level(head / self.factor)
+            return _inversion(head / self.factor)
         return self.channel.level(head)
+
+
+def _voltage(level):
+    """F(i) of (4) of a level or of an array of levels."""
+    return acm.level_voltages(level) if isinstance(level, np.ndarray) else level_voltage(level)
+
+
+def _inversion(normalised):
+    """The inverse of _voltage."""
+    return acm.inversion_levels(normalised) if isinstance(normalised, np.ndarray) else inversion_level(normalised)
+
+
+def _from_levels(forward, reverse, factor):
+    """(8) and (9) of arrays of levels, or scm.voltage_from_levels of floats."""
+    if isinstance(forward, np.ndarray) or isinstance(reverse, np.ndarray):
+        return factor * (_voltage(forward) - _voltage(reverse))
+    return scm.voltage_from_levels(forward, reverse, factor)
+
+
+_NAN = float("nan")
+
+# Ladders, share curves and the rows between two widths are the same for every pass of the loop, so each
+# is built once for its table; a key holds the table object itself, so a new table never meets an old entry
+_BUILT = {}
+
+
+def _built(owner, key, build):
+    entry = _BUILT.get((id(owner), key))
+    if entry is not None and entry[0] is owner:
+        return entry[1]
+    value = build()
+    _BUILT[(id(owner), key)] = (owner, value)
+    return value
+
+
+def _ladder_arrays(rows):
+    """(ln of the nominal levels, factors on phit) of a ladder of level rows."""
+    return _built(rows, "arrays", lambda: (np.log([row.level for row in rows]),
+                                            np.array([row.phit_factor for row in rows])))
 
 
 class _Channel:
     """(VP - VS)/phit of a channel whose factor on phit follows its level: the integral of f(i) dF(i)
     from i = 3, where VP = VS, with f read from the source rows at each level. With one f this is
     f F(i). A factor taken at one level for a whole span gives the right voltage across it but not its
-    change with the current, which the sensitivities need."""
+    change with the current, which the sensitivities need.
+
+    The loop reads a channel within about a decade and a half of the level that it was read at, so the
+    integral is first taken on a window of the grid around that level, and on the whole grid only when a
+    lookup leaves the window. Both give the same heads to rounding."""
 
     GRID = np.linspace(math.log(1e-8), math.log(1e5), 1400)
+    SLOPE = 0.5 * (1.0 + np.sqrt(1.0 + np.exp(GRID)))     # i dF/di
+    STEPS = np.diff(GRID)
+    SPAN = 240                                            # grid points of the window each side
+    ENDS = (float(GRID[0]), float(GRID[-1]), float(GRID[1] - GRID[0]))
 
     def __init__(self, rows, ratio, share=None, one_segment=None, anchor=None):
         """rows: the source rows of the segment, rising in level; ratio: the device's specific current
@@ -246,35 +300,159 @@ class _Channel:
         current is its specific current times the difference of its forward and reverse levels, as for
         one segment. Past the table's ends the end share is kept, which only the tails reach;
         nutbias.loop checks that each running point lies inside."""
-        nominal = np.log([row.level for row in rows])
-        factors = np.interp(self.GRID + math.log(ratio), nominal, [row.phit_factor for row in rows])
-        levels = np.exp(self.GRID)
-        slope = 0.5 * (1.0 + np.sqrt(1.0 + levels))          # i dF/di
-        steps = 0.5 * (factors[1:] * slope[1:] + factors[:-1] * slope[:-1]) * np.diff(self.GRID)
-        heads = np.concatenate(([0.0], np.cumsum(steps)))
-        if anchor is None:
-            heads = heads - np.interp(math.log(3.0), self.GRID, heads)
-        else:
-            local, factor = anchor
-            heads = heads - np.interp(math.log(local), self.GRID, heads) + factor * level_voltage(local)
-        self.heads, self.effective = heads, self.GRID
-        self.share, self.one_segment = None, one_segment
-        if share is None:
-            return
+        self._setup(rows, ratio, share, one_segment, anchor)
+        window = self._window()
+        self._build(*(window or (0, len(self.GRID))))
 
-        # ln e = ln i + ln share(one segment's current at i)
-        self.share = share if isinstance(share, ShareCurve) else ShareCurve(*share)
-        effective = self.GRID + np.log(self.share(self.GRID + math.log(one_segment)))
-        if np.any(np.diff(effective) <= 0):
+    def _setup(self, rows, ratio, share, one_segment, anchor):
+        self.rows, self.ratio, self.anchor = rows, ratio, anchor
+        self.share, self.one_segment = None, one_segment
+        if share is not None:
+            self.share = share if isinstance(share, ShareCurve) else ShareCurve(*share)
+
+        # the whole grid's ends, which a lookup must lie within
+        first, last = float(self.GRID[0]), float(self.GRID[-1])
+        if self.share is not None:
+            first, last = (x + self._log_share(x) for x in (first, last))
+        self.span = (first, last)
+
+    def _window(self):
+        """(first, last + 1) grid points of the window, or None where the whole grid is needed: a level read
+        outside the grid, or a share that the whole grid must be checked for."""
+        first, last, step = self.ENDS
+        centre = math.log(3.0 if self.anchor is None else self.anchor[0])
+        if not first <= centre <= last or (self.share is not None and not self.share.steady()):
+            return None
+        low = min(max(int(round((centre - first) / step)) - self.SPAN, 0), len(self.GRID) - 2 * self.SPAN - 1)
+        return low, low + 2 * self.SPAN + 1
+
+    @classmethod
+    def many(cls, specs):
+        """A channel for each (rows, ratio, share, one_segment, anchor), the windows of all taken at once."""
+        channels = []
+        for spec in specs:
+            channel = cls.__new__(cls)
+            channel._setup(*spec)
+            channels.append(channel)
+        batch = []
+        for channel in channels:
+            window = channel._window()
+            if window is None:
+                channel._build(0, len(cls.GRID))
+            else:
+                batch.append((channel, window))
+        if not batch:
+            return channels
+
+        # the integral of every window
+        index = np.array([window[0] for _, window in batch])[:, None] + np.arange(2 * cls.SPAN + 1)
+        grid = cls.GRID[index]
+        factors = np.empty(grid.shape)
+        for row, (channel, _) in enumerate(batch):
+            nominal, tabulated = _ladder_arrays(channel.rows)
+            factors[row] = _interp(grid[row] + math.log(channel.ratio), nominal, tabulated)
+        weighted = factors * cls.SLOPE[index]
+        steps = 0.5 * (weighted[:, 1:] + weighted[:, :-1]) * cls.STEPS[index[:, :-1]]
+        heads = np.empty(grid.shape)
+        heads[:, 0] = 0.0
+        np.cumsum(steps, axis=1, out=heads[:, 1:])
+        ties = np.empty(len(batch))
+        for row, (channel, _) in enumerate(batch):
+            if channel.anchor is None:
+                ties[row] = _interp(math.log(3.0), grid[row], heads[row])
+            else:
+                local, factor = channel.anchor
+                ties[row] = _interp(math.log(local), grid[row], heads[row]) - factor * level_voltage(local)
+        heads -= ties[:, None]
+
+        # the stacks' effective levels
+        effective = grid
+        stacks = [row for row, (channel, _) in enumerate(batch) if channel.share is not None]
+        if stacks:
+            effective = grid.copy()
+            shares = [batch[row][0].share for row in stacks]
+            currents = grid[stacks] + np.array([[math.log(batch[row][0].one_segment)] for row in stacks])
+            effective[stacks] += np.log(ShareCurve.evaluate(shares, currents))
+
+        ends = np.stack((effective[:, 0], effective[:, -1], heads[:, 0], heads[:, -1]), axis=1).tolist()
+        for row, (channel, _) in enumerate(batch):
+            channel.grid, channel.heads, channel.effective = grid[row], heads[row], effective[row]
+            channel.whole, channel.bounds = False, tuple(ends[row])
+        return channels
+
+    def _log_share(self, x):
+        """ln of the stack's share at grid point x."""
+        share, current = self.share, x + math.log(self.one_segment)
+        low, high = share.log_ends()
+        if current <= share.currents[0]:
+            return low
+        if current >= share.currents[-1]:
+            return high
+        return float(np.log(share.spline(np.array([current])))[0])
+
+    def _build(self, low, high):
+        """heads and effective levels on the grid points low to high."""
+        grid = self.GRID[low:high]
+        nominal, tabulated = _ladder_arrays(self.rows)
+        weighted = _interp(grid + math.log(self.ratio), nominal, tabulated) * self.SLOPE[low:high]
+        steps = 0.5 * (weighted[1:] + weighted[:-1]) * self.STEPS[low:high - 1]
+        heads = np.empty(len(grid))
+        heads[0] = 0.0
+        np.cumsum(steps, out=heads[1:])
+        if self.anchor is None:
+            heads -= _interp(math.log(3.0), grid, heads)
+        else:
+            local, factor = self.anchor
+            heads -= _interp(math.log(local), grid, heads) - factor * level_voltage(local)
+        self.grid, self.heads, self.effective = grid, heads, grid
+        self.whole = low == 0 and high == len(self.GRID)
+        if self.share is not None:
+            self.effective = self._effective(grid)
+        self.bounds = (float(self.effective[0]), float(self.effective[-1]), float(heads[0]), float(heads[-1]))
+
+    def _effective(self, grid):
+        """ln e = ln i + ln share(one segment's current at i). Past the table's currents the share is held,
+        so the spline is evaluated only between them."""
+        share = self.share
+        currents = grid + math.log(self.one_segment)
+        first, last = np.searchsorted(currents, (share.currents[0], share.currents[-1]), side="right")
+        first = max(first - 1, 0)
+        logs = np.empty(len(grid))
+        low, high = share.log_ends()
+        logs[:first] = low
+        logs[last:] = high
+        logs[first:last] = np.log(share.spline(np.clip(currents[first:last], share.currents[0], share.currents[-1])))
+        effective = grid + logs
+        if self.whole and np.any(np.diff(effective) <= 0):
             raise LoopError("a stack's current share falls faster than its level rises, so its effective level "
                             "does not rise with the current")
-        self.effective = effective
+        return effective
+
+    def _widen(self):
+        """The whole grid, once a lookup has left the window."""
+        if not self.whole:
+            self._build(0, len(self.GRID))
+
+    def quick_head(self, level):
+        """head() without its range check: NaN past the window."""
+        if isinstance(level, np.ndarray):
+            return _interp(np.log(level), self.effective, self.heads, _NAN, _NAN)
+        return float(_interp(math.log(level), self.effective, self.heads, _NAN, _NAN))
+
+    def quick_level(self, head):
+        """level() without its range check: NaN past the window."""
+        if isinstance(head, np.ndarray):
+            return np.exp(_interp(head, self.heads, self.effective, _NAN, _NAN))
+        return math.exp(_interp(head, self.heads, self.effective, _NAN, _NAN))
 
     def plain(self, level):
         """The level of one segment's rows under an effective level."""
         if self.share is None:
             return level
-        return math.exp(float(np.interp(math.log(level), self.effective, self.GRID)))
+        x = math.log(level)
+        if not self.bounds[0] <= x <= self.bounds[1]:
+            self._widen()
+        return math.exp(float(_interp(x, self.effective, self.grid)))
 
     def inside(self, level):
         """True where one segment's current at the effective level lies inside the stack current table."""
@@ -283,15 +461,37 @@ class _Channel:
         return self.share.covers(math.log(self.plain(level) * self.one_segment))
 
     def head(self, level):
+        low, high = self.span
+        if isinstance(level, np.ndarray):
+            x = np.log(level)
+            if not (x.min() >= low and x.max() <= high):
+                outside = ~((x >= low) & (x <= high))
+                raise LoopError(f"level {float(level[outside].flat[0]):.4g} is outside the channel's grid")
+            if not (x.min() >= self.bounds[0] and x.max() <= self.bounds[1]):
+                self._widen()
+            return _interp(x, self.effective, self.heads)
         x = math.log(level)
-        if not self.effective[0] <= x <= self.effective[-1]:
+        if not low <= x <= high:
             raise LoopError(f"level {level:.4g} is outside the channel's grid")
-        return float(np.interp(x, self.effective, self.heads))
+        if not self.bounds[0] <= x <= self.bounds[1]:
+            self._widen()
+        return float(_interp(x, self.effective, self.heads))
 
     def level(self, head):
-        if not self.heads[0] <= head <= self.heads[-1]:
+        if isinstance(head, np.ndarray):
+            if not (head.min() >= self.bounds[2] and head.max() <= self.bounds[3]):
+                self._widen()
+            low, high = self.bounds[2:]
+            if not (head.min() >= low and head.max() <= high):
+                outside = ~((head >= low) & (head <= high))
+                raise LoopError(f"(VP - VS)/phit = {float(head[outside].flat[0]):.4g} is outside the channel's grid")
+            return np.exp(_interp(head, self.heads, self.effective))
+        if not self.bounds[2] <= head <= self.bounds[3]:
+            self._widen()
+        low, high = self.bounds[2:]
+        if not low <= head <= high:
             raise LoopError(f"(VP - VS)/phit = {head:.4g} is outside the channel's grid")
-        return math.exp(float(np.interp(head, self.heads, self.effective)))
+        return math.exp(float(_interp(head, self.heads, self.effective)))
 
 
 class _Loop:
@@ -315,6 +515,10 @@ class _Loop:
             ratio = aspect(device)
             self.parts[role] = _Device(acm.specific_current(row.sheet, ratio, 1.0), ratio, row.n, row.vt0,
                                        offsets.get(role, 0.0), row.phit_factor, (channels or {}).get(role))
+        self.channelled = all(self.parts[role].channel is not None for role in self.nmos)
+        diode = self.parts["MP1"]
+        self.mirror_terms = [(role, self.parts[role].aspect / diode.aspect,
+                              (diode.offset - self.parts[role].offset) / (diode.n * phit)) for role in self.mirrors[1:]]
 
     @staticmethod
     def _row(table, device):
@@ -343,17 +547,23 @@ class _Loop:
         return row
 
     def currents(self, core):
-        parts, phit = self.parts, self.phit
-        diode = parts["MP1"]
+        diode = self.parts["MP1"]
         currents = {"MP1": core}
-        for role in self.mirrors[1:]:
-            part = parts[role]
-            ratio = part.aspect / diode.aspect
-            shift = (diode.offset - part.offset) / (diode.n * phit)
+        shifted = []
+        for role, ratio, shift in self.mirror_terms:
             if shift == 0.0:
                 currents[role] = ratio * core
             else:
-                level = inversion_level(level_voltage(core / diode.specific) + shift)
+                shifted.append((role, ratio, shift))
+
+        # every shifted mirror moves off the diode's own level, read once
+        if shifted:
+            head = _voltage(core / diode.specific)
+            if isinstance(head, np.ndarray):
+                levels = acm.inversion_levels(head + np.array([[shift] for _, _, shift in shifted]))
+            else:
+                levels = [_inversion(head + shift) for _, _, shift in shifted]
+            for (role, ratio, _), level in zip(shifted, levels):
                 currents[role] = ratio * diode.specific * level
         currents["MN3"] = core
         currents["MN4"] = currents["MP2"]
@@ -376,9 +586,9 @@ class _Loop:
         # one factor per SCM is taken, as nutbias.topology sizes it.
         factor = one.factor
         shift = (two.offset / two.n - one.offset / one.n) / (factor * self.phit)
-        reverse_1 = forward_2 if shift == 0.0 else inversion_level(level_voltage(forward_2) + shift)
+        reverse_1 = forward_2 if shift == 0.0 else _inversion(_voltage(forward_2) + shift)
         forward_1 = reverse_1 + currents[triode] / one.specific
-        voltage = self.phit * scm.voltage_from_levels(forward_1, reverse_1, factor)
+        voltage = self.phit * _from_levels(forward_1, reverse_1, factor)
         return voltage, forward_1, reverse_1, forward_2
 
     def _scm_apart(self, current_1, one, two, forward_2):
@@ -395,7 +605,7 @@ class _Loop:
             reverse_1 = one.level((head_2 + apart) / phit)
             forward_1 = reverse_1 + current_1 / one.specific
             if one.channel is None:
-                voltage = phit * scm.voltage_from_levels(forward_1, reverse_1, one.factor)
+                voltage = phit * _from_levels(forward_1, reverse_1, one.factor)
             else:
                 voltage = phit * (one.head(forward_1) - one.head(reverse_1))
         return voltage, forward_1, reverse_1, forward_2
@@ -419,6 +629,42 @@ class _Loop:
         vx, vy, asked = self.sides(core)
         return vx - vy - asked
 
+    def quick(self, core):
+        """residual() for the root search. With every nfet read at its level it runs without the range
+        checks, where a lookup past a channel's grid gives NaN, and then residual() runs again to raise
+        what it raises."""
+        if not self.channelled:
+            return self.residual(core)
+        values = self._unchecked(core)
+        finite = np.isfinite(values).all() if isinstance(values, np.ndarray) else math.isfinite(values)
+        return values if finite else self.residual(core)
+
+    def _unchecked(self, core):
+        parts, phit = self.parts, self.phit
+        currents = self.currents(core)
+        vx = self._unchecked_scm(currents["MN1"], parts["MN1"], parts["MN2"], currents["MN2"])
+        vy = 0.0
+        if self.cell.topology == "symmetric":
+            vy = self._unchecked_scm(currents["MN7"], parts["MN7"], parts["MN8"], currents["MN8"])
+        three, four = parts["MN3"], parts["MN4"]
+        drop = (four.channel.quick_head(currents["MN4"] / four.specific)
+                - three.channel.quick_head(currents["MN3"] / three.specific))
+        return vx - vy - (phit * drop + (four.offset / four.n - three.offset / three.n))
+
+    def _unchecked_scm(self, current_1, one, two, current_2):
+        """VX of _scm_apart. MN1's head at its reverse level is the head that the level was read from."""
+        phit = self.phit
+        head_2 = phit * two.channel.quick_head(current_2 / two.specific)
+        base = (two.vt0 + two.offset - one.vt0 - one.offset) / one.n
+        gap = two.n / one.n - 1.0
+        step = current_1 / one.specific
+        voltage = 0.0
+        for _ in range(3):
+            inner = (head_2 + (base + (voltage + head_2) * gap)) / phit
+            reverse_1 = one.channel.quick_level(inner)
+            voltage = phit * (one.channel.quick_head(reverse_1 + step) - inner)
+        return voltage
+
     def top(self):
         """The highest core current searched, where the fullest device reaches HIGHEST_LEVEL."""
         low = BRACKET[0]
@@ -427,10 +673,11 @@ class _Loop:
         return min(BRACKET[1], HIGHEST_LEVEL * low / fullest)
 
 
-def single_root(function, low, high, points=GRID_POINTS):
-    """The one sign change of function on a log grid from low to high, refined with brentq."""
+def single_root(function, low, high, points=GRID_POINTS, vector=False):
+    """The one sign change of function on a log grid from low to high, refined with brentq. With vector,
+    function takes the whole grid at once."""
     grid = np.logspace(math.log10(low), math.log10(high), points)
-    values = np.array([function(x) for x in grid])
+    values = np.asarray(function(grid), dtype=float) if vector else np.array([function(x) for x in grid])
     if not np.all(np.isfinite(values)):
         raise LoopError("loop equation is not finite inside the bracket")
     roots = [(k, k) for k in np.flatnonzero(values == 0)]
@@ -440,7 +687,15 @@ def single_root(function, low, high, points=GRID_POINTS):
     left, right = roots[0]
     if left == right:
         return float(grid[left])
-    return brentq(function, grid[left], grid[right], xtol=1e-18, rtol=1e-12)
+
+    # brentq asks for both ends first, which the grid already holds
+    ends = {float(grid[left]): float(values[left]), float(grid[right]): float(values[right])}
+
+    def known(x):
+        value = ends.get(x)
+        return function(x) if value is None else value
+
+    return brentq(known, float(grid[left]), float(grid[right]), xtol=1e-18, rtol=1e-12)
 
 
 def solve(design, table, temp_c=27.0, offsets=None):
@@ -482,7 +737,7 @@ def solve(design, table, temp_c=27.0, offsets=None):
             # its running level, the weak-inversion limits there say nothing about the cell.
             low, high = max(BRACKET[0], core / SETTLED_SPAN), min(loop.top(), core * SETTLED_SPAN)
             try:
-                again = single_root(loop.residual, low, high)
+                again = single_root(loop.quick, low, high, vector=True)
             except acm.ACMError as error:
                 raise LoopError(f"{design.path}: {error}") from error
             if abs(math.log(again / core)) > LEVEL_SETTLE:
@@ -499,11 +754,12 @@ def _root(design, cell, loop, near=None):
     """The one running point, searched over the whole bracket, or first near a previous one."""
     if near is not None:
         try:
-            return single_root(loop.residual, near / NEAR_SPAN, near * NEAR_SPAN, NEAR_POINTS)
+            return single_root(loop.quick, near / NEAR_SPAN, near * NEAR_SPAN, NEAR_POINTS, vector=True)
         except (LoopError, acm.ACMError):
             pass
         try:
-            return single_root(loop.residual, max(BRACKET[0], near / SETTLED_SPAN), min(loop.top(), near * SETTLED_SPAN))
+            return single_root(loop.quick, max(BRACKET[0], near / SETTLED_SPAN), min(loop.top(), near * SETTLED_SPAN),
+                               vector=True)
         except (LoopError, acm.ACMError) as error:
             raise LoopError(f"{design.path}: with every device read at its level, {error}") from error
     try:
@@ -513,7 +769,7 @@ def _root(design, cell, loop, near=None):
         start = loop.sides(low)
         if start[0] - start[1] >= start[2]:
             raise LoopError(_no_start(design, cell, loop, low, start))
-        return single_root(loop.residual, low, high)
+        return single_root(loop.quick, low, high, vector=True)
     except acm.ACMError as error:
         raise LoopError(f"{design.path}: {error}") from error
 
@@ -597,8 +853,8 @@ def _channels(cell, table, globals_, reads):
                 raise LoopError(f"{device.name}: {error}") from None
             one = row.sheet * device.segment.w / device.segment.l
             ratio = row.sheet / globals_[role].sheet
-            found[role] = _Channel(ladder, ratio, share, one, (row.level / ratio, row.phit_factor))
-    return found
+            found[role] = (ladder, ratio, share, one, (row.level / ratio, row.phit_factor))
+    return dict(zip(found, _Channel.many(list(found.values()))))
 
 
 # A segment between two width rows of the table. Each side is read at the same inversion level, which
@@ -625,6 +881,10 @@ def _level_row(table, method, row, level):
 
 def _ladder(table, method, row):
     """The rows of segment row at the levels of the level table, rising."""
+    return _built(table.levels, ("ladder", method, row), lambda: _new_ladder(table, method, row))
+
+
+def _new_ladder(table, method, row):
     if not row.between:
         return table.levels.ladder(method, row.segment)
     found = []
@@ -641,6 +901,10 @@ def _ladder(table, method, row):
 
 def _share(table, row, series):
     """The ShareCurve of a stack of series segments of row, None for one segment."""
+    return _built(table.levels, ("share", row, series), lambda: _new_share(table, row, series))
+
+
+def _new_share(table, row, series):
     shares = table.levels.shares
     if not row.between:
         return shares.function(row.segment, series)

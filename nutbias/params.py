@@ -185,6 +185,10 @@ class LevelTable:
                           between(below.phit_factor, above.phit_factor), float(level))
 
 
+# Coefficients of the share curves that are evaluated together, joined once for each set
+_JOINED = {}
+
+
 class ShareCurve:
     """A stack's current share against ln of one segment's current: a natural cubic spline through the
     tabulated points, with the end values held past them. Against gate sweeps of 10 mV steps of six stacks
@@ -206,6 +210,77 @@ class ShareCurve:
         import numpy as np
 
         return self.spline(np.clip(log_current, self.currents[0], self.currents[-1]))
+
+    @staticmethod
+    def evaluate(curves, currents):
+        """The share of each curve (a list) at its row of ln currents (a matrix), held past its ends. The
+        splines' pieces are evaluated together as scipy's PPoly evaluates one."""
+        import numpy as np
+
+        key = tuple(id(curve) for curve in curves)
+        joined = _JOINED.get(key)
+        if joined is None or any(a is not b for a, b in zip(joined[0], curves)):
+            offsets, total = [], 0
+            for curve in curves:
+                offsets.append(total - 1)
+                total += len(curve.spline.x) - 1
+            joined = (tuple(curves), np.array([curve.currents[0] for curve in curves])[:, None],
+                      np.array([curve.currents[-1] for curve in curves])[:, None], np.array(offsets)[:, None],
+                      [curve.spline.x[:-1] for curve in curves],
+                      np.concatenate([curve.spline.x[:-1] for curve in curves]),
+                      np.concatenate([curve.spline.c for curve in curves], axis=1))
+            _JOINED[key] = joined
+        _, lows, highs, offsets, starts, knots, c = joined
+
+        # the piece of each point as scipy finds it, the last piece closed at its end
+        held = np.minimum(np.maximum(currents, lows), highs)
+        pieces = np.empty(held.shape, dtype=np.intp)
+        for row, first in enumerate(starts):
+            pieces[row] = np.searchsorted(first, held[row], side="right")
+        pieces += offsets
+        s = held - knots.take(pieces)
+        c = [row.take(pieces) for row in c]
+        value = c[3] + c[2] * s
+        power = s * s
+        value = value + c[1] * power
+        power = power * s
+        return value + c[0] * power
+
+    def steady(self):
+        """True where ln share falls by less than 0.9 for each unit that ln current rises, anywhere between
+        the table's currents, so that a stack's effective level rises with its level at any current. The
+        bound is taken on each span of the spline from the least slope over the least share."""
+        if not hasattr(self, "_steady"):
+            import numpy as np
+
+            found = True
+            for index in range(self.spline.c.shape[1]):
+                a, b, c, d = self.spline.c[:, index]
+                width = self.spline.x[index + 1] - self.spline.x[index]
+                points = [0.0, width]
+                if a != 0.0:
+                    points.append(-b / (3 * a))
+                    turn = b * b - 3 * a * c
+                    if turn >= 0.0:
+                        points += [(-b + sign * math.sqrt(turn)) / (3 * a) for sign in (1.0, -1.0)]
+                elif b != 0.0:
+                    points.append(-c / (2 * b))
+                points = np.clip(points, 0.0, width)
+                least = float(np.min(((a * points + b) * points + c) * points + d))
+                falling = float(np.min((3 * a * points + 2 * b) * points + c))
+                if not least > 0.0 or (falling < 0.0 and falling / least <= -0.9):
+                    found = False
+                    break
+            self._steady = found
+        return self._steady
+
+    def log_ends(self):
+        """ln of the share at both ends of the table, held past them."""
+        if not hasattr(self, "_log_ends"):
+            import numpy as np
+
+            self._log_ends = tuple(float(np.log(self.spline(np.array([x])))[0]) for x in (self.currents[0], self.currents[-1]))
+        return self._log_ends
 
     def covers(self, log_current):
         return self.currents[0] - 1e-9 <= log_current <= self.currents[-1] + 1e-9

@@ -382,8 +382,14 @@ def predict(design_path, inputs, full=True):
     design = designs.load(design_path)
     table, temp = inputs.table, inputs.temp
 
+    plain = []
+
+    # The loop without drain offsets is the same at every supply, so it is solved once
     def output(vdd, offsets=None):
-        return supply.output_at(design, table, temp, inputs.drains, inputs.stacks, vdd, offsets=offsets)
+        if not plain:
+            plain.append(loop.solve(design, table, temp))
+        return supply.output_at(design, table, temp, inputs.drains, inputs.stacks, vdd, offsets=offsets,
+                                first=plain[0])
 
     try:
         current, solution = output(VDD)
@@ -412,7 +418,7 @@ def predict(design_path, inputs, full=True):
         return {"sensloop": -0.1 * solution.slopes["MN3"] * math.log(up / down) / (2 * OFFSET_STEP)}
 
     def supplies():
-        line, slope = supply.supply_figures(lambda vdd: output(vdd)[0])
+        line, slope = supply.supply_figures(lambda vdd: current if vdd == VDD else output(vdd)[0])
         return {"line": line, "slope": slope}
 
     parts = [(("sensloop",), step)]

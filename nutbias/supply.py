@@ -8,6 +8,8 @@ import csv
 import math
 from pathlib import Path
 
+import numpy as np
+
 from nutbias import loop, params
 from nutbias.predictbench import LOAD
 
@@ -121,11 +123,50 @@ def _between(points, x, what):
     return points[-1][1]
 
 
+def _along_curves(curves, vds, what):
+    """Each curve of [(group, [(x, y)])] read at every VDS of an array. A VDS outside any curve fails as
+    _between fails at the first such point."""
+    arrays = _arrays(curves)
+    inside = np.ones(len(vds), dtype=bool)
+    for xs, _ in arrays:
+        inside &= (vds >= xs[0] - 1e-9) & (vds <= xs[-1] + 1e-9)
+    if not inside.all():
+        for _, curve in curves:
+            _between(curve, float(vds[~inside][0]), what)
+    return [np.interp(vds, xs, ys) for xs, ys in arrays]
+
+
+def _arrays(curves):
+    cached = _GROUPS.get((id(curves), "arrays"))
+    if cached is not None and cached[0] is curves:
+        return cached[1]
+    found = [(np.array([x for x, _ in curve]), np.array([y for _, y in curve])) for _, curve in curves]
+    _GROUPS[(id(curves), "arrays")] = (curves, found)
+    return found
+
+
+def _across(values, xs, x, what):
+    """values (one array at each of the points xs, rising) read at x, linear between the two around it, as
+    _between reads one value."""
+    if len(xs) < 2 or not xs[0] - 1e-9 <= x <= xs[-1] + 1e-9:
+        _between(list(zip(xs, [0.0] * len(xs))), x, what)
+    for index in range(len(xs) - 1):
+        if x <= xs[index + 1] + 1e-9:
+            break
+    x0, x1 = xs[index], xs[index + 1]
+    return values[index] + (values[index + 1] - values[index]) * ((x - x0) / (x1 - x0))
+
+
 def drain_value(table, segment, level, vds, column):
     """DIBL (column 0, V/V) or gds/ID (column 1, 1/V) of segment at level and vds, linear in VDS and in
-    ln(level) between the tabulated levels. A level or VDS outside the table fails."""
+    ln(level) between the tabulated levels. A level or VDS outside the table fails. vds may be an array."""
     curves = _grouped(segment_rows(table, segment, "drain"), lambda key, values: (key[0], key[1], values[column]),
                       column)
+    if isinstance(vds, np.ndarray):
+        values = _along_curves(curves, vds, f"{segment}: VDS of")
+        value = _across(values, [math.log(tabulated) for tabulated, _ in curves], math.log(level),
+                        f"{segment}: ln of the level")
+        return value * 1e-3 if column == 0 else value
     by_level = [(math.log(tabulated), _between(curve, vds, f"{segment}: VDS of")) for tabulated, curve in curves]
     value = _between(by_level, math.log(level), f"{segment}: ln of the level")
     return value * 1e-3 if column == 0 else value
@@ -201,7 +242,8 @@ def stack_share(table, segment, series, level, vds):
     """The share of one segment's drain sensitivity that a stack of series segments keeps, linear in
     ln(series) (one segment keeps all of it), ln(level) and VDS between the tabulated points. With no
     stack table (None) a stack keeps 1/series, which holds in weak inversion when the top segment
-    carries nearly all of the drain voltage. Only the counts that bracket series are read."""
+    carries nearly all of the drain voltage. Only the counts that bracket series are read. vds may be an
+    array."""
     if series == 1:
         return 1.0
     if table is None:
@@ -228,12 +270,31 @@ def stack_share(table, segment, series, level, vds):
             continue
         if (segment, count) in refused:
             raise SupplyError(refused[(segment, count)])
+        if isinstance(vds, np.ndarray):
+            chosen = _counted(curves, count)
+            values = _along_curves(chosen, vds, f"{segment}: VDS of")
+            by_series.append((math.log(count), _across(values, [math.log(group[1]) for group, _ in chosen],
+                                                       math.log(level), f"{segment}: ln of the level")))
+            continue
         by_level = [(math.log(group[1]), _between(curve, vds, f"{segment}: VDS of"))
                     for group, curve in curves if group[0] == count]
         by_series.append((math.log(count), _between(by_level, math.log(level), f"{segment}: ln of the level")))
     if len(by_series) == 1:
         return by_series[0][1]
+    if isinstance(vds, np.ndarray):
+        return _across([value for _, value in by_series], [x for x, _ in by_series], math.log(series),
+                       f"{segment}: ln of the series count")
     return _between(by_series, math.log(series), f"{segment}: ln of the series count")
+
+
+def _counted(curves, count):
+    """The curves of one series count, kept so that their arrays are built once."""
+    cached = _GROUPS.get((id(curves), ("count", count)))
+    if cached is not None and cached[0] is curves:
+        return cached[1]
+    found = [(group, curve) for group, curve in curves if group[0] == count]
+    _GROUPS[(id(curves), ("count", count))] = (curves, found)
+    return found
 
 
 # Drains that follow the supply, each against the device whose drain does not: the mirrors against the
@@ -248,13 +309,10 @@ def along(drains, stacks, device, level, start, stop, column):
     voltage of device, each point times the share of one segment's value that its stack keeps."""
     count = max(1, math.ceil(abs(stop - start) / STEP))
     width = (stop - start) / count
-    total = 0.0
-    for k in range(count + 1):
-        vds = start + k * width
-        value = drain_value(drains, device.segment.name, level, vds, column)
-        value *= stack_share(stacks, device.segment.name, device.series, level, vds)
-        total += value * width * (0.5 if k in (0, count) else 1.0)
-    return total
+    vds = start + np.arange(count + 1) * width
+    values = drain_value(drains, device.segment.name, level, vds, column)
+    values = values * stack_share(stacks, device.segment.name, device.series, level, vds)
+    return float((values.sum() - 0.5 * (values[0] + values[-1])) * width)
 
 
 def drain_offsets(solution, drains, stacks, vdd, load=LOAD):
@@ -303,7 +361,10 @@ def output_at(design, table, temp, drains, stacks, vdd, passes=DRAIN_PASSES, off
 def supply_figures(current):
     """Line regulation and slope at 2.2 V (%/V) from the output current at each supply, defined as the
     benches define them."""
-    level = {vdd: current(vdd) for vdd in LINE_POINTS + SLOPE_POINTS}
+    level = {}
+    for vdd in LINE_POINTS + SLOPE_POINTS:
+        if vdd not in level:
+            level[vdd] = current(vdd)
     line = 100 * abs(level[3.6] - level[2.2]) / (1.4 * level[3.3])
     steep = 100 * abs(level[2.25] - level[2.15]) / (0.1 * level[2.2])
     return line, steep

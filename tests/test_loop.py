@@ -444,8 +444,8 @@ def test_settled_loop_whose_wide_search_moves_the_root_fails(tmp_path, simple, m
     table = read(DATA, "tt", 27.0, levels=ladder_file(tmp_path))
     original, calls = loop.single_root, []
 
-    def moved(function, low, high, points=loop.GRID_POINTS):
-        root = original(function, low, high, points)
+    def moved(function, low, high, points=loop.GRID_POINTS, vector=False):
+        root = original(function, low, high, points, vector)
         calls.append(points)
         # only the wide search that follows a settled pass's near search is moved
         settled = len(calls) > 1 and calls[-2] == loop.NEAR_POINTS and points == loop.GRID_POINTS
