@@ -232,6 +232,13 @@ class _Device:
         return self.channel.level(head)
 
 
+def _specific(sheet, ratio):
+    """(2), I_S = I_SH W/L, of a row whose sheet current the table reader has checked."""
+    if not (sheet > 0 and ratio > 0):
+        return acm.specific_current(sheet, ratio, 1.0)
+    return sheet * ratio / 1.0
+
+
 def _voltage(level):
     """F(i) of (4) of a level or of an array of levels."""
     return acm.level_voltages(level) if isinstance(level, np.ndarray) else level_voltage(level)
@@ -321,7 +328,7 @@ class _Channel:
         outside the grid, or a share that the whole grid must be checked for."""
         first, last, step = self.ENDS
         centre = math.log(3.0 if self.anchor is None else self.anchor[0])
-        if not first <= centre <= last or (self.share is not None and not self.share.steady()):
+        if 2 * self.SPAN + 1 >= len(self.GRID) or not first <= centre <= last or (self.share is not None and not self.share.steady()):
             return None
         low = min(max(int(round((centre - first) / step)) - self.SPAN, 0), len(self.GRID) - 2 * self.SPAN - 1)
         return low, low + 2 * self.SPAN + 1
@@ -513,7 +520,7 @@ class _Loop:
             else:
                 row = reads.get(role) or self._row(table.for_role(role), device)
             ratio = aspect(device)
-            self.parts[role] = _Device(acm.specific_current(row.sheet, ratio, 1.0), ratio, row.n, row.vt0,
+            self.parts[role] = _Device(_specific(row.sheet, ratio), ratio, row.n, row.vt0,
                                        offsets.get(role, 0.0), row.phit_factor, (channels or {}).get(role))
         self.channelled = all(self.parts[role].channel is not None for role in self.nmos)
         diode = self.parts["MP1"]
@@ -814,7 +821,7 @@ def _levels(cell, loop, core, globals_):
                     raise LoopError(f"{cell.devices[role].name}: its level {level:.4g} lies outside the stack "
                                     "current table")
             local = channel.plain(local)
-        return local * parts[role].specific / acm.specific_current(globals_[role].sheet, parts[role].aspect, 1.0)
+        return local * parts[role].specific / _specific(globals_[role].sheet, parts[role].aspect)
 
     def moved(role, level, rise):
         """The level of role's channel with its source voltage risen by rise."""

@@ -8,6 +8,7 @@ temperature from it.
 
 from __future__ import annotations
 
+import bisect
 import csv
 import math
 from dataclasses import dataclass, field, replace
@@ -174,19 +175,32 @@ class LevelTable:
         if not low * (1 - LEVEL_EDGE) <= level <= high * (1 + LEVEL_EDGE):
             raise ParameterError(f"{self.path}: {segment} at level {level:.4g} is outside the {method} rows' "
                                  f"levels {low:g} to {high:g} at {self.corner} and {self.temp_c:g} C")
-        for below, above in zip(rows, rows[1:]):
-            if level <= above.level * (1 + LEVEL_EDGE):
-                break
-        share = (math.log(level) - math.log(below.level)) / (math.log(above.level) - math.log(below.level))
+        tops, logs, sheets = _rungs(rows)
+        index = min(bisect.bisect_left(tops, level), len(tops) - 1)
+        below, above = rows[index], rows[index + 1]
+        share = (math.log(level) - logs[index]) / (logs[index + 1] - logs[index])
         between = lambda a, b: a + share * (b - a)  # noqa: E731
         return Parameters(below.segment, below.model, below.w, below.l, between(below.n, above.n),
-                          between(below.vt0, above.vt0),
-                          math.exp(between(math.log(below.sheet), math.log(above.sheet))), method,
+                          between(below.vt0, above.vt0), math.exp(between(sheets[index], sheets[index + 1])), method,
                           between(below.phit_factor, above.phit_factor), float(level))
 
 
 # Coefficients of the share curves that are evaluated together, joined once for each set
 _JOINED = {}
+
+
+_RUNGS = {}
+
+
+def _rungs(rows):
+    """(each rung's level past the one below it with the edge allowed, ln of each level, ln of each I_SH) of a
+    ladder, taken once, since the loop reads the same ladders on every pass."""
+    found = _RUNGS.get(id(rows))
+    if found is None or found[0] is not rows:
+        found = (rows, [row.level * (1 + LEVEL_EDGE) for row in rows[1:]], [math.log(row.level) for row in rows],
+                 [math.log(row.sheet) for row in rows])
+        _RUNGS[id(rows)] = found
+    return found[1:]
 
 
 class ShareCurve:
