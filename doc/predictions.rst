@@ -264,7 +264,7 @@ start-up file (``ngspice -b`` outside signoff sim, not committed) finds the same
 start-up node su at 0.33 V, so the copied start-up branch holds a second operating point there.
 simple_k8_if3 jumps to 11.35 nA at 2.24 V. The sweep then leaves its own line and the knee is
 undecided, which the check counts as a miss with its reason. The start-up branch of a tool-sized
-cell is the open row startup_latch_sized. The sensloop of simple_k8_if3 at ff85, 29.7 % high, is the
+cell is written under the open row design:sbcs_simple. The sensloop of simple_k8_if3 at ff85, 29.7 % high, is the
 eleventh. The descriptions of symmetric_if10 in The model above are of a cell of an earlier sizer.
 
 How the reading was chosen
