@@ -8,7 +8,7 @@ PY = $(VENV)/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all setup schematic netlists layout guard-check startup-check startup-sweep startup-latch \
-	extract extract-check predict-check predict-check-tt predict-sigma predict-spread predict-figure bench-size figures scm-methods \
+	extract extract-check predict-check predict-check-tt predict-sigma predict-spread predict-figure bench-size bench-predict figures scm-methods \
 	pelgrom signoff test clean
 
 all: netlists layout
@@ -83,6 +83,11 @@ predict-figure: setup
 # Wall time of nutbias size against its one-second goal, not part of make test
 bench-size: setup
 	$(PY) tests/bench_size.py data/bench_size.txt
+
+# Run time of the running-point model on the drawn cell against one ngspice operating point through
+# signoff sim; exits 0 over budget. A fair run is on an idle core. Not part of make test.
+bench-predict: netlists
+	$(PY) tests/bench_predict.py data/bench_predict.txt
 
 # Device pictures, the studies' source fit and the triode table, from the sweeps bench at tt and 27 C
 SWEEPS = build/signoff/nutbias.sim.sweeps/spec/sweeps/tt_temp_27.0
