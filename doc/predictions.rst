@@ -518,3 +518,56 @@ outside the ladder, a loop whose levels do not settle, the drain offsets and the
 hand, the stack current share between two series counts by hand, a stack running just outside the
 share table, a channel tied to its row, a figure that loses its running point alone, and the bench's
 sensitivity on a stand-in cell whose current is 1 nA exp((VG - VS)/50 mV), which must read 2 %/mV.
+
+``make bench-predict`` (tests/bench_predict.py) times the running-point model on the drawn cell,
+design/sbcs_symmetric.toml, against one ngspice operating point of the same cell. The operating point
+is the ``dc`` bench (tb/dc.spice) at tt, 27 C and 3.3 V, run once as ``signoff sim -j 1 --samples 0
+... dc --corner tt --at temp=27 --at vdd=3.3 --schematic`` with its own folder under build/. We time
+the whole call, so it includes signoff's start, the header and netlist that it writes and ngspice's
+reading of the kit's models as well as the operating point itself. Each model step is the median of
+five repeats after one warm-up. The tables are read in a fresh process for each repeat, so that a
+reader's cache can't serve the repeats, and the other steps reuse the tables read once. The target
+pins nothing, so a fair run has one idle core to itself. It prints the budgets of 20 ms for the
+current and 200 ms for every figure at one place beside the times and exits 0 over them, and it fails
+only when a step can't run (signoff sim fails, a table can't be read or the model has no running
+point). The run of commit bbcf63e on 2026-12-26 (8 cores, load average 2.2, not pinned) wrote
+data/bench_predict.txt:
+
+=========================== ======== ============ ======== =======
+Step                        Time (s) Over ngspice Budget   Verdict
+=========================== ======== ============ ======== =======
+ngspice operating point     1.089    1
+tables of the 15 places     14.55    13.4
+current at tt27, 3.3 V      0.513    0.47         0.020 s  over
+every figure at tt27        4.369    4.0          0.200 s  over
+current at the 15 places    7.564    6.9
+=========================== ======== ============ ======== =======
+
+The operating point took 0.8 to 1.1 s in our runs, well under the 3.6 s noted for it earlier. signoff's
+header reads the kit's continuous models of the tt corner, and we have not measured where the
+difference comes from. The model gave 9.175 nA against
+9.448 nA simulated, as in the mirror case. These times are those of the first solver and of the
+reader that parses each table for every place, so the file must be regenerated once the faster
+solver and the single-parse reader land.
+
+The corner search screens its candidates with ``nutbias.screen.screen(design_paths, low, high,
+places, tables)``. It reads the tables of each place once for all candidates (``read_places``, whose
+result a search can also pass as ``inputs`` to several screens), predicts each candidate's output at
+3.3 V at the fifteen points, and computes every figure of ``predict.predict`` only for the candidates
+whose output lies within [low, high] at every point. A candidate that the model can't solve at some
+point, at 3.3 V or in any of its figures, is reported as unsolved with the reason and is never counted
+inside. A table or a design file that can't be read stops the screen with ``ScreenError``. The screen
+prints the candidate count, how many were inside, outside and unsolved, and the time of each step. On
+the command line, ``python -m nutbias.screen --low 8n --high 12n [--places tt27,ss-40] DESIGN ...``
+prints one row per candidate with its least and greatest output and their places, each reason, and
+the highest of each figure over the points for the inside candidates. It exits 0 once it has run and
+1 when it can't. At the times above one candidate costs about 7.6 s at the fifteen points and an
+inside one some 66 s more for its figures, against the 10 s budget of the whole search, so the screen
+waits on the faster model.
+
+The tests of the screen (tests/test_screen.py) take two mirror cases whose outputs at tt27 lie either
+side of the low bound, in both orders, each bound exactly at and just past the least and greatest
+output of the drawn cell, a cell whose SCM2 alpha lies below SCM1's (so the loop has no running point)
+and a figure that loses its running point, a missing table of each of the five and a garbled parameter
+and drain table, and the calls of ``predict.predict``, which only the inside candidates may make. One
+test screens the drawn cell at all fifteen points.
