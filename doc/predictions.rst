@@ -139,6 +139,33 @@ A loop that has its running point at 3.3 V can still lose it at another supply o
 threshold stepped for the loop sensitivity. Such a figure is printed as having no prediction and
 counts as a miss, and the cell's other figures stand.
 
+Each pass searches the running point near the last one. The residual of the loop (VX - VY less the
+voltage that MN3 and MN4 ask for) is evaluated on the 41 points from 1/1.5 to 1.5 times the last core
+current in one array operation, and its one sign change is refined with scipy's brentq, which is
+handed the two grid values that bracket it. The settled loop is searched again over 701 points from a
+tenth to ten times its current. The search skips the range check of each lookup. A level past a
+channel's grid gives NaN, and then the checked residual runs again and raises what it raises. A
+channel's integral is taken on a window of 481 grid points, 2.2 decades either side of the level it
+was read at, and on the whole grid only when a lookup leaves the window. The loop reads within 1.6
+decades of that level in the check's cells. The channels of one pass are built together, and the
+share splines of the stacks are evaluated together as scipy evaluates one. A stack whose ln share
+could fall by 0.9 or more for each unit rise of ln current anywhere in its table takes the whole grid,
+so that its effective level is checked to rise at every point. The bound is taken on each span of the
+spline from its least slope over its least share. The loop without offsets is solved once for every
+supply, and the drain integrals run over arrays of VDS.
+
+The passes are the same as before, so the figures move by rounding only. Every predicted figure of the
+check repeats to its five printed digits the predictions of 9450d94, and every point of the check lands
+on the same design file (tests/test_same_answers.py, with the cells and predictions of that commit in
+tests/cases/check_cells). A search that takes another path does not repeat them, because settling the levels to 1e-5 leaves the
+difference figures uncertain in their fourth and fifth digits. Settling to 1e-9 instead moves the fifth
+digit of 19 of the 239 figures (the line regulation of symmetric_if30 at tt27 by 7.5e-5 of itself).
+Starting each drain pass from the last solution, with the same settling and without the wide search of
+the settled loop, takes 31 passes instead of 44 for the drawn cell's current and 25 ms instead of 39
+ms, and 135 ms instead of 245 ms for every figure, but it moves 27 figures, the slope at 2.2 V of
+symmetric_if10 at tt27 from 5.044 to 5.048 %/V (probes of this step on the working tree, pinned to one
+core, not committed).
+
 Where the line regulation goes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -29,6 +29,8 @@ The tool and its modules run from that environment, which holds numpy and scipy:
 
 `make predict-spread` (`python -m nutbias.spread`), which `make test` does not run, sizes the same three symmetric cells and prints the output that the model predicts for each at 3.3 V at all fifteen corner and temperature points (tt, ss, ff, sf and fs at -40, 27 and 85 C), with the ratio of the lowest and of the highest to tt27 and where each lies. It also simulates symmetric_if30 at sf and fs, -40 C through the `predict_spread` command bench (the `predict` bench with `--spread`) and prints its output at 3.3 and 2.2 V beside the prediction. A point without a prediction or a simulated figure that can't be read fails the target. The table goes to build/spread/table.txt, and the committed copy is data/predict_spread.txt (`python -m nutbias.spread --out data/predict_spread.txt`).
 
+`make bench-predict` (tests/bench_predict.py), which `make test` does not run, times the running-point model on the drawn cell against one ngspice operating point of the same cell through `signoff sim`: the reading of the tables of the fifteen corner and temperature points, the current at tt27, every figure at tt27 and the current at all fifteen points, each as a ratio to the operating point and, for the current and every figure, beside its budget (20 and 200 ms on one core). It is a benchmark, not a test, so it exits 0 over a budget and fails only when a step can't run. Its table is data/bench_predict.txt, and doc/predictions.rst (section Run time) gives the run that wrote it. `python -m nutbias.screen --low 8n --high 12n [--places tt27,ss-40] DESIGN ...` is the screen that the corner search builds on (`nutbias.screen.screen`): it predicts each candidate's output at 3.3 V at every point, computes every figure only for the candidates whose output stays within the bounds at every point, reports a candidate that the model can't solve as unsolved with its reason, and prints the candidate count and the time.
+
 The schematic can be rewritten on its own with `.venv/bin/python -m nutbias.cli schematic design/sbcs_symmetric.toml --out xschem`. The files in xschem/ are generated, so edit the design file and regenerate rather than editing them. The testbenches in tb/ (dc, line, lowvdd, startup and tempco, described in doc/testbenches.rst) run by hand from the project's root with `ngspice -b tb/NAME.spice` once the netlist is built, on the schematic at tt and 27 C; `signoff run` runs them on the extracted cell at every corner.
 
 Three studies of the device parameters run through `signoff sim` at tt and 27 C and are described in doc/extraction.rst: `make scm-methods` compares SCM1 alone in ngspice with the ACM relations under each parameter set (data/scm_methods.txt), `make pelgrom` runs 100 fixed-seed mismatch samples of matched pairs against the Pelgrom coefficients of nutbias.mismatch (data/pelgrom_tt.txt), and `make figures` draws the gate and source sweeps of one nfet and one pfet segment against their fits (doc/figures).
