@@ -10,8 +10,12 @@ from __future__ import annotations
 
 import csv
 import math
+import os
+import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
+
+import numpy as np
 
 COLUMNS = ("segment", "model", "w_um", "l_um", "n", "vt0_v", "is_a", "ish_a")
 EXTRACTED_COLUMNS = ("model", "corner", "temp_c", "method", "segment", "w_um", "l_um", "n", "vt0_v", "is_a",
@@ -36,6 +40,14 @@ WIDTH_TOLERANCE = 0.02
 # Slope factors that a MOSFET can have, and the rounding that the table's five digits allow
 SLOPE_RANGE = (1.0, 4.0)
 SPECIFIC_TOLERANCE = 1e-3
+
+# A table file is parsed once and kept while its size, times and inode stay the same. A file changed less
+# than this long (ns) before it was read is parsed again at the next read, because a second write within
+# one tick of the file system's clock can leave all of them as they were.
+SETTLED = 2_000_000_000
+
+LEVEL_TEXT = ("model", "corner", "method", "segment")
+CURRENT_TEXT = ("model", "corner", "segment")
 
 
 class ParameterError(ValueError):
@@ -271,30 +283,27 @@ def read_stack_currents(path, corner="tt", temp_c=27.0):
     """The stack current table of one corner and temperature. A row that does not parse fails the table; a
     row of this corner and temperature with a refused value, or a stack without a curve, refuses its
     segment, which fails only when it is read."""
-    path, reader = _table(path, CURRENT_COLUMNS)
+    whole = parsed_once(path, _current_columns)
+    path = Path(path)
     temp_c = float(temp_c)
-    points, held, geometries, refused = {}, set(), {}, {}
-    for number, fields in enumerate(reader, 2):
-        if len(fields) != len(CURRENT_COLUMNS):
-            raise ParameterError(f"{path}: row {number} has {len(fields)} fields, not {len(CURRENT_COLUMNS)}")
-        row_corner, segment = fields[1], fields[3]
-        row_temp, w, l, series, level, current, share = _floats(path, number, [fields[2]] + fields[4:],
-                                                                ("temp_c",) + CURRENT_COLUMNS[4:])
-        _known_temperature(path, number, row_temp)
-        held.add((row_corner, row_temp))
-        if geometries.setdefault(segment, (fields[0], w, l)) != (fields[0], w, l):
-            raise ParameterError(f"{path}: row {number}: {segment} is {fields[0]} {w:g}/{l:g} here and "
-                                 f"{geometries[segment][0]} {geometries[segment][1]:g}/{geometries[segment][2]:g} "
-                                 "in an earlier row")
-        if row_corner != corner or abs(row_temp - temp_c) > 1e-9:
-            continue
-        reason = current_refusal(w, l, series, level, current, share)
+    whole.check()
+    index = whole.rows_at(corner)
+    index = index[~(np.abs(whole.numbers["temp_c"][index] - temp_c) > 1e-9)]
+    columns = np.array([whole.numbers[name][index] for name in CURRENT_COLUMNS[4:]])
+
+    # current_refusal runs only on the rows that it could refuse, to save its calls
+    counts = columns[2]
+    plain = np.isfinite(columns).all(axis=0) & (columns > 0).all(axis=0) & (counts == np.floor(counts)) & (counts > 1)
+    selected = zip((index + 2).tolist(), whole.text["segment"][index].tolist(), *columns.tolist(), plain.tolist())
+    points, refused = {}, {}
+    for number, segment, w, l, series, level, current, share, sure in selected:
+        reason = None if sure else current_refusal(w, l, series, level, current, share)
         if reason:
             refused.setdefault(segment, f"{path}: row {number} ({segment} at {corner} and {temp_c:g} C): {reason}")
             continue
         points.setdefault(segment, {}).setdefault(int(series), []).append((math.log(current), share))
     if not points and not refused:
-        found = ", ".join(f"{where} {temp:g} C" for where, temp in sorted(held)) or "none"
+        found = ", ".join(f"{where} {temp:g} C" for where, temp in whole.held()) or "none"
         raise ParameterError(f"{path}: no rows at {corner} and {temp_c:g} C (held: {found})")
     curves = {}
     for segment, by_series in points.items():
@@ -307,6 +316,128 @@ def read_stack_currents(path, corner="tt", temp_c=27.0):
             curves[segment][series] = (tuple(x for x, _ in rows), tuple(y for _, y in rows))
     curves = {segment: curve for segment, curve in curves.items() if segment not in refused}
     return StackCurrents(path, corner, temp_c, curves, refused)
+
+
+def _current_columns(path):
+    path, body = _table(path, CURRENT_COLUMNS)
+
+    def one_geometry(found):
+        segments = found["segment"].tolist()
+        geometries = zip(segments, found["model"].tolist(), found["w_um"].tolist(), found["l_um"].tolist())
+        return len(set(geometries)) == len(set(segments))
+
+    return table_columns(body, CURRENT_COLUMNS, CURRENT_TEXT, lambda: _check_current_rows(path, body), one_geometry)
+
+
+def _check_current_rows(path, body):
+    """Raises the error of the first row of a stack current table that does not parse, or whose segment
+    changes its geometry."""
+    geometries = {}
+    for number, fields in enumerate(csv.reader(body), 2):
+        if len(fields) != len(CURRENT_COLUMNS):
+            raise ParameterError(f"{path}: row {number} has {len(fields)} fields, not {len(CURRENT_COLUMNS)}")
+        segment = fields[3]
+        row_temp, w, l, *_ = _floats(path, number, [fields[2]] + fields[4:], ("temp_c",) + CURRENT_COLUMNS[4:])
+        _known_temperature(path, number, row_temp)
+        if geometries.setdefault(segment, (fields[0], w, l)) != (fields[0], w, l):
+            raise ParameterError(f"{path}: row {number}: {segment} is {fields[0]} {w:g}/{l:g} here and "
+                                 f"{geometries[segment][0]} {geometries[segment][1]:g}/{geometries[segment][2]:g} "
+                                 "in an earlier row")
+
+
+# Reading a table once
+
+@dataclass(frozen=True)
+class Columns:
+    """Every row of a table, column by column: each text column an array of str and each other column an
+    array of floats, with the rising row indices of each corner. garbled holds the error of the first row
+    that the table's reader refuses, which check() raises where the reader would have met that row."""
+    text: dict
+    numbers: dict
+    corners: dict
+    garbled: Exception | None = None
+
+    def check(self):
+        if self.garbled is not None:
+            raise self.garbled
+
+    def rows_at(self, corner):
+        if not isinstance(corner, str):
+            return np.array([], dtype=int)
+        return self.corners.get(corner, np.array([], dtype=int))
+
+    def held(self):
+        """The (corner, temperature) pairs of the rows, sorted."""
+        return sorted(set(zip(self.text["corner"].tolist(), self.numbers["temp_c"].tolist())))
+
+
+_PARSED = {}
+
+
+def parsed_once(path, parse, *arguments):
+    """parse(path, *arguments) of a table file, kept for later calls while the file stays unchanged. A
+    result that holds a garbled row is never kept."""
+    started = time.time_ns()
+    try:
+        status = os.stat(path)
+    except OSError:
+        return parse(path, *arguments)
+    key = (parse, arguments, Path(path).resolve())
+    stamp = (status.st_size, status.st_mtime_ns, status.st_ctime_ns, status.st_ino, status.st_dev)
+    kept = _PARSED.get(key)
+    if kept is not None and kept[0] == stamp:
+        return kept[1]
+    found = parse(path, *arguments)
+    if found.garbled is None and started - max(status.st_mtime_ns, status.st_ctime_ns) > SETTLED:
+        _PARSED[key] = (stamp, found)
+    else:
+        _PARSED.pop(key, None)
+    return found
+
+
+def table_columns(body, columns, text, check_rows, fits=None, errors=ParameterError):
+    """Columns of the csv lines body, past the header, where text names the text columns and every other
+    column holds numbers. check_rows() goes through the rows one by one and raises the error (of class
+    errors) of the first row that the reader refuses. It runs only where the quick reading below fails, a
+    temperature is not finite or fits(columns) does not hold, as on every garbled table, and its error is
+    kept in garbled."""
+    found = _quick_columns(body, columns, text)
+    if found is None or not np.isfinite(found["temp_c"]).all() or (fits is not None and not fits(found)):
+        try:
+            check_rows()
+        except errors as error:
+            return Columns({}, {}, {}, error)
+        rows = list(csv.reader(body))
+        found = {name: np.array([row[position] for row in rows], dtype=object) if name in text else
+                 np.array([float(row[position]) for row in rows], dtype=float)
+                 for position, name in enumerate(columns)}
+    corner = found["corner"]
+    corners = {value: np.flatnonzero(corner == value) for value in dict.fromkeys(corner.tolist())}
+    return Columns({name: found[name] for name in text}, {name: found[name] for name in columns if name not in text},
+                   corners)
+
+
+def _quick_columns(body, columns, text):
+    """The columns as numpy reads them, or None. Every line must hold one field a column and no quote,
+    so that splitting at commas is what csv.reader does. loadtxt turns a field into a float through
+    PyOS_string_to_double, as float() does, but refuses a few fields that float() reads (1_000, digits of
+    other scripts), which then go row by row."""
+    if not body:
+        return {name: np.array([], dtype=object if name in text else float) for name in columns}
+    commas = len(columns) - 1
+    if any(line.count(",") != commas or '"' in line for line in body) or max(map(len, body)) > csv.field_size_limit():
+        return None
+    words = [position for position, name in enumerate(columns) if name in text]
+    numbers = [position for position, name in enumerate(columns) if name not in text]
+    try:
+        values = np.loadtxt(body, dtype=float, delimiter=",", comments=None, usecols=numbers, ndmin=2)
+    except ValueError:
+        return None
+    names = np.loadtxt(body, dtype=object, delimiter=",", comments=None, usecols=words, ndmin=2)
+    found = {columns[position]: names[:, index] for index, position in enumerate(words)}
+    found.update({columns[position]: np.ascontiguousarray(values[:, index])
+                  for index, position in enumerate(numbers)})
+    return found
 
 
 def _lines(path):
@@ -324,13 +455,13 @@ def _lines(path):
 
 
 def _table(path, columns):
-    """(path, csv reader past the header) of a table whose header must be columns."""
+    """(path, lines past the header) of a table whose header must be columns."""
     path, body = _lines(path)
     reader = csv.reader(body)
     header = tuple(next(reader))
     if header != columns:
         raise ParameterError(f"{path}: columns {','.join(header)}, expected {','.join(columns)}")
-    return path, reader
+    return path, body[reader.line_num:]
 
 
 def _floats(path, number, fields, names):
@@ -390,16 +521,12 @@ def read(path, corner=None, temp_c=None, method=None, levels=None, shares=None):
     others the gate rows (Table.for_role). The first sizing's format holds tt, 27 C and gate only.
     With levels, the level table of nutbias extract at the same corner and temperature goes with it, and
     with shares too the stack current table."""
-    path, body = _lines(path)
-    reader = csv.reader(body)
-    header = tuple(next(reader))
-    if header == COLUMNS:
-        table = _read_first(path, reader, corner, temp_c, method)
-    elif header == EXTRACTED_COLUMNS:
-        table = _read_extracted(path, reader, corner, temp_c, method)
+    rows = parsed_once(path, _parameter_rows)
+    path = Path(path)
+    if rows.header == COLUMNS:
+        table = _read_first(path, rows, corner, temp_c, method)
     else:
-        raise ParameterError(f"{path}: columns {','.join(header)}, expected {','.join(COLUMNS)} "
-                             f"or {','.join(EXTRACTED_COLUMNS)}")
+        table = _read_extracted(path, rows, corner, temp_c, method)
     if levels is None:
         if shares is not None:
             raise ParameterError(f"{shares}: a stack current table goes with a level table, and none was given")
@@ -416,21 +543,16 @@ def read_levels(path, corner="tt", temp_c=27.0):
     """The level table of one corner and temperature. A row that does not parse fails the table; a row of
     this corner and temperature with a refused value, or a ladder that is not a ladder, refuses its
     segment, which fails only when it is read."""
-    path, reader = _table(path, LEVEL_COLUMNS)
+    whole = parsed_once(path, _level_columns)
+    path = Path(path)
     temp_c = float(temp_c)
-    ladders, held, refused = {}, set(), {}
-    for number, fields in enumerate(reader, 2):
-        if len(fields) != len(LEVEL_COLUMNS):
-            raise ParameterError(f"{path}: row {number} has {len(fields)} fields, not {len(LEVEL_COLUMNS)}")
-        model, row_corner, _, method, segment = fields[:5]
-        if method not in METHODS:
-            raise ParameterError(f"{path}: row {number}: method {method!r} is not one of {', '.join(METHODS)}")
-        row_temp, w, l, level, n, vt0, specific, sheet, factor, worst = _floats(
-            path, number, [fields[2]] + fields[5:], ("temp_c",) + LEVEL_COLUMNS[5:])
-        _known_temperature(path, number, row_temp)
-        held.add((row_corner, row_temp))
-        if row_corner != corner or abs(row_temp - temp_c) > 1e-9:
-            continue
+    whole.check()
+    index = whole.rows_at(corner)
+    index = index[~(np.abs(whole.numbers["temp_c"][index] - temp_c) > 1e-9)]
+    selected = zip((index + 2).tolist(), *(whole.text[name][index].tolist() for name in ("model", "method", "segment")),
+                   *(whole.numbers[name][index].tolist() for name in LEVEL_COLUMNS[5:]))
+    ladders, refused = {}, {}
+    for number, model, method, segment, w, l, level, n, vt0, specific, sheet, factor, worst in selected:
         reason = level_refusal(w, l, level, n, vt0, specific, sheet, factor, worst)
         if reason:
             refused.setdefault(segment, f"{path}: row {number} ({segment} at {corner} and {temp_c:g} C): {reason}")
@@ -438,7 +560,7 @@ def read_levels(path, corner="tt", temp_c=27.0):
         ladders.setdefault((method, segment), []).append(
             Parameters(segment, model, w, l, n, vt0, sheet, method, factor, level))
     if not ladders and not refused:
-        points = ", ".join(f"{where} {temp:g} C" for where, temp in sorted(held)) or "none"
+        points = ", ".join(f"{where} {temp:g} C" for where, temp in whole.held()) or "none"
         raise ParameterError(f"{path}: no rows at {corner} and {temp_c:g} C (held: {points})")
     for (method, segment), rows in ladders.items():
         rows.sort(key=lambda row: row.level)
@@ -455,9 +577,65 @@ def read_levels(path, corner="tt", temp_c=27.0):
     return LevelTable(path, corner, temp_c, kept, refused=refused)
 
 
-def _read_first(path, reader, corner, temp_c, method):
+def _level_columns(path):
+    path, body = _table(path, LEVEL_COLUMNS)
+
+    def known_methods(found):
+        return set(found["method"].tolist()) <= set(METHODS)
+
+    return table_columns(body, LEVEL_COLUMNS, LEVEL_TEXT, lambda: _check_level_rows(path, body), known_methods)
+
+
+def _check_level_rows(path, body):
+    """Raises the error of the first row of a level table that does not parse."""
+    for number, fields in enumerate(csv.reader(body), 2):
+        if len(fields) != len(LEVEL_COLUMNS):
+            raise ParameterError(f"{path}: row {number} has {len(fields)} fields, not {len(LEVEL_COLUMNS)}")
+        method = fields[3]
+        if method not in METHODS:
+            raise ParameterError(f"{path}: row {number}: method {method!r} is not one of {', '.join(METHODS)}")
+        row_temp, *_ = _floats(path, number, [fields[2]] + fields[5:], ("temp_c",) + LEVEL_COLUMNS[5:])
+        _known_temperature(path, number, row_temp)
+
+
+@dataclass(frozen=True)
+class _Rows:
+    """Every row of a parameter table in one of the two formats."""
+    header: tuple
+    rows: tuple = ()
+    held: tuple = ()          # (corner, temperature) of the per-corner format's rows, sorted
+    garbled: Exception | None = None
+
+    def check(self):
+        if self.garbled is not None:
+            raise self.garbled
+
+
+def _parameter_rows(path):
+    """_Rows of a parameter table. A first sizing table gives Parameters; a per-corner table gives
+    (corner, temperature, method, Parameters) of each row."""
+    path, body = _lines(path)
+    reader = csv.reader(body)
+    header = tuple(next(reader))
+    if header not in (COLUMNS, EXTRACTED_COLUMNS):
+        raise ParameterError(f"{path}: columns {','.join(header)}, expected {','.join(COLUMNS)} "
+                             f"or {','.join(EXTRACTED_COLUMNS)}")
+    try:
+        if header == COLUMNS:
+            return _Rows(header, _first_rows(path, reader))
+        return _Rows(header, *_extracted_rows(path, reader))
+    except ParameterError as error:
+        return _Rows(header, garbled=error)
+
+
+def _read_first(path, rows, corner, temp_c, method):
     if corner not in (None, "tt") or (temp_c is not None and temp_c != 27.0) or method not in (None, "gate"):
         raise ParameterError(f"{path}: the table holds tt, 27 C and gate-sweep rows only")
+    rows.check()
+    return Table(path, rows.rows)
+
+
+def _first_rows(path, reader):
     rows = []
     for number, fields in enumerate(reader, 2):
         if len(fields) != len(COLUMNS):
@@ -470,15 +648,33 @@ def _read_first(path, reader, corner, temp_c, method):
         raise ParameterError(f"{path}: a segment name stands twice")
     if not rows:
         raise ParameterError(f"{path}: the table has no rows")
-    return Table(path, tuple(rows))
+    return tuple(rows)
 
 
-def _read_extracted(path, reader, corner, temp_c, method):
+def _read_extracted(path, rows, corner, temp_c, method):
     corner = "tt" if corner is None else corner
     temp_c = 27.0 if temp_c is None else float(temp_c)
     if method not in (None,) + METHODS:
         raise ParameterError(f"method {method!r} is not one of {', '.join(METHODS)}")
-    every, chosen = set(), {name: [] for name in METHODS}
+    rows.check()
+    chosen = {name: [] for name in METHODS}
+    for row_corner, row_temp, row_method, row in rows.rows:
+        if row_corner == corner and abs(row_temp - temp_c) < 1e-9:
+            chosen[row_method].append(row)
+
+    for name in (METHODS if method is None else (method,)):
+        if not chosen[name]:
+            points = ", ".join(f"{where} {temp:g} C" for where, temp in rows.held) or "none"
+            raise ParameterError(f"{path}: no {name} rows at {corner} and {temp_c:g} C (held: {points})")
+    if method is not None:
+        return Table(path, tuple(chosen[method]), corner, temp_c, method, extracted=True)
+    scm = Table(path, tuple(chosen[ROLE_METHODS["scm"]]), corner, temp_c, ROLE_METHODS["scm"], extracted=True)
+    return Table(path, tuple(chosen[ROLE_METHODS["other"]]), corner, temp_c, ROLE_METHODS["other"], scm, True)
+
+
+def _extracted_rows(path, reader):
+    """(rows, held) of a per-corner table."""
+    every, rows = set(), []
     for number, fields in enumerate(reader, 2):
         if len(fields) != len(EXTRACTED_COLUMNS):
             raise ParameterError(f"{path}: row {number} has {len(fields)} fields, not {len(EXTRACTED_COLUMNS)}")
@@ -499,15 +695,6 @@ def _read_extracted(path, reader, corner, temp_c, method):
             raise ParameterError(f"{path}: row {number}: {segment} at {row_corner}, {row_temp:g} C, "
                                  f"{row_method} stands twice")
         every.add(key)
-        if row_corner == corner and abs(row_temp - temp_c) < 1e-9:
-            chosen[row_method].append(Parameters(segment, model, w, l, n, vt0, sheet, row_method, factor))
-
-    held = sorted({(key[1], key[2]) for key in every})
-    for name in (METHODS if method is None else (method,)):
-        if not chosen[name]:
-            points = ", ".join(f"{where} {temp:g} C" for where, temp in held) or "none"
-            raise ParameterError(f"{path}: no {name} rows at {corner} and {temp_c:g} C (held: {points})")
-    if method is not None:
-        return Table(path, tuple(chosen[method]), corner, temp_c, method, extracted=True)
-    scm = Table(path, tuple(chosen[ROLE_METHODS["scm"]]), corner, temp_c, ROLE_METHODS["scm"], extracted=True)
-    return Table(path, tuple(chosen[ROLE_METHODS["other"]]), corner, temp_c, ROLE_METHODS["other"], scm, True)
+        rows.append((row_corner, row_temp, row_method,
+                     Parameters(segment, model, w, l, n, vt0, sheet, row_method, factor)))
+    return tuple(rows), tuple(sorted({(key[1], key[2]) for key in every}))

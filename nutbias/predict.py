@@ -377,6 +377,15 @@ def place_inputs(place):
     return Inputs(place, corner, temp, table, drains, stacks)
 
 
+def places_inputs(places):
+    """place_inputs of each place, by place, with each table file parsed once for all of them."""
+    try:
+        found = supply.places_tables({place: PLACES[place] for place in places}, PARAMS, LEVEL_TABLE, SHARE_TABLE)
+    except (params.ParameterError, supply.SupplyError) as error:
+        raise PredictError(str(error)) from None
+    return {place: Inputs(place, *PLACES[place], *tables) for place, tables in found.items()}
+
+
 def predict(design_path, inputs, full=True):
     """The predicted figures of one design file at the place of inputs."""
     design = designs.load(design_path)
@@ -503,7 +512,7 @@ def build(places=tuple(PLACES), folder=BUILD):
     list and the predictions, which it returns by (cell, place)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    inputs = {place: place_inputs(place) for place in places}
+    inputs = places_inputs(places)
     cells, predictions = [], {}
     chosen = [point for point in points() if any(place in places for place in point.places)]
     at = lambda point: [place for place in point.places if place in places]  # noqa: E731

@@ -8,6 +8,8 @@ import csv
 import math
 from pathlib import Path
 
+import numpy as np
+
 from nutbias import loop, params
 from nutbias.predictbench import LOAD
 
@@ -16,6 +18,7 @@ STACK = Path("data/g5v0d10v5_stack.csv")
 DRAIN_COLUMNS = ("model", "corner", "temp_c", "segment", "w_um", "l_um", "level", "vg_v", "vds_v",
                  "dibl_mv_per_v", "gds_per_id")
 STACK_COLUMNS = ("model", "corner", "temp_c", "segment", "w_um", "l_um", "series", "level", "vds_v", "share")
+TEXT = ("model", "corner", "segment")
 
 LINE_POINTS = (2.2, 3.3, 3.6)    # as tb/line.spice
 SLOPE_POINTS = (2.15, 2.2, 2.25)  # as tb/lowvdd.spice at 2.2 V
@@ -49,7 +52,7 @@ def segment_rows(table, segment, what):
 
 
 def _body(path, columns):
-    """(path, csv reader past the header) of a table whose header must be columns."""
+    """(path, lines past the header) of a table whose header must be columns."""
     path = Path(path)
     try:
         lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
@@ -58,7 +61,7 @@ def _body(path, columns):
     reader = csv.reader(lines)
     if tuple(next(reader, ())) != columns:
         raise SupplyError(f"{path}: not a table of {', '.join(columns)}")
-    return path, reader
+    return path, lines[reader.line_num:]
 
 
 def _parsed(path, number, fields, columns, text):
@@ -75,14 +78,26 @@ def _parsed(path, number, fields, columns, text):
     return row
 
 
+def _columns(path, columns):
+    """Every row of a drain or stack table (params.Columns)."""
+    path, body = _body(path, columns)
+
+    def check_rows():
+        for number, fields in enumerate(csv.reader(body), 2):
+            _parsed(path, number, fields, columns, TEXT)
+
+    return params.table_columns(body, columns, TEXT, check_rows, errors=SupplyError)
+
+
 def _at_place(path, columns, corner, temp):
-    """(path, row number, parsed row) of each row of one corner and temperature of a table; every row of
-    the table must parse."""
-    path, reader = _body(path, columns)
-    for number, fields in enumerate(reader, 2):
-        row = _parsed(path, number, fields, columns, ("model", "corner", "segment"))
-        if row["corner"] == corner and abs(row["temp_c"] - temp) <= 1e-9:
-            yield path, number, row
+    """(path, row numbers, {column: array}) of the rows of one corner and temperature of a table, which is
+    parsed once for every place; every row of the table must parse."""
+    whole = params.parsed_once(path, _columns, columns)
+    whole.check()
+    index = whole.rows_at(corner)
+    index = index[np.abs(whole.numbers["temp_c"][index] - temp) <= 1e-9]
+    found = {name: values[index] for name, values in (whole.text | whole.numbers).items()}
+    return Path(path), (index + 2).tolist(), found
 
 
 def drain_refusal(level, vds, dibl, gds_id):
@@ -97,14 +112,19 @@ def drain_refusal(level, vds, dibl, gds_id):
 def drain_rows(corner, temp, path=DRAIN):
     """{segment: {(level, vds): (dibl mV/V, gds/ID 1/V)}} at one corner and temperature (Rows). A refused row
     refuses its segment."""
+    found, numbers, place = _at_place(path, DRAIN_COLUMNS, corner, temp)
+    columns = np.array([place[name] for name in ("level", "vds_v", "dibl_mv_per_v", "gds_per_id")])
+
+    # drain_refusal runs only on the rows that it could refuse, to save its calls
+    plain = np.isfinite(columns).all(axis=0) & (columns[0] > 0)
+    selected = zip(numbers, place["segment"].tolist(), *columns.tolist(), plain.tolist())
     rows, refused = {}, {}
-    for path, number, row in _at_place(path, DRAIN_COLUMNS, corner, temp):
-        segment = row["segment"]
-        reason = drain_refusal(row["level"], row["vds_v"], row["dibl_mv_per_v"], row["gds_per_id"])
+    for number, segment, level, vds, dibl, gds_id, sure in selected:
+        reason = None if sure else drain_refusal(level, vds, dibl, gds_id)
         if reason:
-            refused.setdefault(segment, f"{path}: row {number} ({segment} at {corner} and {temp:g} C): {reason}")
+            refused.setdefault(segment, f"{found}: row {number} ({segment} at {corner} and {temp:g} C): {reason}")
             continue
-        rows.setdefault(segment, {})[(row["level"], row["vds_v"])] = (row["dibl_mv_per_v"], row["gds_per_id"])
+        rows.setdefault(segment, {})[(level, vds)] = (dibl, gds_id)
     if not rows and not refused:
         raise SupplyError(f"{path}: no rows at {corner} and {temp:g} C")
     return Rows(path, {segment: points for segment, points in rows.items() if segment not in refused}, refused)
@@ -169,15 +189,22 @@ def stack_rows(corner, temp, path=STACK):
     count, and so does a stack that lacks a point that the other segments hold at that count, because a
     lookup would read across the hole. A row whose count is not a whole number above one refuses its
     segment."""
+    found, numbers, place = _at_place(path, STACK_COLUMNS, corner, temp)
+    columns = np.array([place[name] for name in ("series", "level", "vds_v", "share")])
+
+    # stack_refusal runs only on the rows that it could refuse, to save its calls
+    counts = columns[0]
+    plain = np.isfinite(columns).all(axis=0) & (counts == np.floor(counts)) & (counts > 1) & (columns[1] > 0)
+    plain &= columns[3] > 0
+    selected = zip(numbers, place["segment"].tolist(), *columns.tolist(), plain.tolist())
     rows, refused = {}, {}
-    for path, number, row in _at_place(path, STACK_COLUMNS, corner, temp):
-        segment, series = row["segment"], row["series"]
-        reason = stack_refusal(series, row["level"], row["vds_v"], row["share"])
+    for number, segment, series, level, vds, share, sure in selected:
+        reason = None if sure else stack_refusal(series, level, vds, share)
         if reason:
             key = (segment, int(series) if series == int(series) and series > 1 else None)
-            refused.setdefault(key, f"{path}: row {number} ({segment} at {corner} and {temp:g} C): {reason}")
+            refused.setdefault(key, f"{found}: row {number} ({segment} at {corner} and {temp:g} C): {reason}")
             continue
-        rows.setdefault(segment, {})[(int(series), row["level"], row["vds_v"])] = row["share"]
+        rows.setdefault(segment, {})[(int(series), level, vds)] = share
 
     # holes in the grid
     grid = {}
@@ -185,13 +212,16 @@ def stack_rows(corner, temp, path=STACK):
         for series, level, vds in points:
             grid.setdefault(series, set()).add((level, vds))
     for segment, points in rows.items():
+        held = {}
+        for count, level, vds in points:
+            held.setdefault(count, set()).add((level, vds))
         for series, wanted in grid.items():
-            missing = wanted - {(level, vds) for count, level, vds in points if count == series}
+            missing = wanted - held.get(series, set())
             if missing and (segment, series) not in refused:
                 level, vds = min(missing)
-                refused[(segment, series)] = (f"{path}: {segment} has no row of {series} in series at level {level:g} "
-                                              f"and VDS {vds:g} V at {corner} and {temp:g} C, which other segments "
-                                              "hold")
+                refused[(segment, series)] = (f"{found}: {segment} has no row of {series} in series at level "
+                                              f"{level:g} and VDS {vds:g} V at {corner} and {temp:g} C, which other "
+                                              "segments hold")
     if not rows and not refused:
         raise SupplyError(f"{path}: no rows at {corner} and {temp:g} C")
     return Rows(path, rows, refused, sorted(grid))
@@ -283,6 +313,18 @@ def place_tables(corner, temp, table_path, levels, shares, drain=DRAIN, stack=ST
     temperature: every table that the running-point model reads at one place."""
     table = params.read(table_path, corner, temp, levels=levels, shares=shares)
     return table, drain_rows(corner, temp, drain), stack_rows(corner, temp, stack)
+
+
+def places_tables(places, table_path, levels, shares, drain=DRAIN, stack=STACK):
+    """place_tables of every place of {name: (corner, temp)}, by name. Each file is parsed once for all
+    of them, and the first place that can't be read fails with its name before the error."""
+    found = {}
+    for name, (corner, temp) in places.items():
+        try:
+            found[name] = place_tables(corner, temp, table_path, levels, shares, drain, stack)
+        except (params.ParameterError, SupplyError) as error:
+            raise type(error)(f"{name}: {error}") from None
+    return found
 
 
 def output_at(design, table, temp, drains, stacks, vdd, passes=DRAIN_PASSES, offsets=None, first=None):
