@@ -438,9 +438,17 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
    * - L5
      - The speed budgets leave no room for a corner search (fourth review round).
      - medium
-     - The step "A running point fast enough for a corner search".
-     - Not built in this step. A landing took 4 to 12 s and 20 to 64 passes of the model for the
-       twelve cells of the check at tt 27 C (one ``nutbias size`` run each on the working tree
-       just before 4b75958, whose search of the free ratio was changed in that commit, not
-       committed), and 7.6 to 13.1 s in ``make bench-size`` (data/bench_size.txt), against that
-       target's goal of one second.
+     - The step "A running point fast enough for a corner search": the tables parsed once a process
+       for every place, the search of the running point over arrays with the same passes, and a
+       screen of candidates for the corner search.
+     - Partly met. ``make bench-predict`` (data/bench_predict.txt, bce43a6, one core) gives 1.00 s
+       for the tables of the 15 places (14.55 s before), 43 ms for the current at tt27 (0.513 s) and
+       263 ms for every figure (4.369 s), against the budgets of 20 and 200 ms, and one ngspice
+       operating point of the same cell took 1.22 s. Both stay over because the same answers need
+       the first solver's 44 level passes for a current (Predictions of the tool against ngspice,
+       section Run time). The screen is ``nutbias.screen.screen``, tested in tests/test_screen.py
+       (a candidate just inside and one just outside the bounds at one point in both orders, each
+       bound at and just past a candidate's least and greatest output, a candidate without a running
+       point reported as unsolved, missing and garbled tables, and every figure for the inside
+       candidates only). The same answers are held by tests/test_same_answers.py, and ``make
+       bench-size`` takes 1.9 to 2.5 s a run against its goal of one second.

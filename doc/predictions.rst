@@ -557,25 +557,39 @@ reader's cache can't serve the repeats, and the other steps reuse the tables rea
 pins nothing, so a fair run has one idle core to itself. It prints the budgets of 20 ms for the
 current and 200 ms for every figure at one place beside the times and exits 0 over them, and it fails
 only when a step can't run (signoff sim fails, a table can't be read or the model has no running
-point). The run of commit bbcf63e on 2026-12-26 (8 cores, load average 2.2, not pinned) wrote
-data/bench_predict.txt:
+point). The run of commit bce43a6 on 2026-12-26, pinned to one core (``taskset -c 7 make bench-predict``,
+8 cores, load average 1.5), wrote data/bench_predict.txt:
 
 =========================== ======== ============ ======== =======
 Step                        Time (s) Over ngspice Budget   Verdict
 =========================== ======== ============ ======== =======
-ngspice operating point     1.089    1
-tables of the 15 places     14.55    13.4
-current at tt27, 3.3 V      0.513    0.47         0.020 s  over
-every figure at tt27        4.369    4.0          0.200 s  over
-current at the 15 places    7.564    6.9
+ngspice operating point     1.220    1
+tables of the 15 places     1.000    0.82
+current at tt27, 3.3 V      0.0430   0.035        0.020 s  over
+every figure at tt27        0.263    0.22         0.200 s  over
+current at the 15 places    0.656    0.54
 =========================== ======== ============ ======== =======
 
-The operating point took 0.8 to 1.1 s in our runs, well under the 3.6 s noted for it earlier. signoff's
+The model gave 9.175 nA against 9.448 nA simulated, as in the mirror case. The first solver and the
+reader that parsed each table for every place took 0.513 s for the current, 4.369 s for every figure
+and 14.55 s for the tables of the 15 places in the run of bbcf63e (not pinned, load average 2.2).
+
+The current and every figure stay over their budgets because the search keeps the passes of the first
+solver, which the same answers require (The model, above). The drawn cell's current takes 44 passes:
+the loop without offsets and three drain passes, each settling in 11. A pass costs about 0.8 ms on one
+core, in about equal parts the channels of the six nfets and the search of the root, and the rest in
+reading the level rows and the levels that move. Three steps were timed on the drawn cell at tt27. The
+first, the residual over the search grid at once, took 0.166 s for the current and 1.19 s for every
+figure. The second added the caches of ladders and share curves and solved the loop without offsets
+once for every supply (0.105 and 0.50 s). The third added the search without range checks, the
+windows, the channels built together and the drain integrals over arrays (0.039 and 0.245 s). These
+were one-off timings of this step on the working tree, not committed. A start of each drain pass from
+the last solution would take the current to 25 ms and every figure to 135 ms, but it moves 27 figures
+of the check.
+
+The operating point took 0.8 to 1.2 s in our runs, well under the 3.6 s noted for it earlier. signoff's
 header reads the kit's continuous models of the tt corner, and we have not measured where the
-difference comes from. The model gave 9.175 nA against
-9.448 nA simulated, as in the mirror case. These times are those of the first solver and of the
-reader that parses each table for every place, so the file must be regenerated once the faster
-solver and the single-parse reader land.
+difference comes from.
 
 The corner search screens its candidates with ``nutbias.screen.screen(design_paths, low, high,
 places, tables)``. It reads the tables of each place once for all candidates (``read_places``, whose
@@ -588,9 +602,9 @@ prints the candidate count, how many were inside, outside and unsolved, and the 
 the command line, ``python -m nutbias.screen --low 8n --high 12n [--places tt27,ss-40] DESIGN ...``
 prints one row per candidate with its least and greatest output and their places, each reason, and
 the highest of each figure over the points for the inside candidates. It exits 0 once it has run and
-1 when it can't. At the times above one candidate costs about 7.6 s at the fifteen points and an
-inside one some 66 s more for its figures, against the 10 s budget of the whole search, so the screen
-waits on the faster model.
+1 when it can't. At the times above one candidate costs about 0.66 s at the fifteen points and an
+inside one some 3.9 s more for its figures, so the 10 s budget of the whole search holds about fifteen
+candidates, or two inside ones with their figures.
 
 The tests of the screen (tests/test_screen.py) take two mirror cases whose outputs at tt27 lie either
 side of the low bound, in both orders, each bound exactly at and just past the least and greatest

@@ -181,10 +181,12 @@ and fs at -40 C, which needs the per-corner table.
 The simple cell is planned the same way. ``nutbias size --topology simple --current 5n --gain 2 --k 4
 --if1 10`` plans MN3 as four stacks of MN4, VX = phit ln 4 = 35.86 mV, and picks the pair of SCM1
 stacks near the ideal sizes with the fewest segments that keeps the current of (14.a) within 2 %.
-The landed file is ``tests/cases/size_simple_k4.toml``. ``make bench-size`` times the command: a run
-now takes 7.6 s (symmetric) and 11.4 s (simple) at the median, nearly all of it the landing
-(``data/bench_size.txt``, on two cores beside a prediction check), against its goal of 1 s, which
-signoff/pending lists as unmet until the running point is made faster.
+The landed file is ``tests/cases/size_simple_k4.toml``. ``make bench-size`` times the command in five fresh processes for each cell. At bce43a6, pinned
+to one core, a run took 1.92 s (symmetric) and 2.21 s (simple) at the median and 2.54 s at the most
+(``data/bench_size.txt``). The plan, the landing and the file text took 0.66 and 1.02 s of that, and the
+rest went to the interpreter's start, the imports and the first parse of the tables. That is over the
+goal of 1 s, and the target exits non-zero. The locked list of open items holds no row for it, so the
+miss is written here and in the design review (row L5).
 
 With the per-corner table
 ~~~~~~~~~~~~~~~~~~~~~~~~~
