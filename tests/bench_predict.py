@@ -142,7 +142,8 @@ def report(rows, predicted, simulated, machine):
              f"# Run time of the running-point model on {DESIGN} against one ngspice operating point of the same "
              "cell.",
              f"# commit {machine['commit']}, {machine['cores']} cores ({machine['allowed']} allowed to this process), "
-             f"load average {machine['load']} at the start. Nothing is pinned, so a fair run is on an idle core.",
+             f"load average {machine['load']} at the start. The target pins nothing itself, so a fair run has an idle "
+             "core to itself.",
              f"# Model: median of {REPEATS} repeats after one warm-up. The table reading runs in a fresh process each "
              "time; the other steps reuse the tables read once and time supply.output_at or predict.predict alone.",
              f"# ngspice: one call, no warm-up, wall clock of the whole `{shlex.join(SIM_COMMAND)}`: signoff's start "
