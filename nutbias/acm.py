@@ -97,7 +97,8 @@ def inversion_levels(normalised):
     """inversion_level of every element of an array."""
     normalised = np.asarray(normalised, dtype=float)
     if not np.isfinite(normalised).all():
-        raise ACMError(f"(VP - VS)/phit must be a finite number, not {float(normalised[~np.isfinite(normalised)].flat[0])!r}")
+        bad = float(normalised[~np.isfinite(normalised)].flat[0])
+        raise ACMError(f"(VP - VS)/phit must be a finite number, not {bad!r}")
     inside = (normalised >= _LIMITS[0]) & (normalised <= _LIMITS[1])
     if not inside.all():
         raise ACMError(f"(VP - VS)/phit = {float(normalised[~inside].flat[0]):g} gives a level outside "

@@ -328,7 +328,9 @@ class _Channel:
         outside the grid, or a share that the whole grid must be checked for."""
         first, last, step = self.ENDS
         centre = math.log(3.0 if self.anchor is None else self.anchor[0])
-        if 2 * self.SPAN + 1 >= len(self.GRID) or not first <= centre <= last or (self.share is not None and not self.share.steady()):
+        if 2 * self.SPAN + 1 >= len(self.GRID) or not first <= centre <= last:
+            return None
+        if self.share is not None and not self.share.steady():
             return None
         low = min(max(int(round((centre - first) / step)) - self.SPAN, 0), len(self.GRID) - 2 * self.SPAN - 1)
         return low, low + 2 * self.SPAN + 1

@@ -305,7 +305,8 @@ class ShareCurve:
         if not hasattr(self, "_log_ends"):
             import numpy as np
 
-            self._log_ends = tuple(float(np.log(self.spline(np.array([x])))[0]) for x in (self.currents[0], self.currents[-1]))
+            ends = (self.currents[0], self.currents[-1])
+            self._log_ends = tuple(float(np.log(self.spline(np.array([x])))[0]) for x in ends)
         return self._log_ends
 
     def covers(self, log_current):

@@ -214,3 +214,26 @@ NAN = float("nan")
 def test_garbled_input_fails(call):
     with pytest.raises(ACMError):
         call()
+
+
+# Arrays of levels, as the loop's search reads them
+
+def test_arrays_of_levels_are_the_single_ones():
+    levels = np.array([1e-9, 3e-3, 0.5, 7.0, 3e3])
+    heads = acm.level_voltages(levels)
+    assert heads.tolist() == [acm.level_voltage(float(level)) for level in levels]
+    assert acm.inversion_levels(heads).tolist() == [acm.inversion_level(float(head)) for head in heads]
+    grid = np.stack([heads, heads + 0.2])
+    assert acm.inversion_levels(grid).shape == (2, 5)
+
+
+@pytest.mark.parametrize("call", [
+    pytest.param(lambda: acm.level_voltages(np.array([0.5, LEVEL_RANGE[1] * 1.001])), id="level-past-the-top"),
+    pytest.param(lambda: acm.level_voltages(np.array([0.0, 0.5])), id="level-zero"),
+    pytest.param(lambda: acm.level_voltages(np.array([0.5, NAN])), id="level-nan"),
+    pytest.param(lambda: acm.inversion_levels(np.array([0.0, NAN])), id="head-nan"),
+    pytest.param(lambda: acm.inversion_levels(np.array([0.0, 1e6])), id="head-past-the-top"),
+])
+def test_arrays_outside_the_range_fail(call):
+    with pytest.raises(ACMError):
+        call()

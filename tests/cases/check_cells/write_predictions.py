@@ -11,7 +11,8 @@ from pathlib import Path
 
 def main(source, commit):
     found = json.loads(Path(source).read_text())
-    lines = [f"# Generated at {commit} by python -m nutbias.predict build --places tt27,ss-40,sf-40,ff85 (the running-point",
+    lines = [f"# Generated at {commit} by python -m nutbias.predict build --places tt27,ss-40,sf-40,ff85 (the "
+             "running-point",
              "# model before it was made faster), from build/predict/predictions.json: each cell, place,",
              "# figure and predicted value in full, as the prediction check reads them. The cells' design files beside",
              "# this one were written by the same run (nutbias size, landed at tt and 27 C).",
