@@ -93,6 +93,11 @@ def level_voltages(levels):
     return roots - 2.0 + np.log(levels / (roots + 1.0))
 
 
+def level_voltage_of(level):
+    """level_voltage of a level, or level_voltages of an array of levels."""
+    return level_voltages(level) if isinstance(level, np.ndarray) else level_voltage(level)
+
+
 def inversion_levels(normalised):
     """inversion_level of every element of an array."""
     normalised = np.asarray(normalised, dtype=float)

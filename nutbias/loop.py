@@ -241,19 +241,12 @@ def _specific(sheet, ratio):
 
 def _voltage(level):
     """F(i) of (4) of a level or of an array of levels."""
-    return acm.level_voltages(level) if isinstance(level, np.ndarray) else level_voltage(level)
+    return acm.level_voltage_of(level)
 
 
 def _inversion(normalised):
     """The inverse of _voltage."""
     return acm.inversion_levels(normalised) if isinstance(normalised, np.ndarray) else inversion_level(normalised)
-
-
-def _from_levels(forward, reverse, factor):
-    """(8) and (9) of arrays of levels, or scm.voltage_from_levels of floats."""
-    if isinstance(forward, np.ndarray) or isinstance(reverse, np.ndarray):
-        return factor * (_voltage(forward) - _voltage(reverse))
-    return scm.voltage_from_levels(forward, reverse, factor)
 
 
 _NAN = float("nan")
@@ -597,7 +590,7 @@ class _Loop:
         shift = (two.offset / two.n - one.offset / one.n) / (factor * self.phit)
         reverse_1 = forward_2 if shift == 0.0 else _inversion(_voltage(forward_2) + shift)
         forward_1 = reverse_1 + currents[triode] / one.specific
-        voltage = self.phit * _from_levels(forward_1, reverse_1, factor)
+        voltage = self.phit * scm.voltage_from_levels(forward_1, reverse_1, factor)
         return voltage, forward_1, reverse_1, forward_2
 
     def _scm_apart(self, current_1, one, two, forward_2):
@@ -614,7 +607,7 @@ class _Loop:
             reverse_1 = one.level((head_2 + apart) / phit)
             forward_1 = reverse_1 + current_1 / one.specific
             if one.channel is None:
-                voltage = phit * _from_levels(forward_1, reverse_1, one.factor)
+                voltage = phit * scm.voltage_from_levels(forward_1, reverse_1, one.factor)
             else:
                 voltage = phit * (one.head(forward_1) - one.head(reverse_1))
         return voltage, forward_1, reverse_1, forward_2

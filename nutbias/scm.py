@@ -14,7 +14,7 @@ from dataclasses import dataclass
 
 from scipy.optimize import brentq
 
-from nutbias.acm import LEVEL_RANGE, ACMError, level_voltage, number
+from nutbias.acm import LEVEL_RANGE, ACMError, level_voltage, level_voltage_of, number
 
 
 @dataclass(frozen=True)
@@ -56,9 +56,9 @@ def voltage(forward_1, alpha_value):
 
 def voltage_from_levels(forward, reverse, factor=1.0):
     """(8) and (9) from both levels: VX/phit = factor (F(i_f1) - F(i_r1)), with i_r1 = i_f2 and the
-    source sweep's factor on phit (1 for gate-sweep rows)."""
+    source sweep's factor on phit (1 for gate-sweep rows). The levels may be arrays."""
     _positive("factor", factor)
-    return factor * (level_voltage(forward) - level_voltage(reverse))
+    return factor * (level_voltage_of(forward) - level_voltage_of(reverse))
 
 
 def solve_current(current_2, specific_2, alpha_value):
