@@ -146,8 +146,8 @@ handed the two grid values that bracket it. The settled loop is searched again o
 tenth to ten times its current. The search skips the range check of each lookup. A level past a
 channel's grid gives NaN, and then the checked residual runs again and raises what it raises. A
 channel's integral is taken on a window of 481 grid points, 2.2 decades either side of the level it
-was read at, and on the whole grid only when a lookup leaves the window. The loop reads within 1.6
-decades of that level in the check's cells. The channels of one pass are built together, and the
+was read at, and on the whole grid only when a lookup leaves the window. The loop read within 1.6
+decades of that level in the check's cells (a probe of this step on the working tree, not committed). The channels of one pass are built together, and the
 share splines of the stacks are evaluated together as scipy evaluates one. A stack whose ln share
 could fall by 0.9 or more for each unit rise of ln current anywhere in its table takes the whole grid,
 so that its effective level is checked to rise at every point. The bound is taken on each span of the
@@ -557,7 +557,8 @@ reader's cache can't serve the repeats, and the other steps reuse the tables rea
 pins nothing, so a fair run has one idle core to itself. It prints the budgets of 20 ms for the
 current and 200 ms for every figure at one place beside the times and exits 0 over them, and it fails
 only when a step can't run (signoff sim fails, a table can't be read or the model has no running
-point). The run of commit bce43a6 on 2026-12-26, pinned to one core (``taskset -c 7 make bench-predict``,
+point). tests/test_bench_predict.py holds the verdicts just either side of each budget, the
+ratios to the operating point by hand, and an operating point that can't run or can't be read. The run of commit bce43a6 on 2026-12-26, pinned to one core (``taskset -c 7 make bench-predict``,
 8 cores, load average 1.5), wrote data/bench_predict.txt:
 
 =========================== ======== ============ ======== =======

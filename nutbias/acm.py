@@ -112,6 +112,11 @@ def inversion_levels(normalised):
     return np.clip(roots * (roots + 2.0), LEVEL_RANGE[0], LEVEL_RANGE[1])
 
 
+def inversion_level_of(normalised):
+    """inversion_level of a number, or inversion_levels of an array."""
+    return inversion_levels(normalised) if isinstance(normalised, np.ndarray) else inversion_level(normalised)
+
+
 def pinch_off_voltage(vg, vt0, n):
     """VP = (VG - VT0)/n, the linear approximation that goes with (4)."""
     return (number("VG", vg) - number("VT0", vt0)) / _slope_factor(n)

@@ -9,6 +9,8 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
+from nutbias import acm, scm
+from nutbias.acm import level_voltage, inversion_level
 from nutbias.params import ParameterError, Parameters, ShareCurve
 
 try:
@@ -17,8 +19,6 @@ try:
     from numpy._core.multiarray import interp as _interp
 except ImportError:
     _interp = np.interp
-from nutbias import acm, scm
-from nutbias.acm import level_voltage, inversion_level
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -231,22 +231,17 @@ class _Device:
             return _inversion(head / self.factor)
         return self.channel.level(head)
 
+    def quick_head(self, level):
+        """head() of a channel without its range check."""
+        return self.channel.quick_head(level)
 
-def _specific(sheet, ratio):
-    """(2), I_S = I_SH W/L, of a row whose sheet current the table reader has checked."""
-    if not (sheet > 0 and ratio > 0):
-        return acm.specific_current(sheet, ratio, 1.0)
-    return sheet * ratio / 1.0
-
-
-def _voltage(level):
-    """F(i) of (4) of a level or of an array of levels."""
-    return acm.level_voltage_of(level)
+    def quick_level(self, head):
+        """level() of a channel without its range check."""
+        return self.channel.quick_level(head)
 
 
-def _inversion(normalised):
-    """The inverse of _voltage."""
-    return acm.inversion_levels(normalised) if isinstance(normalised, np.ndarray) else inversion_level(normalised)
+_voltage = acm.level_voltage_of
+_inversion = acm.inversion_level_of
 
 
 _NAN = float("nan")
@@ -331,23 +326,29 @@ class _Channel:
     @classmethod
     def many(cls, specs):
         """A channel for each (rows, ratio, share, one_segment, anchor), the windows of all taken at once."""
-        channels = []
+        channels, windows, wholes = [], [], []
         for spec in specs:
             channel = cls.__new__(cls)
             channel._setup(*spec)
             channels.append(channel)
-        batch = []
-        for channel in channels:
             window = channel._window()
             if window is None:
-                channel._build(0, len(cls.GRID))
+                wholes.append((channel, (0, len(cls.GRID))))
             else:
-                batch.append((channel, window))
-        if not batch:
-            return channels
+                windows.append((channel, window))
+        if windows:
+            cls._fill(windows)
+        for whole in wholes:
+            cls._fill([whole])
+        return channels
 
-        # the integral of every window
-        index = np.array([window[0] for _, window in batch])[:, None] + np.arange(2 * cls.SPAN + 1)
+    @classmethod
+    def _fill(cls, batch):
+        """heads and effective levels of each (channel, (first, last + 1) grid points), all of one length. A
+        stack on the whole grid is checked for an effective level that rises at every point."""
+        index = np.array([low for _, (low, _) in batch])[:, None] + np.arange(batch[0][1][1] - batch[0][1][0])
+
+        # the integral along each channel, tied to the row it was read at
         grid = cls.GRID[index]
         factors = np.empty(grid.shape)
         for row, (channel, _) in enumerate(batch):
@@ -367,7 +368,7 @@ class _Channel:
                 ties[row] = _interp(math.log(local), grid[row], heads[row]) - factor * level_voltage(local)
         heads -= ties[:, None]
 
-        # the stacks' effective levels
+        # the stacks' effective levels, ln e = ln i + ln share(one segment's current at i)
         effective = grid
         stacks = [row for row, (channel, _) in enumerate(batch) if channel.share is not None]
         if stacks:
@@ -377,10 +378,13 @@ class _Channel:
             effective[stacks] += np.log(ShareCurve.evaluate(shares, currents))
 
         ends = np.stack((effective[:, 0], effective[:, -1], heads[:, 0], heads[:, -1]), axis=1).tolist()
-        for row, (channel, _) in enumerate(batch):
+        for row, (channel, (low, high)) in enumerate(batch):
+            whole = low == 0 and high == len(cls.GRID)
+            if whole and channel.share is not None and np.any(np.diff(effective[row]) <= 0):
+                raise LoopError("a stack's current share falls faster than its level rises, so its effective level "
+                                "does not rise with the current")
             channel.grid, channel.heads, channel.effective = grid[row], heads[row], effective[row]
-            channel.whole, channel.bounds = False, tuple(ends[row])
-        return channels
+            channel.whole, channel.bounds = whole, tuple(ends[row])
 
     def _log_share(self, x):
         """ln of the stack's share at grid point x."""
@@ -394,41 +398,7 @@ class _Channel:
 
     def _build(self, low, high):
         """heads and effective levels on the grid points low to high."""
-        grid = self.GRID[low:high]
-        nominal, tabulated = _ladder_arrays(self.rows)
-        weighted = _interp(grid + math.log(self.ratio), nominal, tabulated) * self.SLOPE[low:high]
-        steps = 0.5 * (weighted[1:] + weighted[:-1]) * self.STEPS[low:high - 1]
-        heads = np.empty(len(grid))
-        heads[0] = 0.0
-        np.cumsum(steps, out=heads[1:])
-        if self.anchor is None:
-            heads -= _interp(math.log(3.0), grid, heads)
-        else:
-            local, factor = self.anchor
-            heads -= _interp(math.log(local), grid, heads) - factor * level_voltage(local)
-        self.grid, self.heads, self.effective = grid, heads, grid
-        self.whole = low == 0 and high == len(self.GRID)
-        if self.share is not None:
-            self.effective = self._effective(grid)
-        self.bounds = (float(self.effective[0]), float(self.effective[-1]), float(heads[0]), float(heads[-1]))
-
-    def _effective(self, grid):
-        """ln e = ln i + ln share(one segment's current at i). Past the table's currents the share is held,
-        so the spline is evaluated only between them."""
-        share = self.share
-        currents = grid + math.log(self.one_segment)
-        first, last = np.searchsorted(currents, (share.currents[0], share.currents[-1]), side="right")
-        first = max(first - 1, 0)
-        logs = np.empty(len(grid))
-        low, high = share.log_ends()
-        logs[:first] = low
-        logs[last:] = high
-        logs[first:last] = np.log(share.spline(np.clip(currents[first:last], share.currents[0], share.currents[-1])))
-        effective = grid + logs
-        if self.whole and np.any(np.diff(effective) <= 0):
-            raise LoopError("a stack's current share falls faster than its level rises, so its effective level "
-                            "does not rise with the current")
-        return effective
+        self._fill([(self, (low, high))])
 
     def _widen(self):
         """The whole grid, once a lookup has left the window."""
@@ -515,7 +485,7 @@ class _Loop:
             else:
                 row = reads.get(role) or self._row(table.for_role(role), device)
             ratio = aspect(device)
-            self.parts[role] = _Device(_specific(row.sheet, ratio), ratio, row.n, row.vt0,
+            self.parts[role] = _Device(acm.specific_current(row.sheet, ratio, 1.0), ratio, row.n, row.vt0,
                                        offsets.get(role, 0.0), row.phit_factor, (channels or {}).get(role))
         self.channelled = all(self.parts[role].channel is not None for role in self.nmos)
         diode = self.parts["MP1"]
@@ -562,7 +532,7 @@ class _Loop:
         if shifted:
             head = _voltage(core / diode.specific)
             if isinstance(head, np.ndarray):
-                levels = acm.inversion_levels(head + np.array([[shift] for _, _, shift in shifted]))
+                levels = _inversion(head + np.array([[shift] for _, _, shift in shifted]))
             else:
                 levels = [_inversion(head + shift) for _, _, shift in shifted]
             for (role, ratio, _), level in zip(shifted, levels):
@@ -576,12 +546,13 @@ class _Loop:
             currents["MN7"] = currents["MN4"] + currents["MN8"]
         return currents
 
-    def scm(self, currents, triode, saturated):
-        """(7) to (9), with MN1's reverse level moved off i_f2 by the two devices' offsets."""
+    def scm(self, currents, triode, saturated, quick=False):
+        """(7) to (9), with MN1's reverse level moved off i_f2 by the two devices' offsets. quick, with every
+        nfet on a channel, reads the channels without their range checks."""
         one, two = self.parts[triode], self.parts[saturated]
         forward_2 = currents[saturated] / two.specific
         if self.thresholds:
-            return self._scm_apart(currents[triode], one, two, forward_2)
+            return self._scm_apart(currents[triode], one, two, forward_2, quick)
         # Both devices follow their sources as (4) with the triode device's factor on phit,
         # VP - VS = factor phit F(i). The fitted factors of the segments differ by a few percent, about
         # the spread of the fits, and such a difference alone would move VY of SCM2 by millivolts, so
@@ -593,79 +564,57 @@ class _Loop:
         voltage = self.phit * scm.voltage_from_levels(forward_1, reverse_1, factor)
         return voltage, forward_1, reverse_1, forward_2
 
-    def _scm_apart(self, current_1, one, two, forward_2):
+    def _scm_apart(self, current_1, one, two, forward_2, quick=False):
         """(7) to (9) with each device at its own pinch-off voltage. At the shared gate VP1 - VP2 follows
         the segments' VT0 and n (and the offsets), and each device follows its source with its own
         factor on phit. VP1 - VP2 depends on VP2 = VX + f2 phit F(i_f2) only through n2/n1 - 1, a few
-        parts in a thousand, so three passes settle it."""
+        parts in a thousand, so three passes settle it. quick reads the channels without their range
+        checks; MN1's head at its reverse level is then the head that the level was read from."""
         phit = self.phit
-        head_2 = phit * two.head(forward_2)
+        head, level = (_Device.quick_head, _Device.quick_level) if quick else (_Device.head, _Device.level)
+        head_2 = phit * head(two, forward_2)
         base = (two.vt0 + two.offset - one.vt0 - one.offset) / one.n
+        step = current_1 / one.specific
         voltage = 0.0
         for _ in range(3):
-            apart = base + (voltage + head_2) * (two.n / one.n - 1.0)
-            reverse_1 = one.level((head_2 + apart) / phit)
-            forward_1 = reverse_1 + current_1 / one.specific
+            inner = (head_2 + (base + (voltage + head_2) * (two.n / one.n - 1.0))) / phit
+            reverse_1 = level(one, inner)
+            forward_1 = reverse_1 + step
             if one.channel is None:
                 voltage = phit * scm.voltage_from_levels(forward_1, reverse_1, one.factor)
             else:
-                voltage = phit * (one.head(forward_1) - one.head(reverse_1))
+                voltage = phit * (head(one, forward_1) - inner)
         return voltage, forward_1, reverse_1, forward_2
 
-    def pair(self, currents):
+    def pair(self, currents, quick=False):
         """VX - VY that MN3 and MN4 ask for at their currents."""
         three, four = self.parts["MN3"], self.parts["MN4"]
+        head = _Device.quick_head if quick else _Device.head
         level_3 = currents["MN3"] / three.specific
         level_4 = currents["MN4"] / four.specific
         offset = four.offset / four.n - three.offset / three.n
-        drop = four.head(level_4) - three.head(level_3)
+        drop = head(four, level_4) - head(three, level_3)
         return self.phit * drop + offset, level_3, level_4
 
-    def sides(self, core):
+    def sides(self, core, quick=False):
         currents = self.currents(core)
-        vx = self.scm(currents, "MN1", "MN2")[0]
-        vy = self.scm(currents, "MN7", "MN8")[0] if self.cell.topology == "symmetric" else 0.0
-        return vx, vy, self.pair(currents)[0]
+        vx = self.scm(currents, "MN1", "MN2", quick)[0]
+        vy = self.scm(currents, "MN7", "MN8", quick)[0] if self.cell.topology == "symmetric" else 0.0
+        return vx, vy, self.pair(currents, quick)[0]
 
-    def residual(self, core):
-        vx, vy, asked = self.sides(core)
+    def residual(self, core, quick=False):
+        vx, vy, asked = self.sides(core, quick)
         return vx - vy - asked
 
     def quick(self, core):
         """residual() for the root search. With every nfet read at its level it runs without the range
-        checks, where a lookup past a channel's grid gives NaN, and then residual() runs again to raise
+        checks, where a lookup past a channel's window gives NaN, and then residual() runs again to raise
         what it raises."""
         if not self.channelled:
             return self.residual(core)
-        values = self._unchecked(core)
+        values = self.residual(core, quick=True)
         finite = np.isfinite(values).all() if isinstance(values, np.ndarray) else math.isfinite(values)
         return values if finite else self.residual(core)
-
-    def _unchecked(self, core):
-        parts, phit = self.parts, self.phit
-        currents = self.currents(core)
-        vx = self._unchecked_scm(currents["MN1"], parts["MN1"], parts["MN2"], currents["MN2"])
-        vy = 0.0
-        if self.cell.topology == "symmetric":
-            vy = self._unchecked_scm(currents["MN7"], parts["MN7"], parts["MN8"], currents["MN8"])
-        three, four = parts["MN3"], parts["MN4"]
-        drop = (four.channel.quick_head(currents["MN4"] / four.specific)
-                - three.channel.quick_head(currents["MN3"] / three.specific))
-        return vx - vy - (phit * drop + (four.offset / four.n - three.offset / three.n))
-
-    def _unchecked_scm(self, current_1, one, two, current_2):
-        """VX of _scm_apart. MN1's head at its reverse level is the head that the level was read from."""
-        phit = self.phit
-        head_2 = phit * two.channel.quick_head(current_2 / two.specific)
-        base = (two.vt0 + two.offset - one.vt0 - one.offset) / one.n
-        gap = two.n / one.n - 1.0
-        step = current_1 / one.specific
-        voltage = 0.0
-        for _ in range(3):
-            inner = (head_2 + (base + (voltage + head_2) * gap)) / phit
-            reverse_1 = one.channel.quick_level(inner)
-            voltage = phit * (one.channel.quick_head(reverse_1 + step) - inner)
-        return voltage
 
     def top(self):
         """The highest core current searched, where the fullest device reaches HIGHEST_LEVEL."""
@@ -816,7 +765,7 @@ def _levels(cell, loop, core, globals_):
                     raise LoopError(f"{cell.devices[role].name}: its level {level:.4g} lies outside the stack "
                                     "current table")
             local = channel.plain(local)
-        return local * parts[role].specific / _specific(globals_[role].sheet, parts[role].aspect)
+        return local * parts[role].specific / acm.specific_current(globals_[role].sheet, parts[role].aspect, 1.0)
 
     def moved(role, level, rise):
         """The level of role's channel with its source voltage risen by rise."""

@@ -233,16 +233,12 @@ class ShareCurve:
         self.spline = CubicSpline(self.currents, self.shares, bc_type="natural")
 
     def __call__(self, log_current):
-        import numpy as np
-
         return self.spline(np.clip(log_current, self.currents[0], self.currents[-1]))
 
     @staticmethod
     def evaluate(curves, currents):
         """The share of each curve (a list) at its row of ln currents (a matrix), held past its ends. The
         splines' pieces are evaluated together as scipy's PPoly evaluates one."""
-        import numpy as np
-
         key = tuple(id(curve) for curve in curves)
         joined = _JOINED.get(key)
         if joined is None or any(a is not b for a, b in zip(joined[0], curves)):
@@ -277,8 +273,6 @@ class ShareCurve:
         the table's currents, so that a stack's effective level rises with its level at any current. The
         bound is taken on each span of the spline from the least slope over the least share."""
         if not hasattr(self, "_steady"):
-            import numpy as np
-
             found = True
             for index in range(self.spline.c.shape[1]):
                 a, b, c, d = self.spline.c[:, index]
@@ -303,8 +297,6 @@ class ShareCurve:
     def log_ends(self):
         """ln of the share at both ends of the table, held past them."""
         if not hasattr(self, "_log_ends"):
-            import numpy as np
-
             ends = (self.currents[0], self.currents[-1])
             self._log_ends = tuple(float(np.log(self.spline(np.array([x])))[0]) for x in ends)
         return self._log_ends

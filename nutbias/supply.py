@@ -155,12 +155,8 @@ def _along_curves(curves, vds, what):
 
 
 def _arrays(curves):
-    cached = _GROUPS.get((id(curves), "arrays"))
-    if cached is not None and cached[0] is curves:
-        return cached[1]
-    found = [(np.array([x for x, _ in curve]), np.array([y for _, y in curve])) for _, curve in curves]
-    _GROUPS[(id(curves), "arrays")] = (curves, found)
-    return found
+    return _kept(curves, "arrays", lambda: [(np.array([x for x, _ in curve]), np.array([y for _, y in curve]))
+                                            for _, curve in curves])
 
 
 def _across(values, xs, x, what):
@@ -193,20 +189,28 @@ def drain_value(table, segment, level, vds, column):
 _GROUPS = {}
 
 
+def _kept(owner, kind, build):
+    """build() of owner, built once and kept with owner itself, so that a new owner never meets an old entry.
+    Lookups repeat thousands of times over the same rows."""
+    cached = _GROUPS.get((id(owner), kind))
+    if cached is not None and cached[0] is owner:
+        return cached[1]
+    found = build()
+    _GROUPS[(id(owner), kind)] = (owner, found)
+    return found
+
+
 def _grouped(rows, split, kind):
     """[(group, [(x, y) rising in x])] of one segment's rows, rising in group, where split(key, value)
-    gives (group, x, y). Lookups repeat thousands of times over the same rows, so each rows dict is
-    grouped once."""
-    cached = _GROUPS.get((id(rows), kind))
-    if cached is not None and cached[0] is rows:
-        return cached[1]
-    groups = {}
-    for key, value in rows.items():
-        group, x, y = split(key, value)
-        groups.setdefault(group, []).append((x, y))
-    found = [(group, sorted(points)) for group, points in sorted(groups.items())]
-    _GROUPS[(id(rows), kind)] = (rows, found)
-    return found
+    gives (group, x, y), grouped once for each rows dict."""
+    def build():
+        groups = {}
+        for key, value in rows.items():
+            group, x, y = split(key, value)
+            groups.setdefault(group, []).append((x, y))
+        return [(group, sorted(points)) for group, points in sorted(groups.items())]
+
+    return _kept(rows, kind, build)
 
 
 def stack_refusal(series, level, vds, share):
@@ -317,12 +321,7 @@ def stack_share(table, segment, series, level, vds):
 
 def _counted(curves, count):
     """The curves of one series count, kept so that their arrays are built once."""
-    cached = _GROUPS.get((id(curves), ("count", count)))
-    if cached is not None and cached[0] is curves:
-        return cached[1]
-    found = [(group, curve) for group, curve in curves if group[0] == count]
-    _GROUPS[(id(curves), ("count", count))] = (curves, found)
-    return found
+    return _kept(curves, ("count", count), lambda: [(group, curve) for group, curve in curves if group[0] == count])
 
 
 # Drains that follow the supply, each against the device whose drain does not: the mirrors against the

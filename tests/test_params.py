@@ -480,3 +480,23 @@ def test_width_between_rows_against_the_kit():
                 assert read_between.phit_factor == pytest.approx(kit.phit_factor, rel=0.002)
                 worst = max(worst, abs(read_between.sheet / kit.sheet - 1))
     assert worst == pytest.approx(0.0192, abs=0.0002)
+
+
+@pytest.mark.parametrize("level", [1.0, 10.0 * (1 - 1e-12), 10.0, 10.0 * (1 + 5e-10), 10.0 * (1 + 2e-9), 31.6, 100.0,
+                                   100.0 * (1 + 5e-10)])
+def test_level_read_at_the_rung_that_a_plain_scan_finds(tmp_path, level):
+    # the reading picks its two rungs by bisection on each rung's level with the edge allowed, which must be
+    # the pair that a scan from the lowest rung finds, also just either side of a rung and past the top one
+    path = write_ladder(tmp_path, [ladder_row(1, 2e-7, 1.40), ladder_row(10, 1.5e-7, 1.30),
+                                   ladder_row(100, 1e-7, 1.25)])
+    ladder = read_levels(path, "tt", 27)
+    rows = ladder.ladder("source", "n1l20")
+    for below, above in zip(rows, rows[1:]):
+        if level <= above.level * (1 + 1e-9):
+            break
+    share = (math.log(level) - math.log(below.level)) / (math.log(above.level) - math.log(below.level))
+    found = ladder.at("source", "n1l20", level)
+    assert found.phit_factor == pytest.approx(below.phit_factor + share * (above.phit_factor - below.phit_factor),
+                                              rel=1e-12)
+    assert found.sheet == pytest.approx(math.exp(math.log(below.sheet) + share * (math.log(above.sheet)
+                                                                                 - math.log(below.sheet))), rel=1e-12)

@@ -204,3 +204,13 @@ def test_command_line_that_cant_run_exits_non_zero(capsys, words, message):
         words = words + [str(DRAWN)]
     assert screen.main(words) == 1
     assert message in capsys.readouterr().err
+
+
+# The table's least and greatest
+
+@pytest.mark.parametrize("order", [("tt27", "ss-40"), ("ss-40", "tt27")])
+def test_table_names_the_least_and_greatest_point_in_both_orders(order):
+    values = {"tt27": 9e-9, "ss-40": 11e-9}
+    candidate = screen.Candidate(Path("made_up.toml"), {place: values[place] for place in order}, "inside")
+    row = screen.table([candidate])[1].split()
+    assert row[2:6] == ["9", "tt27", "11", "ss-40"]

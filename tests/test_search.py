@@ -70,7 +70,7 @@ def test_lookup_past_the_window_runs_the_checked_residual(table, monkeypatch):
                     for role, part in found.parts.items()}
     channels = [part.channel for part in narrow.parts.values() if part.channel is not None]
     assert not any(channel.whole for channel in channels)
-    assert np.isnan(narrow._unchecked(points)).any()
+    assert np.isnan(narrow.residual(points, quick=True)).any()
     assert np.allclose(narrow.quick(points), wide, rtol=1e-9, atol=1e-15)
     assert any(channel.whole for channel in channels)
 

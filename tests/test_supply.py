@@ -251,3 +251,15 @@ def test_drain_offsets_of_a_stack_without_a_table_take_one_nth():
 def test_drain_offsets_past_the_table_fail():
     with pytest.raises(SupplyError, match="VDS of"):
         supply.drain_offsets(stand_in(), flat_drain(), None, 4.5)
+
+
+def test_supply_figures_solve_each_supply_once():
+    asked = []
+
+    def current(vdd):
+        asked.append(vdd)
+        return math.exp(0.05 * (vdd - 2.2))
+
+    supply.supply_figures(current)
+    # 2.2 V stands in both the line and the slope points
+    assert sorted(asked) == [2.15, 2.2, 2.25, 3.3, 3.6]
