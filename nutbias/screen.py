@@ -47,20 +47,18 @@ def chosen_places(text=None):
 
 
 def read_places(places, tables=TABLES):
-    """{place: predict.Inputs}, every table read once for each place. A table that can't be read fails."""
+    """{place: predict.Inputs}, each table file parsed once for every place. A table that can't be read
+    fails."""
     parameters, levels, shares, drain, stack = tables
-    found = {}
-    for place in places:
-        if place not in spread.PLACES:
-            raise ScreenError(f"no place {place}")
-        corner, temp = spread.PLACES[place]
-        try:
-            table, drains, stacks = supply.place_tables(corner, temp, parameters, levels, shares, drain=drain,
-                                                        stack=stack)
-        except (params.ParameterError, supply.SupplyError, UnicodeDecodeError, OSError) as error:
-            raise ScreenError(f"{place}: {error}") from None
-        found[place] = predict.Inputs(place, corner, temp, table, drains, stacks)
-    return found
+    unknown = [place for place in places if place not in spread.PLACES]
+    if unknown:
+        raise ScreenError(f"no place {unknown[0]}")
+    try:
+        found = supply.places_tables({place: spread.PLACES[place] for place in places}, parameters, levels, shares,
+                                     drain=drain, stack=stack)
+    except (params.ParameterError, supply.SupplyError, UnicodeDecodeError, OSError) as error:
+        raise ScreenError(str(error)) from None
+    return {place: predict.Inputs(place, *spread.PLACES[place], *read) for place, read in found.items()}
 
 
 def loaded(design_path):
