@@ -19,9 +19,9 @@ vreturn treturn 0 {1.001m + toff}
 
 .control
 * The operating point at time 0 (supply at 0 V) reads the start of the return, and the run goes
-* on 4 ms past it
+* on 4 ms and one step past it, so that the last measure falls inside the run
 op
-let t_stop = v(treturn) + 4m
+let t_stop = v(treturn) + 4.01m
 tran 2u $&t_stop 0 10u
 let iout_na = i(vload) * 1e9
 meas tran t_ret find v(treturn) at=0
