@@ -8,6 +8,7 @@
 from __future__ import annotations
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -18,21 +19,36 @@ from nutbias.bench import (BenchError, PROCESSES, TEMPS, check_point, compare, g
                            instances, least, on_net, parse_figures, printed, run_ngspice, set_net,
                            shown, signoff_dc, signoff_inputs, signoff_sim, terminals, where, write_table)
 from nutbias.residual import ports  # noqa: E402
-from nutbias.startup import StartupError, measure  # noqa: E402
+from nutbias.startup import WINDOW, StartupError, measure  # noqa: E402
 
 CELL = "sbcs_symmetric"
 BENCHES = {"dc": "startup_sweep_dc", "tran": "startup_sweep_tran"}
 DC_SUPPLIES = (3.3, 3.6)
 RAMP_SUPPLIES = (2.2, 3.3)
 RUN_LIMIT = 600       # s for one ngspice run, far over the few seconds it takes
-RELEASE = 5e-3        # s, end of the hold
+RELEASE = 5e-3        # s, end of the hold at vss
+HOLD = 1e-3           # s, length of every hold
+EDGE = 1e-7           # s, switching time of the holds
+HELD_VBN = (0.6, 0.75, 0.9)   # V on vbn in the holds after the first
 OPTIONS = ".option reltol=1e-4 abstol=1e-14 method=gear"
 
+
+def _label(vbn):
+    return f"vbn{round(vbn * 1000)}"
+
+
+# Events of the transient: figure suffix, wording and release time (s)
+HELD = tuple((_label(vbn), f"held-vbn release ({vbn:g} V)", RELEASE + (k + 1) * (HOLD + WINDOW))
+             for k, vbn in enumerate(HELD_VBN))
+EVENTS = (("ramp", "ramp", 0.0), ("release", "release", RELEASE)) + HELD
+STOP = HELD[-1][2] + WINDOW
+
 DC_FIGURES = ("iout", "isupply", "ims1", "vbn", "su", "vdd", "temp")
-TRAN_FIGURES = ("t90_ramp", "end_ramp", "t90_release", "end_release", "vdd", "temp")
+TRAN_FIGURES = tuple(f"{kind}_{suffix}" for suffix, _, _ in EVENTS for kind in ("t90", "end")) + ("vdd", "temp")
 
 # Limits
 T90_MAX_US = 1000.0
+HELD_T90_MAX_US = 1000.0
 FINAL_NA = (5.0, 20.0)
 MS1_MAX_PA = 50.0
 
@@ -96,16 +112,29 @@ print fig_iout fig_isupply fig_ims1 fig_vbn fig_su fig_vdd fig_temp
 """)
 
 
+def _pwl(points):
+    return "pwl(" + " ".join(f"{time * 1e3:.7g}m {value:g}" if time else f"0 {value:g}"
+                             for time, value in points) + ")"
+
+
 def tran_deck(header, order):
-    # The supply ramps from 0 in 10 us; at 4 ms switches hold vbp at vdd and vbn at vss for 1 ms
-    return (f"{CELL} start-up sweep: ramp and release\n" + _testbench(header, order)
-            + """vsupply vdd 0 pwl(0 0 10u {vdd})
-.model hold_switch sw vt=0.5 vh=0.1 ron=1k roff=1e16
-shold_p vbp vdd hold 0 hold_switch
-shold_n vbn vss hold 0 hold_switch
-vhold hold 0 pwl(0 0 4m 0 4.0001m 1 5m 1 5.0001m 0)
-.control
-tran 2u 9m 0 10u
+    # The supply ramps from 0 in 10 us. Each hold closes both switches for 1 ms before its release,
+    # tying vbp to vdd and vbn to vlevel. vlevel is 0 V in the first hold and steps to the next held
+    # vbn as each hold begins, never while the switches are open.
+    control, level = [(0.0, 0)], [(0.0, 0)]
+    for (_, _, release), vbn in zip(EVENTS[1:], (0.0,) + HELD_VBN):
+        start = release - HOLD
+        control += [(start, 0), (start + EDGE, 1), (release, 1), (release + EDGE, 0)]
+        level += [(start, level[-1][1]), (start + EDGE, vbn)]
+    return (f"{CELL} start-up sweep: ramp and releases\n" + _testbench(header, order)
+            + "vsupply vdd 0 pwl(0 0 10u {vdd})\n"
+            ".model hold_switch sw vt=0.5 vh=0.1 ron=1k roff=1e16\n"
+            "shold_p vbp vdd hold 0 hold_switch\n"
+            "shold_n vbn level hold 0 hold_switch\n"
+            f"vhold hold 0 {_pwl(control)}\n"
+            f"vlevel level vss {_pwl(level)}\n"
+            + f""".control
+tran 2u {STOP * 1e3:g}m 0 10u
 set numdgt=15
 let iout_na = i(vload) * 1e9
 wrdata wave.txt iout_na
@@ -145,13 +174,14 @@ def bench(kind):
         values = printed(out, ["fig_vdd", "fig_temp"])
         try:
             times, currents = read_wave(folder / "wave.txt")
-            ramp = measure(times, currents, 0.0)
-            release = measure(times, currents, RELEASE)
+            figures = {}
+            for suffix, _, time in EVENTS:
+                startup = measure(times, currents, time)
+                figures[f"t90_{suffix}"] = startup.t90_us
+                figures[f"end_{suffix}"] = startup.final_na
         except (OSError, ValueError, StartupError) as error:
             raise SweepError(f"{folder}: {error}") from error
-        figures = {"t90_ramp": ramp.t90_us, "end_ramp": ramp.final_na,
-                   "t90_release": release.t90_us, "end_release": release.final_na,
-                   "vdd": values["fig_vdd"], "temp": values["fig_temp"]}
+        figures.update(vdd=values["fig_vdd"], temp=values["fig_temp"])
     for name, value in figures.items():
         print(f"{name} = {value:.15g}")
 
@@ -171,16 +201,33 @@ def read_runs(logs, names):
     return runs
 
 
+def _figure(point, figures, name):
+    """One figure of a run as a finite float; a missing or garbled one raises SweepError."""
+    value = figures.get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SweepError(f"{where(point)}: figure {name} is {value!r}, not a number")
+    return float(value)
+
+
 def judge(dc, tran, references):
     """The table's lines and the failures of the sweep. dc and tran map (process, temp, vdd) to the
-    figures of a run, and references map a point to signoff's dc figures there."""
+    figures of a run, and references map a point to signoff's dc figures there. A missing or garbled
+    figure raises SweepError."""
+    dc = {point: {name: _figure(point, figures, name) for name in ("iout", "isupply", "ims1", "vbn", "su")}
+          for point, figures in dc.items()}
+    tran = {point: {f"{kind}_{suffix}": _figure(point, figures, f"{kind}_{suffix}")
+                    for suffix, _, _ in EVENTS for kind in ("t90", "end")}
+            for point, figures in tran.items()}
+
     failures = []
+    held = {suffix for suffix, _, _ in HELD}
     for point, figures in tran.items():
-        for event in ("ramp", "release"):
-            t90, final = figures[f"t90_{event}"], figures[f"end_{event}"]
-            if not t90 <= T90_MAX_US:
+        for suffix, event, _ in EVENTS:
+            t90, final = figures[f"t90_{suffix}"], figures[f"end_{suffix}"]
+            limit = HELD_T90_MAX_US if suffix in held else T90_MAX_US
+            if not t90 <= limit:
                 failures.append(f"t90 after the {event} {t90:.1f} us at {where(point)}, "
-                                f"over the limit of {T90_MAX_US:g} us")
+                                f"over the limit of {limit:g} us")
             if not FINAL_NA[0] <= final <= FINAL_NA[1]:
                 failures.append(f"final current after the {event} {final:.3f} nA at {where(point)}, "
                                 f"outside {FINAL_NA[0]:g} to {FINAL_NA[1]:g} nA")
@@ -196,12 +243,17 @@ def judge(dc, tran, references):
     for (process, temp, vdd), figures in dc.items():
         lines.append(f"{process:8} {temp:5d} {vdd:4.1f} {figures['iout']:8.3f} {figures['isupply']:8.3f} "
                      f"{figures['ims1']:8.2f} {figures['vbn']:6.3f} {figures['su']:6.2f}")
-    lines += ["# Transient: t90 (us) and final current (nA) of the ramp and of the release.",
+    held_columns = "".join(f" {'t90_' + suffix:>10} {'end_' + suffix:>10}" for suffix, _, _ in HELD)
+    lines += ["# Transient: t90 (us) and final current (nA) after the ramp, the release from vbn at vss and "
+              "the releases from vbn held at " + ", ".join(f"{vbn:g} V ({suffix})"
+                                                       for vbn, (suffix, _, _) in zip(HELD_VBN, HELD)) + ".",
               f"{'process':8} {'temp':>5} {'vdd':>4} {'t90_ramp':>9} {'end_ramp':>9} "
-              f"{'t90_rel':>9} {'end_rel':>9}"]
+              f"{'t90_rel':>9} {'end_rel':>9}" + held_columns]
     for (process, temp, vdd), figures in tran.items():
         lines.append(f"{process:8} {temp:5d} {vdd:4.1f} {figures['t90_ramp']:9.1f} "
-                     f"{figures['end_ramp']:9.3f} {figures['t90_release']:9.1f} {figures['end_release']:9.3f}")
+                     f"{figures['end_ramp']:9.3f} {figures['t90_release']:9.1f} {figures['end_release']:9.3f}"
+                     + "".join(f" {figures['t90_' + suffix]:10.1f} {figures['end_' + suffix]:10.3f}"
+                               for suffix, _, _ in HELD))
 
     lines.append(f"# Against signoff's dc testbench (within {TOLERANCE:.1%}):")
     for point, theirs in references.items():
@@ -217,13 +269,18 @@ def judge(dc, tran, references):
 
     lines.append("# Worst cases")
     rows = list(tran.items())
-    ends = [(point, event, figures[f"end_{event}"])
-            for point, figures in rows for event in ("ramp", "release")]
+    ends = [(point, event, figures[f"end_{suffix}"])
+            for point, figures in rows for suffix, event, _ in EVENTS]
     if rows:
         for event in ("ramp", "release"):
             point, figures = greatest(rows, lambda row: row[1][f"t90_{event}"])
             lines.append(f"# longest t90 after the {event}: {figures[f't90_{event}']:.1f} us "
                          f"at {where(point)}")
+        releases = [(point, vbn, figures[f"t90_{suffix}"])
+                    for point, figures in rows for (suffix, _, _), vbn in zip(HELD, HELD_VBN)]
+        point, vbn, value = greatest(releases, lambda row: row[2])
+        lines.append(f"# longest t90 after a held-vbn release: {value:.1f} us at {where(point)}, "
+                     f"vbn held at {vbn:g} V")
         point, event, value = least(ends, lambda row: row[2])
         lines.append(f"# least final current: {value:.3f} nA after the {event} at {where(point)}")
         point, event, value = greatest(ends, lambda row: row[2])
@@ -254,7 +311,11 @@ def run(out, schematic=False, jobs=3, work=None):
         print(f"startup_sweep: error: {error}", file=sys.stderr)
         return 1
 
-    lines, failures = judge(dc, tran, references)
+    try:
+        lines, failures = judge(dc, tran, references)
+    except BenchError as error:
+        print(f"startup_sweep: error: {error}", file=sys.stderr)
+        return 1
     commands = [shown(dc_command), shown(tran_command)] + reference_commands
     option = " --schematic" if schematic else ""
     table = [f"# Generated by tb/startup_sweep.py run {out}{option}, on the {netlist} netlist; do not edit.",

@@ -1,5 +1,6 @@
-"""The start-up sweep: MS1 probe, limits and worst picks, the comparison with signoff's dc, the run
-logs, the benches on a resistor cell, and one t90 against ngspice's own measure."""
+"""The start-up sweep: MS1 probe, the holds of the transient deck, limits and worst picks, the
+comparison with signoff's dc, the run logs, the benches on a resistor cell, and one t90 against
+ngspice's own measure."""
 
 import importlib.util
 import os
@@ -59,15 +60,78 @@ def test_probe_refuses(netlist):
         sweep.probe_ms1(netlist)
 
 
+# Holds of the transient deck
+
+def pwl(deck, source):
+    line = next(line for line in deck.splitlines() if line.split()[:1] == [source])
+    words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    times = [float(word[:-1]) * 1e-3 if word.endswith("m") else float(word) for word in words[::2]]
+    return list(zip(times, map(float, words[1::2])))
+
+
+def at(points, time):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+# Hold start, release (s) and the voltage that vbn is held at
+HOLDS = [(4e-3, 5e-3, 0.0), (9e-3, 10e-3, 0.6), (14e-3, 15e-3, 0.75), (19e-3, 20e-3, 0.9)]
+
+
+def test_deck_holds_vbn_at_vss_and_at_each_held_voltage():
+    deck = sweep.tran_deck("header.spice", ["vdd", "vss", "iout", "vbp", "vbn"])
+    lines = deck.splitlines()
+    assert ".model hold_switch sw vt=0.5 vh=0.1 ron=1k roff=1e16" in lines
+    assert "shold_p vbp vdd hold 0 hold_switch" in lines
+    assert "shold_n vbn level hold 0 hold_switch" in lines
+    assert "tran 2u 24m 0 10u" in lines
+    control, level = pwl(deck, "vhold"), pwl(deck, "vlevel")
+    assert [line.split()[:3] for line in lines if line.startswith("vlevel")] == [["vlevel", "level", "vss"]]
+
+    for start, release, vbn in HOLDS:
+        middle = (start + release) / 2
+        assert at(control, middle) == pytest.approx(1.0)
+        assert at(level, middle) == pytest.approx(vbn)
+        assert at(control, release + 0.2e-6) == 0.0
+
+    # Every 10 us: closed only inside a hold, and the level fixed whenever the switches are open
+    for step in range(1, 2400):
+        time = step * 10e-6
+        inside = [vbn for start, release, vbn in HOLDS if start + 1e-6 < time < release - 1e-6]
+        outside = all(not start - 1e-6 < time < release + 1e-6 for start, release, _ in HOLDS)
+        if inside:
+            assert at(control, time) == 1.0 and at(level, time) == pytest.approx(inside[0])
+        elif outside:
+            previous = [vbn for start, release, vbn in HOLDS if release < time] or [0.0]
+            assert at(control, time) == 0.0 and at(level, time) == pytest.approx(previous[-1])
+
+
+def test_events_leave_four_ms_after_each_release():
+    releases = [time for _, _, time in sweep.EVENTS]
+    assert releases == pytest.approx([0.0, 5e-3, 10e-3, 15e-3, 20e-3])
+    assert sweep.STOP == pytest.approx(24e-3)
+    assert [suffix for suffix, _, _ in sweep.HELD] == [suffix for _, suffix in HELD]
+
+
 # Limits and worst picks
 
 def dc_figures(iout=9.0, isupply=30.0, ims1=5.0):
     return {"iout": iout, "isupply": isupply, "ims1": ims1, "vbn": 0.8, "su": 0.5}
 
 
-def tran_figures(t90_ramp=10.0, end_ramp=9.0, t90_release=0.2, end_release=9.0):
-    return {"t90_ramp": t90_ramp, "end_ramp": end_ramp, "t90_release": t90_release,
-            "end_release": end_release}
+HELD = [(0.6, "vbn600"), (0.75, "vbn750"), (0.9, "vbn900")]
+
+
+def tran_figures(t90_ramp=10.0, end_ramp=9.0, t90_release=0.2, end_release=9.0, **held):
+    figures = {"t90_ramp": t90_ramp, "end_ramp": end_ramp, "t90_release": t90_release,
+               "end_release": end_release}
+    for _, suffix in HELD:
+        figures[f"t90_{suffix}"] = 0.3
+        figures[f"end_{suffix}"] = 9.0
+    figures.update(held)
+    return figures
 
 
 REFERENCES = {("ss", -40, 3.3): {"iout": 9.0, "isupply": 30.0}}
@@ -95,11 +159,29 @@ def test_t90_limit(event, t90, fails):
         assert failures == [f"t90 after the {event} 1000.1 us at fs, -40 C, 2.2 V, over the limit of 1000 us"]
 
 
-@pytest.mark.parametrize("event", ["ramp", "release"])
+@pytest.mark.parametrize("vbn, suffix", HELD)
+@pytest.mark.parametrize("t90, fails", [(999.9, False), (1000.0, False), (1000.1, True)])
+def test_held_vbn_t90_limit(vbn, suffix, t90, fails):
+    _, failures = judged(tran={("fs", -40, 2.2): tran_figures(**{f"t90_{suffix}": t90})})
+    assert bool(failures) == fails
+    if fails:
+        assert failures == [f"t90 after the held-vbn release ({vbn:g} V) 1000.1 us at fs, -40 C, 2.2 V, "
+                            "over the limit of 1000 us"]
+
+
+def test_held_vbn_limit_is_its_own(monkeypatch):
+    monkeypatch.setattr(sweep, "HELD_T90_MAX_US", 500.0)
+    _, failures = judged(tran={("tt", 27, 3.3): tran_figures(t90_release=900.0, t90_vbn750=900.0)})
+    assert failures == ["t90 after the held-vbn release (0.75 V) 900.0 us at tt, 27 C, 3.3 V, "
+                        "over the limit of 500 us"]
+
+
+@pytest.mark.parametrize("suffix, event", [("ramp", "ramp"), ("release", "release")]
+                         + [(suffix, f"held-vbn release ({vbn:g} V)") for vbn, suffix in HELD])
 @pytest.mark.parametrize("final, fails", [(4.99, True), (5.0, False), (20.0, False), (20.01, True),
                                           (0.002, True)])
-def test_final_current_limits(event, final, fails):
-    _, failures = judged(tran={("sf", 85, 3.3): tran_figures(**{f"end_{event}": final})})
+def test_final_current_limits(suffix, event, final, fails):
+    _, failures = judged(tran={("sf", 85, 3.3): tran_figures(**{f"end_{suffix}": final})})
     assert bool(failures) == fails
     if fails:
         assert failures[0].startswith(f"final current after the {event} {final:.3f} nA at sf, 85 C, 3.3 V")
@@ -125,6 +207,42 @@ def test_worst_picks_in_both_orders(order):
     assert "# least final current: 6.100 nA after the ramp at tt, 27 C, 3.3 V" in lines
     assert "# greatest final current: 11.300 nA after the release at ss, -40 C, 2.2 V" in lines
     assert "# largest MS1 current from vbp: 12.60 pA at sf, 85 C, 3.6 V" in lines
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_longest_held_vbn_release_in_both_orders(order):
+    tran = [(("tt", 27, 3.3), tran_figures(t90_vbn600=2400.0, t90_vbn750=12.0, end_vbn900=5.2)),
+            (("ss", -40, 2.2), tran_figures(t90_vbn600=0.4, t90_vbn750=2500.0, t90_vbn900=2450.0)),
+            (("ff", 85, 3.3), tran_figures(t90_vbn900=2499.9, end_vbn600=19.5))]
+    lines, failures = sweep.judge({("ss", -40, 3.3): dc_figures()}, dict(tran[::order]), REFERENCES)
+    assert "# longest t90 after a held-vbn release: 2500.0 us at ss, -40 C, 2.2 V, vbn held at 0.75 V" in lines
+    assert "# least final current: 5.200 nA after the held-vbn release (0.9 V) at tt, 27 C, 3.3 V" in lines
+    assert "# greatest final current: 19.500 nA after the held-vbn release (0.6 V) at ff, 85 C, 3.3 V" in lines
+    assert len(failures) == 4
+    assert all(failure.startswith("t90 after the held-vbn release") for failure in failures)
+
+
+def test_table_has_the_held_vbn_columns():
+    lines, _ = judged(tran={("sf", -40, 2.2): tran_figures(t90_vbn600=4000.0, end_vbn600=0.0047,
+                                                             t90_vbn900=0.25, end_vbn900=9.125)})
+    header = next(line for line in lines if line.startswith("process") and "t90_ramp" in line)
+    assert header.split()[3:] == ["t90_ramp", "end_ramp", "t90_rel", "end_rel", "t90_vbn600", "end_vbn600",
+                                  "t90_vbn750", "end_vbn750", "t90_vbn900", "end_vbn900"]
+    row = lines[lines.index(header) + 1]
+    assert row.split() == ["sf", "-40", "2.2", "10.0", "9.000", "0.2", "9.000", "4000.0", "0.005", "0.3",
+                           "9.000", "0.2", "9.125"]
+
+
+@pytest.mark.parametrize("name", ["t90_vbn600", "end_vbn750", "t90_vbn900"])
+@pytest.mark.parametrize("value", [None, "4000", float("nan")], ids=["missing", "text", "nan"])
+def test_judge_fails_on_a_missing_or_garbled_held_figure(name, value):
+    figures = tran_figures()
+    if value is None:
+        del figures[name]
+    else:
+        figures[name] = value
+    with pytest.raises(sweep.SweepError, match=name):
+        judged(tran={("tt", 27, 2.2): figures})
 
 
 def test_largest_ms1_current_is_taken_by_magnitude():
@@ -162,9 +280,29 @@ def test_comparison_without_its_point_fails():
 DC_LOG = "iout = 9.5\nisupply = 28.4\nims1 = 2.2\nvbn = 0.8\nsu = 0.4\nvdd = 3.3\ntemp = -40\n"
 
 
+TRAN_LOG = ("t90_ramp = 10\nend_ramp = 9\nt90_release = 0.1\nend_release = 9\nt90_vbn600 = 0.2\n"
+            "end_vbn600 = 9\nt90_vbn750 = 0.2\nend_vbn750 = 9\nt90_vbn900 = 0.2\nend_vbn900 = 9\n"
+            "vdd = 2.2\ntemp = -40\n")
+
+
 def test_a_good_log_reads():
     runs = sweep.read_runs({("ss", -40, 3.3): DC_LOG}, sweep.DC_FIGURES)
     assert runs[("ss", -40, 3.3)]["ims1"] == 2.2
+    runs = sweep.read_runs({("ss", -40, 2.2): TRAN_LOG}, sweep.TRAN_FIGURES)
+    assert runs[("ss", -40, 2.2)]["end_vbn750"] == 9.0
+
+
+@pytest.mark.parametrize("log", [
+    TRAN_LOG.replace("t90_vbn600 = 0.2\n", ""),
+    TRAN_LOG.replace("end_vbn900 = 9\n", ""),
+    TRAN_LOG.replace("t90_vbn750 = 0.2", "t90_vbn750 = 0.2us"),
+    TRAN_LOG.replace("end_vbn750 = 9", "end_vbn750 = 9 nA"),
+    TRAN_LOG.replace("t90_vbn900 = 0.2", "t90_vbn900 = inf"),
+    TRAN_LOG.replace("end_vbn600 = 9", "end_vbn600 ="),
+], ids=["missing_t90", "missing_end", "garbled_unit", "garbled_words", "inf", "empty_value"])
+def test_a_missing_or_garbled_held_figure_in_a_log_fails(log):
+    with pytest.raises(sweep.SweepError):
+        sweep.read_runs({("ss", -40, 2.2): log}, sweep.TRAN_FIGURES)
 
 
 @pytest.mark.parametrize("log", [
@@ -196,9 +334,8 @@ def fake_runs(monkeypatch, dc_log=None, tran_log=None):
             if name.endswith("_dc"):
                 text = dc_log(point) if dc_log else DC_LOG
             else:
-                text = tran_log(point) if tran_log else ("t90_ramp = 10\nend_ramp = 9\nt90_release = 0.1\n"
-                                                         "end_release = 9\n")
-            logs[point] = text.replace("vdd = 3.3", "").replace("temp = -40", "") \
+                text = tran_log(point) if tran_log else TRAN_LOG
+            logs[point] = text.replace("vdd = 3.3", "").replace("vdd = 2.2", "").replace("temp = -40", "") \
                 + f"\nvdd = {point[2]}\ntemp = {point[1]}\n"
         return logs, ["signoff", "sim", "-j", str(jobs), "--out", str(out), "signoff/nutbias.toml", name]
 
@@ -219,15 +356,37 @@ def test_run_writes_and_passes_a_good_table(monkeypatch, tmp_path):
 
 
 def test_run_fails_past_a_limit(monkeypatch, tmp_path):
-    fake_runs(monkeypatch, tran_log=lambda point: "t90_ramp = 4000\nend_ramp = 0.002\nt90_release = 0.1\n"
-              "end_release = 9\n" if point == ("fs", -40, 2.2) else "t90_ramp = 10\nend_ramp = 9\n"
-              "t90_release = 0.1\nend_release = 9\n")
+    fake_runs(monkeypatch, tran_log=lambda point: TRAN_LOG.replace("t90_ramp = 10", "t90_ramp = 4000")
+              .replace("end_ramp = 9", "end_ramp = 0.002") if point == ("fs", -40, 2.2) else TRAN_LOG)
     out = tmp_path / "table.txt"
     assert sweep.run(out, work=tmp_path) == 1
     text = out.read_text()
     assert "FAIL: t90 after the ramp 4000.0 us at fs, -40 C, 2.2 V, over the limit of 1000 us" in text
     assert "FAIL: final current after the ramp 0.002 nA at fs, -40 C, 2.2 V" in text
     assert text.endswith("startup_sweep: FAIL\n")
+
+
+def test_run_fails_on_a_held_vbn_release(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tran_log=lambda point: TRAN_LOG.replace("t90_vbn750 = 0.2", "t90_vbn750 = 4000")
+              .replace("end_vbn750 = 9", "end_vbn750 = 0.0047") if point == ("sf", 85, 3.3) else TRAN_LOG)
+    out = tmp_path / "table.txt"
+    assert sweep.run(out, work=tmp_path) == 1
+    lines = out.read_text().splitlines()
+    assert [line for line in lines if line.startswith("FAIL")] == [
+        "FAIL: t90 after the held-vbn release (0.75 V) 4000.0 us at sf, 85 C, 3.3 V, over the limit of 1000 us",
+        "FAIL: final current after the held-vbn release (0.75 V) 0.005 nA at sf, 85 C, 3.3 V, "
+        "outside 5 to 20 nA"]
+    assert "# longest t90 after a held-vbn release: 4000.0 us at sf, 85 C, 3.3 V, vbn held at 0.75 V" in lines
+
+
+@pytest.mark.parametrize("log", [TRAN_LOG.replace("t90_vbn900 = 0.2\n", ""),
+                                 TRAN_LOG.replace("end_vbn600 = 9", "end_vbn600 = 9,0")],
+                         ids=["missing", "garbled"])
+def test_run_fails_on_a_missing_or_garbled_held_figure_and_writes_no_table(monkeypatch, tmp_path, log):
+    fake_runs(monkeypatch, tran_log=lambda point: log if point == ("ff", -40, 3.3) else TRAN_LOG)
+    out = tmp_path / "table.txt"
+    assert sweep.run(out, work=tmp_path) == 1
+    assert not out.exists()
 
 
 def test_run_fails_on_a_garbled_log_and_writes_no_table(monkeypatch, tmp_path):
@@ -265,13 +424,13 @@ def test_dc_bench_on_a_resistor_cell(tmp_path):
 
 
 def test_tran_bench_on_a_resistor_cell_that_never_reaches_the_level(tmp_path):
-    # The output rests at v(vbp) x 1 nS = 1.79 nA, under 90 % of 5 nA, so both windows count whole
+    # The output rests at v(vbp) x 1 nS = 1.79 nA, under 90 % of 5 nA, so every window counts whole
     figures = run_bench(tmp_path, "tran")
-    assert figures["t90_ramp"] == 4000.0 and figures["t90_release"] == 4000.0
-    assert figures["end_ramp"] == pytest.approx(1.791, abs=0.001)
-    assert figures["end_release"] == pytest.approx(1.791, abs=0.001)
+    for suffix in ["ramp", "release"] + [suffix for _, suffix in HELD]:
+        assert figures[f"t90_{suffix}"] == 4000.0
+        assert figures[f"end_{suffix}"] == pytest.approx(1.791, abs=0.001)
     _, failures = sweep.judge({("ss", -40, 3.3): dc_figures()}, {("ff", 85, 3.6): figures}, REFERENCES)
-    assert len(failures) == 4
+    assert len(failures) == 10
 
 
 def test_bench_outside_signoff_fails(monkeypatch):

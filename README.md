@@ -17,7 +17,7 @@ The tool and its modules run from that environment, which holds numpy and scipy:
 
 `make startup-check`, which `make test` also runs, simulates the schematic at ff, 85 C and 3.6 V through `signoff sim` and fails when the settled start-up branch takes more than 50 pA from `vbp` or puts more than 50 pA into `vbn` (doc/sizing.rst, section Start-up branch).
 
-`make startup-sweep` and `make startup-latch`, which `make test` also runs, are the design-time start-up sweep and latch check of doc/sizing.rst (section Start-up branch). Each drives its own command benches through `signoff sim` at every corner and temperature on the extracted cell, writes its table into build/ and fails past its limits: a t90 over 1000 us or a final current outside 5 to 20 nA after the ramp or the release, more than 50 pA from `vbp` into MS1, a ratio of MS2's current to MS4's under 2, or an operating point more than 0.1 % from signoff's dc testbench at ss, -40 C and ff, 85 C. `python3 tb/startup_sweep.py run OUT --schematic` and `python3 tb/startup_latch.py run OUT --schematic` run them on the schematic, and the committed tables in data/ come from these commands.
+`make startup-sweep` and `make startup-latch`, which `make test` also runs, are the design-time start-up sweep and latch check of doc/sizing.rst (section Start-up branch). Each drives its own command benches through `signoff sim` at every corner and temperature on the extracted cell, writes its table into build/ and fails past its limits: a t90 over 1000 us or a final current outside 5 to 20 nA after the ramp, the release or one of the releases with `vbn` held at 0.6, 0.75 or 0.9 V, more than 50 pA from `vbp` into MS1, a ratio of MS2's current to MS4's under 2, or an operating point more than 0.1 % from signoff's dc testbench at ss, -40 C and ff, 85 C. `python3 tb/startup_sweep.py run OUT --schematic` and `python3 tb/startup_latch.py run OUT --schematic` run them on the schematic, and the committed tables in data/ come from these commands.
 
 `nutbias extract` (`make extract`) fits n, VT0 and the sheet specific current of both g5v0d10v5 devices at tt, ss, ff, sf and fs and at -40, 27 and 85 C, on a grid of segment geometries and every segment of design/, by a gate sweep and by a source sweep. It runs through `signoff sim`, so each deck carries signoff's own corner header, and writes data/g5v0d10v5.csv and the drain sensitivity in data/g5v0d10v5_drain.csv. It also reads both methods at a ladder of inversion levels (data/g5v0d10v5_levels.csv), the share of one segment's drain sensitivity that a series stack keeps (data/g5v0d10v5_stack.csv), and the share of its series-consistent current that a stack carries (data/g5v0d10v5_stack_current.csv). `make extract-check`, which `make test` also runs, repeats a fixed subset and fails when it differs from the committed tables as printed.
 
