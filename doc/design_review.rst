@@ -281,6 +281,11 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        models for symmetric_if10 agrees with the kit within 0.15 %/V at tt27 and ff85, MN3's being the
        largest gap, and the start-up device MS1, which the loop leaves out, adds 0.07 and 0.15 %/V (Predictions of the
        tool against ngspice, sections The model and Results).
+   * - S5
+     - A 10 us supply interruption left vbn charged, and MS2 held su low for milliseconds.
+     - high
+     - MS2 conducts only while a core-current copy flows; a vbp rise or a lagging g1 frees su.
+     - Bench startup_return; the start-up sweep's held-vbn releases.
    * - R1
      - A 200-sample Monte Carlo inside the prediction check, and a swap fault that reruns the whole
        check, would take CI past its 60 min limit.

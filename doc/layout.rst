@@ -21,10 +21,10 @@ Placement
 Row          Contents, left to right
 ============ ===========================================================================
 PMOS         dummy, the mirror and output stacks (MP1 to MP4, MPO, in the order of the
-             design file), dummy, the start-up pfets MS3 and MS4
+             design file), dummy, the start-up pfets MS3, MS4, MS7 and MS9 (4 segments)
 NMOS 1       dummy, MN3, MN4, dummy, MN8, dummy
-NMOS 2       dummy, MN1 (12 segments), dummy, MS6, MS5, MS2, MS1, dummy
-NMOS 3       dummy, MN2 (8 segments), MN7, dummy
+NMOS 2       dummy, MN1 (12 segments), dummy, MS6, MS5, MS2, MS8, MS1, MS10 to MS14, dummy
+NMOS 3       dummy, MN2 (8 segments), MN7, dummy, MS15 (4 segments), dummy
 ============ ===========================================================================
 
 A dummy is a segment of its neighbour's size with gate, source and drain tied to its own rail, so that
@@ -40,8 +40,8 @@ The check also counts the gates (poly over diffusion) inside each ring against t
 it takes as its second argument. The p+ ring must hold one gate for each segment instance of every
 nfet, natives included, and the n+ ring one for each segment instance of every pfet. A gate whose poly
 and diffusions all sit on one net is taken as a dummy and reported, but not compared with the design.
-After ``make layout``, ``make guard-check`` printed 38 nmos gates in the p+ ring (30 segments and 8
-dummies) and 17 pmos gates in the n+ ring (15 segments and 2 dummies). The dummies match the row plan
+After ``make layout``, ``make guard-check`` printed 49 nmos gates in the p+ ring (40 segments and 9
+dummies) and 22 pmos gates in the n+ ring (20 segments and 2 dummies). The dummies match the row plan
 above, which tests/test_guard_ring.py checks on a fresh build.
 
 Wiring
@@ -129,5 +129,5 @@ signoff/nutbias.toml sbcs_symmetric`` wrote from the final layout, it carries
 layout of this issue, with alphabetical order and the start-up nfets in the bottom row, it was
 43 fF, 10.3 fF of it to vbn; First sizing of the symmetric reference, section Start-up branch).
 
-The cell measured 359.7 um by 78.6 um (28,288 um2) in the final build of this issue (``make layout``,
-and the area figure of the full signoff run).
+The cell measures 447.6 um by 88.2 um (39,490 um2) (``make layout``, and the area figure of
+``signoff run signoff/nutbias.toml --only drc,lvs,pex`` on the build of the present design file).

@@ -269,11 +269,11 @@ for sf and fs.
 Figure                     Budget               Simulation
 ========================== ==================== =============================================
 output, tt, 27 C           13.76 nA             9.45 nA (schematic, below)
-sigma/mean, -40 C          0.0736               0.0618 (signoff, extracted, 40 samples)
-sigma/mean, 27 C           0.0572               0.0500 (signoff, extracted, 40 samples)
+sigma/mean, -40 C          0.0736               0.0580 (signoff sim, extracted, 40 samples)
+sigma/mean, 27 C           0.0572               0.0471 (signoff sim, extracted, 40 samples)
 VDDmin, 27 C               1.230 V (g1 stack)   not simulated yet
-slowest node, -40 C        vbn, 243.5 us        startup_ramp at most 18.5 us (signoff)
-area                       28,287 um2           28,288 um2 (the layout the factor comes from)
+slowest node, -40 C        vbn, 273.9 us        startup_ramp at most 13.6 us (signoff sim)
+area                       39,489 um2           39,490 um2 (the layout the factor comes from)
 ========================== ==================== =============================================
 
 The loop reads 46 % high, as the hand calculation did, and the mismatch 19 % and 14 % high. The
@@ -323,11 +323,12 @@ capacitance do not move a DC current. The output current row (5 to 20 nA) and th
 row (at most 60 nA) are met at all 21 points after extraction. The supply current rises steeply at
 85 C because the native devices of the start-up branch (below) pass more current when hot.
 
-The mismatch row is not met. Over signoff's 40 fixed-seed samples, sigma/mean at tt is 0.0618 at
--40 C after extraction, over the limit of 0.06, and 0.0500 and 0.0442 at 27 and 85 C (see
-signoff/pending). The extracted devices are numbered by the layout, so the draw
-changes with every layout change: two earlier layouts of this issue, with the same core, gave 0.0634
-and 0.0516. On the schematic, where devices keep their names, ``signoff sim signoff/nutbias.toml dc
+The mismatch row is met by a small margin. Over signoff's 40 fixed-seed samples, sigma/mean at tt is
+0.0580 at -40 C after extraction, under the limit of 0.06, and 0.0471 and 0.0416 at 27 and 85 C
+(``signoff sim signoff/nutbias.toml dc`` at tt on the present layout). The extracted devices are
+numbered by the layout, so the draw changes with every layout change: the layout before the present
+start-up branch gave 0.0618 at -40 C, over the limit, and two earlier layouts, with the same core,
+gave 0.0634 and 0.0516. On the schematic, where devices keep their names, ``signoff sim signoff/nutbias.toml dc
 --schematic --corner tt --samples 40 --at temp=-40 --seed N`` for N = 1 to 5 gave 0.0604, 0.0520,
 0.0545, 0.0687 and 0.0564, a mean of 0.058. The first sizing therefore sits at the limit, and the
 tool must size for mismatch in a later step.
@@ -401,29 +402,62 @@ temperature and supply, so startup_final and startup_release both fail as they m
 Start-up branch
 ---------------
 
-The loop also has a solution at zero current. The branch has six devices:
+The loop also has a solution at zero current. The branch has fifteen devices in four groups.
+
+The trigger:
 
 - MS6, a native nfet (sky130_fd_pr__nfet_05v0_nvt, 10 um by 4 um) with gate and source at vss,
   limits the branch current;
 - MS5, a native nfet of 1 um by 20 um, sits above MS6 with its gate on su and feeds the
   diode-connected pfet MS3 (2 um by 2 um);
 - MS4, two units of the same pfet as MS3, copies twice the diode current into node su;
-- MS2, an nfet of 2 um by 0.5 um from su to vss with its gate on vbn, pulls su down once the core
-  runs;
-- MS1, an nfet of 2 um by 2 um from vbp to vss with its gate on su, pulls vbp down while the core is
-  off.
+- MS1, an nfet of 2 um by 2 um from vbp to vss with its gate on su, pulls vbp down while su is up.
 
-While the core runs, su sits at most 0.69 mV above vss (ff, 85 C, 3.6 V), and MS5 passes only
-its own current at zero gate-source voltage, which MS4 doubles into MS2. While the core is off, vbn
-is near vss and MS2 is off, so su rises; MS5 then passes exponentially more, MS4 lifts su faster
-still, and the current grows until MS6 limits it. The node thus has to climb only a few n phit by its
-small seed current before it runs away, instead of the whole threshold of MS1. su lifts the gate of
-MS1, which pulls vbp down and turns on MP1 and the mirrors. Once vbn reaches its running value
-(0.703 to 0.989 V over the corners and temperatures at 3.3 V), MS2 sinks far more than MS4 gives, su
-falls, MS5 returns to its seed current and MS1 is off. The path from vbp to vss goes through one nfet
-only. The su and vbn figures are operating points of the start-up sweep below, on both netlists
-(``data/startup_sweep_schematic.txt`` and ``data/startup_sweep_extracted.txt``, which agree on vbn to
-the millivolt and on su to 0.01 mV).
+The current sense, which holds su down only while the core runs:
+
+- MS2, an nfet of 2 um by 0.5 um with its gate on vbn, in series with MS8, an nfet of the same size
+  with its gate on sd, pulls su down;
+- MS7, a pfet of 1 um by 20 um with its gate on vbp, copies the current of MP1 into sd and keeps MS8
+  on while that current flows.
+
+The edge sense, which turns MS8 off when vbp rises towards vdd:
+
+- MS12, an nfet of 8 um by 20 um with drain and source on sk, is a capacitor from vbp onto sk;
+- MS13, a diode-connected nfet of 2 um by 2 um, takes the charge of sk, and MS14, an nfet of the same
+  size with its gate on sk, copies that current out of sd;
+- MS15, four nfet segments of 1 um by 20 um from vdd to sk with their gate on vbn, lifts sk back after
+  vbp falls, so that the next rise of vbp starts from the same level.
+
+The lag sense, which catches a core current that runs ahead of SCM1's gate g1:
+
+- MS9, four pfet segments of 1 um by 20 um with their gate on vbp, copies the core current into sg;
+- MS10, an nfet of 1 um by 20 um with its gate on g1, pulls sg down once g1 has reached the voltage
+  that the core current asks of MN2;
+- MS11, an nfet of 2 um by 2 um from vbp to vss with its gate on sg, pulls vbp down while sg is up.
+
+While the core runs, sd sits at vdd, MS8 is fully on, and su sits at most 0.72 mV above vss (ff,
+85 C, 3.6 V). MS5 then passes only its own current at zero gate-source voltage, which MS4 doubles
+into MS2. sg sits under 1 mV, because MS10 at the running g1 sinks 100 to 210 times what MS9 gives
+(an operating point of the schematic with copies of MS9 and MS10 outside the cell, at every corner
+and temperature at 2.2 and 3.6 V, a run by hand through ``signoff sim``).
+
+When the core current stops, vbp rises towards vdd whatever voltage vbn holds: when the supply comes
+back after an interruption, vbp comes up with it, and when the core is held, vbp is held there. MS7
+then passes nothing, the rise couples through MS12 onto sk, and MS14 takes the charge of sd, so MS8
+turns off and MS2 can no longer hold su, even with vbn at its running value. su rises, MS5 passes
+exponentially more, MS4 lifts su faster still, and the current grows until MS6 limits it. The node
+thus has to climb only a few n phit by its small seed current before it runs away, instead of the
+whole threshold of MS1. su lifts the gate of MS1, which pulls vbp down and turns on MP1 and the
+mirrors; MS7 then lifts sd, and once vbn reaches its running value (0.704 to 0.989 V over the
+corners and temperatures at 3.3 V), MS2 and MS8 sink far more than MS4 gives, su falls, MS5 returns
+to its seed current and MS1 is off. After a short interruption the core can come back with its
+current well ahead of g1, whose large gate lost its charge while the supply was off; MS9 then gives
+more than MS10 sinks, sg rises and MS11 pulls vbp down until g1 has caught up.
+
+The sensing costs about 1.2 nA of supply current: 30.67 nA at tt, 27 C and 3.3 V against 29.46 nA
+before it was added, and 47.05 nA against 45.76 nA at sf, 85 C, the greatest at 3.3 V. The su, vbn
+and supply figures are operating points of the start-up sweep below (``data/startup_sweep_extracted.txt``;
+the earlier figures are those of the same table as committed before the sensing was added).
 
 Sweep and latch check
 ~~~~~~~~~~~~~~~~~~~~~
@@ -448,6 +482,7 @@ signoff's model files, corner files and .spiceinit.
 Script              Figure                     Supplies     Limit
 =================== ========================== ============ =========================================
 startup_sweep.py    t90 after each event       2.2, 3.3 V   at most 1000 us
+startup_sweep.py    t90 after held-vbn release 2.2, 3.3 V   at most 1000 us at vbn = 0.6, 0.75, 0.9 V
 startup_sweep.py    final current, each event  2.2, 3.3 V   5 to 20 nA
 startup_sweep.py    MS1 current from vbp       3.3, 3.6 V   at most 50 pA in magnitude
 startup_latch.py    least ratio MS2 / MS4      3.6 V        at least 2 at every forced su
@@ -462,29 +497,32 @@ same at 3.6 V with su left free. In the committed tables:
 ================================= ====================== ====================== ======================
 Table                             Point                  iout, script / dc (nA) isupply, script / dc
 ================================= ====================== ====================== ======================
-startup_sweep_extracted.txt       ss, -40 C, 3.3 V       9.53897 / 9.53897      28.37234 / 28.37230
-startup_sweep_extracted.txt       ff, 85 C, 3.3 V        9.01707 / 9.01890      42.97954 / 42.98500
-startup_sweep_schematic.txt       ss, -40 C, 3.3 V       9.54262 / 9.54262      28.38369 / 28.38370
-startup_sweep_schematic.txt       ff, 85 C, 3.3 V        9.00759 / 9.00759      42.95016 / 42.95020
-startup_latch_extracted.txt       ss, -40 C, 3.6 V       9.80070 / 9.80069      29.09893 / 29.09890
-startup_latch_extracted.txt       ff, 85 C, 3.6 V        9.23404 / 9.23639      48.99154 / 48.99930
+startup_sweep_extracted.txt       ss, -40 C, 3.3 V       9.54757 / 9.54757      30.05240 / 30.05240
+startup_sweep_extracted.txt       ff, 85 C, 3.3 V        9.05242 / 9.05576      44.12539 / 44.13560
+startup_sweep_schematic.txt       ss, -40 C, 3.3 V       9.55130 / 9.55130      30.06462 / 30.06460
+startup_sweep_schematic.txt       ff, 85 C, 3.3 V        9.04194 / 9.04194      44.09002 / 44.09000
+startup_latch_extracted.txt       ss, -40 C, 3.6 V       9.81053 / 9.81053      30.80966 / 30.80960
+startup_latch_extracted.txt       ff, 85 C, 3.6 V        9.27086 / 9.27086      50.16427 / 50.16540
 ================================= ====================== ====================== ======================
 
-The schematic latch table agrees to within 0.001 % at both points. The largest difference is 0.025 %,
-on the extracted netlist at ff and 85 C, where our decks run with reltol = 1e-4 and the dc testbench
-with ngspice's default. The sweep as committed in cb36a8e (``data/startup_sweep_extracted.txt``)
-read 9.484 nA of output current at ss and -40 C and 42.02 nA of supply current at ff and 85 C,
-against 9.539 and 42.985 nA from signoff, because it built its corners itself, from the kit's
-``.lib`` entry and without the .spiceinit that signoff supplies. Which of the two made the difference
-was not traced.
+The schematic tables agree to within 0.001 % at every point. The largest difference is 0.037 %, on
+the extracted netlist at ff and 85 C, where our decks run with reltol = 1e-4 and the dc testbench
+with ngspice's default.
+
+The sweep's held-vbn releases follow its release from vbn at vss in the same transient: at 9, 14
+and 19 ms the switches hold vbp at vdd and vbn at 0.6, 0.75 and 0.9 V through 1 kohm for 1 ms, and
+each release is given 4 ms. Each hold therefore starts from the state that the window before it
+left. Two of these releases miss their limit on the extracted netlist, both at fs, -40 C and 2.2 V:
+2301.5 us after the hold at 0.75 V and 2783.1 us after the hold at 0.9 V. There the seed lifts su
+too slowly once the hold follows a restart that came a few milliseconds earlier. Both stand in
+``LISTED_MISSES`` of tb/startup_sweep.py, which prints them as listed misses and fails the sweep if
+either meets its limit, so the list has to shrink when they are met. The schematic meets every
+held-vbn release within 0.2 us.
 
 Both scripts run in ``make test`` on the extracted netlist (``make startup-sweep`` and ``make
-startup-latch``, after ``make startup-check``) and write their tables into build/. Pinned to two
-cores (``taskset -c 0,1``) at their default of three parallel runs, ``tb/startup_sweep.py run`` took
-2 min 3 s on the extracted netlist and ``tb/startup_latch.py run`` 37 s, so both stay under the five
-minutes that a script may take in CI. The committed tables in data/ are written by the same scripts
-by hand, for example ``python3 tb/startup_sweep.py run data/startup_sweep_schematic.txt
---schematic``.
+startup-latch``, after ``make startup-check``) and write their tables into build/. The sweep's
+transient runs for 24 ms. The committed tables in data/ are written by the same scripts by hand, for
+example ``python3 tb/startup_sweep.py run data/startup_sweep_schematic.txt --schematic``.
 
 Latch margin
 ~~~~~~~~~~~~
@@ -506,10 +544,15 @@ the drains of MS2 and MS4 onto their own sources at the same voltage, and takes 
 currents at 3.6 V. It finds MS2 and the MS4 units by their nets, not by their names (MS2 is the nfet
 with its gate on vbn and a channel terminal on su, the MS4 units the pfets with their gate on sa and
 a channel terminal on su, where a net may be one of its extracted pieces), and it checks their count
-against the design file. It therefore runs on the extracted netlist as well as on the schematic. The
-least ratio is 5.35 on the extracted netlist and 5.38 on the schematic, both at ff, 85 C and su =
-0.3 V (``data/startup_latch_extracted.txt``, ``data/startup_latch_schematic.txt``). Every corner has
-its least ratio at 85 C (5.35 to 6.78), and none at -40 C is below 500. The currents are compared with
+against the design file. It therefore runs on the extracted netlist as well as on the schematic. MS8
+sits below MS2, so the current taken at MS2's drain is that of the pair, with MS8's gate on sd as
+the cell sets it. The least ratio is 5.07 on the extracted netlist and 5.13 on the schematic, both
+at ff, 85 C and su = 0.3 V (``data/startup_latch_extracted.txt``, ``data/startup_latch_schematic.txt``).
+Every corner has its least ratio at 85 C (5.07 to 6.28), and none at -40 C is below 460. The edge
+sense takes part here: with su forced up, MS1 pulls vbp down and lifts vbn, and MS15, a follower
+from vbn, lifts sk. With a single segment for MS15 the extracted table gave a least ratio of 0.00 at
+sf, 85 C and su = 0.8 V, because MS14 then took sd down and MS8 off; with four segments MS15 gives
+far less than MS7 copies at that point. The currents are compared with
 a hand calculation on a cell of resistors in tests/test_startup_latch.py.
 
 The check fails below a ratio of 2. The factor covers what it does not simulate, the mismatch of MS2
@@ -529,63 +572,46 @@ gm/ID is 1.54 times higher and a ratio of 2 would hold only 2.5 sigma, but the r
 Residual and transients
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Expected residual current into vbp and vbn. MS1 is the only start-up device on vbp, and vbn reaches
-only the gate of MS2. ``make startup-check`` (``nutbias/residual.py``) holds both currents to the 50
-pA limit at ff, 85 C and 3.6 V on the schematic. It runs its own command bench through ``signoff sim
-signoff/nutbias.toml residual --schematic --corner ff --at vdd=3.6 --at temp=85``, so the corner is
-built from signoff's own header, and it puts 0 V sources in series with MS1's vbp terminal and MS2's
-gate. In the committed run (``data/startup_residual_schematic.txt``) the branch takes 8.01 pA from
-vbp and puts 0 pA into vbn, because the thick-oxide model gives no gate current. About 2.8 pA of the
-8.01 pA is ngspice's gmin of 1e-12 S across MS1's drain junction, with 2.78 V on vbp. Deck A of that
-run, rerun by hand with gmin = 1e-13 S, gives 5.51 pA. The start-up sweep's schematic table
-(``data/startup_sweep_schematic.txt``) gives the same 8.01 pA at this point. On the extracted netlist
-(``data/startup_sweep_extracted.txt``) the sweep gives at most 8.3 pA at ff, 85 C, 3.6 V and 12.6 pA
-anywhere (sf, 85 C, 3.6 V).
+Expected residual current into vbp and vbn. MS1 and MS11 are the start-up devices with a channel
+terminal on vbp; MS7, MS9 and MS12 reach vbp only with their gates, and MS2 and MS15 reach vbn only
+with theirs. ``make startup-check`` (``nutbias/residual.py``) holds the current from vbp into the
+branch and the current from the branch into vbn to the 50 pA limit at ff, 85 C and 3.6 V on the
+schematic. It runs its own command bench through ``signoff sim signoff/nutbias.toml residual
+--schematic --corner ff --at vdd=3.6 --at temp=85``, so the corner is built from signoff's own
+header, and it moves every start-up terminal on vbp and on vbn onto a 0 V source of its own. In the
+committed run (``data/startup_residual_schematic.txt``) the branch takes 16.03 pA from vbp and puts
+0 pA into vbn, because the thick-oxide model gives no gate current. With MS1 as the only
+pull-down on vbp, the same check gave 8.01 pA.
 
 As a second simulation, the same bench compares the probed current with the output shift that it
-causes. All its operating points run with reltol = 1e-6 and abstol = 1e-16. Without MS1 to MS6, and
-held in the running state by a nodeset from the whole cell, the output falls from 9.224498 nA to
-9.188656 nA, and a test current of 50 pA drawn from vbp lifts it to 9.410482 nA. The residual implied
-by the 35.8 pA shift is then 8.08 pA, 1.009 times the probed one, and the check fails outside 0.8 to
-1.25. The cell without start-up devices, run again from the node voltages of the test run, moves the
-output by 3.8e-5 of that shift, so the shift is resolved. The 0.9 % excess is the curvature of the
-output against the drawn current. Deck C of the committed run, rerun by hand with 8, 25 and 100 pA,
-gives ratios of 1.0000, 1.0035 and 1.018. The whole cell's 9.2245 nA equals the dc testbench's figure
-from ``signoff sim signoff/nutbias.toml dc --schematic --corner ff --at vdd=3.6 --at temp=85``, and
-the sweep's schematic table shows 9.224 nA there too.
+causes. All its operating points run with reltol = 1e-6 and abstol = 1e-16. Without the start-up
+devices, and held in the running state by a nodeset from the whole cell, the output falls from
+9.260243 nA to 9.188656 nA, and a test current of 50 pA drawn from vbp lifts it to 9.410482 nA. The
+residual implied by the shift is then 16.14 pA, 1.007 times the probed one, and the check fails
+outside 0.8 to 1.25. The cell without start-up devices, run again from the node voltages of the test
+run, moves the output by 1.1e-5 of that shift, so the shift is resolved.
 
 Start-up in transient. The sweep ramps the supply from 0 to 2.2 V and to 3.3 V in 10 us, holds vbp
-at vdd and vbn at vss through switches from 4 to 5 ms, releases them, and takes t90 as the last
-upward crossing of 90 % of the larger of the final current and 5 nA within 4 ms of each event
-(``nutbias/startup.py``, the rule of the design review, case 13). The switches are ideal elements of
-this bench only. The t90 is compared with ngspice's own measure of the last rise on one made-up
-waveform in the tests (tests/test_startup_sweep.py). Results, from ``data/startup_sweep_schematic.txt``
-and ``data/startup_sweep_extracted.txt``:
+at vdd and vbn at vss through switches from 4 to 5 ms, releases them, and then releases the three
+held-vbn states above. It takes t90 as the last upward crossing of 90 % of the larger of the final
+current and 5 nA within 4 ms of each event (``nutbias/startup.py``, the rule of the design review,
+case 13). The switches are ideal elements of this bench only. The t90 is compared with ngspice's own
+measure of the last rise on one made-up waveform in the tests (tests/test_startup_sweep.py).
+Results, from ``data/startup_sweep_schematic.txt`` and ``data/startup_sweep_extracted.txt``:
 
-======================== ===================================== =====================================
-Netlist                  longest t90 after the ramp            longest t90 after the release
-======================== ===================================== =====================================
-schematic                219 us (fs, -40 C, 2.2 V)             0.1 us (ss, 85 C, 2.2 V)
-extracted                17.9 us (ss, -40 C, 2.2 V)            0.2 us (ss, 85 C, 2.2 V)
-======================== ===================================== =====================================
+=========== ============================ ============================ ==============================
+Netlist     longest t90 after the ramp   longest t90 after the        longest t90 after a held-vbn
+                                         release                      release
+=========== ============================ ============================ ==============================
+schematic   219.0 us (fs, -40 C, 2.2 V)  0.2 us (ss, 85 C, 2.2 V)     0.2 us (ss, 85 C, 2.2 V)
+extracted   13.3 us (ss, -40 C, 2.2 V)   1.9 us (fs, -40 C, 2.2 V)    2783.1 us (fs, -40 C, 2.2 V,
+                                                                      listed miss)
+=========== ============================ ============================ ==============================
 
-The cell starts after the ramp and after the release at every corner and temperature at both
-supplies, on both netlists, and ends each window between 6.08 and 11.28 nA. These are design-time
-figures. The rows themselves are judged by signoff on the startup testbench (Testbenches of the
-symmetric reference).
-
-How the branch got here. The first branch of this issue had a single native device (1 um by 20 um,
-gate at vss) as the bias of MS3, an MS1 of 0.42 um by 2 um and an MS2 of 2 um by 2 um. On the
-extracted netlist it took up to 3211 us after the release (fs, -40 C, 2.2 V;
-``data/startup_sweep_extracted.txt`` as committed in 1dcb835), because the native current at -40 C
-had to charge su through about one threshold, and the hold coupled su below vss through the wiring
-to vbn. Several other branches were tried in scratch copies and dropped, and their figures were not
-committed, so only the outcome is given here: a native MS1 from vbp to vbn never started the cell,
-because the current it moves into vbn finds no path to vss while g1 and g2 are low, and four MS4
-units with a 2 um by 1 um MS1 placed next to the trunks missed both the release time and the supply
-current row at sf and 85 C. The regenerative pair MS5 and MS6 removed the need to charge su through
-a whole threshold at the seed current. Two layout changes then removed the kick: the routing order
-of the layout keeps su away from vbn (its wiring to vbn fell from 10 fF to 0.5 fF; Layout of the
-symmetric reference, section Wiring), and MS2 went from 8 um by 2 um to 2 um by 0.5 um, whose smaller
-channel charge kicks su less when the hold turns it off. The release now takes at most 0.2 us on the
-extracted netlist (``data/startup_sweep_extracted.txt``).
+Apart from the two listed misses, the cell starts after every event at every corner and temperature
+at both supplies, on both netlists, and ends each window between 6.098 and 11.308 nA. These are
+design-time figures. The rows themselves are judged by signoff on the startup and startup_return
+testbenches (Testbenches of the symmetric reference). On the supply interruption, the extracted cell
+returns within 576.3 us at worst (ss and ss_rc_high, -40 C, 10 us off) and ends between 6.958 and
+11.304 nA, over the 84 points of the two rows (``signoff sim signoff/nutbias.toml startup_return``
+at every corner, -40, 27 and 85 C and every ``toff``, a run by hand on the committed design).

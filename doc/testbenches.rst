@@ -1,7 +1,7 @@
 Testbenches of the symmetric reference
 ======================================
 
-Every binding row of the symmetric cell is judged by ``signoff`` on one of five plain ngspice decks
+Every binding row of the symmetric cell is judged by ``signoff`` on one of six plain ngspice decks
 in tb/. Each deck instantiates ``sbcs_symmetric`` by name, feeds it from ``{vdd}`` and prints its
 figures as ``name = number``. signoff replaces the deck's model and netlist lines with its own corner
 header and the netlist that Magic extracts from the layout, so a deck runs by hand on the schematic
@@ -9,22 +9,24 @@ netlist (``ngspice -b tb/NAME.spice`` from the project's root, after ``make``) a
 cell without a change. The load is a voltage source of 1.0 V on ``iout``, inside the range of 0.5 V to
 vdd minus 0.4 V that the cell is specified for.
 
-========= ===================== ================================================================
-Bench     Prints                Method
-========= ===================== ================================================================
-dc        ``iout``,             operating point at ``{vdd}``, both currents in nA and positive
-          ``isupply``
-line      ``regulation``        DC sweep of the supply from 2.2 to 3.6 V in 0.1 V steps,
-                                100 abs(I(3.6) - I(2.2)) / (1.4 I(3.3)) in %/V
-lowvdd    ``slope``, ``iout``   DC sweep of three points, ``{vdd}`` and 50 mV either side,
-                                100 abs(I(+50 mV) - I(-50 mV)) / (0.1 V x I(vdd)) in %/V, and the
-                                current at ``{vdd}`` in nA
-startup   ``t90_ramp``,         transient of 9 ms with Gear integration, described below
-          ``t90_release``,
-          ``iout_end`` (twice)
-tempco    ``drift``             DC sweep of the temperature from -40 to 85 C in 1 K steps,
-                                100 (greatest minus least current) / I(27 C) in %
-========= ===================== ================================================================
+============== ===================== ================================================================
+Bench          Prints                Method
+============== ===================== ================================================================
+dc             ``iout``,             operating point at ``{vdd}``, both currents in nA and positive
+               ``isupply``
+line           ``regulation``        DC sweep of the supply from 2.2 to 3.6 V in 0.1 V steps,
+                                     100 abs(I(3.6) - I(2.2)) / (1.4 I(3.3)) in %/V
+lowvdd         ``slope``, ``iout``   DC sweep of three points, ``{vdd}`` and 50 mV either side,
+                                     100 abs(I(+50 mV) - I(-50 mV)) / (0.1 V x I(vdd)) in %/V, and the
+                                     current at ``{vdd}`` in nA
+startup        ``t90_ramp``,         transient of 9 ms with Gear integration, described below
+               ``t90_release``,
+               ``iout_end`` (twice)
+tempco         ``drift``             DC sweep of the temperature from -40 to 85 C in 1 K steps,
+                                     100 (greatest minus least current) / I(27 C) in %
+startup_return ``t90_return``,       transient through a short supply interruption, described below
+               ``iout_end``
+============== ===================== ================================================================
 
 The line and lowvdd benches check that their sweep holds the points they read (2.2, 3.3 and
 3.6 V, or three points around ``{vdd}``) and print no figure otherwise, so a changed sweep fails the
@@ -52,10 +54,25 @@ judges every value printed under a name, so both final currents are held to the 
 load source after the release, with alternate time points at 7.2 and 11.7 nA in a run of the
 schematic at tt, 27 C.
 
-While the hold is on, the start-up branch is fully on (su at vdd), and MS1 pulls ``vbp`` down to
-about 3.07 V against the 1 kohm switch. When the switches let go, MS1 pulls ``vbp`` down at once, and
-the core is running within a microsecond. The release therefore takes 0.64 to 0.71 us at every
-corner, and the longest times are those after the ramp, at -40 C and 2.2 V.
+While the hold is on, the start-up branch is on (su up), and MS1 pulls ``vbp`` down against the
+1 kohm switch. When the switches let go, MS1 pulls ``vbp`` down at once, and the core is running
+within a few microseconds. The release takes at most 2.4 us (fs, -40 C, 2.2 V, in the runs of the
+results below), and the longest times are those after the ramp, at -40 C and 2.2 V.
+
+Supply interruption bench
+-------------------------
+
+``tb/startup_return.spice`` ramps the supply from 0 to ``{vdd}`` in 10 us and lets the cell run for
+1 ms. The supply then falls to 0 V in 1 us, stays at 0 V for the deck parameter ``toff``, and returns
+to ``{vdd}`` in 10 us. The load on ``iout`` follows the supply: 1.0 V while it is up, 0 V while it is
+off, with the same ramps. The rows startup_return (at most 1000 us) and startup_return_final (5 to
+20 nA) run it at 3.3 V, at every corner, at -40, 27 and 85 C, and with ``toff`` of 10 us, 100 us,
+1 ms and 10 ms, so that the cell returns with charge left on its nodes as well as nearly discharged.
+``t90_return`` is counted from the start of the return by the rule of the startup bench (the last
+upward crossing within 4 ms of 90 % of the larger of the final current and 5 nA; 4000 us when the
+level is never reached), and ``iout_end`` is the current 4 ms after the start of the return. An
+operating point at time 0 reads the time of the return from a source of the deck, and the run ends
+10 us after the last measure.
 
 Checks of the measures
 ----------------------
@@ -71,22 +88,37 @@ both orders, and a line sweep that misses its points (no figure).
 Results after extraction
 ------------------------
 
-The figures below come from the whole ``signoff run signoff/nutbias.toml`` of the commit that
-added the benches (spec/table.md and spec/values.csv of that run), on the extracted netlist with wire
-resistance and capacitance, over the seven corners of the specification.
+The figures below come from ``signoff sim`` runs of the present design on the extracted netlist
+with wire resistance and capacitance: ``startup`` at the seven corners of the specification, at -40,
+27 and 85 C and at 2.2 and 3.3 V; ``startup_return`` at the seven corners, the three temperatures and
+the four off times at 3.3 V; ``dc`` and ``lowvdd`` at tt, ss, ff, sf and fs at the three temperatures;
+``line`` at tt and sf at -40 and 27 C (runs by hand through ``signoff sim``, whose spec/table.md and
+spec/values.csv were read; ss_rc_high and ff_rc_low repeat ss and ff, see below). The temperature
+drift was not run again for this table; its figures are those of the whole ``signoff run`` of the
+commit that added the benches.
 
 ======================= ========== ============================ ================================
 Row                     Limit      Worst                        Status
 ======================= ========== ============================ ================================
-line_regulation         10 %/V     8.58 %/V (tt, 27 C)          met
-regulation_2v2          10 %/V     13.27 %/V (sf, -40 C)        missed at 10 of 21 points
+line_regulation         10 %/V     8.62 %/V (tt, 27 C)          met
+regulation_2v2          10 %/V     13.33 %/V (sf, -40 C)        missed at 10 of 21 points
 output_current_2v2      5 to 20 nA 6.08 nA (sf, -40 C)          met
-startup_ramp            1000 us    18.5 us (ss, -40 C, 2.2 V)   met
-startup_release         1000 us    0.71 us (ss, 85 C, 2.2 V)    met
-startup_final           5 to 20 nA 6.08 nA (sf, -40 C, 2.2 V)   met
-line_regulation_corners 10 %/V     10.97 %/V (sf, -40 C)        missed at 3 of 21 points, stretch
+startup_ramp            1000 us    13.6 us (ss, -40 C, 2.2 V)   met
+startup_release         1000 us    2.38 us (fs, -40 C, 2.2 V)   met
+startup_final           5 to 20 nA 6.10 nA (sf, -40 C, 2.2 V)   met
+startup_return          1000 us    576.3 us (ss, -40 C, 10 us   met at all 84 points
+                                   off)
+startup_return_final    5 to 20 nA 6.96 nA (sf, -40 C, 10 us    met at all 84 points
+                                   off)
+mismatch                0.06       0.0580 (tt, -40 C)           met
+line_regulation_corners 10 %/V     11.02 %/V (sf, -40 C)        missed, stretch (4 points run)
 temperature_drift       none       8.09 % (tt), 15.3 % (sf)     measured, stretch
 ======================= ========== ============================ ================================
+
+The supply interruption is the hardest case when the supply is off for only 10 us: the cell then
+returns with most of its charge, and at -40 C the return takes 519.8 to 576.3 us at tt, ss and ff
+(and their rc corners), against 29.6 us at sf and 12.3 us at fs. With 100 us, 1 ms and 10 ms off,
+no return takes longer than 74.2 us (ss, -40 C, 100 us off).
 
 The slope at 2.2 V exceeds 10 %/V at every corner at -40 C (11.3 to 13.3 %/V) and at sf and ff at
 27 C (10.9 and 10.5 %/V). It stays in signoff/pending until the tool sizes the cell against the line

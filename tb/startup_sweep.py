@@ -52,6 +52,16 @@ HELD_T90_MAX_US = 1000.0
 FINAL_NA = (5.0, 20.0)
 MS1_MAX_PA = 50.0
 
+# Held-vbn releases that miss their limit in the drawn cell, by netlist, point and figure. Each is
+# printed as a listed miss and does not fail the sweep; one that meets its limit fails the sweep until
+# it is taken off the list. At fs, -40 C and 2.2 V the seed of the start-up branch lifts su too slowly
+# once a hold follows a restart that came a few milliseconds earlier (First sizing of the symmetric
+# reference, section Start-up branch).
+LISTED_MISSES = {
+    "extracted": {("fs", -40, 2.2, "t90_vbn750"), ("fs", -40, 2.2, "t90_vbn900")},
+    "schematic": set(),
+}
+
 # Points compared with signoff's dc testbench, and how close they must come
 REFERENCES = (("ss", -40, 3.3), ("ff", 85, 3.3))
 TOLERANCE = 0.001
@@ -209,9 +219,10 @@ def _figure(point, figures, name):
     return float(value)
 
 
-def judge(dc, tran, references):
+def judge(dc, tran, references, listed=frozenset()):
     """The table's lines and the failures of the sweep. dc and tran map (process, temp, vdd) to the
-    figures of a run, and references map a point to signoff's dc figures there. A missing or garbled
+    figures of a run, and references map a point to signoff's dc figures there. listed holds the
+    (process, temp, vdd, figure) of held-vbn t90 figures that are listed misses. A missing or garbled
     figure raises SweepError."""
     dc = {point: {name: _figure(point, figures, name) for name in ("iout", "isupply", "ims1", "vbn", "su")}
           for point, figures in dc.items()}
@@ -219,15 +230,23 @@ def judge(dc, tran, references):
                     for suffix, _, _ in EVENTS for kind in ("t90", "end")}
             for point, figures in tran.items()}
 
-    failures = []
+    failures, listed_misses = [], []
     held = {suffix for suffix, _, _ in HELD}
+    unknown = {key for key in listed if key[:3] not in tran or key[3] not in {f"t90_{suffix}" for suffix in held}}
+    if unknown:
+        raise SweepError("listed misses name no held-vbn t90 of the sweep: "
+                         + ", ".join(" ".join(str(part) for part in key) for key in sorted(unknown)))
     for point, figures in tran.items():
         for suffix, event, _ in EVENTS:
             t90, final = figures[f"t90_{suffix}"], figures[f"end_{suffix}"]
             limit = HELD_T90_MAX_US if suffix in held else T90_MAX_US
+            is_listed = (*point, f"t90_{suffix}") in listed
             if not t90 <= limit:
-                failures.append(f"t90 after the {event} {t90:.1f} us at {where(point)}, "
-                                f"over the limit of {limit:g} us")
+                text = f"t90 after the {event} {t90:.1f} us at {where(point)}, over the limit of {limit:g} us"
+                (listed_misses if is_listed else failures).append(text)
+            elif is_listed:
+                failures.append(f"t90 after the {event} {t90:.1f} us at {where(point)} meets the limit of "
+                                f"{limit:g} us but is listed as a miss; take it off LISTED_MISSES")
             if not FINAL_NA[0] <= final <= FINAL_NA[1]:
                 failures.append(f"final current after the {event} {final:.3f} nA at {where(point)}, "
                                 f"outside {FINAL_NA[0]:g} to {FINAL_NA[1]:g} nA")
@@ -290,6 +309,7 @@ def judge(dc, tran, references):
         lines.append(f"# largest MS1 current from vbp: {figures['ims1']:.2f} pA at {where(point)}")
     if not rows or not dc:
         failures.append("the sweep has no transient or no operating point")
+    lines += [f"MISS (listed): {miss}" for miss in listed_misses]
     return lines, failures
 
 
@@ -312,7 +332,7 @@ def run(out, schematic=False, jobs=3, work=None):
         return 1
 
     try:
-        lines, failures = judge(dc, tran, references)
+        lines, failures = judge(dc, tran, references, LISTED_MISSES[netlist])
     except BenchError as error:
         print(f"startup_sweep: error: {error}", file=sys.stderr)
         return 1

@@ -80,9 +80,12 @@ def test_vdd_min_by_hand_and_its_highest_stack(design, table):
 
 
 def test_charge_time_of_vbp_by_hand(result, design, table):
-    # Six pfet stacks of 8 um by 40 um on vbp, 3.45e-11/11.75 nm of oxide, discharged by MN3's current
+    # Six pfet stacks of 8 um by 40 um and the start-up copies MS7 (1 um by 20 um) and MS9 (1 um by
+    # 80 um) on vbp, 3.45e-11/11.75 nm of oxide, and the nfet capacitor MS12 (8 um by 20 um),
+    # 3.45e-11/11.6 nm, discharged by MN3's current
     cold = solve(design, table, -40.0)
-    capacitance = 3.45e-11 / 1.175e-8 * 6 * 8e-6 * 40e-6
+    capacitance = (3.45e-11 / 1.175e-8 * (6 * 8 * 40 + 20 + 80) * 1e-12
+                   + 3.45e-11 / 1.16e-8 * 8 * 20 * 1e-12)
     vbp = result.charges["vbp"]
     assert vbp.capacitance == pytest.approx(capacitance, rel=1e-12)
     # MS1 (n2l2: n 2.1227, VT0 0.9139 V, I_SH 292.13 nA) with its gate at 2.2 V: VP/phit = 30.16 at
@@ -91,11 +94,11 @@ def test_charge_time_of_vbp_by_hand(result, design, table):
     assert pull == pytest.approx(242.5e-6, rel=2e-3)
     assert vbp.current == pytest.approx(cold.core + pull, rel=1e-12)
     assert vbp.time == pytest.approx(capacitance * cold.vsg / (cold.core + pull), rel=1e-12)
-    # MN3 alone, as without a start-up branch, would take 838.1 us
-    assert capacitance * cold.vsg / cold.core * 1e6 == pytest.approx(838.1, abs=0.05)
-    # vbn carries MN3, MN4 and the gate of MS2
+    # MN3 alone would take 952.5 us with these gates
+    assert capacitance * cold.vsg / cold.core * 1e6 == pytest.approx(952.5, abs=0.05)
+    # vbn carries MN3, MN4 and the gates of MS2 and MS15
     vbn = result.charges["vbn"]
-    assert vbn.capacitance == pytest.approx(3.45e-11 / 1.16e-8 * (2 * 320 + 1) * 1e-12, rel=1e-12)
+    assert vbn.capacitance == pytest.approx(3.45e-11 / 1.16e-8 * (2 * 320 + 1 + 80) * 1e-12, rel=1e-12)
     assert result.charges["x"].time == 0.0 and result.charges["y"].time == 0.0
 
 
@@ -108,7 +111,7 @@ def test_design_without_startup_is_rejected_on_vbp(design, table):
 
 def test_present_design_passes_with_vbn_slowest(result):
     worst = budget.check_charge_times(result.charges)
-    assert worst.node == "vbn" and worst.time * 1e6 == pytest.approx(243.5, abs=0.05)
+    assert worst.node == "vbn" and worst.time * 1e6 == pytest.approx(273.9, abs=0.05)
 
 
 def charges(first, second):
@@ -133,9 +136,9 @@ def test_no_charge_times_fail():
 
 
 def test_layout_factor_from_the_present_layout(design, result):
-    assert budget.gate_area(design) == pytest.approx(3183.0, abs=1e-9)
+    assert budget.gate_area(design) == pytest.approx(3556.0, abs=1e-9)
     assert budget.LAYOUT_FACTOR == pytest.approx(budget.LAYOUT_AREA / budget.gate_area(design), abs=5e-4)
-    assert result.area == pytest.approx(28288.0, rel=1e-4)
+    assert result.area == pytest.approx(39490.0, rel=1e-4)
 
 
 def test_mismatch_at_both_temperatures(result):
@@ -163,7 +166,7 @@ def test_command_prints_the_budget_and_fails_past_the_limit(capsys):
     # the present cell, whose start-up device pulls vbp down, passes
     assert budget.main([str(ROOT / "design" / "sbcs_symmetric.toml"), str(TABLE)]) == 0
     out, err = capsys.readouterr()
-    assert "vbn     243.5 us" in out and err == ""
+    assert "vbn     273.9 us" in out and err == ""
 
 
 @pytest.mark.parametrize("name", ["acm_garbled.csv", "no_such_table.csv"])

@@ -22,6 +22,9 @@ XMS1 vbp su vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 m=1
 XMS2 su vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 m=1
 XMS4_U1 su sa vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=2 nf=1 m=1
 XMS5 sa su sm vss sky130_fd_pr__nfet_05v0_nvt L=20 W=1 nf=1 m=1
+XMS7 sd vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=20 W=8 nf=1 m=1
+XMS8_S1 sd vbn ms8_n1 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=1 nf=1 m=1
+XMS8_S2 ms8_n1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=1 nf=1 m=1
 .ends
 """
 
@@ -132,9 +135,15 @@ def test_bench_outside_signoff_fails(monkeypatch):
 
 def test_probes_on_the_schematic():
     out = residual.probe(SCHEMATIC).splitlines()
-    assert "XMS1 ms1_vbp su vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 m=1" in out
-    assert "XMS2 su ms2_vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 m=1" in out
-    assert out[-3:] == ["vprobe_vbp vbp ms1_vbp 0", "vprobe_vbn ms2_vbn vbn 0", ".ends"]
+    assert "XMS1 startup_vbp su vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 m=1" in out
+    assert "XMS2 su startup_vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 m=1" in out
+    # the gates of the current sense on vbp and vbn go through the same probes
+    assert "XMS7 sd startup_vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=20 W=8 nf=1 m=1" in out
+    assert "XMS8_S1 sd startup_vbn ms8_n1 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=1 nf=1 m=1" in out
+    assert "XMS8_S2 ms8_n1 startup_vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=1 nf=1 m=1" in out
+    assert out[-3:] == ["vprobe_vbp vbp startup_vbp 0", "vprobe_vbn startup_vbn vbn 0", ".ends"]
+    assert not any(" vbp " in f" {line} " or " vbn " in f" {line} "
+                   for line in out if line.startswith("XMS"))
     # the core keeps its own terminals on vbp and vbn
     assert "XMN3_S1 vbp vbn x vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=8 nf=1 m=1" in out
 
@@ -145,10 +154,9 @@ def test_probes_on_the_schematic():
     SCHEMATIC.replace(".ends", "XMS9 vss su vbp vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1\n.ends"),
     SCHEMATIC.replace("XMS2 su vbn", "XMS2 su vbp"),
     SCHEMATIC.replace(".ends", "XMS8 su vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1\n.ends"),
-    SCHEMATIC.replace(".ends", "XMS7 sa vbn sm vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1\n.ends"),
     SCHEMATIC.replace("XMS1 vbp", "XMQ1 vbp"),
     SCHEMATIC.replace(".subckt sbcs_symmetric", ".subckt other"),
-], ids=["no_ms1", "su_prefix", "two_ms1", "no_ms2", "two_ms2", "third_gate_on_vbn", "ms1_not_startup",
+], ids=["no_ms1", "su_prefix", "two_ms1", "no_ms2", "two_ms2", "ms1_not_startup",
         "no_cell"])
 def test_probe_refuses(netlist):
     with pytest.raises(BenchError):
@@ -162,10 +170,19 @@ def test_strip_keeps_the_core_and_lists_its_nodes():
     assert nodes == ["vbn", "vbp", "xdut.mp1_n1", "xdut.x"]
 
 
+def test_strip_allows_a_startup_gate_on_a_core_node():
+    gate_on_x = SCHEMATIC.replace(".ends", "XMS11 sg x vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=1\n.ends")
+    core, nodes = residual.strip_startup(gate_on_x)
+    assert "XMS11" not in core
+    assert nodes == ["vbn", "vbp", "xdut.mp1_n1", "xdut.x"]
+
+
 @pytest.mark.parametrize("netlist", [
     SCHEMATIC.replace("XMN3_S1 vbp vbn x", "XMN3_S1 vbp vbn su"),
     "\n".join(line for line in SCHEMATIC.splitlines() if not line.startswith("XMS")),
-], ids=["startup_net_in_core", "no_startup"])
+    SCHEMATIC.replace(".ends", "XMS11 x sg vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=1\n.ends"),
+    SCHEMATIC.replace(".ends", "XMS11 sg sg x vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=1\n.ends"),
+], ids=["startup_net_in_core", "no_startup", "startup_drain_on_core", "startup_source_on_core"])
 def test_strip_refuses(netlist):
     with pytest.raises(BenchError):
         residual.strip_startup(netlist)

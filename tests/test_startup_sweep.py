@@ -344,6 +344,7 @@ def fake_runs(monkeypatch, dc_log=None, tran_log=None):
 
     monkeypatch.setattr(sweep, "signoff_sim", signoff_sim)
     monkeypatch.setattr(sweep, "signoff_dc", signoff_dc)
+    monkeypatch.setattr(sweep, "LISTED_MISSES", {"extracted": set(), "schematic": set()})
 
 
 def test_run_writes_and_passes_a_good_table(monkeypatch, tmp_path):
@@ -481,3 +482,40 @@ echo "t_last_us = $&t_last"
     ours = measure(times, currents, 0.0).t90_us
     assert ngspice_us == pytest.approx(1987.5, abs=1.0)
     assert ours == pytest.approx(ngspice_us, abs=0.5)
+
+
+# Listed misses of the held-vbn releases
+
+LISTED = {("ss", -40, 2.2, "t90_vbn900")}
+
+
+@pytest.mark.parametrize("t90, fails, missed", [(1000.1, False, True), (999.9, True, False)])
+def test_listed_miss_just_either_side_of_the_limit(t90, fails, missed):
+    lines, failures = sweep.judge({("ss", -40, 3.3): dc_figures()},
+                                  {("ss", -40, 2.2): tran_figures(t90_vbn900=t90)}, REFERENCES, LISTED)
+    assert bool(failures) == fails
+    assert any(line.startswith("MISS (listed): t90 after the held-vbn release (0.9 V) 1000.1 us")
+               for line in lines) == missed
+    if fails:
+        assert "listed as a miss; take it off LISTED_MISSES" in failures[0]
+
+
+def test_listed_miss_covers_only_its_own_point():
+    tran = {("ss", -40, 2.2): tran_figures(t90_vbn900=2000.0, t90_vbn750=2000.0)}
+    _, failures = sweep.judge({("ss", -40, 3.3): dc_figures()}, tran, REFERENCES, LISTED)
+    assert failures == ["t90 after the held-vbn release (0.75 V) 2000.0 us at ss, -40 C, 2.2 V, "
+                        "over the limit of 1000 us"]
+
+
+@pytest.mark.parametrize("key", [("tt", 27, 2.2, "t90_vbn900"), ("ss", -40, 2.2, "t90_ramp"),
+                                 ("ss", -40, 2.2, "end_vbn900")])
+def test_listed_miss_that_names_nothing_fails(key):
+    with pytest.raises(bench.BenchError, match="listed misses name no held-vbn t90"):
+        sweep.judge({("ss", -40, 3.3): dc_figures()}, {("ss", -40, 2.2): tran_figures()}, REFERENCES, {key})
+
+
+def test_the_drawn_cells_listed_misses_name_held_figures():
+    for points in sweep.LISTED_MISSES.values():
+        for process, temp, vdd, figure in points:
+            assert process in sweep.PROCESSES and temp in sweep.TEMPS and vdd in sweep.RAMP_SUPPLIES
+            assert figure in {f"t90_{suffix}" for suffix, _, _ in sweep.HELD}
