@@ -550,9 +550,7 @@ the cell sets it. The least ratio is 5.07 on the extracted netlist and 5.13 on t
 at ff, 85 C and su = 0.3 V (``data/startup_latch_extracted.txt``, ``data/startup_latch_schematic.txt``).
 Every corner has its least ratio at 85 C (5.07 to 6.28), and none at -40 C is below 460. The edge
 sense takes part here: with su forced up, MS1 pulls vbp down and lifts vbn, and MS15, a follower
-from vbn, lifts sk. With a single segment for MS15 the extracted table gave a least ratio of 0.00 at
-sf, 85 C and su = 0.8 V, because MS14 then took sd down and MS8 off; with four segments MS15 gives
-far less than MS7 copies at that point. The currents are compared with
+from vbn, lifts sk, so MS15 is kept weak (four segments) against what MS7 copies at that point. The currents are compared with
 a hand calculation on a cell of resistors in tests/test_startup_latch.py.
 
 The check fails below a ratio of 2. The factor covers what it does not simulate, the mismatch of MS2
@@ -581,7 +579,7 @@ schematic. It runs its own command bench through ``signoff sim signoff/nutbias.t
 header, and it moves every start-up terminal on vbp and on vbn onto a 0 V source of its own. In the
 committed run (``data/startup_residual_schematic.txt``) the branch takes 16.03 pA from vbp and puts
 0 pA into vbn, because the thick-oxide model gives no gate current. With MS1 as the only
-pull-down on vbp, the same check gave 8.01 pA.
+pull-down on vbp, the same check gave 8.01 pA (``data/startup_residual_schematic.txt`` at a0afe39).
 
 As a second simulation, the same bench compares the probed current with the output shift that it
 causes. All its operating points run with reltol = 1e-6 and abstol = 1e-16. Without the start-up

@@ -1,4 +1,4 @@
-# Test input: design/sbcs_symmetric.toml without its start-up branch MS1 to MS6, for the budget's vbp limit
+# Test input: an earlier design/sbcs_symmetric.toml, whose start-up branch was MS1 to MS6, without that branch, for the budget's vbp limit
 
 [cell]
 name = "sbcs_symmetric"
