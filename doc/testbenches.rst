@@ -63,16 +63,27 @@ Supply interruption bench
 -------------------------
 
 ``tb/startup_return.spice`` ramps the supply from 0 to ``{vdd}`` in 10 us and lets the cell run for
-1 ms. The supply then falls to 0 V in 1 us, stays at 0 V for the deck parameter ``toff``, and returns
-to ``{vdd}`` in 10 us. The load on ``iout`` follows the supply: 1.0 V while it is up, 0 V while it is
-off, with the same ramps. The rows startup_return (at most 1000 us) and startup_return_final (5 to
-20 nA) run it at 3.3 V, at every corner, at -40, 27 and 85 C, and with ``toff`` of 10 us, 100 us,
-1 ms and 10 ms, so that the cell returns with charge left on its nodes as well as nearly discharged.
-``t90_return`` is counted from the start of the return by the rule of the startup bench (the last
-upward crossing within 4 ms of 90 % of the larger of the final current and 5 nA; 4000 us when the
-level is never reached), and ``iout_end`` is the current 4 ms after the start of the return. An
-operating point at time 0 reads the time of the return from a source of the deck, and the run ends
-10 us after the last measure.
+1 ms. The supply then falls to the level ``vlow`` (0 V by default) in ``tfall`` (1 us by default),
+stays there for ``toff``, and returns to ``{vdd}`` in 10 us. The load on ``iout`` follows the supply:
+1.0 V while it is up, and ``vlow`` during the interruption where ``vlow`` is under 1.0 V, with the
+same ramps. Six rows run it at every corner and at -40, 27 and 85 C, each time bound with a row on
+its final current (5 to 20 nA):
+
+======================= ======= ============== ========= ===================== ==========================
+Row                     Supply  Level          Fall      ``toff``              Final-current row
+======================= ======= ============== ========= ===================== ==========================
+startup_return          3.3 V   0 V            1 us      10 us, 100 us, 1 ms,  startup_return_final
+                                                         10 ms
+startup_return_2v2      2.2 V   0 V            100 us    300 us, 1 ms          startup_return_2v2_final
+startup_return_dip      3.3 V   0.5 V          1 us      1 ms, 3 ms            startup_return_dip_final
+======================= ======= ============== ========= ===================== ==========================
+
+Each t90 row's limit is 1000 us, so that the cell returns with charge left on its nodes as well as
+nearly discharged, and from a supply that only dips. ``t90_return`` is counted from the start of the
+return by the rule of the startup bench (the last upward crossing within 4 ms of 90 % of the larger
+of the final current and 5 nA; 4000 us when the level is never reached), and ``iout_end`` is the
+current 4 ms after the start of the return. An operating point at time 0 reads the time of the
+return from a source of the deck, and the run ends 10 us after the last measure.
 
 Checks of the measures
 ----------------------
@@ -83,7 +94,11 @@ the time, and compares the figures with hand calculations: the line regulation a
 linear cell (also one that falls with the supply), the drift of a linear and of a parabolic cell,
 the t90 of a single rise, the last rise of case 13 against ``nutbias.startup.measure`` on the same
 points, a cell that rests under the level after the release (4000 us), unequal final currents in
-both orders, and a line sweep that misses its points (no figure).
+both orders, and a line sweep that misses its points (no figure). For the supply interruption bench,
+cells whose output follows the supply or the load voltage give a t90 set by the 10 us return ramp
+(9 us from 0 V, 8.82 us from a supply at 0.5 V, 8 us from a load at 0.5 V), which a return counted
+from the wrong end of the fall would miss by about 100 us, and a cell that returns to 4 nA only
+reads 4000 us.
 
 Results after extraction
 ------------------------

@@ -1,18 +1,22 @@
 sbcs_symmetric start-up after a short supply interruption
-* The supply ramps from 0 to vdd in 10 us, the cell runs for 1 ms, the supply falls to 0 V in 1 us,
-* stays at 0 V for toff and returns to vdd in 10 us. The load on iout follows the supply.
+* The supply ramps from 0 to vdd in 10 us, the cell runs for 1 ms, the supply falls to the level vlow
+* in tfall, stays there for toff and returns to vdd in 10 us. The load on iout is 1.0 V and follows
+* the supply down to vlow where vlow is lower.
 * For a run by hand, from the project's root: ngspice -b tb/startup_return.spice
-.param vdd=3.3 toff=100u
+.param vdd=3.3 toff=100u vlow=0 tfall=1u
+.param vload_low={min(1.0, vlow)}
 .include ../build/netlist/sbcs_symmetric.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 xdut vdd vss iout vbp vbn sbcs_symmetric
-vsupply vdd 0 pwl(0 0 10u {vdd} 1m {vdd} 1.001m 0 {1.001m + toff} 0 {1.011m + toff} {vdd})
+vsupply vdd 0 pwl(0 0 10u {vdd} 1m {vdd} {1m + tfall} {vlow} {1m + tfall + toff} {vlow}
++ {1.01m + tfall + toff} {vdd})
 vground vss 0 0
-vload iout 0 pwl(0 0 10u 1.0 1m 1.0 1.001m 0 {1.001m + toff} 0 {1.011m + toff} 1.0)
+vload iout 0 pwl(0 0 10u 1.0 1m 1.0 {1m + tfall} {vload_low} {1m + tfall + toff} {vload_low}
++ {1.01m + tfall + toff} 1.0)
 
 * The start of the return, for the measures of the control block
-vreturn treturn 0 {1.001m + toff}
+vreturn treturn 0 {1m + tfall + toff}
 
 * Gear integration, because trapezoidal rings on the current of the load source
 .option method=gear

@@ -141,6 +141,45 @@ def test_startup_final_currents_in_both_orders(tmp_path):
                                        pytest.approx(release_final, rel=1e-3)]
 
 
+# Outputs that follow the supply (10 nA at 3.3 V) or the load voltage (10 nA at 1.0 V). After an
+# interruption either one returns with its own 10 us ramp, so t90_return is the time at which that
+# ramp reaches 90 % of 10 nA, counted from the start of the return.
+FOLLOWS_SUPPLY = stand_in("bout vdd iout i = 1e-9 * 10 * v(vdd) / 3.3")
+FOLLOWS_LOAD = stand_in("bout vdd iout i = 1e-9 * 10 * v(iout)")
+RETURN_PARAMS = ".param vdd=3.3 toff=100u vlow=0 tfall=1u"
+
+
+def return_deck(toff, vlow, tfall):
+    deck = (ROOT / "tb" / "startup_return.spice").read_text()
+    assert RETURN_PARAMS in deck, "the parameter line of tb/startup_return.spice has changed"
+    return deck.replace(RETURN_PARAMS, f".param vdd=3.3 toff={toff} vlow={vlow} tfall={tfall}")
+
+
+@pytest.mark.parametrize("cell, toff, vlow, tfall, t90", [
+    # supply from 0 V: 0.9 x 3.3 V is reached 9 us into the ramp
+    (FOLLOWS_SUPPLY, "100u", 0, "1u", 9.0),
+    # supply from 0.5 V: (0.9 x 3.3 - 0.5) / 2.8 x 10 us; a return counted from the end of a 1 us
+    # fall, or from the start of the fall, would read 99 us more or 100 us less
+    (FOLLOWS_SUPPLY, "1m", 0.5, "100u", 8.8214),
+    # load from 0.5 V to 1.0 V: 0.9 V is reached 8 us into the ramp
+    (FOLLOWS_LOAD, "3m", 0.5, "1u", 8.0),
+    # load from 0 V, as the supply goes to 0 V: 9 us
+    (FOLLOWS_LOAD, "300u", 0, "100u", 9.0),
+])
+def test_startup_return_counts_from_the_return(tmp_path, cell, toff, vlow, tfall, t90):
+    figures, _ = run_bench("startup_return", cell, tmp_path, deck=return_deck(toff, vlow, tfall))
+    assert figures["t90_return"] == [pytest.approx(t90, abs=0.3)]
+    assert figures["iout_end"] == [pytest.approx(10, rel=1e-3)]
+
+
+def test_startup_return_that_rests_under_the_level_prints_the_window(tmp_path):
+    # An output that returns only to 4 nA (under the 4.5 nA floor of the level) reads 4000 us
+    cell = stand_in("bout vdd iout i = 1e-9 * 4 * v(vdd) / 3.3")
+    figures, _ = run_bench("startup_return", cell, tmp_path, deck=return_deck("1m", 0, "1u"))
+    assert figures["t90_return"] == [4000]
+    assert figures["iout_end"] == [pytest.approx(4, rel=1e-3)]
+
+
 def test_line_sweep_off_its_points_prints_no_figure(tmp_path):
     # A deck whose sweep misses 3.6 V must leave the figure out, which signoff then fails
     deck = (ROOT / "tb" / "line.spice").read_text().replace("dc vsupply 2.2 3.6 0.1",
