@@ -282,10 +282,11 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        largest gap, and the start-up device MS1, which the loop leaves out, adds 0.07 and 0.15 %/V (Predictions of the
        tool against ngspice, sections The model and Results).
    * - S5
-     - A 10 us supply interruption left vbn charged, and MS2 held su low for milliseconds.
+     - After a supply interruption, charge left on sd and vbn held su low for milliseconds at ss,
+       -40 C.
      - high
-     - MS2 conducts only while a core-current copy flows; a vbp rise or a lagging g1 frees su.
-     - Bench startup_return; the start-up sweep's held-vbn releases.
+     - MS16 couples each supply rise onto sg, and MS11 pulls vbp until g1 catches up.
+     - Rows startup_return, startup_return_2v2 and startup_return_dip.
    * - R1
      - A 200-sample Monte Carlo inside the prediction check, and a swap fault that reruns the whole
        check, would take CI past its 60 min limit.

@@ -269,14 +269,14 @@ for sf and fs.
 Figure                     Budget               Simulation
 ========================== ==================== =============================================
 output, tt, 27 C           13.76 nA             9.45 nA (schematic, below)
-sigma/mean, -40 C          0.0736               0.0580 (signoff sim, extracted, 40 samples)
-sigma/mean, 27 C           0.0572               0.0471 (signoff sim, extracted, 40 samples)
+sigma/mean, -40 C          0.0736               0.0648 (signoff sim, extracted, tt, 40 samples)
+sigma/mean, 27 C           0.0572               0.0529 (signoff sim, extracted, tt, 40 samples)
 VDDmin, 27 C               1.230 V (g1 stack)   not simulated yet
-slowest node, -40 C        vbn, 273.9 us        startup_ramp at most 13.6 us (signoff sim)
-area                       39,489 um2           39,490 um2 (the layout the factor comes from)
+slowest node, -40 C        vbn, 273.9 us        startup_ramp at most 13.8 us (signoff sim)
+area                       39,848 um2           39,848.5 um2 (the layout the factor comes from)
 ========================== ==================== =============================================
 
-The loop reads 46 % high, as the hand calculation did, and the mismatch 19 % and 14 % high. The
+The loop reads 46 % high, as the hand calculation did, and the mismatch 14 % and 8 % high. The
 three largest terms at -40 C are MN7 (0.046), MP1 (0.038) and MP2 (0.029), so a larger MN7 and longer
 mirrors come first when the tool sizes for the mismatch row. The whole-loop sensitivity to MN3's
 threshold is 1.32 times (13) alone, because VY moves with the current while MN7 sits near i_f7 = 1
@@ -323,15 +323,16 @@ capacitance do not move a DC current. The output current row (5 to 20 nA) and th
 row (at most 60 nA) are met at all 21 points after extraction. The supply current rises steeply at
 85 C because the native devices of the start-up branch (below) pass more current when hot.
 
-The mismatch row is met by a small margin. Over signoff's 40 fixed-seed samples, sigma/mean at tt is
-0.0580 at -40 C after extraction, under the limit of 0.06, and 0.0471 and 0.0416 at 27 and 85 C
-(``signoff sim signoff/nutbias.toml dc`` at tt on the present layout). The extracted devices are
-numbered by the layout, so the draw changes with every layout change: the layout before the present
-start-up branch gave 0.0618 at -40 C, over the limit, and two earlier layouts, with the same core,
-gave 0.0634 and 0.0516. On the schematic, where devices keep their names, ``signoff sim signoff/nutbias.toml dc
---schematic --corner tt --samples 40 --at temp=-40 --seed N`` for N = 1 to 5 gave 0.0604, 0.0520,
-0.0545, 0.0687 and 0.0564, a mean of 0.058. The first sizing therefore sits at the limit, and the
-tool must size for mismatch in a later step.
+The mismatch row is missed at -40 C. Over signoff's 40 fixed-seed samples after extraction,
+sigma/mean is 0.0648, 0.0612 and 0.0689 at tt, ss and ff at -40 C, over the limit of 0.06, 0.0529,
+0.0502 and 0.0560 at 27 C, and 0.0470, 0.0446 and 0.0497 at 85 C (the dc testbench in
+a ``signoff sim`` run of the present layout; Testbenches of the symmetric reference, section Results
+after extraction). The extracted devices are numbered by the layout, so the draw changes with
+every layout change. On the schematic, where devices keep their names, ``signoff sim
+signoff/nutbias.toml dc --schematic --corner tt --samples 40 --at temp=-40 --seed N`` for N = 1 to
+5 gave 0.0604, 0.0520, 0.0545, 0.0687 and 0.0564, a mean of 0.058 (a run of an earlier design with
+the same core). The first sizing therefore sits at the limit, and the tool must size for mismatch in
+a later step.
 
 Design faults
 -------------
@@ -402,7 +403,7 @@ temperature and supply, so startup_final and startup_release both fail as they m
 Start-up branch
 ---------------
 
-The loop also has a solution at zero current. The branch has fifteen devices in four groups.
+The loop also has a solution at zero current. The branch has sixteen devices in five groups.
 
 The trigger:
 
@@ -435,6 +436,11 @@ The lag sense, which catches a core current that runs ahead of SCM1's gate g1:
   that the core current asks of MN2;
 - MS11, an nfet of 2 um by 2 um from vbp to vss with its gate on sg, pulls vbp down while sg is up.
 
+The supply-edge sense, which pushes from the first microseconds of every supply ramp:
+
+- MS16, an nfet of 1 um by 20 um with drain and source on sg and its gate on vdd, is a capacitor from
+  vdd onto sg.
+
 While the core runs, sd sits at vdd, MS8 is fully on, and su sits at most 0.72 mV above vss (ff,
 85 C, 3.6 V). MS5 then passes only its own current at zero gate-source voltage, which MS4 doubles
 into MS2. sg sits under 1 mV, because MS10 at the running g1 sinks 100 to 210 times what MS9 gives
@@ -453,6 +459,19 @@ corners and temperatures at 3.3 V), MS2 and MS8 sink far more than MS4 gives, su
 to its seed current and MS1 is off. After a short interruption the core can come back with its
 current well ahead of g1, whose large gate lost its charge while the supply was off; MS9 then gives
 more than MS10 sinks, sg rises and MS11 pulls vbp down until g1 has caught up.
+
+A supply that returns after an interruption can find sd, sk, vbn and g1 still charged from before
+it, and at ss and -40 C the seed lifts su only slowly against the 71 fF that su carries in the
+drawn cell. MS16 therefore acts on sg directly: once the supply exceeds the threshold of its
+channel, each rise of vdd couples onto sg, so MS11 pulls vbp down during the 10 us ramp itself,
+whatever the other nodes hold. sg then stays up until g1 has caught up with the core current that
+MS11 drives, and only then does MS10 pull it down. On the extracted cell at ss, -40 C, with the
+2.2 V supply back after 1 ms at 0 V and a 100 us fall, sg reaches 0.98 V at the end of the ramp and
+is under 2 mV 10 us later, with the output at 197 nA, far above its running value, from which it
+settles to within 1 % by 700 us (the deck that ``signoff sim`` wrote for that point, run again
+in plain ngspice with probes on sg, g1 and the output; the plain run leaves out signoff's
+compatibility setting and ends 0.6 % under the signoff figure). MS16 has no DC path, so it leaves
+the operating point, the residual and the latch margin as they were.
 
 The sensing costs about 1.2 nA of supply current: 30.67 nA at tt, 27 C and 3.3 V against 29.46 nA
 before it was added, and 47.05 nA against 45.76 nA at sf, 85 C, the greatest at 3.3 V. The su, vbn
@@ -497,23 +516,23 @@ same at 3.6 V with su left free. In the committed tables:
 ================================= ====================== ====================== ======================
 Table                             Point                  iout, script / dc (nA) isupply, script / dc
 ================================= ====================== ====================== ======================
-startup_sweep_extracted.txt       ss, -40 C, 3.3 V       9.54757 / 9.54757      30.05240 / 30.05240
-startup_sweep_extracted.txt       ff, 85 C, 3.3 V        9.05242 / 9.05576      44.12539 / 44.13560
+startup_sweep_extracted.txt       ss, -40 C, 3.3 V       9.54756 / 9.54756      30.05241 / 30.05240
+startup_sweep_extracted.txt       ff, 85 C, 3.3 V        9.05238 / 9.05238      44.12525 / 44.12530
 startup_sweep_schematic.txt       ss, -40 C, 3.3 V       9.55130 / 9.55130      30.06462 / 30.06460
-startup_sweep_schematic.txt       ff, 85 C, 3.3 V        9.04194 / 9.04194      44.09002 / 44.09000
-startup_latch_extracted.txt       ss, -40 C, 3.6 V       9.81053 / 9.81053      30.80966 / 30.80960
-startup_latch_extracted.txt       ff, 85 C, 3.6 V        9.27086 / 9.27086      50.16427 / 50.16540
+startup_sweep_schematic.txt       ff, 85 C, 3.3 V        9.04194 / 9.04196      44.09002 / 44.09010
+startup_latch_extracted.txt       ss, -40 C, 3.6 V       9.81053 / 9.81053      30.80965 / 30.80960
+startup_latch_extracted.txt       ff, 85 C, 3.6 V        9.27082 / 9.27513      50.16411 / 50.17830
 ================================= ====================== ====================== ======================
 
-The schematic tables agree to within 0.001 % at every point. The largest difference is 0.037 %, on
-the extracted netlist at ff and 85 C, where our decks run with reltol = 1e-4 and the dc testbench
-with ngspice's default.
+The schematic tables agree to within 0.001 % at every point. The largest difference is 0.046 %, on
+the extracted netlist of the latch check at ff and 85 C, where our decks run with reltol = 1e-4 and
+the dc testbench with ngspice's default.
 
 The sweep's held-vbn releases follow its release from vbn at vss in the same transient: at 9, 14
 and 19 ms the switches hold vbp at vdd and vbn at 0.6, 0.75 and 0.9 V through 1 kohm for 1 ms, and
 each release is given 4 ms. Each hold therefore starts from the state that the window before it
 left. Two of these releases miss their limit on the extracted netlist, both at fs, -40 C and 2.2 V:
-2301.5 us after the hold at 0.75 V and 2783.1 us after the hold at 0.9 V. There the seed lifts su
+1955.4 us after the hold at 0.75 V and 2875.5 us after the hold at 0.9 V. There the seed lifts su
 too slowly once the hold follows a restart that came a few milliseconds earlier. Both stand in
 ``LISTED_MISSES`` of tb/startup_sweep.py, which prints them as listed misses and fails the sweep if
 either meets its limit, so the list has to shrink when they are met. The schematic meets every
@@ -571,8 +590,8 @@ Residual and transients
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 Expected residual current into vbp and vbn. MS1 and MS11 are the start-up devices with a channel
-terminal on vbp; MS7, MS9 and MS12 reach vbp only with their gates, and MS2 and MS15 reach vbn only
-with theirs. ``make startup-check`` (``nutbias/residual.py``) holds the current from vbp into the
+terminal on vbp; MS7, MS9 and MS12 reach vbp only with their gates, MS2 and MS15 reach vbn only
+with theirs, and MS16 has no channel current at DC, since its drain and source are both on sg. ``make startup-check`` (``nutbias/residual.py``) holds the current from vbp into the
 branch and the current from the branch into vbn to the 50 pA limit at ff, 85 C and 3.6 V on the
 schematic. It runs its own command bench through ``signoff sim signoff/nutbias.toml residual
 --schematic --corner ff --at vdd=3.6 --at temp=85``, so the corner is built from signoff's own
@@ -587,7 +606,7 @@ devices, and held in the running state by a nodeset from the whole cell, the out
 9.260243 nA to 9.188656 nA, and a test current of 50 pA drawn from vbp lifts it to 9.410482 nA. The
 residual implied by the shift is then 16.14 pA, 1.007 times the probed one, and the check fails
 outside 0.8 to 1.25. The cell without start-up devices, run again from the node voltages of the test
-run, moves the output by 1.1e-5 of that shift, so the shift is resolved.
+run, moves the output by 1.25e-5 of that shift, so the shift is resolved.
 
 Start-up in transient. The sweep ramps the supply from 0 to 2.2 V and to 3.3 V in 10 us, holds vbp
 at vdd and vbn at vss through switches from 4 to 5 ms, releases them, and then releases the three
@@ -601,15 +620,16 @@ Results, from ``data/startup_sweep_schematic.txt`` and ``data/startup_sweep_extr
 Netlist     longest t90 after the ramp   longest t90 after the        longest t90 after a held-vbn
                                          release                      release
 =========== ============================ ============================ ==============================
-schematic   219.0 us (fs, -40 C, 2.2 V)  0.2 us (ss, 85 C, 2.2 V)     0.2 us (ss, 85 C, 2.2 V)
-extracted   13.3 us (ss, -40 C, 2.2 V)   1.9 us (fs, -40 C, 2.2 V)    2783.1 us (fs, -40 C, 2.2 V,
+schematic   10.1 us (fs, -40 C, 2.2 V)   0.2 us (ss, 85 C, 2.2 V)     0.2 us (ss, 85 C, 2.2 V)
+extracted   13.0 us (ss, -40 C, 2.2 V)   2.4 us (fs, -40 C, 2.2 V)    2875.5 us (fs, -40 C, 2.2 V,
                                                                       listed miss)
 =========== ============================ ============================ ==============================
 
 Apart from the two listed misses, the cell starts after every event at every corner and temperature
 at both supplies, on both netlists, and ends each window between 6.098 and 11.308 nA. These are
 design-time figures. The rows themselves are judged by signoff on the startup and startup_return
-testbenches (Testbenches of the symmetric reference). On the supply interruption, the extracted cell
-returns within 576.3 us at worst (ss and ss_rc_high, -40 C, 10 us off) and ends between 6.958 and
-11.304 nA, over the 84 points of the two rows (``signoff sim signoff/nutbias.toml startup_return``
-at every corner, -40, 27 and 85 C and every ``toff``, a run by hand on the committed design).
+testbenches (Testbenches of the symmetric reference). After a supply interruption, the extracted
+cell returns within 12.8 us at worst (fs, -40 C, 2.2 V, 300 us at 0 V) and ends between 6.10 and
+11.31 nA, over the 168 points of the six supply interruption rows (``signoff sim
+signoff/nutbias.toml startup_return`` at every corner and temperature, a run by hand on the present
+design).

@@ -85,7 +85,7 @@ def test_startup_copied_unchanged(first):
     mine = tomllib.loads(out.read_text())
     template = tomllib.loads((ROOT / "design" / "sbcs_symmetric.toml").read_text())
     startup = [entry for entry in template["device"] if entry["name"].startswith("MS")]
-    assert len(startup) == 15
+    assert len(startup) == 16
     assert [entry for entry in mine["device"] if entry["name"].startswith("MS")] == startup
     for entry in startup:
         assert mine["segment"][entry["segment"]] == template["segment"][entry["segment"]]
