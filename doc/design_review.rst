@@ -112,9 +112,10 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
      - high
      - Sensitivities come from the whole loop at -40 C, and the mismatch row runs at -40, 27 and 85 C.
      - ``nutbias.mismatch`` takes the sensitivity of the whole loop to each device's threshold at
-       -40 and 27 C. For the first sizing it predicts 0.0736 and 0.0572 against signoff's 0.0618 and
-       0.0500, and MN3's whole-loop term is 1.32 times (13) alone (tests/test_mismatch.py,
-       data/budget_first_sizing.txt). The signoff mismatch row is pending. The prediction check
+       -40 and 27 C. For the present design it predicts 0.0517 and 0.0401 against signoff's 0.0370
+       and 0.0309 at tt (data/budget_first_sizing.txt, tests/test_mismatch.py); on the first sizing
+       MN3's whole-loop term was 1.32 times (13) alone (the same table at 0ed6174). The signoff
+       mismatch row runs at tt, ss and ff and is met. The prediction check
        compares both (13) and the whole loop with a 1 mV source at MN3's source in ngspice. In the
        three symmetric cells the whole loop is 1.16 to 1.90 times (13) and within 27 % of
        ngspice, where (13) alone misses by 36 % at i_f1 = 3 (Predictions of the tool against

@@ -133,8 +133,9 @@ over 10692 and 4590 rows. The held slope sets the larger error at high levels. O
 strong inversion the kit's current grows more slowly than (4) allows, most of all on the 1 um
 segments.
 
-Level 0.003 serves MN3 of the cell with MP1 doubled, which runs at level 0.0091 at tt and 27 C
-(Predictions of the tool against ngspice, section The mirror case). It lies at the foot of what the
+Level 0.003 serves the cell with MP1 doubled as it stood with one unit each of MN7 and MN8, whose
+loop reads MN3 at level 0.0091 at tt and 27 C (Predictions of the tool against ngspice, section The
+mirror case). It lies at the foot of what the
 sweeps serve, so a row of level 0.003 is left out where the leakage floor lies above its window's
 centre, where its fit misses the 5 % bound or fails, or where the reader would refuse it. At every
 other level each of these stops the run, because a row missing from the middle of a ladder would be

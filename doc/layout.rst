@@ -22,10 +22,10 @@ Row          Contents, left to right
 ============ ===========================================================================
 PMOS         dummy, the mirror and output stacks (MP1 to MP4, MPO, in the order of the
              design file), dummy, the start-up pfets MS3, MS4, MS7 and MS9 (4 segments)
-NMOS 1       dummy, MN3, MN4, dummy, MN8, dummy
+NMOS 1       dummy, MN3, MN4, dummy, MN8 (3 units), MN7 (2 units), dummy
 NMOS 2       dummy, MN1 (12 segments), dummy, MS6, MS5, MS2, MS8, MS1, MS10, MS11, MS16,
              MS12 to MS14, dummy
-NMOS 3       dummy, MN2 (8 segments), MN7, dummy, MS15 (4 segments), dummy
+NMOS 3       dummy, MN2 (8 segments), dummy, MS15 (4 segments), dummy
 ============ ===========================================================================
 
 A dummy is a segment of its neighbour's size with gate, source and drain tied to its own rail, so that
@@ -41,7 +41,7 @@ The check also counts the gates (poly over diffusion) inside each ring against t
 it takes as its second argument. The p+ ring must hold one gate for each segment instance of every
 nfet, natives included, and the n+ ring one for each segment instance of every pfet. A gate whose poly
 and diffusions all sit on one net is taken as a dummy and reported, but not compared with the design.
-After ``make layout``, ``make guard-check`` printed 50 nmos gates in the p+ ring (41 segments and 9
+After ``make layout``, ``make guard-check`` printed 53 nmos gates in the p+ ring (44 segments and 9
 dummies) and 22 pmos gates in the n+ ring (20 segments and 2 dummies). The dummies match the row plan
 above, which tests/test_guard_ring.py checks on a fresh build.
 
@@ -124,11 +124,11 @@ order rather than around a centroid. Series segments do not share diffusion, gat
 one side only, the rails are not widened, and the ports are text labels without pin shapes. The tap
 strips are not checked by the guard ring check, which checks the two rings only. Fill and antenna
 rules are not checked. The router knows no local nets: the start-up node su runs through the
-channels and the trunks like every other net. In the wired netlist that ``signoff sim`` extracted from
-the present layout (the runs of the supply interruption bench), su carries 71.1 fF of wiring
-capacitance: 30.4 fF to vss, 21.6 fF to vbp, 9.8 fF to sa, 4.1 fF to vdd and 0.4 fF to vbn. This
+channels and the trunks like every other net. In the wired netlist that signoff extracted from
+the present layout (the whole signoff run of the present design), su carries 70.5 fF of wiring
+capacitance: 30.3 fF to vss, 21.4 fF to vbp, 9.7 fF to sa, 4.1 fF to vdd and 0.4 fF to vbn. This
 slows the seed's climb on su, which the supply-edge sense does not need (First sizing of the
 symmetric reference, section Start-up branch).
 
-The cell measures 447.6 um by 89.0 um (39,848.5 um2) (``make layout``, and the area figure of
+The cell measures 446.6 um by 87.4 um (39,045.0 um2) (``make layout``, and the area figure of
 ``signoff run signoff/nutbias.toml --only drc,lvs,pex`` on the build of the present design file).

@@ -332,25 +332,25 @@ The mirror case
 For the present design/sbcs_symmetric.toml the check doubles MP1, MP2, MP3 or MP4 (twice its
 parallel units) in a copy of the design file, predicts the output with the loop of the model above,
 and simulates the copy. The drawn cell itself is simulated from the netlist that signoff hands the
-bench, and predicted at 9.175 nA against 9.448 nA simulated (-2.9 %). It is printed beside the
+bench, and predicted at 12.02 nA against 12.27 nA simulated (-2.0 %). It is printed beside the
 pairs and is not judged.
 
 ============== ============== ============== ================= ================= =============
 Case           Predicted (nA) Simulated (nA) Predicted ratio   Simulated ratio   Error
 ============== ============== ============== ================= ================= =============
-MP1 doubled    1.130          1.418          0.123             0.150             -20.3 %
-MP2 doubled    24.72          25.11          2.694             2.658             -1.6 %
-MP3 doubled    7.541          7.665          0.822             0.811             -1.6 %
-MP4 doubled    7.371          7.705          0.803             0.816             -4.3 %
+MP1 doubled    2.252          2.595          0.187             0.212             -13.2 %
+MP2 doubled    26.26          26.09          2.185             2.127             +0.7 %
+MP3 doubled    9.771          9.893          0.813             0.807             -1.2 %
+MP4 doubled    9.856          10.12          0.820             0.825             -2.6 %
 ============== ============== ============== ================= ================= =============
 
-The ratio columns are against the drawn cell. MP1 doubled runs at 1.4 nA. On its way to the running
-point the loop reads MN3 at level 0.0091, below the level rows' former foot of 0.01, so the tool gave
-no prediction until the level and stack tables reached down to level 0.003 (Device parameters
-from the kit's models). Its row comes from ``make predict-check-tt`` on those tables, which gave the
-other three rows as before (the model of the CI run of d192cc4 read MN3 at 0.0101 and predicted 2.026
-nA, +42.9 %). The tool sees that MP3
-and MP4 doubled move the output by only 18 to 20 %, the reason the output current row cannot catch
+The ratio columns are against the drawn cell, and the figures are those of ``python -m
+nutbias.predict check`` on the present design, a run by hand in a worktree of the change that
+widened SCM2. MP1 doubled runs at 2.6 nA. With one unit each of MN7 and MN8 it ran at 1.4 nA, and on
+its way to the running point the loop read MN3 at level 0.0091, below 0.01, where the level rows
+stopped before they reached down to level 0.003 (Device parameters from the kit's models;
+tests/test_places.py keeps that cell). The tool sees that MP3
+and MP4 doubled move the output by only about 18 %, the reason the output current row cannot catch
 them.
 
 Sensitivity against i_f1

@@ -201,8 +201,8 @@ against 74.3 mV for the same levels without k. The tool's own loop puts the roun
 4.956 nA, -0.88 % from the target, and the loop of the written design (``nutbias.loop`` with the same
 rows) finds the same current to within 0.02 %, which tests/test_loop.py holds.
 
-The present design file, solved by ``nutbias.loop`` with these rows, gives 12.46 nA of output current
-at tt and 27 C against 9.45 nA on the schematic, 32 % high, where the first table read 46 % high.
+The present design file, solved by ``nutbias.loop`` with these rows, gives 16.08 nA of output current
+at tt and 27 C against 12.27 nA on the schematic, 31 % high, where the first table reads 40 % high.
 A likely cause of the part that is left is MN1's triode side (Device parameters from the kit's models,
 section The SCM test of the two methods). We keep the design file as it is until the prediction
 check of the next step has measured the tool against ngspice at more points.
@@ -268,26 +268,27 @@ for sf and fs.
 ========================== ==================== =============================================
 Figure                     Budget               Simulation
 ========================== ==================== =============================================
-output, tt, 27 C           13.76 nA             9.45 nA (schematic, below)
-sigma/mean, -40 C          0.0736               0.0648 (signoff sim, extracted, tt, 40 samples)
-sigma/mean, 27 C           0.0572               0.0529 (signoff sim, extracted, tt, 40 samples)
-VDDmin, 27 C               1.230 V (g1 stack)   not simulated yet
-slowest node, -40 C        vbn, 273.9 us        startup_ramp at most 13.8 us (signoff sim)
-area                       39,848 um2           39,848.5 um2 (the layout the factor comes from)
+output, tt, 27 C           17.15 nA             12.27 nA (schematic, below)
+sigma/mean, -40 C          0.0517               0.0370 (signoff run, extracted, tt, 40 samples)
+sigma/mean, 27 C           0.0401               0.0309 (signoff run, extracted, tt, 40 samples)
+VDDmin, 27 C               1.267 V (g1 stack)   not simulated yet
+slowest node, -40 C        vbn, 224.8 us        startup_ramp at most 13.6 us (signoff run)
+area                       39,045 um2           39,045.0 um2 (the layout the factor comes from)
 ========================== ==================== =============================================
 
-The loop reads 46 % high, as the hand calculation did, and the mismatch 14 % and 8 % high. The
-three largest terms at -40 C are MN7 (0.046), MP1 (0.038) and MP2 (0.029), so a larger MN7 and longer
-mirrors come first when the tool sizes for the mismatch row. The whole-loop sensitivity to MN3's
-threshold is 1.32 times (13) alone, because VY moves with the current while MN7 sits near i_f7 = 1
-(design review, case 8).
+The loop reads 40 % high, as the hand calculation did, and the mismatch 40 % and 30 % high. The
+three largest terms at -40 C are MP1 (0.031), MN7 (0.027) and MP2 (0.022); on the first sizing, with
+MN7 and MN8 one unit each, MN7 led with 0.046 (section SCM2 in whole units for the mismatch row
+below). On the first sizing the whole-loop sensitivity to MN3's threshold was 1.32 times (13) alone,
+because VY moves with the current while MN7 sits near i_f7 = 1 (design review, case 8;
+``data/budget_first_sizing.txt`` at 0ed6174).
 
 The charge time of a node counts only the gate capacitance on it. vbp carries the six mirror stacks
 (5.6 pF) and is pulled down by MN3 and by the start-up device MS1, taken with its gate at 2.2 V
 (243 uA from the ACM relations), so it takes well under a microsecond. Without the start-up branch
-MN3 alone would need 838 us, over the 400 us that the budget allows one node, and the budget rejects
+MN3 alone would need 678 us, over the 400 us that the budget allows one node, and the budget rejects
 such a cell (tests/test_budget.py). The supply estimate here uses the running point of the loop, so
-it is 49 mV above the 1.181 V of the sizing step, which takes the target levels.
+it is 86 mV above the 1.181 V of the sizing step, which takes the target levels.
 
 Simulation against the hand calculation
 ---------------------------------------
@@ -297,25 +298,26 @@ of output current at tt, 27 C and 3.3 V on the schematic, 32 % below the 10 nA t
 (``data/dc_hand_sizing_schematic.csv``, which names its run). The kit's thick-oxide models move the
 current less with the source voltage than the ACM's factor 1/phit, the same effect as the varying
 slope factor above, so the SCM voltages that the gate-sweep values predict are too low. We therefore
-widened MN8 to 6.3 um, which raises VY and the loop current. The output is then
-9.45 nA at tt and 27 C. The per-corner extraction and the prediction check of the later steps must
-close this gap in the tool itself.
+widened MN8 to 6.3 um, which raises VY and the loop current. The output was then 9.45 nA at tt and
+27 C. The per-corner extraction and the prediction check of the later steps must close this gap in
+the tool itself. The design file has since drawn SCM2 in whole units of these two segments for the
+mismatch row, which lifts the output further (section SCM2 in whole units for the mismatch row).
 
-Output and supply current at 3.3 V, from ``signoff sim signoff/nutbias.toml dc --schematic --at
-temp=-40,27,85`` (schematic) and from the full ``signoff run signoff/nutbias.toml`` of the final
-layout of this issue, which simulates the netlist that Magic extracts from the layout with wire
-resistance and capacitance (spec/table.md and spec/values.csv of that run). The two agree to within
-0.02 nA at every point:
+Output and supply current of the present design at 3.3 V, from ``signoff sim signoff/nutbias.toml
+dc --schematic --corner tt,ss,ff,sf,fs --at temp=-40,27,85 --samples 0`` (schematic) and from the
+full ``signoff run signoff/nutbias.toml`` of the present layout, which simulates the netlist that
+Magic extracts from the layout with wire resistance and capacitance (spec/table.md and
+spec/values.csv of that run). The two agree to within 0.02 nA at every point:
 
 ====== ======================== ======================== =========================
 Corner iout -40 / 27 / 85 C,    iout -40 / 27 / 85 C,    isupply -40 / 27 / 85 C,
        schematic (nA)           extracted (nA)           extracted (nA)
 ====== ======================== ======================== =========================
-tt     8.83 / 9.45 / 9.58       8.83 / 9.44 / 9.59       26.3 / 29.5 / 37.2
-ss     9.54 / 10.06 / 10.14     9.54 / 10.06 / 10.15     28.4 / 30.6 / 34.8
-ff     8.11 / 8.82 / 9.01       8.11 / 8.81 / 9.02       24.2 / 29.1 / 43.0
-sf     6.93 / 7.78 / 8.10       6.92 / 7.78 / 8.11       20.8 / 27.4 / 45.8
-fs     11.00 / 11.28 / 11.20    10.99 / 11.27 / 11.21    32.6 / 33.9 / 36.7
+tt     11.50 / 12.27 / 12.20    11.50 / 12.26 / 12.21    36.0 / 39.3 / 46.3
+ss     12.12 / 12.79 / 12.67    12.12 / 12.78 / 12.68    38.0 / 40.3 / 43.7
+ff     10.84 / 11.71 / 11.70    10.84 / 11.70 / 11.71    34.0 / 39.0 / 52.3
+sf     9.46 / 10.48 / 10.61     9.46 / 10.48 / 10.63     30.1 / 36.9 / 54.6
+fs     13.75 / 14.18 / 13.89    13.74 / 14.17 / 13.90    42.7 / 44.1 / 46.0
 ====== ======================== ======================== =========================
 
 The corners ss_rc_high and ff_rc_low give the same figures as ss and ff, since wire resistance and
@@ -323,16 +325,42 @@ capacitance do not move a DC current. The output current row (5 to 20 nA) and th
 row (at most 60 nA) are met at all 21 points after extraction. The supply current rises steeply at
 85 C because the native devices of the start-up branch (below) pass more current when hot.
 
-The mismatch row is missed at -40 C. Over signoff's 40 fixed-seed samples after extraction,
-sigma/mean is 0.0648, 0.0612 and 0.0689 at tt, ss and ff at -40 C, over the limit of 0.06, 0.0529,
-0.0502 and 0.0560 at 27 C, and 0.0470, 0.0446 and 0.0497 at 85 C (the dc testbench in
-a ``signoff sim`` run of the present layout; Testbenches of the symmetric reference, section Results
-after extraction). The extracted devices are numbered by the layout, so the draw changes with
-every layout change. On the schematic, where devices keep their names, ``signoff sim
-signoff/nutbias.toml dc --schematic --corner tt --samples 40 --at temp=-40 --seed N`` for N = 1 to
-5 gave 0.0604, 0.0520, 0.0545, 0.0687 and 0.0564, a mean of 0.058 (a run of an earlier design with
-the same core). The first sizing therefore sits at the limit, and the tool must size for mismatch in
-a later step.
+SCM2 in whole units for the mismatch row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mismatch row holds at tt, ss and ff, from -40 to 85 C, and the output's sensitivity to the
+threshold of a weak-inversion device grows as 1/(n phit) when cold. With MN7 and MN8 one segment
+each, the budget put MN7 first at -40 C (0.046 of a total of 0.0736, against 0.038 for MP1 and
+0.029 for MP2), and after extraction signoff's 40 fixed-seed samples gave 0.0648, 0.0612 and 0.0689
+at tt, ss and ff at -40 C, over the limit of 0.06 (a signoff sim run of the layout before this
+change). A threshold spread falls only with gate area, and SCM2's segments are already as long as
+the kit's models reach, so the design file now draws MN7 as two parallel units of its 1 um by 20 um
+segment and MN8 as three units of its 6.3 um by 20 um segment. Two units of MN8 would keep
+S8/S7 = 6.3; the third (S8/S7 = 9.45) lifts VY and the current, to 12.27 nA at tt and 27 C on the
+schematic against 9.45 nA with one unit each, and the slope at 2.2 V falls with it (Testbenches of
+the symmetric reference, section Results after extraction). The budget puts i_f7 at 0.98, against
+1.59 with one unit each. All five units fit in the first NMOS row beside MN3, MN4 and their
+dummies, so the cell did not grow (Layout of the symmetric reference). The higher current costs
+supply current: 54.6 nA at sf, 85 C and 3.3 V, under the row's 60 nA, and 61.9 nA at 3.6 V, where
+no row holds it (the start-up sweep's operating points on the schematic).
+
+After extraction, over signoff's 40 fixed-seed samples, sigma/mean is:
+
+====== ======== ======== ========
+Corner -40 C    27 C     85 C
+====== ======== ======== ========
+tt     0.0370   0.0309   0.0284
+ss     0.0354   0.0297   0.0272
+ff     0.0388   0.0323   0.0298
+====== ======== ======== ========
+
+so the row is met at every point, with 0.0388 at ff and -40 C the worst (the full ``signoff run`` above). The
+extracted devices are numbered by the layout, so the draw changes with every layout change. On the
+schematic, where devices keep their names, ``signoff sim signoff/nutbias.toml dc --schematic
+--corner tt --samples 40 --at temp=-40 --seed N`` for N = 1 to 5 gave 0.0465, 0.0328, 0.0379,
+0.0441 and 0.0388, a mean of 0.040, where the core with one unit each of MN7 and MN8 gave 0.0604,
+0.0520, 0.0545, 0.0687 and 0.0564, a mean of 0.058 (runs of that earlier design with the same
+command). The largest of the five draws of the present design is 0.047, under the limit.
 
 Design faults
 -------------
@@ -357,41 +385,42 @@ pinch-off voltage. The table is ``data/fault_estimates.txt``, written by ``.venv
 doc/fault_estimates.py data/fault_estimates.txt``.
 
 The schematic figures come from a scratch copy of the project for each case, with the fault patch
-applied or the design file edited, then ``make netlists`` and ``signoff sim -j 3
-signoff/nutbias.toml dc --schematic --corner tt`` for tt and 27 C. The last column is from ``signoff
-sim -j 3 --samples 0 signoff/nutbias.toml dc --schematic --corner tt,ss,ff,sf,fs --at
-temp=-40,27,85`` in the same copies, 15 points for each case. The schematic figures were typed from
-the lines these runs printed.
+applied or the design file edited (a second parallel stack, or MP3 or MP4 on a 4 um by 20 um pfet
+segment), then the schematic and netlist steps of ``make netlists`` and ``signoff sim -j 1
+--samples 0 signoff/nutbias.toml dc --schematic --corner tt,ss,ff,sf,fs --at temp=-40,27,85``, 15
+points for each case, of which the tt, 27 C column is one. The copies hold the present design file,
+and the nominal case is that file unchanged. The figures were read from each run's spec/values.csv
+by a short script of this step, not committed.
 
 =================== ========== ========== ============ ============ ======================= ==============
 Case                Hand (nA)  Hand ratio Sim tt 27 C  Sim ratio    Sim, 15 points (nA)     Points outside
 =================== ========== ========== ============ ============ ======================= ==============
-nominal             13.76      1.000      9.45         1.000        6.93 to 11.28           none
-half_scm_width      2.74       0.199      2.57         0.272        2.25 to 2.70            15 of 15
-double_pmos_mirror  1.59       0.115      1.42         0.150        0.37 to 2.28            15 of 15
-MP2 doubled         49.22      3.578      25.11        2.658        19.68 to 28.77          14 of 15
-MP3 doubled         11.42      0.830      7.67         0.811        5.76 to 9.00            none
-MP4 doubled         11.50      0.836      7.71         0.816        5.41 to 9.51            none
-MP3 at half width   12.14      0.883      9.45         1.000        6.88 to 11.45           none
-MP4 at half width   18.71      1.360      11.34        1.201        8.13 to 13.53           none
+nominal             17.15      1.000      12.27        1.000        9.46 to 14.18           none
+half_scm_width      4.16       0.243      3.69         0.301        3.03 to 3.94            15 of 15
+double_pmos_mirror  3.14       0.183      2.60         0.212        1.16 to 3.74            15 of 15
+MP2 doubled         45.10      2.629      26.10        2.127        20.91 to 29.30          15 of 15
+MP3 doubled         14.28      0.832      9.89         0.807        7.77 to 11.33           none
+MP4 doubled         14.32      0.835      10.12        0.825        7.56 to 11.93           none
+MP3 at half width   15.88      0.926      12.52        1.021        9.60 to 14.61           none
+MP4 at half width   22.55      1.315      14.42        1.176        10.92 to 16.55          none
 =================== ========== ========== ============ ============ ======================= ==============
 
-On the first sizing the simulation came out 32 % below the hand calculation, and the nominal case
-repeats that (9.45 nA against 13.76 nA), so the absolute hand figures read high. Compare the ratios
-to the predicted nominal instead. The hand model overstates every large move (0.199 against 0.272,
-3.58 against 2.66), which fits the kit's weaker dependence of the current on the source voltage
-noted above. For MP3 at half width it predicts a 12 % drop where the schematic shows none. We have
-not traced that case further.
+The nominal case comes out 28 % below the hand calculation (12.27 nA against 17.15 nA), so the
+absolute hand figures read high. Compare the ratios to the predicted nominal instead. The hand model
+overstates the moves of half_scm_width and of MP2 doubled (0.243 against 0.301, 2.63 against 2.13),
+which fits the kit's weaker dependence of the current on the source voltage noted above. For MP3 at
+half width it predicts a 7 % drop where the schematic shows a 2 % rise. We have not traced that case
+further.
 
-Both named faults fail the row at all 15 points and stay below 2.7 nA. Doubling MP1 halves the
+Both named faults fail the row at all 15 points and stay below 4.0 nA. Doubling MP1 halves the
 current of MN4 against MN3, which asks for X 18 mV (phit ln 2) below Y, and it also halves the output
-gain. Halving MN1 raises alpha from 4 to 7, so SCM1 reaches VY at a far lower current. MP2
-doubled is caught everywhere but at sf and -40 C (19.68 nA). The row cannot catch the MP3 and MP4
-cases at any corner or temperature. These two mirrors only set the current ratio inside SCM1 or
-SCM2, and an SCM voltage depends on that ratio through a logarithm, so a factor of two in either
-mirror moves the output by about 20 % on the schematic. The faulty cells span 5.41 to 13.53 nA over
-the corners and temperatures, and the good one 6.93 to 11.28 nA, so no window on the output current
-alone can separate them.
+gain. Halving MN1 raises alpha from 4 to 7, so SCM1 reaches VY at a far lower current. MP2 doubled
+is caught at every point (20.91 nA at least). The row cannot catch the MP3 and MP4 cases at any
+corner or temperature. These two mirrors only set the current ratio inside SCM1 or SCM2, and an SCM
+voltage depends on that ratio through a logarithm, so a factor of two in either mirror moves the
+output by up to about 20 % on the schematic. The faulty cells span 7.56 to 16.55 nA over the corners
+and temperatures, and the good one 9.46 to 14.18 nA, so no window on the output current alone can
+separate them.
 
 The two start-up faults, no_startup and no_startup_release, take the whole start-up branch out.
 The loop then keeps its solution at zero current, which the relations above do not see, and the
@@ -441,11 +470,13 @@ The supply-edge sense, which pushes from the first microseconds of every supply 
 - MS16, an nfet of 1 um by 20 um with drain and source on sg and its gate on vdd, is a capacitor from
   vdd onto sg.
 
-While the core runs, sd sits at vdd, MS8 is fully on, and su sits at most 0.72 mV above vss (ff,
-85 C, 3.6 V). MS5 then passes only its own current at zero gate-source voltage, which MS4 doubles
-into MS2. sg sits under 1 mV, because MS10 at the running g1 sinks 100 to 210 times what MS9 gives
-(an operating point of the schematic with copies of MS9 and MS10 outside the cell, at every corner
-and temperature at 2.2 and 3.6 V, a run by hand through ``signoff sim``).
+While the core runs, sd sits at vdd, MS8 is fully on, and su sits at most 0.54 mV above vss (sf,
+85 C, 3.6 V, ``data/startup_sweep_extracted.txt``). MS5 then passes only its own current at zero
+gate-source voltage, which MS4 doubles into MS2. sg sits under 1 mV, because MS10 at the running g1
+sinks far more than MS9 gives: 100 to 210 times on the core with one unit each of MN7 and MN8 (an
+operating point of the schematic with copies of MS9 and MS10 outside the cell, at every corner and
+temperature at 2.2 and 3.6 V, a run by hand through ``signoff sim``, not repeated on the present
+core).
 
 When the core current stops, vbp rises towards vdd whatever voltage vbn holds: when the supply comes
 back after an interruption, vbp comes up with it, and when the core is held, vbp is held there. MS7
@@ -454,29 +485,29 @@ turns off and MS2 can no longer hold su, even with vbn at its running value. su 
 exponentially more, MS4 lifts su faster still, and the current grows until MS6 limits it. The node
 thus has to climb only a few n phit by its small seed current before it runs away, instead of the
 whole threshold of MS1. su lifts the gate of MS1, which pulls vbp down and turns on MP1 and the
-mirrors; MS7 then lifts sd, and once vbn reaches its running value (0.704 to 0.989 V over the
+mirrors; MS7 then lifts sd, and once vbn reaches its running value (0.740 to 1.013 V over the
 corners and temperatures at 3.3 V), MS2 and MS8 sink far more than MS4 gives, su falls, MS5 returns
 to its seed current and MS1 is off. After a short interruption the core can come back with its
 current well ahead of g1, whose large gate lost its charge while the supply was off; MS9 then gives
 more than MS10 sinks, sg rises and MS11 pulls vbp down until g1 has caught up.
 
 A supply that returns after an interruption can find sd, sk, vbn and g1 still charged from before
-it, and at ss and -40 C the seed lifts su only slowly against the 71 fF that su carries in the
+it, and at ss and -40 C the seed lifts su only slowly against the 70.5 fF that su carries in the
 drawn cell. MS16 therefore acts on sg directly: once the supply exceeds the threshold of its
 channel, each rise of vdd couples onto sg, so MS11 pulls vbp down during the 10 us ramp itself,
 whatever the other nodes hold. sg then stays up until g1 has caught up with the core current that
 MS11 drives, and only then does MS10 pull it down. On the extracted cell at ss, -40 C, with the
 2.2 V supply back after 1 ms at 0 V and a 100 us fall, sg reaches 0.98 V at the end of the ramp and
-is under 2 mV 10 us later, with the output at 197 nA, far above its running value, from which it
-settles to within 1 % by 700 us (the deck that ``signoff sim`` wrote for that point, run again
-in plain ngspice with probes on sg, g1 and the output; the plain run leaves out signoff's
-compatibility setting and ends 0.6 % under the signoff figure). MS16 has no DC path, so it leaves
+is under 2 mV 10 us later, with the output at 160 nA, far above its running value, from which it
+settles to within 1 % by 400 us (the deck that ``signoff run`` wrote for that point, run again in
+plain ngspice with probes on sg, g1 and the output; the plain run leaves out signoff's
+compatibility setting and ends 0.1 % under the signoff figure). MS16 has no DC path, so it leaves
 the operating point, the residual and the latch margin as they were.
 
-The sensing costs about 1.2 nA of supply current: 30.67 nA at tt, 27 C and 3.3 V against 29.46 nA
-before it was added, and 47.05 nA against 45.76 nA at sf, 85 C, the greatest at 3.3 V. The su, vbn
-and supply figures are operating points of the start-up sweep below (``data/startup_sweep_extracted.txt``;
-the earlier figures are those of the same table as committed before the sensing was added).
+The sensing cost about 1.2 nA of supply current on the core with one unit each of MN7 and MN8: 30.67
+nA at tt, 27 C and 3.3 V against 29.46 nA before it was added, and 47.05 nA against 45.76 nA at sf,
+85 C (``data/startup_sweep_extracted.txt`` at 3563843 and at a0afe39). The su, vbn and supply
+figures of the present design are operating points of the start-up sweep below.
 
 Sweep and latch check
 ~~~~~~~~~~~~~~~~~~~~~
@@ -516,15 +547,15 @@ same at 3.6 V with su left free. In the committed tables:
 ================================= ====================== ====================== ======================
 Table                             Point                  iout, script / dc (nA) isupply, script / dc
 ================================= ====================== ====================== ======================
-startup_sweep_extracted.txt       ss, -40 C, 3.3 V       9.54756 / 9.54756      30.05241 / 30.05240
-startup_sweep_extracted.txt       ff, 85 C, 3.3 V        9.05238 / 9.05238      44.12525 / 44.12530
-startup_sweep_schematic.txt       ss, -40 C, 3.3 V       9.55130 / 9.55130      30.06462 / 30.06460
-startup_sweep_schematic.txt       ff, 85 C, 3.3 V        9.04194 / 9.04196      44.09002 / 44.09010
-startup_latch_extracted.txt       ss, -40 C, 3.6 V       9.81053 / 9.81053      30.80965 / 30.80960
-startup_latch_extracted.txt       ff, 85 C, 3.6 V        9.27082 / 9.27513      50.16411 / 50.17830
+startup_sweep_extracted.txt       ss, -40 C, 3.3 V       12.11955 / 12.11950    38.00625 / 38.00620
+startup_sweep_extracted.txt       ff, 85 C, 3.3 V        11.70380 / 11.70590    52.24687 / 52.25330
+startup_sweep_schematic.txt       ss, -40 C, 3.3 V       12.12422 / 12.12420    38.02157 / 38.02160
+startup_sweep_schematic.txt       ff, 85 C, 3.3 V        11.69521 / 11.69520    52.21760 / 52.21760
+startup_latch_extracted.txt       ss, -40 C, 3.6 V       12.39132 / 12.39130    38.77337 / 38.77330
+startup_latch_extracted.txt       ff, 85 C, 3.6 V        11.94199 / 11.94470    58.29519 / 58.30460
 ================================= ====================== ====================== ======================
 
-The schematic tables agree to within 0.001 % at every point. The largest difference is 0.046 %, on
+The schematic tables agree to within 0.001 % at every point. The largest difference is 0.023 %, on
 the extracted netlist of the latch check at ff and 85 C, where our decks run with reltol = 1e-4 and
 the dc testbench with ngspice's default.
 
@@ -532,7 +563,7 @@ The sweep's held-vbn releases follow its release from vbn at vss in the same tra
 and 19 ms the switches hold vbp at vdd and vbn at 0.6, 0.75 and 0.9 V through 1 kohm for 1 ms, and
 each release is given 4 ms. Each hold therefore starts from the state that the window before it
 left. Two of these releases miss their limit on the extracted netlist, both at fs, -40 C and 2.2 V:
-1955.4 us after the hold at 0.75 V and 2875.5 us after the hold at 0.9 V. There the seed lifts su
+1097.7 us after the hold at 0.75 V and 2771.2 us after the hold at 0.9 V. There the seed lifts su
 too slowly once the hold follows a restart that came a few milliseconds earlier. Both stand in
 ``LISTED_MISSES`` of tb/startup_sweep.py, which prints them as listed misses and fails the sweep if
 either meets its limit, so the list has to shrink when they are met. The schematic meets every
@@ -565,9 +596,9 @@ with its gate on vbn and a channel terminal on su, the MS4 units the pfets with 
 a channel terminal on su, where a net may be one of its extracted pieces), and it checks their count
 against the design file. It therefore runs on the extracted netlist as well as on the schematic. MS8
 sits below MS2, so the current taken at MS2's drain is that of the pair, with MS8's gate on sd as
-the cell sets it. The least ratio is 5.07 on the extracted netlist and 5.13 on the schematic, both
+the cell sets it. The least ratio is 7.20 on the extracted netlist and 7.32 on the schematic, both
 at ff, 85 C and su = 0.3 V (``data/startup_latch_extracted.txt``, ``data/startup_latch_schematic.txt``).
-Every corner has its least ratio at 85 C (5.07 to 6.28), and none at -40 C is below 460. The edge
+Every corner has its least ratio at 85 C (7.20 to 9.47), and none at -40 C is below 690. The edge
 sense takes part here: with su forced up, MS1 pulls vbp down and lifts vbn, and MS15, a follower
 from vbn, lifts sk, so MS15 is kept weak (four segments) against what MS7 copies at that point. The currents are compared with
 a hand calculation on a cell of resistors in tests/test_startup_latch.py.
@@ -581,7 +612,7 @@ the slope factors of the tt fits (2.214 for MS2's segment, 1.774 for the pfet) a
 is 14.6 /V for MS2 and 18.3 /V for MS4, so the sigma of ln(MS2 / MS4) is at most 0.18 with MS3
 counted. Three sigma is then a factor of 1.72, and the margin of 2 leaves a further factor of 1.17
 for model error beyond the five corners. At the least point the devices are in moderate inversion
-(i_f near 1.6 for MS2 and 4.2 for each MS4 unit, from the ACM relations with the tt parameters), where
+(i_f near 2.1 for MS2 and 4.2 for each MS4 unit, from the ACM relations with the tt parameters), where
 gm/ID is about 11 /V for both and three sigma is only a factor of 1.45. At -40 C the weak-inversion
 gm/ID is 1.54 times higher and a ratio of 2 would hold only 2.5 sigma, but the ratios there are over
 500. The 1.72 is recomputed from the design file in tests/test_startup_latch.py.
@@ -596,17 +627,17 @@ branch and the current from the branch into vbn to the 50 pA limit at ff, 85 C a
 schematic. It runs its own command bench through ``signoff sim signoff/nutbias.toml residual
 --schematic --corner ff --at vdd=3.6 --at temp=85``, so the corner is built from signoff's own
 header, and it moves every start-up terminal on vbp and on vbn onto a 0 V source of its own. In the
-committed run (``data/startup_residual_schematic.txt``) the branch takes 16.03 pA from vbp and puts
+committed run (``data/startup_residual_schematic.txt``) the branch takes 15.97 pA from vbp and puts
 0 pA into vbn, because the thick-oxide model gives no gate current. With MS1 as the only
 pull-down on vbp, the same check gave 8.01 pA (``data/startup_residual_schematic.txt`` at a0afe39).
 
 As a second simulation, the same bench compares the probed current with the output shift that it
 causes. All its operating points run with reltol = 1e-6 and abstol = 1e-16. Without the start-up
 devices, and held in the running state by a nodeset from the whole cell, the output falls from
-9.260243 nA to 9.188656 nA, and a test current of 50 pA drawn from vbp lifts it to 9.410482 nA. The
-residual implied by the shift is then 16.14 pA, 1.007 times the probed one, and the check fails
+11.933344 nA to 11.871476 nA, and a test current of 50 pA drawn from vbp lifts it to 12.064213 nA.
+The residual implied by the shift is then 16.05 pA, 1.005 times the probed one, and the check fails
 outside 0.8 to 1.25. The cell without start-up devices, run again from the node voltages of the test
-run, moves the output by 1.25e-5 of that shift, so the shift is resolved.
+run, moves the output by 4.2e-6 of that shift, so the shift is resolved.
 
 Start-up in transient. The sweep ramps the supply from 0 to 2.2 V and to 3.3 V in 10 us, holds vbp
 at vdd and vbn at vss through switches from 4 to 5 ms, releases them, and then releases the three
@@ -621,15 +652,14 @@ Netlist     longest t90 after the ramp   longest t90 after the        longest t9
                                          release                      release
 =========== ============================ ============================ ==============================
 schematic   10.1 us (fs, -40 C, 2.2 V)   0.2 us (ss, 85 C, 2.2 V)     0.2 us (ss, 85 C, 2.2 V)
-extracted   13.0 us (ss, -40 C, 2.2 V)   2.4 us (fs, -40 C, 2.2 V)    2875.5 us (fs, -40 C, 2.2 V,
+extracted   12.7 us (ss, -40 C, 2.2 V)   2.4 us (fs, -40 C, 2.2 V)    2771.2 us (fs, -40 C, 2.2 V,
                                                                       listed miss)
 =========== ============================ ============================ ==============================
 
 Apart from the two listed misses, the cell starts after every event at every corner and temperature
-at both supplies, on both netlists, and ends each window between 6.098 and 11.308 nA. These are
+at both supplies, on both netlists, and ends each window between 8.541 and 14.193 nA. These are
 design-time figures. The rows themselves are judged by signoff on the startup and startup_return
 testbenches (Testbenches of the symmetric reference). After a supply interruption, the extracted
-cell returns within 12.8 us at worst (fs, -40 C, 2.2 V, 300 us at 0 V) and ends between 6.10 and
-11.31 nA, over the 168 points of the six supply interruption rows (``signoff sim
-signoff/nutbias.toml startup_return`` at every corner and temperature, a run by hand on the present
-design).
+cell returns within 12.6 us at worst (fs, -40 C, 2.2 V, 300 us at 0 V) and ends between 8.54 and
+14.19 nA, over the 168 points of the six supply interruption rows (the whole ``signoff run`` of the
+present design).

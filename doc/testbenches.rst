@@ -103,46 +103,45 @@ reads 4000 us.
 Results after extraction
 ------------------------
 
-The figures below come from ``signoff sim`` runs of the present design on the extracted netlist
-with wire resistance and capacitance, at the seven corners of the specification and at -40, 27 and
-85 C: ``dc``, ``line``, ``lowvdd``, ``startup`` and ``tempco`` in one run, and ``startup_return``
-in another, with every supply, level, fall and off time of its six rows (runs by hand, whose
-spec/table.md and spec/values.csv were read; ss_rc_high and ff_rc_low repeat ss and ff, see below).
-The mismatch row ran its 40 fixed-seed samples at tt, ss and ff.
+The figures below come from the whole ``signoff run signoff/nutbias.toml`` of the present design,
+on the extracted netlist with wire resistance and capacitance, at the seven corners of the
+specification and at -40, 27 and 85 C. Its spec/table.md and spec/values.csv were read
+(ss_rc_high and ff_rc_low repeat ss and ff, see below). The supply interruption rows ran every
+supply, level, fall and off time of their deck, and the mismatch row its 40 fixed-seed samples at
+tt, ss and ff.
 
 ======================== ========== ============================ ================================
 Row                      Limit      Worst                        Status
 ======================== ========== ============================ ================================
-output_current           5 to 20 nA 6.93 nA (sf, -40 C),         met
-                                    11.28 nA (fs, 27 C)
-supply_current           60 nA      47.06 nA (sf, 85 C)          met
-line_regulation          10 %/V     8.62 %/V (tt, 27 C)          met
-regulation_2v2           10 %/V     13.34 %/V (sf, -40 C)        missed at 10 of 21 points
-output_current_2v2       5 to 20 nA 6.08 nA (sf, -40 C)          met
-startup_ramp             1000 us    13.8 us (ss, -40 C, 2.2 V)   met
-startup_release          1000 us    2.80 us (fs, -40 C, 2.2 V)   met
-startup_final            5 to 20 nA 6.10 nA (sf, -40 C, 2.2 V)   met
-startup_return           1000 us    7.67 us (fs, -40 C, 100 us   met at all 84 points
+output_current           5 to 20 nA 9.46 nA (sf, -40 C),         met
+                                    14.17 nA (fs, 27 C)
+supply_current           60 nA      54.62 nA (sf, 85 C)          met
+line_regulation          10 %/V     7.09 %/V (tt, 27 C)          met
+regulation_2v2           10 %/V     10.45 %/V (sf, -40 C)        missed at 1 of 21 points
+output_current_2v2       5 to 20 nA 8.53 nA (sf, -40 C)          met
+startup_ramp             1000 us    13.6 us (ss, -40 C, 2.2 V)   met
+startup_release          1000 us    2.84 us (fs, -40 C, 2.2 V)   met
+startup_final            5 to 20 nA 8.54 nA (sf, -40 C, 2.2 V)   met
+startup_return           1000 us    7.65 us (fs, -40 C, 100 us   met at all 84 points
                                     off)
-startup_return_final     5 to 20 nA 6.96 nA (sf, -40 C)          met at all 84 points
-startup_return_2v2       1000 us    12.78 us (fs, -40 C, 300 us  met at all 42 points
+startup_return_final     5 to 20 nA 9.48 nA (sf, -40 C)          met at all 84 points
+startup_return_2v2       1000 us    12.58 us (fs, -40 C, 300 us  met at all 42 points
                                     off)
-startup_return_2v2_final 5 to 20 nA 6.10 nA (sf, -40 C)          met at all 42 points
-startup_return_dip       1000 us    7.64 us (ff, 27 C, 1 ms)     met at all 42 points
-startup_return_dip_final 5 to 20 nA 6.96 nA (sf, -40 C)          met at all 42 points
-mismatch                 0.06       0.0689 (ff, -40 C)           missed at tt, ss and ff at -40 C
-                                                                 (0.0648, 0.0612, 0.0689)
-line_regulation_corners  10 %/V     11.02 %/V (sf, -40 C)        missed at 4 of 21 points, stretch
-temperature_drift        none       8.25 % (tt), 15.85 % (sf)    measured, stretch
+startup_return_2v2_final 5 to 20 nA 8.54 nA (sf, -40 C)          met at all 42 points
+startup_return_dip       1000 us    7.30 us (ss, -40 C, 1 ms)    met at all 42 points
+startup_return_dip_final 5 to 20 nA 9.48 nA (sf, -40 C)          met at all 42 points
+mismatch                 0.06       0.0388 (ff, -40 C), worst    met at tt, ss and ff at all three
+                                    of tt, ss and ff             temperatures
+line_regulation_corners  10 %/V     8.81 %/V (sf, -40 C)         met, stretch
+temperature_drift        none       6.69 % (tt), 11.22 % (sf)    measured, stretch
 ======================== ========== ============================ ================================
 
 Every return after a supply interruption takes under 13 us: the supply-edge sense of the start-up
 branch pulls vbp down during the 10 us ramp itself (First sizing of the symmetric reference,
 section Start-up branch), so the charge left on the cell's nodes no longer sets the time.
 
-The slope at 2.2 V exceeds 10 %/V at every corner at -40 C (10.9 to 13.3 %/V) and at sf and ff at
-27 C (11.0 and 10.5 %/V). It stays in signoff/pending until the tool sizes the cell against the line
-budget. The mismatch row misses at -40 C at all three of its corners, and stays in signoff/pending.
+The slope at 2.2 V exceeds 10 %/V at sf and -40 C only (10.45 %/V; ff at -40 C gives 9.96 %/V).
+It stays in signoff/pending until the tool sizes the cell against the line budget.
 The corners ss_rc_high and ff_rc_low repeat ss and ff to every digit, in the transient too,
 because signoff swaps only the kit's resistor and capacitor models for them and leaves the extracted
 wiring as it is (see signoff/pending, row wiring_corners).

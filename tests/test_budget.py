@@ -44,7 +44,7 @@ def test_supply_is_the_branches_and_the_startup_allowance(result):
     assert set(result.branches) == {"MP1", "MP2", "MP3", "MP4", "MPO"}
     # four unity branches and the output of gain two
     assert result.supply == pytest.approx(6 * core + 5e-9, rel=1e-12)
-    assert result.output * 1e9 == pytest.approx(13.755, abs=5e-4)
+    assert result.output * 1e9 == pytest.approx(17.1506, abs=5e-4)
 
 
 def test_startup_current_from_the_design_file(design, table):
@@ -94,8 +94,8 @@ def test_charge_time_of_vbp_by_hand(result, design, table):
     assert pull == pytest.approx(242.5e-6, rel=2e-3)
     assert vbp.current == pytest.approx(cold.core + pull, rel=1e-12)
     assert vbp.time == pytest.approx(capacitance * cold.vsg / (cold.core + pull), rel=1e-12)
-    # MN3 alone would take 952.5 us with these gates
-    assert capacitance * cold.vsg / cold.core * 1e6 == pytest.approx(952.5, abs=0.05)
+    # MN3 alone would take 771.0 us with these gates
+    assert capacitance * cold.vsg / cold.core * 1e6 == pytest.approx(771.0, abs=0.05)
     # vbn carries MN3, MN4 and the gates of MS2 and MS15
     vbn = result.charges["vbn"]
     assert vbn.capacitance == pytest.approx(3.45e-11 / 1.16e-8 * (2 * 320 + 1 + 80) * 1e-12, rel=1e-12)
@@ -105,13 +105,13 @@ def test_charge_time_of_vbp_by_hand(result, design, table):
 def test_design_without_startup_is_rejected_on_vbp(design, table):
     # Without MS1 only MN3's current discharges the six pfet gates on vbp
     bare = replace(design, devices=tuple(device for device in design.devices if not device.name.startswith("MS")))
-    with pytest.raises(BudgetError, match=r"node vbp takes C dV / I = 838.1 us to charge, over the limit of 400 us"):
+    with pytest.raises(BudgetError, match=r"node vbp takes C dV / I = 678.4 us to charge, over the limit of 400 us"):
         budget.budget(bare, table)
 
 
 def test_present_design_passes_with_vbn_slowest(result):
     worst = budget.check_charge_times(result.charges)
-    assert worst.node == "vbn" and worst.time * 1e6 == pytest.approx(273.9, abs=0.05)
+    assert worst.node == "vbn" and worst.time * 1e6 == pytest.approx(224.8, abs=0.05)
 
 
 def charges(first, second):
@@ -136,9 +136,9 @@ def test_no_charge_times_fail():
 
 
 def test_layout_factor_from_the_present_layout(design, result):
-    assert budget.gate_area(design) == pytest.approx(3576.0, abs=1e-9)
+    assert budget.gate_area(design) == pytest.approx(3848.0, abs=1e-9)
     assert budget.LAYOUT_FACTOR == pytest.approx(budget.LAYOUT_AREA / budget.gate_area(design), abs=5e-4)
-    assert result.area == pytest.approx(39848.5, rel=1e-4)
+    assert result.area == pytest.approx(39045.0, rel=1e-4)
 
 
 def test_mismatch_at_both_temperatures(result):
@@ -166,7 +166,7 @@ def test_command_prints_the_budget_and_fails_past_the_limit(capsys):
     # the present cell, whose start-up device pulls vbp down, passes
     assert budget.main([str(ROOT / "design" / "sbcs_symmetric.toml"), str(TABLE)]) == 0
     out, err = capsys.readouterr()
-    assert "vbn     273.9 us" in out and err == ""
+    assert "vbn     224.8 us" in out and err == ""
 
 
 @pytest.mark.parametrize("name", ["acm_garbled.csv", "no_such_table.csv"])

@@ -39,11 +39,12 @@ def test_scm1_at_5na_matches_the_first_sizing():
 
 
 def test_loop_of_the_first_sizing_gives_5na():
-    # The hand calculation put MN8 at 4.75 um for a core current of 5 nA
+    # The hand calculation put MN8 at one 4.75 um segment beside one segment of MN7 for a core
+    # current of 5 nA; the design file has since widened SCM2 in whole units
     design, table = nominal()
     narrow = Segment("n6p3l20", "sky130_fd_pr__nfet_g5v0d10v5", 4.75, 20.0)
-    devices = tuple(replace(device, segment=narrow) if device.name == "MN8" else device
-                    for device in design.devices)
+    first = {"MN7": {"units": 1}, "MN8": {"segment": narrow, "units": 1}}
+    devices = tuple(replace(device, **first.get(device.name, {})) for device in design.devices)
     rows = tuple(replace(row, w=4.75) if row.segment == "n6p3l20" else row for row in table.rows)
     core = solve(replace(design, devices=devices), replace(table, rows=rows)).core
     assert core == pytest.approx(5e-9, rel=0.01)

@@ -226,7 +226,7 @@ def test_real_layout_matches_design_and_plan(tmp_path):
     for kind, row in place.plan_rows(design):
         segments, dummies = expected.get(kind, (0, 0))
         expected[kind] = (segments + sum(not one.dummy for one in row), dummies + sum(one.dummy for one in row))
-    assert expected == {"n": (41, 9), "p": (20, 2)}
+    assert expected == {"n": (44, 9), "p": (20, 2)}
 
     code, lines, rings = run(gds, design=design_path)
     assert code == 0 and lines[-1] == "guard rings: PASS"

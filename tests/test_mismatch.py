@@ -50,8 +50,9 @@ def test_output_mirror_by_hand(design, table, room):
     hand = -2.0 / (N_PFET * solution.phit * (1.0 + math.sqrt(1.0 + level)))
     term = next(term for term in room.terms if term.device == "MPO")
     assert term.sensitivity == pytest.approx(hand, rel=1e-5)
-    # and close to the weak-inversion -1/(n phit) at i = 0.45
-    assert term.sensitivity == pytest.approx(-1.0 / (N_PFET * solution.phit), rel=0.1)
+    # and 11 % under the weak-inversion -1/(n phit) at i = 0.56
+    assert level == pytest.approx(0.564, abs=0.001)
+    assert term.sensitivity * N_PFET * solution.phit == pytest.approx(-0.889, abs=0.001)
 
 
 def test_mirror_into_mn4_by_hand(design, table, room):
@@ -70,7 +71,7 @@ def test_mirror_into_mn4_by_hand(design, table, room):
     hand = (lift_y + lift_pair) / (phit * (slope("MN1") - slope("MN7")))
     term = next(term for term in room.terms if term.device == "MP2")
     assert term.sensitivity == pytest.approx(hand, rel=1e-4)
-    assert term.sensitivity == pytest.approx(-33.5, abs=0.05)
+    assert term.sensitivity == pytest.approx(-25.5, abs=0.05)
 
 
 def test_cold_sensitivities_grow_as_one_over_phit(design, table, room):

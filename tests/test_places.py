@@ -11,6 +11,9 @@ from nutbias.loop import LoopError
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "sbcs_symmetric.toml"
+# The drawn cell with one unit each of MN7 and MN8, whose copy with MP1 doubled reads MN3 below level
+# 0.01 on its way to the running point
+FIRST = ROOT / "tests" / "cases" / "check_cells" / "sbcs_symmetric.toml"
 
 
 @functools.lru_cache(maxsize=None)
@@ -34,7 +37,7 @@ def test_drawn_cell_has_a_current_at_every_place(corner, temp):
 
 
 def test_cell_with_mp1_doubled_needs_the_levels_below_0p01(tmp_path):
-    name, text = predict.mirror_copy(DESIGN.read_text(), "MP1")
+    name, text = predict.mirror_copy(FIRST.read_text(), "MP1")
     path = tmp_path / f"{name}.toml"
     path.write_text(text)
     current, _ = output(path, "tt", 27.0)

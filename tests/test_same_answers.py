@@ -40,11 +40,11 @@ def inputs():
 
 
 def cell_file(cell, folder):
+    # The drawn cell and its doubled mirrors come from the copy of the drawn design file whose core
+    # the recorded predictions were made on (tests/cases/check_cells/sbcs_symmetric.toml)
     if (CELLS / f"{cell}.toml").exists():
         return CELLS / f"{cell}.toml"
-    if cell == "sbcs_symmetric":
-        return ROOT / predict.TEMPLATE
-    name, text = predict.mirror_copy((ROOT / predict.TEMPLATE).read_text(), cell.split("_")[-1][:3].upper())
+    name, text = predict.mirror_copy((CELLS / "sbcs_symmetric.toml").read_text(), cell.split("_")[-1][:3].upper())
     assert name == cell
     path = folder / f"{name}.toml"
     path.write_text(text)

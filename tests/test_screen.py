@@ -8,7 +8,9 @@ from nutbias import predict, screen, spread
 from nutbias.screen import ScreenError
 
 ROOT = Path(__file__).resolve().parent.parent
-DRAWN = ROOT / "design" / "sbcs_symmetric.toml"
+# The drawn cell with one unit each of MN7 and MN8, kept in tests/cases for the recorded predictions;
+# the bounds below are set around its outputs and those of its doubled mirrors
+DRAWN = ROOT / "tests" / "cases" / "check_cells" / "sbcs_symmetric.toml"
 TABLES = tuple(ROOT / path for path in screen.TABLES)
 PLACES = ("tt27", "ss-40")
 FIGURES = {"current": 1.0, "vddmin": 1.5, "sens13": 2.0, "sensloop": 2.0, "line": 5.0, "slope": 6.0}
