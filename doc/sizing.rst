@@ -354,9 +354,9 @@ ss     0.0354   0.0297   0.0272
 ff     0.0388   0.0323   0.0298
 ====== ======== ======== ========
 
-so the row is met at every point, with 0.0388 at ff and -40 C the worst (the full ``signoff run`` above). The
-extracted devices are numbered by the layout, so the draw changes with every layout change. On the
-schematic, where devices keep their names, ``signoff sim signoff/nutbias.toml dc --schematic
+so the row is met at every point, with 0.0388 at ff and -40 C the worst (the full ``signoff run``
+above). The extracted devices are numbered by the layout, so the draw changes with every layout
+change. On the schematic, where devices keep their names, ``signoff sim signoff/nutbias.toml dc --schematic
 --corner tt --samples 40 --at temp=-40 --seed N`` for N = 1 to 5 gave 0.0465, 0.0328, 0.0379,
 0.0441 and 0.0388, a mean of 0.040, where the core with one unit each of MN7 and MN8 gave 0.0604,
 0.0520, 0.0545, 0.0687 and 0.0564, a mean of 0.058 (runs of that earlier design with the same

@@ -56,7 +56,7 @@ schematic at tt, 27 C.
 
 While the hold is on, the start-up branch is on (su up), and MS1 pulls ``vbp`` down against the
 1 kohm switch. When the switches let go, MS1 pulls ``vbp`` down at once, and the core is running
-within a few microseconds. The release takes at most 2.4 us (fs, -40 C, 2.2 V, in the runs of the
+within a few microseconds. The release takes at most 2.8 us (fs, -40 C, 2.2 V, in the runs of the
 results below), and the longest times are those after the ramp, at -40 C and 2.2 V.
 
 Supply interruption bench

@@ -21,7 +21,7 @@ The tool and its modules run from that environment, which holds numpy and scipy:
 
 `nutbias extract` (`make extract`) fits n, VT0 and the sheet specific current of both g5v0d10v5 devices at tt, ss, ff, sf and fs and at -40, 27 and 85 C, on a grid of segment geometries and every segment of design/, by a gate sweep and by a source sweep. It runs through `signoff sim`, so each deck carries signoff's own corner header, and writes data/g5v0d10v5.csv and the drain sensitivity in data/g5v0d10v5_drain.csv. It also reads both methods at a ladder of inversion levels (data/g5v0d10v5_levels.csv), the share of one segment's drain sensitivity that a series stack keeps (data/g5v0d10v5_stack.csv), and the share of its series-consistent current that a stack carries (data/g5v0d10v5_stack_current.csv). `make extract-check`, which `make test` also runs, repeats a fixed subset and fails when it differs from the committed tables as printed.
 
-`.venv/bin/nutbias size` writes a design file from a core current, an output gain, a topology (`symmetric` or `simple`), the chosen levels and alpha (or K), and the per-corner tables (data/g5v0d10v5.csv by default, with its level, stack current, drain and stack tables). `--corner`, `--temp` and `--vdd` give the sizing place (tt, 27 C and 3.3 V by default). For example, `.venv/bin/nutbias size --topology symmetric --current 5n --gain 2 --alpha 4 --if1 17.6 --mn7-series 1 --out design/NAME.toml` takes the first sizing's choices, and `--k 4` with `--topology simple` sizes the simple cell. The tool first plans the cell from one parameter row per geometry, and then lands the plan on its request with the running-point model of `nutbias predict`: it searches the free ratio (S2/S1 of the simple cell, S8/S7 of the symmetric cell) for the asked i_f1, and scales SCM1 in whole series segments and in the width of its shared segment (1 to 2 um) until the predicted output lies within 2 % of gain times the core current (doc/sizing.rst, section Landing on the request). Where no candidate lands inside the tables and that width band, it says why and writes nothing. It prints the asked and the running levels side by side, the first plan's output, the passes of the model and the time, and the design file keeps them in its `[landing]` table. Every matched group (the mirrors, MN3 and MN4, MN1 and MN2, MN7 and MN8) is written in whole units of one shared segment, so that the layout can give it a common centroid, and the tool refuses to write a file where a group is not. The drawn cell's SCM2 is not a tool sizing: its MN8 is one 6.3 um segment beside a 1 um MN7, a width found in simulation. The start-up branch is copied from design/sbcs_symmetric.toml (`--template`), not sized. A landing took 1.7 to 3.6 s for the twelve cells of the prediction check, tables included (one `nutbias size` each in six worker processes on the working tree before bce43a6, not committed), and 1.9 to 2.5 s in `make bench-size` at bce43a6 (data/bench_size.txt), over that target's goal of one second.
+`.venv/bin/nutbias size` writes a design file from a core current, an output gain, a topology (`symmetric` or `simple`), the chosen levels and alpha (or K), and the per-corner tables (data/g5v0d10v5.csv by default, with its level, stack current, drain and stack tables). `--corner`, `--temp` and `--vdd` give the sizing place (tt, 27 C and 3.3 V by default). For example, `.venv/bin/nutbias size --topology symmetric --current 5n --gain 2 --alpha 4 --if1 17.6 --mn7-series 1 --out design/NAME.toml` takes the first sizing's choices, and `--k 4` with `--topology simple` sizes the simple cell. The tool first plans the cell from one parameter row per geometry, and then lands the plan on its request with the running-point model of `nutbias predict`: it searches the free ratio (S2/S1 of the simple cell, S8/S7 of the symmetric cell) for the asked i_f1, and scales SCM1 in whole series segments and in the width of its shared segment (1 to 2 um) until the predicted output lies within 2 % of gain times the core current (doc/sizing.rst, section Landing on the request). Where no candidate lands inside the tables and that width band, it says why and writes nothing. It prints the asked and the running levels side by side, the first plan's output, the passes of the model and the time, and the design file keeps them in its `[landing]` table. Every matched group (the mirrors, MN3 and MN4, MN1 and MN2, MN7 and MN8) is written in whole units of one shared segment, so that the layout can give it a common centroid, and the tool refuses to write a file where a group is not. The drawn cell's SCM2 is not a tool sizing: its MN8 is three units of a 6.3 um segment beside two units of a 1 um MN7 (S8/S7 = 9.45), a width and a ratio found in simulation. The start-up branch is copied from design/sbcs_symmetric.toml (`--template`), not sized. A landing took 1.7 to 3.6 s for the twelve cells of the prediction check, tables included (one `nutbias size` each in six worker processes on the working tree before bce43a6, not committed), and 1.9 to 2.5 s in `make bench-size` at bce43a6 (data/bench_size.txt), over that target's goal of one second.
 
 `make predict-check`, which `make test` also runs, has `nutbias size` size nine simple and three symmetric cells at tt and 27 C, predicts their output current, VDDmin, sensitivity to VX and (symmetric cells) line regulation and slope at 2.2 V, and simulates them through the `predict` command bench of `signoff sim`. It does so at four places: tt27 (tt, 27 C) for all twelve cells and the mirror cases, and ss-40, sf-40 and ff85 (ss and sf at -40 C, ff at 85 C) for simple_k2_if10, simple_k4_if30, simple_k8_if3 and the three symmetric cells, each predicted from its place's parameter, level, stack current, drain and stack rows with every device read at its own level ("Predictions of the tool against ngspice", section The model). `make predict-check-tt` runs tt27 alone (`python -m nutbias.predict check --places tt27`). A point more than 25 % from simulation is a miss, and so is a predicted output at tt27 more than 2 % from the 10 nA request (the figure `landing`), and the check fails on a miss that signoff/pending does not list as `predict:CELL@PLACE:FIGURE` and on a listed row of a place that ran that no longer misses. The table goes to build/predict/table.txt. `.venv/bin/nutbias predict design/CELL.toml --corner sf --temp -40` prints the running point of one design file the same way: each core device's current, level and the row it was read at, VX and VY, the output at `--vdd` with the drain terms, and for the symmetric cell line regulation and the slope at 2.2 V. `make predict-figure` draws the picture of (13) from the committed table data/predict_places.txt.
 
