@@ -346,12 +346,12 @@ MP4 doubled    9.856          10.12          0.820             0.825            
 
 The ratio columns are against the drawn cell, and the figures are those of ``python -m
 nutbias.predict check`` on the present design, a run by hand in a worktree of the change that
-widened SCM2. MP1 doubled runs at 2.6 nA. With one unit each of MN7 and MN8 it ran at 1.4 nA, and on
-its way to the running point the loop read MN3 at level 0.0091, below 0.01, where the level rows
-stopped before they reached down to level 0.003 (Device parameters from the kit's models;
-tests/test_places.py keeps that cell). The tool sees that MP3
-and MP4 doubled move the output by only about 18 %, the reason the output current row cannot catch
-them.
+widened SCM2, which the clean-clone CI of cdd2b41 printed again. MP1 doubled runs at 2.6 nA. With
+one unit each of MN7 and MN8 it ran at 1.4 nA (the prediction check of 3563843), and on its way to
+the running point the loop read MN3 at level 0.0091, below 0.01, where the level rows stopped before
+they reached down to level 0.003 (Device parameters from the kit's models; tests/test_places.py
+keeps that cell). The tool sees that MP3 and MP4 doubled move the output by only about 18 %, the
+reason the output current row cannot catch them.
 
 Sensitivity against i_f1
 ------------------------

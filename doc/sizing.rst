@@ -202,7 +202,8 @@ against 74.3 mV for the same levels without k. The tool's own loop puts the roun
 rows) finds the same current to within 0.02 %, which tests/test_loop.py holds.
 
 The present design file, solved by ``nutbias.loop`` with these rows, gives 16.08 nA of output current
-at tt and 27 C against 12.27 nA on the schematic, 31 % high, where the first table reads 40 % high.
+at tt and 27 C against 12.27 nA on the schematic, 31 % high, where the first table reads 40 % high
+(``nutbias.loop.solve`` on the rows of tt and 27 C, a run by hand, not committed).
 A likely cause of the part that is left is MN1's triode side (Device parameters from the kit's models,
 section The SCM test of the two methods). We keep the design file as it is until the prediction
 check of the next step has measured the tool against ngspice at more points.
@@ -338,8 +339,8 @@ the kit's models reach, so the design file now draws MN7 as two parallel units o
 segment and MN8 as three units of its 6.3 um by 20 um segment. Two units of MN8 would keep
 S8/S7 = 6.3; the third (S8/S7 = 9.45) lifts VY and the current, to 12.27 nA at tt and 27 C on the
 schematic against 9.45 nA with one unit each, and the slope at 2.2 V falls with it (Testbenches of
-the symmetric reference, section Results after extraction). The budget puts i_f7 at 0.98, against
-1.59 with one unit each. All five units fit in the first NMOS row beside MN3, MN4 and their
+the symmetric reference, section Results after extraction). The hand estimate puts i_f7 at 0.98
+(``data/fault_estimates.txt``), against 1.59 with one unit each (the same table at 30382fe). All five units fit in the first NMOS row beside MN3, MN4 and their
 dummies, so the cell did not grow (Layout of the symmetric reference). The higher current costs
 supply current: 54.6 nA at sf, 85 C and 3.3 V, under the row's 60 nA, and 61.9 nA at 3.6 V, where
 no row holds it (the start-up sweep's operating points on the schematic).
@@ -358,7 +359,7 @@ so the row is met at every point, with 0.0388 at ff and -40 C the worst (the ful
 above). The extracted devices are numbered by the layout, so the draw changes with every layout
 change. On the schematic, where devices keep their names, ``signoff sim signoff/nutbias.toml dc --schematic
 --corner tt --samples 40 --at temp=-40 --seed N`` for N = 1 to 5 gave 0.0465, 0.0328, 0.0379,
-0.0441 and 0.0388, a mean of 0.040, where the core with one unit each of MN7 and MN8 gave 0.0604,
+0.0441 and 0.0388, a mean of 0.040 (runs by hand on the present design, not committed), where the core with one unit each of MN7 and MN8 gave 0.0604,
 0.0520, 0.0545, 0.0687 and 0.0564, a mean of 0.058 (runs of that earlier design with the same
 command). The largest of the five draws of the present design is 0.047, under the limit.
 

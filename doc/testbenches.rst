@@ -97,8 +97,9 @@ points, a cell that rests under the level after the release (4000 us), unequal f
 both orders, and a line sweep that misses its points (no figure). For the supply interruption bench,
 cells whose output follows the supply or the load voltage give a t90 set by the 10 us return ramp
 (9 us from 0 V, 8.82 us from a supply at 0.5 V, 8 us from a load at 0.5 V), which a return counted
-from the wrong end of the fall would miss by about 100 us, and a cell that returns to 4 nA only
-reads 4000 us.
+from the wrong end of the fall would miss by about 100 us, a cell that kicks through the level,
+falls and rises again reads its last rise (986.5 us), and a cell that returns to 4 nA only reads
+4000 us.
 
 Results after extraction
 ------------------------

@@ -172,6 +172,18 @@ def test_startup_return_counts_from_the_return(tmp_path, cell, toff, vlow, tfall
     assert figures["iout_end"] == [pytest.approx(10, rel=1e-3)]
 
 
+def test_startup_return_takes_the_last_rise(tmp_path):
+    # Design review, case 13, on the return: with toff = 100 us and a 1 us fall the return starts at
+    # 1.101 ms. The output kicks through 9 nA at once, falls to 2 nA, and regains 10 nA from 2.0 to
+    # 2.1 ms, so the last rise through 9 nA is at 2.0875 ms, 986.5 us after the return; the first
+    # crossing would read about 4 us.
+    pwl = "0 0 10u 10n 1.001m 10n 1.002m 0 1.101m 0 1.106m 10n 1.2m 2n 2.0m 2n 2.1m 10n 6m 10n"
+    cell = stand_in(f"iout_source vdd iout pwl({pwl})")
+    figures, _ = run_bench("startup_return", cell, tmp_path, deck=return_deck("100u", 0, "1u"))
+    assert figures["t90_return"] == [pytest.approx(986.5, abs=1.0)]
+    assert figures["iout_end"] == [pytest.approx(10, rel=1e-3)]
+
+
 def test_startup_return_that_rests_under_the_level_prints_the_window(tmp_path):
     # An output that returns only to 4 nA (under the 4.5 nA floor of the level) reads 4000 us
     cell = stand_in("bout vdd iout i = 1e-9 * 4 * v(vdd) / 3.3")

@@ -151,6 +151,14 @@ def test_the_drawn_cell_at_every_place(calls):
     assert found.status == "inside" and len(calls) == 15
 
 
+def test_the_present_design_file_at_every_place(calls):
+    # The design file as drawn now (SCM2 in whole units), not the copy above: 9.35 to 14.0 nA
+    found, = screen.screen([ROOT / "design" / "sbcs_symmetric.toml"], 5e-9, 20e-9, tables=TABLES)
+    assert list(found.outputs) == list(spread.PLACES)
+    assert all(9e-9 < value < 14.5e-9 for value in found.outputs.values())
+    assert found.status == "inside" and len(calls) == 15
+
+
 # Tables
 
 @pytest.mark.parametrize("index", range(5))
