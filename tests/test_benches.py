@@ -1,6 +1,7 @@
 """The measures of the signoff testbenches in tb/, run by ngspice on stand-in cells whose output
 current is known in closed form, against hand calculations and nutbias.startup."""
 
+import math
 import os
 import re
 import shutil
@@ -146,13 +147,14 @@ def test_startup_final_currents_in_both_orders(tmp_path):
 # ramp reaches 90 % of 10 nA, counted from the start of the return.
 FOLLOWS_SUPPLY = stand_in("bout vdd iout i = 1e-9 * 10 * v(vdd) / 3.3")
 FOLLOWS_LOAD = stand_in("bout vdd iout i = 1e-9 * 10 * v(iout)")
-RETURN_PARAMS = ".param vdd=3.3 toff=100u vlow=0 tfall=1u"
+RETURN_PARAMS = ".param vdd=3.3 toff=100u vlow=0 tfall=1u running=0"
 
 
-def return_deck(toff, vlow, tfall):
+def return_deck(toff, vlow, tfall, running=0, vdd=3.3):
     deck = (ROOT / "tb" / "startup_return.spice").read_text()
     assert RETURN_PARAMS in deck, "the parameter line of tb/startup_return.spice has changed"
-    return deck.replace(RETURN_PARAMS, f".param vdd=3.3 toff={toff} vlow={vlow} tfall={tfall}")
+    return deck.replace(RETURN_PARAMS, f".param vdd={vdd} toff={toff} vlow={vlow} tfall={tfall} "
+                                       f"running={running}")
 
 
 @pytest.mark.parametrize("cell, toff, vlow, tfall, t90", [
@@ -190,6 +192,31 @@ def test_startup_return_that_rests_under_the_level_prints_the_window(tmp_path):
     figures, _ = run_bench("startup_return", cell, tmp_path, deck=return_deck("1m", 0, "1u"))
     assert figures["t90_return"] == [4000]
     assert figures["iout_end"] == [pytest.approx(4, rel=1e-3)]
+
+
+# An output of 10 nA x v(n) / vdd, where n follows the supply through 2 ms of RC. From the 10 us
+# ramp at time 0 (running=0, the ramp's midpoint at 5 us) n reaches vdd x (1 - exp(-0.994 / 2)) =
+# 0.3917 vdd just before the fall at 1 ms, so iout_before is 3.917 nA; with running=1 the operating point at time 0 already holds n at
+# vdd, and iout_before is 10 nA.
+FOLLOWS_SLOWLY = stand_in("rslow vdd n 2g\ncslow n vss 1p\nbout vdd iout i = 1e-9 * 10 * v(n) / 2.2")
+
+
+@pytest.mark.parametrize("running, before", [(0, 10 * (1 - math.exp(-0.994 / 2))), (1, 10.0)])
+def test_startup_return_from_the_running_point(tmp_path, running, before):
+    deck = return_deck("1.2m", 0.8, "1u", running=running, vdd=2.2)
+    figures, _ = run_bench("startup_return", FOLLOWS_SLOWLY, tmp_path, deck=deck)
+    assert figures["iout_before"] == [pytest.approx(before, rel=2e-3)]
+
+
+def test_startup_return_from_the_zero_state_shows_before_the_fall(tmp_path):
+    # A cell whose operating point at vdd is the zero state: nothing flows before the fall, and
+    # the output only appears 1.1 ms after the return at 2.201 ms (10 nA from 3.301 ms, through 9 nA
+    # at 3.3009 ms: 1099.9 us)
+    cell = stand_in("iout_source vdd iout pwl(0 0 3.3m 0 3.301m 10n 10m 10n)")
+    deck = return_deck("1.2m", 0.8, "1u", running=1, vdd=2.2)
+    figures, _ = run_bench("startup_return", cell, tmp_path, deck=deck)
+    assert figures["iout_before"] == [pytest.approx(0, abs=1e-3)]
+    assert figures["t90_return"] == [pytest.approx(1099.9, abs=0.5)]
 
 
 def test_line_sweep_off_its_points_prints_no_figure(tmp_path):
