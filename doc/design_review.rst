@@ -283,11 +283,11 @@ The order of work referred to below is: (1) symmetric cell through schematic, la
        largest gap, and the start-up device MS1, which the loop leaves out, adds 0.07 and 0.15 %/V (Predictions of the
        tool against ngspice, sections The model and Results).
    * - S5
-     - After a supply interruption, charge left on sd and vbn held su low for milliseconds at ss,
-       -40 C.
+     - Charge left after a supply interruption held su low for milliseconds at ss, -40 C.
      - high
-     - MS16 couples each supply rise onto sg, and MS11 pulls vbp until g1 catches up.
-     - Rows startup_return, startup_return_2v2 and startup_return_dip.
+     - An 8 um MS16 couples supply rises of 1.3 V or more onto sg; MS11 pulls vbp until g1 catches
+       up.
+     - All startup_return rows.
    * - R1
      - A 200-sample Monte Carlo inside the prediction check, and a swap fault that reruns the whole
        check, would take CI past its 60 min limit.

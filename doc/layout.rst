@@ -22,8 +22,8 @@ Row          Contents, left to right
 ============ ===========================================================================
 PMOS         dummy, the mirror and output stacks (MP1 to MP4, MPO, in the order of the
              design file), dummy, the start-up pfets MS3, MS4, MS7 and MS9 (4 segments)
-NMOS 1       dummy, MN3, MN4, dummy, MN8 (3 units), MN7 (2 units), dummy
-NMOS 2       dummy, MN1 (12 segments), dummy, MS6, MS5, MS2, MS8, MS1, MS10, MS11, MS16,
+NMOS 1       dummy, MN3, MN4, dummy, MN8 (3 units), MN7 (2 units), dummy, MS16
+NMOS 2       dummy, MN1 (12 segments), dummy, MS6, MS5, MS2, MS8, MS1, MS10, MS11,
              MS12 to MS14, dummy
 NMOS 3       dummy, MN2 (8 segments), dummy, MS15 (4 segments), dummy
 ============ ===========================================================================
@@ -125,10 +125,10 @@ one side only, the rails are not widened, and the ports are text labels without 
 strips are not checked by the guard ring check, which checks the two rings only. Fill and antenna
 rules are not checked. The router knows no local nets: the start-up node su runs through the
 channels and the trunks like every other net. In the wired netlist that signoff extracted from
-the present layout (the whole signoff run of the present design), su carries 70.5 fF of wiring
-capacitance: 30.3 fF to vss, 21.4 fF to vbp, 9.7 fF to sa, 4.1 fF to vdd and 0.4 fF to vbn. This
-slows the seed's climb on su, which the supply-edge sense does not need (First sizing of the
-symmetric reference, section Start-up branch).
+the present layout (the whole signoff run of the present design), su carries 71.0 fF of wiring
+capacitance: 30.0 fF to vss, 22.7 fF to vbp, 9.7 fF to sa, 4.1 fF to vdd and 4.5 fF to nine other
+nets. This slows the seed's climb on su, which the supply-edge sense does not need (First sizing of
+the symmetric reference, section Start-up branch).
 
-The cell measures 446.6 um by 87.4 um (39,045.0 um2) (``make layout``, and the area figure of
+The cell measures 446.6 um by 88.2 um (39,402.2 um2) (``make layout``, and the area figure of
 ``signoff run signoff/nutbias.toml --only drc,lvs,pex`` on the build of the present design file).

@@ -273,8 +273,8 @@ output, tt, 27 C           17.15 nA             12.27 nA (schematic, below)
 sigma/mean, -40 C          0.0517               0.0370 (signoff run, extracted, tt, 40 samples)
 sigma/mean, 27 C           0.0401               0.0309 (signoff run, extracted, tt, 40 samples)
 VDDmin, 27 C               1.267 V (g1 stack)   not simulated yet
-slowest node, -40 C        vbn, 224.8 us        startup_ramp at most 13.6 us (signoff run)
-area                       39,045 um2           39,045.0 um2 (the layout the factor comes from)
+slowest node, -40 C        vbn, 224.8 us        startup_ramp at most 9.74 us (signoff run)
+area                       39,402 um2           39,402.2 um2 (the layout the factor comes from)
 ========================== ==================== =============================================
 
 The loop reads 40 % high, as the hand calculation did, and the mismatch 40 % and 30 % high. The
@@ -468,8 +468,9 @@ The lag sense, which catches a core current that runs ahead of SCM1's gate g1:
 
 The supply-edge sense, which pushes from the first microseconds of every supply ramp:
 
-- MS16, an nfet of 1 um by 20 um with drain and source on sg and its gate on vdd, is a capacitor from
-  vdd onto sg.
+- MS16, an nfet of 8 um by 20 um with drain and source on sg and its gate on vdd, is a capacitor from
+  vdd onto sg: about 475 fF of gate oxide in inversion, against 71.9 fF of wiring on sg in the
+  extracted cell (20.3 fF to vss, 18.5 fF to sd, 13.7 fF to vbp, 10.6 fF to sk, 5.6 fF to vdd).
 
 While the core runs, sd sits at vdd, MS8 is fully on, and su sits at most 0.54 mV above vss (sf,
 85 C, 3.6 V, ``data/startup_sweep_extracted.txt``). MS5 then passes only its own current at zero
@@ -493,16 +494,23 @@ current well ahead of g1, whose large gate lost its charge while the supply was 
 more than MS10 sinks, sg rises and MS11 pulls vbp down until g1 has caught up.
 
 A supply that returns after an interruption can find sd, sk, vbn and g1 still charged from before
-it, and at ss and -40 C the seed lifts su only slowly against the 70.5 fF that su carries in the
+it, and at ss and -40 C the seed lifts su only slowly against the 71.0 fF that su carries in the
 drawn cell. MS16 therefore acts on sg directly: once the supply exceeds the threshold of its
-channel, each rise of vdd couples onto sg, so MS11 pulls vbp down during the 10 us ramp itself,
-whatever the other nodes hold. sg then stays up until g1 has caught up with the core current that
-MS11 drives, and only then does MS10 pull it down. On the extracted cell at ss, -40 C, with the
-2.2 V supply back after 1 ms at 0 V and a 100 us fall, sg reaches 0.98 V at the end of the ramp and
-is under 2 mV 10 us later, with the output at 160 nA, far above its running value, from which it
-settles to within 1 % by 400 us (the deck that ``signoff run`` wrote for that point, run again in
-plain ngspice with probes on sg, g1 and the output; the plain run leaves out signoff's
-compatibility setting and ends 0.1 % under the signoff figure). MS16 has no DC path, so it leaves
+channel, each rise of vdd couples onto sg, so MS11 pulls vbp down during the 10 us ramp itself.
+sg then stays up until g1 has caught up with the core current that MS11 drives, and only then does
+MS10 pull it down. The lift of sg is a share of the supply's rise, so the push depends on how far
+the supply fell. On the extracted cell at ss, -40 C, with a 2.2 V supply that dips from its running
+point for 1.2 ms and returns in 10 us, the return takes 9.6 to 11.5 us from dips to 0.6 to 0.9 V,
+and 2.7 us from a dip to 1.2 V. From dips to 0.95, 1.0, 1.05 and 1.1 V, rises of 1.25 V and less,
+sg stays too low for MS11, the core comes back on its own loop from part of its current, and the
+return takes 179.8, 305.8, 244.1 and 98.6 us (``signoff sim signoff/nutbias.toml startup_return``
+at ss, -40 C, 2.2 V, ``running=1`` and ``toff=1.2m``, one run for each level, on the present
+design). After the dip to 0.8 V sg reaches 0.98 V and MS11 drives the output to 493 nA before it
+settles; after the dip to 1.0 V sg reaches only 0.80 V, and the output stands at 5.6 nA of its
+11.1 nA at the end of the ramp (the decks that ``signoff sim`` wrote for these two points, run
+again in ngspice with signoff's own init file and probes on sg and the output). At -40 C over
+every corner, with the supply at 0.95 to 1.05 V for 1.2 or 3 ms, the slowest return is 334.9 us,
+at ss after 3 ms at 1.0 V (the same command over the corners). MS16 has no DC path, so it leaves
 the operating point, the residual and the latch margin as they were.
 
 The sensing cost about 1.2 nA of supply current on the core with one unit each of MN7 and MN8: 30.67
@@ -548,15 +556,15 @@ same at 3.6 V with su left free. In the committed tables:
 ================================= ====================== ====================== ======================
 Table                             Point                  iout, script / dc (nA) isupply, script / dc
 ================================= ====================== ====================== ======================
-startup_sweep_extracted.txt       ss, -40 C, 3.3 V       12.11955 / 12.11950    38.00625 / 38.00620
-startup_sweep_extracted.txt       ff, 85 C, 3.3 V        11.70380 / 11.70590    52.24687 / 52.25330
+startup_sweep_extracted.txt       ss, -40 C, 3.3 V       12.11955 / 12.11950    38.00625 / 38.00630
+startup_sweep_extracted.txt       ff, 85 C, 3.3 V        11.70383 / 11.70380    52.24700 / 52.24700
 startup_sweep_schematic.txt       ss, -40 C, 3.3 V       12.12422 / 12.12420    38.02157 / 38.02160
-startup_sweep_schematic.txt       ff, 85 C, 3.3 V        11.69521 / 11.69520    52.21760 / 52.21760
-startup_latch_extracted.txt       ss, -40 C, 3.6 V       12.39132 / 12.39130    38.77337 / 38.77330
-startup_latch_extracted.txt       ff, 85 C, 3.6 V        11.94199 / 11.94470    58.29519 / 58.30460
+startup_sweep_schematic.txt       ff, 85 C, 3.3 V        11.69514 / 11.69520    52.21738 / 52.21760
+startup_latch_extracted.txt       ss, -40 C, 3.6 V       12.39132 / 12.39130    38.77338 / 38.77340
+startup_latch_extracted.txt       ff, 85 C, 3.6 V        11.94202 / 11.94140    58.29536 / 58.29680
 ================================= ====================== ====================== ======================
 
-The schematic tables agree to within 0.001 % at every point. The largest difference is 0.023 %, on
+The schematic tables agree to within 0.001 % at every point. The largest difference is 0.005 %, on
 the extracted netlist of the latch check at ff and 85 C, where our decks run with reltol = 1e-4 and
 the dc testbench with ngspice's default.
 
@@ -564,7 +572,7 @@ The sweep's held-vbn releases follow its release from vbn at vss in the same tra
 and 19 ms the switches hold vbp at vdd and vbn at 0.6, 0.75 and 0.9 V through 1 kohm for 1 ms, and
 each release is given 4 ms. Each hold therefore starts from the state that the window before it
 left. Two of these releases miss their limit on the extracted netlist, both at fs, -40 C and 2.2 V:
-1097.7 us after the hold at 0.75 V and 2771.2 us after the hold at 0.9 V. There the seed lifts su
+1633.6 us after the hold at 0.75 V and 2645.9 us after the hold at 0.9 V. There the seed lifts su
 too slowly once the hold follows a restart that came a few milliseconds earlier. Both stand in
 ``LISTED_MISSES`` of tb/startup_sweep.py, which prints them as listed misses and fails the sweep if
 either meets its limit, so the list has to shrink when they are met. The schematic meets every
@@ -597,9 +605,9 @@ with its gate on vbn and a channel terminal on su, the MS4 units the pfets with 
 a channel terminal on su, where a net may be one of its extracted pieces), and it checks their count
 against the design file. It therefore runs on the extracted netlist as well as on the schematic. MS8
 sits below MS2, so the current taken at MS2's drain is that of the pair, with MS8's gate on sd as
-the cell sets it. The least ratio is 7.20 on the extracted netlist and 7.32 on the schematic, both
+the cell sets it. The least ratio is 7.21 on the extracted netlist and 7.32 on the schematic, both
 at ff, 85 C and su = 0.3 V (``data/startup_latch_extracted.txt``, ``data/startup_latch_schematic.txt``).
-Every corner has its least ratio at 85 C (7.20 to 9.47), and none at -40 C is below 690. The edge
+Every corner has its least ratio at 85 C (7.21 to 9.47), and none at -40 C is below 689. The edge
 sense takes part here: with su forced up, MS1 pulls vbp down and lifts vbn, and MS15, a follower
 from vbn, lifts sk, so MS15 is kept weak (four segments) against what MS7 copies at that point. The currents are compared with
 a hand calculation on a cell of resistors in tests/test_startup_latch.py.
@@ -652,8 +660,8 @@ Results, from ``data/startup_sweep_schematic.txt`` and ``data/startup_sweep_extr
 Netlist     longest t90 after the ramp   longest t90 after the        longest t90 after a held-vbn
                                          release                      release
 =========== ============================ ============================ ==============================
-schematic   10.1 us (fs, -40 C, 2.2 V)   0.2 us (ss, 85 C, 2.2 V)     0.2 us (ss, 85 C, 2.2 V)
-extracted   12.7 us (ss, -40 C, 2.2 V)   2.4 us (fs, -40 C, 2.2 V)    2771.2 us (fs, -40 C, 2.2 V,
+schematic   9.2 us (tt, 85 C, 3.3 V)     0.2 us (ss, 85 C, 2.2 V)     0.2 us (ss, 85 C, 2.2 V)
+extracted   9.7 us (fs, -40 C, 2.2 V)    2.0 us (fs, -40 C, 2.2 V)    2645.9 us (fs, -40 C, 2.2 V,
                                                                       listed miss)
 =========== ============================ ============================ ==============================
 
@@ -661,6 +669,6 @@ Apart from the two listed misses, the cell starts after every event at every cor
 at both supplies, on both netlists, and ends each window between 8.541 and 14.193 nA. These are
 design-time figures. The rows themselves are judged by signoff on the startup and startup_return
 testbenches (Testbenches of the symmetric reference). After a supply interruption, the extracted
-cell returns within 12.6 us at worst (fs, -40 C, 2.2 V, 300 us at 0 V) and ends between 8.54 and
-14.19 nA, over the 168 points of the six supply interruption rows (the whole ``signoff run`` of the
-present design).
+cell returns within 10.52 us at worst (ss, -40 C, 2.2 V, 1.2 ms at 0.8 V) and ends between 8.54 and
+14.19 nA, over the 210 points of the four supply interruption t90 rows (the whole ``signoff run`` of
+the present design); dips that these rows do not hold take longer (section Start-up branch).

@@ -66,17 +66,24 @@ Supply interruption bench
 1 ms. The supply then falls to the level ``vlow`` (0 V by default) in ``tfall`` (1 us by default),
 stays there for ``toff``, and returns to ``{vdd}`` in 10 us. The load on ``iout`` follows the supply:
 1.0 V while it is up, and ``vlow`` during the interruption where ``vlow`` is under 1.0 V, with the
-same ramps. Six rows run it at every corner and at -40, 27 and 85 C, each time bound with a row on
-its final current (5 to 20 nA):
+same ramps. With ``running=1`` the supply and the load stand at ``{vdd}`` and 1.0 V from time 0
+instead, so that the operating point at time 0 is the running point and the fall starts from it, as
+on a chip that has run for a while; the deck then prints ``iout_before``, the output current just
+before the fall, which shows a run whose operating point found the zero state. Nine rows run it at
+every corner and at -40, 27 and 85 C, each t90 row bound with a row on its final current (5 to
+20 nA):
 
-======================= ======= ============== ========= ===================== ==========================
+======================= ======= ============== ========= ===================== ==================================
 Row                     Supply  Level          Fall      ``toff``              Final-current row
-======================= ======= ============== ========= ===================== ==========================
+======================= ======= ============== ========= ===================== ==================================
 startup_return          3.3 V   0 V            1 us      10 us, 100 us, 1 ms,  startup_return_final
                                                          10 ms
 startup_return_2v2      2.2 V   0 V            100 us    300 us, 1 ms          startup_return_2v2_final
 startup_return_dip      3.3 V   0.5 V          1 us      1 ms, 3 ms            startup_return_dip_final
-======================= ======= ============== ========= ===================== ==========================
+startup_return_dip_2v2  2.2 V   0.8 V, from    1 us      1.2 ms, 1.5 ms        startup_return_dip_2v2_final, and
+                                the running                                    startup_return_dip_2v2_before on
+                                point                                          ``iout_before`` (5 to 20 nA)
+======================= ======= ============== ========= ===================== ==================================
 
 Each t90 row's limit is 1000 us, so that the cell returns with charge left on its nodes as well as
 nearly discharged, and from a supply that only dips. ``t90_return`` is counted from the start of the
@@ -99,7 +106,9 @@ cells whose output follows the supply or the load voltage give a t90 set by the 
 (9 us from 0 V, 8.82 us from a supply at 0.5 V, 8 us from a load at 0.5 V), which a return counted
 from the wrong end of the fall would miss by about 100 us, a cell that kicks through the level,
 falls and rises again reads its last rise (986.5 us), and a cell that returns to 4 nA only reads
-4000 us.
+4000 us. A cell whose output follows the supply through 2 ms of RC reads ``iout_before`` 3.917 nA
+after the ramp from 0 V and 10 nA with ``running=1``, and one that rests at zero until 1.1 ms after
+the return reads 0 before the fall and 1099.9 us.
 
 Results after extraction
 ------------------------
@@ -111,35 +120,44 @@ specification and at -40, 27 and 85 C. Its spec/table.md and spec/values.csv wer
 supply, level, fall and off time of their deck, and the mismatch row its 40 fixed-seed samples at
 tt, ss and ff.
 
-======================== ========== ============================ ================================
-Row                      Limit      Worst                        Status
-======================== ========== ============================ ================================
-output_current           5 to 20 nA 9.46 nA (sf, -40 C),         met
-                                    14.17 nA (fs, 27 C)
-supply_current           60 nA      54.62 nA (sf, 85 C)          met
-line_regulation          10 %/V     7.09 %/V (tt, 27 C)          met
-regulation_2v2           10 %/V     10.45 %/V (sf, -40 C)        missed at 1 of 21 points
-output_current_2v2       5 to 20 nA 8.53 nA (sf, -40 C)          met
-startup_ramp             1000 us    13.6 us (ss, -40 C, 2.2 V)   met
-startup_release          1000 us    2.84 us (fs, -40 C, 2.2 V)   met
-startup_final            5 to 20 nA 8.54 nA (sf, -40 C, 2.2 V)   met
-startup_return           1000 us    7.65 us (fs, -40 C, 100 us   met at all 84 points
-                                    off)
-startup_return_final     5 to 20 nA 9.48 nA (sf, -40 C)          met at all 84 points
-startup_return_2v2       1000 us    12.58 us (fs, -40 C, 300 us  met at all 42 points
-                                    off)
-startup_return_2v2_final 5 to 20 nA 8.54 nA (sf, -40 C)          met at all 42 points
-startup_return_dip       1000 us    7.30 us (ss, -40 C, 1 ms)    met at all 42 points
-startup_return_dip_final 5 to 20 nA 9.48 nA (sf, -40 C)          met at all 42 points
-mismatch                 0.06       0.0388 (ff, -40 C), worst    met at tt, ss and ff at all three
-                                    of tt, ss and ff             temperatures
-line_regulation_corners  10 %/V     8.81 %/V (sf, -40 C)         met, stretch
-temperature_drift        none       6.69 % (tt), 11.22 % (sf)    measured, stretch
-======================== ========== ============================ ================================
+============================= ========== ============================ ================================
+Row                           Limit      Worst                        Status
+============================= ========== ============================ ================================
+output_current                5 to 20 nA 9.46 nA (sf, -40 C),         met
+                                         14.17 nA (fs, 27 C)
+supply_current                60 nA      54.62 nA (sf, 85 C)          met
+line_regulation               10 %/V     7.09 %/V (tt, 27 C)          met
+regulation_2v2                10 %/V     10.45 %/V (sf, -40 C)        missed at 1 of 21 points
+output_current_2v2            5 to 20 nA 8.53 nA (sf, -40 C)          met
+startup_ramp                  1000 us    9.74 us (fs, -40 C, 2.2 V)   met
+startup_release               1000 us    2.45 us (fs, -40 C, 2.2 V)   met
+startup_final                 5 to 20 nA 8.54 nA (sf, -40 C, 2.2 V)   met
+startup_return                1000 us    6.55 us (fs, -40 C, 10 ms    met at all 84 points
+                                         off)
+startup_return_final          5 to 20 nA 9.48 nA (sf, -40 C)          met at all 84 points
+startup_return_2v2            1000 us    9.50 us (fs, -40 C, 1 ms     met at all 42 points
+                                         off)
+startup_return_2v2_final      5 to 20 nA 8.54 nA (sf, -40 C)          met at all 42 points
+startup_return_dip            1000 us    6.04 us (fs, -40 C, 3 ms)    met at all 42 points
+startup_return_dip_final      5 to 20 nA 9.48 nA (sf, -40 C)          met at all 42 points
+startup_return_dip_2v2        1000 us    10.52 us (ss, -40 C, 1.2     met at all 42 points
+                                         ms)
+startup_return_dip_2v2_final  5 to 20 nA 8.54 nA (sf, -40 C)          met at all 42 points
+startup_return_dip_2v2_before 5 to 20 nA 8.53 nA (sf, -40 C)          met at all 42 points
+mismatch                      0.06       0.0380 (ff, -40 C), worst    met at tt, ss and ff at all three
+                                         of tt, ss and ff             temperatures
+line_regulation_corners       10 %/V     8.81 %/V (sf, -40 C)         met, stretch
+temperature_drift             none       6.69 % (tt), 11.22 % (sf)    measured, stretch
+============================= ========== ============================ ================================
 
-Every return after a supply interruption takes under 13 us: the supply-edge sense of the start-up
-branch pulls vbp down during the 10 us ramp itself (First sizing of the symmetric reference,
-section Start-up branch), so the charge left on the cell's nodes no longer sets the time.
+The time to return after a supply interruption depends on how far the supply fell, because the
+supply-edge sense of the start-up branch lifts sg by a share of the supply's rise (First sizing of
+the symmetric reference, section Start-up branch). Every point of the supply interruption rows above
+returns within 10.52 us. At ss and -40 C a 2.2 V supply that dips from its running point for 1.2 ms
+returns within 11.5 us from dips to 0.6 to 0.9 V, and within 2.7 us from a dip to 1.2 V; from dips
+to 0.95 to 1.1 V the core returns on its own loop and takes 98.6 to 305.8 us, and up to 334.9 us over
+every corner at -40 C after 3 ms at 1.0 V (``signoff sim`` runs of the startup_return bench on the
+present design, outside the rows).
 
 The slope at 2.2 V exceeds 10 %/V at sf and -40 C only (10.45 %/V; ff at -40 C gives 9.96 %/V).
 It stays in signoff/pending until the tool sizes the cell against the line budget.

@@ -30,8 +30,8 @@ RAILS = {"p": "vdd", "n": "vss"}
 # on its right at the start of a row. The PMOS row needs no plan.
 NMOS_ROWS = {
     "sbcs_symmetric": [
-        ["-", "MN3", "MN4", "-", "MN8", "MN7", "-"],
-        ["-", "MN1", "-", "MS6", "MS5", "MS2", "MS8", "MS1", "MS10", "MS11", "MS16", "MS12", "MS13", "MS14", "-"],
+        ["-", "MN3", "MN4", "-", "MN8", "MN7", "-", "MS16"],
+        ["-", "MN1", "-", "MS6", "MS5", "MS2", "MS8", "MS1", "MS10", "MS11", "MS12", "MS13", "MS14", "-"],
         ["-", "MN2", "-", "MS15", "-"],
     ],
 }

@@ -30,10 +30,10 @@ ROOM = 27.0
 EPSILON_OX = 3.45e-11
 TOXE = {NFET: 1.16e-8, PFET: 1.175e-8, NATIVE: 1.16e-8}
 
-# The present layout's bounding box, 39,045.0 um2 (Layout of the symmetric reference), over the
-# 3,848 um2 of gate in design/sbcs_symmetric.toml, start-up devices included
-LAYOUT_AREA = 39045.0
-LAYOUT_FACTOR = 10.1468
+# The present layout's bounding box, 39,402.2 um2 (Layout of the symmetric reference), over the
+# 3,988 um2 of gate in design/sbcs_symmetric.toml, start-up devices included
+LAYOUT_AREA = 39402.2
+LAYOUT_FACTOR = 9.8802
 
 # The node each charge time is taken on, and the device whose current charges it
 CHARGERS = {"vbp": "MN3", "vbn": "MP2", "g1": "MP3", "g2": "MP4", "x": "MN1", "y": "MN7"}

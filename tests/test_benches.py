@@ -226,3 +226,18 @@ def test_line_sweep_off_its_points_prints_no_figure(tmp_path):
     figures, out = run_bench("line", LINEAR, tmp_path, deck=deck)
     assert "regulation" not in figures
     assert "line: the sweep does not hold" in out
+
+
+# Listed miss, not a pass: found by a run of the supply interruption bench at a dip to 1.4 V, where
+# the output of the cell never falls under 90 % of its final value. The last upward crossing after
+# the return then does not exist and the measure finds nothing: the deck prints 4000 us and signoff
+# voids the run, where the figure should read 0 us. No row of the specification dips that little (the lowest supply of a
+# row's dip is 0.8 V), so no row is affected. The deck is left as it is in this issue.
+@pytest.mark.xfail(strict=True, reason="listed miss: a dip that the output rides through voids the "
+                                       "run instead of reading 0 us")
+def test_startup_return_through_a_shallow_dip_reads_zero(tmp_path):
+    cell = stand_in("bout vdd iout i = 10n")
+    figures, out = run_bench("startup_return", cell, tmp_path,
+                             deck=return_deck("1.2m", 1.4, "1u", running=1, vdd=2.2))
+    assert "error" not in out.lower()
+    assert figures["t90_return"] == [0]

@@ -136,9 +136,9 @@ def test_no_charge_times_fail():
 
 
 def test_layout_factor_from_the_present_layout(design, result):
-    assert budget.gate_area(design) == pytest.approx(3848.0, abs=1e-9)
+    assert budget.gate_area(design) == pytest.approx(3988.0, abs=1e-9)
     assert budget.LAYOUT_FACTOR == pytest.approx(budget.LAYOUT_AREA / budget.gate_area(design), abs=5e-4)
-    assert result.area == pytest.approx(39045.0, rel=1e-4)
+    assert result.area == pytest.approx(39402.2, rel=1e-4)
 
 
 def test_mismatch_at_both_temperatures(result):
