@@ -159,7 +159,10 @@ to 0.95 to 1.1 V the core returns on its own loop and takes 98.6 to 305.8 us, an
 every corner at -40 C after 3 ms at 1.0 V (``signoff sim`` runs of the startup_return bench on the
 present design, outside the rows).
 
-The slope at 2.2 V exceeds 10 %/V at sf and -40 C only (10.45 %/V; ff at -40 C gives 9.96 %/V).
+With the testbench's load of 1.0 V, the slope at 2.2 V exceeds 10 %/V at sf and -40 C only
+(10.45 %/V; ff at -40 C gives 9.96 %/V). The cell is specified for loads up to vdd minus 0.4 V, and
+at the top of that range, a load of 1.8 V on a 2.2 V supply, the slope exceeds 10 %/V at tt, ss and
+ff at -40 C as well.
 It stays in signoff/pending until the tool sizes the cell against the line budget.
 The corners ss_rc_high and ff_rc_low repeat ss and ff to every digit, in the transient too,
 because signoff swaps only the kit's resistor and capacitor models for them and leaves the extracted

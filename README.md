@@ -1,13 +1,13 @@
 # nutbias
 
-nutbias sizes, draws and signs off nanoamp self-biased current references on the SKY130 thick-oxide devices, for always-on 3.3 V domains. The reference cell is the self-biased current source built on a self-cascode MOSFET, sized with the ACM inversion-level method. The default cell, `sbcs_symmetric`, sources 10 nA from a core current of 5 nA.
+nutbias sizes, draws and signs off nanoamp self-biased current references on the SKY130 thick-oxide devices, for always-on 3.3 V domains. The reference cell is the self-biased current source built on a self-cascode MOSFET, sized with the ACM inversion-level method. The default cell, `sbcs_symmetric`, sources about 12 nA (12.27 nA at tt, 27 C and 3.3 V in First sizing of the symmetric reference) from a core current of half that, and 9.46 to 14.17 nA over the corners and temperatures (Testbenches of the symmetric reference, section Results after extraction).
 
 Every size comes from one design file (design/CELL.toml). The schematic, the LVS netlist and the layout are all built from it, and nothing built is committed. A device longer than 20 um is drawn as a series stack of segments, because the kit models stop at L = 20.2 um.
 
 ## Use
 
 ```
-make        # builds the default 10 nA symmetric reference from design/
+make        # builds the default symmetric reference from design/
 make test   # builds every netlist and layout from source, runs the unit tests and signs off
 ```
 
@@ -41,7 +41,7 @@ Three studies of the device parameters run through `signoff sim` at tt and 27 C 
 |---|---|---|
 | `vdd` | supply | 2.2 to 3.6 V, 3.3 V nominal |
 | `vss` | ground | substrate and guard ring ground |
-| `iout` | output | 10 nA sourced into the load |
+| `iout` | output | about 12 nA sourced into the load |
 | `vbp` | bias | PMOS mirror gate |
 | `vbn` | bias | gate of the level-shift pair |
 
