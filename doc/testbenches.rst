@@ -25,7 +25,8 @@ startup        ``t90_ramp``,         transient of 9 ms with Gear integration, de
 tempco         ``drift``             DC sweep of the temperature from -40 to 85 C in 1 K steps,
                                      100 (greatest minus least current) / I(27 C) in %
 startup_return ``t90_return``,       transient through a short supply interruption, described below
-               ``iout_end``
+               ``iout_end``,
+               ``iout_before``
 ============== ===================== ================================================================
 
 The line and lowvdd benches check that their sweep holds the points they read (2.2, 3.3 and
