@@ -469,8 +469,9 @@ The lag sense, which catches a core current that runs ahead of SCM1's gate g1:
 The supply-edge sense, which pushes from the first microseconds of every supply ramp:
 
 - MS16, an nfet of 8 um by 20 um with drain and source on sg and its gate on vdd, is a capacitor from
-  vdd onto sg: about 475 fF of gate oxide in inversion, against 71.9 fF of wiring on sg in the
-  extracted cell (20.3 fF to vss, 18.5 fF to sd, 13.7 fF to vbp, 10.6 fF to sk, 5.6 fF to vdd).
+  vdd onto sg: about 475 fF of gate oxide in inversion (160 um2 at the kit's 2.97 fF/um2), against
+  71.9 fF of wiring on sg (20.3 fF to vss, 18.5 fF to sd, 13.7 fF to vbp, 10.6 fF to sk, 5.6 fF to
+  vdd, in the wired netlist of the whole signoff run of the present design).
 
 While the core runs, sd sits at vdd, MS8 is fully on, and su sits at most 0.54 mV above vss (sf,
 85 C, 3.6 V, ``data/startup_sweep_extracted.txt``). MS5 then passes only its own current at zero
@@ -502,13 +503,13 @@ MS10 pull it down. The lift of sg is a share of the supply's rise, so the push d
 the supply fell. On the extracted cell at ss, -40 C, with a 2.2 V supply that dips from its running
 point for 1.2 ms and returns in 10 us, the return takes 9.6 to 11.5 us from dips to 0.6 to 0.9 V,
 and 2.7 us from a dip to 1.2 V. From dips to 0.95, 1.0, 1.05 and 1.1 V, rises of 1.25 V and less,
-sg stays too low for MS11, the core comes back on its own loop from part of its current, and the
-return takes 179.8, 305.8, 244.1 and 98.6 us (``signoff sim signoff/nutbias.toml startup_return``
-at ss, -40 C, 2.2 V, ``running=1`` and ``toff=1.2m``, one run for each level, on the present
-design). After the dip to 0.8 V sg reaches 0.98 V and MS11 drives the output to 493 nA before it
-settles; after the dip to 1.0 V sg reaches only 0.80 V, and the output stands at 5.6 nA of its
-11.1 nA at the end of the ramp (the decks that ``signoff sim`` wrote for these two points, run
-again in ngspice with signoff's own init file and probes on sg and the output). At -40 C over
+the return takes 179.8, 305.8, 244.1 and 98.6 us (``signoff sim signoff/nutbias.toml
+startup_return`` at ss, -40 C, 2.2 V, ``running=1`` and ``toff=1.2m``, one run for each level, on
+the present design). After the dip to 0.8 V sg reaches 0.98 V and MS11 drives the output to 493 nA
+before it settles. After the dip to 1.0 V sg reaches only 0.80 V, too little for MS11 at this
+corner, and the output stands at 5.6 nA of its 11.1 nA at the end of the ramp, from where the core
+climbs on its own loop (the decks that ``signoff sim`` wrote for these two points, run again in
+ngspice with signoff's own init file and probes on sg and the output). At -40 C over
 every corner, with the supply at 0.95 to 1.05 V for 1.2 or 3 ms, the slowest return is 334.9 us,
 at ss after 3 ms at 1.0 V (the same command over the corners). MS16 has no DC path, so it leaves
 the operating point, the residual and the latch margin as they were.

@@ -155,10 +155,10 @@ The time to return after a supply interruption depends on how far the supply fel
 supply-edge sense of the start-up branch lifts sg by a share of the supply's rise (First sizing of
 the symmetric reference, section Start-up branch). Every point of the supply interruption rows above
 returns within 10.52 us. At ss and -40 C a 2.2 V supply that dips from its running point for 1.2 ms
-returns within 11.5 us from dips to 0.6 to 0.9 V, and within 2.7 us from a dip to 1.2 V; from dips
-to 0.95 to 1.1 V the core returns on its own loop and takes 98.6 to 305.8 us, and up to 334.9 us over
-every corner at -40 C after 3 ms at 1.0 V (``signoff sim`` runs of the startup_return bench on the
-present design, outside the rows).
+returns within 11.5 us from dips to 0.6 to 0.9 V, and within 2.7 us from a dip to 1.2 V. From dips
+to 0.95 to 1.1 V it takes 98.6 to 305.8 us, and up to 334.9 us over every corner at -40 C after 3 ms
+at 1.0 V (``signoff sim`` runs of the startup_return bench on the present design, outside the
+rows).
 
 With the testbench's load of 1.0 V, the slope at 2.2 V exceeds 10 %/V at sf and -40 C only
 (10.45 %/V; ff at -40 C gives 9.96 %/V). The cell is specified for loads up to vdd minus 0.4 V, and
