@@ -31,7 +31,7 @@ op
 let t_stop = v(treturn) + 4.01m
 tran 2u $&t_stop 0 10u
 let iout_na = i(vload) * 1e9
-meas tran iout_before find iout_na at=0.999m
+meas tran before_fall find iout_na at=0.999m
 meas tran t_ret find v(treturn) at=0
 let t_end = t_ret + 4m
 meas tran return_end find iout_na at=$&t_end
@@ -48,7 +48,7 @@ if return_end >= level
   let t90_return = (return_cross - t_ret) * 1e6
 end
 
-echo "iout_before = $&iout_before"
+echo "iout_before = $&before_fall"
 echo "t90_return = $&t90_return"
 echo "iout_end = $&return_end"
 .endc
