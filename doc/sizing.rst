@@ -496,7 +496,7 @@ more than MS10 sinks, sg rises and MS11 pulls vbp down until g1 has caught up.
 
 A supply that returns after an interruption can find sd, sk, vbn and g1 still charged from before
 it, and at ss and -40 C the seed lifts su only slowly against the 71.0 fF that su carries in the
-drawn cell. MS16 therefore acts on sg directly: once the supply exceeds the threshold of its
+drawn cell (the wired netlist of the whole signoff run of the present design). MS16 therefore acts on sg directly: once the supply exceeds the threshold of its
 channel, each rise of vdd couples onto sg, so MS11 pulls vbp down during the 10 us ramp itself.
 sg then stays up until g1 has caught up with the core current that MS11 drives, and only then does
 MS10 pull it down. The lift of sg is a share of the supply's rise, so the push depends on how far

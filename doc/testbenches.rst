@@ -109,7 +109,8 @@ from the wrong end of the fall would miss by about 100 us, a cell that kicks thr
 falls and rises again reads its last rise (986.5 us), and a cell that returns to 4 nA only reads
 4000 us. A cell whose output follows the supply through 2 ms of RC reads ``iout_before`` 3.917 nA
 after the ramp from 0 V and 10 nA with ``running=1``, and one that rests at zero until 1.1 ms after
-the return reads 0 before the fall and 1099.9 us.
+the return reads 0 before the fall and 1099.9 us. Outputs that step from 10 nA to 0 half a
+microsecond either side of the reading point at 0.999 ms read 0 and 10 nA.
 
 Results after extraction
 ------------------------

@@ -196,8 +196,8 @@ def test_startup_return_that_rests_under_the_level_prints_the_window(tmp_path):
 
 # An output of 10 nA x v(n) / vdd, where n follows the supply through 2 ms of RC. From the 10 us
 # ramp at time 0 (running=0, the ramp's midpoint at 5 us) n reaches vdd x (1 - exp(-0.994 / 2)) =
-# 0.3917 vdd just before the fall at 1 ms, so iout_before is 3.917 nA; with running=1 the operating point at time 0 already holds n at
-# vdd, and iout_before is 10 nA.
+# 0.3917 vdd just before the fall at 1 ms, so iout_before is 3.917 nA. With running=1 the operating
+# point at time 0 already holds n at vdd, and iout_before is 10 nA.
 FOLLOWS_SLOWLY = stand_in("rslow vdd n 2g\ncslow n vss 1p\nbout vdd iout i = 1e-9 * 10 * v(n) / 2.2")
 
 
@@ -219,6 +219,18 @@ def test_startup_return_from_the_zero_state_shows_before_the_fall(tmp_path):
     assert figures["t90_return"] == [pytest.approx(1099.9, abs=0.5)]
 
 
+# iout_before is read at 0.999 ms, 1 us before the fall starts. An output that steps from 10 nA to
+# 0 half a microsecond before that point reads 0, and one that steps half a microsecond after it
+# still reads 10 nA, so a reading taken after the fall has begun, or well before it, fails here.
+@pytest.mark.parametrize("start, end, before", [("0.9985m", "0.99851m", 0.0),
+                                                 ("0.9995m", "0.99951m", 10.0)])
+def test_startup_return_reads_just_before_the_fall(tmp_path, start, end, before):
+    cell = stand_in(f"iout_source vdd iout pwl(0 10n {start} 10n {end} 0 10m 0)")
+    deck = return_deck("1.2m", 0.8, "1u", running=1, vdd=2.2)
+    figures, _ = run_bench("startup_return", cell, tmp_path, deck=deck)
+    assert figures["iout_before"] == [pytest.approx(before, abs=0.05)]
+
+
 def test_line_sweep_off_its_points_prints_no_figure(tmp_path):
     # A deck whose sweep misses 3.6 V must leave the figure out, which signoff then fails
     deck = (ROOT / "tb" / "line.spice").read_text().replace("dc vsupply 2.2 3.6 0.1",
@@ -231,8 +243,8 @@ def test_line_sweep_off_its_points_prints_no_figure(tmp_path):
 # Listed miss, not a pass: found by a run of the supply interruption bench at a dip to 1.4 V, where
 # the output of the cell never falls under 90 % of its final value. The last upward crossing after
 # the return then does not exist and the measure finds nothing: the deck prints 4000 us and signoff
-# voids the run, where the figure should read 0 us. No row of the specification dips that little (the lowest supply of a
-# row's dip is 0.8 V), so no row is affected. The deck is left as it is in this issue.
+# voids the run, where the figure should read 0 us. No row of the specification dips that little
+# (the highest level of a row's dip is 0.8 V), so no row is affected. The deck is left as it is.
 @pytest.mark.xfail(strict=True, reason="listed miss: a dip that the output rides through voids the "
                                        "run instead of reading 0 us")
 def test_startup_return_through_a_shallow_dip_reads_zero(tmp_path):
