@@ -429,6 +429,9 @@ hand prediction is an output of leakage alone, far under 1 nA, after the ramp an
 In the whole signoff run that added the startup testbench (Testbenches of the symmetric reference)
 the extracted cell under this fault ended both windows at 0.0024 to 0.0047 nA at every corner,
 temperature and supply, so startup_final and startup_release both fail as they must.
+The patches of both faults are written by tests/faults/no_startup.py from the design file and the
+row plan of the layout, and tests/test_fault_patches.py fails when a committed patch differs from
+its output.
 
 Start-up branch
 ---------------
